@@ -1,0 +1,57 @@
+Leyphase phases bench, ring clock through clkbuf into phasegen
+
+.param tvco={1/fvco}
+.param trelease={6*tvco}
+.param tstart={trelease+2*tvco}
+.param tstop={tstart+84*tvco}
+
+* Supply each block on its own source
+Vcb vdd_cb 0 {vdd}
+Vpg vdd_pg 0 {vdd}
+Vss vss 0 0
+
+* Drive a ring-like clock, 0.1 vdd to 0.9 vdd, through the ring output resistance
+* Start it at its low peak, because the operating point with every stage at mid-rail
+* failed to converge at fast.
+Vring ring_src vss sin({vdd/2} {0.4*vdd} {fvco} 0 0 -90)
+Rring ring_src ring 2k
+Cring ring vss 5f
+Xclkbuf ring clk vdd_cb vss clkbuf
+
+* Load the clock with the divider input
+Cdivider clk vss 20f
+
+* Release reset through a resistor
+Vrst rst_src vss pwl(0 0 {trelease} 0 {trelease+100p} {vdd})
+Rrst rst_src rstb 5k
+
+* Place the phase generator
+Xphasegen clk rstb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 pcnt vdd_pg vss phasegen
+
+* Load each phase with 100 fF and pcnt with a counter input and its wire
+Cph0 ph0 vss 100f
+Cph1 ph1 vss 100f
+Cph2 ph2 vss 100f
+Cph3 ph3 vss 100f
+Cph4 ph4 vss 100f
+Cph5 ph5 vss 100f
+Cph6 ph6 vss 100f
+Cph7 ph7 vss 100f
+Cpcnt pcnt vss 20f
+
+* Write 84 periods from two periods after release, because the post reads only the second half.
+* Against a 2 ps step, a 10 ps step moved every edge by 1.3 ps and a 5 ps step by 0.3 ps,
+* equally on all phases.
+.tran 2p {tstop} {tstart} 8p
+
+.control
+* Run and write the settled window
+set num_threads=1
+option method=trap
+run
+set wr_singlescale
+set wr_vecnames
+wrdata phases.txt v(clk) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
+.endc
+
+.end

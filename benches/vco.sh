@@ -1,0 +1,152 @@
+#!/usr/bin/env bash
+# VCO tuning bench
+set -euo pipefail
+
+: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}"
+corner=${SIGNOFF_CORNER:-unknown}
+deck=$SIGNOFF_DIR/vco.sp
+log=$SIGNOFF_DIR/vco.log
+table=$SIGNOFF_DIR/vco_table.txt
+points=10
+
+# Build the vctrl list over the window, 0.25 vdd to 0.70 vdd
+vctrls=$(awk -v v="$SIGNOFF_VDD" -v n="$points" \
+  'BEGIN { for (k = 0; k < n; k++) printf "%.5f ", v * (0.25 + 0.45 * k / (n - 1)) }')
+first=${vctrls%% *}
+half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+
+# Write the deck
+cat > "$deck" <<EOF
+* VCO tuning range, corner $corner
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $PWD/spice/vco.spice
+.options method=trap
+
+* supply, enable and control
+Vdd vdd 0 $SIGNOFF_VDD
+Ven en_source 0 $SIGNOFF_VDD
+Ren en_source en 1k
+Vctrl vctrl 0 0.9
+
+* band bits as static levels through 1 kOhm
+Vb2 band2_source 0 0
+Vb1 band1_source 0 0
+Vb0 band0_source 0 0
+Rb2 band2_source band2 1k
+Rb1 band1_source band1 1k
+Rb0 band0_source band0 1k
+
+Xbias en ib_v2i ib_amp ib_ring vdd 0 bias
+Xvco vctrl band2 band1 band0 ib_v2i ib_amp ib_ring clk vdd 0 vco
+* divider and phasegen inputs with their wiring
+Cclk clk 0 40f
+
+* ring released from an unbalanced state after the operating point
+.ic v(xvco.n1)=0 v(xvco.n2)=$SIGNOFF_VDD
+
+.control
+set num_threads=1
+set fest = 2e8
+foreach band 0 1 2 3 4 5 6 7
+  let b2 = floor(\$band / 4)
+  let b1 = floor((\$band - 4 * b2) / 2)
+  let b0 = \$band - 4 * b2 - 2 * b1
+  alter vb2 dc = \$&b2 * $SIGNOFF_VDD
+  alter vb1 dc = \$&b1 * $SIGNOFF_VDD
+  alter vb0 dc = \$&b0 * $SIGNOFF_VDD
+  if \$band > 0
+    set fest = \$fband
+  end
+  foreach vc $vctrls
+    alter vctrl dc = \$vc
+    set ok = 0
+    * step for 50 points a cycle up to 1.3 x the estimate, 24 cycles at the estimate,
+    * and a rerun with the new estimate when the frequency lands outside 0.6 to 1.3 x
+    repeat 4
+      let tstep = 1 / (65 * \$fest)
+      let tstop = 24 / \$fest
+      tran \$&tstep \$&tstop 0 \$&tstep
+      let t1 = -1
+      let t2 = -1
+      meas tran t1 when v(clk) = $half rise = 8
+      meas tran t2 when v(clk) = $half rise = 18
+      if t1 > 0 & t2 > t1
+        let f = 10 / (t2 - t1)
+        let ratio = f / \$fest
+        set fest = "\$&f"
+        if ratio < 1.3
+          if ratio > 0.6
+            set ok = 1
+          end
+        end
+      else
+        let f = \$fest / 2
+        set fest = "\$&f"
+      end
+      destroy all
+      if \$ok = 1
+        break
+      end
+    end
+    if \$ok = 1
+      echo ROW \$band \$vc \$fest
+      if \$vc = $first
+        set fband = \$fest
+      end
+    else
+      echo FAIL \$band \$vc
+    end
+  end
+end
+quit 0
+.endc
+.end
+EOF
+
+# Run the sweep
+echo "vco: corner $corner, vdd $SIGNOFF_VDD, 8 bands x $points points" >&2
+if ! ngspice -b "$deck" > "$log" 2>&1; then
+  echo "vco: ngspice failed, see $log" >&2
+  exit 1
+fi
+if grep -q '^FAIL' "$log"; then
+  echo "vco: no frequency at $(grep '^FAIL' "$log" | head -1)" >&2
+  exit 1
+fi
+echo "band vctrl f_mhz" > "$table"
+awk '$1 == "ROW" { printf "%d %.5f %.3f\n", $2, $3, $4 / 1e6 }' "$log" >> "$table"
+rows=$(($(wc -l < "$table") - 1))
+if [ "$rows" -ne $((8 * points)) ]; then
+  echo "vco: $rows of $((8 * points)) points measured, see $log" >&2
+  exit 1
+fi
+
+# Reduce the table to the figures
+awk 'NR > 1 {
+  b = $1; k = n[b]++; v[b, k] = $2; f[b, k] = $3
+}
+END {
+  overlap = 1e9
+  for (b = 0; b < 8; b++) {
+    m = n[b] - 1
+    lo[b] = f[b, 0]; hi[b] = f[b, m]
+    slope = (hi[b] - lo[b]) / (v[b, m] - v[b, 0])
+    dev = 0
+    for (k = 0; k < m; k++) {
+      d = ((f[b, k + 1] - f[b, k]) / (v[b, k + 1] - v[b, k]) / slope - 1) * 100
+      if (d < 0) d = -d
+      if (d > dev) dev = d
+    }
+    printf "f_lo_b%d_mhz = %.1f\nf_hi_b%d_mhz = %.1f\n", b, lo[b], b, hi[b]
+    printf "kvco_b%d_mhz_per_v = %.1f\nslope_dev_b%d_pct = %.2f\n", b, slope, b, dev
+  }
+  for (b = 0; b < 7; b++) {
+    common = hi[b] - lo[b + 1]
+    share = common / (hi[b] - lo[b])
+    if (common / (hi[b + 1] - lo[b + 1]) < share) share = common / (hi[b + 1] - lo[b + 1])
+    if (share * 100 < overlap) overlap = share * 100
+  }
+  printf "fmin_mhz = %.1f\nfmax_mhz = %.1f\noverlap_pct = %.1f\n", lo[0], hi[7], overlap
+}' "$table"
+echo "vco: done, table in $table" >&2

@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan was reviewed before design by reading and hand calculation, with the failing case of each finding worked through with numbers. A second set of cases was then raised against the plan, and the changes made for them were reviewed again by a reviewer given only the specification and the plan as changed. The tables below keep each finding, its severity, the fix and the run that covers it. A run marked *not built* does not exist yet, and the finding stays open on the pending list until it does.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - After release from the nearest of three presets the slow mode starts near 80 degrees, and cold start takes 14 to 17 us against 10 us.
+     - blocking
+     - 32-tap preset from the two gain counts, divider released on a reference edge, acquisition in a wide gear. Budget 8.6 us at the slow corner.
+     - Model rows lock_time and retune (*not built*).
+   * - 2
+     - R = 33 kOhm, C1 = 50 pF and 12 uA give 1.18 MHz nominal and 0.98 MHz at the fast corner, under the 1.0 MHz row.
+     - serious
+     - 14.5 uA at lock and a 19 % gain-spread budget, giving 1.14 to 1.82 MHz.
+     - Model rows bandwidth_low, bandwidth_high and peaking (*not built*).
+   * - 3
+     - A vmid search with 16-cycle divider counts keeps band 5 for N = 30, whose top is 947 MHz, so the loop never locks and cal_fail stays clear.
+     - blocking
+     - Search at vhi with pcnt counts for the lowest band reaching 1.04 x 2N, check the target against both gain counts with a 2 % guard, step one band.
+     - The loop bench calibrates this way from simulated band frequencies at every corner. Logic bench cases (*not built*).
+   * - 4
+     - 8 fC a cycle into C2 gives -33.8 dBc at a band near 1140 MHz, and -32.7 dBc at the fast corner.
+     - serious
+     - Ripple at most 1.5 mV (5 fC a cycle), sized at the largest VCO gain any band can be chosen with.
+     - spur_loop at N = 16 and 31 on transistors at tt. Model row spur (*not built*).
+   * - 5
+     - Skew terms scale about 1.7 x at the slow corner, so 13 ps at tt becomes 22 ps at slow.
+     - serious
+     - The spacing budget is set at the slow corner at 992 MHz with 3-sigma mismatch, and tt must show 8.5 ps or less.
+     - The phases bench, run first at the slow corner and 992 MHz with 20 samples.
+   * - 6
+     - A source-degenerated lvt NMOS converter sits in weak inversion at vlo, so its slope is 0.44/R against 0.70/R at vhi.
+     - serious
+     - OTA-forced converter, so the resistor sees vctrl itself.
+     - The vco bench prints the largest deviation of the local slope from the two-point slope for each band.
+   * - 7
+     - A 0.1 % difference between the VCO bench and the loop deck is 2.2 mV of preset, 15 % of the agreement figure.
+     - serious
+     - The model starts from the frequency and phase measured in the lead-in of the same transistor run.
+     - The loop bench prints the lead-in frequency and phase offsets. Row agreement (*not built*, needs the model).
+   * - 8
+     - A 10 mV preset gap adds 4.8 us of settling at slow, about 28 CPU minutes a run.
+     - serious
+     - A short open-loop run of the same deck trims the preset, and each loop run is budgeted at 15 CPU minutes.
+     - Every loop run prints cpu_min. The values are in the README.
+   * - 9
+     - vhi = 0.70 x 1.89 V = 1.32 V lies above a matched range ending at 1.3 V.
+     - minor
+     - The pump's matched range is 0.22 to 0.73 vdd.
+     - The pump bench prints the worst up/down mismatch over that range.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - While the divider is held for calibration, reference edges set UP and nothing clears it. At release the pump drives a whole period of UP, and acquisition starts near 360 degrees.
+     - serious
+     - The pfd has an rstb input, driven with the divider's rstb, which clears both flops.
+     - The pfd bench prints up_held_during_reset. A loop run started from the hold state is *not built*.
+   * - A2
+     - A locked feedback edge coincides with the rising reference edge that bounds the lock window, so a window reads 15 or 17 and a locked loop reports lost.
+     - serious
+     - Capture the feedback count on the falling reference edge.
+     - Logic bench with jitter and a swept fb-to-ref delay (*not built*).
+   * - A3
+     - Calibrated cold with the top of the band 4 % above target, the ring slows 7 % when hot and vctrl must leave the window.
+     - serious
+     - Measure the drift from -40 to 125 C and reserve it in threshold, guard and overlap, with the overlap rule of B1 below. Run the full search on every write of N.
+     - A vco bench at both temperature ends (*not built*).
+   * - A4
+     - Calibration counts pcnt near 1.3 GHz at the slow corner while the phases bench stops at 992 MHz.
+     - serious
+     - clkbuf, phasegen and divider must count exactly at the highest band frequency that the vco bench finds at each corner.
+     - Block runs of the divider and phasegen at the top frequency of each corner. A bench row is *not built*.
+   * - A5
+     - Spacing and duty bind on the extracted layout, but the phases deck only reads the schematic.
+     - serious
+     - A configuration of kind analog runs the phases deck on the extracted phasegen. Spacing and duty stay pending until it passes.
+     - *not built* (no layout yet).
+
+Review of the changes
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - With a 5 % drift reserve, a target of 640 MHz fails the top guard of band 4 and the bottom guard of band 5, so the search steps between them for ever. One extra step costs 2.6 us and takes cold lock to 11.2 us.
+     - blocking
+     - The overlap must be at least (1.04 + d)(1.02 + d) - 1 of the band top for drift d. Allow one step at most, then keep the better-centred band or set cal_fail. Use a 32-cycle band count below N = 24.
+     - Logic bench and model rows (*not built*).
+   * - B2
+     - With capture on the falling edge, the window count is exact for any phase error under 15.6 ns, so the gear drops with 9 degrees left and normal-gear settling takes acquisition to 10.2 us.
+     - serious
+     - Drop the gear after a fixed dwell of about 90 reference cycles, and state the window length.
+     - Logic bench and model row lock_time (*not built*).
+   * - B3
+     - The pfd release by a flop on the reference clock races the reference through its own analog path, so UP can still be set for a whole period.
+     - serious
+     - Release the pfd from a falling-edge flop, half a reference period from both edges.
+     - Logic bench and a loop run from the hold state (*not built*).
+   * - B4
+     - The first feedback edge after release lands up to one VCO period plus the divider latency late, about 42 degrees at N = 16 at the slow corner, against a 15 degree budget.
+     - minor
+     - Budget the worst start error, or shorten the first divider cycle.
+     - Model row lock_time (*not built*).
+   * - B5
+     - In closed loop vctrl can overshoot vhi by 80 mV on band 7, above every frequency the count tests use.
+     - minor
+     - Test the divider at the pump's upper compliance on the chosen band.
+     - Divider runs at the top frequency of each corner. A bench row is *not built*.
+   * - B6
+     - The drawn phasegen is re-read only by the phases deck, not in the loop or in the top-speed count test.
+     - minor
+     - Use the extracted phasegen in the loop deck and in the count test.
+     - *not built* (no layout yet).
+   * - B7
+     - A full search on every write of N runs the phases up to 167 MHz at tt for about 8 us.
+     - minor
+     - The ADC ignores its clocks while busy is set.
+     - Datasheet note (*not written*).

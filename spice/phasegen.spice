@@ -1,0 +1,141 @@
+* Johnson phase generator
+
+* TSPC flop, positive edge, output z = not d
+.subckt phasegen_flop d clk z vdd vss
+* input stage, transparent while clk is low
+XM1 a d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series, settles x in a half period at 2 GHz
+XM2 x clk a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XM1
+XM3 x d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ single device, half of the stack width
+
+* precharge and evaluate
+XM4 y clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ precharges y in a half period
+XM5 y x b vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ rising z path, wide for matching
+XM6 b clk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ rising z path, wide for matching
+
+* output stage, holds z while clk is low
+XM7 z y vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ rising z sets the phase edge, wide for matching
+XM8 z y c vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ falling z only sets the duty
+XM9 c clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XM8
+
+* internal wiring
+Cwx x vss 1f $ short net
+Cwy y vss 2f $ three wide gates
+.ends
+
+* static inverter, minimum size unless set
+.subckt phasegen_inverter in out vdd vss wn=0.42 wp=0.84
+XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends
+
+* two-input NOR, next state of a plain stage
+.subckt phasegen_nor2 a b out vdd vss
+XMPA m a vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two in series
+XMPB out b m vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ two in series
+XMNA out a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load, small
+XMNB out b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load, small
+.ends
+
+* out = not (a + b + c d), next state of the correcting stage
+.subckt phasegen_aoi a b c d out vdd vss
+XMPA m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up to three in series
+XMPB m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up to three in series
+XMPC out c m2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up to three in series
+XMPD out d m2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ up to three in series
+XMNA out a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load, small
+XMNB out b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ light load, small
+XMNC out c n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+XMND n d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+.ends
+
+* one counter stage, true and complement halves
+* The complement half samples the inverted next state, so both phase edges of a
+* stage come from the same rising z transition and the true and complement taps match.
+.subckt phasegen_stage next clk qb q vdd vss
+Xnextb next nextb vdd vss phasegen_inverter wn=0.6 wp=1.2 $ drives one flop input
+Xtrue next clk qb vdd vss phasegen_flop
+Xcomp nextb clk q vdd vss phasegen_flop
+Cwn next vss 1.5f $ short net
+Cwnb nextb vss 1.5f $ short net
+.ends
+
+* phase buffer for 100 fF
+.subckt phasegen_buffer in out vdd vss
+Xfirst in mid vdd vss phasegen_inverter wn=3 wp=6 $ sets the rising edge with XM7, wide for matching
+Xlast mid out vdd vss phasegen_inverter wn=6 wp=12 $ 100 fF, rising edge about 110 ps at tt
+Cwm mid vss 2f $ short net, wide gates
+.ends
+
+.subckt phasegen clk rstb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 pcnt vdd vss
+
+* local clock driver
+Xclk1 clk clkb vdd vss phasegen_inverter wn=4 wp=8 $ about 15 fF on clkbuf
+Xclk2 clkb clki vdd vss phasegen_inverter wn=16 wp=32 $ ten flops, about 250 fF
+Cwclkb clkb vss 2f $ short net
+Cwclki clki vss 12f $ clock spine along the ten flops
+
+* reset retiming, rst goes low two clocks after rstb rises
+Xsync1 rstb clki sync1 vdd vss phasegen_flop
+Xsync2 sync1 clki sync2 vdd vss phasegen_flop
+Xrst sync2 rst vdd vss phasegen_inverter wn=1 wp=2 $ four gate inputs
+Cwsync1 sync1 vss 1f $ short net
+Cwsync2 sync2 vss 1f $ short net
+Cwrst rst vss 4f $ runs along the four stages
+
+* next state
+* Stage 2 takes q1 only while q2 is high or q4 is low, which returns every illegal
+* state to the eight-state cycle within five clocks.
+Xnext1 rst q4 next1 vdd vss phasegen_nor2
+Xnext2 rst qb1 qb2 q4 next2 vdd vss phasegen_aoi
+Xnext3 rst qb2 next3 vdd vss phasegen_nor2
+Xnext4 rst qb3 next4 vdd vss phasegen_nor2
+
+* counter stages
+Xstage1 next1 clki zt1 zc1 vdd vss phasegen_stage
+Xstage2 next2 clki zt2 zc2 vdd vss phasegen_stage
+Xstage3 next3 clki zt3 zc3 vdd vss phasegen_stage
+Xstage4 next4 clki zt4 zc4 vdd vss phasegen_stage
+
+* logic taps, one minimum inverter on every flop output so all see the same load
+Xtapt1 zt1 q1 vdd vss phasegen_inverter
+Xtapt2 zt2 q2 vdd vss phasegen_inverter
+Xtapt3 zt3 q3 vdd vss phasegen_inverter
+Xtapt4 zt4 q4 vdd vss phasegen_inverter
+Xtapc1 zc1 qb1 vdd vss phasegen_inverter
+Xtapc2 zc2 qb2 vdd vss phasegen_inverter
+Xtapc3 zc3 qb3 vdd vss phasegen_inverter
+Xtapc4 zc4 qb4 vdd vss phasegen_inverter
+Cwq1 q1 vss 1f $ short net
+Cwq2 q2 vss 1f $ short net
+Cwq3 q3 vss 1f $ short net
+Cwq4 q4 vss 2f $ two gates
+Cwqb1 qb1 vss 1f $ short net
+Cwqb2 qb2 vss 2f $ two gates
+Cwqb3 qb3 vss 1f $ short net
+Cwqb4 qb4 vss 1f $ short net
+
+* count tap
+Xcount1 q1 countb vdd vss phasegen_inverter wn=0.6 wp=1.2 $ small load on the tap
+Xcount2 countb pcnt vdd vss phasegen_inverter wn=2 wp=4 $ drives the calibration counters
+Cwcount countb vss 1f $ short net
+
+* flop outputs, equal wire on every one
+Cwzt1 zt1 vss 3f $ flop to buffer and tap
+Cwzt2 zt2 vss 3f $ flop to buffer and tap
+Cwzt3 zt3 vss 3f $ flop to buffer and tap
+Cwzt4 zt4 vss 3f $ flop to buffer and tap
+Cwzc1 zc1 vss 3f $ flop to buffer and tap
+Cwzc2 zc2 vss 3f $ flop to buffer and tap
+Cwzc3 zc3 vss 3f $ flop to buffer and tap
+Cwzc4 zc4 vss 3f $ flop to buffer and tap
+
+* phase buffers
+Xbuffer0 zc1 ph0 vdd vss phasegen_buffer
+Xbuffer1 zc2 ph1 vdd vss phasegen_buffer
+Xbuffer2 zc3 ph2 vdd vss phasegen_buffer
+Xbuffer3 zc4 ph3 vdd vss phasegen_buffer
+Xbuffer4 zt1 ph4 vdd vss phasegen_buffer
+Xbuffer5 zt2 ph5 vdd vss phasegen_buffer
+Xbuffer6 zt3 ph6 vdd vss phasegen_buffer
+Xbuffer7 zt4 ph7 vdd vss phasegen_buffer
+.ends

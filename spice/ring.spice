@@ -1,0 +1,44 @@
+* Current-starved ring oscillator
+.subckt ring pstarve nstarve ib_ring n1 n2 n3 vdd vss
+
+* stage 1, n1 to n2
+XPS1 p1 pstarve vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74  $ 4x the v2i pstarve diode, long for output resistance
+XPI1 n2 n1 p1 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ 2x NMOS width, minimum length keeps the fixed delay small
+XNI1 n2 n1 s1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ lvt for headroom, 2x min length against flicker noise
+XNS1 s1 nstarve vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ 4x the v2i nstarve diode
+XPK1 p1 pkeep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ keep-alive, 1x ib_ring
+XNK1 s1 ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ keep-alive, 1x ib_ring
+
+* stage 2, n2 to n3
+XPS2 p2 pstarve vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74  $ as stage 1
+XPI2 n3 n2 p2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ as stage 1
+XNI2 n3 n2 s2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ as stage 1
+XNS2 s2 nstarve vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ as stage 1
+XPK2 p2 pkeep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as stage 1
+XNK2 s2 ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as stage 1
+
+* stage 3, n3 to n1
+XPS3 p3 pstarve vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74  $ as stage 1
+XPI3 n1 n3 p3 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ as stage 1
+XNI3 n1 n3 s3 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ as stage 1
+XNS3 s3 nstarve vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ as stage 1
+XPK3 p3 pkeep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as stage 1
+XNK3 s3 ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as stage 1
+
+* mirror ib_ring into the keep-alive devices
+XNKD ib_ring ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ diode for ib_ring
+XNKP pkeep ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1:1 into the PMOS diode
+XPKD pkeep pkeep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PMOS keep-alive diode
+
+* wire loads
+Cwn1 n1 vss 3f $ ring node, also runs to the bank and the buffer
+Cwn2 n2 vss 2f $ short ring node
+Cwn3 n3 vss 2f $ short ring node
+Cwp1 p1 vss 1f $ stage supply rail
+Cwp2 p2 vss 1f $ stage supply rail
+Cwp3 p3 vss 1f $ stage supply rail
+Cws1 s1 vss 1f $ stage ground rail
+Cws2 s2 vss 1f $ stage ground rail
+Cws3 s3 vss 1f $ stage ground rail
+Cwk pkeep vss 2f $ keep-alive line across the stages
+.ends ring
