@@ -71,9 +71,10 @@ target=$(calc "$n * 32e6")
 step=$(calc "1 / ($n * 32e6) / 50")
 say "corner ${SIGNOFF_CORNER:-?}, vdd $vdd V, N = $n, window $vlo to $vhi V"
 
-# Sweep the VCO on transistors: every band at both window ends, or one band at five points
+# Sweep the VCO on transistors over bands and control voltages
+# The ring starts slowly at the bottom of the window, so those runs are longer.
 vco_sweep() {
-    local deck=$1 bands=$2 points=$3 band bit vctrl
+    local deck=$1 bands=$2 points=$3 t_stop=$4 t_from=$5 band bit vctrl
     {
         echo "* loop VCO counts"
         cat <<EOF
@@ -110,7 +111,7 @@ EOF
             done
             for vctrl in $points; do
                 echo "alter vctl dc = $vctrl"
-                echo "tran 5p 20n 0 10p"
+                echo "tran 5p $t_stop 0 10p"
                 echo "wrdata ${deck%.sp}_${band}_${vctrl}.txt v(clk)"
             done
         done
@@ -121,7 +122,7 @@ EOF
     run_spice "$deck"
     for band in $bands; do
         for vctrl in $points; do
-            frequency=$("$bin/leyphase" frequency "${deck%.sp}_${band}_${vctrl}.txt" 'v(clk)' 8e-9 20e-9 \
+            frequency=$("$bin/leyphase" frequency "${deck%.sp}_${band}_${vctrl}.txt" 'v(clk)' "$t_from" "$t_stop" \
                 | sed -n 's/^frequency_hz = //p')
             [ -n "$frequency" ] || fail "no VCO frequency for band $band at $vctrl V"
             echo "$band $vctrl $frequency"
@@ -129,21 +130,44 @@ EOF
     done
 }
 
-# Calibrate as the logic will: band search, gain counts, pump code and tap
-say "counting every band at vlo and vhi"
-vco_sweep counts.sp "0 1 2 3 4 5 6 7" "$vlo $vhi" > vco_table.txt
-"$bin/calibrate" vco_table.txt "$n" "$vdd" > calibration.txt || fail "calibration failed"
+# Calibrate as the logic will: band search at vhi, gain counts, pump code and tap
+say "counting every band at vhi"
+vco_sweep search.sp "0 1 2 3 4 5 6 7" "$vhi" 16e-9 8e-9 > vco_table.txt
+points=$(awk -v lo="$vlo" -v hi="$vhi" 'BEGIN { for (k = 0; k < 5; k++) printf "%.4f ", lo + k * (hi - lo) / 4 }')
+swept=""
+for attempt in 1 2 3; do
+    status=0
+    "$bin/calibrate" vco_table.txt "$n" "$vdd" > calibration.txt || status=$?
+    [ "$status" = 3 ] || break
+    need=$(figure need_band calibration.txt)
+    say "sweeping band $need over the window"
+    vco_sweep "band$need.sp" "$need" "$points" 30e-9 18e-9 > "band$need.txt"
+    awk 'NR > 1 && $3 <= last { bad = 1 } { last = $3 } END { exit bad }' "band$need.txt" \
+        || fail "band $need does not rise with vctrl: $(tr '\n' ' ' < "band$need.txt")"
+    cat "band$need.txt" >> vco_table.txt
+    swept="$swept band$need"
+done
+[ "$status" = 0 ] || fail "calibration failed"
 band=$(figure band calibration.txt)
 icp=$(figure icp calibration.txt)
 tap=$(figure tap calibration.txt)
-v_start=$(figure v_target calibration.txt)
 kvco=$(figure kvco_mhz_per_v calibration.txt)
 [ "$(figure cal_fail calibration.txt)" = 0 ] || fail "calibration can't reach N = $n at this corner"
+
+# Start the preset where the swept band crosses the target, with the local slope for the trim
+read -r v_start kvco_local < <(awk -v f="$target" '
+    { volts[NR] = $2; hertz[NR] = $3 }
+    END { for (k = 1; k < NR; k++) if (f >= hertz[k] && f <= hertz[k + 1]) {
+              slope = (hertz[k + 1] - hertz[k]) / (volts[k + 1] - volts[k])
+              printf "%.5f %.6e\n", volts[k] + (f - hertz[k]) / slope, slope; exit } }' "band$band.txt")
+[ -n "$v_start" ] || fail "the target lies outside the swept band $band"
 say "band $band, pump code $icp, tap $tap, start $v_start V, Kvco $kvco MHz/V"
 
 # Write a loop deck; the enable time is past the end for an open-loop run
 loop_deck() {
-    local deck=$1 route=$2 v_preset=$3 t_ref0=$4 t_enable=$5 t_stop=$6 t_div=$7
+    local deck=$1 route=$2 v_preset=$3 t_ref0=$4 t_enable=$5 t_stop=$6 t_div=$7 step=$step
+    # Step the behavioural route as at 512 MHz, because its clock edges are breakpoints of their own
+    [ "$route" = behavioural ] && step=$(calc "1 / (16 * 32e6) / 50")
     {
         echo "* loop run"
         echo ".include $header"
@@ -194,6 +218,10 @@ EOF
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+EOF
+        # Keep the analog truncation tolerance, which XSPICE would cut to 1 and so slow the run
+        [ "$route" = behavioural ] && echo "set xtrtol=7"
+        cat <<EOF
 tran $step $t_stop 0 $step
 wrdata ${deck%.sp}.txt v(ref) v(fb) v(clk) v(vctrl) i(vsupply)
 quit
@@ -212,13 +240,12 @@ f_trim=$("$bin/leyphase" frequency trim.txt 'v(clk)' 40e-9 80e-9 | sed -n 's/^fr
 [ -n "$f_trim" ] || fail "no frequency in the trim run"
 t_fb=$("$bin/leyphase" first-edge trim.txt 'v(fb)' "$t_div" 80e-9 | sed -n 's/^edge_s = //p')
 [ -n "$t_fb" ] || fail "no feedback edge in the trim run"
-v_trim=$(calc "$v_start + ($target - $f_trim) / ($kvco * 1e6)")
+v_trim=$(calc "$v_start + ($target - $f_trim) / $kvco_local")
 say "open loop at $v_start V runs at $f_trim Hz, preset trimmed to $v_trim V, first fb edge at $t_fb s"
 
-# Fit the behavioural VCO to five points of the band, shifted onto the trim run
-say "sweeping band $band for the behavioural fit"
-points=$(awk -v lo="$vlo" -v hi="$vhi" 'BEGIN { for (k = 0; k < 5; k++) printf "%.4f ", lo + k * (hi - lo) / 4 }')
-vco_sweep fit.sp "$band" "$points" > fit_table.txt
+# Fit the behavioural VCO to the five points of the band, shifted onto the trim run
+[ -s "band$band.txt" ] || fail "band $band was not swept"
+cp "band$band.txt" fit_table.txt
 f_fit_start=$(awk -v v="$v_start" '
     { volts[NR] = $2; hertz[NR] = $3 }
     END { for (k = 1; k < NR; k++) if (v >= volts[k] && v <= volts[k + 1]) {
@@ -234,19 +261,19 @@ t_div_settle=5e-9
 say "settling run, behavioural VCO and dividers"
 loop_deck settle_probe.sp behavioural "$v_trim" 10e-9 1 60e-9 "$t_div_settle"
 run_spice settle_probe.sp
-t_fb_settle=$("$bin/leyphase" first-edge settle_probe.txt 'v(fb)' 1e-9 60e-9 | sed -n 's/^edge_s = //p')
+t_fb_settle=$("$bin/leyphase" first-edge settle_probe.txt 'v(fb)' "$t_div_settle" 60e-9 | sed -n 's/^edge_s = //p')
 [ -n "$t_fb_settle" ] || fail "no feedback edge in the behavioural probe run"
 t_lead=$(calc "$t_fb_settle - 1e-9")
 t_ref0=$(calc "$t_lead - int(($t_lead - 2e-9) / $tref) * $tref")
 t_enable=$(calc "$t_lead + 4 * $tref - 5e-9")
-t_stop=$(calc "$t_enable + 3.0e-6")
+t_stop=$(calc "$t_enable + 1.6e-6")
 loop_deck settle.sp behavioural "$v_trim" "$t_ref0" "$t_enable" "$t_stop" "$t_div_settle"
 run_spice settle.sp
 
 # Judge lock, lead-in and spur on the settling run
 t_last=$(calc "$t_stop - 32 * $tref - 1e-9")
 "$bin/leyphase" frequency settle.txt 'v(fb)' "$t_div_settle" "$t_enable" > leadin_frequency.txt || fail "no lead-in frequency"
-"$bin/leyphase" phase-error settle.txt 'v(ref)' 'v(fb)' 2e-9 "$t_enable" > leadin_error.txt || fail "no lead-in phase"
+"$bin/leyphase" phase-error settle.txt 'v(ref)' 'v(fb)' 2e-9 "$t_enable" 87e-12 1 > leadin_error.txt || fail "no lead-in phase"
 "$bin/leyphase" phase-error settle.txt 'v(ref)' 'v(fb)' "$t_enable" "$t_stop" 87e-12 32 > settle_lock.txt \
     || fail "no phase error in the settling run"
 "$bin/leyphase" spur settle.txt 'v(clk)' 32e6 "$t_last" "$(calc "$t_last + 32 * $tref")" > spur.txt || fail "no spur"
@@ -293,7 +320,7 @@ echo "icp_code = $icp"
 echo "tap = $tap"
 echo "preset_trim_mv = $(calc "($v_trim - $v_start) * 1e3")"
 total=0
-for part in counts trim fit settle_probe settle closed; do
+for part in search $swept trim settle_probe settle closed; do
     echo "${part}_cpu_min = $(calc "$(cat "$part.cpu") / 60")"
     total=$(calc "$total + $(cat "$part.cpu")")
 done

@@ -1,36 +1,88 @@
-* Binary MIM bank on one ring node
+* Thermometer-decoded MIM bank on one ring node
 .subckt capbank node band2 band1 band0 vdd vss
 
-* invert the band bits, a low bit connects its capacitors
-XPB2 sel2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static select, minimum
-XNB2 sel2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ static select, minimum
-XPB1 sel1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static select, minimum
-XNB1 sel1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ static select, minimum
-XPB0 sel0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static select, minimum
-XNB0 sel0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ static select, minimum
+* Unit j is switched in for every band below j. The loaded node stops swinging fully, so the frequency
+* falls only as about C^-0.25 and the units grow geometrically to space the band tops evenly.
 
-* preload the node
-XCF node vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ preload, about 10 fF
+* decode band 0, NOR3
+XP1A p1a band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static decode, minimum
+XP1B p1b band1 p1a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static decode, minimum
+XP1C c1 band0 p1b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static decode, minimum
+XN1A c1 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ static decode, minimum
+XN1B c1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ static decode, minimum
+XN1C c1 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ static decode, minimum
 
-* bit 2, four units
-XC2A node bot2 sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7 $ unit of about 280 fF
-XC2B node bot2 sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7 $ unit
-XC2C node bot2 sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7 $ unit
-XC2D node bot2 sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7 $ unit
-XS2 bot2 sel2 vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9  $ 4x the unit switch
+* decode band < 2, NOR2
+XP2A p2a band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static decode, minimum
+XP2B c2 band1 p2a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static decode, minimum
+XN2A c2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ static decode, minimum
+XN2B c2 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ static decode, minimum
 
-* bit 1, two units
-XC1A node bot1 sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7 $ unit
-XC1B node bot1 sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7 $ unit
-XS1 bot1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74  $ 2x the unit switch
+* decode band < 3, AOI21
+XP3A p3a band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static decode, minimum
+XP3B c3 band1 p3a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static decode, minimum
+XP3C c3 band0 p3a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static decode, minimum
+XN3A c3 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ static decode, minimum
+XN3B c3 band1 n3b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ static decode, minimum
+XN3C n3b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ static decode, minimum
 
-* bit 0, one unit
-XC0A node bot0 sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7 $ unit
-XS0 bot0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ about 0.15 kOhm, well under the stage delay with 280 fF
+* decode band < 4, inverter
+XP4 c4 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static decode, minimum
+XN4 c4 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ static decode, minimum
+
+* decode band < 5, OAI21
+XP5A c5 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static decode, minimum
+XP5B p5b band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static decode, minimum
+XP5C c5 band0 p5b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static decode, minimum
+XN5A c5 band2 n5a vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ static decode, minimum
+XN5B n5a band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ static decode, minimum
+XN5C n5a band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ static decode, minimum
+
+* decode band < 6, NAND2
+XP6A c6 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static decode, minimum
+XP6B c6 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static decode, minimum
+XN6A c6 band2 n6a vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ static decode, minimum
+XN6B n6a band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ static decode, minimum
+
+* decode band < 7, NAND3
+XP7A c7 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static decode, minimum
+XP7B c7 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static decode, minimum
+XP7C c7 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static decode, minimum
+XN7A c7 band2 n7a vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ static decode, minimum
+XN7B n7a band1 n7b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ static decode, minimum
+XN7C n7b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ static decode, minimum
+
+* switch the units to vss
+* Each switch is sized for 45 ps or less with its unit, from about 1 kOhm um in triode.
+XC1 node b1 sky130_fd_pr__cap_mim_m3_1 w=40.47 l=40.47 $ about 3300 fF, step from band 1 to band 0
+XS1 b1 c1 vss vss sky130_fd_pr__nfet_01v8 w=77 l=0.15 nf=4 ad=11.16 as=16.75 pd=78.16 ps=117.2  $ about 13 Ohm, 43 ps with its unit
+XC2 node b2 sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85 $ about 1800 fF, step from band 2 to band 1
+XS2 b2 c2 vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74  $ about 23 Ohm, 41 ps with its unit
+XC3 node b3 sky130_fd_pr__cap_mim_m3_1 w=23.83 l=23.83 $ about 1150 fF, step from band 3 to band 2
+XS3 b3 c3 vss vss sky130_fd_pr__nfet_01v8 w=29 l=0.15 nf=4 ad=4.205 as=6.308 pd=30.16 ps=45.24  $ about 34 Ohm, 39 ps with its unit
+XC4 node b4 sky130_fd_pr__cap_mim_m3_1 w=18.82 l=18.82 $ about 720 fF, step from band 4 to band 3
+XS4 b4 c4 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ about 50 Ohm, 36 ps with its unit
+XC5 node b5 sky130_fd_pr__cap_mim_m3_1 w=15.02 l=15.02 $ about 460 fF, step from band 5 to band 4
+XS5 b5 c5 vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16  $ about 71 Ohm, 33 ps with its unit
+XC6 node b6 sky130_fd_pr__cap_mim_m3_1 w=11.68 l=11.68 $ about 280 fF, step from band 6 to band 5
+XS6 b6 c6 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ about 100 Ohm, 28 ps with its unit
+XC7 node b7 sky130_fd_pr__cap_mim_m3_1 w=7.91 l=7.91 $ about 130 fF, step from band 7 to band 6
+XS7 b7 c7 vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16  $ about 143 Ohm, 19 ps with its unit
 
 * wire loads
-Cwb2 bot2 vss 2f $ bottom plates and switch of bit 2
-Cwb1 bot1 vss 1f $ bottom plates and switch of bit 1
-Cwb0 bot0 vss 1f $ bottom plate and switch of bit 0
-Cwnode node vss 3f $ top plates spread along the bank
+Cwb1 b1 vss 1f $ bottom plate to switch 1
+Cwb2 b2 vss 1f $ bottom plate to switch 2
+Cwb3 b3 vss 1f $ bottom plate to switch 3
+Cwb4 b4 vss 1f $ bottom plate to switch 4
+Cwb5 b5 vss 1f $ bottom plate to switch 5
+Cwb6 b6 vss 1f $ bottom plate to switch 6
+Cwb7 b7 vss 1f $ bottom plate to switch 7
+Cwc1 c1 vss 1f $ decode line 1
+Cwc2 c2 vss 1f $ decode line 2
+Cwc3 c3 vss 1f $ decode line 3
+Cwc4 c4 vss 1f $ decode line 4
+Cwc5 c5 vss 1f $ decode line 5
+Cwc6 c6 vss 1f $ decode line 6
+Cwc7 c7 vss 1f $ decode line 7
+Cwnode node vss 10f $ top plates spread over about 150 um
 .ends capbank

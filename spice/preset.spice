@@ -1,52 +1,39 @@
 * Control voltage preset
 
 * decoder gates
-* minimum size except the driver, which loads up to 1.3 pF of switch gate
 .subckt preset_inv a y vdd vss
-XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum
+XMn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 .ends
 
 .subckt preset_drv a y vdd vss
-XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 to 2 pF of switch gate in a few ns
+XMn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 to 2 pF of switch gate in a few ns
 .ends
 
 .subckt preset_nor2 a b y vdd vss
-XMpa m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMpb y b m1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpa m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30 $ stacked pair, 0.4 pF of switch gate
+XMpb y b m1 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30 $ stacked pair, 0.4 pF of switch gate
+XMna y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pulls down 0.4 pF of switch gate
+XMnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pulls down 0.4 pF of switch gate
 .ends
 
 .subckt preset_nor3 a b c y vdd vss
-XMpa m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
-XMpb m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
-XMpc y c m2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
-XMna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpa m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ stack of three, one switch gate to drive
+XMpb m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ stack of three, one switch gate to drive
+XMpc y c m2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ stack of three, one switch gate to drive
+XMna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+XMnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 .ends
 
 .subckt preset_nand3 a b c y vdd vss
-XMpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMna y a m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
-XMnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
-XMnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
-.ends
-
-* one tap: select gate and switch onto vint
-* lvt switch for under 0.2 kOhm over the window at ss and -40 C, so vint (50 pF) settles in 0.3 us
-* lvt is safe off because both ends stay inside the window while hold is low
-.subckt preset_tap lo hi hold tap vint vdd vss
-Xsel lo hi hold selb vdd vss preset_nand3
-Xdrv selb sel vdd vss preset_drv
-XMn tap sel vint vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.70 as=8.70 pd=60.58 ps=60.58
-XMp tap selb vint vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.40 as=17.40 pd=120.58 ps=120.58
-Cwsel sel vss 2f
-Cwselb selb vss 2f
+XMpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ 0.4 pF of PMOS switch gate
+XMpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ 0.4 pF of PMOS switch gate
+XMpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ 0.4 pF of PMOS switch gate
+XMna y a m1 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ stack of three, 0.4 pF
+XMnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ stack of three, 0.4 pF
+XMnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ stack of three, 0.4 pF
 .ends
 
 .subckt preset hold tap4 tap3 tap2 tap1 tap0 vctrl vint vir vdd vss
@@ -64,130 +51,175 @@ XRv7 v8 v7 vss sky130_fd_pr__res_high_po w=1.41 l=22.7
 XRv8 v9 v8 vss sky130_fd_pr__res_high_po w=1.41 l=22.7
 XRv9 vdd v9 vss sky130_fd_pr__res_high_po w=1.41 l=22.7
 
-* tap string switches, on only while hold is high
-* each about 1 % of the 2 kOhm string, and their drop is taken out of the end resistors
-* L=0.5 because at L=0.15 the top switch leaks enough at ff and 125 C to float the string near vdd, and the tap switches then leak 0.4 uA into vint
+* hold and its delayed copies
+* the string switches take the delayed pair, so the bus switch is open before the string parks at the fall of hold
 Xholdb hold holdb vdd vss preset_drv
-XMtop stop holdb vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.5 ad=87.00 as=87.00 pd=600.58 ps=600.58
-XMbot sbot hold vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 ad=34.80 as=34.80 pd=240.58 ps=240.58
+Xholdd holdb holdd vdd vss preset_drv
+Xholddb holdd holddb vdd vss preset_drv
+
+* tap string power, on only while hold is high
+* L=0.5 keeps the off switches from leaking enough to float the parked string
+XMtop stop holddb vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=0.5 ad=121.8 as=121.8 pd=840.58 ps=840.58  $ about 1 % of the string, taken out of the top resistor
+XMbot sbot holdd vss vss sky130_fd_pr__nfet_01v8 w=168 l=0.5 ad=48.72 as=48.72 pd=336.58 ps=336.58  $ about 1 % of the string, taken out of the bottom resistor
 
 * park the idle string at 0.5 vdd
-* this keeps every tap switch reverse biased (|Vgs| above 0.4 V) while hold is low, whatever the level of vint
-XMpark sbot holdb v5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpark sbot holddb v5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ only holds the idle string
 
 * tap string, 0.25 vdd to 0.70 vdd in 31 steps
-* a step is five parallel w=5.73 l=1.28 strips (29 Ohm), low enough for the 50 pF settling
+* a step is seven parallel w=5.73 l=1.28 strips (21 Ohm, 1.43 kOhm in all), which leaves most of the settling budget to the two switch levels
 * the end resistors are 17.2 and 20.7 steps less the switch resistance
-XRbot1 t0 sbot vss sky130_fd_pr__res_high_po w=5.73 l=15.96
-XRbot2 t0 sbot vss sky130_fd_pr__res_high_po w=5.73 l=15.96
-XRs0 t1 t0 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs1 t2 t1 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs2 t3 t2 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs3 t4 t3 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs4 t5 t4 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs5 t6 t5 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs6 t7 t6 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs7 t8 t7 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs8 t9 t8 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs9 t10 t9 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs10 t11 t10 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs11 t12 t11 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs12 t13 t12 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs13 t14 t13 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs14 t15 t14 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs15 t16 t15 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs16 t17 t16 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs17 t18 t17 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs18 t19 t18 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs19 t20 t19 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs20 t21 t20 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs21 t22 t21 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs22 t23 t22 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs23 t24 t23 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs24 t25 t24 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs25 t26 t25 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs26 t27 t26 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs27 t28 t27 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs28 t29 t28 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs29 t30 t29 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRs30 t31 t30 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=5
-XRtop1 stop t31 vss sky130_fd_pr__res_high_po w=5.73 l=19.07
-XRtop2 stop t31 vss sky130_fd_pr__res_high_po w=5.73 l=19.07
+XRbot1 t0 sbot vss sky130_fd_pr__res_high_po w=5.73 l=17.19
+XRbot2 t0 sbot vss sky130_fd_pr__res_high_po w=5.73 l=17.19
+XRbot3 t0 sbot vss sky130_fd_pr__res_high_po w=5.73 l=17.19
+XRs0 t1 t0 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs1 t2 t1 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs2 t3 t2 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs3 t4 t3 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs4 t5 t4 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs5 t6 t5 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs6 t7 t6 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs7 t8 t7 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs8 t9 t8 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs9 t10 t9 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs10 t11 t10 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs11 t12 t11 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs12 t13 t12 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs13 t14 t13 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs14 t15 t14 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs15 t16 t15 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs16 t17 t16 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs17 t18 t17 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs18 t19 t18 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs19 t20 t19 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs20 t21 t20 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs21 t22 t21 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs22 t23 t22 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs23 t24 t23 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs24 t25 t24 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs25 t26 t25 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs26 t27 t26 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs27 t28 t27 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs28 t29 t28 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs29 t30 t29 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRs30 t31 t30 vss sky130_fd_pr__res_high_po w=5.73 l=1.28 m=7
+XRtop1 stop t31 vss sky130_fd_pr__res_high_po w=5.73 l=20.52
+XRtop2 stop t31 vss sky130_fd_pr__res_high_po w=5.73 l=20.52
+XRtop3 stop t31 vss sky130_fd_pr__res_high_po w=5.73 l=20.52
 
-* predecode
-Xb0 tap0 tap0b vdd vss preset_inv
-Xb1 tap1 tap1b vdd vss preset_inv
-Xb2 tap2 tap2b vdd vss preset_inv
-Xb3 tap3 tap3b vdd vss preset_inv
-Xb4 tap4 tap4b vdd vss preset_inv
+* predecode tap1 and tap0 into four lines and their complements
+Xinv0 tap0 tap0b vdd vss preset_inv
+Xinv1 tap1 tap1b vdd vss preset_inv
 Xlo0 tap1 tap0 lo0 vdd vss preset_nor2
 Xlo1 tap1 tap0b lo1 vdd vss preset_nor2
 Xlo2 tap1b tap0 lo2 vdd vss preset_nor2
 Xlo3 tap1b tap0b lo3 vdd vss preset_nor2
+Xlob0 lo0 lob0 vdd vss preset_drv
+Xlob1 lo1 lob1 vdd vss preset_drv
+Xlob2 lo2 lob2 vdd vss preset_drv
+Xlob3 lo3 lob3 vdd vss preset_drv
+
+* decode tap4 to tap2 into eight group lines
+Xinv2 tap2 tap2b vdd vss preset_inv
+Xinv3 tap3 tap3b vdd vss preset_inv
 Xhi0 tap4 tap3 tap2 hi0 vdd vss preset_nor3
 Xhi1 tap4 tap3 tap2b hi1 vdd vss preset_nor3
 Xhi2 tap4 tap3b tap2 hi2 vdd vss preset_nor3
 Xhi3 tap4 tap3b tap2b hi3 vdd vss preset_nor3
-Xhi4 tap4b tap3 tap2 hi4 vdd vss preset_nor3
-Xhi5 tap4b tap3 tap2b hi5 vdd vss preset_nor3
-Xhi6 tap4b tap3b tap2 hi6 vdd vss preset_nor3
-Xhi7 tap4b tap3b tap2b hi7 vdd vss preset_nor3
+Xhib4 tap4 tap3b tap2b hib4 vdd vss preset_nand3
+Xhib5 tap4 tap3b tap2 hib5 vdd vss preset_nand3
+Xhib6 tap4 tap3 tap2b hib6 vdd vss preset_nand3
+Xhib7 tap4 tap3 tap2 hib7 vdd vss preset_nand3
+Xhi4 hib4 hi4 vdd vss preset_inv
+Xhi5 hib5 hi5 vdd vss preset_inv
 
-* tap selects and switches onto vint
-Xt0 lo0 hi0 hold t0 vint vdd vss preset_tap
-Xt1 lo1 hi0 hold t1 vint vdd vss preset_tap
-Xt2 lo2 hi0 hold t2 vint vdd vss preset_tap
-Xt3 lo3 hi0 hold t3 vint vdd vss preset_tap
-Xt4 lo0 hi1 hold t4 vint vdd vss preset_tap
-Xt5 lo1 hi1 hold t5 vint vdd vss preset_tap
-Xt6 lo2 hi1 hold t6 vint vdd vss preset_tap
-Xt7 lo3 hi1 hold t7 vint vdd vss preset_tap
-Xt8 lo0 hi2 hold t8 vint vdd vss preset_tap
-Xt9 lo1 hi2 hold t9 vint vdd vss preset_tap
-Xt10 lo2 hi2 hold t10 vint vdd vss preset_tap
-Xt11 lo3 hi2 hold t11 vint vdd vss preset_tap
-Xt12 lo0 hi3 hold t12 vint vdd vss preset_tap
-Xt13 lo1 hi3 hold t13 vint vdd vss preset_tap
-Xt14 lo2 hi3 hold t14 vint vdd vss preset_tap
-Xt15 lo3 hi3 hold t15 vint vdd vss preset_tap
-Xt16 lo0 hi4 hold t16 vint vdd vss preset_tap
-Xt17 lo1 hi4 hold t17 vint vdd vss preset_tap
-Xt18 lo2 hi4 hold t18 vint vdd vss preset_tap
-Xt19 lo3 hi4 hold t19 vint vdd vss preset_tap
-Xt20 lo0 hi5 hold t20 vint vdd vss preset_tap
-Xt21 lo1 hi5 hold t21 vint vdd vss preset_tap
-Xt22 lo2 hi5 hold t22 vint vdd vss preset_tap
-Xt23 lo3 hi5 hold t23 vint vdd vss preset_tap
-Xt24 lo0 hi6 hold t24 vint vdd vss preset_tap
-Xt25 lo1 hi6 hold t25 vint vdd vss preset_tap
-Xt26 lo2 hi6 hold t26 vint vdd vss preset_tap
-Xt27 lo3 hi6 hold t27 vint vdd vss preset_tap
-Xt28 lo0 hi7 hold t28 vint vdd vss preset_tap
-Xt29 lo1 hi7 hold t29 vint vdd vss preset_tap
-Xt30 lo2 hi7 hold t30 vint vdd vss preset_tap
-Xt31 lo3 hi7 hold t31 vint vdd vss preset_tap
+* first level, taps onto eight group nodes
+* NMOS alone up to tap 15 and PMOS alone from tap 24, with both in between, where neither conducts well at slow
+* lvt is safe off here because every switch terminal stays inside the window while hold is low
+XMn0 t0 lo0 grp0 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt, about 0.12 kOhm at 0.47 vdd at slow
+XMn1 t1 lo1 grp0 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt, about 0.12 kOhm at 0.47 vdd at slow
+XMn2 t2 lo2 grp0 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt, about 0.12 kOhm at 0.47 vdd at slow
+XMn3 t3 lo3 grp0 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt, about 0.12 kOhm at 0.47 vdd at slow
+XMn4 t4 lo0 grp1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt, about 0.12 kOhm at 0.47 vdd at slow
+XMn5 t5 lo1 grp1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt, about 0.12 kOhm at 0.47 vdd at slow
+XMn6 t6 lo2 grp1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt, about 0.12 kOhm at 0.47 vdd at slow
+XMn7 t7 lo3 grp1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt, about 0.12 kOhm at 0.47 vdd at slow
+XMn8 t8 lo0 grp2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt, about 0.12 kOhm at 0.47 vdd at slow
+XMn9 t9 lo1 grp2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt, about 0.12 kOhm at 0.47 vdd at slow
+XMn10 t10 lo2 grp2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt, about 0.12 kOhm at 0.47 vdd at slow
+XMn11 t11 lo3 grp2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt, about 0.12 kOhm at 0.47 vdd at slow
+XMn12 t12 lo0 grp3 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt, about 0.12 kOhm at 0.47 vdd at slow
+XMn13 t13 lo1 grp3 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt, about 0.12 kOhm at 0.47 vdd at slow
+XMn14 t14 lo2 grp3 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt, about 0.12 kOhm at 0.47 vdd at slow
+XMn15 t15 lo3 grp3 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt, about 0.12 kOhm at 0.47 vdd at slow
+XMn16 t16 lo0 grp4 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ NMOS half of the pair, lvt
+XMp16 t16 lob0 grp4 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ with the NMOS under 0.15 kOhm from 0.48 to 0.58 vdd at slow
+XMn17 t17 lo1 grp4 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ NMOS half of the pair, lvt
+XMp17 t17 lob1 grp4 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ with the NMOS under 0.15 kOhm from 0.48 to 0.58 vdd at slow
+XMn18 t18 lo2 grp4 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ NMOS half of the pair, lvt
+XMp18 t18 lob2 grp4 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ with the NMOS under 0.15 kOhm from 0.48 to 0.58 vdd at slow
+XMn19 t19 lo3 grp4 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ NMOS half of the pair, lvt
+XMp19 t19 lob3 grp4 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ with the NMOS under 0.15 kOhm from 0.48 to 0.58 vdd at slow
+XMn20 t20 lo0 grp5 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ NMOS half of the pair, lvt
+XMp20 t20 lob0 grp5 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ with the NMOS under 0.15 kOhm from 0.48 to 0.58 vdd at slow
+XMn21 t21 lo1 grp5 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ NMOS half of the pair, lvt
+XMp21 t21 lob1 grp5 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ with the NMOS under 0.15 kOhm from 0.48 to 0.58 vdd at slow
+XMn22 t22 lo2 grp5 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ NMOS half of the pair, lvt
+XMp22 t22 lob2 grp5 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ with the NMOS under 0.15 kOhm from 0.48 to 0.58 vdd at slow
+XMn23 t23 lo3 grp5 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ NMOS half of the pair, lvt
+XMp23 t23 lob3 grp5 vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ with the NMOS under 0.15 kOhm from 0.48 to 0.58 vdd at slow
+XMp24 t24 lob0 grp6 vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ about 0.1 kOhm at 0.58 vdd at slow
+XMp25 t25 lob1 grp6 vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ about 0.1 kOhm at 0.58 vdd at slow
+XMp26 t26 lob2 grp6 vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ about 0.1 kOhm at 0.58 vdd at slow
+XMp27 t27 lob3 grp6 vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ about 0.1 kOhm at 0.58 vdd at slow
+XMp28 t28 lob0 grp7 vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ about 0.1 kOhm at 0.58 vdd at slow
+XMp29 t29 lob1 grp7 vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ about 0.1 kOhm at 0.58 vdd at slow
+XMp30 t30 lob2 grp7 vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ about 0.1 kOhm at 0.58 vdd at slow
+XMp31 t31 lob3 grp7 vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ about 0.1 kOhm at 0.58 vdd at slow
+
+* second level, group nodes onto the bus, typed as the first level
+XMgn0 grp0 hi0 bus vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ as the first level
+XMgn1 grp1 hi1 bus vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ as the first level
+XMgn2 grp2 hi2 bus vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ as the first level
+XMgn3 grp3 hi3 bus vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ as the first level
+XMgn4 grp4 hi4 bus vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ as the first level
+XMgp4 grp4 hib4 bus vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ as the first level
+XMgn5 grp5 hi5 bus vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ as the first level
+XMgp5 grp5 hib5 bus vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ as the first level
+XMgp6 grp6 hib6 bus vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ as the first level
+XMgp7 grp7 hib7 bus vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ as the first level
+
+* bus onto vint while hold is high
+* the decoders stay live while hold is low, so the bus and group nodes rest on the parked string and stay still
+XMhn bus hold vint vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ under 70 Ohm over the window at slow
+XMhp bus holdb vint vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 ad=46.4 as=46.4 pd=320.58 ps=320.58  $ under 70 Ohm over the window at slow
 
 * vint onto vctrl while hold is high
-* small, vctrl carries only 1 pF
-XMcn vint hold vctrl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMcp vint holdb vctrl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcn vint hold vctrl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small, vctrl carries only 1 pF
+XMcp vint holdb vctrl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ small, vctrl carries only 1 pF
 
-* wire loads
+* estimated wire loads, the group nodes and the bus run along their switch columns
 Cwvir vir vss 2f
 Cwholdb holdb vss 5f
+Cwholdd holdd vss 5f
+Cwholddb holddb vss 5f
 Cwstop stop vss 3f
 Cwsbot sbot vss 3f
 Cwlo0 lo0 vss 5f
 Cwlo1 lo1 vss 5f
 Cwlo2 lo2 vss 5f
 Cwlo3 lo3 vss 5f
-Cwhi0 hi0 vss 3f
-Cwhi1 hi1 vss 3f
-Cwhi2 hi2 vss 3f
-Cwhi3 hi3 vss 3f
-Cwhi4 hi4 vss 3f
-Cwhi5 hi5 vss 3f
-Cwhi6 hi6 vss 3f
-Cwhi7 hi7 vss 3f
+Cwlob0 lob0 vss 5f
+Cwlob1 lob1 vss 5f
+Cwlob2 lob2 vss 5f
+Cwlob3 lob3 vss 5f
+Cwgrp0 grp0 vss 5f
+Cwgrp1 grp1 vss 5f
+Cwgrp2 grp2 vss 5f
+Cwgrp3 grp3 vss 5f
+Cwgrp4 grp4 vss 5f
+Cwgrp5 grp5 vss 5f
+Cwgrp6 grp6 vss 5f
+Cwgrp7 grp7 vss 5f
+Cwbus bus vss 10f
 Cwvint vint vss 20f
 .ends

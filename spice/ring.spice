@@ -18,10 +18,11 @@ XPK2 p2 pkeep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 XNK2 s2 ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as stage 1
 
 * stage 3, n3 to n1
-XPS3 p3 pstarve vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74  $ as stage 1
-XPI3 n1 n3 p3 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ as stage 1
-XNI3 n1 n3 s3 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ as stage 1
-XNS3 s3 nstarve vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ as stage 1
+* Stage 3 carries three times the starve current so that n1 still swings fully in the top bands.
+XPS3 p3 pstarve vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=0.5 nf=12 ad=10.44 as=11.31 pd=75.48 ps=87.0  $ 3x stage 1, full swing into the bank
+XPI3 n1 n3 p3 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74  $ 2x stage 1, passes the 3x starve current
+XNI3 n1 n3 s3 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=4 ad=1.74 as=2.61 pd=12.58 ps=18.87  $ 2x stage 1, passes the 3x starve current
+XNS3 s3 nstarve vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32  $ 3x stage 1, full swing into the bank
 XPK3 p3 pkeep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as stage 1
 XNK3 s3 ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as stage 1
 
@@ -31,7 +32,7 @@ XNKP pkeep ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.
 XPKD pkeep pkeep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PMOS keep-alive diode
 
 * wire loads
-Cwn1 n1 vss 3f $ ring node, also runs to the bank and the buffer
+Cwn1 n1 vss 3f $ ring node, also runs to the bank
 Cwn2 n2 vss 2f $ short ring node
 Cwn3 n3 vss 2f $ short ring node
 Cwp1 p1 vss 1f $ stage supply rail

@@ -23,15 +23,15 @@ XNB g o vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 
 XPG g g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74  $ diode, 1:1 with XPO
 
 * force vctrl across the resistor and copy the current
-XPO x g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74  $ carries vctrl/R, up to 90 uA, lvt and wide to stay saturated at the top of the window
-XR x vss vss sky130_fd_pr__res_high_po w=1.41 l=68 $ about 16 kOhm, sets the gain
+XPO x g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74  $ carries vctrl/R, up to 80 uA at fast, lvt and wide to stay saturated at the top of the window
+XR x vss vss sky130_fd_pr__res_high_po w=1.41 l=85 $ about 20 kOhm, sets the gain for a band span near 35 % of its centre
 XPC nstarve g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74  $ copy of XPO into the starve diode
 
 * add the floor current
 XNF ib_v2i ib_v2i vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode for ib_v2i
-XNF2 f ib_v2i vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18  $ 0.9x, trims the floor to 9 uA
-XPF f f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ diode
-XPF2 nstarve f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1:1 into the starve diode
+XNF2 f ib_v2i vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 3x, a 30 uA floor narrows each band
+XPF f f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ diode, wide for the 30 uA floor
+XPF2 nstarve f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 1:1 into the starve diode
 
 * build the starve gate lines
 XND nstarve nstarve vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1:4 to the ring NMOS

@@ -56,13 +56,16 @@ Table read_table(const std::string& path, double vdd)
         if (std::fabs(vctrl - table.vlo) < 1e-3) { end.low_hz = frequency; end.has_low = true; }
         else if (std::fabs(vctrl - table.vhi) < 1e-3) { end.high_hz = frequency; end.has_high = true; }
     }
-    for (int band = 0; band < bands; ++band) {
-        const BandEnds& end = table.ends[band];
-        if (!end.has_low || !end.has_high)
-            throw std::runtime_error(path + ": band " + std::to_string(band) + " lacks a count at vlo or vhi");
-    }
+    for (int band = 0; band < bands; ++band)
+        if (!table.ends[band].has_high)
+            throw std::runtime_error(path + ": band " + std::to_string(band) + " lacks a count at vhi");
     return table;
 }
+
+// Thrown when a band's count at vlo has not been measured yet
+struct MissingBand {
+    int band;
+};
 
 // pcnt rising edges in 16 reference cycles
 long search_count(double vco_hz) { return static_cast<long>(std::floor(vco_hz / 8.0 * 16.0 / reference_hz)); }
@@ -75,7 +78,9 @@ long gain_count(double vco_hz) { return static_cast<long>(std::floor(vco_hz / 4.
 int main(int argc, char** argv)
 {
     if (argc != 4) {
-        std::fprintf(stderr, "usage: calibrate TABLE N VDD\n");
+        std::fprintf(stderr, "usage: calibrate TABLE N VDD\n"
+                             "TABLE rows are: band vctrl frequency. Every band needs vhi; exit status 3 with\n"
+                             "need_band = B asks for band B at vlo.\n");
         return 2;
     }
     try {
@@ -99,6 +104,7 @@ int main(int argc, char** argv)
         const long target = 8L * n;
         long count_low = 0, count_high = 0;
         for (int step = 0; step < 3; ++step) {
+            if (!table.ends.at(band).has_low) throw MissingBand{band};
             count_low = gain_count(table.ends.at(band).low_hz);
             count_high = gain_count(table.ends.at(band).high_hz);
             if (count_high <= count_low) { failed = true; break; }
@@ -130,6 +136,9 @@ int main(int argc, char** argv)
         std::printf("count_low = %ld\ncount_high = %ld\ncount_target = %ld\n", count_low, count_high, target);
         std::printf("kvco_mhz_per_v = %.3f\nv_target = %.5f\ncal_fail = %d\n", kvco / 1e6, v_target, failed ? 1 : 0);
         return 0;
+    } catch (const MissingBand& missing) {
+        std::printf("need_band = %d\n", missing.band);
+        return 3;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "calibrate: %s\n", error.what());
         return 1;

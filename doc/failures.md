@@ -1,4 +1,49 @@
 # Design failures
 
-Each entry gives what failed, its cause and its fix, in the order met.
+Each entry gives what failed, its cause and its fix. Figures are from schematic simulations at the corner named.
 
+## Loop and benches
+
+- **Transistor loop over its CPU budget.** The open-loop trim run of the whole transistor deck took 408 CPU seconds for 250 ns at N = 31, tt (5660 equations, 4.8 Newton iterations a time point at 20 ps steps). A closed loop of 2.5 us would take about an hour against 15 minutes, and bypass with KLU gained only 20 %. The loop bench therefore takes the fallback route: the settling run uses the behavioural VCO and dividers fitted at the corner, and ten reference cycles on transistors, started in lock, show the count and the sign of the correction.
+- **Calibration counts read low at the bottom of the window.** Band 0 at vlo gave 340 MHz over the first 14 ns against 372 MHz settled, because the ring's first edge after the start-up kick comes only at 11 ns there. The gain sweeps now run 30 ns and measure from 18 ns, while the band search at vhi, where the ring starts at once, keeps 16 ns runs.
+- **Kick on a missing node.** The start-up `.ic` named the ring's own node (xvco.xring.n1), which does not exist because ngspice names a port net after the parent's net (xvco.n1). ngspice only warned, so the bench now fails on that warning.
+- **Scratch runs disagreed with signoff by 2 to 4 %.** signoff runs ngspice in HSPICE compatibility mode (`set ngbehavior=hsa`). Scratch runs now take the same .spiceinit.
+
+## VCO
+
+- **v2i input range.** A PMOS-input OTA had no headroom at vctrl = 0.70 vdd (Vsg of 0.58 to 0.66 V plus the tail). It was replaced by a complementary input (lvt NMOS pair for the upper window, lvt PMOS pair for the lower) summing into one node at 0.75 to 0.95 V.
+- **v2i output mirror.** Regular pfet_01v8 at L = 1 um left no room at the top of the window. The forced device, its diode and the copy are now pfet_01v8_lvt, W = 32 um, L = 1 um.
+- **v2i mirror load at slow.** A W = 1 um load put the input device into triode at 0.43 V. It is now W = 4 um.
+- **v2i floor lost.** ib_v2i was not connected inside the cell. It now feeds an NMOS diode and a 1:2 PMOS mirror into the starve diode.
+- **Ring frequency barely followed the current.** Very wide starve devices at the rails acted as charge reservoirs (f about I^0.3). Moderate starve widths, four times lower currents and a minimum-length PMOS switch fixed it.
+- **One-node bank saturates.** Above about 0.5 pF the loaded node stops swinging fully, so the first unit moved the frequency by 45 % and the next two by 15 %. A fixed preload and 280 fF units gave the binding rows, but the bands stayed uneven (see the band plan below).
+- **Bias current in compatibility mode.** Tuned in plain ngspice to 10 uA, the core gave 9.3 uA under signoff. The degeneration resistor was shortened from 56 to 52 um.
+- **Band plan too uneven for the pump code.** At tt the bands spanned 51 to 64 % of their centre and Kvco reached 759 MHz/V on band 7, so at N = 31 the calibration asked for 12 + icp = 10.5, below the DAC's range, and failed. The bank is being reworked so that the band tops step evenly.
+
+## Phases and clock buffer
+
+- **Spacing at slow.** The first phasegen cut gave 14.6 ps at slow, 992 MHz, 20 mismatch samples. The rising-edge path (flop evaluate pair 8 um, output PMOS 12 um, first buffer inverter 3/6 um) was widened, which gave 3.8 ps.
+- **Too few measured cycles.** The phases measurement uses the second half of the written data and failed with 2 cycles there. The deck now writes 84 VCO periods.
+- **clkbuf rise time.** 66 ps at slow against 60 ps, from a 10 um output PMOS on about 45 fF. A 3/1.5, 8/4, 16/8 um taper gives 51 ps at slow.
+- **Operating point failed on one fast sample.** The bench sine started at vdd/2, which put every clkbuf and phasegen stage at mid-rail, a high-gain point closed through the counter. The sine now starts at its low peak.
+- **Mismatch runs flooded the machine.** `signoff sim` on the phases bench starts 20 samples on every core. Pass `-j 2` and `--samples 0` while designing.
+
+## Divider and PFD
+
+- **Divider missed at 1.4 GHz, slow.** The modulus loop took about 750 ps against a 714 ps period. modout is now driven straight from the M flop's node, two inverters were dropped and the second and third TSPC stages widened.
+- **Divider bench CPU.** 2 CPU minutes for N = 31. A shorter lead-in, a run ending 20.5 N cycles after release, a step limit of a tenth of a period and looser charge and truncation tolerances (fb delay moves 3 ps) brought it to about one minute.
+- **PFD reset pulse too long.** 790 ps at tt and 1058 ps at slow, because the reset NAND read the buffered outputs through delay inverters. The NAND now reads the flop outputs, and its 0.18 um length sets the pulse to 194 to 319 ps over the corners.
+- **PFD complement skew.** Up to 20 ps at slow from unequal pass-gate and inverter paths. Resizing left at most 7 ps.
+
+## Pump, iref, filter and preset
+
+- **Pump unit current off by 37 %.** A W = 20 reference against W = 2 pump units gave 1.1 uA per unit, because the model bins do not scale with W. Every reference and source is now the same unit device repeated with m= on the kit device.
+- **Down unit DIBL.** W = 1 L = 4 down units moved 4 % over the window. W = 2 L = 8 gives 2.7 %.
+- **Dump follower.** A first draft fed back positively. It was rebuilt as two 5-transistor OTAs in unity gain, and their tails raised to 30 units (120 in gear) after the dump node collapsed with one-sided current.
+- **Pump leakage when hot.** At ff, 125 C, 1.71 V the L = 0.15 um enable switches leaked 0.48 uA into vctrl and code 0 mismatched by 6 %. L = 0.5 um switches give 0.42 nA and 2.96 %.
+- **Gear switch resistance.** W = 4/8 um added up to 13 % to the shorted half near 0.6 vdd. W = 20/40 um gives 3.3 %.
+- **Preset leakage and settling.** The idle string floated near vdd and leaked 0.4 uA into vint at 125 C. It is now parked at mid-supply with L = 0.5 um switches. Tap 31 settled 25.6 mV short at ss, -40 C, fixed with lvt tap switches.
+- **Preset dominated the loop's run time.** The first preset decoded each of the 32 taps with its own gate onto vint, 401 MOSFETs of which 66 touched vint or vctrl. It held 2258 of the 3536 equations of the behavioural loop deck and 80 % of its time, although it is idle in the loop. A two-level selection (32 first-level switches onto 8 group nodes, 8 onto a bus, one bus switch onto vint) has 147 MOSFETs, 4 of them on vint or vctrl, and runs 4.3 to 4.8 times faster on its own.
+- **Two-level preset missed settling at slow.** Three switches in series with the 2 kOhm string left 2.3 mV at tap 31 after 0.3 us. A 1.43 kOhm string and wider switches give 0.71 mV.
+- **vint jumped when hold fell.** The string switch opened before the slower bus switch, so the string pulled vint by up to 19 mV. The string switches now run from a delayed copy of hold, which leaves at most 3.9 mV.
+- **Pump bench CPU.** The preset decoder tripled the run time, so the pump bench takes vir from a divider built like the vir string.
