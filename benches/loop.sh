@@ -82,7 +82,7 @@ vco_sweep() {
 .include $netlist
 .include $root/spice/vco.spice
 .include $root/spice/divider.spice
-.options method=trap bypass=1 klu
+.options method=trap klu
 vsupply vdd 0 {vdd}
 vctl vctrl_drive 0 $vlo
 rctl vctrl_drive vctrl 100
@@ -184,7 +184,7 @@ loop_deck() {
         fi
         echo ".include $root/spice/pll.spice"
         cat <<EOF
-.options method=trap bypass=1 klu
+.options method=trap klu
 vsupply vdd 0 {vdd}
 vref ref_drive 0 pulse(0 {vdd} $t_ref0 100p 100p {0.5 * $tref - 100p} $tref)
 rref ref_drive ref 200

@@ -92,7 +92,7 @@ Second review of the plan
      - Calibration counts pcnt near 1.3 GHz at the slow corner while the phases bench stops at 992 MHz.
      - serious
      - clkbuf, phasegen and divider must count exactly at the highest band frequency that the vco bench finds at each corner.
-     - Block runs of the divider and phasegen at the top frequency of each corner. A bench row is *not built*.
+     - Rows divider_exact (1.4 GHz, every corner, N = 16 and 31), divider_exact_top and phases_top (2 GHz and 1.8 GHz at the fast corner, whose top band reaches 1.73 GHz).
    * - A5
      - Spacing and duty bind on the extracted layout, but the phases deck only reads the schematic.
      - serious
@@ -135,7 +135,7 @@ Review of the changes
      - In closed loop vctrl can overshoot vhi by 80 mV on band 7, above every frequency the count tests use.
      - minor
      - Test the divider at the pump's upper compliance on the chosen band.
-     - Divider runs at the top frequency of each corner. A bench row is *not built*.
+     - Rows divider_exact and divider_exact_top cover the top band of each corner. A test at the pump's upper compliance is *not built*.
    * - B6
      - The drawn phasegen is re-read only by the phases deck, not in the loop or in the top-speed count test.
      - minor

@@ -4,8 +4,9 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 
 ## Loop and benches
 
-- **Transistor loop over its CPU budget.** The open-loop trim run of the whole transistor deck took 408 CPU seconds for 250 ns at N = 31, tt (5660 equations, 4.8 Newton iterations a time point at 20 ps steps). A closed loop of 2.5 us would take about an hour against 15 minutes, and bypass with KLU gained only 20 %. The loop bench therefore takes the fallback route: the settling run uses the behavioural VCO and dividers fitted at the corner, and ten reference cycles on transistors, started in lock, show the count and the sign of the correction.
+- **Transistor loop over its CPU budget.** The open-loop trim run of the whole transistor deck took 408 CPU seconds for 250 ns at N = 31, tt (5660 equations, 4.8 Newton iterations a time point at 20 ps steps). A closed loop of 2.5 us would take about an hour against 15 minutes, and KLU gained little. The loop bench therefore takes the fallback route: the settling run uses the behavioural VCO and dividers fitted at the corner, and ten reference cycles on transistors, started in lock, show the count and the sign of the correction.
 - **Calibration counts read low at the bottom of the window.** Band 0 at vlo gave 340 MHz over the first 14 ns against 372 MHz settled, because the ring's first edge after the start-up kick comes only at 11 ns there. The gain sweeps now run 30 ns and measure from 18 ns, while the band search at vhi, where the ring starts at once, keeps 16 ns runs.
+- **Bypass gave a wrong VCO.** With `.options bypass=1` the sweep deck found a wrong operating point at vctrl = 1.0575 V (pstarve 0.84 V against 0.90 V), and the ring ran at 221 MHz instead of 537 MHz, so the calibration table did not rise with vctrl. Bypass is no longer used, and the loop bench fails when a swept band does not rise monotonically.
 - **Kick on a missing node.** The start-up `.ic` named the ring's own node (xvco.xring.n1), which does not exist because ngspice names a port net after the parent's net (xvco.n1). ngspice only warned, so the bench now fails on that warning.
 - **Scratch runs disagreed with signoff by 2 to 4 %.** signoff runs ngspice in HSPICE compatibility mode (`set ngbehavior=hsa`). Scratch runs now take the same .spiceinit.
 
@@ -18,7 +19,8 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Ring frequency barely followed the current.** Very wide starve devices at the rails acted as charge reservoirs (f about I^0.3). Moderate starve widths, four times lower currents and a minimum-length PMOS switch fixed it.
 - **One-node bank saturates.** Above about 0.5 pF the loaded node stops swinging fully, so the first unit moved the frequency by 45 % and the next two by 15 %. A fixed preload and 280 fF units gave the binding rows, but the bands stayed uneven (see the band plan below).
 - **Bias current in compatibility mode.** Tuned in plain ngspice to 10 uA, the core gave 9.3 uA under signoff. The degeneration resistor was shortened from 56 to 52 um.
-- **Band plan too uneven for the pump code.** At tt the bands spanned 51 to 64 % of their centre and Kvco reached 759 MHz/V on band 7, so at N = 31 the calibration asked for 12 + icp = 10.5, below the DAC's range, and failed. The bank is being reworked so that the band tops step evenly.
+- **Band plan too uneven for the pump code.** At tt the bands spanned 51 to 64 % of their centre and Kvco reached 759 MHz/V on band 7, so at N = 31 the calibration asked for 12 + icp = 10.5, below the DAC's range, and failed. A sweep of capacitance on n1 showed why: once the loaded stage is the slowest, n1 stops swinging fully and the frequency falls only as about C^-0.25, so binary units can't give even steps. The three band bits are now decoded inside capbank into seven geometric units (130 fF to 3.3 pF), the stage that drives n1 carries three times the current, and the v2i floor was raised from 9 to 30 uA with R from 16 to 20 kOhm. The band tops now step by 1.13 to 1.18 at every corner and the pump code lies in 0 to 15 for every N.
+- **Bank switches too narrow.** Switches sized at 0.6 kOhm um let an on unit's bottom plate swing by 0.34 V, so the units acted at two thirds of their value and band 6 ran above band 7. They are now sized for 45 ps with their unit (7 to 77 um).
 
 ## Phases and clock buffer
 
