@@ -10,7 +10,7 @@ TOOL_SRC    := src/leyphase.cpp $(MEASURE_SRC)
 TEST_SRC    := $(wildcard tests/*.cpp) $(MEASURE_SRC)
 HEADERS     := $(wildcard src/measure/*.hpp)
 
-.PHONY: all tools test check loop vco phases clean
+.PHONY: all tools test check loop vco phases plots clean
 
 # Run the closed loop at the typical corner
 all: loop
@@ -46,3 +46,7 @@ check: tools test
 
 clean:
 	rm -rf build
+
+# Remake the datasheet plots from the last sign-off run (needs gnuplot)
+plots:
+	benches/plots.sh

@@ -1,6 +1,6 @@
 # Leyphase
 
-Leyphase is an eight-phase sampling-clock PLL in SKY130 for an 8-way time-interleaved 6-bit ADC. A 32 MHz reference and an integer N of 16 to 31 set a three-stage current-starved ring VCO at 512 to 992 MHz. A Johnson counter of four TSPC flops divides the VCO by 8 into eight phases at 64 to 124 MHz, each rising one VCO period after the one before, so the spacing stays one VCO period at every N. It runs at 1.8 V ±5 % from -40 to 125 °C.
+Leyphase is an eight-phase sampling-clock PLL in SKY130 for an 8-way time-interleaved 6-bit ADC. A 32 MHz reference and an integer N of 16 to 31 set a three-stage current-starved ring VCO at 512 to 992 MHz. A Johnson counter of four TSPC stages divides the VCO by 8 into eight phases at 64 to 124 MHz, each rising one VCO period after the one before, so the spacing stays one VCO period at every N. It runs at 1.8 V ±5 % from -40 to 125 °C.
 
 ```
  ref 32 MHz ──► pfd ──up/dn──► pump ──► loopfilter ──vctrl──► v2i ──► ring + capbank ──► clkbuf ──► clk
@@ -11,11 +11,22 @@ Leyphase is an eight-phase sampling-clock PLL in SKY130 for an 8-way time-interl
       logic (ref domain) ◄── fb, pcnt ─────────────────────── phasegen: Johnson + 8 buffers ── ph[7:0]
 ```
 
-The loop keeps its bandwidth over N, band and corner by one calibration. The pump unit current is a fraction of the supply across a res_high_po resistor of the loop-filter type, so the product of pump current and filter resistance does not move with the resistor corner or the supply. The band is chosen by counting the VCO at the top of the control window, and the pump code is set from N and the counted gain of that band, so that 12 + icp = K N / (count_hi - count_lo).
+The loop keeps its bandwidth over N, band and corner by one calibration. The pump unit current is a fraction of the supply across a res_high_po resistor of the loop-filter type, so the product of pump current and filter resistance does not move with the resistor corner or the supply. The band is chosen by counting the VCO at the top of the control window, and the pump code is set from N and the counted gain of that band, so that 12 + icp = 52 N / (count_hi - count_lo).
 
 ## Results
 
+Every figure below is from a schematic simulation (no block is drawn yet) of the run named in its row. The loop model, the logic and its flow are not built, so their rows are open. The full list of open items is signoff/pending.
+
 RESULTS_TABLE
+
+The closed loop on transistors takes about 1.4 CPU seconds per nanosecond at N = 31, so a whole settling run would take about an hour against the 15-minute budget of a loop run. The loop bench therefore takes the fallback route of the architecture, fixed from that measured CPU time:
+
+1. Every band is counted at vhi on transistors, and the chosen band is swept at five control voltages. The band, pump code and preset tap come from those counts as the logic will compute them.
+2. A short open-loop run of the whole transistor deck, pump held, trims the preset of vint and vctrl to the target frequency.
+3. The settling run uses the behavioural VCO, divider and phase generator of benches/behavioural, fitted to the five swept points and shifted onto the trim run's frequency, with the pfd, pump, filter, preset, iref and bias on transistors. The reference starts 1 ns early and the pump is enabled after four reference cycles. locked requires the phase error at the pfd to stay within 87 ps (one degree) for the last 32 reference cycles. The spur is taken over those 32 cycles.
+4. Ten reference cycles run on transistors alone, started in lock from the trimmed preset with the reference 1 ns early. The divider must give exactly ten feedback edges, and the phase error must shrink without changing sign. The power is taken over the last eight of these cycles.
+
+The row locked is 1 only when the settling run locks and the transistor run shows the right count and sign.
 
 ## Building and running
 
@@ -23,19 +34,38 @@ You need the machine's `signoff` command (the project's sign-off, installed unde
 
 | command | what it does |
 |---|---|
-| `make` | builds the tools and runs the closed loop at the typical corner, N = 16 and 31 |
+| `make` | builds the tools and runs the loop bench at the typical corner, N = 16 and 31 |
 | `make check` | runs the measurement tests, then `signoff run signoff/leyphase.toml` on every bench at every corner |
 | `make vco`, `make phases` | one bench at the typical corner |
 
-A single bench at one corner runs with `signoff sim signoff/leyphase.toml BENCH --corner tt`. Pass `-j 2` and `--samples 0` while designing, because the phases rows carry 20 mismatch samples.
+A single bench at one corner runs with `signoff sim signoff/leyphase.toml BENCH --corner tt`. Pass `-j 2`, and `--samples 0` for nominal runs, because the phases rows carry 20 mismatch samples and signoff otherwise starts them on every core.
 
-## Layout of the repository
+## Blocks
+
+| cell | contents |
+|---|---|
+| bias | beta multiplier with start-up and enable, mirrored outputs ib_v2i, ib_amp (gate line, 5 uA per W = 2 um, L = 1 um NMOS), ib_ring |
+| preset | always-on vir string, and a 32-tap string powered only while hold is high, selected in two levels onto vint and vctrl |
+| iref | OTA forcing vir = 0.2 vdd across 44 kOhm of res_high_po, 0.81 uA unit at tt |
+| pfd | two dynamic reset flops with a NAND reset of 194 to 319 ps, and rstb that holds both flops cleared |
+| pump | current-steering pump of (12 + icp) unit sources, 4 x in gear, dump node held at vctrl by two unity-gain OTAs |
+| loopfilter | R = 33 kOhm in two halves with a gear switch across one, C1 = 50 pF, C2 = 1 pF |
+| v2i | complementary-input OTA forcing vctrl across 20 kOhm, plus a 30 uA floor, mirrored to the ring |
+| ring | three current-starved stages, lvt NMOS at twice the minimum length, the banked stage at three times the current |
+| capbank | seven geometric MIM units (130 fF to 3.3 pF) on n1, switched by a decode of band[2:0] so that band 7 is the fastest |
+| clkbuf | four-inverter taper from the ring node to clk |
+| divcell | TSPC 2/3 cell with reset |
+| phasegen | Johnson counter of four differential TSPC stages with a synchronous reset retimed to clk, eight matched buffers and the pcnt tap |
+
+The capbank decodes its three band bits into seven units, rather than switching three binary units. A sweep of capacitance on the loaded node showed that the frequency falls only as about C^-0.25 once that stage is the slowest, so binary units gave crowded low bands and a gap below band 7 (see doc/failures.md).
+
+## Repository
 
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a block, plus the parents vco.spice, divider.spice and pll.spice |
-| benches/ | the vco, phases and loop benches and the block benches, and the behavioural VCO and divider of the fallback loop route |
-| src/ | the measurement code (edges, spacing, duty, spur, power) and the calibration of the loop bench, in C++ |
+| benches/ | the vco, phases and loop benches, the block benches (pump, preset, pfd, divider), and the behavioural VCO, divider and phase generator of the fallback loop route |
+| src/ | the measurement code (edges, spacing, duty, frequency, phase error, spur, power) and the loop calibration, in C++ |
 | tests/ | tests of the measurement code, with their inputs in tests/cases |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review table and the design failures |
