@@ -41,10 +41,12 @@ set title "Phase error at the pfd, N = 31, tt: settling run (behavioural VCO and
 set xlabel "time after the first reference edge shown (us)"
 set ylabel "fb - ref (ps)"
 set grid
-first_settle = system("awk '/^# [0-9]/ { print \$2; exit }' $loop/settle_lock.txt") + 0
-first_check = system("awk '/^# [0-9]/ { print \$2; exit }' $loop/check.txt") + 0
-plot "< grep '^# [0-9]' $loop/settle_lock.txt" using ((\$2 - first_settle) * 1e6):3 with linespoints pointsize 0.5 title "settling run", \
-     "< grep '^# [0-9]' $loop/check.txt" using ((\$2 - first_check) * 1e6):3 with linespoints pointsize 0.8 title "transistors", \
+# The listed cycles are comment lines, so strip the mark before gnuplot reads them
+cycles(file) = sprintf("< grep '^# [0-9]' %s | cut -c3-", file)
+first_settle = system("grep -m1 '^# [0-9]' $loop/settle_lock.txt | cut -d' ' -f2") + 0
+first_check = system("grep -m1 '^# [0-9]' $loop/check.txt | cut -d' ' -f2") + 0
+plot cycles("$loop/settle_lock.txt") using ((\$1 - first_settle) * 1e6):2 with linespoints pointsize 0.5 title "settling run", \
+     cycles("$loop/check.txt") using ((\$1 - first_check) * 1e6):2 with linespoints pointsize 0.8 title "transistors", \
      87 with lines dashtype 2 title "one degree", -87 with lines dashtype 2 notitle
 GNUPLOT
 echo "plots: wrote $out/tuning.png and $out/lock.png" >&2

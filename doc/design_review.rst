@@ -54,7 +54,7 @@ Plan review
      - A 10 mV preset gap adds 4.8 us of settling at slow, about 28 CPU minutes a run.
      - serious
      - A short open-loop run of the same deck trims the preset, and each loop run is budgeted at 15 CPU minutes.
-     - Every loop run prints cpu_min. The values are in the README.
+     - Every loop run prints cpu_min. The values are in the README, and they are over 15 minutes on the fallback route.
    * - 9
      - vhi = 0.70 x 1.89 V = 1.32 V lies above a matched range ending at 1.3 V.
      - minor
@@ -77,7 +77,7 @@ Second review of the plan
      - While the divider is held for calibration, reference edges set UP and nothing clears it. At release the pump drives a whole period of UP, and acquisition starts near 360 degrees.
      - serious
      - The pfd has an rstb input, driven with the divider's rstb, which clears both flops.
-     - The pfd bench prints up_held_during_reset. A loop run started from the hold state is *not built*.
+     - Row pfd_hold at every corner. In the ten transistor cycles of every loop run, a reference edge reaches the held pfd 0.2 to 2.8 ns before the pfd and the divider are released.
    * - A2
      - A locked feedback edge coincides with the rising reference edge that bounds the lock window, so a window reads 15 or 17 and a locked loop reports lost.
      - serious
@@ -92,7 +92,7 @@ Second review of the plan
      - Calibration counts pcnt near 1.3 GHz at the slow corner while the phases bench stops at 992 MHz.
      - serious
      - clkbuf, phasegen and divider must count exactly at the highest band frequency that the vco bench finds at each corner.
-     - Rows divider_exact (1.4 GHz, every corner, N = 16 and 31), divider_exact_top and phases_top (2 GHz and 1.8 GHz at the fast corner, whose top band reaches 1.73 GHz).
+     - Rows divider_exact (1.4 GHz, every corner, N = 16 and 31), divider_exact_top and phases_top (2 GHz and 1.8 GHz at the fast corner, whose top band reaches 1.73 GHz). divider_exact misses at the fast corner and is listed as open.
    * - A5
      - Spacing and duty bind on the extracted layout, but the phases deck only reads the schematic.
      - serious

@@ -17,7 +17,45 @@ The loop keeps its bandwidth over N, band and corner by one calibration. The pum
 
 Every figure below is from a schematic simulation (no block is drawn yet) of the run named in its row. The loop model, the logic and its flow are not built, so their rows are open. The full list of open items is signoff/pending.
 
-RESULTS_TABLE
+The figures come from a clean-clone run of `.ci/run` (`signoff run signoff/leyphase.toml`) on commit 7f24ce3, whose circuits and benches are those of this version, all on the schematic with estimated wire loads.
+
+| row | limit | result | run |
+|---|---|---|---|
+| vco_low, lowest band bottom | at most 512 MHz | 354.3 / 282.5 / 448.6 MHz (tt / slow / fast) | vco bench, every band over vctrl = 0.25 to 0.70 vdd |
+| vco_high, highest band top | at least 992 MHz | 1375.8 / 1147.5 / 1726.7 MHz | vco bench |
+| band_overlap | at least 10 % | 53.5 / 40.6 / 61.3 % | vco bench |
+| spacing, worst of 20 mismatch samples | at most 15 ps | 3.78 ps worst (slow, 992 MHz) | phases bench, 512 and 992 MHz, every corner |
+| duty_low / duty_high | 48.5 to 51.5 % | 50.04 to 50.48 % | phases bench |
+| lock_typical | 1 | 1 at N = 16 and 31 | loop bench at tt, fallback route (below) |
+| lock | 1 | 1 at N = 16 and 31, every corner | loop bench, fallback route |
+| spur_loop | at most -35 dBc | -62.2 dBc (N = 16), -56.9 dBc (N = 31) | loop bench at tt, settling run (behavioural VCO fitted to the transistor bands, transistor pump and filter) |
+| power | at most 18 mW | 4.65 mW at N = 31 | loop bench at tt, ten cycles on transistors, every analog block and the 100 fF phase loads |
+| pump_match (own row) | at most 5 % | 2.00 % worst (slow) | pump bench |
+| pump_charge (own row) | within 5 fC | -1.33 fC worst (fast) | pump bench |
+| preset_settle (own row) | at most 2 mV | 0.71 mV worst (slow) | preset bench |
+| pfd_reset_short / long (own rows) | 150 to 400 ps | 193.7 to 318.9 ps | pfd bench |
+| pfd_hold (own row) | 0 | 0 | pfd bench |
+| divider_exact (own row) | 0 | **missed**: -7 at fast, N = 31, and +2 at fast, N = 16, at 1.4 GHz; 0 at tt and slow | divider bench, listed in signoff/pending |
+| divider_exact_top, phases_top (own rows) | 0, at least 48.5 % | 0 at 2 GHz; 50.22 % at 1.8 GHz | divider and phases benches at the fast corner |
+
+The loop rows at each corner and N, from the same run:
+
+| corner, N | band | icp | settle time after enable | error after ten transistor cycles | lead-in frequency offset | spur | power | cpu_min |
+|---|---|---|---|---|---|---|---|---|
+| tt, 16 | 1 | 8 | 0.44 us | 51 ps | -191 ppm | -62.2 dBc | 3.47 mW | 20.4 |
+| tt, 31 | 6 | 5 | 0.44 us | 44 ps | -124 ppm | -56.9 dBc | 4.65 mW | 27.0 |
+| slow, 16 | 3 | 10 | 0.41 us | 24 ps | 10 ppm | -66.9 dBc | 2.92 mW | 19.9 |
+| slow, 31 | 7 | 11 | 0.41 us | 19 ps | -54 ppm | -60.8 dBc | 4.08 mW | 25.5 |
+| fast, 16 | 0 | 2 | 0.38 us | 2 ps | 194 ppm | -57.8 dBc | 3.73 mW | 27.6 |
+| fast, 31 | 4 | 4 | 0.47 us | 58 ps | 8 ppm | -52.9 dBc | 5.59 mW | 34.0 |
+
+Every loop run started with the reference 1 ns early (about 940 ps of error at the pfd after the lead-in). cpu_min is the whole bench, counts, sweeps, trim and both runs, measured with the eight cores busy, and it is over the 15-minute budget of a loop run (see doc/failures.md). The whole `.ci/run` took 55 minutes of wall time on 8 cores.
+
+![VCO tuning curves](doc/plots/tuning.png)
+
+![Phase error at the pfd, N = 31, tt](doc/plots/lock.png)
+
+The two plots are made by `make plots` (benches/plots.sh, gnuplot) from the run folders of the last sign-off run.
 
 The closed loop on transistors takes about 1.4 CPU seconds per nanosecond at N = 31, so a whole settling run would take about an hour against the 15-minute budget of a loop run. The loop bench therefore takes the fallback route of the architecture, fixed from that measured CPU time:
 

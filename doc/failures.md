@@ -5,6 +5,7 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 ## Loop and benches
 
 - **Transistor loop over its CPU budget.** The open-loop trim run of the whole transistor deck took 408 CPU seconds for 250 ns at N = 31, tt (5660 equations, 4.8 Newton iterations a time point at 20 ps steps). A closed loop of 2.5 us would take about an hour against 15 minutes, and KLU gained little. The loop bench therefore takes the fallback route: the settling run uses the behavioural VCO and dividers fitted at the corner, and ten reference cycles on transistors, started in lock, show the count and the sign of the correction.
+- **Loop bench over its CPU budget on the fallback route.** The whole bench took 19.9 to 34.0 CPU minutes a run in the clean-clone CI run (eight cores busy), against 15 minutes. The settling run takes 7.4 to 10.3 minutes, because every edge of the behavioural clock is a breakpoint for the transistor pump and filter, and the ten transistor cycles take 5.7 to 13.1 minutes. Not fixed yet. The next steps are fewer band counts (a binary search as the logic does) and a shorter settling run, since every run locked within 0.47 us.
 - **Calibration counts read low at the bottom of the window.** Band 0 at vlo gave 340 MHz over the first 14 ns against 372 MHz settled, because the ring's first edge after the start-up kick comes only at 11 ns there. The gain sweeps now run 30 ns and measure from 18 ns, while the band search at vhi, where the ring starts at once, keeps 16 ns runs.
 - **Bypass gave a wrong VCO.** With `.options bypass=1` the sweep deck found a wrong operating point at vctrl = 1.0575 V (pstarve 0.84 V against 0.90 V), and the ring ran at 221 MHz instead of 537 MHz, so the calibration table did not rise with vctrl. Bypass is no longer used, and the loop bench fails when a swept band does not rise monotonically.
 - **Kick on a missing node.** The start-up `.ic` named the ring's own node (xvco.xring.n1), which does not exist because ngspice names a port net after the parent's net (xvco.n1). ngspice only warned, so the bench now fails on that warning.
@@ -33,6 +34,7 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 ## Divider and PFD
 
 - **Divider missed at 1.4 GHz, slow.** The modulus loop took about 750 ps against a 714 ps period. modout is now driven straight from the M flop's node, two inverters were dropped and the second and third TSPC stages widened.
+- **Divider miscounts at the fast corner at 1.4 GHz.** The clean-clone CI run gave the first feedback edge after 14 and 24 input cycles instead of 16 and 31, so 2 extra and 7 missing edges, while 2 GHz at the same corner and 1.4 GHz at tt and slow were exact. The block runs had covered the fast corner only at 2 GHz. The count also changed with simulator options (exact with bypass and default tolerances, wrong without bypass), so a race in the TSPC cells at ff and -40 C is suspected. Not fixed yet, and listed in signoff/pending.
 - **Divider bench CPU.** 2 CPU minutes for N = 31. A shorter lead-in, a run ending 20.5 N cycles after release, a step limit of a tenth of a period and looser charge and truncation tolerances (fb delay moves 3 ps) brought it to about one minute.
 - **PFD reset pulse too long.** 790 ps at tt and 1058 ps at slow, because the reset NAND read the buffered outputs through delay inverters. The NAND now reads the flop outputs, and its 0.18 um length sets the pulse to 194 to 319 ps over the corners.
 - **PFD complement skew.** Up to 20 ps at slow from unequal pass-gate and inverter paths. Resizing left at most 7 ps.
