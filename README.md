@@ -38,6 +38,8 @@ The figures come from a clean-clone run of `.ci/run` (`signoff run signoff/leyph
 | divider_exact (own row) | 0 | **missed**: -7 at fast, N = 31, and +2 at fast, N = 16, at 1.4 GHz; 0 at tt and slow | divider bench, listed in signoff/pending |
 | divider_exact_top, phases_top (own rows) | 0, at least 48.5 % | 0 at 2 GHz; 50.22 % at 1.8 GHz | divider and phases benches at the fast corner |
 
+The vco bench also prints the gain of each band and the largest deviation of its local slope from the two-point slope. Kvco runs from 184 to 531 MHz/V over the bands at tt (126 to 372 at slow, 288 to 733 at fast). The slope deviation is 14 to 22 % at tt and up to 24 % at fast, against the 5 % that the V-to-I converter was sized for, because the ring's frequency follows its current as about I^0.64. The loop-gain budget of the architecture allows 8 % for this term, so the bandwidth spread will be larger than planned until the model shows how much.
+
 The loop rows at each corner and N, from the same run:
 
 | corner, N | band | icp | settle time after enable | error after ten transistor cycles | lead-in frequency offset | spur | power | cpu_min |
