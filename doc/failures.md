@@ -34,7 +34,7 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 ## Divider and PFD
 
 - **Divider missed at 1.4 GHz, slow.** The modulus loop took about 750 ps against a 714 ps period. modout is now driven straight from the M flop's node, two inverters were dropped and the second and third TSPC stages widened.
-- **Divider miscounts at the fast corner at 1.4 GHz.** The clean-clone CI run gave the first feedback edge after 14 and 24 input cycles instead of 16 and 31, so 2 extra and 7 missing edges, while 2 GHz at the same corner and 1.4 GHz at tt and slow were exact. The block runs had covered the fast corner only at 2 GHz. The count also changed with simulator options (exact with bypass and default tolerances, wrong without bypass), so a race in the TSPC cells at ff and -40 C is suspected. Not fixed yet, and listed in signoff/pending.
+- **Divider miscounts at the fast corner at 1.4 GHz.** The clean-clone CI run gave the first feedback edge after 14 and 24 input cycles instead of 16 and 31, so 2 extra and 7 missing edges, while 2 GHz at the same corner and 1.4 GHz at tt and slow were exact. The block runs had covered the fast corner only at 2 GHz. A scratch copy of the failing run miscounted the same way with ngspice's default tolerances and without bypass, and counted right only with bypass and default tolerances, an option that gave a wrong VCO operating point elsewhere. The cell itself is therefore suspected of a race at ff and -40 C. Not fixed yet, and listed in signoff/pending. The divider bench still carries bypass and loose truncation tolerances, which must go when the cell is mended.
 - **Divider bench CPU.** 2 CPU minutes for N = 31. A shorter lead-in, a run ending 20.5 N cycles after release, a step limit of a tenth of a period and looser charge and truncation tolerances (fb delay moves 3 ps) brought it to about one minute.
 - **PFD reset pulse too long.** 790 ps at tt and 1058 ps at slow, because the reset NAND read the buffered outputs through delay inverters. The NAND now reads the flop outputs, and its 0.18 um length sets the pulse to 194 to 319 ps over the corners.
 - **PFD complement skew.** Up to 20 ps at slow from unequal pass-gate and inverter paths. Resizing left at most 7 ps.
