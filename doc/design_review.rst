@@ -48,8 +48,8 @@ Plan review
    * - 7
      - A 0.1 % difference between the VCO bench and the loop deck is 2.2 mV of preset, 15 % of the agreement figure.
      - serious
-     - The model starts from the frequency and phase measured in the lead-in of the same transistor run.
-     - The loop bench prints the lead-in frequency and phase offsets. Row agreement (*not built*, needs the model).
+     - The model starts from the frequency and phase measured in the same transistor run before the pump is enabled.
+     - The loop bench prints the frequency and phase offsets measured before the pump is enabled. Row agreement (*not built*, needs the model).
    * - 8
      - A 10 mV preset gap adds 4.8 us of settling at slow, about 28 CPU minutes a run.
      - serious

@@ -51,7 +51,7 @@ The loop rows at each corner and N, from the same run:
 | fast, 16 | 0 | 2 | 0.38 us | 2 ps | 194 ppm | -57.8 dBc | 3.73 mW | 27.6 |
 | fast, 31 | 4 | 4 | 0.47 us | 58 ps | 8 ppm | -52.9 dBc | 5.59 mW | 34.0 |
 
-Every loop run started with the reference 1 ns early (about 940 ps of error at the pfd after the lead-in). cpu_min is the whole bench, counts, sweeps, trim and both runs, measured with the eight cores busy, and it is over the 15-minute budget of a loop run (see doc/failures.md). The whole `.ci/run` took 55 minutes of wall time on 8 cores. A second clean-clone run on commit 16c3cff gave the same figures and SIGNOFF OPEN in 50 minutes, with cpu_min of 16.5 to 30.0, which shows how much of cpu_min is contention.
+Every loop run started with the reference 1 ns early (about 940 ps of error at the pfd when the pump was enabled). cpu_min is the whole bench, counts, sweeps, trim and both runs, measured with the eight cores busy, and it is over the 15-minute budget of a loop run (see doc/failures.md). The whole `.ci/run` took 55 minutes of wall time on 8 cores. A second clean-clone run on commit 16c3cff gave the same figures and SIGNOFF OPEN in 50 minutes, with cpu_min of 16.5 to 30.0, which shows how much of cpu_min is contention.
 
 ![VCO tuning curves](doc/plots/tuning.png)
 
