@@ -7,11 +7,16 @@ out=doc/plots
 command -v gnuplot >/dev/null || { echo "plots: gnuplot is not installed" >&2; exit 1; }
 mkdir -p "$out"
 
+# Fail on any input the last run did not leave
+require() {
+    local file
+    for file in "$@"; do
+        [ -s "$file" ] || { echo "plots: $file is missing" >&2; exit 1; }
+    done
+}
+
 # Plot the tuning curves of every band at three corners
-for corner in tt slow fast; do
-    table=$runs/vco/$corner/vco_table.txt
-    [ -s "$table" ] || { echo "plots: $table is missing" >&2; exit 1; }
-done
+require "$runs"/vco/{tt,slow,fast}/vco_table.txt
 echo "plots: tuning curves" >&2
 gnuplot <<GNUPLOT
 set terminal pngcairo size 900,500 font ",10"
@@ -30,9 +35,7 @@ GNUPLOT
 
 # Plot the phase error of the settling run and of the transistor run at N = 31, tt
 loop=$runs/loop/tt_n_31
-for file in settle_lock.txt check.txt; do
-    [ -s "$loop/$file" ] || { echo "plots: $loop/$file is missing" >&2; exit 1; }
-done
+require "$loop/settle_lock.txt" "$loop/check.txt"
 echo "plots: lock transient" >&2
 gnuplot <<GNUPLOT
 set terminal pngcairo size 900,450 font ",10"
