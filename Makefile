@@ -7,15 +7,25 @@ CONFIG   := signoff/leyphase.toml
 
 MEASURE_SRC := $(wildcard src/measure/*.cpp)
 TOOL_SRC    := src/leyphase.cpp $(MEASURE_SRC)
-TEST_SRC    := $(wildcard tests/*.cpp) $(MEASURE_SRC)
+TEST_SRC    := tests/test_measure.cpp $(MEASURE_SRC)
 HEADERS     := $(wildcard src/measure/*.hpp)
+JITTER_SRC  := $(filter-out src/jitter/main.cpp,$(wildcard src/jitter/*.cpp)) src/measure/waveform.cpp src/measure/edges.cpp
+JITTER_HDR  := $(wildcard src/jitter/*.hpp) $(HEADERS)
 
 .PHONY: all tools test check loop vco phases plots clean
 
 # Run the closed loop at the typical corner
 all: loop
 
-tools: $(BIN)/leyphase $(BIN)/test_measure $(BIN)/calibrate
+tools: $(BIN)/leyphase $(BIN)/test_measure $(BIN)/calibrate $(BIN)/jitter $(BIN)/test_jitter
+
+$(BIN)/jitter: src/jitter/main.cpp $(JITTER_SRC) $(JITTER_HDR)
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Isrc -o $@ src/jitter/main.cpp $(JITTER_SRC)
+
+$(BIN)/test_jitter: tests/test_jitter.cpp $(JITTER_SRC) $(JITTER_HDR)
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Isrc -o $@ tests/test_jitter.cpp $(JITTER_SRC)
 
 $(BIN)/calibrate: src/calibrate.cpp
 	@mkdir -p $(BIN)
@@ -29,8 +39,9 @@ $(BIN)/test_measure: $(TEST_SRC) $(HEADERS)
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -Isrc -o $@ $(TEST_SRC)
 
-test: $(BIN)/test_measure
+test: $(BIN)/test_measure $(BIN)/test_jitter
 	$(BIN)/test_measure tests/cases
+	$(BIN)/test_jitter tests/cases/jitter
 
 loop: tools
 	signoff sim $(CONFIG) loop --corner tt
