@@ -64,7 +64,9 @@ run_spice() {
     cpu=$( { time ngspice -b "$deck" > "$log" 2>&1; } 2>&1 ) || fail "ngspice failed on $deck (see $log)"
     grep -q -E '^(Error|ERROR)' "$log" && fail "ngspice reported an error in $log"
     grep -q -i 'warning.*IC on non-existent node' "$log" && fail "an initial condition missed its node in $log"
-    cpu_total=$(awk -v cpu="$cpu" -v sum="$cpu_total" 'BEGIN { split(cpu, t, " "); printf "%.2f", sum + t[1] + t[2] }')
+    cpu=$(awk -v cpu="$cpu" 'BEGIN { split(cpu, t, " "); printf "%.2f", t[1] + t[2] }')
+    cpu_total=$(calc "$cpu_total + $cpu")
+    say "$deck took $cpu CPU seconds"
 }
 
 # Take the instances of the VCO one level down, so that the ring nodes and lines are top-level nets
@@ -211,7 +213,7 @@ for size in 1 2; do
     say "kick run $size, $((3 * per_node)) kicks of $charge C"
     run_spice "kick$size.sp"
 done
-points=12
+points=16
 "$bin/jitter" isf --wave kick1.txt --kicks kicks1.txt --wave2 kick2.txt --kicks2 kicks2.txt --vdd "$vdd" \
     --points $points --isf isf.txt --bias bias.txt > isf_figures.txt || fail "ISF extraction failed"
 cat isf_figures.txt
