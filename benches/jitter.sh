@@ -3,7 +3,7 @@
 set -euo pipefail
 
 root=$(pwd)
-dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}/jitter
 vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 temp=${SIGNOFF_TEMP:?SIGNOFF_TEMP is not set}
 header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
@@ -16,11 +16,15 @@ calc() { awk "BEGIN { printf \"%.8g\", $* }"; }
 figure() { sed -n "s/^$1 = //p" "$2" | tail -n 1; }
 
 # Read the loop values from a key = value file and from key=value arguments
+# The names that the model's point command prints are taken too, and its loop figures are skipped.
 declare -A given=()
+declare -A alias=([vctrl_v]=vctrl [icp_a]=icp [r_ohm]=r [c1_f]=c1 [c2_f]=c2 [kvco_hz_per_v]=kvco [reset_s]=reset)
 read_pair() {
     local key=${1%%=*} value=${1#*=}
     key=${key// /}
     value=${value// /}
+    key=${alias[$key]:-$key}
+    [[ $key =~ ^(fvco_hz|bandwidth_hz|zeta)$ ]] && return
     [[ $key =~ ^(n|band|vctrl|icp|icp_code|r|c1|c2|kvco|reset)$ ]] || fail "unknown loop value '$key'"
     [[ $value =~ ^[-+0-9.eE]+$ ]] || fail "loop value $key = '$value' is not a number"
     given[$key]=$value
@@ -52,6 +56,7 @@ vhi=$(calc "0.70 * $vdd")
 for tool in jitter leyphase; do
     [ -x "$bin/$tool" ] || fail "$bin/$tool is missing (make tools)"
 done
+mkdir -p "$dir"
 cd "$dir"
 say "corner ${SIGNOFF_CORNER:-?}, vdd $vdd V, N = $n, VCO at $target Hz"
 say "every figure below is an estimate from simulated sensitivities and device noise, not from a noisy transient"

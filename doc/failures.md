@@ -22,6 +22,7 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Bias current in compatibility mode.** Tuned in plain ngspice to 10 uA, the core gave 9.3 uA under signoff. The degeneration resistor was shortened from 56 to 52 um.
 - **Band plan too uneven for the pump code.** At tt the bands spanned 51 to 64 % of their centre and Kvco reached 759 MHz/V on band 7, so at N = 31 the calibration asked for 12 + icp = 10.5, below the DAC's range, and failed. A sweep of capacitance on n1 showed why: once the loaded stage is the slowest, n1 stops swinging fully and the frequency falls only as about C^-0.25, so binary units can't give even steps. The three band bits are now decoded inside capbank into seven geometric units (130 fF to 3.3 pF), the stage that drives n1 carries three times the current, and the v2i floor was raised from 9 to 30 uA with R from 16 to 20 kOhm. The band tops now step by 1.13 to 1.18 at every corner and the pump code lies in 0 to 15 for every N.
 - **Bank switches too narrow.** Switches sized at 0.6 kOhm um let an on unit's bottom plate swing by 0.34 V, so the units acted at two thirds of their value and band 6 ran above band 7. They are now sized for 45 ps with their unit (7 to 77 um).
+- **Current path noise over the jitter budget.** The jitter estimate at tt, band 6, 992 MHz (schematic) puts the free-running VCO at -74.2 dBc/Hz at 1 MHz and 66 ps rms over 10 kHz to 16 MHz in the loop, against 9 ps for the ring, v2i and bias together. The ring's own devices give only -91.5 dBc/Hz and 8.9 ps. The rest comes from flicker noise on the starve lines, where nstarve carries 162, 71 and 37 nV/rtHz at 0.1, 1 and 10 MHz and moves the ring by 2.23 GHz/V. At 1 MHz the nstarve diode of v2i gives 31 % of it, the bias core diode 24 % and the floor mirror 15 %, all small devices, and the lines are held only by 0.5 pF. Not fixed in this version. The fix is large-area starve and floor mirrors and a filtered floor current.
 
 ## Phases and clock buffer
 

@@ -1,0 +1,65 @@
+# Jitter estimate
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient. The integrated jitter of Leyphase is therefore an estimate, built from simulated sensitivities and the device noise of `.noise`, and every figure that `benches/jitter.sh` prints is such an estimate. The script works on the schematic of the VCO, pump, iref and bias at the corner that signoff gives it. The model bench calls it at the typical corner with the loop values at N = 31, and the specification's row on integrated jitter (10 kHz to 16 MHz at a phase output, 992 MHz) is judged on its `jitter_ps`.
+
+## Method
+
+The VCO runs at its lock point with the blocks of `spice/vco.spice`, taken one level down so that the ring nodes n1, n2, n3 and the starve lines are top-level nets. A VCO with the same nets works unchanged.
+
+1. The lock point is the lowest band whose frequency at 0.70 vdd reaches 1.04 times the target, as the logic chooses it, and the vctrl found by the secant rule to within 0.1 %. Kvco is taken from 10 mV either side. Values that you give are used instead.
+2. The impulse sensitivity function (ISF) of each ring node comes from 48 triangular charge kicks of 20 ps in one transient, 16 a node, four cycles apart, at 200 steps a cycle. The phase step of each kick is read from the clk edges two and three cycles after it against the two edges before it. The run is repeated with twice the charge (2 fC and 4 fC), the rms of the two ISFs must agree, and both sets of phases are pooled.
+3. The three ring nodes are held by sources at 16 points of one unkicked cycle, and `.noise` (sparse solver) gives the noise current of every device into each node. White noise is weighted by the mean of gamma squared times its density over the cycle, and flicker noise by the square of the mean of gamma times the root of its density, device by device. This is the cyclostationary method of Hajimiri and Lee, "A general theory of phase noise in electrical oscillators".
+4. The current path is the v2i and the bias. The ring's frequency is measured with each line (pstarve, nstarve, ib_ring) forced 5 mV from its average, and `.noise` gives the frequency noise of their weighted sum, so that the correlation between the lines is kept.
+5. The pump and iref give their noise current into a held vctrl with both halves on, weighted by the reset pulse over the reference period.
+6. The loop shapes the VCO parts by |1 - H|^2, and the pump and reference parts by N^2 |H|^2, with H the closed loop of the pump and the filter of R in series with C1 and C2 across. The filter resistor adds 4kTR in series with R.
+
+The phase outputs run at the VCO frequency over 8, so their phase noise is that of the VCO less 18.1 dB, and the jitter in seconds is the same at both.
+
+## Inputs
+
+`benches/jitter.sh [FILE] [key=value ...]` takes its values from a file of `key = value` lines, from arguments, or both. The names that the model's `point` command prints (`vctrl_v`, `icp_a`, `r_ohm`, `c1_f`, `c2_f`, `kvco_hz_per_v`) are accepted, and its loop figures are skipped.
+
+| key | meaning | default |
+|---|---|---|
+| n | divide ratio | 31 |
+| band, vctrl | lock point | found by the script |
+| icp | pump current at lock (A) | measured at icp_code |
+| icp_code | pump code for the pump's `.noise` | 5 |
+| r, c1, c2 | loop filter | 33 kOhm, 50 pF, 1 pF |
+| kvco | VCO gain at lock (Hz/V) | measured |
+| reset | pfd reset pulse (s) | 250 ps |
+
+## Outputs
+
+| figure | meaning |
+|---|---|
+| jitter_ps | root sum of every source below, 10 kHz to 16 MHz |
+| jitter_ring_ps | ring devices, capbank and clkbuf through the ISF |
+| jitter_v2i_ps | v2i and bias through the starve lines |
+| jitter_filter_ps | filter resistor |
+| jitter_pump_ps | pump and iref |
+| jitter_reference_ps | reference at a -150 dBc/Hz floor |
+| jitter_phasegen_ps | 2 ps, the budget of the architecture (Loop budgets), not a simulation |
+| pn_1mhz_dbc | free-running VCO at 1 MHz |
+| isf_rms_change_pct | largest change of a node's ISF rms between the two kick charges |
+| jitter_cpu_s | CPU seconds of the ngspice runs |
+
+The divider and the pfd are left out of the reference path. The table `jitter/phase_noise.txt` in the run folder holds L(f) of each source at a phase output, and `benches/jitter/plot.sh TABLE` turns it into doc/plots/phase_noise.png.
+
+## Results
+
+The present VCO gives the figures below at the typical corner, on the schematic. They come from the jitter bench run with the model's lock-point format (tests/cases/jitter/loop_point.txt, band 6, vctrl = 0.8287 V, Icp = 13.7 uA, Kvco = 446 MHz/V), which took 94 CPU seconds of ngspice. The run that searched its own lock point gave the same figures within 0.2 ps and took 135 CPU seconds.
+
+| source | jitter (ps rms) | budget (ps) |
+|---|---|---|
+| ring, capbank and clkbuf | 8.9 | 9 with v2i and bias |
+| v2i and bias | 66.1 | |
+| filter resistor | 2.1 | 6 with pump and iref |
+| pump and iref | 1.1 | |
+| reference floor | 0.3 | 4 with divider and pfd |
+| phase generator (budget) | 2.0 | 2 |
+| total | 66.7 | limit 15 |
+
+The free-running VCO is at -74.2 dBc/Hz at 1 MHz, of which the ring alone gives -91.5 dBc/Hz (-94.2 dBc/Hz from flicker). The current path misses its budget by a factor of seven (see doc/failures.md). With the loop values Icp = 14.5 uA and Kvco = 459 MHz/V instead, the current path gives 62.3 ps and the total 63.0 ps.
+
+![Phase noise by source](../../doc/plots/phase_noise.png)
