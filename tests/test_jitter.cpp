@@ -172,6 +172,18 @@ void isf_tests() {
                near(kicks[3].time, 30e-9 + 3 * 4e-9 + 0.25e-9, 1e-15, "fourth kick") &&
                near(kicks[1].time, 30e-9 + 4e-9 + 1e-9 / 12, 1e-15, "second kick");
     });
+    run_test("isf: the largest rms change is found in either order and on any node", [] {
+        std::vector<IsfPoint> small, large;
+        for (int node = 1; node <= 3; ++node) {
+            const double scale = node == 2 ? 1.1 : (node == 3 ? 0.97 : 1.0);
+            for (const IsfPoint& point : sampled_isf(node, 8, [](double x) { return 1e13 * std::cos(2 * pi * x); })) {
+                small.push_back(point);
+                large.push_back({point.node, point.phase, point.gamma * scale});
+            }
+        }
+        return near(largest_rms_change(small, large), 0.1, 1e-9, "small then large") &&
+               near(largest_rms_change(large, small), 1 - 1 / 1.1, 1e-9, "large then small");
+    });
     run_test("isf: a kick list with node 4 fails", [] {
         return rejects([] { read_kicks(case_file("kicks_bad_node.txt")); }, "node must be");
     });

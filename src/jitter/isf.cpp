@@ -142,6 +142,13 @@ double isf_rms(const std::vector<IsfPoint>& isf, int node, int samples) {
     return std::sqrt(sum / samples);
 }
 
+double largest_rms_change(const std::vector<IsfPoint>& first, const std::vector<IsfPoint>& second) {
+    double change = 0;
+    for (int node = 1; node <= 3; ++node)
+        change = std::max(change, std::abs(isf_rms(second, node) / isf_rms(first, node) - 1.0));
+    return change;
+}
+
 void write_isf(const std::string& path, const std::vector<IsfPoint>& isf) {
     std::ofstream out(path);
     out.precision(10);

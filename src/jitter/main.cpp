@@ -130,10 +130,7 @@ int isf_command(const Options& options) {
         std::vector<double> edges2;
         const std::vector<IsfPoint> large = measure_isf(option(options, "wave2"), option(options, "kicks2"), vdd,
                                                         wave2, edges2);
-        double change = 0;
-        for (int node = 1; node <= 3; ++node)
-            change = std::max(change, std::abs(isf_rms(large, node) / isf_rms(isf, node) - 1.0));
-        print_figure("isf_rms_change_pct", 100.0 * change);
+        print_figure("isf_rms_change_pct", 100.0 * largest_rms_change(isf, large));
         isf.insert(isf.end(), large.begin(), large.end());
     }
     write_isf(option(options, "isf"), isf);
