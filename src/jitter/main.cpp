@@ -296,6 +296,14 @@ int estimate_command(const Options& options) {
             bandwidth = f;
     }
     print_figure("loop_bandwidth_mhz", bandwidth * 1e-6);
+
+    // White edge jitter at the pfd, sampled at fref, reaches the output as sqrt(2 integral |H|^2 / fref)
+    Spectrum passed;
+    for (double f : grid) {
+        passed.frequency.push_back(f);
+        passed.level.push_back(std::norm(closed_loop(loop, f)));
+    }
+    print_figure("pfd_edge_to_output", std::sqrt(2.0 * integrate(passed, band_low, band_high) / loop.f_reference));
     print_figure("loop_peaking_db", 20.0 * std::log10(peak));
 
     // Review figures on nstarve alone

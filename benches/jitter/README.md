@@ -41,10 +41,11 @@ The phase outputs run at the VCO frequency over 8, so their phase noise is that 
 | jitter_reference_ps | reference at a -150 dBc/Hz floor |
 | jitter_phasegen_ps | 2 ps, the budget of the architecture (Loop budgets), not a simulation |
 | pn_1mhz_dbc | free-running VCO at 1 MHz |
+| pfd_edge_to_output | share of a white edge jitter at the pfd that reaches a phase output |
 | isf_rms_change_pct | largest change of a node's ISF rms between the two kick charges |
 | jitter_cpu_s | CPU seconds of the ngspice runs |
 
-The divider and the pfd are left out of the reference path. The table `jitter/phase_noise.txt` in the run folder holds L(f) of each source at a phase output, and `benches/jitter/plot.sh TABLE` turns it into doc/plots/phase_noise.png.
+The divider and the pfd are left out of the reference path. A white edge jitter at the pfd reaches a phase output scaled by pfd_edge_to_output (0.33 in the calibrated loop at tt), so they stay within their part of the budget unless their edges carry about 12 ps rms. The table `jitter/phase_noise.txt` in the run folder holds L(f) of each source at a phase output, and `benches/jitter/plot.sh TABLE` turns it into doc/plots/phase_noise.png.
 
 ## Results
 
