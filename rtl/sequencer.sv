@@ -1,0 +1,383 @@
+// Start-up sequencer and calibration
+module sequencer #(
+    parameter int DRIFT_PCT = 3,
+    parameter int PUMP_K = 52,
+    parameter int GEAR_DWELL = 90,
+    parameter int BIAS_WAIT = 16,
+    parameter int BAND_SETTLE = 3,
+    parameter int PRESET_SETTLE = 10,
+    parameter int LONG_SEARCH_BELOW = 24
+) (
+    input  logic       clk,
+    input  logic       rstb,
+
+    input  logic       enable,
+    input  logic       auto_band,
+    input  logic       auto_pump,
+    input  logic       relock,
+    input  logic [4:0] n,
+    input  logic       n_written,
+    input  logic [2:0] band_override,
+    input  logic [3:0] icp_override,
+
+    input  logic [9:0] rising,
+    input  logic [9:0] both,
+    input  logic       locked,
+    input  logic       slip,
+
+    output logic       bias_en,
+    output logic       hold,
+    output logic [4:0] tap,
+    output logic       gear,
+    output logic [2:0] band,
+    output logic [3:0] icp,
+    output logic       pump_en,
+    output logic       phase_rstb,
+    output logic [3:0] p,
+    output logic       cal_fail,
+    output logic       busy,
+    output logic       lost,
+    output logic [9:0] count_low,
+    output logic [9:0] count_high
+);
+
+    localparam logic [3:0] OFF = 4'd0;
+    localparam logic [3:0] WARM = 4'd1;
+    localparam logic [3:0] SEARCH_SETTLE = 4'd2;
+    localparam logic [3:0] SEARCH_COUNT = 4'd3;
+    localparam logic [3:0] GAIN_SETTLE = 4'd4;
+    localparam logic [3:0] GAIN_COUNT = 4'd5;
+    localparam logic [3:0] CHECK = 4'd6;
+    localparam logic [3:0] CODE = 4'd7;
+    localparam logic [3:0] CODE_WAIT = 4'd8;
+    localparam logic [3:0] PRESET = 4'd9;
+    localparam logic [3:0] TRACK = 4'd10;
+
+    localparam logic [4:0] TAP_HIGH = 5'd31;
+    localparam int REACH_PCT = 104 + DRIFT_PCT;
+    localparam int TOP_GUARD_PCT = 98 - DRIFT_PCT;
+    localparam int BOTTOM_GUARD_PCT = 102 + DRIFT_PCT;
+
+    logic [3:0]  state;
+    logic [7:0]  timer;
+    logic [4:0]  n_active;
+    logic [2:0]  search_x;
+    logic [1:0]  search_bit;
+    logic [9:0]  count_start;
+    logic        second_end;
+    logic        stepped;
+    logic [2:0]  first_band;
+    logic [9:0]  first_low;
+    logic [9:0]  first_high;
+    logic        divide_start;
+
+    logic [9:0]  window_count;
+    logic [9:0]  gain_count;
+    logic [7:0]  target;
+    logic        long_search;
+    logic        reached;
+    logic [2:0]  next_x;
+    logic        dead;
+    logic        above;
+    logic        below;
+    logic [9:0]  span;
+    logic signed [11:0] margin_now;
+    logic signed [11:0] margin_first;
+
+    logic [15:0] pump_numerator;
+    logic [15:0] tap_numerator;
+    logic [5:0]  pump_units;
+    logic [5:0]  tap_quotient;
+    logic        pump_done;
+    logic        tap_done;
+
+    // Counts over the current window
+    assign window_count = rising - count_start;
+    assign gain_count = both - count_start;
+    assign target = {n_active, 3'b000};
+    assign p = n_active[3:0];
+
+    // Search threshold (1.04 + d) 2N over 16 cycles, or over 32 below LONG_SEARCH_BELOW
+    assign long_search = n_active < 5'(LONG_SEARCH_BELOW);
+    assign reached = 20'(window_count) * 20'd100
+                     >= 20'(REACH_PCT) * 20'(n_active) * (long_search ? 20'd4 : 20'd2);
+    assign next_x = reached ? search_x : (search_x | (3'd1 << search_bit));
+
+    // Guard (2 % + d) of the target 8N against both gain counts
+    assign span = count_high - count_low;
+    assign dead = count_high == 10'd0 || count_high <= count_low;
+    assign above = 20'(target) * 20'd100 > 20'(TOP_GUARD_PCT) * 20'(count_high);
+    assign below = 20'(target) * 20'd100 < 20'(BOTTOM_GUARD_PCT) * 20'(count_low);
+
+    // Margin of the target inside each counted band
+    function automatic logic signed [11:0] margin(input logic [7:0] goal, input logic [9:0] low,
+                                                  input logic [9:0] high);
+        logic signed [11:0] up;
+        logic signed [11:0] down;
+        up = $signed({4'd0, goal}) - $signed({2'd0, low});
+        down = $signed({2'd0, high}) - $signed({4'd0, goal});
+        return up < down ? up : down;
+    endfunction
+
+    assign margin_now = margin(target, count_low, count_high);
+    assign margin_first = margin(target, first_low, first_high);
+
+    // Pump code 12 + icp = K N / span and tap 31 (8N - low) / span, both rounded
+    assign pump_numerator = 16'(PUMP_K) * 16'(n_active);
+    assign tap_numerator = (!dead && 10'(target) > count_low) ? 16'd31 * 16'(10'(target) - count_low) : 16'd0;
+
+    round_divide #(.NUM_WIDTH(16), .DEN_WIDTH(10)) pump_divide (
+        .clk(clk), .rstb(rstb), .start(divide_start), .numerator(pump_numerator),
+        .denominator(dead ? 10'd0 : span), .quotient(pump_units), .done(pump_done)
+    );
+    round_divide #(.NUM_WIDTH(16), .DEN_WIDTH(10)) tap_divide (
+        .clk(clk), .rstb(rstb), .start(divide_start), .numerator(tap_numerator),
+        .denominator(dead ? 10'd0 : span), .quotient(tap_quotient), .done(tap_done)
+    );
+
+    always_ff @(posedge clk or negedge rstb) begin
+        if (!rstb) begin
+            state <= OFF;
+            timer <= '0;
+            n_active <= 5'd16;
+            search_x <= '0;
+            search_bit <= '0;
+            count_start <= '0;
+            second_end <= 1'b0;
+            stepped <= 1'b0;
+            first_band <= '0;
+            first_low <= '0;
+            first_high <= '0;
+            divide_start <= 1'b0;
+            bias_en <= 1'b0;
+            hold <= 1'b0;
+            tap <= TAP_HIGH;
+            gear <= 1'b0;
+            band <= '0;
+            icp <= '0;
+            pump_en <= 1'b0;
+            phase_rstb <= 1'b0;
+            cal_fail <= 1'b0;
+            busy <= 1'b0;
+            lost <= 1'b0;
+            count_low <= '0;
+            count_high <= '0;
+        end else begin
+            divide_start <= 1'b0;
+
+            // Power down
+            if (!enable) begin
+                state <= OFF;
+                bias_en <= 1'b0;
+                hold <= 1'b0;
+                tap <= TAP_HIGH;
+                gear <= 1'b0;
+                pump_en <= 1'b0;
+                phase_rstb <= 1'b0;
+                busy <= 1'b0;
+
+            // Start the bias with the filter held at vhi
+            end else if (state == OFF) begin
+                state <= WARM;
+                timer <= 8'(BIAS_WAIT);
+                n_active <= n;
+                bias_en <= 1'b1;
+                hold <= 1'b1;
+                tap <= TAP_HIGH;
+                busy <= 1'b1;
+                cal_fail <= 1'b0;
+                lost <= 1'b0;
+
+            // Take a new N before the search has begun
+            end else if (n_written && state == WARM) begin
+                n_active <= n;
+                lost <= 1'b0;
+
+            // Run the whole search again on a new N, or on a loss when relock is set.
+            // The preset must settle back to vhi before the first count.
+            end else if (n_written || (state == TRACK && slip && relock)) begin
+                state <= WARM;
+                timer <= 8'(PRESET_SETTLE);
+                n_active <= n;
+                hold <= 1'b1;
+                tap <= TAP_HIGH;
+                gear <= 1'b0;
+                pump_en <= 1'b0;
+                busy <= 1'b1;
+                cal_fail <= 1'b0;
+                lost <= n_written ? 1'b0 : 1'b1;
+
+            end else begin
+                case (state)
+                    WARM: begin
+                        if (timer != 8'd0) begin
+                            timer <= timer - 1'b1;
+                        end else begin
+                            phase_rstb <= 1'b1;
+                            second_end <= 1'b0;
+                            stepped <= 1'b0;
+                            timer <= 8'(BAND_SETTLE);
+                            if (auto_band) begin
+                                search_x <= '0;
+                                search_bit <= 2'd2;
+                                band <= 3'd3;
+                                state <= SEARCH_SETTLE;
+                            end else begin
+                                band <= band_override;
+                                state <= GAIN_SETTLE;
+                            end
+                        end
+                    end
+
+                    // Binary search for the lowest band reaching the threshold at vhi
+                    SEARCH_SETTLE: begin
+                        if (timer != 8'd0) begin
+                            timer <= timer - 1'b1;
+                        end else begin
+                            count_start <= rising;
+                            timer <= long_search ? 8'd31 : 8'd15;
+                            state <= SEARCH_COUNT;
+                        end
+                    end
+
+                    SEARCH_COUNT: begin
+                        if (timer != 8'd0) begin
+                            timer <= timer - 1'b1;
+                        end else begin
+                            timer <= 8'(BAND_SETTLE);
+                            if (search_bit == 2'd0) begin
+                                band <= next_x;
+                                state <= GAIN_SETTLE;
+                            end else begin
+                                search_x <= next_x;
+                                search_bit <= search_bit - 1'b1;
+                                band <= (next_x | (3'd1 << (search_bit - 1'b1))) - 1'b1;
+                                state <= SEARCH_SETTLE;
+                            end
+                        end
+                    end
+
+                    // Count both pcnt edges over 32 cycles at one end of the window, then the other
+                    GAIN_SETTLE: begin
+                        if (timer != 8'd0) begin
+                            timer <= timer - 1'b1;
+                        end else begin
+                            count_start <= both;
+                            timer <= 8'd31;
+                            state <= GAIN_COUNT;
+                        end
+                    end
+
+                    GAIN_COUNT: begin
+                        if (timer != 8'd0) begin
+                            timer <= timer - 1'b1;
+                        end else begin
+                            if (tap == TAP_HIGH)
+                                count_high <= gain_count;
+                            else
+                                count_low <= gain_count;
+                            if (!second_end) begin
+                                second_end <= 1'b1;
+                                tap <= ~tap;
+                                timer <= 8'(PRESET_SETTLE);
+                                state <= GAIN_SETTLE;
+                            end else begin
+                                state <= CHECK;
+                            end
+                        end
+                    end
+
+                    // Keep the band, step once, or fail
+                    CHECK: begin
+                        state <= CODE;
+                        if (dead) begin
+                            cal_fail <= 1'b1;
+                        end else if (!above && !below) begin
+                            cal_fail <= 1'b0;
+                        end else if (!stepped && auto_band) begin
+                            if ((above && band == 3'd7) || (below && band == 3'd0)) begin
+                                cal_fail <= 1'b1;
+                            end else begin
+                                first_band <= band;
+                                first_low <= count_low;
+                                first_high <= count_high;
+                                band <= above ? band + 1'b1 : band - 1'b1;
+                                stepped <= 1'b1;
+                                second_end <= 1'b0;
+                                timer <= 8'(BAND_SETTLE);
+                                state <= GAIN_SETTLE;
+                            end
+                        end else if (stepped && margin_first > margin_now) begin
+                            band <= first_band;
+                            count_low <= first_low;
+                            count_high <= first_high;
+                            cal_fail <= margin_first < 0;
+                        end else begin
+                            cal_fail <= margin_now < 0;
+                        end
+                    end
+
+                    CODE: begin
+                        divide_start <= 1'b1;
+                        state <= CODE_WAIT;
+                    end
+
+                    // Pump code and preset tap
+                    CODE_WAIT: begin
+                        if (pump_done && tap_done && !divide_start) begin
+                            if (!auto_pump) begin
+                                icp <= icp_override;
+                            end else if (pump_units < 6'd12) begin
+                                icp <= 4'd0;
+                                cal_fail <= 1'b1;
+                            end else if (pump_units > 6'd27) begin
+                                icp <= 4'd15;
+                                cal_fail <= 1'b1;
+                            end else begin
+                                icp <= 4'(pump_units - 6'd12);
+                            end
+                            if (dead || 10'(target) >= count_high)
+                                tap <= TAP_HIGH;
+                            else if (10'(target) <= count_low)
+                                tap <= 5'd0;
+                            else
+                                tap <= tap_quotient > 6'd31 ? TAP_HIGH : tap_quotient[4:0];
+                            timer <= 8'(PRESET_SETTLE);
+                            state <= PRESET;
+                        end
+                    end
+
+                    // Release the filter and enable the pump in the wide gear
+                    PRESET: begin
+                        if (timer != 8'd0) begin
+                            timer <= timer - 1'b1;
+                        end else begin
+                            hold <= 1'b0;
+                            pump_en <= 1'b1;
+                            gear <= 1'b1;
+                            timer <= 8'(GEAR_DWELL - 1);
+                            if (cal_fail)
+                                busy <= 1'b0;
+                            state <= TRACK;
+                        end
+                    end
+
+                    // Drop the gear after a fixed dwell, and watch the lock
+                    TRACK: begin
+                        if (timer != 8'd0)
+                            timer <= timer - 1'b1;
+                        else
+                            gear <= 1'b0;
+                        if (locked)
+                            busy <= 1'b0;
+                        if (slip)
+                            lost <= 1'b1;
+                    end
+
+                    default: state <= OFF;
+                endcase
+            end
+        end
+    end
+
+endmodule
