@@ -10,12 +10,12 @@ TOOL_SRC    := src/leyphase.cpp $(MEASURE_SRC)
 TEST_SRC    := $(wildcard tests/*.cpp) $(MEASURE_SRC)
 HEADERS     := $(wildcard src/measure/*.hpp)
 
-.PHONY: all tools test check loop vco phases plots clean
+.PHONY: all tools test check loop vco phases logic plots clean
 
 # Run the closed loop at the typical corner
 all: loop
 
-tools: $(BIN)/leyphase $(BIN)/test_measure $(BIN)/calibrate
+tools: $(BIN)/leyphase $(BIN)/test_measure $(BIN)/calibrate $(BIN)/logic_calibrate $(BIN)/logic_bench
 
 $(BIN)/calibrate: src/calibrate.cpp
 	@mkdir -p $(BIN)
@@ -29,6 +29,28 @@ $(BIN)/test_measure: $(TEST_SRC) $(HEADERS)
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -Isrc -o $@ $(TEST_SRC)
 
+# Verilate the loop logic into a library
+VERILATOR   ?= verilator
+RTL_SRC     := $(wildcard rtl/*.sv)
+LOGIC_OBJ   := build/logic
+LOGIC_LIB   := $(LOGIC_OBJ)/libVleyphase_logic.a
+VERILATED   := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)/include
+LOGIC_FLAGS := $(CXXFLAGS) -Isrc -I$(LOGIC_OBJ) -isystem $(VERILATED) -isystem $(VERILATED)/vltstd
+LOGIC_SRC   := src/logic/verilated_logic.cpp src/logic/vco_table.cpp
+LOGIC_HDR   := src/model/logic.hpp $(wildcard src/logic/*.hpp)
+BENCH_SRC   := $(wildcard tests/logic/*.cpp)
+
+$(LOGIC_LIB): $(RTL_SRC)
+	$(VERILATOR) --cc --build -j 2 -Wall --top-module leyphase_logic -Mdir $(LOGIC_OBJ) $(RTL_SRC)
+
+$(BIN)/logic_calibrate: src/logic/calibrate_logic.cpp $(LOGIC_SRC) $(LOGIC_HDR) $(LOGIC_LIB)
+	@mkdir -p $(BIN)
+	$(CXX) $(LOGIC_FLAGS) -o $@ src/logic/calibrate_logic.cpp $(LOGIC_SRC) $(LOGIC_LIB) $(LOGIC_OBJ)/libverilated.a -pthread
+
+$(BIN)/logic_bench: $(BENCH_SRC) $(wildcard tests/logic/*.hpp) $(LOGIC_SRC) $(LOGIC_HDR) $(LOGIC_LIB)
+	@mkdir -p $(BIN)
+	$(CXX) $(LOGIC_FLAGS) -Itests -o $@ $(BENCH_SRC) $(LOGIC_SRC) $(LOGIC_LIB) $(LOGIC_OBJ)/libverilated.a -pthread
+
 test: $(BIN)/test_measure
 	$(BIN)/test_measure tests/cases
 
@@ -40,6 +62,9 @@ vco: tools
 
 phases: tools
 	signoff sim $(CONFIG) phases --corner tt
+
+logic: tools
+	signoff sim $(CONFIG) logic --corner tt
 
 check: tools test
 	signoff run $(CONFIG)

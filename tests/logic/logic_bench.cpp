@@ -1,0 +1,357 @@
+// Self-checking bench of the loop logic
+#include "logic/bench_loop.hpp"
+#include "logic/vco_table.hpp"
+#include "logic/verilated_logic.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <functional>
+#include <memory>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace {
+
+constexpr double us = 1e-6;
+constexpr double ns = 1e-9;
+constexpr double ps = 1e-12;
+constexpr double reference_hz = 32e6;
+constexpr double one_degree = 87e-12;
+constexpr int drift_pct = 3;
+constexpr double pump_constant = 52.0;
+constexpr double release_time = 0.1 * us;
+
+int failures = 0;
+int cases = 0;
+bool fault_flagged = false;
+
+void fail(const std::string& name, const std::string& what)
+{
+    ++failures;
+    std::printf("failure: %s: %s\n", name.c_str(), what.c_str());
+    std::fflush(stdout);
+}
+
+std::string format(const char* pattern, double a, double b = 0.0, double c = 0.0)
+{
+    char text[256];
+    std::snprintf(text, sizeof text, pattern, a, b, c);
+    return text;
+}
+
+// Ideal counts of the architecture's calibration. A count taken between two samples of a running
+// counter may read one more than the floor, so the rules are also worked with that extra edge.
+long search_count(double hertz, int window, int extra = 0)
+{
+    return static_cast<long>(std::floor(hertz / 8.0 * window / reference_hz)) + extra;
+}
+long gain_count(double hertz, int extra = 0) { return static_cast<long>(std::floor(hertz / 4.0 * 32.0 / reference_hz)) + extra; }
+
+struct Expected {
+    int band = 0;
+    bool cal_fail = false;
+};
+
+// The band that the calibration rules give for this table, worked out apart from the RTL
+Expected expected_band(const logic::VcoTable& table, int n, double scale, int extra)
+{
+    const int window = n < 24 ? 32 : 16;
+    auto reaches = [&](int band) {
+        return 100 * search_count(scale * table.frequency(band, table.vhi), window, extra) >= (104L + drift_pct) * 2 * n * window / 16;
+    };
+    int x = 0;
+    for (int bit = 2; bit >= 0; --bit) {
+        const int candidate = x | (1 << bit);
+        if (!reaches(candidate - 1)) x = candidate;
+    }
+
+    const long target = 8L * n;
+    auto low = [&](int band) { return gain_count(scale * table.frequency(band, table.vlo), extra); };
+    auto high = [&](int band) { return gain_count(scale * table.frequency(band, table.vhi), extra); };
+    auto above = [&](int band) { return 100 * target > (98L - drift_pct) * high(band); };
+    auto below = [&](int band) { return 100 * target < (102L + drift_pct) * low(band); };
+    auto margin = [&](int band) { return std::min(target - low(band), high(band) - target); };
+
+    Expected result{x, false};
+    if (!above(x) && !below(x)) return result;
+    if ((above(x) && x == 7) || (below(x) && x == 0)) return {x, true};
+    const int step = above(x) ? x + 1 : x - 1;
+    if (!above(step) && !below(step)) return {step, false};
+    const int better = margin(x) > margin(step) ? x : step;
+    return {better, margin(better) < 0};
+}
+
+// Pump code and tap from the logic's own counts
+int expected_icp(int n, int count_low, int count_high)
+{
+    return static_cast<int>(std::lround(pump_constant * n / (count_high - count_low))) - 12;
+}
+
+int expected_tap(int n, int count_low, int count_high)
+{
+    const long tap = std::lround(31.0 * (8.0 * n - count_low) / (count_high - count_low));
+    return static_cast<int>(std::clamp(tap, 0L, 31L));
+}
+
+// One closed-loop run of the Verilated logic
+struct Run {
+    std::unique_ptr<model::Logic> chip;
+    std::unique_ptr<bench::BenchLoop> loop;
+    double lock_flag_at = -1.0;
+    int lock_drops = 0;
+    bool lost_seen = false;
+    bool cal_fail_seen = false;
+    bool was_locked = false;
+
+    Run(const logic::VcoTable& table, int n)
+        : chip(logic::make_verilated_logic()), loop(std::make_unique<bench::BenchLoop>(table, *chip))
+    {
+        chip->set_reset(true);
+        loop->schedule(release_time, [](model::Logic& logic) { logic.set_reset(false); });
+        loop->schedule(release_time + 1 * ns, [n](model::Logic& logic) { logic.write(model::ndiv, n); });
+        loop->observer = [this](const bench::BenchLoop& where) {
+            const model::Status status = chip->status();
+            if (status.locked && !was_locked && lock_flag_at < 0.0) lock_flag_at = where.time();
+            if (!status.locked && was_locked) ++lock_drops;
+            was_locked = status.locked;
+            lost_seen = lost_seen || status.lost;
+            cal_fail_seen = cal_fail_seen || status.cal_fail;
+        };
+    }
+
+    void write_at(double time, int address, int data)
+    {
+        loop->schedule(time, [address, data](model::Logic& logic) { logic.write(address, data); });
+    }
+
+    // Time after start from which the phase error stays within one degree, or a negative value
+    double settled_after(double start, double end) const
+    {
+        const auto errors = loop->phase_errors(start, end);
+        if (errors.size() < 32) return -1.0;
+        std::size_t first_good = errors.size();
+        for (std::size_t k = errors.size(); k-- > 0;) {
+            if (std::fabs(errors[k].second) > one_degree) break;
+            first_good = k;
+        }
+        if (errors.size() - first_good < 32) return -1.0;
+        return errors[first_good].first - start;
+    }
+};
+
+// Check the band, code and tap against the rules and the table
+void check_calibration(const std::string& name, Run& run, const logic::VcoTable& table, int n, double scale)
+{
+    const int result = run.chip->read(model::result);
+    const int band = logic::result_band(result);
+    const int icp = logic::result_icp(result);
+    const int tap = logic::result_tap(result);
+    const int count_low = run.chip->read(logic::count_low_register);
+    const int count_high = run.chip->read(logic::count_high_register);
+    const Expected floor_counts = expected_band(table, n, scale, 0);
+    const Expected extra_counts = expected_band(table, n, scale, 1);
+
+    std::printf("  band %d, icp %d, tap %d, counts %d to %d, target %d\n", band, icp, tap, count_low, count_high, 8 * n);
+    if (band != floor_counts.band && band != extra_counts.band)
+        fail(name, format("band %.0f, expected %.0f or %.0f", band, floor_counts.band, extra_counts.band));
+    const long ideal_low = gain_count(scale * table.frequency(band, table.vlo));
+    const long ideal_high = gain_count(scale * table.frequency(band, table.vhi));
+    if (std::labs(count_low - ideal_low) > 2 || std::labs(count_high - ideal_high) > 2)
+        fail(name, format("counts %.0f and %.0f, expected %.0f", count_low, count_high, ideal_low) +
+                       format(" and %.0f", ideal_high));
+    if (count_high <= count_low) return;
+    const int icp_rule = std::clamp(expected_icp(n, count_low, count_high), 0, 15);
+    if (icp != icp_rule) fail(name, format("icp %.0f, expected %.0f", icp, icp_rule));
+    if (tap != expected_tap(n, count_low, count_high))
+        fail(name, format("tap %.0f, expected %.0f", tap, expected_tap(n, count_low, count_high)));
+}
+
+void begin_case(const std::string& name)
+{
+    ++cases;
+    std::printf("case %s\n", name.c_str());
+    std::fflush(stdout);
+}
+
+// Cold start at N: lock with the band and code of the rules
+double cold_start(const logic::VcoTable& table, int n)
+{
+    const std::string name = "cold_start_n" + std::to_string(n);
+    begin_case(name);
+    Run run(table, n);
+    const double end = 30 * us;
+    run.loop->run_until(end);
+
+    const model::Status status = run.chip->status();
+    const model::Controls pins = run.loop->controls();
+    check_calibration(name, run, table, n, 1.0);
+    if (status.cal_fail) fail(name, "cal_fail is set");
+    if (run.lock_flag_at < 0.0) fail(name, "locked never asserted");
+    if (run.lock_drops > 0 || status.lost) fail(name, "locked dropped after it asserted");
+    if (pins.p != n - 16) fail(name, format("p = %.0f, expected %.0f", pins.p, n - 16));
+    if (pins.gear || pins.hold || !pins.pump_en || !pins.div_rstb) fail(name, "pins are not in the tracking state");
+    const double settled = run.settled_after(release_time, end);
+    if (settled < 0.0) fail(name, "the phase error did not settle within one degree");
+    std::printf("  locked flag at %.2f us, phase within one degree %.2f us after reset\n",
+                (run.lock_flag_at - release_time) / us, settled / us);
+    return settled;
+}
+
+// N = 31 with every band 35 % slow, so that even band 7 can't reach the target
+void calibration_fault(const logic::VcoTable& table)
+{
+    const std::string name = "cal_fail_n31_slow_vco";
+    begin_case(name);
+    Run run(table, 31);
+    run.loop->set_vco_scale(0.65);
+    const double end = 20 * us;
+    run.loop->run_until(end);
+    const model::Status status = run.chip->status();
+    const int band = logic::result_band(run.chip->read(model::result));
+    std::printf("  cal_fail %d, band %d, busy %d, locked %d\n", status.cal_fail, band, status.busy, status.locked);
+    fault_flagged = status.cal_fail;
+    if (!status.cal_fail) fail(name, "cal_fail is clear");
+    if (band != 7) fail(name, format("band %.0f kept, expected the nearest band 7", band));
+    if (status.busy) fail(name, "busy is still set after the failed calibration");
+    if (status.locked && run.settled_after(release_time, end) < 0.0)
+        fail(name, "locked is set while the phase error is beyond one degree");
+}
+
+// Jitter on ref and fb, with the pfd's ref moved so that fb lands offset after the logic's ref
+void jitter_case(const logic::VcoTable& table, double offset)
+{
+    const std::string name = "jitter_offset_" + format("%+.1f", offset / ns) + "ns";
+    begin_case(name);
+    const int n = 24;
+    Run run(table, n);
+    run.loop->set_jitter(30 * ps, 30 * ps, 17u);
+    run.loop->set_reference_offset(offset);
+    run.loop->run_until(40 * us);
+    const model::Status status = run.chip->status();
+    std::printf("  locked flag at %.2f us, drops %d, lost %d\n", (run.lock_flag_at - release_time) / us,
+                run.lock_drops, status.lost);
+    if (run.lock_flag_at < 0.0) fail(name, "locked never asserted");
+    if (run.lock_drops > 0) fail(name, format("locked dropped %.0f times", run.lock_drops));
+    if (status.lost) fail(name, "lost is set");
+}
+
+// Write N in the field across a band edge, and relock within 10 us
+void retune(const logic::VcoTable& table, int from, int to)
+{
+    const std::string name = "retune_n" + std::to_string(from) + "_to_n" + std::to_string(to);
+    begin_case(name);
+    Run run(table, from);
+    const double write_time = 20 * us;
+    run.loop->run_until(write_time);
+    const int band_before = logic::result_band(run.chip->read(model::result));
+    if (!run.chip->status().locked) fail(name, "not locked before the write");
+    run.write_at(write_time + 5 * ns, model::ndiv, to);
+    const double end = write_time + 20 * us;
+    run.loop->run_until(end);
+
+    const model::Status status = run.chip->status();
+    const int band_after = logic::result_band(run.chip->read(model::result));
+    check_calibration(name, run, table, to, 1.0);
+    const double settled = run.settled_after(write_time, end);
+    std::printf("  band %d to %d, phase within one degree %.2f us after the write\n", band_before, band_after,
+                settled / us);
+    if (band_after == band_before) fail(name, "the write did not cross a band edge");
+    if (!status.locked) fail(name, "not locked after the write");
+    if (settled < 0.0 || settled > 10 * us) fail(name, format("relock took %.2f us, over 10 us", settled / us));
+    if (run.loop->controls().p != to - 16) fail(name, "p does not follow the new N");
+}
+
+// Scale the VCO slowly after lock; the loop must hold lock or flag lost
+void drift(const logic::VcoTable& table, int n, double final_scale)
+{
+    const std::string name = "drift_n" + std::to_string(n) + format("_scale_%.2f", final_scale);
+    begin_case(name);
+    Run run(table, n);
+    const double start = 15 * us;
+    const double ramp = 40 * us;
+    run.loop->run_until(start);
+    if (!run.chip->status().locked) fail(name, "not locked before the drift");
+    const int steps = 400;
+    for (int k = 1; k <= steps; ++k) {
+        run.loop->set_vco_scale(1.0 + (final_scale - 1.0) * k / steps);
+        run.loop->run_until(start + ramp * k / steps);
+    }
+    run.loop->run_until(start + ramp + 5 * us);
+    const model::Status status = run.chip->status();
+    const double end = run.loop->time();
+    const double settled = run.settled_after(end - 3 * us, end);
+    std::printf("  vctrl %.3f V, locked %d, lost %d, phase %s\n", run.loop->vctrl(), status.locked, status.lost,
+                settled >= 0.0 ? "held" : "not held");
+    if (status.locked && settled < 0.0) fail(name, "locked is set while the phase error is beyond one degree");
+    if (!status.locked && !status.lost) fail(name, "lock was lost without the lost flag");
+}
+
+// Refused write of N: the loop keeps its N and its lock
+void refused(const logic::VcoTable& table, int bad)
+{
+    const std::string name = "refused_n" + std::to_string(bad);
+    begin_case(name);
+    const int n = 20;
+    Run run(table, n);
+    run.loop->run_until(20 * us);
+    run.write_at(20 * us + 5 * ns, model::ndiv, bad);
+    run.loop->run_until(30 * us);
+    const model::Status status = run.chip->status();
+    const int kept = run.chip->read(model::ndiv);
+    std::printf("  refused %d, ndiv %d, locked %d, busy %d\n", status.refused, kept, status.locked, status.busy);
+    if (!status.refused) fail(name, "refused is clear");
+    if (kept != n || run.loop->controls().p != n - 16) fail(name, format("N changed to %.0f", kept));
+    if (!status.locked || status.busy || run.lock_drops > 0) fail(name, "the loop did not keep its lock");
+
+    // A good write clears the error bit
+    run.write_at(30 * us + 5 * ns, model::ndiv, n + 1);
+    run.loop->run_until(31 * us);
+    if (run.chip->status().refused) fail(name, "refused stays set after an accepted write");
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc != 3) {
+        std::fprintf(stderr, "usage: logic_bench TABLE VDD\n");
+        return 2;
+    }
+    try {
+        const double vdd = std::atof(argv[2]);
+        if (!(vdd > 1.0)) throw std::runtime_error("VDD out of range");
+        const logic::VcoTable table = logic::read_vco_table(argv[1], vdd);
+        for (int band = 0; band < logic::band_count; ++band)
+            if (!table.has_point(band, table.vlo) || !table.has_point(band, table.vhi))
+                throw std::runtime_error("band " + std::to_string(band) + " lacks vlo or vhi in " + argv[1]);
+
+        // Cold starts at every N
+        double worst_settle = 0.0;
+        for (int n = 16; n <= 31; ++n) {
+            const double settled = cold_start(table, n);
+            worst_settle = std::max(worst_settle, settled < 0.0 ? 1.0 : settled);
+        }
+
+        calibration_fault(table);
+        for (double offset : {-3 * ns, -1 * ns, -0.2 * ns, 0.0, 0.2 * ns, 1 * ns, 3 * ns})
+            jitter_case(table, offset);
+        retune(table, 20, 27);
+        retune(table, 27, 20);
+        drift(table, 28, 0.95);
+        drift(table, 28, 1.05);
+        refused(table, 15);
+        refused(table, 32);
+
+        std::printf("cold_start_settle_worst_us = %.3f\n", worst_settle / us);
+        std::printf("failures = %d\n", failures);
+        std::printf("cases = %d\n", cases);
+        std::printf("calibration_fault_flagged = %d\n", fault_flagged ? 1 : 0);
+        return 0;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "logic_bench: %s\n", error.what());
+        return 1;
+    }
+}
