@@ -64,6 +64,9 @@ module sequencer #(
     logic [2:0]  search_x;
     logic [1:0]  search_bit;
     logic [9:0]  count_start;
+    logic [9:0]  both_start;
+    logic [2:0]  probe_band [3];
+    logic [9:0]  probe_count [3];
     logic        second_end;
     logic        stepped;
     logic [2:0]  first_band;
@@ -77,6 +80,9 @@ module sequencer #(
     logic        long_search;
     logic        reached;
     logic [2:0]  next_x;
+    logic [9:0]  probe_now;
+    logic        reuse_high;
+    logic [9:0]  reused_high;
     logic        dead;
     logic        above;
     logic        below;
@@ -102,6 +108,22 @@ module sequencer #(
     assign reached = 20'(window_count) * 20'd100
                      >= 20'(REACH_PCT) * 20'(n_active) * (long_search ? 20'd4 : 20'd2);
     assign next_x = reached ? search_x : (search_x | (3'd1 << search_bit));
+
+    // A 32-cycle search probe counts both edges too, which is the gain count at vhi. Every band but
+    // 7 has been probed by the end of the search, so the gain then needs only its vlo count.
+    assign probe_now = both - both_start;
+    always_comb begin
+        reuse_high = long_search;
+        reused_high = probe_now;
+        if (band == next_x)
+            reused_high = probe_now;
+        else if (search_bit == 2'd0 && probe_band[1] == next_x)
+            reused_high = probe_count[1];
+        else if (search_bit == 2'd0 && probe_band[2] == next_x)
+            reused_high = probe_count[2];
+        else
+            reuse_high = 1'b0;
+    end
 
     // Guard (2 % + d) of the target 8N against both gain counts
     assign span = count_high - count_low;
@@ -143,6 +165,13 @@ module sequencer #(
             search_x <= '0;
             search_bit <= '0;
             count_start <= '0;
+            both_start <= '0;
+            probe_band[0] <= '0;
+            probe_band[1] <= '0;
+            probe_band[2] <= '0;
+            probe_count[0] <= '0;
+            probe_count[1] <= '0;
+            probe_count[2] <= '0;
             second_end <= 1'b0;
             stepped <= 1'b0;
             first_band <= '0;
@@ -235,6 +264,7 @@ module sequencer #(
                             timer <= timer - 1'b1;
                         end else begin
                             count_start <= rising;
+                            both_start <= both;
                             timer <= long_search ? 8'd31 : 8'd15;
                             state <= SEARCH_COUNT;
                         end
@@ -245,9 +275,17 @@ module sequencer #(
                             timer <= timer - 1'b1;
                         end else begin
                             timer <= 8'(BAND_SETTLE);
+                            probe_band[search_bit] <= band;
+                            probe_count[search_bit] <= probe_now;
                             if (search_bit == 2'd0) begin
                                 band <= next_x;
                                 state <= GAIN_SETTLE;
+                                if (reuse_high) begin
+                                    count_high <= reused_high;
+                                    second_end <= 1'b1;
+                                    tap <= 5'd0;
+                                    timer <= 8'(PRESET_SETTLE);
+                                end
                             end else begin
                                 search_x <= next_x;
                                 search_bit <= search_bit - 1'b1;

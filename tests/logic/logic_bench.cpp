@@ -105,6 +105,7 @@ struct Run {
     bool lost_seen = false;
     bool cal_fail_seen = false;
     bool was_locked = false;
+    double pump_enabled_at = -1.0;
 
     Run(const logic::VcoTable& table, int n)
         : chip(logic::make_verilated_logic()), loop(std::make_unique<bench::BenchLoop>(table, *chip))
@@ -114,6 +115,8 @@ struct Run {
         loop->schedule(release_time + 1 * ns, [n](model::Logic& logic) { logic.write(model::ndiv, n); });
         loop->observer = [this](const bench::BenchLoop& where) {
             const model::Status status = chip->status();
+            if (where.controls().pump_en && pump_enabled_at < 0.0) pump_enabled_at = where.time();
+            if (!where.controls().pump_en) pump_enabled_at = -1.0;
             if (status.locked && !was_locked && lock_flag_at < 0.0) lock_flag_at = where.time();
             if (!status.locked && was_locked) ++lock_drops;
             was_locked = status.locked;
@@ -195,8 +198,8 @@ double cold_start(const logic::VcoTable& table, int n)
     if (pins.gear || pins.hold || !pins.pump_en || !pins.div_rstb) fail(name, "pins are not in the tracking state");
     const double settled = run.settled_after(release_time, end);
     if (settled < 0.0) fail(name, "the phase error did not settle within one degree");
-    std::printf("  locked flag at %.2f us, phase within one degree %.2f us after reset\n",
-                (run.lock_flag_at - release_time) / us, settled / us);
+    std::printf("  pump enabled at %.2f us, locked flag at %.2f us, phase within one degree %.2f us after reset\n",
+                (run.pump_enabled_at - release_time) / us, (run.lock_flag_at - release_time) / us, settled / us);
     return settled;
 }
 
@@ -256,8 +259,8 @@ void retune(const logic::VcoTable& table, int from, int to)
     const int band_after = logic::result_band(run.chip->read(model::result));
     check_calibration(name, run, table, to, 1.0);
     const double settled = run.settled_after(write_time, end);
-    std::printf("  band %d to %d, phase within one degree %.2f us after the write\n", band_before, band_after,
-                settled / us);
+    std::printf("  band %d to %d, pump enabled %.2f us and phase within one degree %.2f us after the write\n",
+                band_before, band_after, (run.pump_enabled_at - write_time) / us, settled / us);
     if (band_after == band_before) fail(name, "the write did not cross a band edge");
     if (!status.locked) fail(name, "not locked after the write");
     if (settled < 0.0 || settled > 10 * us) fail(name, format("relock took %.2f us, over 10 us", settled / us));
