@@ -4,6 +4,9 @@
 #include "Vleyphase_logic.h"
 #include "verilated.h"
 
+#include <deque>
+#include <utility>
+
 namespace logic {
 
 namespace {
@@ -33,13 +36,11 @@ public:
     void set_fb(bool level) override { top_->fb = level ? 1 : 0; }
     void set_pcnt(bool level) override { top_->pcnt = level ? 1 : 0; }
 
+    // Queue writes made before the bus is free, one taken on each rising edge
     void write(int address, int data) override
     {
-        top_->write = 1;
-        top_->address = static_cast<uint8_t>(address & 0x7);
-        top_->wdata = static_cast<uint16_t>(data & 0xffff);
-        bus_address_ = address & 0x7;
-        write_pending_ = true;
+        writes_.emplace_back(address & 0x7, data & 0xffff);
+        if (writes_.size() == 1) present();
     }
 
     // Select the address only for the read, so that a pending write keeps its own
@@ -62,9 +63,9 @@ public:
         top_->eval();
         if (!rising || !top_->rstb) return;
         if (released_edges_ < 3) ++released_edges_;
-        if (write_pending_ && released_edges_ == 3) {
-            write_pending_ = false;
-            top_->write = 0;
+        if (!writes_.empty() && released_edges_ == 3) {
+            writes_.pop_front();
+            present();
             top_->eval();
         }
     }
@@ -97,10 +98,19 @@ public:
     }
 
 private:
+    void present()
+    {
+        top_->write = writes_.empty() ? 0 : 1;
+        if (writes_.empty()) return;
+        bus_address_ = writes_.front().first;
+        top_->address = static_cast<uint8_t>(bus_address_);
+        top_->wdata = static_cast<uint16_t>(writes_.front().second);
+    }
+
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vleyphase_logic> top_;
     bool last_ref_ = false;
-    bool write_pending_ = false;
+    std::deque<std::pair<int, int>> writes_;
     int bus_address_ = 0;
     int released_edges_ = 0;
 };
