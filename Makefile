@@ -7,15 +7,29 @@ CONFIG   := signoff/leyphase.toml
 
 MEASURE_SRC := $(wildcard src/measure/*.cpp)
 TOOL_SRC    := src/leyphase.cpp $(MEASURE_SRC)
-TEST_SRC    := $(wildcard tests/*.cpp) $(MEASURE_SRC)
+TEST_SRC    := tests/test_measure.cpp $(MEASURE_SRC)
 HEADERS     := $(wildcard src/measure/*.hpp)
 
-.PHONY: all tools test check loop vco phases plots clean
+# Loop model library; MODEL_LOGIC names the Verilated logic and its adapter, or the build without it
+MODEL_SRC    := src/model/params.cpp src/model/blocks.cpp src/model/loop.cpp src/model/analysis.cpp src/model/scenarios.cpp
+MODEL_HDR    := $(wildcard src/model/*.hpp)
+MODEL_LOGIC  ?= src/model/no_logic.cpp
+MODEL_FLAGS  ?=
+
+.PHONY: all tools test check loop vco phases model plots clean
 
 # Run the closed loop at the typical corner
 all: loop
 
-tools: $(BIN)/leyphase $(BIN)/test_measure $(BIN)/calibrate
+tools: $(BIN)/leyphase $(BIN)/test_measure $(BIN)/calibrate $(BIN)/model $(BIN)/test_model
+
+$(BIN)/model: src/model/main.cpp $(MODEL_SRC) $(MODEL_LOGIC) $(MODEL_HDR)
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Isrc $(MODEL_FLAGS) -o $@ src/model/main.cpp $(MODEL_SRC) $(MODEL_LOGIC)
+
+$(BIN)/test_model: tests/test_model.cpp $(MODEL_SRC) src/model/no_logic.cpp $(MODEL_HDR)
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Isrc -o $@ tests/test_model.cpp $(MODEL_SRC) src/model/no_logic.cpp
 
 $(BIN)/calibrate: src/calibrate.cpp
 	@mkdir -p $(BIN)
@@ -29,8 +43,12 @@ $(BIN)/test_measure: $(TEST_SRC) $(HEADERS)
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -Isrc -o $@ $(TEST_SRC)
 
-test: $(BIN)/test_measure
+test: $(BIN)/test_measure $(BIN)/test_model
 	$(BIN)/test_measure tests/cases
+	$(BIN)/test_model tests/cases/model
+
+model: tools
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1
 
 loop: tools
 	signoff sim $(CONFIG) loop --corner tt

@@ -1,0 +1,171 @@
+// Linear loop analysis and the calibration arithmetic
+#include "model/analysis.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <complex>
+#include <stdexcept>
+
+namespace model {
+
+namespace {
+
+using Complex = std::complex<double>;
+constexpr double pi = 3.14159265358979323846;
+
+// pcnt rising edges in 16 reference cycles, and both edges in 32
+long search_count(const Params& params, double vco_hz) { return static_cast<long>(std::floor(vco_hz / 8.0 * 16.0 / params.reference_hz)); }
+long gain_count(const Params& params, double vco_hz) { return static_cast<long>(std::floor(vco_hz / 4.0 * 32.0 / params.reference_hz)); }
+
+Complex impedance(const OperatingPoint& point, double hz) {
+    const Complex s(0.0, 2.0 * pi * hz);
+    const double series = point.c1 * point.c2 / (point.c1 + point.c2);
+    return (1.0 + s * point.r * point.c1) / (s * (point.c1 + point.c2) * (1.0 + s * point.r * series));
+}
+
+Complex open_loop(const OperatingPoint& point, double hz) {
+    const Complex s(0.0, 2.0 * pi * hz);
+    return point.pump_current * point.kvco * impedance(point, hz) / (s * static_cast<double>(point.n));
+}
+
+}
+
+Calibration trim(const Params& params, int n, int band) {
+    const Vco vco(params);
+    const double v_low = tap_volts(params, 0), v_high = tap_volts(params, tap_count - 1);
+    Calibration cal;
+    cal.n = n;
+    cal.band = band;
+    cal.count_target = 8L * n;
+    cal.count_low = gain_count(params, vco.frequency(band, v_low));
+    cal.count_high = gain_count(params, vco.frequency(band, v_high));
+    const long span = cal.count_high - cal.count_low;
+    if (span <= 0) {
+        cal.failed = true;
+        return cal;
+    }
+    const long units = std::lround(pump_constant * n / static_cast<double>(span));
+    cal.icp = static_cast<int>(units - 12);
+    if (cal.icp < 0 || cal.icp > code_count - 1)
+        cal.failed = true;
+    cal.icp = std::clamp(cal.icp, 0, code_count - 1);
+    const long tap = std::lround((tap_count - 1) * static_cast<double>(cal.count_target - cal.count_low) / span);
+    cal.tap = static_cast<int>(std::clamp<long>(tap, 0, tap_count - 1));
+    return cal;
+}
+
+Calibration calibrate(const Params& params, int n) {
+    const Vco vco(params);
+    const double v_high = tap_volts(params, tap_count - 1);
+
+    // Search the lowest band reaching 1.04 x 2N at vhi
+    int low = 0, high = band_count - 1;
+    bool reached = false;
+    while (low <= high) {
+        const int middle = (low + high) / 2;
+        if (100 * search_count(params, vco.frequency(middle, v_high)) >= 208L * n) {
+            reached = true;
+            high = middle - 1;
+        } else {
+            low = middle + 1;
+        }
+    }
+    int band = reached ? low : band_count - 1;
+
+    // Count the gain and step one band when the target lies outside the guard
+    Calibration cal = trim(params, n, band);
+    cal.failed = cal.failed || !reached;
+    const long target = cal.count_target;
+    if (100 * target > 98 * cal.count_high) {
+        if (band == band_count - 1)
+            cal.failed = true;
+        else
+            cal = trim(params, n, band + 1);
+    } else if (100 * target < 102 * cal.count_low) {
+        if (band == 0)
+            cal.failed = true;
+        else
+            cal = trim(params, n, band - 1);
+    }
+    if (100 * target > 98 * cal.count_high || 100 * target < 102 * cal.count_low)
+        cal.failed = true;
+    return cal;
+}
+
+std::vector<int> usable_bands(const Params& params, int n) {
+    std::vector<int> bands;
+    for (int band = 0; band < band_count; ++band) {
+        const Calibration cal = trim(params, n, band);
+        if (!cal.failed && 100 * cal.count_target <= 98 * cal.count_high && 100 * cal.count_target >= 102 * cal.count_low)
+            bands.push_back(band);
+    }
+    return bands;
+}
+
+OperatingPoint operating_point(const Params& params, int n, int band, int icp, bool gear) {
+    const Vco vco(params);
+    const Pump pump(params);
+    OperatingPoint point;
+    point.n = n;
+    point.band = band;
+    point.icp = icp;
+    point.gear = gear;
+    point.vctrl = vco.vctrl_for(band, n * params.reference_hz);
+    point.kvco = vco.gain(band, point.vctrl);
+    const double up = pump.up(icp, gear, point.vctrl), down = pump.down(icp, gear, point.vctrl);
+    point.pump_current = 0.5 * (up + down);
+    point.r = gear ? params.filter_r_gear : params.filter_r;
+    point.c1 = params.filter_c1;
+    point.c2 = params.filter_c2;
+    point.reset_charge = (up - down) * params.pfd_reset + pump.injection(icp);
+    return point;
+}
+
+double filter_impedance(const OperatingPoint& point, double hz) { return std::abs(impedance(point, hz)); }
+
+double closed_loop_gain(const OperatingPoint& point, double hz) {
+    const Complex g = open_loop(point, hz);
+    return std::abs(g / (1.0 + g));
+}
+
+Response closed_loop(const OperatingPoint& point) {
+    if (!(point.pump_current > 0.0 && point.kvco > 0.0 && point.n > 0))
+        throw std::runtime_error("closed loop needs a positive pump current, VCO gain and N");
+    Response response;
+    const double omega = std::sqrt(point.pump_current * point.kvco / (point.n * point.c1));
+    response.natural_hz = omega / (2.0 * pi);
+    response.zeta = 0.5 * point.r * point.c1 * omega;
+
+    // Scan 1 kHz to 1 GHz, 400 points a decade, for the peak and the first -3 dB crossing above it
+    const double cutoff = 1.0 / std::sqrt(2.0);
+    double peak = 0.0, last_hz = 0.0;
+    bool found = false;
+    for (int k = 0; k <= 2400 && !found; ++k) {
+        const double hz = 1e3 * std::pow(10.0, k / 400.0);
+        const double gain = closed_loop_gain(point, hz);
+        peak = std::max(peak, gain);
+        if (gain < cutoff) {
+            double low = last_hz, high = hz;
+            for (int j = 0; j < 80; ++j) {
+                const double middle = std::sqrt(low * high);
+                (closed_loop_gain(point, middle) < cutoff ? high : low) = middle;
+            }
+            response.bandwidth_hz = std::sqrt(low * high);
+            found = true;
+        }
+        last_hz = hz;
+    }
+    if (!found)
+        throw std::runtime_error("the closed loop has no -3 dB point below 1 GHz");
+    response.peaking_db = 20.0 * std::log10(std::max(peak, 1.0));
+    return response;
+}
+
+double spur_dbc(const OperatingPoint& point, double reference_hz, double charge) {
+    // An impulse train of q per cycle has a fundamental of 2 q fref; the ripple modulates the VCO
+    const double ripple = 2.0 * std::abs(charge) * reference_hz * filter_impedance(point, reference_hz);
+    const double index = point.kvco * ripple / reference_hz;
+    return 20.0 * std::log10(0.5 * index);
+}
+
+}

@@ -1,0 +1,68 @@
+// Linear loop analysis and the calibration arithmetic
+#pragma once
+
+#include "model/blocks.hpp"
+#include "model/params.hpp"
+
+#include <vector>
+
+namespace model {
+
+// Pump code constant of the calibration: 12 + icp = K N / (count_hi - count_lo)
+constexpr double pump_constant = 52.0;
+
+// What the calibration picks for one N, from counts of the model's VCO at the preset ends
+struct Calibration {
+    int n = 0;
+    int band = 0;
+    int icp = 0;
+    int tap = 0;
+    long count_low = 0;
+    long count_high = 0;
+    long count_target = 0;
+    bool failed = false;
+};
+
+Calibration calibrate(const Params& params, int n);
+
+// Pump code and preset tap for N on a given band, without the search
+Calibration trim(const Params& params, int n, int band);
+
+// Bands whose guarded gain window holds the target with a pump code in range
+std::vector<int> usable_bands(const Params& params, int n);
+
+// Loop values at the lock point of one N, band and code
+struct OperatingPoint {
+    int n = 0;
+    int band = 0;
+    int icp = 0;
+    bool gear = false;
+    double vctrl = 0.0;
+    double kvco = 0.0;
+    double pump_current = 0.0;
+    double r = 0.0;
+    double c1 = 0.0;
+    double c2 = 0.0;
+    double reset_charge = 0.0;
+};
+
+OperatingPoint operating_point(const Params& params, int n, int band, int icp, bool gear);
+
+struct Response {
+    double bandwidth_hz = 0.0;
+    double peaking_db = 0.0;
+    double zeta = 0.0;
+    double natural_hz = 0.0;
+};
+
+// Closed-loop transfer of the continuous-time third-order loop, normalised to 1 at DC
+double closed_loop_gain(const OperatingPoint& point, double hz);
+Response closed_loop(const OperatingPoint& point);
+
+// Filter impedance at vctrl
+double filter_impedance(const OperatingPoint& point, double hz);
+
+// Reference spur from a net charge per cycle into the filter, narrowband FM
+double spur_dbc(const OperatingPoint& point, double reference_hz, double charge);
+
+}

@@ -1,0 +1,90 @@
+// Block equations of the loop
+#pragma once
+
+#include "model/params.hpp"
+
+#include <array>
+#include <vector>
+
+namespace model {
+
+// Monotone cubic (Fritsch-Carlson) through measured points, extended by the end slopes
+class Curve {
+public:
+    Curve() = default;
+    Curve(std::vector<double> x, std::vector<double> y);
+    double value(double x) const;
+    double slope(double x) const;
+    // x where value(x) = y, on the rising curve
+    double inverse(double y) const;
+    double x_front() const { return x_.front(); }
+    double x_back() const { return x_.back(); }
+
+private:
+    std::size_t segment(double x) const;
+    std::vector<double> x_, y_, d_;
+};
+
+// Node voltages of the filter: vctrl on C2 and vint on C1
+struct FilterState {
+    double vctrl = 0.0;
+    double vint = 0.0;
+};
+
+// Constant drive of the filter over one stretch of time
+struct FilterDrive {
+    double current = 0.0;
+    bool gear = false;
+    bool hold = false;
+    double tap_volts = 0.0;
+};
+
+// Linear two-node filter, solved exactly: x' = A x + b between events
+class Filter {
+public:
+    explicit Filter(const Params& params);
+    void set_drive(const FilterDrive& drive);
+    // State after dt from x0, with the drive held
+    FilterState advance(const FilterState& x0, double dt) const;
+    // Step vctrl by a charge dumped into C2
+    FilterState inject(const FilterState& x, double charge) const;
+    double resistance(bool gear) const { return gear ? r_gear_ : r_; }
+
+private:
+    double r_, r_gear_, c1_, c2_, r_vint_, r_vctrl_;
+    std::array<double, 4> a_{};
+    std::array<double, 2> b_{};
+    double lambda1_ = 0.0, lambda2_ = 0.0;
+};
+
+// Pump currents, interpolated over vctrl and linearly over the code between measured codes
+class Pump {
+public:
+    explicit Pump(const Params& params);
+    double up(int code, bool gear, double vctrl) const;
+    double down(int code, bool gear, double vctrl) const;
+    // Net charge of one reset event beyond the current mismatch of its overlap
+    double injection(int code) const;
+
+private:
+    double lookup(const std::array<std::vector<std::vector<double>>, 2>& table, int code, bool gear, double vctrl) const;
+    PumpTable table_;
+};
+
+// VCO frequency per band over vctrl
+class Vco {
+public:
+    explicit Vco(const Params& params);
+    double frequency(int band, double vctrl) const;
+    double gain(int band, double vctrl) const;
+    double vctrl_for(int band, double hz) const;
+    const Curve& curve(int band) const { return curves_[band]; }
+
+private:
+    std::array<Curve, band_count> curves_;
+};
+
+double tap_volts(const Params& params, int tap);
+double divider_latency(const Params& params, int n);
+
+}

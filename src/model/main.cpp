@@ -1,0 +1,338 @@
+// Leyphase loop model tool
+#include "model/analysis.hpp"
+#include "model/loop.hpp"
+#include "model/params.hpp"
+#include "model/scenarios.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+using namespace model;
+
+namespace {
+
+const char* const usage =
+    "usage: model check PARAMS\n"
+    "       model analyze PARAMS TABLE\n"
+    "       model point PARAMS N\n"
+    "       model step PARAMS n=N band=B code=C gear=G vctrl=V vint=V ppm=F phase_ps=P cycles=K\n"
+    "       model lock PARAMS TABLE\n"
+    "\n"
+    "PARAMS is the parameter file that the model bench writes (name = value lines).\n"
+    "analyze prints the linear figures (bandwidth, peaking, spur) over every N and usable band and\n"
+    "writes one row per N and band to TABLE.\n"
+    "point prints the loop values at the lock point of N after calibration, for the jitter estimate.\n"
+    "step runs the loop with fixed controls and the pump enabled, from vctrl and vint, the VCO scaled\n"
+    "to run F ppm off N x fref, and fb P ps late at the first reference edge (t = 0). It prints the\n"
+    "phase error at the PFD (fb minus ref, ps) at each of K reference edges, one a line.\n"
+    "lock runs cold starts at every N and N steps around the Verilated logic and prints lock and\n"
+    "retune times; it exits with status 3 when the tool was built without the logic.\n";
+
+struct UsageError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+void figure(const std::string& name, double value) {
+    if (!std::isfinite(value))
+        throw std::runtime_error(name + " is not finite");
+    std::printf("%s = %.6g\n", name.c_str(), value);
+}
+
+double number(const std::string& text, const std::string& name) {
+    char* end = nullptr;
+    const double value = std::strtod(text.c_str(), &end);
+    if (text.empty() || *end != '\0' || !std::isfinite(value))
+        throw UsageError(name + " '" + text + "' is not a number");
+    return value;
+}
+
+int whole(const std::string& text, const std::string& name, int low, int high) {
+    const double value = number(text, name);
+    if (value != std::floor(value) || value < low || value > high)
+        throw UsageError(name + " must be a whole number from " + std::to_string(low) + " to " + std::to_string(high));
+    return static_cast<int>(value);
+}
+
+Params load(const std::string& path) {
+    Params params = read_params(path);
+    std::fprintf(stderr, "model: read %s\n", path.c_str());
+    return params;
+}
+
+// Linear figures over every N and usable band
+int analyze(const std::vector<std::string>& args) {
+    if (args.size() != 3)
+        throw UsageError("analyze takes PARAMS TABLE");
+    const Params params = load(args[1]);
+    std::ofstream table(args[2]);
+    if (!table)
+        throw std::runtime_error("cannot write " + args[2]);
+    table << "# n band chosen icp vctrl_v kvco_mhz_per_v icp_ua zeta bandwidth_mhz peaking_db spur_dbc\n";
+
+    double bw_min = 1e99, bw_max = 0.0, peak_max = -1.0, kvco_max = 0.0, charge_max = 0.0;
+    double chosen_bw_min = 1e99, chosen_bw_max = 0.0, chosen_peak = -1.0;
+    int bw_min_n = 0, bw_min_band = 0, bw_max_n = 0, bw_max_band = 0, peak_n = 0, peak_band = 0, kvco_n = 0, kvco_band = 0;
+    int failures = 0, points = 0;
+    OperatingPoint spur_point;
+    for (int n = 16; n <= 31; ++n) {
+        const Calibration chosen = calibrate(params, n);
+        if (chosen.failed) {
+            std::fprintf(stderr, "model: calibration fails at N = %d (band %d, code %d)\n", n, chosen.band, chosen.icp);
+            ++failures;
+        }
+        std::vector<int> bands = usable_bands(params, n);
+        if (std::find(bands.begin(), bands.end(), chosen.band) == bands.end())
+            bands.push_back(chosen.band);
+        std::sort(bands.begin(), bands.end());
+
+        for (int band : bands) {
+            const Calibration cal = trim(params, n, band);
+            const OperatingPoint point = operating_point(params, n, band, cal.icp, false);
+            const Response response = closed_loop(point);
+            const double spur = spur_dbc(point, params.reference_hz, point.reset_charge);
+            const bool is_chosen = band == chosen.band;
+            ++points;
+            char line[256];
+            std::snprintf(line, sizeof line, "%d %d %d %d %.4f %.1f %.3f %.3f %.4f %.3f %.1f\n", n, band, is_chosen ? 1 : 0,
+                          cal.icp, point.vctrl, point.kvco / 1e6, point.pump_current * 1e6, response.zeta,
+                          response.bandwidth_hz / 1e6, response.peaking_db, spur);
+            table << line;
+
+            if (response.bandwidth_hz < bw_min) { bw_min = response.bandwidth_hz; bw_min_n = n; bw_min_band = band; }
+            if (response.bandwidth_hz > bw_max) { bw_max = response.bandwidth_hz; bw_max_n = n; bw_max_band = band; }
+            if (response.peaking_db > peak_max) { peak_max = response.peaking_db; peak_n = n; peak_band = band; }
+            if (point.kvco > kvco_max) { kvco_max = point.kvco; kvco_n = n; kvco_band = band; spur_point = point; }
+            charge_max = std::max(charge_max, std::abs(point.reset_charge));
+            if (is_chosen) {
+                chosen_bw_min = std::min(chosen_bw_min, response.bandwidth_hz);
+                chosen_bw_max = std::max(chosen_bw_max, response.bandwidth_hz);
+                chosen_peak = std::max(chosen_peak, response.peaking_db);
+            }
+        }
+    }
+    if (!table)
+        throw std::runtime_error("failed writing " + args[2]);
+    std::fprintf(stderr, "model: %d operating points over N = 16 to 31\n", points);
+
+    // Spur at the largest gain with the largest charge of any code in use
+    const double spur = spur_dbc(spur_point, params.reference_hz, charge_max);
+
+    figure("bandwidth_min_mhz", bw_min / 1e6);
+    figure("bandwidth_max_mhz", bw_max / 1e6);
+    figure("peaking_db", peak_max);
+    figure("spur_dbc", spur);
+    figure("bandwidth_min_n", bw_min_n);
+    figure("bandwidth_min_band", bw_min_band);
+    figure("bandwidth_max_n", bw_max_n);
+    figure("bandwidth_max_band", bw_max_band);
+    figure("peaking_n", peak_n);
+    figure("peaking_band", peak_band);
+    figure("chosen_bandwidth_min_mhz", chosen_bw_min / 1e6);
+    figure("chosen_bandwidth_max_mhz", chosen_bw_max / 1e6);
+    figure("chosen_peaking_db", chosen_peak);
+    figure("spur_kvco_mhz_per_v", kvco_max / 1e6);
+    figure("spur_n", kvco_n);
+    figure("spur_band", kvco_band);
+    figure("spur_charge_fc", charge_max * 1e15);
+    figure("spur_ripple_mv", 2e3 * charge_max * params.reference_hz * filter_impedance(spur_point, params.reference_hz));
+    figure("calibration_failures", failures);
+    figure("operating_points", points);
+    return 0;
+}
+
+// Loop values for the jitter estimate
+int point(const std::vector<std::string>& args) {
+    if (args.size() != 3)
+        throw UsageError("point takes PARAMS N");
+    const Params params = load(args[1]);
+    const int n = whole(args[2], "N", 16, 31);
+    const Calibration cal = calibrate(params, n);
+    if (cal.failed)
+        throw std::runtime_error("calibration fails at N = " + std::to_string(n));
+    const OperatingPoint p = operating_point(params, n, cal.band, cal.icp, false);
+    const Response response = closed_loop(p);
+    figure("n", n);
+    figure("band", p.band);
+    figure("icp_code", p.icp);
+    figure("vctrl_v", p.vctrl);
+    figure("icp_a", p.pump_current);
+    figure("r_ohm", p.r);
+    figure("c1_f", p.c1);
+    figure("c2_f", p.c2);
+    figure("kvco_hz_per_v", p.kvco);
+    figure("fvco_hz", n * params.reference_hz);
+    figure("bandwidth_hz", response.bandwidth_hz);
+    figure("zeta", response.zeta);
+    return 0;
+}
+
+// Fixed-control response to a phase and frequency offset
+int step(const std::vector<std::string>& args) {
+    if (args.size() != 11)
+        throw UsageError("step takes PARAMS and the nine settings n band code gear vctrl vint ppm phase_ps cycles");
+    const Params params = load(args[1]);
+    std::map<std::string, std::string> settings;
+    for (std::size_t k = 2; k < args.size(); ++k) {
+        const std::size_t equals = args[k].find('=');
+        if (equals == std::string::npos)
+            throw UsageError("setting '" + args[k] + "' is not name=value");
+        if (!settings.emplace(args[k].substr(0, equals), args[k].substr(equals + 1)).second)
+            throw UsageError("setting '" + args[k] + "' is given twice");
+    }
+    auto get = [&](const std::string& name) {
+        const auto found = settings.find(name);
+        if (found == settings.end())
+            throw UsageError("step lacks " + name + "=");
+        return found->second;
+    };
+    const int n = whole(get("n"), "n", 16, 31);
+    Controls controls;
+    controls.band = whole(get("band"), "band", 0, band_count - 1);
+    controls.icp = whole(get("code"), "code", 0, code_count - 1);
+    controls.gear = whole(get("gear"), "gear", 0, 1) == 1;
+    controls.p = n - 16;
+    controls.bias_en = controls.pump_en = controls.div_rstb = controls.phase_rstb = true;
+    const double vctrl = number(get("vctrl"), "vctrl");
+    const double vint = number(get("vint"), "vint");
+    const double ppm = number(get("ppm"), "ppm");
+    const double phase = number(get("phase_ps"), "phase_ps") * 1e-12;
+    const int cycles = whole(get("cycles"), "cycles", 1, 100000);
+    if (settings.size() != 9)
+        throw UsageError("step takes exactly the nine settings");
+
+    // Scale the VCO onto the measured lead-in frequency at the starting vctrl
+    const Vco vco(params);
+    const double start_hz = n * params.reference_hz * (1.0 + ppm * 1e-6);
+    Loop loop(params, controls);
+    loop.set_filter(vctrl, vint);
+    loop.set_vco_scale(start_hz / vco.frequency(controls.band, vctrl));
+
+    // Start half a period ahead of the first reference edge, with the first fb crossing placed so that fb is
+    // phase late at that edge
+    const double period = 1.0 / params.reference_hz;
+    const double lead = 0.5 * period;
+    loop.set_reference_start(lead);
+    double first = (lead + phase - params.divider_delay) * start_hz;
+    if (first < 0.0)
+        first += n;
+    loop.set_divider_phase(first);
+    loop.run_until(lead + (cycles - 0.5) * period);
+
+    const auto errors = loop.phase_errors(lead - 1e-15, loop.time());
+    if (static_cast<int>(errors.size()) != cycles)
+        throw std::runtime_error("the run gave " + std::to_string(errors.size()) + " reference edges, not " +
+                                 std::to_string(cycles));
+    std::printf("# t_ref_s error_ps\n");
+    for (const auto& error : errors)
+        std::printf("%.6e %.4f\n", error.first - lead, error.second * 1e12);
+    std::fprintf(stderr, "model: step at N = %d, band %d, code %d, gear %d, %d reference edges\n", n, controls.band,
+                 controls.icp, controls.gear ? 1 : 0, cycles);
+    return 0;
+}
+
+// Cold starts and N steps around the logic
+int lock(const std::vector<std::string>& args) {
+    if (args.size() != 3)
+        throw UsageError("lock takes PARAMS TABLE");
+    const Params params = load(args[1]);
+    if (!make_logic()) {
+        std::fprintf(stderr, "model: built without the Verilated logic, so no lock or retune time\n");
+        return 3;
+    }
+    std::ofstream table(args[2]);
+    if (!table)
+        throw std::runtime_error("cannot write " + args[2]);
+    table << "# case n_from n_to locked time_us band icp cal_fail\n";
+    auto record = [&](const char* kind, int from, int to, const LockResult& r) {
+        char line[160];
+        std::snprintf(line, sizeof line, "%s %d %d %d %.3f %d %d %d\n", kind, from, to, r.locked ? 1 : 0,
+                      r.lock_time * 1e6, r.band, r.icp, r.status.cal_fail ? 1 : 0);
+        table << line;
+        std::fprintf(stderr, "model: %s", line);
+    };
+
+    // Cold start at every N
+    constexpr double run = 16e-6;
+    double worst = 0.0;
+    int worst_n = 0, unlocked = 0;
+    for (int n = 16; n <= 31; ++n) {
+        auto logic = make_logic();
+        const LockResult r = cold_start(params, *logic, n, run);
+        record("cold", 0, n, r);
+        const double t = r.locked ? r.lock_time : run;
+        unlocked += r.locked ? 0 : 1;
+        if (t > worst) { worst = t; worst_n = n; }
+    }
+
+    // N steps up, down and across a band edge
+    std::vector<std::pair<int, int>> steps = {{16, 17}, {24, 23}, {16, 31}, {31, 16}};
+    for (int n = 16; n < 31; ++n)
+        if (calibrate(params, n).band != calibrate(params, n + 1).band) {
+            steps.push_back({n, n + 1});
+            steps.push_back({n + 1, n});
+            break;
+        }
+    double worst_retune = 0.0;
+    int retune_from = 0, retune_to = 0;
+    for (const auto& s : steps) {
+        auto logic = make_logic();
+        const LockResult r = retune(params, *logic, s.first, s.second, 14e-6, run);
+        record("step", s.first, s.second, r);
+        const double t = r.locked ? r.lock_time : run;
+        unlocked += r.locked ? 0 : 1;
+        if (t > worst_retune) { worst_retune = t; retune_from = s.first; retune_to = s.second; }
+    }
+    if (!table)
+        throw std::runtime_error("failed writing " + args[2]);
+
+    figure("lock_time_us", worst * 1e6);
+    figure("lock_time_n", worst_n);
+    figure("retune_time_us", worst_retune * 1e6);
+    figure("retune_from_n", retune_from);
+    figure("retune_to_n", retune_to);
+    figure("unlocked_runs", unlocked);
+    return 0;
+}
+
+int check(const std::vector<std::string>& args) {
+    if (args.size() != 2)
+        throw UsageError("check takes PARAMS");
+    const Params params = load(args[1]);
+    figure("vco_points", static_cast<double>(params.vco_vctrl.size()));
+    return 0;
+}
+
+}
+
+int main(int argc, char** argv) {
+    const std::vector<std::string> args(argv + 1, argv + argc);
+    try {
+        if (args.empty())
+            throw UsageError("no command");
+        if (args[0] == "check")
+            return check(args);
+        if (args[0] == "analyze")
+            return analyze(args);
+        if (args[0] == "point")
+            return point(args);
+        if (args[0] == "step")
+            return step(args);
+        if (args[0] == "lock")
+            return lock(args);
+        throw UsageError("unknown command '" + args[0] + "'");
+    } catch (const UsageError& error) {
+        std::fprintf(stderr, "model: %s\n%s", error.what(), usage);
+        return 2;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "model: %s\n", error.what());
+        return 1;
+    }
+}

@@ -1,0 +1,241 @@
+// Loop model parameters
+#include "model/params.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+
+namespace model {
+
+namespace {
+
+using Values = std::vector<double>;
+
+std::string pump_key(const char* side, int gear, int code) {
+    return std::string("pump_") + side + "_a_gear" + std::to_string(gear) + "_code" + std::to_string(code);
+}
+
+std::string band_key(int band) { return "vco_band" + std::to_string(band) + "_hz"; }
+
+class Reader {
+public:
+    explicit Reader(const std::string& path) : path_(path) {
+        std::ifstream in(path);
+        if (!in)
+            throw std::runtime_error("cannot open parameter file " + path);
+        std::string line;
+        int number = 0;
+        while (std::getline(in, line)) {
+            ++number;
+            const std::size_t start = line.find_first_not_of(" \t\r");
+            if (start == std::string::npos || line[start] == '#')
+                continue;
+            const std::size_t equals = line.find('=');
+            if (equals == std::string::npos)
+                fail(number, "expected 'name = value'");
+            std::istringstream name_field(line.substr(0, equals));
+            std::string name, extra;
+            if (!(name_field >> name) || (name_field >> extra))
+                fail(number, "expected one name before '='");
+            if (values_.count(name))
+                fail(number, "'" + name + "' is given twice");
+
+            std::istringstream value_field(line.substr(equals + 1));
+            Values values;
+            std::string word;
+            while (value_field >> word) {
+                char* end = nullptr;
+                const double value = std::strtod(word.c_str(), &end);
+                if (*end != '\0' || !std::isfinite(value))
+                    fail(number, "'" + word + "' is not a number");
+                values.push_back(value);
+            }
+            if (values.empty())
+                fail(number, "'" + name + "' has no value");
+            values_[name] = values;
+        }
+    }
+
+    Values list(const std::string& name, std::size_t size = 0) {
+        const auto found = values_.find(name);
+        if (found == values_.end())
+            throw std::runtime_error(path_ + ": '" + name + "' is missing");
+        if (size != 0 && found->second.size() != size)
+            throw std::runtime_error(path_ + ": '" + name + "' has " + std::to_string(found->second.size()) +
+                                     " values, expected " + std::to_string(size));
+        used_[name] = true;
+        return found->second;
+    }
+
+    double scalar(const std::string& name) { return list(name, 1).front(); }
+
+    double positive(const std::string& name) {
+        const double value = scalar(name);
+        if (!(value > 0.0))
+            throw std::runtime_error(path_ + ": '" + name + "' must be positive");
+        return value;
+    }
+
+    std::vector<int> whole(const std::string& name, int low, int high) {
+        std::vector<int> result;
+        for (double value : list(name)) {
+            if (value != std::floor(value) || value < low || value > high)
+                throw std::runtime_error(path_ + ": '" + name + "' needs whole numbers from " + std::to_string(low) +
+                                         " to " + std::to_string(high));
+            if (!result.empty() && value <= result.back())
+                throw std::runtime_error(path_ + ": '" + name + "' must rise");
+            result.push_back(static_cast<int>(value));
+        }
+        return result;
+    }
+
+    void finish() const {
+        for (const auto& entry : values_)
+            if (!used_.count(entry.first))
+                throw std::runtime_error(path_ + ": unknown parameter '" + entry.first + "'");
+    }
+
+    [[noreturn]] void fail(int number, const std::string& what) const {
+        throw std::runtime_error(path_ + ":" + std::to_string(number) + ": " + what);
+    }
+
+    const std::string& path() const { return path_; }
+
+private:
+    std::string path_;
+    std::map<std::string, Values> values_;
+    std::map<std::string, bool> used_;
+};
+
+void require_rising(const Values& values, const std::string& what) {
+    for (std::size_t k = 1; k < values.size(); ++k)
+        if (!(values[k] > values[k - 1]))
+            throw std::runtime_error(what + " must rise");
+}
+
+void require_positive(const Values& values, const std::string& what) {
+    for (double value : values)
+        if (!(value > 0.0))
+            throw std::runtime_error(what + " must be positive");
+}
+
+void put(std::ostream& out, const std::string& name, const Values& values) {
+    out << name << " =";
+    for (double value : values) {
+        char text[32];
+        std::snprintf(text, sizeof text, " %.9g", value);
+        out << text;
+    }
+    out << '\n';
+}
+
+Values as_values(const std::vector<int>& numbers) { return Values(numbers.begin(), numbers.end()); }
+
+}
+
+Params read_params(const std::string& path) {
+    Reader in(path);
+    Params p;
+
+    // Supply and filter
+    p.vdd = in.positive("vdd");
+    p.reference_hz = in.positive("reference_hz");
+    p.filter_r = in.positive("filter_r_ohm");
+    p.filter_r_gear = in.positive("filter_r_gear_ohm");
+    p.filter_c1 = in.positive("filter_c1_f");
+    p.filter_c2 = in.positive("filter_c2_f");
+    if (p.filter_r_gear >= p.filter_r)
+        throw std::runtime_error(path + ": filter_r_gear_ohm must be below filter_r_ohm");
+
+    // Pump currents per gear and code over vctrl
+    p.pump.vctrl = in.list("pump_vctrl_v");
+    require_rising(p.pump.vctrl, path + ": pump_vctrl_v");
+    if (p.pump.vctrl.size() < 2)
+        throw std::runtime_error(path + ": pump_vctrl_v needs two points or more");
+    p.pump.codes = in.whole("pump_codes", 0, code_count - 1);
+    if (p.pump.codes.size() < 2 || p.pump.codes.front() != 0 || p.pump.codes.back() != code_count - 1)
+        throw std::runtime_error(path + ": pump_codes must hold 0 and 15");
+    for (int gear = 0; gear < 2; ++gear)
+        for (int code : p.pump.codes) {
+            p.pump.up[gear].push_back(in.list(pump_key("up", gear, code), p.pump.vctrl.size()));
+            p.pump.down[gear].push_back(in.list(pump_key("down", gear, code), p.pump.vctrl.size()));
+            require_positive(p.pump.up[gear].back(), path + ": " + pump_key("up", gear, code));
+            require_positive(p.pump.down[gear].back(), path + ": " + pump_key("down", gear, code));
+        }
+    p.pump.event_codes = in.whole("pump_event_codes", 0, code_count - 1);
+    p.pump.event_charge = in.list("pump_event_charge_c", p.pump.event_codes.size());
+    p.pump.event_width = in.positive("pump_event_width_s");
+    p.pump.event_vctrl = in.positive("pump_event_vctrl_v");
+
+    // PFD, divider, preset and bias
+    p.pfd_reset = in.positive("pfd_reset_s");
+    p.divider_delay = in.positive("divider_delay_s");
+    p.divider_latency_n = in.whole("divider_latency_n", 16, 31);
+    p.divider_latency_cycles = in.list("divider_latency_cycles", p.divider_latency_n.size());
+    require_positive(p.divider_latency_cycles, path + ": divider_latency_cycles");
+    p.preset_taps = in.whole("preset_taps", 0, tap_count - 1);
+    if (p.preset_taps.size() < 2 || p.preset_taps.front() != 0 || p.preset_taps.back() != tap_count - 1)
+        throw std::runtime_error(path + ": preset_taps must hold 0 and 31");
+    p.preset_tap_v = in.list("preset_tap_v", p.preset_taps.size());
+    require_rising(p.preset_tap_v, path + ": preset_tap_v");
+    p.preset_r_vint = in.positive("preset_r_vint_ohm");
+    p.preset_r_vctrl = in.positive("preset_r_vctrl_ohm");
+    p.bias_start = in.positive("bias_start_s");
+
+    // VCO table per band
+    p.vco_vctrl = in.list("vco_vctrl_v");
+    if (p.vco_vctrl.size() < 3)
+        throw std::runtime_error(path + ": vco_vctrl_v needs three points or more");
+    require_rising(p.vco_vctrl, path + ": vco_vctrl_v");
+    for (int band = 0; band < band_count; ++band) {
+        p.vco_hz[band] = in.list(band_key(band), p.vco_vctrl.size());
+        require_positive(p.vco_hz[band], path + ": " + band_key(band));
+        require_rising(p.vco_hz[band], path + ": " + band_key(band));
+    }
+
+    in.finish();
+    return p;
+}
+
+void write_params(const Params& p, const std::string& path) {
+    std::ofstream out(path);
+    if (!out)
+        throw std::runtime_error("cannot write " + path);
+    put(out, "vdd", {p.vdd});
+    put(out, "reference_hz", {p.reference_hz});
+    put(out, "filter_r_ohm", {p.filter_r});
+    put(out, "filter_r_gear_ohm", {p.filter_r_gear});
+    put(out, "filter_c1_f", {p.filter_c1});
+    put(out, "filter_c2_f", {p.filter_c2});
+    put(out, "pump_vctrl_v", p.pump.vctrl);
+    put(out, "pump_codes", as_values(p.pump.codes));
+    for (int gear = 0; gear < 2; ++gear)
+        for (std::size_t k = 0; k < p.pump.codes.size(); ++k) {
+            put(out, pump_key("up", gear, p.pump.codes[k]), p.pump.up[gear][k]);
+            put(out, pump_key("down", gear, p.pump.codes[k]), p.pump.down[gear][k]);
+        }
+    put(out, "pump_event_codes", as_values(p.pump.event_codes));
+    put(out, "pump_event_charge_c", p.pump.event_charge);
+    put(out, "pump_event_width_s", {p.pump.event_width});
+    put(out, "pump_event_vctrl_v", {p.pump.event_vctrl});
+    put(out, "pfd_reset_s", {p.pfd_reset});
+    put(out, "divider_delay_s", {p.divider_delay});
+    put(out, "divider_latency_n", as_values(p.divider_latency_n));
+    put(out, "divider_latency_cycles", p.divider_latency_cycles);
+    put(out, "preset_taps", as_values(p.preset_taps));
+    put(out, "preset_tap_v", p.preset_tap_v);
+    put(out, "preset_r_vint_ohm", {p.preset_r_vint});
+    put(out, "preset_r_vctrl_ohm", {p.preset_r_vctrl});
+    put(out, "bias_start_s", {p.bias_start});
+    put(out, "vco_vctrl_v", p.vco_vctrl);
+    for (int band = 0; band < band_count; ++band)
+        put(out, band_key(band), p.vco_hz[band]);
+    if (!out)
+        throw std::runtime_error("failed writing " + path);
+}
+
+}

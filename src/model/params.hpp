@@ -1,0 +1,59 @@
+// Loop model parameters
+#pragma once
+
+#include <array>
+#include <string>
+#include <vector>
+
+namespace model {
+
+constexpr int band_count = 8;
+constexpr int code_count = 16;
+constexpr int tap_count = 32;
+
+// Pump current magnitudes in amperes, [gear][measured code][vctrl point]
+struct PumpTable {
+    std::vector<double> vctrl;
+    std::vector<int> codes;
+    std::array<std::vector<std::vector<double>>, 2> up;
+    std::array<std::vector<std::vector<double>>, 2> down;
+    std::vector<int> event_codes;
+    std::vector<double> event_charge;
+    double event_width = 0.0;
+    double event_vctrl = 0.0;
+};
+
+struct Params {
+    double vdd = 0.0;
+    double reference_hz = 0.0;
+
+    double filter_r = 0.0;
+    double filter_r_gear = 0.0;
+    double filter_c1 = 0.0;
+    double filter_c2 = 0.0;
+
+    PumpTable pump;
+    double pfd_reset = 0.0;
+
+    double divider_delay = 0.0;
+    std::vector<int> divider_latency_n;
+    std::vector<double> divider_latency_cycles;
+
+    std::vector<int> preset_taps;
+    std::vector<double> preset_tap_v;
+    double preset_r_vint = 0.0;
+    double preset_r_vctrl = 0.0;
+
+    double bias_start = 0.0;
+
+    std::vector<double> vco_vctrl;
+    std::array<std::vector<double>, band_count> vco_hz;
+};
+
+// Read "name = value [value ...]" lines; every key must be present and known, or this throws
+Params read_params(const std::string& path);
+
+// Write the same format back, for a run's record
+void write_params(const Params& params, const std::string& path);
+
+}

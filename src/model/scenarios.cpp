@@ -1,0 +1,57 @@
+// Cold start and N steps around the logic
+#include "model/scenarios.hpp"
+
+#include <algorithm>
+#include <cmath>
+
+namespace model {
+
+namespace {
+
+void start(Loop& loop, Logic& logic, int n) {
+    logic.set_reset(true);
+    loop.schedule(reset_release, [n](Logic& l) {
+        l.set_reset(false);
+        l.write(ndiv, n);
+    });
+    loop.schedule(reset_release + 1.0 / 32e6,
+                  [](Logic& l) { l.write(ctrl, ctrl_enable | ctrl_auto_band | ctrl_auto_pump); });
+}
+
+}
+
+LockResult judge(const Loop& loop, double t_from) {
+    LockResult result;
+    const auto errors = loop.phase_errors(t_from, loop.time());
+    std::size_t settled = errors.size();
+    while (settled > 0 && std::abs(errors[settled - 1].second) <= lock_tolerance)
+        --settled;
+    result.locked = errors.size() - settled >= static_cast<std::size_t>(lock_count);
+    result.lock_time = settled < errors.size() ? errors[settled].first - t_from : loop.time() - t_from;
+    result.band = loop.controls().band;
+    result.icp = loop.controls().icp;
+    result.last_error = errors.empty() ? 0.0 : errors.back().second;
+    return result;
+}
+
+LockResult cold_start(const Params& params, Logic& logic, int n, double t_stop) {
+    Loop loop(params, logic);
+    start(loop, logic, n);
+    loop.run_until(reset_release + t_stop);
+    LockResult result = judge(loop, reset_release);
+    result.status = logic.status();
+    return result;
+}
+
+LockResult retune(const Params& params, Logic& logic, int n_from, int n_to, double settle, double run_time) {
+    Loop loop(params, logic);
+    start(loop, logic, n_from);
+    const double t_write = reset_release + settle;
+    loop.schedule(t_write, [n_to](Logic& l) { l.write(ndiv, n_to); });
+    loop.run_until(t_write + run_time);
+    LockResult result = judge(loop, t_write);
+    result.status = logic.status();
+    return result;
+}
+
+}

@@ -1,0 +1,49 @@
+// Cold start and N steps around the logic
+#pragma once
+
+#include "model/logic.hpp"
+#include "model/loop.hpp"
+#include "model/params.hpp"
+
+#include <memory>
+#include <vector>
+
+namespace model {
+
+// Bits of the ctrl register
+constexpr int ctrl_enable = 1;
+constexpr int ctrl_auto_band = 2;
+constexpr int ctrl_auto_pump = 4;
+constexpr int ctrl_relock = 8;
+
+// Lock: the phase error at the PFD stays within one degree of the reference for lock_count cycles
+constexpr double lock_tolerance = 87e-12;
+constexpr int lock_count = 64;
+
+struct LockResult {
+    bool locked = false;
+    double lock_time = 0.0;
+    int band = 0;
+    int icp = 0;
+    Status status;
+    double last_error = 0.0;
+};
+
+// Time from t_from until the error settles within the tolerance for good
+LockResult judge(const Loop& loop, double t_from);
+
+// Reset is held for four reference cycles and released at reset_release; then N and the ctrl bits
+// (enable, auto band, auto pump) are written on two reference cycles.
+constexpr double reset_release = 4.25 / 32e6;
+
+// Cold start to t_stop after reset release; lock time counts from the release
+LockResult cold_start(const Params& params, Logic& logic, int n, double t_stop);
+
+// Cold start at n_from, a write of n_to at settle after the release, and run_time more; lock time counts
+// from the write
+LockResult retune(const Params& params, Logic& logic, int n_from, int n_to, double settle, double run_time);
+
+// The Verilated logic, or null when the tool was built without it
+std::unique_ptr<Logic> make_logic();
+
+}

@@ -1,0 +1,2 @@
+// Loop model tests
+int main() { return 0; }
