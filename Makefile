@@ -7,15 +7,30 @@ CONFIG   := signoff/leyphase.toml
 
 MEASURE_SRC := $(wildcard src/measure/*.cpp)
 TOOL_SRC    := src/leyphase.cpp $(MEASURE_SRC)
-TEST_SRC    := $(wildcard tests/*.cpp) $(MEASURE_SRC)
+TEST_SRC    := tests/test_measure.cpp $(MEASURE_SRC)
 HEADERS     := $(wildcard src/measure/*.hpp)
 
-.PHONY: all tools test check loop vco phases logic plots clean
+# Loop model library; MODEL_LOGIC names the Verilated logic and its adapter, or the build without it
+MODEL_SRC    := src/model/params.cpp src/model/blocks.cpp src/model/loop.cpp src/model/analysis.cpp src/model/scenarios.cpp
+MODEL_HDR    := $(wildcard src/model/*.hpp)
+MODEL_LOGIC  ?= src/model/no_logic.cpp
+MODEL_FLAGS  ?=
+
+.PHONY: all tools test check loop vco phases model logic plots clean
 
 # Run the closed loop at the typical corner
 all: loop
 
-tools: $(BIN)/leyphase $(BIN)/test_measure $(BIN)/calibrate $(BIN)/logic_calibrate $(BIN)/logic_bench
+tools: $(BIN)/leyphase $(BIN)/test_measure $(BIN)/calibrate $(BIN)/model $(BIN)/test_model $(BIN)/logic_calibrate \
+       $(BIN)/logic_bench
+
+$(BIN)/model: src/model/main.cpp $(MODEL_SRC) $(MODEL_LOGIC) $(MODEL_HDR)
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Isrc $(MODEL_FLAGS) -o $@ src/model/main.cpp $(MODEL_SRC) $(MODEL_LOGIC)
+
+$(BIN)/test_model: tests/test_model.cpp $(MODEL_SRC) src/model/no_logic.cpp $(MODEL_HDR)
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Isrc -o $@ tests/test_model.cpp $(MODEL_SRC) src/model/no_logic.cpp
 
 $(BIN)/calibrate: src/calibrate.cpp
 	@mkdir -p $(BIN)
@@ -51,8 +66,18 @@ $(BIN)/logic_bench: $(BENCH_SRC) $(wildcard tests/logic/*.hpp) $(LOGIC_SRC) $(LO
 	@mkdir -p $(BIN)
 	$(CXX) $(LOGIC_FLAGS) -Itests -o $@ $(BENCH_SRC) $(LOGIC_SRC) $(LOGIC_LIB) $(LOGIC_OBJ)/libverilated.a -pthread
 
-test: $(BIN)/test_measure
+# The model tool runs around the Verilated logic
+MODEL_LOGIC := src/logic/model_logic.cpp $(LOGIC_SRC) $(LOGIC_LIB) $(LOGIC_OBJ)/libverilated.a
+MODEL_FLAGS := -I$(LOGIC_OBJ) -isystem $(VERILATED) -isystem $(VERILATED)/vltstd -pthread
+
+$(LOGIC_OBJ)/libverilated.a: $(LOGIC_LIB)
+
+test: $(BIN)/test_measure $(BIN)/test_model
 	$(BIN)/test_measure tests/cases
+	$(BIN)/test_model tests/cases/model
+
+model: tools
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1
 
 loop: tools
 	signoff sim $(CONFIG) loop --corner tt
