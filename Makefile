@@ -62,9 +62,9 @@ $(BIN)/logic_calibrate: src/logic/calibrate_logic.cpp $(LOGIC_SRC) $(LOGIC_HDR) 
 	@mkdir -p $(BIN)
 	$(CXX) $(LOGIC_FLAGS) -o $@ src/logic/calibrate_logic.cpp $(LOGIC_SRC) $(LOGIC_LIB) $(LOGIC_OBJ)/libverilated.a -pthread
 
-$(BIN)/logic_bench: $(BENCH_SRC) $(wildcard tests/logic/*.hpp) $(LOGIC_SRC) $(LOGIC_HDR) $(LOGIC_LIB)
+$(BIN)/logic_bench: $(BENCH_SRC) $(wildcard tests/logic/*.hpp) $(LOGIC_SRC) $(LOGIC_HDR) $(MODEL_SRC) $(MODEL_HDR) $(LOGIC_LIB)
 	@mkdir -p $(BIN)
-	$(CXX) $(LOGIC_FLAGS) -Itests -o $@ $(BENCH_SRC) $(LOGIC_SRC) $(LOGIC_LIB) $(LOGIC_OBJ)/libverilated.a -pthread
+	$(CXX) $(LOGIC_FLAGS) -Itests -o $@ $(BENCH_SRC) $(LOGIC_SRC) $(MODEL_SRC) $(LOGIC_LIB) $(LOGIC_OBJ)/libverilated.a -pthread
 
 # The model tool runs around the Verilated logic
 MODEL_LOGIC := src/logic/model_logic.cpp $(LOGIC_SRC) $(LOGIC_LIB) $(LOGIC_OBJ)/libverilated.a

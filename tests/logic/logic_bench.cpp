@@ -2,6 +2,8 @@
 #include "logic/bench_loop.hpp"
 #include "logic/vco_table.hpp"
 #include "logic/verilated_logic.hpp"
+#include "model/loop.hpp"
+#include "model/params.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -96,10 +98,36 @@ int expected_tap(int n, int count_low, int count_high)
     return static_cast<int>(std::clamp(tap, 0L, 31L));
 }
 
+// Build a loop of either kind around the logic, and watch its rising reference edges
+std::unique_ptr<model::Loop> make_loop(const model::Params& params, model::Logic& chip)
+{
+    return std::make_unique<model::Loop>(params, chip);
+}
+
+std::unique_ptr<bench::BenchLoop> make_loop(const logic::VcoTable& table, model::Logic& chip)
+{
+    return std::make_unique<bench::BenchLoop>(table, chip);
+}
+
+void watch(model::Loop& loop, std::function<void(double, const model::Controls&)> action)
+{
+    loop.observer = [action](const model::Loop& where, model::Event event) {
+        if (event == model::Event::ref_rise) action(where.time(), where.controls());
+    };
+}
+
+void watch(bench::BenchLoop& loop, std::function<void(double, const model::Controls&)> action)
+{
+    loop.observer = [action](const bench::BenchLoop& where) { action(where.time(), where.controls()); };
+}
+
+double vctrl_of(const model::Loop& loop) { return loop.filter().vctrl; }
+
 // One closed-loop run of the Verilated logic
+template <class Loop>
 struct Run {
     std::unique_ptr<model::Logic> chip;
-    std::unique_ptr<bench::BenchLoop> loop;
+    std::unique_ptr<Loop> loop;
     double lock_flag_at = -1.0;
     int lock_drops = 0;
     bool lost_seen = false;
@@ -107,22 +135,22 @@ struct Run {
     bool was_locked = false;
     double pump_enabled_at = -1.0;
 
-    Run(const logic::VcoTable& table, int n)
-        : chip(logic::make_verilated_logic()), loop(std::make_unique<bench::BenchLoop>(table, *chip))
+    template <class Setup>
+    Run(const Setup& setup, int n) : chip(logic::make_verilated_logic()), loop(make_loop(setup, *chip))
     {
         chip->set_reset(true);
         loop->schedule(release_time, [](model::Logic& logic) { logic.set_reset(false); });
         loop->schedule(release_time + 1 * ns, [n](model::Logic& logic) { logic.write(model::ndiv, n); });
-        loop->observer = [this](const bench::BenchLoop& where) {
+        watch(*loop, [this](double time, const model::Controls& pins) {
             const model::Status status = chip->status();
-            if (where.controls().pump_en && pump_enabled_at < 0.0) pump_enabled_at = where.time();
-            if (!where.controls().pump_en) pump_enabled_at = -1.0;
-            if (status.locked && !was_locked && lock_flag_at < 0.0) lock_flag_at = where.time();
+            if (pins.pump_en && pump_enabled_at < 0.0) pump_enabled_at = time;
+            if (!pins.pump_en) pump_enabled_at = -1.0;
+            if (status.locked && !was_locked && lock_flag_at < 0.0) lock_flag_at = time;
             if (!status.locked && was_locked) ++lock_drops;
             was_locked = status.locked;
             lost_seen = lost_seen || status.lost;
             cal_fail_seen = cal_fail_seen || status.cal_fail;
-        };
+        });
     }
 
     void write_at(double time, int address, int data)
@@ -145,8 +173,12 @@ struct Run {
     }
 };
 
+using ModelRun = Run<model::Loop>;
+using BenchRun = Run<bench::BenchLoop>;
+
 // Check the band, code and tap against the rules and the table
-void check_calibration(const std::string& name, Run& run, const logic::VcoTable& table, int n, double scale)
+template <class Loop>
+void check_calibration(const std::string& name, Run<Loop>& run, const logic::VcoTable& table, int n, double scale)
 {
     const int result = run.chip->read(model::result);
     const int band = logic::result_band(result);
@@ -180,11 +212,11 @@ void begin_case(const std::string& name)
 }
 
 // Cold start at N: lock with the band and code of the rules
-double cold_start(const logic::VcoTable& table, int n)
+double cold_start(const model::Params& params, const logic::VcoTable& table, int n)
 {
     const std::string name = "cold_start_n" + std::to_string(n);
     begin_case(name);
-    Run run(table, n);
+    ModelRun run(params, n);
     const double end = 30 * us;
     run.loop->run_until(end);
 
@@ -204,17 +236,18 @@ double cold_start(const logic::VcoTable& table, int n)
 }
 
 // N = 31 with every band 35 % slow, so that even band 7 can't reach the target
-void calibration_fault(const logic::VcoTable& table)
+void calibration_fault(const model::Params& params)
 {
     const std::string name = "cal_fail_n31_slow_vco";
     begin_case(name);
-    Run run(table, 31);
+    ModelRun run(params, 31);
     run.loop->set_vco_scale(0.65);
     const double end = 20 * us;
     run.loop->run_until(end);
     const model::Status status = run.chip->status();
     const int band = logic::result_band(run.chip->read(model::result));
-    std::printf("  cal_fail %d, band %d, busy %d, locked %d\n", status.cal_fail, band, status.busy, status.locked);
+    std::printf("  cal_fail %d, band %d, busy %d, locked %d, vctrl %.3f V\n", status.cal_fail, band, status.busy,
+                status.locked, vctrl_of(*run.loop));
     fault_flagged = status.cal_fail;
     if (!status.cal_fail) fail(name, "cal_fail is clear");
     if (band != 7) fail(name, format("band %.0f kept, expected the nearest band 7", band));
@@ -223,13 +256,14 @@ void calibration_fault(const logic::VcoTable& table)
         fail(name, "locked is set while the phase error is beyond one degree");
 }
 
-// Jitter on ref and fb, with the pfd's ref moved so that fb lands offset after the logic's ref
+// Jitter on ref and fb, with the pfd's ref moved so that fb lands offset after the logic's ref. The
+// model has one ref and one fb for the pfd and the logic, so this case runs on the bench's own loop.
 void jitter_case(const logic::VcoTable& table, double offset)
 {
     const std::string name = "jitter_offset_" + format("%+.1f", offset / ns) + "ns";
     begin_case(name);
     const int n = 24;
-    Run run(table, n);
+    BenchRun run(table, n);
     run.loop->set_jitter(30 * ps, 30 * ps, 17u);
     run.loop->set_reference_offset(offset);
     run.loop->run_until(40 * us);
@@ -242,11 +276,11 @@ void jitter_case(const logic::VcoTable& table, double offset)
 }
 
 // Write N in the field across a band edge, and relock within 10 us
-void retune(const logic::VcoTable& table, int from, int to)
+void retune(const model::Params& params, const logic::VcoTable& table, int from, int to)
 {
     const std::string name = "retune_n" + std::to_string(from) + "_to_n" + std::to_string(to);
     begin_case(name);
-    Run run(table, from);
+    ModelRun run(params, from);
     const double write_time = 20 * us;
     run.loop->run_until(write_time);
     const int band_before = logic::result_band(run.chip->read(model::result));
@@ -268,11 +302,11 @@ void retune(const logic::VcoTable& table, int from, int to)
 }
 
 // Scale the VCO slowly after lock; the loop must hold lock or flag lost
-void drift(const logic::VcoTable& table, int n, double final_scale)
+void drift(const model::Params& params, int n, double final_scale)
 {
     const std::string name = "drift_n" + std::to_string(n) + format("_scale_%.2f", final_scale);
     begin_case(name);
-    Run run(table, n);
+    ModelRun run(params, n);
     const double start = 15 * us;
     const double ramp = 40 * us;
     run.loop->run_until(start);
@@ -286,19 +320,19 @@ void drift(const logic::VcoTable& table, int n, double final_scale)
     const model::Status status = run.chip->status();
     const double end = run.loop->time();
     const double settled = run.settled_after(end - 3 * us, end);
-    std::printf("  vctrl %.3f V, locked %d, lost %d, phase %s\n", run.loop->vctrl(), status.locked, status.lost,
+    std::printf("  vctrl %.3f V, locked %d, lost %d, phase %s\n", vctrl_of(*run.loop), status.locked, status.lost,
                 settled >= 0.0 ? "held" : "not held");
     if (status.locked && settled < 0.0) fail(name, "locked is set while the phase error is beyond one degree");
     if (!status.locked && !status.lost) fail(name, "lock was lost without the lost flag");
 }
 
 // Refused write of N: the loop keeps its N and its lock
-void refused(const logic::VcoTable& table, int bad)
+void refused(const model::Params& params, int bad)
 {
     const std::string name = "refused_n" + std::to_string(bad);
     begin_case(name);
     const int n = 20;
-    Run run(table, n);
+    ModelRun run(params, n);
     run.loop->run_until(20 * us);
     run.write_at(20 * us + 5 * ns, model::ndiv, bad);
     run.loop->run_until(30 * us);
@@ -315,38 +349,53 @@ void refused(const logic::VcoTable& table, int bad)
     if (run.chip->status().refused) fail(name, "refused stays set after an accepted write");
 }
 
+// The model and the calibration rules must read the same VCO at both ends of the window
+void check_same_vco(const model::Params& params, const logic::VcoTable& table)
+{
+    for (int band = 0; band < logic::band_count; ++band)
+        for (double vctrl : {table.vlo, table.vhi}) {
+            const double want = table.frequency(band, vctrl);
+            bool found = false;
+            for (std::size_t k = 0; k < params.vco_vctrl.size(); ++k)
+                if (std::fabs(params.vco_vctrl[k] - vctrl) < 1e-4 && std::fabs(params.vco_hz[band][k] / want - 1.0) < 1e-6)
+                    found = true;
+            if (!found) throw std::runtime_error("the model parameters and the VCO table differ at band " + std::to_string(band));
+        }
+}
+
 }
 
 int main(int argc, char** argv)
 {
     if (argc != 3) {
-        std::fprintf(stderr, "usage: logic_bench TABLE VDD\n");
+        std::fprintf(stderr, "usage: logic_bench MODEL_PARAMS VCO_TABLE\n");
         return 2;
     }
     try {
-        const double vdd = std::atof(argv[2]);
-        if (!(vdd > 1.0)) throw std::runtime_error("VDD out of range");
-        const logic::VcoTable table = logic::read_vco_table(argv[1], vdd);
+        const model::Params params = model::read_params(argv[1]);
+        const logic::VcoTable table = logic::read_vco_table(argv[2], params.vdd);
         for (int band = 0; band < logic::band_count; ++band)
             if (!table.has_point(band, table.vlo) || !table.has_point(band, table.vhi))
-                throw std::runtime_error("band " + std::to_string(band) + " lacks vlo or vhi in " + argv[1]);
+                throw std::runtime_error("band " + std::to_string(band) + " lacks vlo or vhi in " + argv[2]);
+        check_same_vco(params, table);
+        std::printf("logic_bench: model parameters %s, VCO table %s\n", argv[1], argv[2]);
 
         // Cold starts at every N
         double worst_settle = 0.0;
         for (int n = 16; n <= 31; ++n) {
-            const double settled = cold_start(table, n);
+            const double settled = cold_start(params, table, n);
             worst_settle = std::max(worst_settle, settled < 0.0 ? 1.0 : settled);
         }
 
-        calibration_fault(table);
+        calibration_fault(params);
         for (double offset : {-3 * ns, -1 * ns, -0.2 * ns, 0.0, 0.2 * ns, 1 * ns, 3 * ns})
             jitter_case(table, offset);
-        retune(table, 20, 27);
-        retune(table, 27, 20);
-        drift(table, 28, 0.95);
-        drift(table, 28, 1.05);
-        refused(table, 15);
-        refused(table, 32);
+        retune(params, table, 20, 27);
+        retune(params, table, 27, 20);
+        drift(params, 28, 0.95);
+        drift(params, 28, 1.05);
+        refused(params, 15);
+        refused(params, 32);
 
         std::printf("cold_start_settle_worst_us = %.3f\n", worst_settle / us);
         std::printf("failures = %d\n", failures);
