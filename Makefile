@@ -22,7 +22,7 @@ MODEL_FLAGS  ?=
 all: loop
 
 tools: $(BIN)/leyphase $(BIN)/test_measure $(BIN)/calibrate $(BIN)/model $(BIN)/test_model $(BIN)/logic_calibrate \
-       $(BIN)/logic_bench
+       $(BIN)/logic_bench $(BIN)/test_logic
 
 $(BIN)/model: src/model/main.cpp $(MODEL_SRC) $(MODEL_LOGIC) $(MODEL_HDR)
 	@mkdir -p $(BIN)
@@ -66,15 +66,20 @@ $(BIN)/logic_bench: $(BENCH_SRC) $(wildcard tests/logic/*.hpp) $(LOGIC_SRC) $(LO
 	@mkdir -p $(BIN)
 	$(CXX) $(LOGIC_FLAGS) -Itests -o $@ $(BENCH_SRC) $(LOGIC_SRC) $(MODEL_SRC) $(LOGIC_LIB) $(LOGIC_OBJ)/libverilated.a -pthread
 
+$(BIN)/test_logic: tests/test_logic.cpp $(LOGIC_SRC) $(LOGIC_HDR) $(LOGIC_LIB)
+	@mkdir -p $(BIN)
+	$(CXX) $(LOGIC_FLAGS) -o $@ tests/test_logic.cpp $(LOGIC_SRC) $(LOGIC_LIB) $(LOGIC_OBJ)/libverilated.a -pthread
+
 # The model tool runs around the Verilated logic
 MODEL_LOGIC := src/logic/model_logic.cpp $(LOGIC_SRC) $(LOGIC_LIB) $(LOGIC_OBJ)/libverilated.a
 MODEL_FLAGS := -I$(LOGIC_OBJ) -isystem $(VERILATED) -isystem $(VERILATED)/vltstd -pthread
 
 $(LOGIC_OBJ)/libverilated.a: $(LOGIC_LIB)
 
-test: $(BIN)/test_measure $(BIN)/test_model
+test: $(BIN)/test_measure $(BIN)/test_model $(BIN)/test_logic $(BIN)/logic_calibrate
 	$(BIN)/test_measure tests/cases
 	$(BIN)/test_model tests/cases/model
+	$(BIN)/test_logic tests/cases/logic $(BIN)/logic_calibrate
 
 model: tools
 	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1
