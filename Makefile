@@ -13,8 +13,21 @@ HEADERS     := $(wildcard src/measure/*.hpp)
 # Loop model library; MODEL_LOGIC names the Verilated logic and its adapter, or the build without it
 MODEL_SRC    := src/model/params.cpp src/model/blocks.cpp src/model/loop.cpp src/model/analysis.cpp src/model/scenarios.cpp
 MODEL_HDR    := $(wildcard src/model/*.hpp)
-MODEL_LOGIC  ?= src/model/no_logic.cpp
-MODEL_FLAGS  ?=
+
+# Verilated loop logic, its adapter and bench
+VERILATOR   ?= verilator
+RTL_SRC     := $(wildcard rtl/*.sv)
+LOGIC_OBJ   := build/logic
+LOGIC_LIB   := $(LOGIC_OBJ)/libVleyphase_logic.a
+VERILATED   := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)/include
+LOGIC_FLAGS := $(CXXFLAGS) -Isrc -I$(LOGIC_OBJ) -isystem $(VERILATED) -isystem $(VERILATED)/vltstd
+LOGIC_SRC   := src/logic/verilated_logic.cpp src/logic/vco_table.cpp
+LOGIC_HDR   := src/model/logic.hpp $(wildcard src/logic/*.hpp)
+BENCH_SRC   := $(wildcard tests/logic/*.cpp)
+
+# The model tool runs around the Verilated logic; MODEL_LOGIC=src/model/no_logic.cpp MODEL_FLAGS= builds it without
+MODEL_LOGIC := src/logic/model_logic.cpp $(LOGIC_SRC) $(LOGIC_LIB) $(LOGIC_OBJ)/libverilated.a
+MODEL_FLAGS := -I$(LOGIC_OBJ) -isystem $(VERILATED) -isystem $(VERILATED)/vltstd -pthread
 
 .PHONY: all tools test check loop vco phases model logic plots clean
 
@@ -45,16 +58,6 @@ $(BIN)/test_measure: $(TEST_SRC) $(HEADERS)
 	$(CXX) $(CXXFLAGS) -Isrc -o $@ $(TEST_SRC)
 
 # Verilate the loop logic into a library
-VERILATOR   ?= verilator
-RTL_SRC     := $(wildcard rtl/*.sv)
-LOGIC_OBJ   := build/logic
-LOGIC_LIB   := $(LOGIC_OBJ)/libVleyphase_logic.a
-VERILATED   := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)/include
-LOGIC_FLAGS := $(CXXFLAGS) -Isrc -I$(LOGIC_OBJ) -isystem $(VERILATED) -isystem $(VERILATED)/vltstd
-LOGIC_SRC   := src/logic/verilated_logic.cpp src/logic/vco_table.cpp
-LOGIC_HDR   := src/model/logic.hpp $(wildcard src/logic/*.hpp)
-BENCH_SRC   := $(wildcard tests/logic/*.cpp)
-
 $(LOGIC_LIB): $(RTL_SRC)
 	$(VERILATOR) --cc --build -j 2 -Wall --top-module leyphase_logic -Mdir $(LOGIC_OBJ) $(RTL_SRC)
 
@@ -69,10 +72,6 @@ $(BIN)/logic_bench: $(BENCH_SRC) $(wildcard tests/logic/*.hpp) $(LOGIC_SRC) $(LO
 $(BIN)/test_logic: tests/test_logic.cpp $(LOGIC_SRC) $(LOGIC_HDR) $(LOGIC_LIB)
 	@mkdir -p $(BIN)
 	$(CXX) $(LOGIC_FLAGS) -o $@ tests/test_logic.cpp $(LOGIC_SRC) $(LOGIC_LIB) $(LOGIC_OBJ)/libverilated.a -pthread
-
-# The model tool runs around the Verilated logic
-MODEL_LOGIC := src/logic/model_logic.cpp $(LOGIC_SRC) $(LOGIC_LIB) $(LOGIC_OBJ)/libverilated.a
-MODEL_FLAGS := -I$(LOGIC_OBJ) -isystem $(VERILATED) -isystem $(VERILATED)/vltstd -pthread
 
 $(LOGIC_OBJ)/libverilated.a: $(LOGIC_LIB)
 
