@@ -55,6 +55,7 @@ long gain_count(double hertz, int extra = 0) { return static_cast<long>(std::flo
 struct Expected {
     int band = 0;
     bool cal_fail = false;
+    int searched = 0;
 };
 
 // The band that the calibration rules give for this table, worked out apart from the RTL
@@ -77,13 +78,12 @@ Expected expected_band(const logic::VcoTable& table, int n, double scale, int ex
     auto below = [&](int band) { return 100 * target < (102L + drift_pct) * low(band); };
     auto margin = [&](int band) { return std::min(target - low(band), high(band) - target); };
 
-    Expected result{x, false};
-    if (!above(x) && !below(x)) return result;
-    if ((above(x) && x == 7) || (below(x) && x == 0)) return {x, true};
+    if (!above(x) && !below(x)) return {x, false, x};
+    if ((above(x) && x == 7) || (below(x) && x == 0)) return {x, true, x};
     const int step = above(x) ? x + 1 : x - 1;
-    if (!above(step) && !below(step)) return {step, false};
+    if (!above(step) && !below(step)) return {step, false, x};
     const int better = margin(x) > margin(step) ? x : step;
-    return {better, margin(better) < 0};
+    return {better, margin(better) < 0, x};
 }
 
 // Pump code and tap from the logic's own counts
@@ -233,6 +233,45 @@ double cold_start(const model::Params& params, const logic::VcoTable& table, int
     std::printf("  pump enabled at %.2f us, locked flag at %.2f us, phase within one degree %.2f us after reset\n",
                 (run.pump_enabled_at - release_time) / us, (run.lock_flag_at - release_time) / us, settled / us);
     return settled;
+}
+
+// Move one measured point of a band in both the model and the table
+void set_point(model::Params& params, logic::VcoTable& table, int band, std::size_t k, double hertz)
+{
+    params.vco_hz[band][k] = hertz;
+    table.bands[band].hertz[k] = hertz;
+}
+
+// N = 20 with band 3 flattened at the bottom, so that the target lies under its bottom guard and
+// the calibration steps down to band 2. With the top of band 2 raised into its guard the step is
+// kept; without it band 3 is better centred and is taken back. The top of band 3 is raised too, so
+// that its gain keeps the pump code within 0 to 15.
+void band_step(model::Params params, logic::VcoTable table, bool raise_band2)
+{
+    const std::string name = raise_band2 ? "band_step_down" : "band_step_back";
+    begin_case(name);
+    const int n = 20;
+    for (std::size_t k = 0; k < 4; ++k)
+        set_point(params, table, 3, k, std::max(table.bands[3].hertz[k], 621e6 + 0.5e6 * static_cast<double>(k)));
+    set_point(params, table, 3, table.bands[3].hertz.size() - 1, 800e6);
+    if (raise_band2) set_point(params, table, 2, table.bands[2].hertz.size() - 1, 680e6);
+
+    const Expected expected = expected_band(table, n, 1.0, 0);
+    ModelRun run(params, n);
+    const double end = 30 * us;
+    run.loop->run_until(end);
+    const model::Status status = run.chip->status();
+    std::printf("  searched band %d, rules give band %d\n", expected.searched, expected.band);
+    if (expected.searched != 3 || expected.band != (raise_band2 ? 2 : 3))
+        fail(name, "the edited table does not make the calibration step as intended");
+    check_calibration(name, run, table, n, 1.0);
+    const double settled = run.settled_after(release_time, end);
+    std::printf("  pump enabled at %.2f us, phase within one degree %.2f us after reset\n",
+                (run.pump_enabled_at - release_time) / us, settled / us);
+    if (run.pump_enabled_at - release_time < 7 * us) fail(name, "the pump was enabled before a second gain count could run");
+    if (status.cal_fail) fail(name, "cal_fail is set");
+    if (!status.locked) fail(name, "not locked");
+    if (settled < 0.0) fail(name, "the phase error did not settle within one degree");
 }
 
 // N = 31 with every band 35 % slow, so that even band 7 can't reach the target
@@ -388,6 +427,8 @@ int main(int argc, char** argv)
         }
 
         calibration_fault(params);
+        band_step(params, table, true);
+        band_step(params, table, false);
         for (double offset : {-3 * ns, -1 * ns, -0.2 * ns, 0.0, 0.2 * ns, 1 * ns, 3 * ns})
             jitter_case(table, offset);
         retune(params, table, 20, 27);
