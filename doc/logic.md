@@ -1,0 +1,90 @@
+# Loop logic
+
+The loop logic is synthesisable SystemVerilog in rtl/, one module a file, with leyphase_logic at the top. It runs on the 32 MHz reference and holds the registers, the start-up sequencer, the band search, the gain counts, the pump code and preset tap, and the lock detector. pcnt and fb are counted in their own clock domains by Gray-coded counters and read in the reference domain through two-flop synchronizers, so no running binary count is ever sampled. A window count is the difference of two synchronized samples, so it may read one edge more than the floor of the ideal count.
+
+| module | contents |
+|---|---|
+| leyphase_logic | top level, and the falling-edge flop that drives div_rstb |
+| registers | register file, with the refusal of N outside 16 to 31 |
+| sequencer | start-up, band search, gain counts, band step, pump code and tap, gear dwell |
+| pcnt_count | rising and falling pcnt counters and their synchronizers |
+| lock_detect | fb counter, its falling-edge synchronizer and the window compare |
+| gray_counter, gray_sync, reset_sync | clock-domain crossing and reset release |
+| round_divide | rounding divider, one quotient bit a cycle |
+
+## Pins
+
+| pin | direction | meaning |
+|---|---|---|
+| ref_clk, rstb | in | reference clock, and asynchronous reset (low) released through a synchronizer |
+| fb, pcnt | in | divider output, and the phase generator's count tap (VCO / 8) |
+| write, address[2:0], wdata[15:0] | in | register write, taken on a rising reference edge |
+| rdata[15:0] | out | register at address, combinational |
+| bias_en, hold, tap[4:0] | out | bias enable, preset hold and preset tap (31 is vhi) |
+| gear, band[2:0], icp[3:0], pump_en | out | wide gear, capbank band, pump code and pump enable |
+| div_rstb | out | divider and pfd release, from a falling-edge flop |
+| phase_rstb, p[3:0] | out | phase generator release, and N - 16 for the divider |
+| locked, lost, cal_fail, busy, refused | out | the status bits |
+
+Every output is driven from a flop that is reset, so all of them have a known value while rstb is low.
+
+## Registers
+
+| address | register | bits | reset |
+|---|---|---|---|
+| 0 | ctrl | 0 enable, 1 auto_band, 2 auto_pump, 3 relock | 0x7 |
+| 1 | ndiv | 4:0 N, 16 to 31 | 16 |
+| 2 | band | 2:0 band override, used when auto_band is clear | 3 |
+| 3 | icp | 3:0 pump code override, used when auto_pump is clear | 8 |
+| 4 | status (read only) | 0 locked, 1 lost, 2 cal_fail, 3 busy, 4 refused | 0 |
+| 5 | result (read only) | 2:0 band, 7:4 pump code, 12:8 tap in use | 0 |
+| 6 | count_low (read only) | 9:0 gain count at vlo of the band in use | 0 |
+| 7 | count_high (read only) | 9:0 gain count at vhi of the band in use | 0 |
+
+A write of N outside 16 to 31 sets refused and leaves N and the running loop alone. The next accepted write of N clears refused and runs the whole calibration again, from the band search, because the drift reserve is only kept by a fresh search. lost is sticky until the next write of N or the next enable. With relock set, a loss of lock also starts the calibration again. busy is set from the start of a calibration until locked asserts, or until the pump is enabled when cal_fail is set, and the ADC must ignore its clocks while busy is set.
+
+## Sequence
+
+The logic starts by itself when reset is released, because enable is set at reset. A write of N during the bias wait is taken without a restart.
+
+| step | reference cycles | notes |
+|---|---|---|
+| bias wait | 17 | bias on, hold at tap 31 (vhi), phase generator held |
+| band search | 3 x (4 + 16), or 3 x (4 + 32) below N = 24 | binary search for the lowest band whose count at vhi reaches (1.04 + d) 2N per 16 cycles |
+| gain at vhi | 4 + 32 | both pcnt edges; skipped below N = 24 when the search has counted the band |
+| gain at vlo | 11 + 32 | both pcnt edges |
+| check, code and tap | 9 | at most one band step, each step repeating both gain counts |
+| preset | 11 | hold at the computed tap |
+| acquisition | | pump enabled in the wide gear, and the divider and pfd released half a period later |
+| gear drop | 90 after the pump enable | fixed dwell |
+
+The target is 8N on the gain counts. The target passes the guard when it lies within (2 % + d) of both counts. Otherwise the band is stepped once towards the target, and if the new band fails the guard too, the band with the larger margin (in counts, from the target to the nearer end) is kept. cal_fail is set when a step would leave band 0 or band 7, when no edge is counted or count_high does not exceed count_low, when the kept band does not contain the target, or when 12 + icp = round(K N / (count_high - count_low)) falls outside 12 to 27. The tap is round(31 (8N - count_low) / (count_high - count_low)), held to 0 to 31. After a failed calibration the nearest band is kept, the code and tap are clamped, and the loop is started anyway.
+
+The lock detector counts fb over windows of 32 reference cycles, sampled on the falling reference edge, half a period from a locked fb edge. It drops the first window after the pump is enabled, asserts locked after four windows of exactly 32, and clears it on any other count.
+
+| parameter | default | meaning |
+|---|---|---|
+| DRIFT_PCT | 3 | drift reserve d in percent, until the VCO drift is measured |
+| PUMP_K | 52 | K of the pump code |
+| GEAR_DWELL | 90 | reference cycles in the wide gear |
+| LOCK_WINDOW, LOCK_WINDOWS | 32, 4 | window length, and exact windows to assert locked |
+| BIAS_WAIT, BAND_SETTLE, PRESET_SETTLE | 16, 3, 10 | waits in reference cycles (the table above adds one cycle to each) |
+| LONG_SEARCH_BELOW | 24 | N below which the search counts 32 cycles |
+
+## Benches and tools
+
+build/bin/logic_calibrate takes the command line of build/bin/calibrate (TABLE N VDD) and prints the same figures, but runs the Verilated logic, with pcnt at the table's frequency for the band and held tap. It exits with status 3 and need_band = B when the logic holds band B at vlo and the table lacks that point.
+
+The logic bench (`signoff sim signoff/leyphase.toml logic --corner tt`) runs the Icarus reset test and 32 closed-loop cases of the Verilated logic. It prints each failure as it happens and then failures, cases, calibration_fault_flagged and reset_unknown_outputs. Its inputs are the VCO table of the vco bench at tt (schematic) and the model's nominal parameters with that table. Every case but the delay sweep runs on the loop model. The model feeds one ref and one fb to both the pfd and the logic, so the sweep of the fb-to-ref delay at the logic runs on the bench's own phase-domain loop.
+
+| case | count | passes when |
+|---|---|---|
+| cold start at every N | 16 | band as the rules give it, pump code and tap as the rules give them from the logic's counts, counts within 2 of the ideal, locked asserted and held, phase error within one degree for the last 32 cycles |
+| VCO 35 % slow at N = 31 | 1 | cal_fail set, band 7 kept, busy clear |
+| band step kept, band step taken back | 2 | band as the rules give it, lock, no cal_fail |
+| ref and fb jitter of 30 ps rms, fb -3 to +3 ns from ref at the logic | 7 | locked asserts and never drops, lost stays clear |
+| N written across a band edge (20 to 27, 27 to 20) | 2 | new band, lock, phase within one degree within 10 us of the write |
+| VCO slowed or sped by 5 % over 40 us after lock at N = 28 | 2 | locked with the phase held, or lost set |
+| N = 15 and N = 32 written while locked | 2 | refused set, N and lock kept, refused cleared by a good write |
+
+On the model with these inputs (logic bench, tt), the pump is enabled 6.01 us after the release of reset below N = 24 and 5.63 us from N = 24, the phase error comes within one degree 8.10 to 9.42 us after the release, and locked asserts at 10.63 to 11.01 us. A write of N = 27 over N = 20 settles in 8.08 us and N = 20 over N = 27 in 9.05 us. These are model figures with pump and filter values typed in from the design targets, not measured ones.
