@@ -365,6 +365,57 @@ void drift(const model::Params& params, int n, double final_scale)
     if (!status.locked && !status.lost) fail(name, "lock was lost without the lost flag");
 }
 
+// Band and pump code from their override registers, taken by the next write of N
+void overrides(const model::Params& params)
+{
+    const std::string name = "override_band_and_code";
+    begin_case(name);
+    const int n = 24;
+    ModelRun run(params, 20);
+    run.write_at(1 * us, model::band_override, 4);
+    run.write_at(1 * us, model::icp_override, 9);
+    run.write_at(1 * us, model::ctrl, 1);
+    run.write_at(15 * us, model::ndiv, n);
+    const double end = 35 * us;
+    run.loop->run_until(end);
+    const model::Status status = run.chip->status();
+    const int result = run.chip->read(model::result);
+    const int count_low = run.chip->read(logic::count_low_register);
+    const int count_high = run.chip->read(logic::count_high_register);
+    std::printf("  band %d, icp %d, tap %d, locked %d\n", logic::result_band(result), logic::result_icp(result),
+                logic::result_tap(result), status.locked);
+    if (logic::result_band(result) != 4 || logic::result_icp(result) != 9) fail(name, "the overrides were not used");
+    if (count_high > count_low && logic::result_tap(result) != expected_tap(n, count_low, count_high))
+        fail(name, "the tap does not follow the counts of the override band");
+    if (!status.locked || status.cal_fail) fail(name, "not locked on the override band");
+    if (run.settled_after(15 * us, end) < 0.0) fail(name, "the phase error did not settle within one degree");
+}
+
+// Clear enable while locked, then set it again
+void disable(const model::Params& params)
+{
+    const std::string name = "disable_and_enable";
+    begin_case(name);
+    ModelRun run(params, 26);
+    run.loop->run_until(15 * us);
+    run.write_at(15 * us + 5 * ns, model::ctrl, 6);
+    run.loop->run_until(16 * us);
+    const model::Controls off = run.loop->controls();
+    const model::Status idle = run.chip->status();
+    std::printf("  off: bias_en %d, hold %d, pump_en %d, div_rstb %d, phase_rstb %d, locked %d, busy %d\n", off.bias_en,
+                off.hold, off.pump_en, off.div_rstb, off.phase_rstb, idle.locked, idle.busy);
+    if (off.bias_en || off.hold || off.pump_en || off.div_rstb || off.phase_rstb || off.gear)
+        fail(name, "the pins are not all off with enable clear");
+    if (idle.locked || idle.busy) fail(name, "locked or busy is set with enable clear");
+    run.write_at(16 * us + 5 * ns, model::ctrl, 7);
+    const double end = 35 * us;
+    run.loop->run_until(end);
+    const model::Status status = run.chip->status();
+    std::printf("  on again: locked %d, cal_fail %d\n", status.locked, status.cal_fail);
+    if (!status.locked || status.cal_fail) fail(name, "not locked after enable was set again");
+    if (run.settled_after(16 * us, end) < 0.0) fail(name, "the phase error did not settle within one degree");
+}
+
 // Refused write of N: the loop keeps its N and its lock
 void refused(const model::Params& params, int bad)
 {
@@ -437,6 +488,8 @@ int main(int argc, char** argv)
         drift(params, 28, 1.05);
         refused(params, 15);
         refused(params, 32);
+        overrides(params);
+        disable(params);
 
         std::printf("cold_start_settle_worst_us = %.3f\n", worst_settle / us);
         std::printf("failures = %d\n", failures);
