@@ -1,0 +1,148 @@
+#!/usr/bin/env bash
+# Loop model bench
+set -euo pipefail
+
+root=$(pwd)
+dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
+header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
+netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
+corner=${SIGNOFF_CORNER:-unknown}
+bin=$root/build/bin
+decks=$root/benches/model
+
+say() { printf 'model: %s\n' "$*" >&2; }
+fail() { say "$*"; exit 1; }
+
+for tool in model leyphase; do
+    [ -x "$bin/$tool" ] || fail "$bin/$tool is missing (make tools)"
+done
+cd "$dir"
+say "corner $corner, vdd $vdd V"
+
+# Assemble a block deck from its body and run it, keeping its CPU seconds
+TIMEFORMAT='%U %S'
+run_deck() {
+    local name=$1 log=$1.log cpu
+    shift
+    {
+        echo "* model bench: $name, corner $corner"
+        echo ".include $header"
+        echo ".include $netlist"
+        for parent in "$@"; do echo ".include $root/spice/$parent.spice"; done
+        cat "$decks/$name.sp"
+    } > "$name.sp"
+    say "running $name"
+    cpu=$( { time ngspice -b "$name.sp" > "$log" 2>&1; } 2>&1 ) || fail "ngspice failed on $name.sp (see $dir/$log)"
+    grep -q -i 'fatal\|no such vector\|warning.*IC on non-existent node' "$log" && fail "ngspice reported a fault in $dir/$log"
+    awk -v cpu="$cpu" 'BEGIN { split(cpu, t, " "); printf "%.2f\n", t[1] + t[2] }' > "$name.cpu"
+}
+
+# Print the rest of the line after a tag, or fail
+pick() {
+    local log=$1 tag=$2 line
+    line=$(awk -v tag="$tag" 'index($0, tag " ") == 1 { print substr($0, length(tag) + 2) }' "$log" | tail -n 1)
+    [ -n "$line" ] || fail "no '$tag' line in $dir/$log"
+    printf '%s\n' "$line"
+}
+
+# Measure the blocks
+run_deck vco vco
+run_deck pump
+run_deck pfd
+run_deck divider divider
+run_deck filter
+run_deck preset
+run_deck bias
+
+grep -q '^FAIL' vco.log && fail "no VCO frequency at $(grep '^FAIL' vco.log | head -n 1)"
+[ "$(grep -c '^ROW' vco.log)" = 48 ] || fail "the VCO deck gave $(grep -c '^ROW' vco.log) of 48 points"
+
+# Write the parameter file
+{
+    echo "vdd = $vdd"
+    echo "reference_hz = 32e6"
+    echo "filter_r_ohm = $(pick filter.log 'FILTER r')"
+    echo "filter_r_gear_ohm = $(pick filter.log 'FILTER r_gear')"
+    echo "filter_c1_f = $(pick filter.log 'FILTER c1')"
+    echo "filter_c2_f = $(pick filter.log 'FILTER c2')"
+
+    read -r vlo vhi vstep < <(pick pump.log 'PUMP vctrl')
+    echo "pump_vctrl_v = $(awk -v a="$vlo" -v s="$vstep" 'BEGIN { for (k = 0; k < 6; k++) printf "%.5f ", a + k * s }')"
+    echo "pump_codes = 0 8 15"
+    for gear in 0 1; do
+        for code in 0 8 15; do
+            echo "pump_up_a_gear${gear}_code$code = $(pick pump.log "PUMP up $gear $code")"
+            echo "pump_down_a_gear${gear}_code$code = $(pick pump.log "PUMP down $gear $code")"
+        done
+    done
+    echo "pump_event_codes = 0 15"
+    echo "pump_event_charge_c = $(pick pump.log 'PUMP event 0') $(pick pump.log 'PUMP event 15')"
+    echo "pump_event_width_s = 250e-12"
+    echo "pump_event_vctrl_v = $(awk -v v="$vdd" 'BEGIN { print 0.475 * v }')"
+
+    echo "pfd_reset_s = $(pick pfd.log 'PFD reset')"
+    read -r latency16 delay16 period16 < <(pick divider.log 'DIVIDER 16')
+    read -r latency31 delay31 period31 < <(pick divider.log 'DIVIDER 31')
+    echo "divider_delay_s = $(awk -v a="$delay16" -v b="$delay31" 'BEGIN { print (a + b) / 2 }')"
+    echo "divider_latency_n = 16 31"
+    echo "divider_latency_cycles = $latency16 $latency31"
+
+    echo "preset_taps = 0 16 31"
+    echo "preset_tap_v = $(pick preset.log 'PRESET tap 0') $(pick preset.log 'PRESET tap 16') $(pick preset.log 'PRESET tap 31')"
+    echo "preset_r_vint_ohm = $(pick preset.log 'PRESET r_vint')"
+    echo "preset_r_vctrl_ohm = $(pick preset.log 'PRESET r_vctrl')"
+    echo "bias_start_s = $(pick bias.log 'BIAS start')"
+
+    echo "vco_vctrl_v = $(awk -v v="$vdd" 'BEGIN { for (k = 0; k < 6; k++) printf "%.5f ", v * (0.25 + 0.09 * k) }')"
+    for band in 0 1 2 3 4 5 6 7; do
+        echo "vco_band${band}_hz = $(awk -v b="$band" '$1 == "ROW" && $2 == b { f[$3] = $4 }
+            END { for (k = 0; k < 6; k++) printf "%s ", f[sprintf("%.2f", 0.25 + 0.09 * k)] }' vco.log)"
+    done
+} > params.txt
+
+# The divider must give exactly N between its first two edges
+[ "$period16" = 16 ] && [ "$period31" = 31 ] || fail "the divider gave $period16 and $period31 cycles for N = 16 and 31"
+"$bin/model" check params.txt > /dev/null || fail "the parameter file is not complete, see $dir/params.txt"
+say "parameters in $dir/params.txt"
+
+# Linear figures over every N and band
+"$bin/model" analyze params.txt loop_table.txt > analyze.txt || fail "the linear analysis failed"
+cat analyze.txt
+
+# Cold start and N steps need the Verilated logic; without it the lock rows have no figure
+status=0
+"$bin/model" lock params.txt lock_table.txt > lock.txt || status=$?
+if [ "$status" = 0 ]; then
+    cat lock.txt
+elif [ "$status" = 3 ]; then
+    say "the tool was built without the logic, so lock_time_us and retune_time_us are not printed"
+else
+    fail "the cold start and N step runs failed"
+fi
+
+# Hand the loop values at 992 MHz to the jitter estimate at the typical corner
+if [ "$corner" = tt ]; then
+    "$bin/model" point params.txt 31 > loop_point.txt || fail "no loop values at N = 31"
+    if [ -x "$root/benches/jitter.sh" ]; then
+        (cd "$root" && benches/jitter.sh "$dir/loop_point.txt") > jitter.txt || fail "the jitter estimate failed"
+        grep '^jitter_ps = ' jitter.txt || fail "the jitter estimate printed no jitter_ps"
+    else
+        say "benches/jitter.sh is not present, so jitter_ps is not printed"
+    fi
+fi
+
+# Report the block figures and the CPU time by part
+awk '{ printf "pfd_reset_ps = %.1f\n", $0 * 1e12 }' <<< "$(pick pfd.log 'PFD reset')"
+echo "fb_delay_ps = $(awk -v a="$delay16" -v b="$delay31" 'BEGIN { printf "%.1f", (a + b) / 2 * 1e12 }')"
+echo "bias_start_ns = $(awk -v t="$(pick bias.log 'BIAS start')" 'BEGIN { printf "%.1f", t * 1e9 }')"
+for part in vco pump pfd divider filter preset bias; do
+    echo "${part}_cpu_min = $(awk -v s="$(cat "$part.cpu")" 'BEGIN { printf "%.3f", s / 60 }')"
+done
+
+# Take the whole CPU time of the script's children, the model runs included
+times > times.txt
+tail -n 1 times.txt | awk '{
+    for (k = 1; k <= 2; k++) { split($k, part, "m"); sub("s", "", part[2]); total += part[1] * 60 + part[2] }
+    printf "cpu_min = %.3f\n", total / 60 }'
+say "done"
