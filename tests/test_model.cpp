@@ -1,2 +1,404 @@
 // Loop model tests
-int main() { return 0; }
+#include "model/analysis.hpp"
+#include "model/blocks.hpp"
+#include "model/loop.hpp"
+#include "model/params.hpp"
+#include "model/scenarios.hpp"
+
+#include <cmath>
+#include <complex>
+#include <cstdio>
+#include <functional>
+#include <iostream>
+#include <string>
+#include <vector>
+
+using namespace model;
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+std::string cases;
+int passed = 0;
+int failed = 0;
+
+void run_test(const std::string& name, const std::function<bool()>& body) {
+    bool ok = false;
+    try {
+        ok = body();
+    } catch (const std::exception& error) {
+        std::cout << "  unexpected error: " << error.what() << '\n';
+    }
+    std::cout << name << ": " << (ok ? "ok" : "FAIL") << std::endl;
+    (ok ? passed : failed) += 1;
+}
+
+bool near(double got, double want, double tolerance, const std::string& what) {
+    if (std::abs(got - want) <= tolerance)
+        return true;
+    std::cout << "  " << what << " = " << got << ", expected " << want << " +- " << tolerance << '\n';
+    return false;
+}
+
+bool rejects(const std::string& file, const std::string& hint) {
+    try {
+        read_params(cases + "/" + file);
+    } catch (const std::exception& error) {
+        const std::string text = error.what();
+        if (text.find(hint) != std::string::npos)
+            return true;
+        std::cout << "  " << file << " failed with '" << text << "', expected a mention of '" << hint << "'\n";
+        return false;
+    }
+    std::cout << "  " << file << " was accepted\n";
+    return false;
+}
+
+// Nominal parameters with a flat pump and a linear VCO, for hand-computed answers
+Params simple() {
+    Params p = read_params(cases + "/nominal.txt");
+    for (int gear = 0; gear < 2; ++gear)
+        for (std::size_t k = 0; k < p.pump.codes.size(); ++k) {
+            p.pump.up[gear][k].assign(p.pump.vctrl.size(), 10e-6);
+            p.pump.down[gear][k].assign(p.pump.vctrl.size(), 11e-6);
+        }
+    p.pump.event_charge.assign(p.pump.event_codes.size(), -1e-6 * p.pump.event_width);
+    return p;
+}
+
+void linear_vco(Params& p, double offset, double slope) {
+    for (int band = 0; band < band_count; ++band)
+        for (std::size_t k = 0; k < p.vco_vctrl.size(); ++k)
+            p.vco_hz[band][k] = offset + slope * p.vco_vctrl[k];
+}
+
+double total_charge(const Params& p, const FilterState& x) { return p.filter_c1 * x.vint + p.filter_c2 * x.vctrl; }
+
+// Stand-in for the logic's controls: bias, a hold at tap 31 while pcnt is counted, then release
+class Sequencer : public Logic {
+public:
+    explicit Sequencer(int n) { controls_.p = n - 16; }
+    void set_reset(bool asserted) override { reset_ = asserted; }
+    void set_ref(bool level) override {
+        rising_ = level && !ref_;
+        ref_ = level;
+    }
+    void set_fb(bool) override {}
+    void set_pcnt(bool level) override {
+        if (level && !pcnt_ && counting_)
+            ++count;
+        pcnt_ = level;
+    }
+    void write(int, int) override {}
+    int read(int) override { return 0; }
+    void eval() override {
+        if (!rising_ || reset_)
+            return;
+        rising_ = false;
+        ++cycle_;
+        controls_.bias_en = true;
+        controls_.hold = cycle_ < 40;
+        controls_.tap = 31;
+        controls_.phase_rstb = cycle_ >= 10;
+        counting_ = cycle_ >= 20 && cycle_ < 36;
+        controls_.pump_en = controls_.div_rstb = cycle_ >= 40;
+        controls_.icp = 5;
+        controls_.band = 3;
+    }
+    Controls controls() const override { return controls_; }
+    Status status() const override { return {}; }
+    long count = 0;
+
+private:
+    Controls controls_;
+    bool reset_ = false, ref_ = false, pcnt_ = false, rising_ = false, counting_ = false;
+    long cycle_ = 0;
+};
+
+}
+
+int main(int argc, char** argv) {
+    if (argc != 2) {
+        std::cerr << "usage: test_model CASES\n";
+        return 2;
+    }
+    cases = argv[1];
+
+    run_test("filter shares a charge between C2 and C1", [] {
+        const Params p = read_params(cases + "/nominal.txt");
+        Filter filter(p);
+        filter.set_drive(FilterDrive{});
+        const FilterState start = filter.inject({0.0, 0.0}, 51e-15);
+        const double tau = 33e3 * 50e-12 * 1e-12 / 51e-12;
+        const FilterState at_tau = filter.advance(start, tau);
+        const FilterState settled = filter.advance(start, 10e-6);
+        return near(start.vctrl, 51e-3, 1e-9, "vctrl after the charge") &&
+               near(at_tau.vctrl, 19.394e-3, 2e-6, "vctrl after one time constant") &&
+               near(at_tau.vint, 0.63212e-3, 2e-7, "vint after one time constant") &&
+               near(settled.vctrl, 1e-3, 1e-9, "settled vctrl") && near(settled.vint, 1e-3, 1e-9, "settled vint");
+    });
+
+    run_test("filter integrates a constant pump current", [] {
+        const Params p = read_params(cases + "/nominal.txt");
+        Filter filter(p);
+        FilterDrive drive;
+        drive.current = -10e-6;
+        filter.set_drive(drive);
+        const FilterState x = filter.advance({0.5, 0.5}, 10e-9);
+        // 100 fC leave the filter; with R C2 = 33 ns the step across R is i R (1 - exp(-t / tau)) C1 / (C1 + C2)
+        const double tau = 33e3 * 50e-12 * 1e-12 / 51e-12;
+        const double across = -10e-6 * 33e3 * (50.0 / 51.0) * (1.0 - std::exp(-10e-9 / tau));
+        return near(total_charge(p, x) - 51e-12 * 0.5, -100e-15, 1e-20, "charge") &&
+               near(x.vctrl - x.vint, across, 1e-9, "vctrl - vint");
+    });
+
+    run_test("preset pulls both nodes to the tap", [] {
+        const Params p = read_params(cases + "/nominal.txt");
+        Filter filter(p);
+        FilterDrive drive;
+        drive.hold = true;
+        drive.tap_volts = tap_volts(p, 31);
+        filter.set_drive(drive);
+        const FilterState x = filter.advance({0.2, 0.3}, 5e-6);
+        // tau of vint is about 0.8 kOhm x 51 pF = 41 ns, so 5 us leaves nothing
+        return near(x.vint, 1.26, 1e-9, "vint") && near(x.vctrl, 1.26, 1e-9, "vctrl") &&
+               near(tap_volts(p, 8), 0.45 + 8.0 / 16.0 * (0.8681 - 0.45), 1e-12, "tap 8");
+    });
+
+    run_test("closed loop matches the second-order closed form", [] {
+        OperatingPoint point;
+        point.n = 24;
+        point.pump_current = 12e-6;
+        point.kvco = 400e6;
+        point.r = 20e3;
+        point.c1 = 60e-12;
+        point.c2 = 1e-19;
+        const double omega = std::sqrt(point.pump_current * point.kvco / (point.n * point.c1));
+        const double zeta = 0.5 * point.r * point.c1 * omega;
+        const double spread = 1.0 + 2.0 * zeta * zeta;
+        const double bandwidth = omega * std::sqrt(spread + std::sqrt(spread * spread + 1.0)) / (2.0 * pi);
+        const double a = 4.0 * zeta * zeta;
+        const double x = (std::sqrt(1.0 + 2.0 * a) - 1.0) / a;
+        const double peak = 10.0 * std::log10((1.0 + a * x) / ((1.0 - x) * (1.0 - x) + a * x));
+        const Response response = closed_loop(point);
+        std::printf("  zeta %.3f, bandwidth %.4f MHz, peaking %.4f dB\n", zeta, bandwidth / 1e6, peak);
+        return near(response.zeta, zeta, 1e-9, "zeta") &&
+               near(response.bandwidth_hz, bandwidth, 1e-4 * bandwidth, "bandwidth") &&
+               near(response.peaking_db, peak, 1e-3, "peaking");
+    });
+
+    run_test("ripple capacitor adds peaking and widens the loop", [] {
+        OperatingPoint point;
+        point.n = 24;
+        point.pump_current = 12e-6;
+        point.kvco = 400e6;
+        point.r = 20e3;
+        point.c1 = 60e-12;
+        point.c2 = 1e-19;
+        const Response bare = closed_loop(point);
+        point.c2 = 3e-12;
+        const Response loaded = closed_loop(point);
+        std::printf("  bandwidth %.4f to %.4f MHz, peaking %.3f to %.3f dB\n", bare.bandwidth_hz / 1e6,
+                    loaded.bandwidth_hz / 1e6, bare.peaking_db, loaded.peaking_db);
+        return loaded.peaking_db > bare.peaking_db + 0.1 && loaded.bandwidth_hz > bare.bandwidth_hz &&
+               loaded.bandwidth_hz < 1.25 * bare.bandwidth_hz;
+    });
+
+    run_test("spread picks the worst in either order", [] {
+        Spread up, down;
+        up.add(1.5e6, 16, 1);
+        up.add(1.2e6, 17, 2);
+        up.add(1.9e6, 18, 3);
+        down.add(1.9e6, 18, 3);
+        down.add(1.2e6, 17, 2);
+        down.add(1.5e6, 16, 1);
+        bool ok = true;
+        for (const Spread* s : {&up, &down})
+            ok = ok && s->low().value == 1.2e6 && s->low().n == 17 && s->low().band == 2 && s->high().value == 1.9e6 &&
+                 s->high().n == 18 && s->high().band == 3;
+        return ok;
+    });
+
+    run_test("spur from 5 fC a cycle matches the loop budget", [] {
+        OperatingPoint point;
+        point.n = 31;
+        point.kvco = 560e6;
+        point.r = 33e3;
+        point.c1 = 50e-12;
+        point.c2 = 1e-12;
+        // Z at 32 MHz: R C1 / (C1 + C2) / |1 + j w R Cs|, ripple 2 q fref |Z|, sideband Kvco Vm / (2 fref)
+        const double w = 2.0 * pi * 32e6;
+        const double zmag = std::abs(std::complex<double>(1.0, w * 33e3 * 50e-12) /
+                                     (std::complex<double>(0.0, w * 51e-12) *
+                                      std::complex<double>(1.0, w * 33e3 * 50e-12 * 1e-12 / 51e-12)));
+        const double ripple = 2.0 * 5e-15 * 32e6 * zmag;
+        const double want = 20.0 * std::log10(560e6 * ripple / (2.0 * 32e6));
+        std::printf("  ripple %.3f mV, spur %.2f dBc\n", ripple * 1e3, want);
+        return near(ripple, 1.5e-3, 0.1e-3, "ripple against the budget's 1.5 mV") &&
+               near(spur_dbc(point, 32e6, 5e-15), want, 1e-9, "spur") &&
+               near(spur_dbc(point, 32e6, -5e-15), want, 1e-9, "spur of a negative charge") &&
+               near(spur_dbc(point, 32e6, 10e-15) - want, 6.0206, 1e-3, "twice the charge");
+    });
+
+    run_test("curve passes its points, stays monotone and inverts", [] {
+        const Curve curve({0.4, 0.6, 0.8, 1.0, 1.2}, {300e6, 420e6, 500e6, 560e6, 600e6});
+        bool ok = near(curve.value(0.8), 500e6, 1e-3, "value at a point");
+        double last = 0.0;
+        for (int k = 0; k <= 200; ++k) {
+            const double f = curve.value(0.3 + k * 0.005);
+            ok = ok && f > last;
+            last = f;
+        }
+        ok = ok && near(curve.inverse(450e6), curve.inverse(450e6), 0.0, "") &&
+             near(curve.value(curve.inverse(450e6)), 450e6, 1e-2, "inverse");
+        // The slope at a knot lies between its neighbouring secants
+        const double slope = curve.slope(0.8);
+        return ok && slope > 300e6 && slope < 400e6;
+    });
+
+    run_test("VCO phase over a linear table with a relaxing vctrl", [] {
+        Params p = read_params(cases + "/nominal.txt");
+        linear_vco(p, 0.0, 1e9);
+        Controls controls;
+        controls.bias_en = controls.div_rstb = true;
+        controls.p = 0;
+        Loop loop(p, controls);
+        loop.set_filter(1.0, 0.49);
+        loop.set_divider_phase(16.0);
+        loop.run_until(60e-9);
+        // vctrl = 0.5 + 0.5 exp(-t / tau), so the phase is 1e9 (0.5 t + 0.5 tau (1 - exp(-t / tau)))
+        const double tau = 33e3 * 50e-12 * 1e-12 / 51e-12;
+        auto phase = [tau](double t) { return 1e9 * (0.5 * t + 0.5 * tau * (1.0 - std::exp(-t / tau))); };
+        double low = 0.0, high = 60e-9;
+        for (int k = 0; k < 200; ++k)
+            (phase(0.5 * (low + high)) < 16.0 ? low : high) = 0.5 * (low + high);
+        const double want = 0.5 * (low + high) + p.divider_delay;
+        if (loop.feedback_edges().empty()) {
+            std::cout << "  no fb edge\n";
+            return false;
+        }
+        return near(loop.feedback_edges().front(), want, 1e-14, "first fb edge") &&
+               near(loop.filter().vctrl, 0.5 + 0.5 * std::exp(-60e-9 / tau), 1e-9, "vctrl at the end");
+    });
+
+    run_test("fb period is N over the table frequency", [] {
+        Params p = read_params(cases + "/nominal.txt");
+        linear_vco(p, 200e6, 600e6);
+        Controls controls;
+        controls.bias_en = controls.div_rstb = true;
+        controls.p = 9;
+        Loop loop(p, controls);
+        loop.set_filter(1.0, 1.0);
+        loop.run_until(400e-9);
+        const auto& edges = loop.feedback_edges();
+        if (edges.size() < 3) {
+            std::cout << "  " << edges.size() << " fb edges\n";
+            return false;
+        }
+        return near(edges[2] - edges[1], 25.0 / 800e6, 1e-15, "fb period") &&
+               near(edges[0], 26.0 / 800e6 + p.divider_delay, 1e-15, "first edge after the latency");
+    });
+
+    // One PFD event: ref at 10 ns, fb at 11 ns or 9 ns, with 10 uA up and 11 uA down
+    auto pfd_event = [](double fb_time, double injection, double& want, double& got) {
+        Params p = simple();
+        p.pump.event_charge.assign(p.pump.event_codes.size(), -1e-6 * p.pump.event_width + injection);
+        linear_vco(p, 1e9, 1e3);
+        Controls controls;
+        controls.bias_en = controls.div_rstb = controls.pump_en = true;
+        Loop loop(p, controls);
+        loop.set_filter(0.8, 0.8);
+        loop.set_reference_start(10e-9);
+        loop.set_divider_phase((fb_time - p.divider_delay) * 1e9);
+        const double before = total_charge(p, loop.filter());
+        loop.run_until(14e-9);
+        const double t_fb = loop.feedback_edges().front(), t_ref = loop.reference_edges().front();
+        const double late = std::max(t_fb, t_ref);
+        want = 10e-6 * (late + p.pfd_reset - t_ref) - 11e-6 * (late + p.pfd_reset - t_fb) + injection;
+        got = total_charge(p, loop.filter()) - before;
+        // the pump moves vctrl, and with it the VCO by 1 kHz/V, before fb arrives
+        return near(t_fb, fb_time, 1e-13, "fb edge");
+    };
+
+    run_test("pfd charge with a known mismatch, fb late", [&] {
+        double want = 0.0, got = 0.0;
+        const bool ok = pfd_event(11e-9, 0.0, want, got);
+        return ok && near(want, 10e-6 * 1.25e-9 - 11e-6 * 0.25e-9, 1e-18, "hand value") &&
+               near(got, want, 1e-19, "net charge");
+    });
+
+    run_test("pfd charge with a known mismatch, fb early, plus injection", [&] {
+        double want = 0.0, got = 0.0;
+        const bool ok = pfd_event(9e-9, 1e-15, want, got);
+        return ok && near(want, 10e-6 * 0.25e-9 - 11e-6 * 1.25e-9 + 1e-15, 1e-18, "hand value") &&
+               near(got, want, 1e-19, "net charge");
+    });
+
+    run_test("step starts at its phase offset and corrects with the right sign", [] {
+        const Params p = read_params(cases + "/nominal.txt");
+        StepSetup setup;
+        setup.n = 31;
+        setup.band = 5;
+        setup.code = 4;
+        setup.vctrl = setup.vint = Vco(p).vctrl_for(5, 31 * 32e6);
+        setup.cycles = 6;
+        bool ok = true;
+        for (double offset : {500e-12, -500e-12}) {
+            setup.phase_offset = offset;
+            const auto errors = step_response(p, setup);
+            ok = ok && near(errors.front().second, offset, 1e-12, "first error") && errors.front().first == 0.0 &&
+                 std::abs(errors[3].second) < std::abs(offset) && errors[3].second * offset > 0.0;
+        }
+        // A VCO 1000 ppm fast brings fb 31 ps earlier in the first cycle, with a matched pump and no injection
+        Params matched = simple();
+        for (int gear = 0; gear < 2; ++gear)
+            for (auto& row : matched.pump.down[gear])
+                row.assign(row.size(), 10e-6);
+        matched.pump.event_charge.assign(matched.pump.event_codes.size(), 0.0);
+        setup.phase_offset = 0.0;
+        setup.frequency_offset = 1e-3;
+        const auto drift = step_response(matched, setup);
+        return ok && near(drift[1].second, -31.25e-9 * 1e-3 / 1.001, 2e-12, "drift over one cycle");
+    });
+
+    run_test("loop locks around a stand-in sequencer and counts pcnt", [] {
+        const Params p = read_params(cases + "/nominal.txt");
+        Sequencer logic(23);
+        Loop loop(p, logic);
+        loop.run_until(12e-6);
+        const double f_hold = Vco(p).frequency(3, tap_volts(p, 31));
+        const long want = static_cast<long>(f_hold / 8.0 * 16.0 / 32e6);
+        const auto errors = loop.phase_errors(11e-6, 12e-6);
+        double worst = 0.0;
+        for (const auto& error : errors)
+            worst = std::max(worst, std::abs(error.second));
+        std::printf("  pcnt count %ld, worst error over the last 1 us %.1f ps\n", logic.count, worst * 1e12);
+        return std::abs(logic.count - want) <= 1 && errors.size() == 32 && worst < lock_tolerance;
+    });
+
+    run_test("calibration picks the band and code of the formula", [] {
+        const Params p = read_params(cases + "/nominal.txt");
+        const Calibration cal = calibrate(p, 31);
+        const Vco vco(p);
+        const long low = static_cast<long>(vco.frequency(cal.band, 0.45) / 4.0 * 32.0 / 32e6);
+        const long high = static_cast<long>(vco.frequency(cal.band, 1.26) / 4.0 * 32.0 / 32e6);
+        const long code = std::lround(52.0 * 31 / (high - low)) - 12;
+        const bool lower_misses = 100 * static_cast<long>(vco.frequency(cal.band - 1, 1.26) / 8.0 * 16.0 / 32e6) < 208 * 31;
+        return !cal.failed && cal.icp == code && cal.count_low == low && cal.count_high == high && lower_misses;
+    });
+
+    run_test("missing parameter file fails", [] { return rejects("no_such_file.txt", "cannot open"); });
+    run_test("unknown parameter fails", [] { return rejects("unknown_key.txt", "unknown parameter 'filter_r3_ohm'"); });
+    run_test("missing parameter fails", [] { return rejects("missing_key.txt", "'bias_start_s' is missing"); });
+    run_test("garbled number fails", [] { return rejects("garbled_number.txt", "'3.3.0e4' is not a number"); });
+    run_test("line without a value fails", [] { return rejects("no_value.txt", "has no value"); });
+    run_test("line without '=' fails", [] { return rejects("no_equals.txt", "expected 'name = value'"); });
+    run_test("repeated parameter fails", [] { return rejects("repeated_key.txt", "given twice"); });
+    run_test("short VCO row fails", [] { return rejects("short_row.txt", "'vco_band4_hz' has 5 values"); });
+    run_test("falling VCO row fails", [] { return rejects("falling_row.txt", "vco_band2_hz must rise"); });
+    run_test("truncated file fails", [] { return rejects("truncated.txt", "is missing"); });
+
+    std::cout << passed << " passed, " << failed << " failed" << std::endl;
+    return failed == 0 ? 0 : 1;
+}

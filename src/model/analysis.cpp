@@ -161,6 +161,14 @@ Response closed_loop(const OperatingPoint& point) {
     return response;
 }
 
+void Spread::add(double value, int n, int band) {
+    if (count_ == 0 || value < low_.value)
+        low_ = {value, n, band};
+    if (count_ == 0 || value > high_.value)
+        high_ = {value, n, band};
+    ++count_;
+}
+
 double spur_dbc(const OperatingPoint& point, double reference_hz, double charge) {
     // An impulse train of q per cycle has a fundamental of 2 q fref; the ripple modulates the VCO
     const double ripple = 2.0 * std::abs(charge) * reference_hz * filter_impedance(point, reference_hz);

@@ -59,6 +59,25 @@ struct Response {
 double closed_loop_gain(const OperatingPoint& point, double hz);
 Response closed_loop(const OperatingPoint& point);
 
+// Lowest and highest of a figure over operating points, with the N and band where each falls
+struct Pick {
+    double value = 0.0;
+    int n = 0;
+    int band = 0;
+};
+
+class Spread {
+public:
+    void add(double value, int n, int band);
+    bool empty() const { return count_ == 0; }
+    const Pick& low() const { return low_; }
+    const Pick& high() const { return high_; }
+
+private:
+    Pick low_, high_;
+    int count_ = 0;
+};
+
 // Filter impedance at vctrl
 double filter_impedance(const OperatingPoint& point, double hz);
 

@@ -26,7 +26,7 @@ Loop::Loop(const Params& params, const Controls& fixed)
     reference_start_ = 0.5 / params.reference_hz;
     bias_ready_ = fixed.bias_en;
     divider_running_ = fixed.div_rstb;
-    fb_target_ = divider_latency(params, n()) - 1.0;
+    fb_target_ = divider_latency(params, n());
     pcnt_running_ = fixed.phase_rstb;
     pcnt_target_ = 4.0;
 }

@@ -77,9 +77,8 @@ int analyze(const std::vector<std::string>& args) {
         throw std::runtime_error("cannot write " + args[2]);
     table << "# n band chosen icp vctrl_v kvco_mhz_per_v icp_ua zeta bandwidth_mhz peaking_db spur_dbc\n";
 
-    double bw_min = 1e99, bw_max = 0.0, peak_max = -1.0, kvco_max = 0.0, charge_max = 0.0;
-    double chosen_bw_min = 1e99, chosen_bw_max = 0.0, chosen_peak = -1.0;
-    int bw_min_n = 0, bw_min_band = 0, bw_max_n = 0, bw_max_band = 0, peak_n = 0, peak_band = 0, kvco_n = 0, kvco_band = 0;
+    Spread bandwidth, peaking, gain, chosen_bandwidth, chosen_peaking;
+    double charge_max = 0.0;
     int failures = 0, points = 0;
     OperatingPoint spur_point;
     for (int n = 16; n <= 31; ++n) {
@@ -106,15 +105,15 @@ int analyze(const std::vector<std::string>& args) {
                           response.bandwidth_hz / 1e6, response.peaking_db, spur);
             table << line;
 
-            if (response.bandwidth_hz < bw_min) { bw_min = response.bandwidth_hz; bw_min_n = n; bw_min_band = band; }
-            if (response.bandwidth_hz > bw_max) { bw_max = response.bandwidth_hz; bw_max_n = n; bw_max_band = band; }
-            if (response.peaking_db > peak_max) { peak_max = response.peaking_db; peak_n = n; peak_band = band; }
-            if (point.kvco > kvco_max) { kvco_max = point.kvco; kvco_n = n; kvco_band = band; spur_point = point; }
+            bandwidth.add(response.bandwidth_hz, n, band);
+            peaking.add(response.peaking_db, n, band);
+            if (gain.empty() || point.kvco > gain.high().value)
+                spur_point = point;
+            gain.add(point.kvco, n, band);
             charge_max = std::max(charge_max, std::abs(point.reset_charge));
             if (is_chosen) {
-                chosen_bw_min = std::min(chosen_bw_min, response.bandwidth_hz);
-                chosen_bw_max = std::max(chosen_bw_max, response.bandwidth_hz);
-                chosen_peak = std::max(chosen_peak, response.peaking_db);
+                chosen_bandwidth.add(response.bandwidth_hz, n, band);
+                chosen_peaking.add(response.peaking_db, n, band);
             }
         }
     }
@@ -123,24 +122,26 @@ int analyze(const std::vector<std::string>& args) {
     std::fprintf(stderr, "model: %d operating points over N = 16 to 31\n", points);
 
     // Spur at the largest gain with the largest charge of any code in use
+    if (bandwidth.empty())
+        throw std::runtime_error("no operating point to judge");
     const double spur = spur_dbc(spur_point, params.reference_hz, charge_max);
 
-    figure("bandwidth_min_mhz", bw_min / 1e6);
-    figure("bandwidth_max_mhz", bw_max / 1e6);
-    figure("peaking_db", peak_max);
+    figure("bandwidth_min_mhz", bandwidth.low().value / 1e6);
+    figure("bandwidth_max_mhz", bandwidth.high().value / 1e6);
+    figure("peaking_db", peaking.high().value);
     figure("spur_dbc", spur);
-    figure("bandwidth_min_n", bw_min_n);
-    figure("bandwidth_min_band", bw_min_band);
-    figure("bandwidth_max_n", bw_max_n);
-    figure("bandwidth_max_band", bw_max_band);
-    figure("peaking_n", peak_n);
-    figure("peaking_band", peak_band);
-    figure("chosen_bandwidth_min_mhz", chosen_bw_min / 1e6);
-    figure("chosen_bandwidth_max_mhz", chosen_bw_max / 1e6);
-    figure("chosen_peaking_db", chosen_peak);
-    figure("spur_kvco_mhz_per_v", kvco_max / 1e6);
-    figure("spur_n", kvco_n);
-    figure("spur_band", kvco_band);
+    figure("bandwidth_min_n", bandwidth.low().n);
+    figure("bandwidth_min_band", bandwidth.low().band);
+    figure("bandwidth_max_n", bandwidth.high().n);
+    figure("bandwidth_max_band", bandwidth.high().band);
+    figure("peaking_n", peaking.high().n);
+    figure("peaking_band", peaking.high().band);
+    figure("chosen_bandwidth_min_mhz", chosen_bandwidth.low().value / 1e6);
+    figure("chosen_bandwidth_max_mhz", chosen_bandwidth.high().value / 1e6);
+    figure("chosen_peaking_db", chosen_peaking.high().value);
+    figure("spur_kvco_mhz_per_v", gain.high().value / 1e6);
+    figure("spur_n", gain.high().n);
+    figure("spur_band", gain.high().band);
     figure("spur_charge_fc", charge_max * 1e15);
     figure("spur_ripple_mv", 2e3 * charge_max * params.reference_hz * filter_impedance(spur_point, params.reference_hz));
     figure("calibration_failures", failures);
@@ -198,8 +199,6 @@ int step(const std::vector<std::string>& args) {
     controls.band = whole(get("band"), "band", 0, band_count - 1);
     controls.icp = whole(get("code"), "code", 0, code_count - 1);
     controls.gear = whole(get("gear"), "gear", 0, 1) == 1;
-    controls.p = n - 16;
-    controls.bias_en = controls.pump_en = controls.div_rstb = controls.phase_rstb = true;
     const double vctrl = number(get("vctrl"), "vctrl");
     const double vint = number(get("vint"), "vint");
     const double ppm = number(get("ppm"), "ppm");
@@ -208,31 +207,20 @@ int step(const std::vector<std::string>& args) {
     if (settings.size() != 9)
         throw UsageError("step takes exactly the nine settings");
 
-    // Scale the VCO onto the measured lead-in frequency at the starting vctrl
-    const Vco vco(params);
-    const double start_hz = n * params.reference_hz * (1.0 + ppm * 1e-6);
-    Loop loop(params, controls);
-    loop.set_filter(vctrl, vint);
-    loop.set_vco_scale(start_hz / vco.frequency(controls.band, vctrl));
-
-    // Start half a period ahead of the first reference edge, with the first fb crossing placed so that fb is
-    // phase late at that edge
-    const double period = 1.0 / params.reference_hz;
-    const double lead = 0.5 * period;
-    loop.set_reference_start(lead);
-    double first = (lead + phase - params.divider_delay) * start_hz;
-    if (first < 0.0)
-        first += n;
-    loop.set_divider_phase(first);
-    loop.run_until(lead + (cycles - 0.5) * period);
-
-    const auto errors = loop.phase_errors(lead - 1e-15, loop.time());
-    if (static_cast<int>(errors.size()) != cycles)
-        throw std::runtime_error("the run gave " + std::to_string(errors.size()) + " reference edges, not " +
-                                 std::to_string(cycles));
+    StepSetup setup;
+    setup.n = n;
+    setup.band = controls.band;
+    setup.code = controls.icp;
+    setup.gear = controls.gear;
+    setup.vctrl = vctrl;
+    setup.vint = vint;
+    setup.frequency_offset = ppm * 1e-6;
+    setup.phase_offset = phase;
+    setup.cycles = cycles;
+    const auto errors = step_response(params, setup);
     std::printf("# t_ref_s error_ps\n");
     for (const auto& error : errors)
-        std::printf("%.6e %.4f\n", error.first - lead, error.second * 1e12);
+        std::printf("%.6e %.4f\n", error.first, error.second * 1e12);
     std::fprintf(stderr, "model: step at N = %d, band %d, code %d, gear %d, %d reference edges\n", n, controls.band,
                  controls.icp, controls.gear ? 1 : 0, cycles);
     return 0;

@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <stdexcept>
 
 namespace model {
 
@@ -41,6 +42,41 @@ LockResult cold_start(const Params& params, Logic& logic, int n, double t_stop) 
     LockResult result = judge(loop, reset_release);
     result.status = logic.status();
     return result;
+}
+
+std::vector<std::pair<double, double>> step_response(const Params& params, const StepSetup& setup) {
+    Controls controls;
+    controls.band = setup.band;
+    controls.icp = setup.code;
+    controls.gear = setup.gear;
+    controls.p = setup.n - 16;
+    controls.bias_en = controls.pump_en = controls.div_rstb = controls.phase_rstb = true;
+
+    // Scale the VCO onto the lead-in frequency at the starting vctrl
+    const Vco vco(params);
+    const double start_hz = setup.n * params.reference_hz * (1.0 + setup.frequency_offset);
+    Loop loop(params, controls);
+    loop.set_filter(setup.vctrl, setup.vint);
+    loop.set_vco_scale(start_hz / vco.frequency(setup.band, setup.vctrl));
+
+    // Start half a period ahead of the first reference edge, with the first fb crossing placed so that fb
+    // is phase_offset late at that edge
+    const double period = 1.0 / params.reference_hz;
+    const double lead = 0.5 * period;
+    loop.set_reference_start(lead);
+    double first = (lead + setup.phase_offset - params.divider_delay) * start_hz;
+    if (first < 0.0)
+        first += setup.n;
+    loop.set_divider_phase(first);
+    loop.run_until(lead + (setup.cycles - 0.5) * period);
+
+    auto errors = loop.phase_errors(lead - 1e-15, loop.time());
+    if (static_cast<int>(errors.size()) != setup.cycles)
+        throw std::runtime_error("the step run gave " + std::to_string(errors.size()) + " reference edges, not " +
+                                 std::to_string(setup.cycles));
+    for (auto& error : errors)
+        error.first -= lead;
+    return errors;
 }
 
 LockResult retune(const Params& params, Logic& logic, int n_from, int n_to, double settle, double run_time) {

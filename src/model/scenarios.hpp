@@ -43,6 +43,24 @@ LockResult cold_start(const Params& params, Logic& logic, int n, double t_stop);
 // from the write
 LockResult retune(const Params& params, Logic& logic, int n_from, int n_to, double settle, double run_time);
 
+// Fixed controls with the pump enabled, started from a lead-in's frequency and phase
+struct StepSetup {
+    int n = 16;
+    int band = 0;
+    int code = 0;
+    bool gear = false;
+    double vctrl = 0.0;
+    double vint = 0.0;
+    // VCO frequency against N fref at the start, as a fraction
+    double frequency_offset = 0.0;
+    // fb minus ref at the first reference edge, seconds
+    double phase_offset = 0.0;
+    int cycles = 1;
+};
+
+// Phase error at the PFD at each reference edge, the first at t = 0
+std::vector<std::pair<double, double>> step_response(const Params& params, const StepSetup& setup);
+
 // The Verilated logic, or null when the tool was built without it
 std::unique_ptr<Logic> make_logic();
 
