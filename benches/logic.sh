@@ -5,14 +5,12 @@ set -euo pipefail
 root=$(pwd)
 dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 bin=$root/build/bin
-table=$root/tests/cases/logic/vco_tt.txt
 params=$root/tests/cases/logic/model_tt.txt
 
 say() { printf 'logic: %s\n' "$*" >&2; }
 fail() { say "$*"; exit 1; }
 
 [ -x "$bin/logic_bench" ] || fail "$bin/logic_bench is missing (make tools)"
-[ -s "$table" ] || fail "$table is missing"
 [ -s "$params" ] || fail "$params is missing"
 command -v iverilog >/dev/null || fail "iverilog is not installed"
 TIMEFORMAT='%U %S'
@@ -29,9 +27,9 @@ unknown=$(sed -n 's/^reset_unknown_outputs = //p' "$dir/reset_test.log")
 [ -n "$unknown" ] || fail "the reset test printed no count (see $dir/reset_test.log)"
 grep '^reset_test:' "$dir/reset_test.log" >&2 || true
 
-# Verilated logic closed around the loop model, with the VCO measured at the typical corner
-say "closed-loop cases on $(basename "$params") and $(basename "$table")"
-cpu=$( { time "$bin/logic_bench" "$params" "$table" > "$dir/logic_bench.log" 2>&1; } 2>&1 ) \
+# Verilated logic closed around the loop model, on parameters measured at the typical corner
+say "closed-loop cases on $(basename "$params")"
+cpu=$( { time "$bin/logic_bench" "$params" > "$dir/logic_bench.log" 2>&1; } 2>&1 ) \
     || fail "the logic bench failed (see $dir/logic_bench.log)"
 bench_cpu=$(awk -v t="$cpu" 'BEGIN { split(t, p, " "); print p[1] + p[2] }')
 grep -v ' = ' "$dir/logic_bench.log" >&2 || true

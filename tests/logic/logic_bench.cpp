@@ -439,36 +439,35 @@ void refused(const model::Params& params, int bad)
     if (run.chip->status().refused) fail(name, "refused stays set after an accepted write");
 }
 
-// The model and the calibration rules must read the same VCO at both ends of the window
-void check_same_vco(const model::Params& params, const logic::VcoTable& table)
+// The calibration rules and the bench's own loop read the model's VCO points
+logic::VcoTable table_of(const model::Params& params)
 {
-    for (int band = 0; band < logic::band_count; ++band)
-        for (double vctrl : {table.vlo, table.vhi}) {
-            const double want = table.frequency(band, vctrl);
-            bool found = false;
-            for (std::size_t k = 0; k < params.vco_vctrl.size(); ++k)
-                if (std::fabs(params.vco_vctrl[k] - vctrl) < 1e-4 && std::fabs(params.vco_hz[band][k] / want - 1.0) < 1e-6)
-                    found = true;
-            if (!found) throw std::runtime_error("the model parameters and the VCO table differ at band " + std::to_string(band));
-        }
+    logic::VcoTable table;
+    table.vdd = params.vdd;
+    table.vlo = 0.25 * params.vdd;
+    table.vhi = 0.70 * params.vdd;
+    for (int band = 0; band < logic::band_count; ++band) {
+        table.bands[band].vctrl = params.vco_vctrl;
+        table.bands[band].hertz = params.vco_hz[band];
+    }
+    return table;
 }
 
 }
 
 int main(int argc, char** argv)
 {
-    if (argc != 3) {
-        std::fprintf(stderr, "usage: logic_bench MODEL_PARAMS VCO_TABLE\n");
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: logic_bench MODEL_PARAMS\n");
         return 2;
     }
     try {
         const model::Params params = model::read_params(argv[1]);
-        const logic::VcoTable table = logic::read_vco_table(argv[2], params.vdd);
+        const logic::VcoTable table = table_of(params);
         for (int band = 0; band < logic::band_count; ++band)
             if (!table.has_point(band, table.vlo) || !table.has_point(band, table.vhi))
-                throw std::runtime_error("band " + std::to_string(band) + " lacks vlo or vhi in " + argv[2]);
-        check_same_vco(params, table);
-        std::printf("logic_bench: model parameters %s, VCO table %s\n", argv[1], argv[2]);
+                throw std::runtime_error("band " + std::to_string(band) + " lacks vlo or vhi in " + argv[1]);
+        std::printf("logic_bench: model parameters %s\n", argv[1]);
 
         // Cold starts at every N
         double worst_settle = 0.0;

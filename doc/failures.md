@@ -54,6 +54,6 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 
 ## Logic
 
-- **Relock over 10 us below N = 24.** With the 32-cycle band count that the second review asks for below N = 24, the first cut of the sequencer enabled the pump 6.9 us after a write of N = 20 over N = 27, and the phase error came within one degree 10.9 us after the write (logic bench, on the bench's own phase-domain loop before the model was merged). Each 32-cycle search probe now counts both pcnt edges as well, and that count at vhi is kept as the gain count of the chosen band, so only the vlo count follows the search. Every band but 7 has been probed by the end of the search, which saves 1.1 us. The same write now settles in 9.05 us on the model.
+- **Relock over 10 us below N = 24.** With the 32-cycle band count that the second review asks for below N = 24, the first cut of the sequencer enabled the pump 6.9 us after a write of N = 20 over N = 27, and the phase error came within one degree 10.9 us after the write (logic bench, on the bench's own phase-domain loop before the model was merged). Each 32-cycle search probe now counts both pcnt edges as well, and that count at vhi is kept as the gain count of the chosen band, so only the vlo count follows the search. Every band but 7 has been probed by the end of the search, which saves 1.1 us. The same write now settles in 8.48 us on the model with the parameters of the model bench at tt.
 - **Write of N lost at start-up.** The model writes N at the release of reset and ctrl one reference cycle later. The register file leaves reset only on the third rising edge after release, behind its synchronizer, and the first adapter held a single write, so the ctrl write replaced N before it was taken. The adapter now queues writes and presents one on each rising edge from the third on.
-- **First feedback edge half a period from the reference.** The pfd and the divider are released together on the falling reference edge, and the model's divider gives its first edge N + 1 input cycles after release, so the first phase error is about 15 ns (close to 180 degrees) at every N. The wide gear pulls it to under 1 ns within six reference cycles on the model, and every cold start still settles within 9.4 us, so nothing was changed. A shortened first divider cycle would remove it.
+- **First feedback edge half a period from the reference.** The pfd and the divider are released together on the falling reference edge, and the divider gives its first edge N input cycles after release (16 and 31 in the model bench at tt), so the first phase error is about 15 ns (close to 180 degrees) at every N. On the model the wide gear pulls it under 1 ns within six reference cycles, and every cold start still settles within 9.26 us, so nothing was changed. A shortened first divider cycle would remove it.
