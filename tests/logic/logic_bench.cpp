@@ -416,6 +416,30 @@ void disable(const model::Params& params)
     if (run.settled_after(16 * us, end) < 0.0) fail(name, "the phase error did not settle within one degree");
 }
 
+// Slow the VCO by 15 % at once while locked; lost must be set, and with relock set the loop must
+// calibrate again and lock on the slower VCO
+void loss(const model::Params& params, bool relock)
+{
+    const std::string name = relock ? "loss_with_relock" : "loss_flagged";
+    begin_case(name);
+    const int n = 26;
+    ModelRun run(params, n);
+    if (relock) run.write_at(1 * us, model::ctrl, 15);
+    const double jump = 15 * us;
+    run.loop->run_until(jump);
+    if (!run.chip->status().locked) fail(name, "not locked before the jump");
+    run.loop->set_vco_scale(0.85);
+    const double end = jump + 20 * us;
+    run.loop->run_until(end);
+    const model::Status status = run.chip->status();
+    const double settled = run.settled_after(jump, end);
+    std::printf("  lost %d, locked %d, cal_fail %d, band %d, phase %s\n", status.lost, status.locked, status.cal_fail,
+                logic::result_band(run.chip->read(model::result)), settled >= 0.0 ? "held" : "not held");
+    if (!status.lost) fail(name, "lost is clear after the loop slipped");
+    if (relock && (!status.locked || settled < 0.0)) fail(name, "the loop did not lock again");
+    if (status.locked && settled < 0.0) fail(name, "locked is set while the phase error is beyond one degree");
+}
+
 // Refused write of N: the loop keeps its N and its lock
 void refused(const model::Params& params, int bad)
 {
@@ -489,6 +513,8 @@ int main(int argc, char** argv)
         refused(params, 32);
         overrides(params);
         disable(params);
+        loss(params, false);
+        loss(params, true);
 
         std::printf("cold_start_settle_worst_us = %.3f\n", worst_settle / us);
         std::printf("failures = %d\n", failures);

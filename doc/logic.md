@@ -75,7 +75,7 @@ The lock detector counts fb over windows of 32 reference cycles, sampled on the 
 
 build/bin/logic_calibrate takes the command line of build/bin/calibrate (TABLE N VDD) and prints the same figures, but runs the Verilated logic, with pcnt at the table's frequency for the band and held tap. It exits with status 3 and need_band = B when the logic holds band B at vlo and the table lacks that point.
 
-The logic bench (`signoff sim signoff/leyphase.toml logic --corner tt`) runs the Icarus reset test and 34 closed-loop cases of the Verilated logic. It prints each failure as it happens and then failures, cases, calibration_fault_flagged and reset_unknown_outputs. Its input is the parameter file that the model bench measured at tt on the schematic, committed with the command that made it. Every case but the delay sweep runs on the loop model. The model feeds one ref and one fb to both the pfd and the logic, so the sweep of the fb-to-ref delay at the logic runs on the bench's own phase-domain loop, with the same VCO points.
+The logic bench (`signoff sim signoff/leyphase.toml logic --corner tt`) runs the Icarus reset test and 36 closed-loop cases of the Verilated logic. It prints each failure as it happens and then failures, cases, calibration_fault_flagged and reset_unknown_outputs. Its input is the parameter file that the model bench measured at tt on the schematic, committed with the command that made it. Every case but the delay sweep runs on the loop model. The model feeds one ref and one fb to both the pfd and the logic, so the sweep of the fb-to-ref delay at the logic runs on the bench's own phase-domain loop, with the same VCO points.
 
 | case | count | passes when |
 |---|---|---|
@@ -88,5 +88,6 @@ The logic bench (`signoff sim signoff/leyphase.toml logic --corner tt`) runs the
 | N = 15 and N = 32 written while locked | 2 | refused set, N and lock kept, refused cleared by a good write |
 | band 4 and code 9 from the override registers, taken by a write of N = 24 | 1 | band and code in use as written, tap from that band's counts, lock |
 | enable cleared while locked, then set again | 1 | every pin off and locked and busy clear, then lock again |
+| VCO 15 % slower at once while locked at N = 26, with relock clear and set | 2 | lost set, never locked with the phase adrift, and with relock a new calibration and lock |
 
 On the model with these parameters (logic bench, tt, schematic), the pump is enabled 6.01 us after the release of reset below N = 24 and 5.63 us from N = 24, the phase error comes within one degree 8.01 to 9.26 us after the release, and locked asserts at 10.63 to 11.01 us. A write of N = 27 over N = 20 settles in 8.02 us and N = 20 over N = 27 in 8.48 us. The two band-step cases take 11.7 and 15.6 us, because a step repeats both gain counts and their edited bands are far from linear, and they are not held to 10 us.
