@@ -59,6 +59,7 @@ $(BIN)/test_measure: $(TEST_SRC) $(HEADERS)
 
 # Verilate the loop logic into a library
 $(LOGIC_LIB): $(RTL_SRC)
+	@mkdir -p $(LOGIC_OBJ)
 	$(VERILATOR) --cc --build -j 2 -Wall --top-module leyphase_logic -Mdir $(LOGIC_OBJ) $(RTL_SRC)
 
 $(BIN)/logic_calibrate: src/logic/calibrate_logic.cpp $(LOGIC_SRC) $(LOGIC_HDR) $(LOGIC_LIB)
