@@ -115,13 +115,11 @@ module sequencer #(
     always_comb begin
         reuse_high = long_search;
         reused_high = probe_now;
-        if (band == next_x)
-            reused_high = probe_now;
-        else if (search_bit == 2'd0 && probe_band[1] == next_x)
+        if (probe_band[1] == next_x && band != next_x)
             reused_high = probe_count[1];
-        else if (search_bit == 2'd0 && probe_band[2] == next_x)
+        else if (probe_band[2] == next_x && band != next_x)
             reused_high = probe_count[2];
-        else
+        else if (band != next_x)
             reuse_high = 1'b0;
     end
 
