@@ -329,6 +329,40 @@ void phase_tests() {
                near(report.spacing[1], t + 3 * ps, 0.01 * ps, "s1") && near(report.spacing_error, 9 * ps, 0.01 * ps, "spacing error");
     });
 
+    // Skew two neighbours unequally, so the worst error has one sign only
+    run_test("phases: ph1 9 ps and ph2 4.5 ps late", [] {
+        PhaseSetup setup;
+        setup.skew[1] = 9 * ps;
+        setup.skew[2] = 4.5 * ps;
+        const PhaseReport report = phases_of(setup);
+        const double t = setup.period;
+        return near(report.spacing[0], t + 9 * ps, 0.01 * ps, "s0") && near(report.spacing[1], t - 4.5 * ps, 0.01 * ps, "s1") &&
+               near(report.spacing[2], t - 4.5 * ps, 0.01 * ps, "s2") &&
+               near(report.spacing_error, 9 * ps, 0.01 * ps, "spacing error");
+    });
+
+    run_test("phases: ph1 9 ps and ph2 4.5 ps early", [] {
+        PhaseSetup setup;
+        setup.skew[1] = -9 * ps;
+        setup.skew[2] = -4.5 * ps;
+        const PhaseReport report = phases_of(setup);
+        const double t = setup.period;
+        return near(report.spacing[0], t - 9 * ps, 0.01 * ps, "s0") && near(report.spacing[1], t + 4.5 * ps, 0.01 * ps, "s1") &&
+               near(report.spacing[2], t + 4.5 * ps, 0.01 * ps, "s2") &&
+               near(report.spacing_error, 9 * ps, 0.01 * ps, "spacing error");
+    });
+
+    run_test("phases: closing pair alone is worst", [] {
+        PhaseSetup setup;
+        setup.skew[6] = 4.5 * ps;
+        setup.skew[7] = 9 * ps;
+        const PhaseReport report = phases_of(setup);
+        const double t = setup.period;
+        return near(report.spacing[5], t + 4.5 * ps, 0.01 * ps, "s5") && near(report.spacing[6], t + 4.5 * ps, 0.01 * ps, "s6") &&
+               near(report.spacing[7], t - 9 * ps, 0.01 * ps, "s7") &&
+               near(report.spacing_error, 9 * ps, 0.01 * ps, "spacing error");
+    });
+
     run_test("phases: two phases exchanged", [] {
         const PhaseSetup setup;
         const PhaseReport report = phases_of(setup, {0, 1, 2, 4, 3, 5, 6, 7});
@@ -446,9 +480,9 @@ std::vector<double> shifted(const std::vector<double>& edges, const std::functio
     return moved;
 }
 
-std::vector<PhaseError> glitch_at(int index) {
+std::vector<PhaseError> glitch_at(int index, double glitch = 150 * ps) {
     const std::vector<double> reference = reference_edges(50);
-    const std::vector<double> feedback = shifted(reference, [&](int k) { return k == index ? 150 * ps : 20 * ps; });
+    const std::vector<double> feedback = shifted(reference, [&](int k) { return k == index ? glitch : 20 * ps; });
     return phase_errors(reference, feedback, 0, 1e-3);
 }
 
@@ -475,6 +509,14 @@ void lock_tests() {
                near(errors[1].error, -1.4 * ns, 1e-15, "second error");
     });
 
+    run_test("lock: feedback settling from early gives its lock time", [] {
+        // -2 ns times 0.7^k first stays within 87 ps at k = 9, with no overshoot
+        const std::vector<double> reference = reference_edges(50);
+        const std::vector<double> feedback = shifted(reference, [](int k) { return -2 * ns * std::pow(0.7, k); });
+        const Lock lock = judge_lock(phase_errors(reference, feedback, 0, 1e-3), 87 * ps, 32);
+        return lock.locked && lock.time && near(*lock.time, reference[9], 1e-15, "lock time");
+    });
+
     run_test("lock: an outlier opening the last count is not locked", [] {
         const Lock lock = judge_lock(glitch_at(50 - 32), 87 * ps, 32);
         return !lock.locked && !lock.time;
@@ -482,6 +524,11 @@ void lock_tests() {
 
     run_test("lock: an outlier on the last edge is not locked", [] {
         const Lock lock = judge_lock(glitch_at(49), 87 * ps, 32);
+        return !lock.locked && !lock.time;
+    });
+
+    run_test("lock: an early outlier on the last edge is not locked", [] {
+        const Lock lock = judge_lock(glitch_at(49, -150 * ps), 87 * ps, 32);
         return !lock.locked && !lock.time;
     });
 
@@ -558,10 +605,17 @@ void power_tests() {
                near(supply_power(time, current, 1.0, 5.25 * ns, 5.75 * ns), 0.5e-3, 1e-12, "ramp");
     });
 
+    run_test("power: a source written the other way round reads the same", [] {
+        const std::vector<double> time = time_grid(10 * ns, 1 * ns);
+        const std::vector<double> current(time.size(), 0.9e-3);
+        return near(supply_power(time, current, 1.8, 2 * ns, 8 * ns), 1.62e-3, 1e-12, "power");
+    });
+
     run_test("power: a window outside the record fails", [] {
         const std::vector<double> time = time_grid(10 * ns, 1 * ns);
         const std::vector<double> current(time.size(), -1e-3);
-        return rejects([&] { supply_power(time, current, 1.8, 5 * ns, 11 * ns); }, "outside");
+        return rejects([&] { supply_power(time, current, 1.8, 5 * ns, 11 * ns); }, "outside") &&
+               rejects([&] { supply_power(time, current, 1.8, 8 * ns, 2 * ns); }, "outside");
     });
 }
 
@@ -583,6 +637,22 @@ void command_tests() {
                near(figure(run, "duty_max_pct"), 50.0, 0.001, "duty_max_pct") &&
                near(figure(run, "vco_period_ps"), 1e12 / 992e6, 0.01, "vco_period_ps") &&
                near(figure(run, "spacing_ps_6"), 1e12 / 992e6 - 5.0, 0.01, "spacing_ps_6");
+    });
+
+    run_test("tool: phases threshold moves the duty, not the spacing", [] {
+        // A level 0.2 of the swing below mid moves each crossing by 0.2 of the T/5 ramp, 1 % of 8 T in all
+        PhaseSetup setup;
+        setup.skew[3] = 4 * ps;
+        const std::filesystem::path path = scratch_dir / "threshold.txt";
+        write_wrdata(path, phase_record(setup));
+        const Run low = run_tool({"phases", path.string(), text(0.3 * vdd)});
+        const Run high = run_tool({"phases", path.string(), text(0.7 * vdd)});
+        const Run outside = run_tool({"phases", path.string(), text(1.1 * vdd)});
+        return low.status == 0 && near(figure(low, "duty_min_pct"), 51.0, 0.001, "duty_min_pct at 0.3 vdd") &&
+               near(figure(low, "spacing_error_ps"), 4.0, 0.01, "spacing_error_ps at 0.3 vdd") &&
+               high.status == 0 && near(figure(high, "duty_max_pct"), 49.0, 0.001, "duty_max_pct at 0.7 vdd") &&
+               near(figure(high, "spacing_ps_3"), 1e12 / 992e6 - 4.0, 0.01, "spacing_ps_3 at 0.7 vdd") &&
+               outside.status == 1 && outside.out.empty();
     });
 
     run_test("tool: frequency and power of the ngspice reference", [] {
