@@ -7,7 +7,7 @@ CONFIG   := signoff/leyphase.toml
 
 MEASURE_SRC := $(wildcard src/measure/*.cpp)
 TOOL_SRC    := src/leyphase.cpp $(MEASURE_SRC)
-TEST_SRC    := $(wildcard tests/*.cpp) $(MEASURE_SRC)
+TEST_SRC    := tests/test_measure.cpp $(MEASURE_SRC)
 HEADERS     := $(wildcard src/measure/*.hpp)
 
 .PHONY: all tools test check loop vco phases plots clean
@@ -15,11 +15,15 @@ HEADERS     := $(wildcard src/measure/*.hpp)
 # Run the closed loop at the typical corner
 all: loop
 
-tools: $(BIN)/leyphase $(BIN)/test_measure $(BIN)/calibrate
+tools: $(BIN)/leyphase $(BIN)/test_measure $(BIN)/calibrate $(BIN)/test_calibrate
 
-$(BIN)/calibrate: src/calibrate.cpp
+$(BIN)/calibrate: src/calibrate.cpp src/calibration.hpp
 	@mkdir -p $(BIN)
-	$(CXX) $(CXXFLAGS) -o $@ $<
+	$(CXX) $(CXXFLAGS) -Isrc -o $@ $<
+
+$(BIN)/test_calibrate: tests/test_calibrate.cpp src/calibration.hpp
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Isrc -o $@ $<
 
 $(BIN)/leyphase: $(TOOL_SRC) $(HEADERS)
 	@mkdir -p $(BIN)
@@ -29,8 +33,9 @@ $(BIN)/test_measure: $(TEST_SRC) $(HEADERS)
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -Isrc -o $@ $(TEST_SRC)
 
-test: $(BIN)/test_measure
+test: $(BIN)/test_measure $(BIN)/test_calibrate
 	$(BIN)/test_measure tests/cases
+	$(BIN)/test_calibrate tests/cases
 
 loop: tools
 	signoff sim $(CONFIG) loop --corner tt
