@@ -1,9 +1,9 @@
 Leyphase phases bench, ring clock through clkbuf into phasegen
 
 .param tvco={1/fvco}
-.param trelease={6*tvco}
+.param trelease={4*tvco}
 .param tstart={trelease+2*tvco}
-.param tstop={tstart+84*tvco}
+.param tstop={tstart+42*tvco}
 
 * Supply each block on its own source
 Vcb vdd_cb 0 {vdd}
@@ -39,7 +39,8 @@ Cph6 ph6 vss 100f
 Cph7 ph7 vss 100f
 Cpcnt pcnt vss 20f
 
-* Write 84 periods from two periods after release, because the post reads only the second half.
+* Write 42 periods from two periods after release, since the counter settles in its first cycle
+* and the post measures the whole record. Any 42 periods hold four whole cycles of every phase.
 * Against a 2 ps step, a 10 ps step moved every edge by 1.3 ps and a 5 ps step by 0.3 ps,
 * equally on all phases.
 .tran 2p {tstop} {tstart} 8p
@@ -52,6 +53,9 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata phases.txt v(clk) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
+
+* Print the CPU time of the analyses
+rusage time
 .endc
 
 .end

@@ -396,23 +396,39 @@ void phase_tests() {
         return near(report.spacing_error, 0.0, 0.01 * ps, "spacing error") && near(report.duty_min, 0.40, 1e-5, "duty min");
     });
 
-    run_test("phases: start-up in the first half is discarded", [] {
-        const PhaseSetup setup;
-        Waveform wave = phase_record(setup);
-        std::vector<std::string> names = wave.names();
+    run_test("phases: a record cut inside an edge is read from its start", [] {
+        // Cut at 12 T, the middle of a ph3 edge, which leaves ph0 rising at 17 T to 121 T
+        PhaseSetup setup;
+        setup.skew[3] = 4 * ps;
+        setup.duty[5] = 0.47;
+        const Waveform wave = phase_record(setup);
         std::vector<std::vector<double>> columns;
-        for (const std::string& name : names)
-            columns.push_back(wave.column(name));
-        for (std::size_t r = 0; r < wave.rows() / 3; ++r)
-            std::swap(columns[4][r], columns[7][r]);
-        const PhaseReport report = measure_phases(Waveform("start-up", names, columns));
-        return near(report.spacing_error, 0.0, 0.01 * ps, "spacing error");
+        for (const std::string& name : wave.names()) {
+            const std::vector<double>& column = wave.column(name);
+            std::vector<double> kept;
+            for (std::size_t r = 0; r < wave.rows(); ++r)
+                if (wave.time()[r] >= 12 * setup.period - 1e-15)
+                    kept.push_back(column[r]);
+            columns.push_back(kept);
+        }
+        const PhaseReport report = measure_phases(Waveform("cut", wave.names(), columns));
+        return report.cycles == 13 && near(report.spacing_error, 4 * ps, 0.01 * ps, "spacing error") &&
+               near(report.spacing[2], setup.period + 4 * ps, 0.01 * ps, "s2") &&
+               near(report.duty_min, 0.47, 1e-5, "duty min") && near(report.duty_max, 0.5, 1e-5, "duty max");
     });
 
-    run_test("phases: too few cycles fail", [] {
-        PhaseSetup setup;
-        setup.cycles = 8;
-        return rejects([&] { phases_of(setup); }, "complete cycles");
+    run_test("phases: four cycles of every phase pass, three fail", [] {
+        // Only whole pulses are drawn, so 6 and 5 counter cycles leave the late phases 4 and 3 cycles
+        PhaseSetup enough;
+        enough.cycles = 6;
+        PhaseSetup short_record;
+        short_record.cycles = 5;
+        PhaseSetup shorter;
+        shorter.cycles = 4;
+        const PhaseReport report = phases_of(enough);
+        return report.cycles == 5 && near(report.spacing_error, 0.0, 0.01 * ps, "spacing error") &&
+               rejects([&] { phases_of(short_record); }, "the phase has 3 complete cycles") &&
+               rejects([&] { phases_of(shorter); }, "v(ph0) has 3 complete cycles");
     });
 
     run_test("phases: a missing phase column fails", [] {

@@ -85,7 +85,7 @@ void phases_command(const std::vector<std::string>& arguments, std::ostream& out
         level = number_argument(arguments[2], "THRESHOLD");
 
     const PhaseReport report = measure_phases(load(path, log), level);
-    log << "leyphase: " << report.cycles << " output cycles in the second half\n";
+    log << "leyphase: " << report.cycles << " output cycles in the record\n";
 
     print_figure(out, "vco_period_ps", report.period * 1e12);
     for (int k = 0; k < phase_count; ++k)

@@ -35,7 +35,7 @@ double only_edge(const std::vector<double>& edges, double a, double b, const std
 
 void require_cycles(int cycles, const std::string& what) {
     if (cycles < minimum_cycles)
-        throw std::runtime_error(what + " has " + std::to_string(cycles) + " complete cycles in the second half, needs " +
+        throw std::runtime_error(what + " has " + std::to_string(cycles) + " complete cycles in the record, needs " +
                                  std::to_string(minimum_cycles));
 }
 
@@ -121,8 +121,6 @@ PhaseReport measure_phases(const std::vector<double>& clock_rising,
 PhaseReport measure_phases(const Waveform& wave, std::optional<double> level) {
     const std::vector<double>& clock = wave.column(clock_column());
     const Threshold threshold = level ? at_level(*level, clock) : half_scale(clock);
-    const double window_start = 0.5 * (wave.start() + wave.end());
-
     std::array<PhaseEdges, phase_count> phases;
     for (int k = 0; k < phase_count; ++k) {
         const std::vector<double>& values = wave.column(phase_column(k));
@@ -130,7 +128,7 @@ PhaseReport measure_phases(const Waveform& wave, std::optional<double> level) {
         phases[k].falling = crossings(wave.time(), values, threshold, Slope::falling);
     }
     const std::vector<double> clock_rising = crossings(wave.time(), clock, threshold, Slope::rising);
-    return measure_phases(clock_rising, phases, window_start);
+    return measure_phases(clock_rising, phases, wave.start());
 }
 
 }

@@ -39,7 +39,8 @@ std::array<double, phase_count> adjacent_spacing(const std::array<PhaseEdges, ph
 PhaseReport measure_phases(const std::vector<double>& clock_rising,
                            const std::array<PhaseEdges, phase_count>& phases, double window_start);
 
-// Threshold defaults to half of the clock maximum, window is the second half of the record
+// Threshold defaults to half of the clock maximum. The whole record is measured, so the deck must
+// write only the settled window.
 PhaseReport measure_phases(const Waveform& wave, std::optional<double> level = std::nullopt);
 
 }
