@@ -41,8 +41,8 @@ Cpcnt pcnt vss 20f
 
 * Write 42 periods from two periods after release, since the counter settles in its first cycle
 * and the post measures the whole record. Any 42 periods hold four whole cycles of every phase.
-* Against a 2 ps step, a 10 ps step moved every edge by 1.3 ps and a 5 ps step by 0.3 ps,
-* equally on all phases.
+* Hold the step to 8 ps. Against a 2 ps step it moved no spacing by more than 0.03 ps and no duty
+* by more than 0.002 % at 512 and 992 MHz (tt and slow), and the spacing by 0.1 ps at 1.8 GHz (fast).
 .tran 2p {tstop} {tstart} 8p
 
 .control

@@ -27,7 +27,8 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 ## Phases and clock buffer
 
 - **Spacing at slow.** The first phasegen cut gave 14.6 ps at slow, 992 MHz, 20 mismatch samples. The rising-edge path (flop evaluate pair 8 um, output PMOS 12 um, first buffer inverter 3/6 um) was widened, which gave 3.8 ps.
-- **Too few measured cycles.** The phases measurement uses the second half of the written data and failed with 2 cycles there. The deck now writes 84 VCO periods.
+- **Too few measured cycles.** The phases measurement used the second half of the written data and failed with 2 cycles there. The deck then wrote 84 VCO periods.
+- **Phases bench CPU.** Writing 84 periods after a lead of 8, of which the post read only the second half, took 21.5 to 40.4 CPU seconds a run (tt and slow, 992 and 512 MHz), and CI runs the bench 121 times. The counter settles in its first cycle after release, since the per-cycle spacing of those records stays within 0.1 ps of the later cycles from the first one. The deck now releases reset after 4 periods and writes 42 from 2 periods later, and the post measures the whole record. A run takes 10.7 to 20.0 CPU seconds, and spacing and duty moved by at most 0.03 ps and 0.001 % at nominal and on three mismatch samples at slow, 992 MHz.
 - **clkbuf rise time.** 66 ps at slow against 60 ps, from a 10 um output PMOS on about 45 fF. A 3/1.5, 8/4, 16/8 um taper gives 51 ps at slow.
 - **Operating point failed on one fast sample.** The bench sine started at vdd/2, which put every clkbuf and phasegen stage at mid-rail, a high-gain point closed through the counter. The sine now starts at its low peak.
 - **Mismatch runs flooded the machine.** `signoff sim` on the phases bench starts 20 samples on every core. Pass `-j 2` and `--samples 0` while designing.
