@@ -80,6 +80,9 @@ echo up_skew_ps = $&up_skew_ps
 echo up_skew_fall_ps = $&up_skew_fall_ps
 echo dn_skew_ps = $&dn_skew_ps
 echo dn_skew_fall_ps = $&dn_skew_fall_ps
+
+* Print the CPU time of the analyses
+rusage time
 .endc
 
 .end

@@ -153,5 +153,8 @@ print vctrl_error_mv hold_step_mv
 print preset_hold_mw
 print vint_error_mv
 print preset_power_mw
+
+* Print the CPU time of the analyses
+rusage time
 .endc
 .end

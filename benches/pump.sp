@@ -162,5 +162,8 @@ print icp_en_off_na
 print leak_na
 print pump_idle_mw
 print charge_per_cycle_fc
+
+* Print the CPU time of the analyses
+rusage time
 .endc
 .end
