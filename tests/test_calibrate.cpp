@@ -38,7 +38,7 @@ struct Run {
 Run run_tool(const std::string& table, const std::string& n, const std::string& vdd = "1.8") {
     std::ostringstream out;
     std::ostringstream log;
-    const std::vector<std::string> arguments{table.empty() ? "" : cases_dir + "/" + table, n, vdd};
+    const std::vector<std::string> arguments{cases_dir + "/" + table, n, vdd};
     Run run{calibration::run(arguments, out, log), out.str(), log.str(), {}};
     std::istringstream lines(run.out);
     std::string line;

@@ -656,7 +656,7 @@ void command_tests() {
     });
 
     run_test("tool: phases threshold moves the duty, not the spacing", [] {
-        // A level 0.2 of the swing below mid moves each crossing by 0.2 of the T/5 ramp, 1 % of 8 T in all
+        // At 0.3 vdd each crossing moves by 0.2 of the T/5 ramp, so the high time grows by 0.08 T, 1 % of 8 T
         PhaseSetup setup;
         setup.skew[3] = 4 * ps;
         const std::filesystem::path path = scratch_dir / "threshold.txt";
