@@ -34,8 +34,8 @@ MODEL_FLAGS := -I$(LOGIC_OBJ) -isystem $(VERILATED) -isystem $(VERILATED)/vltstd
 # Run the closed loop at the typical corner
 all: loop
 
-tools: $(BIN)/leyphase $(BIN)/test_measure $(BIN)/calibrate $(BIN)/model $(BIN)/test_model $(BIN)/logic_calibrate \
-       $(BIN)/logic_bench $(BIN)/test_logic
+tools: $(BIN)/leyphase $(BIN)/test_measure $(BIN)/calibrate $(BIN)/test_calibrate $(BIN)/model $(BIN)/test_model \
+       $(BIN)/logic_calibrate $(BIN)/logic_bench $(BIN)/test_logic
 
 $(BIN)/model: src/model/main.cpp $(MODEL_SRC) $(MODEL_LOGIC) $(MODEL_HDR)
 	@mkdir -p $(BIN)
@@ -45,9 +45,13 @@ $(BIN)/test_model: tests/test_model.cpp $(MODEL_SRC) src/model/no_logic.cpp $(MO
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -Isrc -o $@ tests/test_model.cpp $(MODEL_SRC) src/model/no_logic.cpp
 
-$(BIN)/calibrate: src/calibrate.cpp
+$(BIN)/calibrate: src/calibrate.cpp src/calibration.hpp
 	@mkdir -p $(BIN)
-	$(CXX) $(CXXFLAGS) -o $@ $<
+	$(CXX) $(CXXFLAGS) -Isrc -o $@ $<
+
+$(BIN)/test_calibrate: tests/test_calibrate.cpp src/calibration.hpp
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Isrc -o $@ $<
 
 $(BIN)/leyphase: $(TOOL_SRC) $(HEADERS)
 	@mkdir -p $(BIN)
@@ -76,8 +80,9 @@ $(BIN)/test_logic: tests/test_logic.cpp $(LOGIC_SRC) $(LOGIC_HDR) $(LOGIC_LIB)
 
 $(LOGIC_OBJ)/libverilated.a: $(LOGIC_LIB)
 
-test: $(BIN)/test_measure $(BIN)/test_model $(BIN)/test_logic $(BIN)/logic_calibrate
+test: $(BIN)/test_measure $(BIN)/test_calibrate $(BIN)/test_model $(BIN)/test_logic $(BIN)/logic_calibrate
 	$(BIN)/test_measure tests/cases
+	$(BIN)/test_calibrate tests/cases
 	$(BIN)/test_model tests/cases/model
 	$(BIN)/test_logic tests/cases/logic $(BIN)/logic_calibrate
 
