@@ -29,7 +29,7 @@ BENCH_SRC   := $(wildcard tests/logic/*.cpp)
 MODEL_LOGIC := src/logic/model_logic.cpp $(LOGIC_SRC) $(LOGIC_LIB) $(LOGIC_OBJ)/libverilated.a
 MODEL_FLAGS := -I$(LOGIC_OBJ) -isystem $(VERILATED) -isystem $(VERILATED)/vltstd -pthread
 
-.PHONY: all tools test check loop vco phases model logic plots clean
+.PHONY: all tools test check signoff-leyphase signoff-phasegen loop vco phases model logic plots clean
 
 # Run the closed loop at the typical corner
 all: loop
@@ -101,8 +101,13 @@ phases: tools
 logic: tools
 	signoff sim $(CONFIG) logic --corner tt
 
-check: tools test
+check: signoff-leyphase signoff-phasegen
+
+signoff-leyphase: tools test
 	signoff run $(CONFIG)
+
+signoff-phasegen: tools test
+	signoff run signoff/phasegen.toml
 
 clean:
 	rm -rf build
