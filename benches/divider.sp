@@ -7,11 +7,9 @@
 .param bit1={floor(pval/2)-2*floor(pval/4)}
 .param bit2={floor(pval/4)-2*floor(pval/8)}
 .param bit3={floor(pval/8)}
-.csparam tper={tper} trel={trel} ndiv={ndiv}
+.param tstop={trel+(20.5*ndiv+3)*tper}
+.csparam tper={tper} trel={trel} ndiv={ndiv} tstop={tstop}
 .include ../spice/divider.spice
-
-* relax step control to keep the 20 N cycle run under one CPU minute
-.option bypass=1 trtol=14 chgtol=1e-13
 
 * supply the divider alone from vdd
 Vdd vdd 0 {vdd}
@@ -46,41 +44,72 @@ Xdut fin p3 p2 p1 p0 rstb fb vdd 0 divider
 * load fb with the pfd clock gates (about 4 fF), logic input and wire
 Cload fb 0 15f
 
-.tran {tper/10} {trel+(20.5*ndiv+3)*tper}
-
 .control
 set num_threads=1
-option method=trap
-echo divider bench: running the transient
-run
-let vh = 0.5*v(vdd)[0]
-let np = length(time)
-let t1 = time[1,np-1]
+option method=trap klu
 
-* flag the rising edges of fb and fin
-let hfb = v(fb) gt vh
-let rfb = hfb[1,np-1]*(1-hfb[0,np-2])
-let hck = v(fin) gt vh
-let rck = hck[1,np-1]*(1-hck[0,np-2])
+* Run the same transient at two step ceilings, tper/40 and tper/80. A TSPC evaluate at ff
+* takes 40 to 50 ps, and a longer step has lost or added counts, so the two counts must agree.
+foreach division 40 80
+  let tstep = tper/$division
+  echo divider bench: running the transient at a step of tper/$division
+  tran $&tstep $&tstop 0 $&tstep
+  rusage trantime tranpoints
+  let vh = 0.5*v(vdd)[0]
+  let np = length(time)
+  let t1 = time[1,np-1]
 
-* find the first fb edge after release
-meas tran tfb1 when v(fb)=$&vh rise=1 from=$&trel
-let fb_latency_cycles = floor(mean(rck*(t1 gt trel)*(t1 le tfb1))*(np-1)+0.5)
-echo fb_latency_cycles = $&fb_latency_cycles
-meas tran tlaunch when v(fin)=$&vh rise=$&fb_latency_cycles from=$&trel
-let fb_delay_ps = (tfb1-tlaunch)*1e12
-echo fb_delay_ps = $&fb_delay_ps
+  * flag the rising edges of fb and fin
+  let hfb = v(fb) gt vh
+  let rfb = hfb[1,np-1]*(1-hfb[0,np-2])
+  let hck = v(fin) gt vh
+  let rck = hck[1,np-1]*(1-hck[0,np-2])
 
-* count fb edges in 20 N input cycles, the window offset by half a division
-let tstart = tfb1 - 0.5*ndiv*tper
-let tstop = tstart + 20*ndiv*tper
-let edges = floor(mean(rfb*(t1 ge tstart)*(t1 lt tstop))*(np-1)+0.5)
-let divide_error = edges - 20
+  * find the first fb edge after release
+  meas tran tfb1 when v(fb)=$&vh rise=1 from=$&trel
+  let latency = floor(mean(rck*(t1 gt trel)*(t1 le tfb1))*(np-1)+0.5)
+  meas tran tlaunch when v(fin)=$&vh rise=$&latency from=$&trel
+  let delay = (tfb1-tlaunch)*1e12
+
+  * count fb edges in 20 N input cycles, the window offset by half a division
+  let tstart = tfb1 - 0.5*ndiv*tper
+  let tend = tstart + 20*ndiv*tper
+  let edges = floor(mean(rfb*(t1 ge tstart)*(t1 lt tend))*(np-1)+0.5)
+  let cycles = floor(mean(rck*(t1 ge tstart)*(t1 lt tend))*(np-1)+0.5)
+  echo fb_edges_step$division = $&edges
+  echo fb_latency_cycles_step$division = $&latency
+  echo fb_delay_ps_step$division = $&delay
+  echo input_cycles_step$division = $&cycles
+
+  * average the divider supply power over the same window
+  meas tran idd avg i(vdd) from=$&tstart to=$&tend
+  let power = -idd*v(vdd)[0]*1e3
+
+  set edges_$division = "$&edges"
+  set latency_$division = "$&latency"
+  set delay_$division = "$&delay"
+  set power_$division = "$&power"
+end
+
+* judge the worse count, and the agreement of the two
+let coarse_error = $edges_40 - 20
+let fine_error = $edges_80 - 20
+let divide_error = coarse_error
+if abs(fine_error) gt abs(coarse_error)
+  let divide_error = fine_error
+end
+let step_count_difference = $edges_40 - $edges_80
 echo divide_error = $&divide_error
+echo step_count_difference = $&step_count_difference
 
-* average the divider supply power over the same window
-meas tran idd avg i(vdd) from=$&tstart to=$&tstop
-let power_mw = -idd*v(vdd)[0]*1e3
+* report latency, delay and power from the finer step
+let fb_latency_cycles = $latency_80
+let fb_delay_ps = $delay_80
+let fb_delay_step_ps = $delay_40 - $delay_80
+let power_mw = $power_80
+echo fb_latency_cycles = $&fb_latency_cycles
+echo fb_delay_ps = $&fb_delay_ps
+echo fb_delay_step_ps = $&fb_delay_step_ps
 echo power_mw = $&power_mw
 .endc
 
