@@ -92,7 +92,7 @@ Second review of the plan
      - Calibration counts pcnt near 1.3 GHz at the slow corner while the phases bench stops at 992 MHz.
      - serious
      - clkbuf, phasegen and divider must count exactly at the highest band frequency that the vco bench finds at each corner.
-     - Rows divider_exact (1.4 GHz, every corner, N = 16 and 31), divider_exact_top and phases_top (2 GHz and 1.8 GHz at the fast corner, whose top band reaches 1.73 GHz). divider_exact misses at the fast corner and is listed as open.
+     - Rows divider_exact (1.4 GHz, every corner, N = 16 and 31), divider_exact_top and phases_top (2 GHz and 1.8 GHz at the fast corner, whose top band reaches 1.73 GHz). Each count runs at two step ceilings, and rows divider_step_agreement and divider_step_agreement_top require the two counts to agree.
    * - A5
      - Spacing and duty bind on the extracted layout, but the phases deck only reads the schematic.
      - serious

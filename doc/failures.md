@@ -8,6 +8,7 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Loop bench over its CPU budget on the fallback route.** The whole bench took 19.9 to 34.0 CPU minutes a run in the clean-clone CI run (eight cores busy), against 15 minutes. The settling run takes 7.4 to 10.3 minutes, because every edge of the behavioural clock is a breakpoint for the transistor pump and filter, and the ten transistor cycles take 5.7 to 13.1 minutes. Not fixed yet. The next steps are fewer band counts (a binary search as the logic does) and a shorter settling run, since every run locked within 0.47 us.
 - **Calibration counts read low at the bottom of the window.** Band 0 at vlo gave 340 MHz over the first 14 ns against 372 MHz settled, because the ring's first edge after the start-up kick comes only at 11 ns there. The gain sweeps now run 30 ns and measure from 18 ns, while the band search at vhi, where the ring starts at once, keeps 16 ns runs.
 - **Bypass gave a wrong VCO.** With `.options bypass=1` the sweep deck found a wrong operating point at vctrl = 1.0575 V (pstarve 0.84 V against 0.90 V), and the ring ran at 221 MHz instead of 537 MHz, so the calibration table did not rise with vctrl. Bypass is no longer used, and the loop bench fails when a swept band does not rise monotonically.
+- **Behavioural divider ignored its reset.** The settling run's divider was a d_fdiv with 1 ps delays and no reset, so its first feedback edge came on the first VCO edge of the run, and each edge came about 27 ps after its VCO edge against 134 to 226 ps on transistors. It is now a down counter preset to N while rstb is low, so fb is high in reset, falls on the first VCO edge after release and rises on the N-th, as on transistors. Its delay is the deck's fit_div_delay, measured by the divider delay deck at the loop frequency and corner. In a scratch deck at tt with both dividers on one fin and a second reset in mid-count, the model's first edge after each release came 4.9 ps (N = 31, 992 MHz) and 11.6 ps (N = 16, 512 MHz) after the transistor divider's.
 - **Kick on a missing node.** The start-up `.ic` named the ring's own node (xvco.xring.n1), which does not exist because ngspice names a port net after the parent's net (xvco.n1). ngspice only warned, so the bench now fails on that warning.
 - **Scratch runs disagreed with signoff by 2 to 4 %.** signoff runs ngspice in HSPICE compatibility mode (`set ngbehavior=hsa`). Scratch runs now take the same .spiceinit.
 
@@ -34,8 +35,8 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 ## Divider and PFD
 
 - **Divider missed at 1.4 GHz, slow.** The modulus loop took about 750 ps against a 714 ps period. modout is now driven straight from the M flop's node, two inverters were dropped and the second and third TSPC stages widened.
-- **Divider miscounts at the fast corner at 1.4 GHz.** The clean-clone CI run gave the first feedback edge after 14 and 24 input cycles instead of 16 and 31, so 2 extra and 7 missing edges, while 2 GHz at the same corner and 1.4 GHz at tt and slow were exact. The block runs had covered the fast corner only at 2 GHz. A scratch copy of the failing run miscounted the same way with ngspice's default tolerances and without bypass, and counted right only with bypass and default tolerances, an option that gave a wrong VCO operating point elsewhere. The cell itself is therefore suspected of a race at ff and -40 C. Not fixed yet, and listed in signoff/pending. The divider bench still carries bypass and loose truncation tolerances, which must go when the cell is mended.
-- **Divider bench CPU.** 2 CPU minutes for N = 31. A shorter lead-in, a run ending 20.5 N cycles after release, a step limit of a tenth of a period and looser charge and truncation tolerances (fb delay moves 3 ps) brought it to about one minute.
+- **Divider miscounts at the fast corner at 1.4 GHz.** The clean-clone CI run gave the first feedback edge after 14 and 24 input cycles instead of 16 and 31 (2 extra and 7 missing edges), while 2 GHz at the same corner and 1.4 GHz at tt and slow were exact. The fault was in the bench, not in the cell. The bench carried `.option bypass=1 trtol=14 chgtol=1e-13` and left the step ceiling at its default of a tenth of the input period (71 ps at 1.4 GHz), which lets the simulator step across a TSPC evaluate of 40 to 50 ps at ff. Scratch runs of that bench at fast, N = 31, gave a divide error of -7 as it stood, and exactly 0 both without the option line and with the options kept but the step bounded at a fortieth of the period. The bench now keeps the default tolerances and runs the transient twice, with the step bounded at a fortieth and at an eightieth of the input period. divide_error is the worse of the two counts, and rows divider_step_agreement and divider_step_agreement_top require both counts to be equal. Every count is exact at tt, slow and fast for N = 16 and 31 at 1.4 GHz, and at fast at 2 GHz (signoff sim of the divider bench on the schematic). The first feedback edge comes on the N-th input edge at every corner, 134 to 226 ps after it.
+- **Divider bench CPU.** The bench took 2 CPU minutes for N = 31 at a step ceiling of a tenth of the period. Bypass and loose charge and truncation tolerances halved that and caused the miscount above, so they are not used in a bench that counts edges. The two bounded runs now take 69 to 73 CPU seconds for N = 16 and 121 to 145 CPU seconds for N = 31 at 1.4 GHz (tt and fast, signoff sim, one core). The KLU solver saves about a fifth against the sparse solver with the same counts and delays. The run ends 20.5 N plus 3 input cycles after release, which is the least that holds the 20 N counted cycles offset by half a division.
 - **PFD reset pulse too long.** 790 ps at tt and 1058 ps at slow, because the reset NAND read the buffered outputs through delay inverters. The NAND now reads the flop outputs, and its 0.18 um length sets the pulse to 194 to 319 ps over the corners.
 - **PFD complement skew.** Up to 20 ps at slow from unequal pass-gate and inverter paths. Resizing left at most 7 ps.
 
