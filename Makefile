@@ -31,6 +31,7 @@ $(BIN)/test_measure: $(TEST_SRC) $(HEADERS)
 
 test: $(BIN)/test_measure
 	$(BIN)/test_measure tests/cases
+	tests/divider_count.sh
 
 loop: tools
 	signoff sim $(CONFIG) loop --corner tt
