@@ -48,8 +48,8 @@ Cload fb 0 15f
 set num_threads=1
 option method=trap klu
 
-* Run the same transient at two step ceilings, tper/40 and tper/80. A TSPC evaluate at ff
-* takes 40 to 50 ps, and a longer step has lost or added counts, so the two counts must agree.
+* Run the transient at step ceilings of tper/40 and tper/80 and require equal counts. A TSPC
+* evaluate takes 40 to 50 ps at ff, and a coarser step with loosened tolerances miscounted here.
 foreach division 40 80
   let tstep = tper/$division
   echo divider bench: running the transient at a step of tper/$division
@@ -85,6 +85,7 @@ foreach division 40 80
   meas tran idd avg i(vdd) from=$&tstart to=$&tend
   let power = -idd*v(vdd)[0]*1e3
 
+  * keep this pass for the judgement
   set edges_$division = "$&edges"
   set latency_$division = "$&latency"
   set delay_$division = "$&delay"
