@@ -1,6 +1,4 @@
 * Behavioural feedback divider for the fallback loop route
-* The ratio is the deck's fit_n, because the p pins are not read, and fit_div_delay is the delay
-* from fin to fb of the transistor divider at the same corner and frequency.
 .subckt divider fin p3 p2 p1 p0 rstb fb vdd vss
 
 * read fin and rstb
@@ -12,6 +10,7 @@ a_clear rstb_digital clear inverter
 .model inverter d_inverter(rise_delay=1e-12 fall_delay=1e-12)
 
 * hold N in a ratio register that never loads
+* N is the deck's fit_n, because the p pins are not read.
 a_low low pulldown
 .model pulldown d_pulldown(load=1e-15)
 a_ratio0 low low NULL NULL ratio0 ratio0_b ratio_bit0
@@ -79,7 +78,8 @@ a_next4 [down4 load4] next4 or
 
 * retime fb on the edge that reloads, so it rises on the N-th fin edge after release
 * fb is high in reset and falls on the first fin edge, as in the transistor divider. The flop's
-* clock and set delays carry the fitted delay, less 1 ps of input bridge and half of the 50 ps
+* clock and set delays carry the deck's fit_div_delay, the fin to fb delay of the transistor
+* divider at the same corner and frequency, less 1 ps of input bridge and half of the 50 ps
 * output ramp.
 a_fb terminal fin_digital clear NULL fb_digital NULL fb_flop
 .model fb_flop d_dff(clk_delay={max(fit_div_delay - 27e-12, 1e-12)} set_delay={max(fit_div_delay - 27e-12, 1e-12)}
