@@ -85,6 +85,7 @@ test: $(BIN)/test_measure $(BIN)/test_calibrate $(BIN)/test_model $(BIN)/test_lo
 	$(BIN)/test_calibrate tests/cases
 	$(BIN)/test_model tests/cases/model
 	$(BIN)/test_logic tests/cases/logic $(BIN)/logic_calibrate
+	tests/divider_count.sh
 
 model: tools
 	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1
