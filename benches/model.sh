@@ -54,6 +54,7 @@ run_deck divider divider
 run_deck filter
 run_deck preset
 run_deck bias
+run_deck v2i vco
 
 grep -q '^FAIL' vco.log && fail "no VCO frequency at $(grep '^FAIL' vco.log | head -n 1)"
 [ "$(grep -c '^ROW' vco.log)" = 48 ] || fail "the VCO deck gave $(grep -c '^ROW' vco.log) of 48 points"
@@ -93,6 +94,12 @@ grep -q '^FAIL' vco.log && fail "no VCO frequency at $(grep '^FAIL' vco.log | he
     echo "preset_r_vint_ohm = $(pick preset.log 'PRESET r_vint')"
     echo "preset_r_vctrl_ohm = $(pick preset.log 'PRESET r_vctrl')"
     echo "bias_start_s = $(pick bias.log 'BIAS start')"
+
+    # Take the mean lag of the two starve lines, since both currents set the ring's edges
+    read -r low_n low_p < <(pick v2i.log 'V2I 0.25')
+    read -r high_n high_p < <(pick v2i.log 'V2I 0.70')
+    echo "v2i_vctrl_v = $(awk -v v="$vdd" 'BEGIN { print 0.25 * v, 0.70 * v }')"
+    echo "v2i_delay_s = $(awk -v a="$low_n" -v b="$low_p" -v c="$high_n" -v d="$high_p" 'BEGIN { print (a + b) / 2, (c + d) / 2 }')"
 
     echo "vco_vctrl_v = $(awk -v v="$vdd" 'BEGIN { for (k = 0; k < 6; k++) printf "%.5f ", v * (0.25 + 0.09 * k) }')"
     for band in 0 1 2 3 4 5 6 7; do
@@ -136,7 +143,9 @@ fi
 awk '{ printf "pfd_reset_ps = %.1f\n", $0 * 1e12 }' <<< "$(pick pfd.log 'PFD reset')"
 echo "fb_delay_ps = $(awk -v a="$delay16" -v b="$delay31" 'BEGIN { printf "%.1f", (a + b) / 2 * 1e12 }')"
 echo "bias_start_ns = $(awk -v t="$(pick bias.log 'BIAS start')" 'BEGIN { printf "%.1f", t * 1e9 }')"
-for part in vco pump pfd divider filter preset bias; do
+echo "v2i_lag_low_ns = $(awk -v a="$low_n" -v b="$low_p" 'BEGIN { printf "%.2f", (a + b) / 2 * 1e9 }')"
+echo "v2i_lag_high_ns = $(awk -v a="$high_n" -v b="$high_p" 'BEGIN { printf "%.2f", (a + b) / 2 * 1e9 }')"
+for part in vco pump pfd divider filter preset bias v2i; do
     echo "${part}_cpu_min = $(awk -v s="$(cat "$part.cpu")" 'BEGIN { printf "%.3f", s / 60 }')"
 done
 

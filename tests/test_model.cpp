@@ -259,6 +259,7 @@ int main(int argc, char** argv) {
 
     run_test("VCO phase over a linear table with a relaxing vctrl", [] {
         Params p = read_params(cases + "/nominal.txt");
+        p.v2i_delay.assign(p.v2i_vctrl.size(), 0.0);
         linear_vco(p, 0.0, 1e9);
         Controls controls;
         controls.bias_en = controls.div_rstb = true;
@@ -280,6 +281,34 @@ int main(int argc, char** argv) {
         }
         return near(loop.feedback_edges().front(), want, 1e-14, "first fb edge") &&
                near(loop.filter().vctrl, 0.5 + 0.5 * std::exp(-60e-9 / tau), 1e-9, "vctrl at the end");
+    });
+
+    run_test("VCO phase behind the V-to-I lag", [] {
+        Params p = read_params(cases + "/nominal.txt");
+        p.v2i_delay.assign(p.v2i_vctrl.size(), 8e-9);
+        linear_vco(p, 0.0, 1e9);
+        Controls controls;
+        controls.bias_en = controls.div_rstb = true;
+        Loop loop(p, controls);
+        loop.set_filter(1.0, 0.49);
+        loop.set_divider_phase(40.0);
+        loop.run_until(100e-9);
+        // vctrl = 0.5 + 0.5 exp(-t / tf) seen through 1 / (1 + s tv), from a lagged start of 1 V
+        const double tf = 33e3 * 50e-12 * 1e-12 / 51e-12, tv = 8e-9;
+        auto phase = [tf, tv](double t) {
+            return 1e9 * (0.5 * t + 0.5 * (tf * tf * (1.0 - std::exp(-t / tf)) - tv * tv * (1.0 - std::exp(-t / tv))) /
+                                        (tf - tv));
+        };
+        double low = 0.0, high = 100e-9;
+        for (int k = 0; k < 200; ++k)
+            (phase(0.5 * (low + high)) < 40.0 ? low : high) = 0.5 * (low + high);
+        const double lagged = 0.5 + 0.5 * (tf * std::exp(-100e-9 / tf) - tv * std::exp(-100e-9 / tv)) / (tf - tv);
+        if (loop.feedback_edges().empty()) {
+            std::cout << "  no fb edge\n";
+            return false;
+        }
+        return near(loop.feedback_edges().front(), 0.5 * (low + high) + p.divider_delay, 1e-12, "first fb edge") &&
+               near(loop.lagged_vctrl(), lagged, 1e-6, "lagged vctrl at the end");
     });
 
     run_test("fb period is N over the table frequency", [] {
@@ -391,6 +420,7 @@ int main(int argc, char** argv) {
     run_test("missing parameter file fails", [] { return rejects("no_such_file.txt", "cannot open"); });
     run_test("unknown parameter fails", [] { return rejects("unknown_key.txt", "unknown parameter 'filter_r3_ohm'"); });
     run_test("missing parameter fails", [] { return rejects("missing_key.txt", "'bias_start_s' is missing"); });
+    run_test("negative lag fails", [] { return rejects("negative_lag.txt", "'v2i_delay_s' must lie"); });
     run_test("garbled number fails", [] { return rejects("garbled_number.txt", "'3.3.0e4' is not a number"); });
     run_test("line without a value fails", [] { return rejects("no_value.txt", "has no value"); });
     run_test("line without '=' fails", [] { return rejects("no_equals.txt", "expected 'name = value'"); });

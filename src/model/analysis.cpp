@@ -25,7 +25,8 @@ Complex impedance(const OperatingPoint& point, double hz) {
 
 Complex open_loop(const OperatingPoint& point, double hz) {
     const Complex s(0.0, 2.0 * pi * hz);
-    return point.pump_current * point.kvco * impedance(point, hz) / (s * static_cast<double>(point.n));
+    return point.pump_current * point.kvco * impedance(point, hz) / (s * static_cast<double>(point.n)) /
+           (1.0 + s * point.v2i_delay);
 }
 
 }
@@ -118,6 +119,7 @@ OperatingPoint operating_point(const Params& params, int n, int band, int icp, b
     point.c1 = params.filter_c1;
     point.c2 = params.filter_c2;
     point.reset_charge = (up - down) * params.pfd_reset + pump.injection(icp);
+    point.v2i_delay = v2i_delay(params, point.vctrl);
     return point;
 }
 

@@ -44,6 +44,7 @@ struct OperatingPoint {
     double c1 = 0.0;
     double c2 = 0.0;
     double reset_charge = 0.0;
+    double v2i_delay = 0.0;
 };
 
 OperatingPoint operating_point(const Params& params, int n, int band, int icp, bool gear);

@@ -229,6 +229,8 @@ double tap_volts(const Params& params, int tap) {
     return interpolate(taps, params.preset_tap_v, at);
 }
 
+double v2i_delay(const Params& params, double vctrl) { return interpolate(params.v2i_vctrl, params.v2i_delay, vctrl); }
+
 double divider_latency(const Params& params, int n) {
     const std::vector<double> ns(params.divider_latency_n.begin(), params.divider_latency_n.end());
     return std::round(interpolate(ns, params.divider_latency_cycles, n));

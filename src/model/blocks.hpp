@@ -86,5 +86,6 @@ private:
 
 double tap_volts(const Params& params, int tap);
 double divider_latency(const Params& params, int n);
+double v2i_delay(const Params& params, double vctrl);
 
 }

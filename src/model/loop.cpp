@@ -31,7 +31,10 @@ Loop::Loop(const Params& params, const Controls& fixed)
     pcnt_target_ = 4.0;
 }
 
-void Loop::set_filter(double vctrl, double vint) { state_ = {vctrl, vint}; }
+void Loop::set_filter(double vctrl, double vint) {
+    state_ = {vctrl, vint};
+    lagged_ = vctrl;
+}
 
 void Loop::set_reference_start(double time) { reference_start_ = time; }
 
@@ -55,7 +58,7 @@ void Loop::schedule(double time, std::function<void(Logic&)> action) {
     actions_.emplace(time, std::move(action));
 }
 
-double Loop::vco_hz() const { return frequency_at(state_.vctrl); }
+double Loop::vco_hz() const { return frequency_at(lagged_); }
 
 double Loop::frequency_at(double vctrl) const {
     return bias_ready_ ? vco_scale_ * vco_.frequency(controls_.band, vctrl) : 0.0;
@@ -75,15 +78,25 @@ FilterDrive Loop::drive() const {
     return drive;
 }
 
+// One pole behind vctrl, exact while vctrl runs straight from x0 to its value at dt
+double Loop::lagged_after(double dt, const FilterState& x0) const {
+    const double end = filter_.advance(x0, dt).vctrl;
+    const double tau = v2i_delay(params_, lagged_);
+    if (tau <= 0.0 || dt <= 0.0)
+        return dt <= 0.0 ? lagged_ : end;
+    const double slope = (end - x0.vctrl) / dt;
+    return end - slope * tau + (lagged_ - x0.vctrl + slope * tau) * std::exp(-dt / tau);
+}
+
 // Gauss-Legendre over the stretch, exact for the filter and smooth in f(vctrl)
 double Loop::phase_after(double dt, const FilterState& x0) const {
     if (dt <= 0.0 || !bias_ready_)
         return 0.0;
     static const double node = std::sqrt(0.6);
     const double half = 0.5 * dt;
-    const double f1 = frequency_at(filter_.advance(x0, half * (1.0 - node)).vctrl);
-    const double f2 = frequency_at(filter_.advance(x0, half).vctrl);
-    const double f3 = frequency_at(filter_.advance(x0, half * (1.0 + node)).vctrl);
+    const double f1 = frequency_at(lagged_after(half * (1.0 - node), x0));
+    const double f2 = frequency_at(lagged_after(half, x0));
+    const double f3 = frequency_at(lagged_after(half * (1.0 + node), x0));
     return half * (5.0 * f1 + 8.0 * f2 + 5.0 * f3) / 9.0;
 }
 
@@ -98,7 +111,7 @@ double Loop::crossing(double target, double t_stop, const FilterState& x0) const
             high = t;
         else
             low = t;
-        const double rate = frequency_at(filter_.advance(x0, t - time_).vctrl);
+        const double rate = frequency_at(lagged_after(t - time_, x0));
         double next = rate > 0.0 ? t - miss / rate : 0.5 * (low + high);
         if (!(next > low && next < high))
             next = 0.5 * (low + high);
@@ -177,6 +190,7 @@ void Loop::run_until(double t_end) {
         const double gained = phase_after(t_stop - time_, x0);
         if (kind != Crossing::none && phase_ + gained >= target) {
             const double t_cross = crossing(target, t_stop, x0);
+            lagged_ = lagged_after(t_cross - time_, x0);
             state_ = filter_.advance(x0, t_cross - time_);
             phase_ = target;
             time_ = t_cross;
@@ -197,6 +211,7 @@ void Loop::run_until(double t_end) {
             continue;
         }
 
+        lagged_ = lagged_after(t_stop - time_, x0);
         state_ = filter_.advance(x0, t_stop - time_);
         phase_ += gained;
         time_ = t_stop;

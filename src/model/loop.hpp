@@ -41,6 +41,8 @@ public:
     const Controls& controls() const { return controls_; }
     int n() const { return 16 + controls_.p; }
     double vco_hz() const;
+    // vctrl as the ring sees it, behind the V-to-I lag
+    double lagged_vctrl() const { return lagged_; }
     bool bias_ready() const { return bias_ready_; }
     const std::vector<double>& reference_edges() const { return reference_edges_; }
     const std::vector<double>& feedback_edges() const { return feedback_edges_; }
@@ -61,6 +63,7 @@ private:
 
     void begin();
     void step_to(double t_stop);
+    double lagged_after(double dt, const FilterState& x0) const;
     double phase_after(double dt, const FilterState& x0) const;
     double crossing(double target, double t_stop, const FilterState& x0) const;
     double frequency_at(double vctrl) const;
@@ -81,6 +84,7 @@ private:
     Controls controls_;
     double time_ = 0.0;
     FilterState state_;
+    double lagged_ = 0.0;
     double phase_ = 0.0;
     double vco_scale_ = 1.0;
     double reference_start_ = 0.0;

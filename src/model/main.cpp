@@ -27,8 +27,9 @@ const char* const usage =
     "       model lock PARAMS TABLE\n"
     "\n"
     "PARAMS is the parameter file that the model bench writes (name = value lines).\n"
-    "analyze prints the linear figures (bandwidth, peaking, spur) over every N and usable band and\n"
-    "writes one row per N and band to TABLE.\n"
+    "analyze prints the linear figures over every N: bandwidth and peaking on the band that the\n"
+    "calibration chooses, the same over every usable band (usable_*), and the spur at the largest\n"
+    "gain of any usable band. It writes one row per N and band to TABLE.\n"
     "point prints the loop values at the lock point of N after calibration, for the jitter estimate.\n"
     "step runs the loop with fixed controls and the pump enabled, from vctrl and vint, the VCO scaled\n"
     "to run F ppm off N x fref, and fb P ps late at the first reference edge (t = 0). It prints the\n"
@@ -126,19 +127,21 @@ int analyze(const std::vector<std::string>& args) {
         throw std::runtime_error("no operating point to judge");
     const double spur = spur_dbc(spur_point, params.reference_hz, charge_max);
 
-    figure("bandwidth_min_mhz", bandwidth.low().value / 1e6);
-    figure("bandwidth_max_mhz", bandwidth.high().value / 1e6);
-    figure("peaking_db", peaking.high().value);
+    figure("bandwidth_min_mhz", chosen_bandwidth.low().value / 1e6);
+    figure("bandwidth_max_mhz", chosen_bandwidth.high().value / 1e6);
+    figure("peaking_db", chosen_peaking.high().value);
     figure("spur_dbc", spur);
-    figure("bandwidth_min_n", bandwidth.low().n);
-    figure("bandwidth_min_band", bandwidth.low().band);
-    figure("bandwidth_max_n", bandwidth.high().n);
-    figure("bandwidth_max_band", bandwidth.high().band);
-    figure("peaking_n", peaking.high().n);
-    figure("peaking_band", peaking.high().band);
-    figure("chosen_bandwidth_min_mhz", chosen_bandwidth.low().value / 1e6);
-    figure("chosen_bandwidth_max_mhz", chosen_bandwidth.high().value / 1e6);
-    figure("chosen_peaking_db", chosen_peaking.high().value);
+    figure("bandwidth_min_n", chosen_bandwidth.low().n);
+    figure("bandwidth_min_band", chosen_bandwidth.low().band);
+    figure("bandwidth_max_n", chosen_bandwidth.high().n);
+    figure("bandwidth_max_band", chosen_bandwidth.high().band);
+    figure("peaking_n", chosen_peaking.high().n);
+    figure("peaking_band", chosen_peaking.high().band);
+    figure("usable_bandwidth_min_mhz", bandwidth.low().value / 1e6);
+    figure("usable_bandwidth_max_mhz", bandwidth.high().value / 1e6);
+    figure("usable_bandwidth_max_n", bandwidth.high().n);
+    figure("usable_bandwidth_max_band", bandwidth.high().band);
+    figure("usable_peaking_db", peaking.high().value);
     figure("spur_kvco_mhz_per_v", gain.high().value / 1e6);
     figure("spur_n", gain.high().n);
     figure("spur_band", gain.high().band);

@@ -185,6 +185,12 @@ Params read_params(const std::string& path) {
     p.preset_r_vint = in.positive("preset_r_vint_ohm");
     p.preset_r_vctrl = in.positive("preset_r_vctrl_ohm");
     p.bias_start = in.positive("bias_start_s");
+    p.v2i_vctrl = in.list("v2i_vctrl_v");
+    require_rising(p.v2i_vctrl, path + ": v2i_vctrl_v");
+    p.v2i_delay = in.list("v2i_delay_s", p.v2i_vctrl.size());
+    for (double delay : p.v2i_delay)
+        if (!(delay >= 0.0 && delay < 1e-6))
+            throw std::runtime_error(path + ": 'v2i_delay_s' must lie from 0 to 1 us");
 
     // VCO table per band
     p.vco_vctrl = in.list("vco_vctrl_v");
@@ -231,6 +237,8 @@ void write_params(const Params& p, const std::string& path) {
     put(out, "preset_r_vint_ohm", {p.preset_r_vint});
     put(out, "preset_r_vctrl_ohm", {p.preset_r_vctrl});
     put(out, "bias_start_s", {p.bias_start});
+    put(out, "v2i_vctrl_v", p.v2i_vctrl);
+    put(out, "v2i_delay_s", p.v2i_delay);
     put(out, "vco_vctrl_v", p.vco_vctrl);
     for (int band = 0; band < band_count; ++band)
         put(out, band_key(band), p.vco_hz[band]);

@@ -46,6 +46,10 @@ struct Params {
 
     double bias_start = 0.0;
 
+    // Lag from vctrl to the ring's starve lines as one pole, over vctrl
+    std::vector<double> v2i_vctrl;
+    std::vector<double> v2i_delay;
+
     std::vector<double> vco_vctrl;
     std::array<std::vector<double>, band_count> vco_hz;
 };
