@@ -133,7 +133,8 @@ if [ "$corner" = tt ]; then
     "$bin/model" point params.txt 31 > loop_point.txt || fail "no loop values at N = 31"
     if [ -x "$root/benches/jitter.sh" ]; then
         (cd "$root" && benches/jitter.sh "$dir/loop_point.txt") > jitter.txt || fail "the jitter estimate failed"
-        grep '^jitter_ps = ' jitter.txt || fail "the jitter estimate printed no jitter_ps"
+        grep -q '^jitter_ps = ' jitter.txt || fail "the jitter estimate printed no jitter_ps"
+        grep -E '^[a-z0-9_]+ = ' jitter.txt | grep -v '^cpu_min = '
     else
         say "benches/jitter.sh is not present, so jitter_ps is not printed"
     fi

@@ -172,6 +172,7 @@ int point(const std::vector<std::string>& args) {
     figure("c1_f", p.c1);
     figure("c2_f", p.c2);
     figure("kvco_hz_per_v", p.kvco);
+    figure("reset_s", params.pfd_reset);
     figure("fvco_hz", n * params.reference_hz);
     figure("bandwidth_hz", response.bandwidth_hz);
     figure("zeta", response.zeta);

@@ -1,0 +1,73 @@
+# Loop model
+
+The loop model is an event-driven simulator of the whole Leyphase loop around its logic. It takes every block parameter from transistor runs at the same corner (benches/model.sh) and advances from one event to the next: ref, fb and pcnt edges, the end of each PFD reset pulse, the bias becoming ready, and actions that a bench schedules. The logic sees every ref, fb and pcnt edge through the interface of logic.hpp, and its controls are applied as soon as it has been evaluated.
+
+## Equations
+
+The filter holds vctrl on C2 and vint on C1, with R between them (R in gear when gear is high), and while hold is high the preset drives vint from the tap through its switch resistance and vctrl from vint through the second switch. Between events the drive is constant, so the two-node state is advanced exactly with the matrix exponential of its 2 x 2 system, which stays exact with the singular matrix of a floating filter.
+
+The pump adds its UP current while UP is high and removes its DN current while DN is high, at the code, the gear and the present vctrl. Currents are interpolated over vctrl and linearly over the code between the measured codes 0, 8 and 15. At the end of each reset pulse the charge of the event beyond the overlap mismatch is added to C2. That charge is the measured net charge of a 250 ps event less (UP - DN) x 250 ps.
+
+The VCO frequency is a monotone cubic through the measured points of each band (six points over vctrl = 0.25 to 0.70 vdd), extended by its end slopes. The ring sees vctrl through one pole whose time constant is taken from an ac run of the V-to-I converter and interpolated over vctrl. The phase is integrated by three-point Gauss-Legendre quadrature over steps of at most 0.5 ns, and the crossings that the divider and the phase generator wait for are solved by Newton steps inside a step.
+
+The divider gives fb every N = 16 + p VCO cycles plus its measured delay. It is held in reset while div_rstb is low, and its first edge after release comes after the measured latency in VCO cycles. pcnt toggles every four VCO cycles once phase_rstb is high. The VCO and the pump run only after the measured bias start time has passed since bias_en rose. The PFD is cleared while div_rstb is low.
+
+## Parameter file
+
+The bench writes params.txt in its run folder as `name = value ...` lines. Every key below must be present exactly once, and an unknown key, a missing value or a value that is not a number is an error.
+
+| key | contents |
+|---|---|
+| vdd, reference_hz | supply (V) and reference frequency (Hz) |
+| filter_r_ohm, filter_r_gear_ohm, filter_c1_f, filter_c2_f | filter at the corner |
+| pump_vctrl_v | vctrl points of the pump table |
+| pump_codes | measured codes, 0 and 15 included |
+| pump_up_a_gearG_codeC, pump_down_a_gearG_codeC | current magnitudes (A) at each point |
+| pump_event_codes, pump_event_charge_c, pump_event_width_s, pump_event_vctrl_v | net charge of one reset event per code |
+| pfd_reset_s | reset pulse width |
+| divider_delay_s, divider_latency_n, divider_latency_cycles | fb delay after fin, and VCO cycles from release to the first fb |
+| preset_taps, preset_tap_v, preset_r_vint_ohm, preset_r_vctrl_ohm | tap voltages and switch resistances |
+| bias_start_s | bias start time after bias_en |
+| v2i_vctrl_v, v2i_delay_s | V-to-I lag as one pole over vctrl |
+| vco_vctrl_v, vco_bandB_hz | VCO table for bands 0 to 7 |
+
+## Tool
+
+| command | what it does |
+|---|---|
+| `model check PARAMS` | reads and checks a parameter file |
+| `model analyze PARAMS TABLE` | bandwidth, peaking and spur over every N, with one row per N and band in TABLE |
+| `model point PARAMS N` | loop values at the lock point of N, in the names that benches/jitter.sh reads |
+| `model step PARAMS n=N band=B code=C gear=G vctrl=V vint=V ppm=F phase_ps=P cycles=K` | fixed controls, pump enabled, no logic: the phase error at each reference edge |
+| `model lock PARAMS TABLE` | cold start at every N and N steps around the Verilated logic |
+
+The step command is the model side of the agreement with the transistor loop. The VCO table is scaled so that the VCO runs F ppm off N x 32 MHz at the starting vctrl, and fb is placed P ps late at the first reference edge, which is t = 0 and is the first edge that the enabled pump sees. Each output line holds the time of a reference edge and the phase error (fb minus ref) in ps.
+
+The linear rows use the continuous-time loop with the third pole of C2 and the V-to-I pole, the pump current as the mean of UP and DN at the lock point, and the local slope of the VCO curve there. bandwidth_min_mhz, bandwidth_max_mhz and peaking_db are taken over the band that the calibration chooses for each N. The usable_* figures repeat them over every band whose guarded count window holds the target with a pump code in range, which shows the margin if a neighbouring band is chosen. The spur takes the largest local gain of any usable band with the largest net charge per cycle of any code in use, as a charge impulse each reference cycle into the filter impedance.
+
+## Linking the logic
+
+The Makefile builds the tool with `MODEL_LOGIC`, which names the sources that define `model::make_logic()` (scenarios.hpp). By default it is src/model/no_logic.cpp, which returns no logic, so `model lock` exits with status 3 and the bench prints no lock_time_us or retune_time_us. A build with the Verilated logic passes its adapter and the Verilated objects, for example `make tools MODEL_LOGIC="src/logic/adapter.cpp build/logic/*.a" MODEL_FLAGS="-Ibuild/logic"`.
+
+A bench of its own runs the loop as below. The ctrl bits are enable = 1, auto_band = 2, auto_pump = 4 and relock = 8.
+
+```cpp
+model::Params params = model::read_params("params.txt");
+auto logic = model::make_logic();
+model::LockResult cold = model::cold_start(params, *logic, 27, 16e-6);
+
+// or step by step
+model::Loop loop(params, *logic);
+logic->set_reset(true);
+loop.schedule(model::reset_release, [](model::Logic& l) { l.set_reset(false); l.write(model::ndiv, 27); });
+loop.schedule(model::reset_release + 31.25e-9, [](model::Logic& l) { l.write(model::ctrl, 7); });
+loop.schedule(12e-6, [](model::Logic& l) { l.write(model::ndiv, 19); });
+loop.run_until(30e-6);
+model::LockResult step = model::judge(loop, 12e-6);
+```
+
+Lock is the phase error at the PFD staying within 87 ps for 64 reference cycles to the end of the run. `Loop::observer` is called after every event, and `Loop::phase_errors` gives fb minus ref at each reference edge.
+
+## Not modelled
+
+Noise, the pump's finite output resistance beyond the measured tables, the divider's dependence of its delay on the VCO frequency, and the drift of the VCO with temperature within a run are not modelled. The V-to-I lag is a single pole fitted at 1 MHz, and the VCO table is measured with the ring's clock loaded by 48 fF in place of the divider and the phase generator.
