@@ -10,6 +10,8 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Bypass gave a wrong VCO.** With `.options bypass=1` the sweep deck found a wrong operating point at vctrl = 1.0575 V (pstarve 0.84 V against 0.90 V), and the ring ran at 221 MHz instead of 537 MHz, so the calibration table did not rise with vctrl. Bypass is no longer used, and the loop bench fails when a swept band does not rise monotonically.
 - **Kick on a missing node.** The start-up `.ic` named the ring's own node (xvco.xring.n1), which does not exist because ngspice names a port net after the parent's net (xvco.n1). ngspice only warned, so the bench now fails on that warning.
 - **Scratch runs disagreed with signoff by 2 to 4 %.** signoff runs ngspice in HSPICE compatibility mode (`set ngbehavior=hsa`). Scratch runs now take the same .spiceinit.
+- **Model VCO table read before the ring settled.** The first VCO deck of the model bench stepped vctrl down the window in one transient, 15 ns a level. At tt the second half of each level ran 2.5 to 3 % slower than the first half, because the V-to-I converter and the starve lines settle in about 8 to 21 ns. Each point is now a transient of its own from the operating point, measured over its last 6 cycles, which matches the vco bench's band ends (354.6 and 1375.6 MHz against 354.3 and 1375.8 MHz) in 0.9 CPU minutes.
+- **Model bandwidth over 2 MHz at slow once the V-to-I lag is in.** The model bench on the schematic gives 2.04 MHz at slow (N = 29, band 7), against 1.77 MHz without the lag. An ac run of the VCO deck shows the starve lines 11.5 to 21.3 ns behind vctrl at slow (8.2 to 15.2 ns at tt, 5.7 to 10.7 ns at fast), and that lag adds phase near the loop's crossover. With the pump constant K at 50 in place of 52 the same parameter files give 1.21 to 1.94 MHz at all three corners and at most 0.92 dB of peaking. Not changed yet, because K sits in the logic and in the calibration of the loop bench too.
 
 ## VCO
 
