@@ -406,6 +406,35 @@ int main(int argc, char** argv) {
         return std::abs(logic.count - want) <= 1 && errors.size() == 32 && worst < lock_tolerance;
     });
 
+    run_test("cold start around the stand-in locks after the pump is enabled", [] {
+        const Params p = read_params(cases + "/nominal.txt");
+        Sequencer logic(23);
+        const LockResult result = cold_start(p, logic, 23, 14e-6);
+        std::printf("  lock %.3f us after reset release, last error %.1f ps\n", result.lock_time * 1e6, result.last_error * 1e12);
+        // The pump and divider start on the 40th reference cycle after release, 1.25 us in, from vhi and 16 % fast
+        return result.locked && result.lock_time > 40 * 31.25e-9 && result.lock_time < 12e-6 && result.band == 3;
+    });
+
+    run_test("lock judge finds the start of the last settled stretch", [] {
+        std::vector<std::pair<double, double>> errors;
+        const double period = 31.25e-9;
+        for (int k = 0; k < 100; ++k) {
+            // Settles at edge 20, after a late excursion at edge 19 of either sign
+            double error = k < 19 ? 900e-12 * std::pow(0.8, k) : 50e-12 * ((k % 2) ? 1 : -1);
+            if (k == 19)
+                error = -120e-12;
+            errors.emplace_back(1e-6 + k * period, error);
+        }
+        const LockResult settled = judge_errors(errors, 1e-6, 1e-6 + 100 * period);
+        errors[19].second = 120e-12;
+        const LockResult flipped = judge_errors(errors, 1e-6, 1e-6 + 100 * period);
+        errors[50].second = 100e-12;
+        const LockResult short_tail = judge_errors(errors, 1e-6, 1e-6 + 100 * period);
+        return settled.locked && near(settled.lock_time, 20 * period, 1e-15, "lock time") && flipped.locked &&
+               near(flipped.lock_time, 20 * period, 1e-15, "lock time after a positive excursion") &&
+               !short_tail.locked && near(short_tail.lock_time, 100 * period, 1e-15, "time of a run that never locks");
+    });
+
     run_test("calibration picks the band and code of the formula", [] {
         const Params p = read_params(cases + "/nominal.txt");
         const Calibration cal = calibrate(p, 31);

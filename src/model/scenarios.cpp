@@ -21,17 +21,21 @@ void start(Loop& loop, Logic& logic, int n) {
 
 }
 
-LockResult judge(const Loop& loop, double t_from) {
+LockResult judge_errors(const std::vector<std::pair<double, double>>& errors, double t_from, double t_end) {
     LockResult result;
-    const auto errors = loop.phase_errors(t_from, loop.time());
     std::size_t settled = errors.size();
     while (settled > 0 && std::abs(errors[settled - 1].second) <= lock_tolerance)
         --settled;
     result.locked = errors.size() - settled >= static_cast<std::size_t>(lock_count);
-    result.lock_time = settled < errors.size() ? errors[settled].first - t_from : loop.time() - t_from;
+    result.lock_time = result.locked ? errors[settled].first - t_from : t_end - t_from;
+    result.last_error = errors.empty() ? 0.0 : errors.back().second;
+    return result;
+}
+
+LockResult judge(const Loop& loop, double t_from) {
+    LockResult result = judge_errors(loop.phase_errors(t_from, loop.time()), t_from, loop.time());
     result.band = loop.controls().band;
     result.icp = loop.controls().icp;
-    result.last_error = errors.empty() ? 0.0 : errors.back().second;
     return result;
 }
 

@@ -29,7 +29,8 @@ struct LockResult {
     double last_error = 0.0;
 };
 
-// Time from t_from until the error settles within the tolerance for good
+// Time from t_from until the error settles within the tolerance for good, from (ref time, error) pairs
+LockResult judge_errors(const std::vector<std::pair<double, double>>& errors, double t_from, double t_end);
 LockResult judge(const Loop& loop, double t_from);
 
 // Reset is held for four reference cycles and released at reset_release; then N and the ctrl bits
