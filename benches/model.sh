@@ -35,6 +35,12 @@ run_deck() {
     say "running $name"
     cpu=$( { time ngspice -b "$name.sp" > "$log" 2>&1; } 2>&1 ) || fail "ngspice failed on $name.sp (see $dir/$log)"
     grep -q -i 'fatal\|no such vector\|warning.*IC on non-existent node' "$log" && fail "ngspice reported a fault in $dir/$log"
+    # Only the VCO deck may miss a measure, which it retries with a new estimate
+    if [ "$name" = vco ]; then
+        grep '^Error' "$log" | grep -q -v '^Error: measure' && fail "ngspice reported an error in $dir/$log"
+    else
+        grep -q '^Error' "$log" && fail "ngspice reported an error in $dir/$log"
+    fi
     awk -v cpu="$cpu" 'BEGIN { split(cpu, t, " "); printf "%.2f\n", t[1] + t[2] }' > "$name.cpu"
 }
 
