@@ -20,7 +20,7 @@ done
 cd "$dir"
 say "corner $corner, vdd $vdd V"
 
-# Assemble a block deck from its body and run it, keeping its CPU seconds
+# Assemble a block deck from its file, less the title, and run it, keeping its CPU seconds
 TIMEFORMAT='%U %S'
 run_deck() {
     local name=$1 log=$1.log cpu
@@ -30,7 +30,7 @@ run_deck() {
         echo ".include $header"
         echo ".include $netlist"
         for parent in "$@"; do echo ".include $root/spice/$parent.spice"; done
-        cat "$decks/$name.sp"
+        tail -n +2 "$decks/$name.sp"
     } > "$name.sp"
     say "running $name"
     cpu=$( { time ngspice -b "$name.sp" > "$log" 2>&1; } 2>&1 ) || fail "ngspice failed on $name.sp (see $dir/$log)"

@@ -1,3 +1,4 @@
+* Bias start time for the loop model
 .csparam vsup={vdd}
 
 vsupply vdd 0 {vdd}

@@ -1,3 +1,4 @@
+* Divider latency and fb delay for the loop model
 .param fdiv=1e9 tper={1/fdiv} trel={3.6*tper}
 .csparam vsup={vdd} tper={tper} trel={trel}
 

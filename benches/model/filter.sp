@@ -1,3 +1,4 @@
+* Loop filter values for the loop model
 .csparam vsup={vdd}
 
 vsupply vdd 0 {vdd}

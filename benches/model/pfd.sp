@@ -1,3 +1,4 @@
+* PFD reset pulse for the loop model
 .param tref=31.25n tedge=100p
 .csparam vsup={vdd} tref={tref}
 

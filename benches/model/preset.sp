@@ -1,3 +1,4 @@
+* Preset taps and switches for the loop model
 .csparam vsup={vdd}
 
 vsupply vdd 0 {vdd}

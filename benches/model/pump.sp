@@ -1,3 +1,4 @@
+* Pump currents and reset charge for the loop model
 .csparam vsup={vdd}
 
 * supplies, the pump on its own rail

@@ -1,3 +1,4 @@
+* V-to-I lag for the loop model
 .csparam vsup={vdd}
 
 * supply and enable

@@ -1,3 +1,4 @@
+* VCO frequency table for the loop model
 .csparam vsup={vdd}
 
 * supply and enable
