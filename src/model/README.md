@@ -68,6 +68,17 @@ model::LockResult step = model::judge(loop, 12e-6);
 
 Lock is the phase error at the PFD staying within 87 ps for 64 reference cycles to the end of the run. `Loop::observer` is called after every event, and `Loop::phase_errors` gives fb minus ref at each reference edge.
 
+## Agreement with transistors
+
+The step command was compared with two closed-loop transient runs of the whole transistor deck at tt (every block on the schematic, 52 reference cycles from the pump enable, the reference about 0.9 ns early), from a version of the loop bench that runs the whole loop. The model used the parameters of a model bench run at tt and the run's own codes, preset voltage and lead-in frequency. The largest difference of the phase errors, as a share of the initial error, was as below.
+
+| N, band, code | initial error | lead-in offset | worst difference | without the V-to-I lag |
+|---|---|---|---|---|
+| 16, 1, 8 | 895.6 ps | +392 ppm | 46.4 ps (5.2 %) at edge 7 | 54.0 ps (6.0 %) |
+| 31, 6, 5 | 915.0 ps | +205 ppm | 24.7 ps (2.7 %) at edge 7 | 37.2 ps (4.1 %) |
+
+In both runs the model falls about 20 to 40 ps behind the transistors in the first ten cycles and then settles 10 to 20 ps further past zero.
+
 ## Not modelled
 
 Noise, the pump's finite output resistance beyond the measured tables, the divider's dependence of its delay on the VCO frequency, and the drift of the VCO with temperature within a run are not modelled. The V-to-I lag is a single pole fitted at 1 MHz, and the VCO table is measured with the ring's clock loaded by 48 fF in place of the divider and the phase generator.
