@@ -79,6 +79,7 @@ int analyze(const std::vector<std::string>& args) {
     table << "# n band chosen icp vctrl_v kvco_mhz_per_v icp_ua zeta bandwidth_mhz peaking_db spur_dbc\n";
 
     Spread bandwidth, peaking, gain, chosen_bandwidth, chosen_peaking;
+    std::map<std::pair<int, int>, std::pair<OperatingPoint, Response>> chosen_points;
     double charge_max = 0.0;
     int failures = 0, points = 0;
     OperatingPoint spur_point;
@@ -113,6 +114,7 @@ int analyze(const std::vector<std::string>& args) {
             gain.add(point.kvco, n, band);
             charge_max = std::max(charge_max, std::abs(point.reset_charge));
             if (is_chosen) {
+                chosen_points[{n, band}] = {point, response};
                 chosen_bandwidth.add(response.bandwidth_hz, n, band);
                 chosen_peaking.add(response.peaking_db, n, band);
             }
@@ -137,6 +139,17 @@ int analyze(const std::vector<std::string>& args) {
     figure("bandwidth_max_band", chosen_bandwidth.high().band);
     figure("peaking_n", chosen_peaking.high().n);
     figure("peaking_band", chosen_peaking.high().band);
+
+    // Loop values at the worst points of the rows
+    auto explain = [&](const std::string& row, const Pick& pick) {
+        const auto& found = chosen_points.at({pick.n, pick.band});
+        figure(row + "_icp_ua", found.first.pump_current * 1e6);
+        figure(row + "_kvco_mhz_per_v", found.first.kvco / 1e6);
+        figure(row + "_zeta", found.second.zeta);
+    };
+    explain("bandwidth_min", chosen_bandwidth.low());
+    explain("bandwidth_max", chosen_bandwidth.high());
+    explain("peaking", chosen_peaking.high());
     figure("usable_bandwidth_min_mhz", bandwidth.low().value / 1e6);
     figure("usable_bandwidth_max_mhz", bandwidth.high().value / 1e6);
     figure("usable_bandwidth_max_n", bandwidth.high().n);
