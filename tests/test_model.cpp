@@ -415,6 +415,17 @@ int main(int argc, char** argv) {
         return result.locked && result.lock_time > 40 * 31.25e-9 && result.lock_time < 12e-6 && result.band == 3;
     });
 
+    run_test("an action scheduled in the past runs at once", [] {
+        const Params p = read_params(cases + "/nominal.txt");
+        Sequencer logic(20);
+        Loop loop(p, logic);
+        loop.run_until(1e-6);
+        double ran_at = -1.0;
+        loop.schedule(0.5e-6, [&](Logic&) { ran_at = loop.time(); });
+        loop.run_until(1.1e-6);
+        return near(ran_at, 1e-6, 1e-15, "action time") && near(loop.time(), 1.1e-6, 0.0, "end time");
+    });
+
     run_test("lock judge finds the start of the last settled stretch", [] {
         std::vector<std::pair<double, double>> errors;
         const double period = 31.25e-9;

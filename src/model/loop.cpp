@@ -215,7 +215,8 @@ void Loop::run_until(double t_end) {
         state_ = filter_.advance(x0, t_stop - time_);
         phase_ += gained;
         time_ = t_stop;
-        if (t_stop == t_fixed && t_fixed < infinity)
+        // An action scheduled in the past runs now
+        if (t_fixed <= t_stop && t_fixed < infinity)
             handle(event);
     }
 }
