@@ -27,8 +27,9 @@ const char* const usage =
     "       model lock PARAMS TABLE\n"
     "\n"
     "PARAMS is the parameter file that the model bench writes (name = value lines).\n"
-    "analyze prints the linear figures (bandwidth, peaking, spur) over every N and usable band and\n"
-    "writes one row per N and band to TABLE.\n"
+    "analyze prints the linear figures over every N: bandwidth and peaking on the band that the\n"
+    "calibration chooses, the same over every usable band (usable_*), and the spur at the largest\n"
+    "gain of any usable band. It writes one row per N and band to TABLE.\n"
     "point prints the loop values at the lock point of N after calibration, for the jitter estimate.\n"
     "step runs the loop with fixed controls and the pump enabled, from vctrl and vint, the VCO scaled\n"
     "to run F ppm off N x fref, and fb P ps late at the first reference edge (t = 0). It prints the\n"
@@ -78,6 +79,7 @@ int analyze(const std::vector<std::string>& args) {
     table << "# n band chosen icp vctrl_v kvco_mhz_per_v icp_ua zeta bandwidth_mhz peaking_db spur_dbc\n";
 
     Spread bandwidth, peaking, gain, chosen_bandwidth, chosen_peaking;
+    std::map<std::pair<int, int>, std::pair<OperatingPoint, Response>> chosen_points;
     double charge_max = 0.0;
     int failures = 0, points = 0;
     OperatingPoint spur_point;
@@ -112,6 +114,7 @@ int analyze(const std::vector<std::string>& args) {
             gain.add(point.kvco, n, band);
             charge_max = std::max(charge_max, std::abs(point.reset_charge));
             if (is_chosen) {
+                chosen_points[{n, band}] = {point, response};
                 chosen_bandwidth.add(response.bandwidth_hz, n, band);
                 chosen_peaking.add(response.peaking_db, n, band);
             }
@@ -126,19 +129,32 @@ int analyze(const std::vector<std::string>& args) {
         throw std::runtime_error("no operating point to judge");
     const double spur = spur_dbc(spur_point, params.reference_hz, charge_max);
 
-    figure("bandwidth_min_mhz", bandwidth.low().value / 1e6);
-    figure("bandwidth_max_mhz", bandwidth.high().value / 1e6);
-    figure("peaking_db", peaking.high().value);
+    figure("bandwidth_min_mhz", chosen_bandwidth.low().value / 1e6);
+    figure("bandwidth_max_mhz", chosen_bandwidth.high().value / 1e6);
+    figure("peaking_db", chosen_peaking.high().value);
     figure("spur_dbc", spur);
-    figure("bandwidth_min_n", bandwidth.low().n);
-    figure("bandwidth_min_band", bandwidth.low().band);
-    figure("bandwidth_max_n", bandwidth.high().n);
-    figure("bandwidth_max_band", bandwidth.high().band);
-    figure("peaking_n", peaking.high().n);
-    figure("peaking_band", peaking.high().band);
-    figure("chosen_bandwidth_min_mhz", chosen_bandwidth.low().value / 1e6);
-    figure("chosen_bandwidth_max_mhz", chosen_bandwidth.high().value / 1e6);
-    figure("chosen_peaking_db", chosen_peaking.high().value);
+    figure("bandwidth_min_n", chosen_bandwidth.low().n);
+    figure("bandwidth_min_band", chosen_bandwidth.low().band);
+    figure("bandwidth_max_n", chosen_bandwidth.high().n);
+    figure("bandwidth_max_band", chosen_bandwidth.high().band);
+    figure("peaking_n", chosen_peaking.high().n);
+    figure("peaking_band", chosen_peaking.high().band);
+
+    // Loop values at the worst points of the rows
+    auto explain = [&](const std::string& row, const Pick& pick) {
+        const auto& found = chosen_points.at({pick.n, pick.band});
+        figure(row + "_icp_ua", found.first.pump_current * 1e6);
+        figure(row + "_kvco_mhz_per_v", found.first.kvco / 1e6);
+        figure(row + "_zeta", found.second.zeta);
+    };
+    explain("bandwidth_min", chosen_bandwidth.low());
+    explain("bandwidth_max", chosen_bandwidth.high());
+    explain("peaking", chosen_peaking.high());
+    figure("usable_bandwidth_min_mhz", bandwidth.low().value / 1e6);
+    figure("usable_bandwidth_max_mhz", bandwidth.high().value / 1e6);
+    figure("usable_bandwidth_max_n", bandwidth.high().n);
+    figure("usable_bandwidth_max_band", bandwidth.high().band);
+    figure("usable_peaking_db", peaking.high().value);
     figure("spur_kvco_mhz_per_v", gain.high().value / 1e6);
     figure("spur_n", gain.high().n);
     figure("spur_band", gain.high().band);
@@ -169,6 +185,7 @@ int point(const std::vector<std::string>& args) {
     figure("c1_f", p.c1);
     figure("c2_f", p.c2);
     figure("kvco_hz_per_v", p.kvco);
+    figure("reset_s", params.pfd_reset);
     figure("fvco_hz", n * params.reference_hz);
     figure("bandwidth_hz", response.bandwidth_hz);
     figure("zeta", response.zeta);
@@ -249,15 +266,14 @@ int lock(const std::vector<std::string>& args) {
 
     // Cold start at every N
     constexpr double run = 16e-6;
-    double worst = 0.0;
-    int worst_n = 0, unlocked = 0;
+    Spread cold, step;
+    int unlocked = 0;
     for (int n = 16; n <= 31; ++n) {
         auto logic = make_logic();
         const LockResult r = cold_start(params, *logic, n, run);
         record("cold", 0, n, r);
-        const double t = r.locked ? r.lock_time : run;
         unlocked += r.locked ? 0 : 1;
-        if (t > worst) { worst = t; worst_n = n; }
+        cold.add(r.lock_time, n, r.band);
     }
 
     // N steps up, down and across a band edge
@@ -268,24 +284,23 @@ int lock(const std::vector<std::string>& args) {
             steps.push_back({n + 1, n});
             break;
         }
-    double worst_retune = 0.0;
-    int retune_from = 0, retune_to = 0;
     for (const auto& s : steps) {
         auto logic = make_logic();
         const LockResult r = retune(params, *logic, s.first, s.second, 14e-6, run);
         record("step", s.first, s.second, r);
-        const double t = r.locked ? r.lock_time : run;
         unlocked += r.locked ? 0 : 1;
-        if (t > worst_retune) { worst_retune = t; retune_from = s.first; retune_to = s.second; }
+        // Keep the step's two N in the pick, in place of N and band
+        step.add(r.lock_time, s.first, s.second);
     }
     if (!table)
         throw std::runtime_error("failed writing " + args[2]);
 
-    figure("lock_time_us", worst * 1e6);
-    figure("lock_time_n", worst_n);
-    figure("retune_time_us", worst_retune * 1e6);
-    figure("retune_from_n", retune_from);
-    figure("retune_to_n", retune_to);
+    // A run that never locks counts as its whole length, so it fails the row
+    figure("lock_time_us", cold.high().value * 1e6);
+    figure("lock_time_n", cold.high().n);
+    figure("retune_time_us", step.high().value * 1e6);
+    figure("retune_from_n", step.high().n);
+    figure("retune_to_n", step.high().band);
     figure("unlocked_runs", unlocked);
     return 0;
 }
