@@ -29,7 +29,9 @@ Cupb upb 0 10f
 Cdn dn 0 10f
 Cdnb dnb 0 10f
 
-.tran 5p 140n
+* Bound the step at 12 ps. Ceilings of 2, 6 and 10 ps end a step a few zeptoseconds short of
+* a source corner, and ngspice then stops with timestep too small.
+.tran 5p 140n 0 12p
 
 .control
 set num_threads=1

@@ -122,7 +122,7 @@ set lock_pwr = "$&pwr"
 * settle each window from the far end
 * step of vint over each fall of hold, read 19 ns later
 echo "preset: settling from the opposite window ends"
-tran 0.5n 1.7u
+tran 0.5n 1.7u 0 2n
 meas tran v0a find v(vint) at=320n
 meas tran v31 find v(vint) at=660n
 meas tran v15 find v(vint) at=1000n

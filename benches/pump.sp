@@ -22,9 +22,9 @@ XRv8 v9 v8 0 sky130_fd_pr__res_high_po w=1.41 l=22.7
 XRv9 vdd v9 0 sky130_fd_pr__res_high_po w=1.41 l=22.7
 Xref vir ibamp pbias nbias vdd 0 iref
 
-* UP and DN through PFD-like output inverters, 250 ps overlap at 20 ns
-Vsu su 0 dc 0 pwl(0 0 20n 0 20.03n {vdd} 20.25n {vdd} 20.28n 0)
-Vsd sd 0 dc 0 pwl(0 0 20n 0 20.03n {vdd} 20.25n {vdd} 20.28n 0)
+* UP and DN through PFD-like output inverters, 250 ps overlap at 5 ns
+Vsu su 0 dc 0 pwl(0 0 5n 0 5.03n {vdd} 5.25n {vdd} 5.28n 0)
+Vsd sd 0 dc 0 pwl(0 0 5n 0 5.03n {vdd} 5.25n {vdd} 5.28n 0)
 XMu1p upb su vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMu1n upb su 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu2p up upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -138,10 +138,12 @@ alter vb1 dc = $vdds
 alter vb0 dc = $vdds
 alter vsu dc = 0
 alter vsd dc = 0
-tran 20p 40n
-meas tran qtot integ i(vc) from=15n to=40n
-meas tran ibase avg i(vc) from=10n to=15n
-let charge_per_cycle_fc = (qtot - ibase*25e-9)*1e15
+* Bound the step at 5 ps. The net charge is the difference of two packets of about 5 fC,
+* and a 20 ps ceiling moved it by up to 0.3 fC.
+tran 5p 20n 0 5p
+meas tran qtot integ i(vc) from=3n to=20n
+meas tran ibase avg i(vc) from=1n to=3n
+let charge_per_cycle_fc = (qtot - ibase*17e-9)*1e15
 let leak_na = ibase*1e9
 
 let icp_mismatch_pct = $mis

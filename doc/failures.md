@@ -40,6 +40,7 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Divider bench CPU.** 2 CPU minutes for N = 31. A shorter lead-in, a run ending 20.5 N cycles after release, a step limit of a tenth of a period and looser charge and truncation tolerances (fb delay moves 3 ps) brought it to about one minute.
 - **PFD reset pulse too long.** 790 ps at tt and 1058 ps at slow, because the reset NAND read the buffered outputs through delay inverters. The NAND now reads the flop outputs, and its 0.18 um length sets the pulse to 194 to 319 ps over the corners.
 - **PFD complement skew.** Up to 20 ps at slow from unequal pass-gate and inverter paths. Resizing left at most 7 ps.
+- **PFD bench stopped at some step ceilings.** With a step ceiling of 2, 6 or 10 ps the transient stopped with timestep too small at a reference edge, at the same time at tt, slow and fast. A run of equal steps ended 2.9e-21 s short of the corner of the input pulse, and the step that followed, of that length, did not converge. The bench now bounds the step at 12 ps, which runs at tt, slow and fast. The reset pulse at 12 ps is within 0.7 ps of a 4 ps ceiling at tt, slow and fast (schematic, pfd bench).
 
 ## Pump, iref, filter and preset
 
@@ -53,6 +54,7 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Two-level preset missed settling at slow.** Three switches in series with the 2 kOhm string left 2.3 mV at tap 31 after 0.3 us. A 1.43 kOhm string and wider switches give 0.71 mV.
 - **vint jumped when hold fell.** The string switch opened before the slower bus switch, so the string pulled vint by up to 19 mV. The string switches now run from a delayed copy of hold, which leaves at most 3.9 mV.
 - **Pump bench CPU.** The preset decoder tripled the run time, so the pump bench takes vir from a divider built like the vir string.
+- **Pump charge followed the time step.** Without a ceiling of its own the pump transient was bounded only by its 20 ps print step. The net charge of a reset event is the difference of two packets of about 5 fC, and it moved by up to 0.28 fC between ceilings of 20 and 10 ps (tt gave -0.86 fC at 20 ps and -1.05 fC at 2 ps). The bench now bounds the step at 5 ps, which is within 0.03 fC of a 2 ps ceiling at tt, slow and fast (schematic, pump bench). The event was moved from 20 to 5 ns and the run ends 15 ns after it, which changed the charge by less than 0.001 fC and halves the time points at 5 ps.
 
 ## Logic
 
