@@ -7,13 +7,14 @@ corner=${SIGNOFF_CORNER:-unknown}
 deck=$SIGNOFF_DIR/vco.sp
 log=$SIGNOFF_DIR/vco.log
 table=$SIGNOFF_DIR/vco_table.txt
-points=10
+points=6
 
 # Build the vctrl list over the window, 0.25 vdd to 0.70 vdd
 vctrls=$(awk -v v="$SIGNOFF_VDD" -v n="$points" \
   'BEGIN { for (k = 0; k < n; k++) printf "%.5f ", v * (0.25 + 0.45 * k / (n - 1)) }')
 first=${vctrls%% *}
 half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+vpole=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.5f %.5f %.5f", 0.25 * v, 0.475 * v, 0.70 * v }')
 
 # Write the deck
 cat > "$deck" <<EOF
@@ -21,13 +22,14 @@ cat > "$deck" <<EOF
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $PWD/spice/vco.spice
+.include $PWD/spice/divider.spice
 .options method=trap
 
 * supply, enable and control
 Vdd vdd 0 $SIGNOFF_VDD
 Ven en_source 0 $SIGNOFF_VDD
 Ren en_source en 1k
-Vctrl vctrl 0 0.9
+Vctrl vctrl 0 0.9 ac 1
 
 * band bits as static levels through 1 kOhm
 Vb2 band2_source 0 0
@@ -39,14 +41,46 @@ Rb0 band0_source band0 1k
 
 Xbias en ib_v2i ib_amp ib_ring vdd 0 bias
 Xvco vctrl band2 band1 band0 ib_v2i ib_amp ib_ring clk vdd 0 vco
-* divider and phasegen inputs with their wiring
-Cclk clk 0 40f
+* load clk with the divider at N = 31 and the phase generator, both out of reset
+Vrel release_source 0 $SIGNOFF_VDD
+Rrel release_source release 1k
+Xdiv clk vdd vdd vdd vdd release fb vdd 0 divider
+Xphase clk release ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 pcnt vdd 0 phasegen
+Cwclk clk 0 8f
+Cwfb fb 0 4f
+Cpfd fb 0 10f
+Cph0 ph0 0 100f
+Cph1 ph1 0 100f
+Cph2 ph2 0 100f
+Cph3 ph3 0 100f
+Cph4 ph4 0 100f
+Cph5 ph5 0 100f
+Cph6 ph6 0 100f
+Cph7 ph7 0 100f
+Cpcnt pcnt 0 20f
 
 * ring released from an unbalanced state after the operating point
 .ic v(xvco.n1)=0 v(xvco.n2)=$SIGNOFF_VDD
 
 .control
 set num_threads=1
+
+* find the small-signal pole from vctrl to both starve lines at three control voltages
+foreach vc $vpole
+  alter vctrl dc = \$vc
+  ac dec 20 1e5 1e10
+  meas ac np_dc find vdb(xvco.nstarve) at=1e5
+  meas ac pp_dc find vdb(xvco.pstarve) at=1e5
+  let np_3 = np_dc - 3
+  let pp_3 = pp_dc - 3
+  let fn = -1
+  let fp = -1
+  meas ac fn when vdb(xvco.nstarve) = np_3
+  meas ac fp when vdb(xvco.pstarve) = pp_3
+  echo POLE \$vc \$&fn \$&fp
+  destroy all
+end
+
 set fest = 2e8
 foreach band 0 1 2 3 4 5 6 7
   let b2 = floor(\$band / 4)
@@ -61,18 +95,22 @@ foreach band 0 1 2 3 4 5 6 7
   foreach vc $vctrls
     alter vctrl dc = \$vc
     set ok = 0
-    * step for 50 points a cycle up to 1.3 x the estimate, 24 cycles at the estimate,
+    * step for 50 points a cycle up to 1.3 x the estimate, 16 cycles at the estimate after a 12 ns start,
     * and a rerun with the new estimate when the frequency lands outside 0.6 to 1.3 x
     repeat 4
       let tstep = 1 / (65 * \$fest)
-      let tstop = 24 / \$fest
+      let tstop = 16 / \$fest + 12e-9
       tran \$&tstep \$&tstop 0 \$&tstep
       let t1 = -1
       let t2 = -1
-      meas tran t1 when v(clk) = $half rise = 8
-      meas tran t2 when v(clk) = $half rise = 18
+      meas tran t1 when v(clk) = $half rise = 5
+      meas tran t2 when v(clk) = $half rise = 12
+      let supply = 0
+      meas tran supply avg i(vdd) from = t1 to = t2
       if t1 > 0 & t2 > t1
-        let f = 10 / (t2 - t1)
+        let f = 7 / (t2 - t1)
+        let power = -supply * $SIGNOFF_VDD
+        set powerstr = "\$&power"
         let ratio = f / \$fest
         set fest = "\$&f"
         if ratio < 1.3
@@ -90,7 +128,7 @@ foreach band 0 1 2 3 4 5 6 7
       end
     end
     if \$ok = 1
-      echo ROW \$band \$vc \$fest
+      echo ROW \$band \$vc \$fest \$powerstr
       if \$vc = $first
         set fband = \$fest
       end
@@ -114,20 +152,30 @@ if grep -q '^FAIL' "$log"; then
   echo "vco: no frequency at $(grep '^FAIL' "$log" | head -1)" >&2
   exit 1
 fi
-echo "band vctrl f_mhz" > "$table"
-awk '$1 == "ROW" { printf "%d %.5f %.3f\n", $2, $3, $4 / 1e6 }' "$log" >> "$table"
+echo "band vctrl f_mhz power_mw" > "$table"
+awk '$1 == "ROW" { printf "%d %.5f %.3f %.3f\n", $2, $3, $4 / 1e6, $5 * 1e3 }' "$log" >> "$table"
 rows=$(($(wc -l < "$table") - 1))
 if [ "$rows" -ne $((8 * points)) ]; then
   echo "vco: $rows of $((8 * points)) points measured, see $log" >&2
   exit 1
 fi
 
+# Take the slower of the two starve-line poles at each control voltage
+poles=$(awk '$1 == "POLE" { n++; if ($3 <= 0 || $4 <= 0) bad = 1; p = ($3 < $4) ? $3 : $4; if (n == 1 || p < low) low = p }
+  END { if (n != 3 || bad) print "none"; else printf "%.1f", low / 1e6 }' "$log")
+if [ "$poles" = none ]; then
+  echo "vco: starve-line pole not found at every control voltage, see $log" >&2
+  exit 1
+fi
+
 # Reduce the table to the figures
-awk 'NR > 1 {
-  b = $1; k = n[b]++; v[b, k] = $2; f[b, k] = $3
+awk -v pole="$poles" 'NR > 1 {
+  b = $1; k = n[b]++; v[b, k] = $2; f[b, k] = $3; p[b, k] = $4
+  if (nearest == "" || (f[b, k] - 992) ^ 2 < (nearest - 992) ^ 2) { nearest = f[b, k]; power = p[b, k] }
 }
 END {
   overlap = 1e9
+  guard = 1e9
   for (b = 0; b < 8; b++) {
     m = n[b] - 1
     lo[b] = f[b, 0]; hi[b] = f[b, m]
@@ -146,7 +194,9 @@ END {
     share = common / (hi[b] - lo[b])
     if (common / (hi[b + 1] - lo[b + 1]) < share) share = common / (hi[b + 1] - lo[b + 1])
     if (share * 100 < overlap) overlap = share * 100
+    if ((hi[b] / lo[b + 1] - 1) * 100 < guard) guard = (hi[b] / lo[b + 1] - 1) * 100
   }
   printf "fmin_mhz = %.1f\nfmax_mhz = %.1f\noverlap_pct = %.1f\n", lo[0], hi[7], overlap
+  printf "overlap_guard_pct = %.1f\nv2i_pole_mhz = %s\npower_near_992_mw = %.2f\n", guard, pole, power
 }' "$table"
 echo "vco: done, table in $table" >&2

@@ -69,14 +69,17 @@ XS6 b6 c6 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.
 XC7 node b7 sky130_fd_pr__cap_mim_m3_1 w=7.91 l=7.91 $ about 130 fF, step from band 7 to band 6
 XS7 b7 c7 vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16  $ about 143 Ohm, 19 ps with its unit
 
+* add the bottom plates
+* The MIM model has no bottom-plate parasitic. Each met3 plate is estimated at 12.4 aF/um2 and 41 aF/um to substrate, with its wire to the switch.
+Cbp1 b1 vss 27.9f $ 1638 um2 x 12.4 aF + 162 um x 41 aF + 1 fF wire
+Cbp2 b2 vss 16.9f $ 891 um2 x 12.4 aF + 119 um x 41 aF + 1 fF wire
+Cbp3 b3 vss 11.9f $ 568 um2 x 12.4 aF + 95 um x 41 aF + 1 fF wire
+Cbp4 b4 vss 8.5f $ 354 um2 x 12.4 aF + 75 um x 41 aF + 1 fF wire
+Cbp5 b5 vss 6.3f $ 226 um2 x 12.4 aF + 60 um x 41 aF + 1 fF wire
+Cbp6 b6 vss 4.6f $ 136 um2 x 12.4 aF + 47 um x 41 aF + 1 fF wire
+Cbp7 b7 vss 3.1f $ 63 um2 x 12.4 aF + 32 um x 41 aF + 1 fF wire
+
 * wire loads
-Cwb1 b1 vss 1f $ bottom plate to switch 1
-Cwb2 b2 vss 1f $ bottom plate to switch 2
-Cwb3 b3 vss 1f $ bottom plate to switch 3
-Cwb4 b4 vss 1f $ bottom plate to switch 4
-Cwb5 b5 vss 1f $ bottom plate to switch 5
-Cwb6 b6 vss 1f $ bottom plate to switch 6
-Cwb7 b7 vss 1f $ bottom plate to switch 7
 Cwc1 c1 vss 1f $ decode line 1
 Cwc2 c2 vss 1f $ decode line 2
 Cwc3 c3 vss 1f $ decode line 3

@@ -2,16 +2,16 @@
 .subckt ring pstarve nstarve ib_ring n1 n2 n3 vdd vss
 
 * stage 1, n1 to n2
-XPS1 p1 pstarve vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74  $ 4x the v2i pstarve diode, long for output resistance
-XPI1 n2 n1 p1 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ 2x NMOS width, minimum length keeps the fixed delay small
+XPS1 p1 pstarve vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9  $ 1.2x the W/L of the v2i forcing device, on its gate line
+XPI1 n2 n1 p1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ lvt, faster than the others when cold, which cancels most of the drift at ss and low supply
 XNI1 n2 n1 s1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ lvt for headroom, 2x min length against flicker noise
-XNS1 s1 nstarve vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ 4x the v2i nstarve diode
+XNS1 s1 nstarve vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ copies the v2i diode
 XPK1 p1 pkeep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ keep-alive, 1x ib_ring
 XNK1 s1 ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ keep-alive, 1x ib_ring
 
 * stage 2, n2 to n3
-XPS2 p2 pstarve vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74  $ as stage 1
-XPI2 n3 n2 p2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ as stage 1
+XPS2 p2 pstarve vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9  $ as stage 1
+XPI2 n3 n2 p2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ 2x NMOS width, minimum length keeps the fixed delay small
 XNI2 n3 n2 s2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16  $ as stage 1
 XNS2 s2 nstarve vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16  $ as stage 1
 XPK2 p2 pkeep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as stage 1
@@ -19,8 +19,8 @@ XNK2 s2 ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 
 * stage 3, n3 to n1
 * Stage 3 carries three times the starve current so that n1 still swings fully in the top bands.
-XPS3 p3 pstarve vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=0.5 nf=12 ad=10.44 as=11.31 pd=75.48 ps=87.0  $ 3x stage 1, full swing into the bank
-XPI3 n1 n3 p3 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74  $ 2x stage 1, passes the 3x starve current
+XPS3 p3 pstarve vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=0.5 nf=24 ad=20.88 as=22.62 pd=150.96 ps=163.54  $ 3x stage 1, full swing into the bank
+XPI3 n1 n3 p3 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74  $ 2x stage 2, passes the 3x starve current
 XNI3 n1 n3 s3 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 nf=4 ad=1.74 as=2.61 pd=12.58 ps=18.87  $ 2x stage 1, passes the 3x starve current
 XNS3 s3 nstarve vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32  $ 3x stage 1, full swing into the bank
 XPK3 p3 pkeep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as stage 1

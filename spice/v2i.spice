@@ -2,51 +2,55 @@
 .subckt v2i vctrl ib_v2i ib_amp pstarve nstarve vdd vss
 
 * sense the upper window with the NMOS pair
-XNT tn ib_amp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 uA tail, unit copy of ib_amp
-XNA1 dn1 vctrl tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt pair, control input
-XNA2 o x tn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt pair, feedback input
-XPL1 dn1 dn1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror load, long for gain
-XPL2 o dn1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ mirror load
+XNT tn ib_amp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA tail, twice ib_amp, halves the pair noise
+XNA1 dn1 vctrl tn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt pair, control input
+XNA2 o x tn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt pair, feedback input
+XPL1 dn1 dn1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load, long for low transconductance and flicker
+XPL2 o dn1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load
 
 * sense the lower window with the PMOS pair
-XNPB pb ib_amp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 uA into the tail diode
-XPPB pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail diode
-XPT tp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 5 uA tail
-XPA1 dp1 vctrl tp tp sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt pair in its own well, control input
-XPA2 o x tp tp sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt pair, feedback input
-XNL1 dp1 dp1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load, long for gain
-XNL2 o dp1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load
+XNPB pb ib_amp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA into the tail diode
+XPPB pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ tail diode
+XPT tp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA tail
+XPA1 dp1 vctrl tp tp sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ lvt pair in its own well, control input
+XPA2 o x tp tp sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ lvt pair, feedback input
+XNL1 dp1 dp1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load, long for low transconductance and flicker
+XNL2 o dp1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load
 XCC o vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dominant pole of the forcing loop, about 1.8 pF
 
-* sum both halves at o into the second stage
-XNB g o vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ keeps o near 0.75 to 0.95 V, where both pairs have headroom
-XPG g g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74  $ diode, 1:1 with XPO
+* drive the PMOS gate line from both halves
+* pstarve is the gate line of the forcing device itself, so the ring PMOS copy XPO directly
+* and only one mirror stands between the resistor and the ring on that side.
+XNB pstarve o vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74  $ keeps o near 0.75 to 0.95 V, where both pairs have headroom
+XPG pstarve pstarve vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48  $ diode, 1:1 with XPO
 
 * force vctrl across the resistor and copy the current
-XPO x g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74  $ carries vctrl/R, up to 80 uA at fast, lvt and wide to stay saturated at the top of the window
-XR x vss vss sky130_fd_pr__res_high_po w=1.41 l=85 $ about 20 kOhm, sets the gain for a band span near 35 % of its centre
-XPC nstarve g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74  $ copy of XPO into the starve diode
+XPO x pstarve vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48  $ up to 350 uA at fast, sized for 0.5 V of drain headroom at the top of the window
+XR x vss vss sky130_fd_pr__res_high_po w=2.82 l=43 $ about 5 kOhm, low so that its current, not its noise, dominates
+XPC nstarve pstarve vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48  $ copy of XPO into the starve diode
 
-* add the floor current
-XNF ib_v2i ib_v2i vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode for ib_v2i
-XNF2 f ib_v2i vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 3x, a 30 uA floor narrows each band
-XPF f f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ diode, wide for the 30 uA floor
-XPF2 nstarve f vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 1:1 into the starve diode
+* sink the floor current at the resistor head
+* The floor carries no loop signal, so its gate is filtered well below the loop bandwidth.
+XNF ib_v2i ib_v2i fd vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ diode for ib_v2i, long and degenerated like the floor device
+XRF1 fd vss vss sky130_fd_pr__res_high_po w=1.41 l=85 $ about 20 kOhm, 0.2 V at 10 uA
+XRFF ib_v2i fg vss sky130_fd_pr__res_high_po w=0.35 l=300 $ about 300 kOhm, with XCF a corner near 50 kHz
+XCF fg vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pF, bottom plate on vss
+XNF2 x fg fs vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48  $ 10x XNF, 100 uA floor at tt, keeps 0.2 V of headroom at vctrl = 0.25 vdd
+XRF2 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=9 $ about 2.3 kOhm, 10x XRF1 in conductance
 
-* build the starve gate lines
-XND nstarve nstarve vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1:4 to the ring NMOS
-XNP pstarve nstarve vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 1:1 into the PMOS diode
-XPD pstarve pstarve vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1:4 to the ring PMOS
+* build the NMOS starve line
+XND nstarve nstarve vss vss sky130_fd_pr__nfet_01v8 w=96 l=12 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9  $ long and large, its thermal and flicker noise reach the ring directly
 XCN nstarve vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ holds the line against ring kickback, about 0.5 pF
-XCP vdd pstarve sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ same for the PMOS line
+XCP pstarve vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ same for the PMOS line, bottom plate on vdd
 
 * wire loads
-Cwx x vss 2f $ resistor head
+Cwx x vss 3f $ resistor head and floor drain
 Cwo o vss 2f $ amplifier output
-Cwg g vss 3f $ gate line to both copies
 Cwtn tn vss 1f $ tail node
 Cwtp tp vss 1f $ tail node
 Cwn nstarve vss 10f $ line to the ring
-Cwp pstarve vss 10f $ line to the ring
-Cwf f vss 1f $ floor mirror
+Cwp pstarve vss 12f $ line to the ring and to the three v2i copies
+Cwf fg vss 2f $ floor gate
+Cwfd fd vss 1f $ diode source
+Cwfs fs vss 2f $ floor source
 .ends v2i
