@@ -89,17 +89,19 @@ foreach band 0 1 2 3 4 5 6 7
   alter vb2 dc = \$&b2 * $SIGNOFF_VDD
   alter vb1 dc = \$&b1 * $SIGNOFF_VDD
   alter vb0 dc = \$&b0 * $SIGNOFF_VDD
+  * start each band from the one below, since the tops step by about 1.15
   if \$band > 0
-    set fest = \$fband
+    let fnext = 1.15 * \$fband
+    set fest = "\$&fnext"
   end
   foreach vc $vctrls
     alter vctrl dc = \$vc
     set ok = 0
-    * step for 50 points a cycle up to 1.3 x the estimate, 16 cycles at the estimate after a 12 ns start,
+    * step for 50 points a cycle up to 1.3 x the estimate, 20 cycles at the estimate plus 3 ns for the start,
     * and a rerun with the new estimate when the frequency lands outside 0.6 to 1.3 x
     repeat 4
       let tstep = 1 / (65 * \$fest)
-      let tstop = 16 / \$fest + 12e-9
+      let tstop = 20 / \$fest + 3e-9
       tran \$&tstep \$&tstop 0 \$&tstep
       let t1 = -1
       let t2 = -1

@@ -5,8 +5,8 @@
 XNT tn ib_amp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA tail, twice ib_amp, halves the pair noise
 XNA1 dn1 vctrl tn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt pair, control input
 XNA2 o x tn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt pair, feedback input
-XPL1 dn1 dn1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load, long for low transconductance and flicker
-XPL2 o dn1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load
+XPL1 dn1 dn1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ mirror load, large for flicker, short enough for the pair headroom at the window top
+XPL2 o dn1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ mirror load
 
 * sense the lower window with the PMOS pair
 XNPB pb ib_amp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA into the tail diode
@@ -14,8 +14,8 @@ XPPB pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 XPT tp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA tail
 XPA1 dp1 vctrl tp tp sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ lvt pair in its own well, control input
 XPA2 o x tp tp sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ lvt pair, feedback input
-XNL1 dp1 dp1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load, long for low transconductance and flicker
-XNL2 o dp1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load
+XNL1 dp1 dp1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ mirror load, large for flicker, short enough for the pair headroom at the window bottom
+XNL2 o dp1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ mirror load
 XCC o vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ dominant pole of the forcing loop, about 1.8 pF
 
 * drive the PMOS gate line from both halves
@@ -25,18 +25,21 @@ XNB pstarve o vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=3
 XPG pstarve pstarve vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48  $ diode, 1:1 with XPO
 
 * force vctrl across the resistor and copy the current
+* XNQ adds a square-law current that grows toward the top of the window, where the ring
+* frequency follows its current less and less. It halves the slope deviation at tt.
 XPO x pstarve vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48  $ up to 350 uA at fast, sized for 0.5 V of drain headroom at the top of the window
 XR x vss vss sky130_fd_pr__res_high_po w=2.82 l=43 $ about 5 kOhm, low so that its current, not its noise, dominates
+XNQ x vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 60 uA at the window top
 XPC nstarve pstarve vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48  $ copy of XPO into the starve diode
 
 * sink the floor current at the resistor head
 * The floor carries no loop signal, so its gate is filtered well below the loop bandwidth.
 XNF ib_v2i ib_v2i fd vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ diode for ib_v2i, long and degenerated like the floor device
-XRF1 fd vss vss sky130_fd_pr__res_high_po w=1.41 l=85 $ about 20 kOhm, 0.2 V at 10 uA
+XRF1 fd vss vss sky130_fd_pr__res_high_po w=1.41 l=43 $ about 10 kOhm, 0.1 V at 10 uA
 XRFF ib_v2i fg vss sky130_fd_pr__res_high_po w=0.35 l=300 $ about 300 kOhm, with XCF a corner near 50 kHz
 XCF fg vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pF, bottom plate on vss
-XNF2 x fg fs vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48  $ 10x XNF, 100 uA floor at tt, keeps 0.2 V of headroom at vctrl = 0.25 vdd
-XRF2 fs vss vss sky130_fd_pr__res_high_po w=1.41 l=9 $ about 2.3 kOhm, 10x XRF1 in conductance
+XNF2 x fg fs vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48  $ 10x XNF, about 120 uA floor at tt, saturated down to vctrl = 0.25 vdd
+XRF2 fs vss vss sky130_fd_pr__res_high_po w=2.82 l=8 $ about 1 kOhm, 10x XRF1 in conductance
 
 * build the NMOS starve line
 XND nstarve nstarve vss vss sky130_fd_pr__nfet_01v8 w=96 l=12 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9  $ long and large, its thermal and flicker noise reach the ring directly
