@@ -171,6 +171,9 @@ if [ "$poles" = none ]; then
 fi
 
 # Reduce the table to the figures
+# overlap_guard_pct is the least ratio of a band top to the next band bottom, less one. The band
+# search needs it at (1.04 + d)(1.02 + d) - 1, with d the drift reserve, so that no target fails
+# the guards of both neighbouring bands. power_near_992_mw is the whole deck, divider and phases too.
 awk -v pole="$poles" 'NR > 1 {
   b = $1; k = n[b]++; v[b, k] = $2; f[b, k] = $3; p[b, k] = $4
   if (nearest == "" || (f[b, k] - 992) ^ 2 < (nearest - 992) ^ 2) { nearest = f[b, k]; power = p[b, k] }
