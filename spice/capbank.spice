@@ -2,7 +2,8 @@
 .subckt capbank node band2 band1 band0 vdd vss
 
 * Unit j is switched in for every band below j. The loaded node stops swinging fully, so the frequency
-* falls only as about C^-0.25 and the units grow geometrically to space the band tops evenly.
+* falls only as about C^-0.25 and the units grow geometrically to space the band tops evenly. The two
+* largest units are above the series so that band 0 reaches below 512 MHz at the fast corner.
 
 * decode band 0, NOR3
 XP1A p1a band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ static decode, minimum
@@ -54,10 +55,10 @@ XN7C n7b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 
 * switch the units to vss
 * Each switch is sized for 45 ps or less with its unit, from about 1 kOhm um in triode.
-XC1 node b1 sky130_fd_pr__cap_mim_m3_1 w=40.47 l=40.47 $ about 3300 fF, step from band 1 to band 0
-XS1 b1 c1 vss vss sky130_fd_pr__nfet_01v8 w=77 l=0.15 nf=4 ad=11.16 as=16.75 pd=78.16 ps=117.2  $ about 13 Ohm, 43 ps with its unit
-XC2 node b2 sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85 $ about 1800 fF, step from band 2 to band 1
-XS2 b2 c2 vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74  $ about 23 Ohm, 41 ps with its unit
+XC1 node b1 sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ about 5000 fF, step from band 1 to band 0
+XS1 b1 c1 vss vss sky130_fd_pr__nfet_01v8 w=112 l=0.15 nf=8 ad=16.24 as=20.3 pd=114.32 ps=142.9  $ about 9 Ohm, 45 ps with its unit
+XC2 node b2 sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ about 2312 fF, step from band 2 to band 1
+XS2 b2 c2 vss vss sky130_fd_pr__nfet_01v8 w=52 l=0.15 nf=4 ad=7.54 as=11.31 pd=53.16 ps=79.74  $ about 19 Ohm, 45 ps with its unit
 XC3 node b3 sky130_fd_pr__cap_mim_m3_1 w=23.83 l=23.83 $ about 1150 fF, step from band 3 to band 2
 XS3 b3 c3 vss vss sky130_fd_pr__nfet_01v8 w=29 l=0.15 nf=4 ad=4.205 as=6.308 pd=30.16 ps=45.24  $ about 34 Ohm, 39 ps with its unit
 XC4 node b4 sky130_fd_pr__cap_mim_m3_1 w=18.82 l=18.82 $ about 720 fF, step from band 4 to band 3
@@ -71,8 +72,8 @@ XS7 b7 c7 vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.
 
 * add the bottom plates
 * The MIM model has no bottom-plate parasitic. Each met3 plate is estimated at 12.4 aF/um2 and 41 aF/um to substrate, with its wire to the switch.
-Cbp1 b1 vss 27.9f $ 1638 um2 x 12.4 aF + 162 um x 41 aF + 1 fF wire
-Cbp2 b2 vss 16.9f $ 891 um2 x 12.4 aF + 119 um x 41 aF + 1 fF wire
+Cbp1 b1 vss 40.2f $ 2500 um2 x 12.4 aF + 200 um x 41 aF + 1 fF wire
+Cbp2 b2 vss 20.9f $ 1156 um2 x 12.4 aF + 136 um x 41 aF + 1 fF wire
 Cbp3 b3 vss 11.9f $ 568 um2 x 12.4 aF + 95 um x 41 aF + 1 fF wire
 Cbp4 b4 vss 8.5f $ 354 um2 x 12.4 aF + 75 um x 41 aF + 1 fF wire
 Cbp5 b5 vss 6.3f $ 226 um2 x 12.4 aF + 60 um x 41 aF + 1 fF wire

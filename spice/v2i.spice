@@ -33,13 +33,21 @@ XNQ x vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8
 XPC nstarve pstarve vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48  $ copy of XPO into the starve diode
 
 * sink the floor current at the resistor head
-* The floor carries no loop signal, so its gate is filtered well below the loop bandwidth.
-XNF ib_v2i ib_v2i fd vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ diode for ib_v2i, long and degenerated like the floor device
-XRF1 fd vss vss sky130_fd_pr__res_high_po w=1.41 l=43 $ about 10 kOhm, 0.1 V at 10 uA
-XRFF ib_v2i fg vss sky130_fd_pr__res_high_po w=0.35 l=300 $ about 300 kOhm, with XCF a corner near 50 kHz
+* The floor is a tenth of vdd across a res_high_po like XR, so it tracks the window and the
+* resistor as the signal current does. Its gate is filtered near 50 kHz, since it carries no loop signal.
+XRD1 vdd fk vss sky130_fd_pr__res_high_po w=0.35 l=180 $ about 180 kOhm, divider top
+XRD2 fk vss vss sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 kOhm, 0.1 vdd
+XQA1 qd fk ib_v2i ib_v2i sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ reference input, ib_v2i is its tail
+XQA2 q fr ib_v2i ib_v2i sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ feedback input
+XQL1 qd qd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load
+XQL2 q qd vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load
+XCQ q vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 0.5 pF, compensation
+XNR vdd q fr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ reference device, unit of XNF2
+XRR fr vss vss sky130_fd_pr__res_high_po w=1.41 l=96 $ about 22 kOhm, 8 uA at tt
+XRFF q fg vss sky130_fd_pr__res_high_po w=0.35 l=300 $ about 300 kOhm, with XCF a corner near 50 kHz
 XCF fg vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pF, bottom plate on vss
-XNF2 x fg fs vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48  $ 10x XNF, about 120 uA floor at tt, saturated down to vctrl = 0.25 vdd
-XRF2 fs vss vss sky130_fd_pr__res_high_po w=2.82 l=8 $ about 1 kOhm, 10x XRF1 in conductance
+XNF2 x fg fs vss sky130_fd_pr__nfet_01v8_lvt w=80 l=4 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48  $ 10x XNR, about 120 uA floor at tt
+XRF2 fs vss vss sky130_fd_pr__res_high_po w=2.82 l=18 $ about 2.2 kOhm, 10x XRR in conductance
 
 * build the NMOS starve line
 XND nstarve nstarve vss vss sky130_fd_pr__nfet_01v8 w=96 l=12 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9  $ long and large, its thermal and flicker noise reach the ring directly
@@ -54,6 +62,8 @@ Cwtp tp vss 1f $ tail node
 Cwn nstarve vss 10f $ line to the ring
 Cwp pstarve vss 12f $ line to the ring and to the three v2i copies
 Cwf fg vss 2f $ floor gate
-Cwfd fd vss 1f $ diode source
+Cwq q vss 2f $ floor amplifier output
+Cwfr fr vss 1f $ reference source
+Cwfk fk vss 1f $ divider tap
 Cwfs fs vss 2f $ floor source
 .ends v2i

@@ -8,7 +8,7 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Loop bench over its CPU budget on the fallback route.** The whole bench took 19.9 to 34.0 CPU minutes a run in the clean-clone CI run (eight cores busy), against 15 minutes. The settling run takes 7.4 to 10.3 minutes, because every edge of the behavioural clock is a breakpoint for the transistor pump and filter, and the ten transistor cycles take 5.7 to 13.1 minutes. Not fixed yet. The next steps are fewer band counts (a binary search as the logic does) and a shorter settling run, since every run locked within 0.47 us.
 - **Calibration counts read low at the bottom of the window.** Band 0 at vlo gave 340 MHz over the first 14 ns against 372 MHz settled, because the ring's first edge after the start-up kick comes only at 11 ns there. The gain sweeps now run 30 ns and measure from 18 ns, while the band search at vhi, where the ring starts at once, keeps 16 ns runs.
 - **Bypass gave a wrong VCO.** With `.options bypass=1` the sweep deck found a wrong operating point at vctrl = 1.0575 V (pstarve 0.84 V against 0.90 V), and the ring ran at 221 MHz instead of 537 MHz, so the calibration table did not rise with vctrl. Bypass is no longer used, and the loop bench fails when a swept band does not rise monotonically.
-- **VCO bench CPU with its real load.** With the transistor divider (N = 31) and phase generator (100 fF a phase) on clk in place of 40 fF, one sweep point took about 13 CPU seconds, and ten points a band about 17 minutes a corner. Six points a band, runs of 20 cycles measured over 7 and each band started from 1.15 times the band below give 8.0 minutes at tt, 6.9 at slow, 6.1 at ss, -40 C and 10.1 at fast, where the clock reaches 2.3 GHz.
+- **VCO bench CPU with its real load.** With the transistor divider (N = 31) and phase generator (100 fF a phase) on clk in place of 40 fF, one sweep point took about 13 CPU seconds, and ten points a band about 17 minutes a corner. Six points a band, runs of 20 cycles measured over 7 and each band started from 1.15 times the band below give 8.4 minutes at tt, 7.8 at slow, 8.4 at ss, -40 C and 11.6 at fast, where the clock reaches 2.2 GHz.
 - **Kick on a missing node.** The start-up `.ic` named the ring's own node (xvco.xring.n1), which does not exist because ngspice names a port net after the parent's net (xvco.n1). ngspice only warned, so the bench now fails on that warning.
 - **Scratch runs disagreed with signoff by 2 to 4 %.** signoff runs ngspice in HSPICE compatibility mode (`set ngbehavior=hsa`). Scratch runs now take the same .spiceinit.
 
@@ -23,12 +23,12 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Bias current in compatibility mode.** Tuned in plain ngspice to 10 uA, the core gave 9.3 uA under signoff. The degeneration resistor was shortened from 56 to 52 um.
 - **Band plan too uneven for the pump code.** At tt the bands spanned 51 to 64 % of their centre and Kvco reached 759 MHz/V on band 7, so at N = 31 the calibration asked for 12 + icp = 10.5, below the DAC's range, and failed. A sweep of capacitance on n1 showed why: once the loaded stage is the slowest, n1 stops swinging fully and the frequency falls only as about C^-0.25, so binary units can't give even steps. The three band bits are now decoded inside capbank into seven geometric units (130 fF to 3.3 pF), the stage that drives n1 carries three times the current, and the v2i floor was raised from 9 to 30 uA with R from 16 to 20 kOhm. The band tops now step by 1.13 to 1.18 at every corner and the pump code lies in 0 to 15 for every N.
 - **Bank switches too narrow.** Switches sized at 0.6 kOhm um let an on unit's bottom plate swing by 0.34 V, so the units acted at two thirds of their value and band 6 ran above band 7. They are now sized for 45 ps with their unit (7 to 77 um).
-- **Current-path noise 17 dB over its budget.** A .noise run of bias and v2i with the ring's starve devices held at their mean drain voltages (tt, band 6, vctrl = 0.828 V, 992 MHz) gave 27 pA/rtHz at 1 MHz in a stage-1 NMOS starve device. Through the measured df/dI of 1.03e13 Hz/A that is -74 dBc/Hz at 1 MHz (schematic), against about -91 dBc/Hz for ring, v2i and bias together. The nstarve diode (W = 3, L = 0.5, mirrored 4x and 12x) gave 30 % of it, and the 30 uA floor with the bias core behind it 58 %. The resistor is now 5 kOhm, so the forcing device and its copy carry four times the signal current for the same noise. The ring PMOS hang on the forcing device's own gate line, the NMOS diode is W = 96, L = 12 and feeds the ring 1:1, and the floor is sunk at the resistor head from a gate filtered near 50 kHz. The same run at the new lock point (tt, band 3, vctrl = 1.044 V) gives -97.9 dBc/Hz at 1 MHz from v2i, bias and the starve lines. The probe's own noise adds 81 % of the total on top, -90.7 dBc/Hz in all, and is left to the ring's own budget.
-- **Bank bottom plates missing.** The MIM model has no bottom-plate parasitic, and the bank carried 1 fF a plate. The met3 plates hold about 72 fF to substrate (12.4 aF/um2 and 41 aF/um), and about 65 fF of it stays on n1 in band 7 with every switch open, which took band 7 at ss below the 1032 MHz that the search needs at N = 31. Each plate now carries its estimate as a capacitor, and the stronger ring of the new current path sets the band tops (1337 MHz at ss, 125 C, and 1420 MHz at ss, -40 C, 1.71 V).
+- **Current-path noise 17 dB over its budget.** A .noise run of bias and v2i with the ring's starve devices held at their mean drain voltages (tt, band 6, vctrl = 0.828 V, 992 MHz) gave 27 pA/rtHz at 1 MHz in a stage-1 NMOS starve device. Through the measured df/dI of 1.03e13 Hz/A that is -74 dBc/Hz at 1 MHz (schematic), against about -91 dBc/Hz for ring, v2i and bias together. The nstarve diode (W = 3, L = 0.5, mirrored 4x and 12x) gave 30 % of it, and the 30 uA floor with the bias core behind it 58 %. The resistor is now 5 kOhm, so the forcing device and its copy carry four times the signal current for the same noise. The ring PMOS hang on the forcing device's own gate line, the NMOS diode is W = 96, L = 12 and feeds the ring 1:1, and the floor is sunk at the resistor head from a gate filtered near 50 kHz. The same run at the new lock point (tt, band 3, vctrl = 1.11 V) gives -98.5 dBc/Hz at 1 MHz from v2i, bias and the starve lines. The probe's own noise adds 82 % of the total on top, -91.0 dBc/Hz in all, and is left to the ring's own budget.
+- **Bank bottom plates missing.** The MIM model has no bottom-plate parasitic, and the bank carried 1 fF a plate. The met3 plates hold about 72 fF to substrate (12.4 aF/um2 and 41 aF/um), and about 65 fF of it stays on n1 in band 7 with every switch open, which took band 7 at ss below the 1032 MHz that the search needs at N = 31. Each plate now carries its estimate as a capacitor, and the stronger ring of the new current path sets the band tops (1238 MHz at ss, 125 C, and 1372 MHz at ss, -40 C, 1.71 V).
 - **Ring slower cold at ss and low supply.** With regular PMOS in all three stages, band 7 at ss, 1.71 V and 0.46 vdd ran at 870 MHz cold and 1044 MHz hot. lvt PMOS (L = 0.35 um) in all stages reversed the drift to -10 %, and in stage 1 alone it leaves +4 % at mid-window and -1.4 % at the top, with the top band faster at both ends.
 - **Amplifier headroom at the window top.** Long loads (L = 8 um) on the v2i pairs left the NMOS pair in triode at ss, 125 C and vctrl = 0.70 vdd, so the resistor head stopped 37 mV short and the pole from vctrl to the starve lines fell to 12 MHz. W = 8, L = 4 um loads keep the head within 1 mV and the pole at 33 MHz or more at every corner.
-- **Slope deviation of the lightly starved ring.** With the new current path the frequency followed the control current ever less toward the top of each band, and the local slope deviated by up to 33 % from the two-point slope. A square-law NMOS (W = 4, L = 3 um) from the resistor head, gated by vctrl, adds current toward the top and leaves 11 to 12 % at tt, 15 to 17 % at slow, 12 to 14 % at fast and 4 to 7 % at ss, -40 C. This is still above the 8 % that the loop-gain budget allows.
-- **Drift and band spread from the floor current.** The floor is a copy of the beta-multiplier current and rises by about 55 % from -40 to 125 C. Read at the same band and vctrl, the VCO at ss, 1.71 V runs 27 % faster hot at the bottom of the window and 6 % slower at the top, and up to 12 % slower at the top at 1.89 V, so each band narrows when hot. The band search then needs a reserve of d = 0.12 at the band top, and the least overlap at slow, 125 C (a top 25.1 % over the next bottom) is short of the (1.04 + d)(1.02 + d) - 1 = 32 % that the search needs. The spread of band spans also leaves N / (count_hi - count_lo) from 0.147 (fast, N = 16) to 0.392 (slow, 125 C), a ratio of 2.7 against the 2.25 that 12 + icp = 12 to 27 can hold, so no constant K keeps every code in range. Not fixed. A floor of a supply fraction across a res_high_po like the v2i resistor would track the window and the resistor and remove most of both.
+- **Slope deviation of the lightly starved ring.** With the new current path the frequency followed the control current ever less toward the top of each band, and the local slope deviated by up to 33 % from the two-point slope. A square-law NMOS (W = 4, L = 3 um) from the resistor head, gated by vctrl, adds current toward the top and leaves 12.6 to 14.0 % at tt, 15.6 to 19.1 % at slow 12.0 to 15.2 % at fast and 4.3 to 7.3 % at ss, -40 C. This is still above the 8 % that the loop-gain budget allows, and not fixed.
+- **Drift and band spread from the floor current.** The first floor of the new current path was a copy of the beta-multiplier current and rose by about 55 % from -40 to 125 C. Read at the same band and vctrl, the VCO at ss, 1.71 V ran 27 % faster hot at the bottom of the window and 6 % slower at the top, so each band narrowed when hot. N / (count_hi - count_lo) then ran from 0.147 (fast, N = 16) to 0.392 (slow, N = 31), a ratio of 2.7 against the 2.25 that 12 + icp = 12 to 27 can hold. The floor is now a tenth of vdd forced across a res_high_po by a small amplifier and copied 10:1, so it tracks the window and the resistor as the signal current does. The bias current only feeds that amplifier's tail. The two largest bank units were enlarged to keep band 0 below 512 MHz at the fast corner with the larger floor there.
 
 ## Phases and clock buffer
 
