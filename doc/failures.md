@@ -29,6 +29,7 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Amplifier headroom at the window top.** Long loads (L = 8 um) on the v2i pairs left the NMOS pair in triode at ss, 125 C and vctrl = 0.70 vdd, so the resistor head stopped 37 mV short and the pole from vctrl to the starve lines fell to 12 MHz. W = 8, L = 4 um loads keep the head within 1 mV and the pole at 33 MHz or more at every corner.
 - **Slope deviation of the lightly starved ring.** With the new current path the frequency followed the control current ever less toward the top of each band, and the local slope deviated by up to 33 % from the two-point slope. A square-law NMOS (W = 4, L = 3 um) from the resistor head, gated by vctrl, adds current toward the top and leaves 12.6 to 14.0 % at tt, 15.6 to 19.1 % at slow 12.0 to 15.2 % at fast and 4.3 to 7.3 % at ss, -40 C. This is still above the 8 % that the loop-gain budget allows, and not fixed.
 - **Drift and band spread from the floor current.** The first floor of the new current path was a copy of the beta-multiplier current and rose by about 55 % from -40 to 125 C. Read at the same band and vctrl, the VCO at ss, 1.71 V ran 27 % faster hot at the bottom of the window and 6 % slower at the top, so each band narrowed when hot. N / (count_hi - count_lo) then ran from 0.147 (fast, N = 16) to 0.392 (slow, N = 31), a ratio of 2.7 against the 2.25 that 12 + icp = 12 to 27 can hold. The floor is now a tenth of vdd forced across a res_high_po by a small amplifier and copied 10:1, so it tracks the window and the resistor as the signal current does. The bias current only feeds that amplifier's tail. The two largest bank units were enlarged to keep band 0 below 512 MHz at the fast corner with the larger floor there.
+- **Drift of the ring itself.** With the floor fixed, the VCO read at the same band and vctrl runs slower hot at every corner, by up to 16 % at tt and 18 % at ff, 1.89 V, band 7, vctrl = 0.70 vdd (schematic, bands 0, 3 and 7 at 0.25, 0.475 and 0.70 vdd, -40 against 125 C, every process at 1.71, 1.8 and 1.89 V). The band search must therefore keep a reserve of d = 0.22 (0.17 at ss, 0.20 at tt). Band 7 still reaches (1.04 + d) x 992 = 1250 MHz at ss, -40 C (1372 MHz), but only 1238 MHz at ss, 125 C, and the least ratio of a band top to the next band bottom (35.0 % at ss, -40 C, 37.8 % at slow, 44.1 % at tt, 56.9 % at fast) is short of the (1.04 + d)(1.02 + d) - 1 = 56 % that the rule asks. With regular PMOS in stage 1 the ss corner drifted the other way by up to 31 %, so no single choice of that stage cancels it at every process. Not fixed.
 
 ## Phases and clock buffer
 
