@@ -2,6 +2,85 @@
 # VCO tuning bench
 set -euo pipefail
 
+# Reduce a sweep table to the figures
+# overlap_guard_pct is the least ratio of a band top to the next band bottom, less one. The band
+# search needs it at (1.04 + d)(1.02 + d) - 1, with d the drift reserve, so that no target fails
+# the guards of both neighbouring bands. power_near_992_mw is the whole deck, divider and phases too.
+# A table without eight bands of equal, numeric rows fails.
+reduce_table() {
+  awk -v pole="$2" 'NR == 1 { next }
+  NF != 4 || $1 !~ /^[0-7]$/ || $2 !~ /^[0-9.]+$/ || $3 !~ /^[0-9.]+$/ || $4 !~ /^[0-9.]+$/ { bad = 1; next }
+  {
+  b = $1; k = n[b]++; v[b, k] = $2; f[b, k] = $3; p[b, k] = $4
+  if (nearest == "" || (f[b, k] - 992) ^ 2 < (nearest - 992) ^ 2) { nearest = f[b, k]; power = p[b, k] }
+}
+END {
+  if (bad) { print "vco: unreadable row in " FILENAME > "/dev/stderr"; exit 1 }
+  for (b = 0; b < 8; b++)
+    if (n[b] < 3 || n[b] != n[0]) { print "vco: band " b " has " n[b] + 0 " points in " FILENAME > "/dev/stderr"; exit 1 }
+  overlap = 1e9
+  guard = 1e9
+  for (b = 0; b < 8; b++) {
+    m = n[b] - 1
+    lo[b] = f[b, 0]; hi[b] = f[b, m]
+    slope = (hi[b] - lo[b]) / (v[b, m] - v[b, 0])
+    dev = 0
+    for (k = 0; k < m; k++) {
+      d = ((f[b, k + 1] - f[b, k]) / (v[b, k + 1] - v[b, k]) / slope - 1) * 100
+      if (d < 0) d = -d
+      if (d > dev) dev = d
+    }
+    printf "f_lo_b%d_mhz = %.1f\nf_hi_b%d_mhz = %.1f\n", b, lo[b], b, hi[b]
+    printf "kvco_b%d_mhz_per_v = %.1f\nslope_dev_b%d_pct = %.2f\n", b, slope, b, dev
+  }
+  for (b = 0; b < 7; b++) {
+    common = hi[b] - lo[b + 1]
+    share = common / (hi[b] - lo[b])
+    if (common / (hi[b + 1] - lo[b + 1]) < share) share = common / (hi[b + 1] - lo[b + 1])
+    if (share * 100 < overlap) overlap = share * 100
+    if ((hi[b] / lo[b + 1] - 1) * 100 < guard) guard = (hi[b] / lo[b + 1] - 1) * 100
+  }
+  printf "fmin_mhz = %.1f\nfmax_mhz = %.1f\noverlap_pct = %.1f\n", lo[0], hi[7], overlap
+  printf "overlap_guard_pct = %.1f\nv2i_pole_mhz = %s\npower_near_992_mw = %.2f\n", guard, pole, power
+}' "$1"
+}
+
+# Check the reduction against tables with known figures, then stop
+if [ "${1:-}" = "--check" ]; then
+  cases=tests/cases
+  expect() {
+    local file=$1 name=$2 want=$3 got
+    got=$(reduce_table "$cases/$file" 50.0 | awk -v n="$name" '$1 == n { print $3 }')
+    if [ "$got" != "$want" ]; then
+      echo "vco check: $file $name = ${got:-missing}, expected $want" >&2
+      exit 1
+    fi
+    echo "vco check: $file $name = $got" >&2
+  }
+  expect vco_table_rising.txt fmin_mhz 400.0
+  expect vco_table_rising.txt fmax_mhz 1440.0
+  expect vco_table_rising.txt overlap_pct 45.5
+  expect vco_table_rising.txt overlap_guard_pct 20.0
+  expect vco_table_rising.txt kvco_b0_mhz_per_v 246.9
+  expect vco_table_rising.txt kvco_b7_mhz_per_v 419.8
+  expect vco_table_rising.txt slope_dev_b3_pct 0.00
+  expect vco_table_rising.txt power_near_992_mw 10.00
+  expect vco_table_falling.txt fmax_mhz 1300.0
+  expect vco_table_falling.txt overlap_pct 38.5
+  expect vco_table_falling.txt overlap_guard_pct 10.9
+  expect vco_table_falling.txt slope_dev_b3_pct 50.00
+  expect vco_table_falling.txt slope_dev_b4_pct 0.00
+  for file in vco_table_short.txt vco_table_garbled.txt vco_table_missing.txt; do
+    if reduce_table "$cases/$file" 50.0 > /dev/null 2>&1; then
+      echo "vco check: $file was accepted" >&2
+      exit 1
+    fi
+    echo "vco check: $file rejected" >&2
+  done
+  echo "vco check: passed" >&2
+  exit 0
+fi
+
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}"
 corner=${SIGNOFF_CORNER:-unknown}
 deck=$SIGNOFF_DIR/vco.sp
@@ -170,38 +249,5 @@ if [ "$poles" = none ]; then
   exit 1
 fi
 
-# Reduce the table to the figures
-# overlap_guard_pct is the least ratio of a band top to the next band bottom, less one. The band
-# search needs it at (1.04 + d)(1.02 + d) - 1, with d the drift reserve, so that no target fails
-# the guards of both neighbouring bands. power_near_992_mw is the whole deck, divider and phases too.
-awk -v pole="$poles" 'NR > 1 {
-  b = $1; k = n[b]++; v[b, k] = $2; f[b, k] = $3; p[b, k] = $4
-  if (nearest == "" || (f[b, k] - 992) ^ 2 < (nearest - 992) ^ 2) { nearest = f[b, k]; power = p[b, k] }
-}
-END {
-  overlap = 1e9
-  guard = 1e9
-  for (b = 0; b < 8; b++) {
-    m = n[b] - 1
-    lo[b] = f[b, 0]; hi[b] = f[b, m]
-    slope = (hi[b] - lo[b]) / (v[b, m] - v[b, 0])
-    dev = 0
-    for (k = 0; k < m; k++) {
-      d = ((f[b, k + 1] - f[b, k]) / (v[b, k + 1] - v[b, k]) / slope - 1) * 100
-      if (d < 0) d = -d
-      if (d > dev) dev = d
-    }
-    printf "f_lo_b%d_mhz = %.1f\nf_hi_b%d_mhz = %.1f\n", b, lo[b], b, hi[b]
-    printf "kvco_b%d_mhz_per_v = %.1f\nslope_dev_b%d_pct = %.2f\n", b, slope, b, dev
-  }
-  for (b = 0; b < 7; b++) {
-    common = hi[b] - lo[b + 1]
-    share = common / (hi[b] - lo[b])
-    if (common / (hi[b + 1] - lo[b + 1]) < share) share = common / (hi[b + 1] - lo[b + 1])
-    if (share * 100 < overlap) overlap = share * 100
-    if ((hi[b] / lo[b + 1] - 1) * 100 < guard) guard = (hi[b] / lo[b + 1] - 1) * 100
-  }
-  printf "fmin_mhz = %.1f\nfmax_mhz = %.1f\noverlap_pct = %.1f\n", lo[0], hi[7], overlap
-  printf "overlap_guard_pct = %.1f\nv2i_pole_mhz = %s\npower_near_992_mw = %.2f\n", guard, pole, power
-}' "$table"
+reduce_table "$table" "$poles"
 echo "vco: done, table in $table" >&2
