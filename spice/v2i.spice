@@ -26,7 +26,7 @@ XPG pstarve pstarve vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10 ad=11.6 a
 
 * force vctrl across the resistor and copy the current
 * XNQ adds a square-law current that grows toward the top of the window, where the ring
-* frequency follows its current less and less. It halves the slope deviation at tt.
+* frequency follows its current less and less. It takes the slope deviation at tt from about 30 to 13 %.
 XPO x pstarve vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48  $ up to 350 uA at fast, sized for 0.5 V of drain headroom at the top of the window
 XR x vss vss sky130_fd_pr__res_high_po w=2.82 l=43 $ about 5 kOhm, low so that its current, not its noise, dominates
 XNQ x vctrl vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 60 uA at the window top
@@ -46,7 +46,7 @@ XNR vdd q fr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps
 XRR fr vss vss sky130_fd_pr__res_high_po w=1.41 l=96 $ about 22 kOhm, 8 uA at tt
 XRFF q fg vss sky130_fd_pr__res_high_po w=0.35 l=300 $ about 300 kOhm, with XCF a corner near 50 kHz
 XCF fg vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pF, bottom plate on vss
-XNF2 x fg fs vss sky130_fd_pr__nfet_01v8_lvt w=80 l=4 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48  $ 10x XNR, about 120 uA floor at tt
+XNF2 x fg fs vss sky130_fd_pr__nfet_01v8_lvt w=80 l=4 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48  $ 10x XNR, about 80 uA floor at tt
 XRF2 fs vss vss sky130_fd_pr__res_high_po w=2.82 l=18 $ about 2.2 kOhm, 10x XRR in conductance
 
 * build the NMOS starve line
