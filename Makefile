@@ -12,12 +12,32 @@ HEADERS     := $(wildcard src/measure/*.hpp)
 JITTER_SRC  := $(filter-out src/jitter/main.cpp,$(wildcard src/jitter/*.cpp)) src/measure/waveform.cpp src/measure/edges.cpp
 JITTER_HDR  := $(wildcard src/jitter/*.hpp) $(HEADERS)
 
-.PHONY: all tools test check loop vco phases plots clean
+# Loop model library; MODEL_LOGIC names the Verilated logic and its adapter, or the build without it
+MODEL_SRC    := src/model/params.cpp src/model/blocks.cpp src/model/loop.cpp src/model/analysis.cpp src/model/scenarios.cpp
+MODEL_HDR    := $(wildcard src/model/*.hpp)
+
+# Verilated loop logic, its adapter and bench
+VERILATOR   ?= verilator
+RTL_SRC     := $(wildcard rtl/*.sv)
+LOGIC_OBJ   := build/logic
+LOGIC_LIB   := $(LOGIC_OBJ)/libVleyphase_logic.a
+VERILATED   := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)/include
+LOGIC_FLAGS := $(CXXFLAGS) -Isrc -I$(LOGIC_OBJ) -isystem $(VERILATED) -isystem $(VERILATED)/vltstd
+LOGIC_SRC   := src/logic/verilated_logic.cpp src/logic/vco_table.cpp
+LOGIC_HDR   := src/model/logic.hpp $(wildcard src/logic/*.hpp)
+BENCH_SRC   := $(wildcard tests/logic/*.cpp)
+
+# The model tool runs around the Verilated logic; MODEL_LOGIC=src/model/no_logic.cpp MODEL_FLAGS= builds it without
+MODEL_LOGIC := src/logic/model_logic.cpp $(LOGIC_SRC) $(LOGIC_LIB) $(LOGIC_OBJ)/libverilated.a
+MODEL_FLAGS := -I$(LOGIC_OBJ) -isystem $(VERILATED) -isystem $(VERILATED)/vltstd -pthread
+
+.PHONY: all tools test check signoff-leyphase signoff-phasegen loop vco phases model logic plots clean
 
 # Run the closed loop at the typical corner
 all: loop
 
-tools: $(BIN)/leyphase $(BIN)/test_measure $(BIN)/calibrate $(BIN)/jitter $(BIN)/test_jitter
+tools: $(BIN)/leyphase $(BIN)/test_measure $(BIN)/calibrate $(BIN)/test_calibrate $(BIN)/model $(BIN)/test_model \
+       $(BIN)/logic_calibrate $(BIN)/logic_bench $(BIN)/test_logic $(BIN)/jitter $(BIN)/test_jitter
 
 $(BIN)/jitter: src/jitter/main.cpp $(JITTER_SRC) $(JITTER_HDR)
 	@mkdir -p $(BIN)
@@ -27,9 +47,21 @@ $(BIN)/test_jitter: tests/test_jitter.cpp $(JITTER_SRC) $(JITTER_HDR)
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -Isrc -o $@ tests/test_jitter.cpp $(JITTER_SRC)
 
-$(BIN)/calibrate: src/calibrate.cpp
+$(BIN)/model: src/model/main.cpp $(MODEL_SRC) $(MODEL_LOGIC) $(MODEL_HDR)
 	@mkdir -p $(BIN)
-	$(CXX) $(CXXFLAGS) -o $@ $<
+	$(CXX) $(CXXFLAGS) -Isrc $(MODEL_FLAGS) -o $@ src/model/main.cpp $(MODEL_SRC) $(MODEL_LOGIC)
+
+$(BIN)/test_model: tests/test_model.cpp $(MODEL_SRC) src/model/no_logic.cpp $(MODEL_HDR)
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Isrc -o $@ tests/test_model.cpp $(MODEL_SRC) src/model/no_logic.cpp
+
+$(BIN)/calibrate: src/calibrate.cpp src/calibration.hpp
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Isrc -o $@ $<
+
+$(BIN)/test_calibrate: tests/test_calibrate.cpp src/calibration.hpp
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Isrc -o $@ $<
 
 $(BIN)/leyphase: $(TOOL_SRC) $(HEADERS)
 	@mkdir -p $(BIN)
@@ -39,9 +71,35 @@ $(BIN)/test_measure: $(TEST_SRC) $(HEADERS)
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -Isrc -o $@ $(TEST_SRC)
 
-test: $(BIN)/test_measure $(BIN)/test_jitter
+# Verilate the loop logic into a library
+$(LOGIC_LIB): $(RTL_SRC)
+	@mkdir -p $(LOGIC_OBJ)
+	$(VERILATOR) --cc --build -j 2 -Wall --top-module leyphase_logic -Mdir $(LOGIC_OBJ) $(RTL_SRC)
+
+$(BIN)/logic_calibrate: src/logic/calibrate_logic.cpp $(LOGIC_SRC) $(LOGIC_HDR) $(LOGIC_LIB)
+	@mkdir -p $(BIN)
+	$(CXX) $(LOGIC_FLAGS) -o $@ src/logic/calibrate_logic.cpp $(LOGIC_SRC) $(LOGIC_LIB) $(LOGIC_OBJ)/libverilated.a -pthread
+
+$(BIN)/logic_bench: $(BENCH_SRC) $(wildcard tests/logic/*.hpp) $(LOGIC_SRC) $(LOGIC_HDR) $(MODEL_SRC) $(MODEL_HDR) $(LOGIC_LIB)
+	@mkdir -p $(BIN)
+	$(CXX) $(LOGIC_FLAGS) -Itests -o $@ $(BENCH_SRC) $(LOGIC_SRC) $(MODEL_SRC) $(LOGIC_LIB) $(LOGIC_OBJ)/libverilated.a -pthread
+
+$(BIN)/test_logic: tests/test_logic.cpp $(LOGIC_SRC) $(LOGIC_HDR) $(LOGIC_LIB)
+	@mkdir -p $(BIN)
+	$(CXX) $(LOGIC_FLAGS) -o $@ tests/test_logic.cpp $(LOGIC_SRC) $(LOGIC_LIB) $(LOGIC_OBJ)/libverilated.a -pthread
+
+$(LOGIC_OBJ)/libverilated.a: $(LOGIC_LIB)
+
+test: $(BIN)/test_measure $(BIN)/test_calibrate $(BIN)/test_model $(BIN)/test_logic $(BIN)/logic_calibrate $(BIN)/test_jitter
 	$(BIN)/test_measure tests/cases
+	$(BIN)/test_calibrate tests/cases
+	$(BIN)/test_model tests/cases/model
+	$(BIN)/test_logic tests/cases/logic $(BIN)/logic_calibrate
 	$(BIN)/test_jitter tests/cases/jitter
+	tests/divider_count.sh
+
+model: tools
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1
 
 loop: tools
 	signoff sim $(CONFIG) loop --corner tt
@@ -52,8 +110,16 @@ vco: tools
 phases: tools
 	signoff sim $(CONFIG) phases --corner tt
 
-check: tools test
+logic: tools
+	signoff sim $(CONFIG) logic --corner tt
+
+check: signoff-leyphase signoff-phasegen
+
+signoff-leyphase: tools test
 	signoff run $(CONFIG)
+
+signoff-phasegen: tools test
+	signoff run signoff/phasegen.toml
 
 clean:
 	rm -rf build

@@ -29,7 +29,9 @@ Cupb upb 0 10f
 Cdn dn 0 10f
 Cdnb dnb 0 10f
 
-.tran 5p 140n
+* Bound the step at 12 ps. Ceilings of 2, 6 and 10 ps end a step a few zeptoseconds short of
+* a source corner, and ngspice then stops with timestep too small.
+.tran 5p 140n 0 12p
 
 .control
 set num_threads=1
@@ -80,6 +82,9 @@ echo up_skew_ps = $&up_skew_ps
 echo up_skew_fall_ps = $&up_skew_fall_ps
 echo dn_skew_ps = $&dn_skew_ps
 echo dn_skew_fall_ps = $&dn_skew_fall_ps
+
+* Print the CPU time of the analyses
+rusage time
 .endc
 
 .end

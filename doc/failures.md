@@ -8,8 +8,14 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Loop bench over its CPU budget on the fallback route.** The whole bench took 19.9 to 34.0 CPU minutes a run in the clean-clone CI run (eight cores busy), against 15 minutes. The settling run takes 7.4 to 10.3 minutes, because every edge of the behavioural clock is a breakpoint for the transistor pump and filter, and the ten transistor cycles take 5.7 to 13.1 minutes. Not fixed yet. The next steps are fewer band counts (a binary search as the logic does) and a shorter settling run, since every run locked within 0.47 us.
 - **Calibration counts read low at the bottom of the window.** Band 0 at vlo gave 340 MHz over the first 14 ns against 372 MHz settled, because the ring's first edge after the start-up kick comes only at 11 ns there. The gain sweeps now run 30 ns and measure from 18 ns, while the band search at vhi, where the ring starts at once, keeps 16 ns runs.
 - **Bypass gave a wrong VCO.** With `.options bypass=1` the sweep deck found a wrong operating point at vctrl = 1.0575 V (pstarve 0.84 V against 0.90 V), and the ring ran at 221 MHz instead of 537 MHz, so the calibration table did not rise with vctrl. Bypass is no longer used, and the loop bench fails when a swept band does not rise monotonically.
+- **Behavioural divider ignored its reset.** The settling run's divider was a d_fdiv with 1 ps delays and no reset, so its first feedback edge came on the first VCO edge of the run, and each edge came about 27 ps after its VCO edge against 134 to 226 ps on transistors. It is now a down counter preset to N while rstb is low, so fb is high in reset, falls on the first VCO edge after release and rises on the N-th, as on transistors. Its delay is the deck's fit_div_delay, measured by the divider delay deck at the loop frequency and corner. In a scratch deck at tt with both dividers on one fin and a second reset in mid-count, the model's first edge after each release came 4.9 ps (N = 31, 992 MHz) and 11.6 ps (N = 16, 512 MHz) after the transistor divider's.
+- **VCO bench CPU with its real load.** With the transistor divider (N = 31) and phase generator (100 fF a phase) on clk in place of 40 fF, one sweep point took about 13 CPU seconds, and ten points a band about 17 minutes a corner. Six points a band, runs of 20 cycles measured over 7 and each band started from 1.15 times the band below give 8.4 minutes at tt, 7.8 at slow, 8.4 at ss, -40 C and 11.6 at fast, where the clock reaches 2.2 GHz.
 - **Kick on a missing node.** The start-up `.ic` named the ring's own node (xvco.xring.n1), which does not exist because ngspice names a port net after the parent's net (xvco.n1). ngspice only warned, so the bench now fails on that warning.
+- **Calibration kept a band it had not counted.** The gain search stepped a band after its third count as well, so a target lying between the guards of two bands left band 4 printed with the counts, tap and pump code of band 5. The known-answer tests of the calibration (tests/test_calibrate.cpp) found it. The third count now ends the search, and the band counted last is kept with cal_fail set.
 - **Scratch runs disagreed with signoff by 2 to 4 %.** signoff runs ngspice in HSPICE compatibility mode (`set ngbehavior=hsa`). Scratch runs now take the same .spiceinit.
+- **Model VCO table read before the ring settled.** The first VCO deck of the model bench stepped vctrl down the window in one transient, 15 ns a level. At tt the second half of each level ran 2.5 to 3 % slower than the first half, because the V-to-I converter and the starve lines settle in about 8 to 21 ns. Each point is now a transient of its own from the operating point, measured over its last 6 cycles, which matches the vco bench's band ends (354.6 and 1375.6 MHz against 354.3 and 1375.8 MHz) in 0.9 CPU minutes.
+- **Model bandwidth over 2 MHz at slow once the V-to-I lag is in.** The model bench on the schematic gives 2.04 MHz at slow (N = 29, band 7), against 1.77 MHz without the lag. An ac run of the VCO deck shows the starve lines 11.5 to 21.3 ns behind vctrl at slow (8.2 to 15.2 ns at tt, 5.7 to 10.7 ns at fast), and that lag adds phase near the loop's crossover. With the pump constant K at 50 in place of 52 the same parameter files give 1.21 to 1.94 MHz at all three corners and at most 0.92 dB of peaking. Not changed yet, because K sits in the logic and in the calibration of the loop bench too.
+- **Model lock time over 10 us at slow.** The model's cold starts around the Verilated logic took 9.82 to 10.85 us at slow (worst N = 23) and 10.29 us for the worst N step, against 8.01 to 9.32 us at tt and 7.63 to 8.23 us at fast. The runs used the model bench's parameters at each corner, with the logic of the main line merged into a scratch copy of this version. At slow, N = 23, the calibration ends 6.14 us after reset release, and the divider, released half a reference period after the pump, gives its first fb edge about 15 ns from the reference edge, because its latency is N VCO cycles. The wide gear brings that to -178 ps by the gear drop at 8.95 us, and the slow mode then needs 1.9 us more to stay within 87 ps. Not fixed. The release timing and the length of the calibration are set in the logic.
 
 ## VCO
 
@@ -22,12 +28,20 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Bias current in compatibility mode.** Tuned in plain ngspice to 10 uA, the core gave 9.3 uA under signoff. The degeneration resistor was shortened from 56 to 52 um.
 - **Band plan too uneven for the pump code.** At tt the bands spanned 51 to 64 % of their centre and Kvco reached 759 MHz/V on band 7, so at N = 31 the calibration asked for 12 + icp = 10.5, below the DAC's range, and failed. A sweep of capacitance on n1 showed why: once the loaded stage is the slowest, n1 stops swinging fully and the frequency falls only as about C^-0.25, so binary units can't give even steps. The three band bits are now decoded inside capbank into seven geometric units (130 fF to 3.3 pF), the stage that drives n1 carries three times the current, and the v2i floor was raised from 9 to 30 uA with R from 16 to 20 kOhm. The band tops now step by 1.13 to 1.18 at every corner and the pump code lies in 0 to 15 for every N.
 - **Bank switches too narrow.** Switches sized at 0.6 kOhm um let an on unit's bottom plate swing by 0.34 V, so the units acted at two thirds of their value and band 6 ran above band 7. They are now sized for 45 ps with their unit (7 to 77 um).
-- **Current path noise over the jitter budget.** The jitter estimate at tt, band 6, 992 MHz (schematic) puts the free-running VCO at -74.2 dBc/Hz at 1 MHz and 66 ps rms over 10 kHz to 16 MHz in the loop, against 9 ps for the ring, v2i and bias together. The ring's own devices give only -91.5 dBc/Hz and 8.9 ps. The rest comes from flicker noise on the starve lines, where nstarve carries 162, 71 and 37 nV/rtHz at 0.1, 1 and 10 MHz and moves the ring by 2.23 GHz/V. At 1 MHz the nstarve diode of v2i gives 31 % of it, the bias core diode 24 % and the floor mirror 15 %, all small devices, and the lines are held only by 0.5 pF. Not fixed in this version. The fix is large-area starve and floor mirrors and a filtered floor current.
+- **Current-path noise 17 dB over its budget.** A .noise run of bias and v2i with the ring's starve devices held at their mean drain voltages (tt, band 6, vctrl = 0.828 V, 992 MHz) gave 27 pA/rtHz at 1 MHz in a stage-1 NMOS starve device. Through the measured df/dI of 1.03e13 Hz/A that is -74 dBc/Hz at 1 MHz (schematic), against about -91 dBc/Hz for ring, v2i and bias together. The nstarve diode (W = 3, L = 0.5, mirrored 4x and 12x) gave 30 % of it, and the 30 uA floor with the bias core behind it 58 %. The resistor is now 5 kOhm, so the forcing device and its copy carry four times the signal current for the same noise. The ring PMOS hang on the forcing device's own gate line, the NMOS diode is W = 96, L = 12 and feeds the ring 1:1, and the floor is sunk at the resistor head from a gate filtered near 50 kHz. The same run at the new lock point (tt, band 3, vctrl = 1.11 V) gives -98.5 dBc/Hz at 1 MHz from v2i, bias and the starve lines. The probe's own noise adds 82 % of the total on top, -91.0 dBc/Hz in all, and is left to the ring's own budget.
+- **Current path over the jitter limit in the loop.** The jitter estimate (benches/jitter.sh, tt, schematic, 992 MHz) gave 66.1 ps rms over 10 kHz to 16 MHz from v2i and bias with the first current path (band 6), and 66.7 ps in all against the 15 ps limit, while the ring's own devices gave 8.9 ps. nstarve alone carried 162, 71 and 37 nV/rtHz at 0.1, 1 and 10 MHz. With the rebuilt current path above (band 3) the same bench gives 3.0 ps from v2i and bias and 7.9 ps in all.
+- **Bank bottom plates missing.** The MIM model has no bottom-plate parasitic, and the bank carried 1 fF a plate. The met3 plates hold about 72 fF to substrate (12.4 aF/um2 and 41 aF/um), and about 65 fF of it stays on n1 in band 7 with every switch open, which took band 7 at ss below the 1032 MHz that the search needs at N = 31. Each plate now carries its estimate as a capacitor, and the stronger ring of the new current path sets the band tops (1238 MHz at ss, 125 C, and 1372 MHz at ss, -40 C, 1.71 V).
+- **Ring slower cold at ss and low supply.** With regular PMOS in all three stages, band 7 at ss, 1.71 V and 0.46 vdd ran at 870 MHz cold and 1044 MHz hot. lvt PMOS (L = 0.35 um) in all stages reversed the drift to -10 %, and in stage 1 alone it leaves +4 % at mid-window and -1.4 % at the top, with the top band faster at both ends.
+- **Amplifier headroom at the window top.** Long loads (L = 8 um) on the v2i pairs left the NMOS pair in triode at ss, 125 C and vctrl = 0.70 vdd, so the resistor head stopped 37 mV short and the pole from vctrl to the starve lines fell to 12 MHz. W = 8, L = 4 um loads keep the head within 1 mV and the pole at 33 MHz or more at every corner.
+- **Slope deviation of the lightly starved ring.** With the new current path the frequency followed the control current ever less toward the top of each band, and the local slope deviated by up to 33 % from the two-point slope. A square-law NMOS (W = 4, L = 3 um) from the resistor head, gated by vctrl, adds current toward the top and leaves 12.6 to 14.0 % at tt, 15.6 to 19.1 % at slow 12.0 to 15.2 % at fast and 4.3 to 7.3 % at ss, -40 C. This is still above the 8 % that the loop-gain budget allows, and not fixed.
+- **Drift and band spread from the floor current.** The first floor of the new current path was a copy of the beta-multiplier current and rose by about 55 % from -40 to 125 C. Read at the same band and vctrl, the VCO at ss, 1.71 V ran 27 % faster hot at the bottom of the window and 6 % slower at the top, so each band narrowed when hot. N / (count_hi - count_lo) then ran from 0.147 (fast, N = 16) to 0.392 (slow, N = 31), a ratio of 2.7 against the 2.25 that 12 + icp = 12 to 27 can hold. The floor is now a tenth of vdd forced across a res_high_po by a small amplifier and copied 10:1, so it tracks the window and the resistor as the signal current does. The bias current only feeds that amplifier's tail. The two largest bank units were enlarged to keep band 0 below 512 MHz at the fast corner with the larger floor there.
+- **Drift of the ring itself.** With the floor fixed, the VCO read at the same band and vctrl runs slower hot at every corner, by up to 16 % at tt and 18 % at ff, 1.89 V, band 7, vctrl = 0.70 vdd (schematic, bands 0, 3 and 7 at 0.25, 0.475 and 0.70 vdd, -40 against 125 C, every process at 1.71, 1.8 and 1.89 V). The band search must therefore keep a reserve of d = 0.22 (0.17 at ss, 0.20 at tt). Band 7 still reaches (1.04 + d) x 992 = 1250 MHz at ss, -40 C (1372 MHz), but only 1238 MHz at ss, 125 C, and the least ratio of a band top to the next band bottom (35.0 % at ss, -40 C, 37.8 % at slow, 44.1 % at tt, 56.9 % at fast) is short of the (1.04 + d)(1.02 + d) - 1 = 56 % that the rule asks. With regular PMOS in stage 1 the ss corner drifted the other way by up to 31 %, so no single choice of that stage cancels it at every process. Not fixed.
 
 ## Phases and clock buffer
 
 - **Spacing at slow.** The first phasegen cut gave 14.6 ps at slow, 992 MHz, 20 mismatch samples. The rising-edge path (flop evaluate pair 8 um, output PMOS 12 um, first buffer inverter 3/6 um) was widened, which gave 3.8 ps.
-- **Too few measured cycles.** The phases measurement uses the second half of the written data and failed with 2 cycles there. The deck now writes 84 VCO periods.
+- **Too few measured cycles.** The phases measurement used the second half of the written data and failed with 2 cycles there. The deck then wrote 84 VCO periods.
+- **Phases bench CPU.** Writing 84 periods after a lead of 8, of which the post read only the second half, took 21.5 to 40.4 CPU seconds a run (tt and slow, 992 and 512 MHz), and CI runs the bench 121 times. The counter settles in its first cycle after release, since the per-cycle spacing of those records stays within 0.1 ps of the later cycles from the first one. The deck now releases reset after 4 periods and writes 42 from 2 periods later, and the post measures the whole record. A run takes 10.7 to 20.0 CPU seconds, and spacing and duty moved by at most 0.03 ps and 0.001 % at nominal and on three mismatch samples at slow, 992 MHz.
 - **clkbuf rise time.** 66 ps at slow against 60 ps, from a 10 um output PMOS on about 45 fF. A 3/1.5, 8/4, 16/8 um taper gives 51 ps at slow.
 - **Operating point failed on one fast sample.** The bench sine started at vdd/2, which put every clkbuf and phasegen stage at mid-rail, a high-gain point closed through the counter. The sine now starts at its low peak.
 - **Mismatch runs flooded the machine.** `signoff sim` on the phases bench starts 20 samples on every core. Pass `-j 2` and `--samples 0` while designing.
@@ -35,10 +49,11 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 ## Divider and PFD
 
 - **Divider missed at 1.4 GHz, slow.** The modulus loop took about 750 ps against a 714 ps period. modout is now driven straight from the M flop's node, two inverters were dropped and the second and third TSPC stages widened.
-- **Divider miscounts at the fast corner at 1.4 GHz.** The clean-clone CI run gave the first feedback edge after 14 and 24 input cycles instead of 16 and 31, so 2 extra and 7 missing edges, while 2 GHz at the same corner and 1.4 GHz at tt and slow were exact. The block runs had covered the fast corner only at 2 GHz. A scratch copy of the failing run miscounted the same way with ngspice's default tolerances and without bypass, and counted right only with bypass and default tolerances, an option that gave a wrong VCO operating point elsewhere. The cell itself is therefore suspected of a race at ff and -40 C. Not fixed yet, and listed in signoff/pending. The divider bench still carries bypass and loose truncation tolerances, which must go when the cell is mended.
-- **Divider bench CPU.** 2 CPU minutes for N = 31. A shorter lead-in, a run ending 20.5 N cycles after release, a step limit of a tenth of a period and looser charge and truncation tolerances (fb delay moves 3 ps) brought it to about one minute.
+- **Divider miscounts at the fast corner at 1.4 GHz.** The clean-clone CI run gave the first feedback edge after 14 and 24 input cycles instead of 16 and 31 (2 extra and 7 missing edges), while 2 GHz at the same corner and 1.4 GHz at tt and slow were exact. The fault was in the bench, not in the cell. The bench carried `.option bypass=1 trtol=14 chgtol=1e-13` and left the step ceiling at its default of a tenth of the input period (71 ps at 1.4 GHz), which lets the simulator step across a TSPC evaluate of 40 to 50 ps at ff. Scratch runs of that bench at fast, N = 31, gave a divide error of -7 as it stood, and exactly 0 both without the option line and with the options kept but the step bounded at a fortieth of the period. The bench now keeps the default tolerances and runs the transient twice, with the step bounded at a fortieth and at an eightieth of the input period. divide_error is the worse of the two counts, and rows divider_step_agreement and divider_step_agreement_top require both counts to be equal. Every count is exact at tt, slow and fast for N = 16 and 31 at 1.4 GHz, and at fast at 2 GHz (signoff sim of the divider bench on the schematic). The first feedback edge comes on the N-th input edge at every corner, 134 to 226 ps after it.
+- **Divider bench CPU.** The bench took 2 CPU minutes for N = 31 at a step ceiling of a tenth of the period. Bypass and loose charge and truncation tolerances halved that and caused the miscount above, so they are not used in a bench that counts edges. The two bounded runs now take 69 to 73 CPU seconds for N = 16 and 121 to 145 CPU seconds for N = 31 at 1.4 GHz (tt and fast, signoff sim, one core). The KLU solver saves about a fifth against the sparse solver with the same counts and delays. The run ends 20.5 N plus 3 input cycles after release, which is the least that holds the 20 N counted cycles offset by half a division.
 - **PFD reset pulse too long.** 790 ps at tt and 1058 ps at slow, because the reset NAND read the buffered outputs through delay inverters. The NAND now reads the flop outputs, and its 0.18 um length sets the pulse to 194 to 319 ps over the corners.
 - **PFD complement skew.** Up to 20 ps at slow from unequal pass-gate and inverter paths. Resizing left at most 7 ps.
+- **PFD bench stopped at some step ceilings.** With a step ceiling of 2, 6 or 10 ps the transient stopped with timestep too small at a reference edge, at the same time at tt, slow and fast. A run of equal steps ended 2.9e-21 s short of the corner of the input pulse, and the step that followed, of that length, did not converge. The bench now bounds the step at 12 ps, which runs at tt, slow and fast. The reset pulse at 12 ps is within 0.7 ps of a 4 ps ceiling at tt, slow and fast (schematic, pfd bench).
 
 ## Pump, iref, filter and preset
 
@@ -52,3 +67,10 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Two-level preset missed settling at slow.** Three switches in series with the 2 kOhm string left 2.3 mV at tap 31 after 0.3 us. A 1.43 kOhm string and wider switches give 0.71 mV.
 - **vint jumped when hold fell.** The string switch opened before the slower bus switch, so the string pulled vint by up to 19 mV. The string switches now run from a delayed copy of hold, which leaves at most 3.9 mV.
 - **Pump bench CPU.** The preset decoder tripled the run time, so the pump bench takes vir from a divider built like the vir string.
+- **Pump charge followed the time step.** Without a ceiling of its own the pump transient was bounded only by its 20 ps print step. The net charge of a reset event is the difference of two packets of about 5 fC, and it moved by up to 0.28 fC between ceilings of 20 and 10 ps (tt gave -0.86 fC at 20 ps and -1.05 fC at 2 ps). The bench now bounds the step at 5 ps, which is within 0.03 fC of a 2 ps ceiling at tt, slow and fast (schematic, pump bench). The event was moved from 20 to 5 ns and the run ends 15 ns after it, which changed the charge by less than 0.001 fC and halves the time points at 5 ps.
+
+## Logic
+
+- **Relock over 10 us below N = 24.** With the 32-cycle band count that the second review asks for below N = 24, the first cut of the sequencer enabled the pump 6.9 us after a write of N = 20 over N = 27, and the phase error came within one degree 10.9 us after the write (logic bench, on the bench's own phase-domain loop before the model was merged). Each 32-cycle search probe now counts both pcnt edges as well, and that count at vhi is kept as the gain count of the chosen band, so only the vlo count follows the search. Every band but 7 has been probed by the end of the search, which saves 1.1 us. The same write now settles in 8.48 us on the model with the parameters of the model bench at tt.
+- **Write of N lost at start-up.** The model writes N at the release of reset and ctrl one reference cycle later. The register file leaves reset only on the third rising edge after release, behind its synchronizer, and the first adapter held a single write, so the ctrl write replaced N before it was taken. The adapter now queues writes and presents one on each rising edge from the third on.
+- **First feedback edge half a period from the reference.** The pfd and the divider are released together on the falling reference edge, and the divider gives its first edge N input cycles after release (16 and 31 in the model bench at tt), so the first phase error is about 15 ns (close to 180 degrees) at every N. On the model the wide gear pulls it under 1 ns within six reference cycles, and every cold start still settles within 9.26 us, so nothing was changed. A shortened first divider cycle would remove it.

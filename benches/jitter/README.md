@@ -49,18 +49,18 @@ The divider and the pfd are left out of the reference path. A white edge jitter 
 
 ## Results
 
-The present VCO gives the figures below at the typical corner, on the schematic. They come from the jitter bench run with the model's lock-point format (tests/cases/jitter/loop_point.txt, band 6, vctrl = 0.8287 V, Icp = 13.7 uA, Kvco = 446 MHz/V), which took 94 CPU seconds of ngspice. The run that searched its own lock point gave the same figures within 0.2 ps and took 135 CPU seconds.
+The figures below are estimates at the typical corner, on the schematic, with the pump code at 5 (Icp = 13.7 uA measured) and the filter at 33 kOhm, 50 pF and 1 pF. The present VCO, with its low-noise current path, comes from a run of the jitter bench that found its own lock point (band 3, vctrl = 1.110 V, Kvco = 495 MHz/V) and took 174 CPU seconds of ngspice. The first current path comes from the same bench on the version before it, given band 6 and vctrl = 0.8287 V in the model's format (tests/cases/jitter/loop_point.txt, Kvco = 446 MHz/V), which took 94 CPU seconds.
 
-| source | jitter (ps rms) | budget (ps) |
-|---|---|---|
-| ring, capbank and clkbuf | 8.9 | 9 with v2i and bias |
-| v2i and bias | 66.1 | |
-| filter resistor | 2.1 | 6 with pump and iref |
-| pump and iref | 1.1 | |
-| reference floor | 0.3 | 4 with divider and pfd |
-| phase generator (budget) | 2.0 | 2 |
-| total | 66.7 | limit 15 |
+| source | present VCO (ps rms) | first current path (ps rms) | budget (ps) |
+|---|---|---|---|
+| ring, capbank and clkbuf | 6.6 | 8.9 | 9 with v2i and bias |
+| v2i and bias | 3.0 | 66.1 | |
+| filter resistor | 2.2 | 2.1 | 6 with pump and iref |
+| pump and iref | 1.1 | 1.1 | |
+| reference floor | 0.3 | 0.3 | 4 with divider and pfd |
+| phase generator (budget) | 2.0 | 2.0 | 2 |
+| total | 7.9 | 66.7 | limit 15, stretch 12 |
 
-The free-running VCO is at -74.2 dBc/Hz at 1 MHz, of which the ring alone gives -91.5 dBc/Hz (-94.2 dBc/Hz from flicker). The current path misses its budget by a factor of seven (see doc/failures.md). With the loop values Icp = 14.5 uA and Kvco = 459 MHz/V instead, the current path gives 62.3 ps and the total 63.0 ps.
+The free-running VCO is at -92.4 dBc/Hz at 1 MHz (-93.2 from the ring, -100.5 from v2i and bias). Before the current path was rebuilt it was at -74.2 dBc/Hz, and with the loop values Icp = 14.5 uA and Kvco = 459 MHz/V that path alone gave 62.3 ps.
 
 ![Phase noise by source](../../doc/plots/phase_noise.png)
