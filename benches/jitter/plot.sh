@@ -3,7 +3,7 @@
 set -euo pipefail
 
 table=${1:?usage: benches/jitter/plot.sh PHASE_NOISE_TABLE [TITLE]}
-title=${2:-"Phase noise at a phase output, 992 MHz VCO, N = 31, tt: estimate from ISF and .noise, schematic"}
+title=${2:-"Phase noise at a phase output, 992 MHz, N = 31, tt (estimate, schematic)"}
 out=doc/plots/phase_noise.png
 command -v gnuplot >/dev/null || { echo "plot: gnuplot is not installed" >&2; exit 1; }
 [ -s "$table" ] || { echo "plot: $table is missing" >&2; exit 1; }
