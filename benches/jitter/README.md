@@ -61,6 +61,8 @@ The figures below are estimates at the typical corner, on the schematic, with th
 | phase generator (budget) | 2.0 | 2.0 | 2 |
 | total | 7.9 | 66.7 | limit 15, stretch 12 |
 
+The model bench at tt calls the estimate with its calibrated loop (band 3, pump code 3, Icp = 12.1 uA, Kvco = 498 MHz/V, reset pulse 243 ps, bandwidth 1.41 MHz). On the present VCO that run gave 8.3 ps in all (ring 7.0, v2i and bias 3.2, filter 2.3, pump 1.1, reference 0.3 ps) in 113 CPU seconds of ngspice.
+
 The free-running VCO is at -92.4 dBc/Hz at 1 MHz (-93.2 from the ring, -100.5 from v2i and bias). Before the current path was rebuilt it was at -74.2 dBc/Hz, and with the loop values Icp = 14.5 uA and Kvco = 459 MHz/V that path alone gave 62.3 ps.
 
 ![Phase noise by source](../../doc/plots/phase_noise.png)
