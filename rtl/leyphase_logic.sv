@@ -28,6 +28,7 @@ module leyphase_logic #(
     output logic [3:0]  icp,
     output logic        pump_en,
     output logic        div_rstb,
+    output logic        pfd_rstb,
     output logic        phase_rstb,
     output logic [3:0]  p,
 
@@ -85,13 +86,22 @@ module leyphase_logic #(
         .count_low(count_low), .count_high(count_high)
     );
 
-    // Release the pfd and the divider on the falling edge, half a period from both reference
-    // edges, so that the release never races a reference edge through the pfd
-    always_ff @(negedge ref_clk or negedge ref_rstb) begin
+    // Release the divider on a rising reference edge, so that its first fb edge lands near the
+    // next one. Release the pfd half a period later, away from both reference edges, because a
+    // release on the rising edge races the reference through the pfd. The pfd is held again half
+    // a period before the divider.
+    always_ff @(posedge ref_clk or negedge ref_rstb) begin
         if (!ref_rstb)
             div_rstb <= 1'b0;
         else
             div_rstb <= pump_en;
+    end
+
+    always_ff @(negedge ref_clk or negedge ref_rstb) begin
+        if (!ref_rstb)
+            pfd_rstb <= 1'b0;
+        else
+            pfd_rstb <= div_rstb && pump_en;
     end
 
 endmodule

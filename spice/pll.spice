@@ -1,5 +1,5 @@
 * Leyphase PLL
-.subckt pll ref div_rstb phase_rstb bias_en pump_en hold tap4 tap3 tap2 tap1 tap0 gear
+.subckt pll ref div_rstb pfd_rstb phase_rstb bias_en pump_en hold tap4 tap3 tap2 tap1 tap0 gear
 + icp3 icp2 icp1 icp0 band2 band1 band0 p3 p2 p1 p0
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 pcnt fb clk vctrl vint vdd vss
 
@@ -8,7 +8,7 @@ xbias bias_en ib_v2i ib_amp ib_ring vdd vss bias
 xiref vir ib_amp pbias_cp nbias_cp vdd vss iref
 
 * phase detector, pump and filter
-xpfd ref fb div_rstb up upb dn dnb vdd vss pfd
+xpfd ref fb pfd_rstb up upb dn dnb vdd vss pfd
 xpump up upb dn dnb icp3 icp2 icp1 icp0 gear pump_en pbias_cp nbias_cp vctrl vdd vss pump
 xfilter gear vctrl vint vdd vss loopfilter
 xpreset hold tap4 tap3 tap2 tap1 tap0 vctrl vint vir vdd vss preset

@@ -102,7 +102,7 @@ public:
         controls_.tap = 31;
         controls_.phase_rstb = cycle_ >= 10;
         counting_ = cycle_ >= 20 && cycle_ < 36;
-        controls_.pump_en = controls_.div_rstb = cycle_ >= 40;
+        controls_.pump_en = controls_.div_rstb = controls_.pfd_rstb = cycle_ >= 40;
         controls_.icp = 5;
         controls_.band = 3;
     }
@@ -262,7 +262,7 @@ int main(int argc, char** argv) {
         p.v2i_delay.assign(p.v2i_vctrl.size(), 0.0);
         linear_vco(p, 0.0, 1e9);
         Controls controls;
-        controls.bias_en = controls.div_rstb = true;
+        controls.bias_en = controls.div_rstb = controls.pfd_rstb = true;
         controls.p = 0;
         Loop loop(p, controls);
         loop.set_filter(1.0, 0.49);
@@ -288,7 +288,7 @@ int main(int argc, char** argv) {
         p.v2i_delay.assign(p.v2i_vctrl.size(), 8e-9);
         linear_vco(p, 0.0, 1e9);
         Controls controls;
-        controls.bias_en = controls.div_rstb = true;
+        controls.bias_en = controls.div_rstb = controls.pfd_rstb = true;
         Loop loop(p, controls);
         loop.set_filter(1.0, 0.49);
         loop.set_divider_phase(40.0);
@@ -315,7 +315,7 @@ int main(int argc, char** argv) {
         Params p = read_params(cases + "/nominal.txt");
         linear_vco(p, 200e6, 600e6);
         Controls controls;
-        controls.bias_en = controls.div_rstb = true;
+        controls.bias_en = controls.div_rstb = controls.pfd_rstb = true;
         controls.p = 9;
         Loop loop(p, controls);
         loop.set_filter(1.0, 1.0);
@@ -335,7 +335,7 @@ int main(int argc, char** argv) {
         p.pump.event_charge.assign(p.pump.event_codes.size(), -1e-6 * p.pump.event_width + injection);
         linear_vco(p, 1e9, 1e3);
         Controls controls;
-        controls.bias_en = controls.div_rstb = controls.pump_en = true;
+        controls.bias_en = controls.div_rstb = controls.pfd_rstb = controls.pump_en = true;
         Loop loop(p, controls);
         loop.set_filter(0.8, 0.8);
         loop.set_reference_start(10e-9);
@@ -362,6 +362,23 @@ int main(int argc, char** argv) {
         const bool ok = pfd_event(9e-9, 1e-15, want, got);
         return ok && near(want, 10e-6 * 0.25e-9 - 11e-6 * 1.25e-9 + 1e-15, 1e-18, "hand value") &&
                near(got, want, 1e-19, "net charge");
+    });
+
+    run_test("held pfd moves no charge while the divider runs", [] {
+        Params p = simple();
+        linear_vco(p, 1e9, 1e3);
+        Controls controls;
+        controls.bias_en = controls.div_rstb = controls.pump_en = true;
+        Loop loop(p, controls);
+        loop.set_filter(0.8, 0.8);
+        loop.set_reference_start(10e-9);
+        loop.set_divider_phase(9.0);
+        loop.run_until(14e-9);
+        if (loop.feedback_edges().empty() || loop.reference_edges().empty()) {
+            std::cout << "  no ref or fb edge\n";
+            return false;
+        }
+        return near(loop.filter().vctrl, 0.8, 1e-12, "vctrl") && near(loop.filter().vint, 0.8, 1e-12, "vint");
     });
 
     run_test("step starts at its phase offset and corrects with the right sign", [] {

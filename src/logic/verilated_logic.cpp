@@ -81,6 +81,7 @@ public:
         pins.icp = top_->icp;
         pins.pump_en = top_->pump_en;
         pins.div_rstb = top_->div_rstb;
+        pins.pfd_rstb = top_->pfd_rstb;
         pins.phase_rstb = top_->phase_rstb;
         pins.p = top_->p;
         return pins;

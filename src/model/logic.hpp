@@ -13,6 +13,7 @@ struct Controls {
     int icp = 0;
     bool pump_en = false;
     bool div_rstb = false;
+    bool pfd_rstb = false;
     bool phase_rstb = false;
     int p = 0;
 };

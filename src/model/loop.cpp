@@ -229,7 +229,7 @@ void Loop::handle(Event event) {
         reference_level_ = event == Event::ref_rise;
         if (reference_level_) {
             reference_edges_.push_back(time_);
-            if (controls_.div_rstb) {
+            if (controls_.pfd_rstb) {
                 up_ = true;
                 if (down_ && reset_time_ < 0.0)
                     reset_time_ = time_ + params_.pfd_reset;
@@ -242,7 +242,7 @@ void Loop::handle(Event event) {
         fb_level_ = event == Event::fb_rise;
         if (fb_level_) {
             feedback_edges_.push_back(time_);
-            if (controls_.div_rstb) {
+            if (controls_.pfd_rstb) {
                 down_ = true;
                 if (up_ && reset_time_ < 0.0)
                     reset_time_ = time_ + params_.pfd_reset;
@@ -313,12 +313,16 @@ void Loop::apply_controls() {
         bias_ready_time_ = -1.0;
     }
 
-    // Divider reset clears the PFD too, and pulls fb low at once
+    // The pfd reset clears both flops
+    if (!next.pfd_rstb && last.pfd_rstb) {
+        up_ = down_ = false;
+        reset_time_ = -1.0;
+    }
+
+    // Divider reset pulls fb low at once
     if (!next.div_rstb && last.div_rstb) {
         divider_running_ = false;
         fb_fall_target_ = -1.0;
-        up_ = down_ = false;
-        reset_time_ = -1.0;
         pending_.erase(std::remove_if(pending_.begin(), pending_.end(),
                                       [](const Pending& p) { return p.event == Event::fb_rise || p.event == Event::fb_fall; }),
                        pending_.end());

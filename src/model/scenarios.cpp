@@ -54,7 +54,7 @@ std::vector<std::pair<double, double>> step_response(const Params& params, const
     controls.icp = setup.code;
     controls.gear = setup.gear;
     controls.p = setup.n - 16;
-    controls.bias_en = controls.pump_en = controls.div_rstb = controls.phase_rstb = true;
+    controls.bias_en = controls.pump_en = controls.div_rstb = controls.pfd_rstb = controls.phase_rstb = true;
 
     // Scale the VCO onto the lead-in frequency at the starting vctrl
     const Vco vco(params);

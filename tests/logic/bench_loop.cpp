@@ -68,14 +68,14 @@ void BenchLoop::advance(double dt, double hertz)
 
 void BenchLoop::pfd_up()
 {
-    if (!controls_.div_rstb) return;
+    if (!controls_.pfd_rstb) return;
     up_ = true;
     if (down_) up_ = down_ = false;
 }
 
 void BenchLoop::pfd_down()
 {
-    if (!controls_.div_rstb) return;
+    if (!controls_.pfd_rstb) return;
     down_ = true;
     if (up_) up_ = down_ = false;
 }
@@ -89,7 +89,10 @@ void BenchLoop::apply_controls()
         if (controls_.bias_en && !last.bias_en) bias_ready_at_ = time_ + settings_.bias_start;
         if (!controls_.bias_en) bias_ready_at_ = -1.0;
 
-        // The divider starts a whole count after its release, and its reset clears the pfd
+        // The pfd reset clears both flops
+        if (!controls_.pfd_rstb && last.pfd_rstb) up_ = down_ = false;
+
+        // The divider starts a whole count after its release
         if (controls_.div_rstb && !last.div_rstb) {
             divider_running_ = true;
             fb_rise_target_ = std::floor(cycles_) + 16 + controls_.p;
@@ -99,7 +102,6 @@ void BenchLoop::apply_controls()
         if (!controls_.div_rstb && last.div_rstb) {
             divider_running_ = false;
             fb_pending_.clear();
-            up_ = down_ = false;
             if (fb_level_) {
                 fb_level_ = false;
                 logic_.set_fb(false);

@@ -227,7 +227,7 @@ double cold_start(const model::Params& params, const logic::VcoTable& table, int
     if (run.lock_flag_at < 0.0) fail(name, "locked never asserted");
     if (run.lock_drops > 0 || status.lost) fail(name, "locked dropped after it asserted");
     if (pins.p != n - 16) fail(name, format("p = %.0f, expected %.0f", pins.p, n - 16));
-    if (pins.gear || pins.hold || !pins.pump_en || !pins.div_rstb) fail(name, "pins are not in the tracking state");
+    if (pins.gear || pins.hold || !pins.pump_en || !pins.div_rstb || !pins.pfd_rstb) fail(name, "pins are not in the tracking state");
     const double settled = run.settled_after(release_time, end);
     if (settled < 0.0) fail(name, "the phase error did not settle within one degree");
     std::printf("  pump enabled at %.2f us, locked flag at %.2f us, phase within one degree %.2f us after reset\n",
@@ -402,9 +402,9 @@ void disable(const model::Params& params)
     run.loop->run_until(16 * us);
     const model::Controls off = run.loop->controls();
     const model::Status idle = run.chip->status();
-    std::printf("  off: bias_en %d, hold %d, pump_en %d, div_rstb %d, phase_rstb %d, locked %d, busy %d\n", off.bias_en,
-                off.hold, off.pump_en, off.div_rstb, off.phase_rstb, idle.locked, idle.busy);
-    if (off.bias_en || off.hold || off.pump_en || off.div_rstb || off.phase_rstb || off.gear)
+    std::printf("  off: bias_en %d, hold %d, pump_en %d, div_rstb %d, pfd_rstb %d, phase_rstb %d, locked %d, busy %d\n",
+                off.bias_en, off.hold, off.pump_en, off.div_rstb, off.pfd_rstb, off.phase_rstb, idle.locked, idle.busy);
+    if (off.bias_en || off.hold || off.pump_en || off.div_rstb || off.pfd_rstb || off.phase_rstb || off.gear)
         fail(name, "the pins are not all off with enable clear");
     if (idle.locked || idle.busy) fail(name, "locked or busy is set with enable clear");
     run.write_at(16 * us + 5 * ns, model::ctrl, 7);

@@ -10,24 +10,25 @@ module reset_test;
     logic [2:0]  address = 3'd0;
     logic [15:0] wdata = 16'd0;
     logic [15:0] rdata;
-    logic        bias_en, hold, gear, pump_en, div_rstb, phase_rstb;
+    logic        bias_en, hold, gear, pump_en, div_rstb, pfd_rstb, phase_rstb;
     logic [4:0]  tap;
     logic [2:0]  band;
     logic [3:0]  icp, p;
     logic        locked, lost, cal_fail, busy, refused;
 
-    logic [26:0] pins;
+    logic [27:0] pins;
     int          unknown;
     int          total;
 
     leyphase_logic dut (
         .ref_clk(ref_clk), .rstb(rstb), .fb(fb), .pcnt(pcnt), .write(write), .address(address),
         .wdata(wdata), .rdata(rdata), .bias_en(bias_en), .hold(hold), .tap(tap), .gear(gear),
-        .band(band), .icp(icp), .pump_en(pump_en), .div_rstb(div_rstb), .phase_rstb(phase_rstb), .p(p),
+        .band(band), .icp(icp), .pump_en(pump_en), .div_rstb(div_rstb), .pfd_rstb(pfd_rstb),
+        .phase_rstb(phase_rstb), .p(p),
         .locked(locked), .lost(lost), .cal_fail(cal_fail), .busy(busy), .refused(refused)
     );
 
-    assign pins = {bias_en, hold, tap, gear, band, icp, pump_en, div_rstb, phase_rstb, p,
+    assign pins = {bias_en, hold, tap, gear, band, icp, pump_en, div_rstb, pfd_rstb, phase_rstb, p,
                    locked, lost, cal_fail, busy, refused};
 
     // Reference at 32 MHz, pcnt at 100 MHz once the phases run
@@ -37,7 +38,7 @@ module reset_test;
     // Count unknown bits of the pins and of every register
     task automatic count_unknown(input string when, output int found);
         found = 0;
-        for (int i = 0; i < 27; i++)
+        for (int i = 0; i < 28; i++)
             if (pins[i] === 1'bx || pins[i] === 1'bz)
                 found++;
         for (int a = 0; a < 8; a++) begin

@@ -4,7 +4,7 @@ The loop logic is synthesisable SystemVerilog in rtl/, one module a file, with l
 
 | module | contents |
 |---|---|
-| leyphase_logic | top level, and the falling-edge flop that drives div_rstb |
+| leyphase_logic | top level, and the release flops of the divider (rising edge) and the pfd (falling edge) |
 | registers | register file, with the refusal of N outside 16 to 31 |
 | sequencer | start-up, band search, gain counts, band step, pump code and tap, gear dwell |
 | pcnt_count | rising and falling pcnt counters and their synchronizers |
@@ -22,7 +22,8 @@ The loop logic is synthesisable SystemVerilog in rtl/, one module a file, with l
 | rdata[15:0] | out | register at address, combinational |
 | bias_en, hold, tap[4:0] | out | bias enable, preset hold and preset tap (31 is vhi) |
 | gear, band[2:0], icp[3:0], pump_en | out | wide gear, capbank band, pump code and pump enable |
-| div_rstb | out | divider and pfd release, from a falling-edge flop |
+| div_rstb | out | divider release, from a rising-edge flop one cycle after pump_en |
+| pfd_rstb | out | pfd release, from a falling-edge flop half a cycle after div_rstb, and cleared half a cycle before it |
 | phase_rstb, p[3:0] | out | phase generator release, and N - 16 for the divider |
 | locked, lost, cal_fail, busy, refused | out | the status bits |
 
@@ -55,10 +56,12 @@ The logic starts by itself when reset is released, because enable is set at rese
 | gain at vlo | 11 + 32 | both pcnt edges |
 | check, code and tap | 9 | at most one band step, each step repeating both gain counts |
 | preset | 11 | hold at the computed tap |
-| acquisition | | pump enabled in the wide gear, and the divider and pfd released half a period later |
+| acquisition | | pump enabled in the wide gear, the divider released on the next rising edge, the pfd half a cycle after that |
 | gear drop | 90 after the pump enable | fixed dwell |
 
 The target is 8N on the gain counts. The target passes the guard when it lies within (2 % + d) of both counts. Otherwise the band is stepped once towards the target, and if the new band fails the guard too, the band with the larger margin (in counts, from the target to the nearer end) is kept. cal_fail is set when a step would leave band 0 or band 7, when no edge is counted or count_high does not exceed count_low, when the kept band does not contain the target, or when 12 + icp = round(K N / (count_high - count_low)) falls outside 12 to 27. The tap is round(31 (8N - count_low) / (count_high - count_low)), held to 0 to 31. After a failed calibration the nearest band is kept, the code and tap are clamped, and the loop is started anyway.
+
+The divider is released on a rising reference edge, so its first fb edge comes N VCO cycles later, within one VCO period and the divider delay of the next rising edge. The pfd is released on the falling edge between them. It therefore never sees the reference edge of the divider release, and its first pair of edges is that next reference edge and the first fb edge. A release of the pfd on a rising edge would race the reference through the pfd, and a release of the divider on a falling edge would start acquisition half a period (180 degrees) off, which cost 1.6 us of lock time at N = 23 in the model at the slow corner (schematic parameters). On a restart the pfd is held half a cycle before the divider.
 
 The lock detector counts fb over windows of 32 reference cycles, sampled on the falling reference edge, half a period from a locked fb edge. It drops the first window after the pump is enabled, asserts locked after four windows of exactly 32, and clears it on any other count.
 

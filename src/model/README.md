@@ -10,7 +10,7 @@ The pump adds its UP current while UP is high and removes its DN current while D
 
 The VCO frequency is a monotone cubic through the measured points of each band (six points over vctrl = 0.25 to 0.70 vdd), extended by its end slopes. The ring sees vctrl through one pole whose time constant is taken from an ac run of the V-to-I converter and interpolated over vctrl. The phase is integrated by three-point Gauss-Legendre quadrature over steps of at most 0.5 ns, and the crossings that the divider and the phase generator wait for are solved by Newton steps inside a step.
 
-The divider gives fb every N = 16 + p VCO cycles plus its measured delay. It is held in reset while div_rstb is low, and its first edge after release comes after the measured latency in VCO cycles. pcnt toggles every four VCO cycles once phase_rstb is high. The VCO and the pump run only after the measured bias start time has passed since bias_en rose. The PFD is cleared while div_rstb is low.
+The divider gives fb every N = 16 + p VCO cycles plus its measured delay. It is held in reset while div_rstb is low, and its first edge after release comes after the measured latency in VCO cycles. pcnt toggles every four VCO cycles once phase_rstb is high. The VCO and the pump run only after the measured bias start time has passed since bias_en rose. The PFD is cleared while pfd_rstb is low.
 
 ## Parameter file
 
