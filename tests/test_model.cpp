@@ -129,14 +129,30 @@ int main(int argc, char** argv) {
         const Params p = read_params(cases + "/nominal.txt");
         Filter filter(p);
         filter.set_drive(FilterDrive{});
-        const FilterState start = filter.inject({0.0, 0.0}, 51e-15);
+        const FilterState start = filter.inject({0.5, 0.5}, 51e-15);
         const double tau = 33e3 * 50e-12 * 1e-12 / 51e-12;
         const FilterState at_tau = filter.advance(start, tau);
         const FilterState settled = filter.advance(start, 10e-6);
-        return near(start.vctrl, 51e-3, 1e-9, "vctrl after the charge") &&
-               near(at_tau.vctrl, 19.394e-3, 2e-6, "vctrl after one time constant") &&
-               near(at_tau.vint, 0.63212e-3, 2e-7, "vint after one time constant") &&
-               near(settled.vctrl, 1e-3, 1e-9, "settled vctrl") && near(settled.vint, 1e-3, 1e-9, "settled vint");
+        return near(start.vctrl, 0.551, 1e-9, "vctrl after the charge") &&
+               near(at_tau.vctrl, 0.519394, 2e-6, "vctrl after one time constant") &&
+               near(at_tau.vint, 0.50063212, 2e-7, "vint after one time constant") &&
+               near(settled.vctrl, 0.501, 1e-9, "settled vctrl") && near(settled.vint, 0.501, 1e-9, "settled vint");
+    });
+
+    run_test("filter holds vctrl within the pump's measured range", [] {
+        const Params p = read_params(cases + "/nominal.txt");
+        Filter filter(p);
+        FilterDrive drive;
+        drive.current = 20e-6;
+        filter.set_drive(drive);
+        // 20 uA for 2 ns would lift C2 by about 40 mV, past the ceiling of 1.314 V
+        const FilterState high = filter.advance({1.3, 1.3}, 2e-9);
+        drive.current = -20e-6;
+        filter.set_drive(drive);
+        const FilterState low = filter.advance({0.41, 0.41}, 2e-9);
+        const FilterState kicked = filter.inject({1.3, 1.3}, 1e-13);
+        return near(high.vctrl, 1.314, 1e-12, "vctrl at the top") && near(low.vctrl, 0.396, 1e-12, "vctrl at the bottom") &&
+               near(kicked.vctrl, 1.314, 1e-12, "vctrl after a charge at the top");
     });
 
     run_test("filter integrates a constant pump current", [] {
@@ -379,6 +395,19 @@ int main(int argc, char** argv) {
             return false;
         }
         return near(loop.filter().vctrl, 0.8, 1e-12, "vctrl") && near(loop.filter().vint, 0.8, 1e-12, "vint");
+    });
+
+    run_test("a VCO too slow leaves vctrl at the pump's ceiling", [] {
+        Params p = simple();
+        linear_vco(p, 1e6, 1e3);
+        Controls controls;
+        controls.bias_en = controls.div_rstb = controls.pfd_rstb = controls.pump_en = true;
+        Loop loop(p, controls);
+        loop.set_filter(1.2, 1.2);
+        loop.run_until(10e-6);
+        // UP stays high without fb, and vint follows vctrl with R C1 = 1.65 us
+        return loop.feedback_edges().empty() && near(loop.filter().vctrl, 1.314, 1e-9, "vctrl") &&
+               near(loop.filter().vint, 1.314, 1e-3, "vint") && loop.filter().vint <= 1.314 + 1e-9;
     });
 
     run_test("step starts at its phase offset and corrects with the right sign", [] {

@@ -122,7 +122,8 @@ double Curve::inverse(double y) const {
 
 Filter::Filter(const Params& params)
     : r_(params.filter_r), r_gear_(params.filter_r_gear), c1_(params.filter_c1), c2_(params.filter_c2),
-      r_vint_(params.preset_r_vint), r_vctrl_(params.preset_r_vctrl) {
+      r_vint_(params.preset_r_vint), r_vctrl_(params.preset_r_vctrl), floor_(params.pump.vctrl.front()),
+      ceiling_(params.pump.vctrl.back()) {
     set_drive(FilterDrive{});
 }
 
@@ -166,10 +167,14 @@ FilterState Filter::advance(const FilterState& x0, double dt) const {
         const double ab = a_[2 * r] * b_[0] + a_[2 * r + 1] * b_[1];
         out[r] = c0 * x[r] + c1 * ax + f0 * b_[r] + f1 * ab;
     }
-    return {out[0], out[1]};
+    // Hold vctrl within the pump's measured range, where its compliance ends in the model, so that a
+    // frequency beyond the window can't be reached by extrapolating the tables
+    return {std::clamp(out[0], floor_, ceiling_), out[1]};
 }
 
-FilterState Filter::inject(const FilterState& x, double charge) const { return {x.vctrl + charge / c2_, x.vint}; }
+FilterState Filter::inject(const FilterState& x, double charge) const {
+    return {std::clamp(x.vctrl + charge / c2_, floor_, ceiling_), x.vint};
+}
 
 // Pump
 

@@ -49,9 +49,13 @@ public:
     // Step vctrl by a charge dumped into C2
     FilterState inject(const FilterState& x, double charge) const;
     double resistance(bool gear) const { return gear ? r_gear_ : r_; }
+    // Range of vctrl that the pump can drive
+    double floor() const { return floor_; }
+    double ceiling() const { return ceiling_; }
 
 private:
     double r_, r_gear_, c1_, c2_, r_vint_, r_vctrl_;
+    double floor_, ceiling_;
     std::array<double, 4> a_{};
     std::array<double, 2> b_{};
     double lambda1_ = 0.0, lambda2_ = 0.0;

@@ -75,6 +75,13 @@ FilterDrive Loop::drive() const {
         if (down_)
             drive.current -= pump_.down(controls_.icp, controls_.gear, state_.vctrl);
     }
+
+    // At the end of its range the pump gives only what R draws, which holds vctrl there
+    const double through = (state_.vctrl - state_.vint) / filter_.resistance(controls_.gear);
+    if (state_.vctrl >= filter_.ceiling() && drive.current > 0.0)
+        drive.current = std::clamp(through, 0.0, drive.current);
+    if (state_.vctrl <= filter_.floor() && drive.current < 0.0)
+        drive.current = std::clamp(through, drive.current, 0.0);
     return drive;
 }
 

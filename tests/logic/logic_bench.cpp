@@ -291,8 +291,7 @@ void calibration_fault(const model::Params& params)
     if (!status.cal_fail) fail(name, "cal_fail is clear");
     if (band != 7) fail(name, format("band %.0f kept, expected the nearest band 7", band));
     if (status.busy) fail(name, "busy is still set after the failed calibration");
-    if (status.locked && run.settled_after(release_time, end) < 0.0)
-        fail(name, "locked is set while the phase error is beyond one degree");
+    if (status.locked) fail(name, "locked is set although no band reaches the target");
 }
 
 // Jitter on ref and fb, with the pfd's ref moved so that fb lands offset after the logic's ref. The

@@ -83,7 +83,7 @@ The logic bench (`signoff sim signoff/leyphase.toml logic --corner tt`) runs the
 | case | count | passes when |
 |---|---|---|
 | cold start at every N | 16 | band as the rules give it, pump code and tap as the rules give them from the logic's counts, counts within 2 of the ideal, locked asserted and held, phase error within one degree for the last 32 cycles |
-| VCO 35 % slow at N = 31 | 1 | cal_fail set, band 7 kept, busy clear |
+| VCO 35 % slow at N = 31 | 1 | cal_fail set, band 7 kept, busy and locked clear |
 | band step kept, band step taken back | 2 | band as the rules give it, lock, no cal_fail |
 | ref and fb jitter of 30 ps rms, fb -3 to +3 ns from ref at the logic | 7 | locked asserts and never drops, lost stays clear |
 | N written across a band edge (20 to 27, 27 to 20) | 2 | new band, lock, phase within one degree within 10 us of the write |

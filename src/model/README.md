@@ -6,7 +6,7 @@ The loop model is an event-driven simulator of the whole Leyphase loop around it
 
 The filter holds vctrl on C2 and vint on C1, with R between them (R in gear when gear is high), and while hold is high the preset drives vint from the tap through its switch resistance and vctrl from vint through the second switch. Between events the drive is constant, so the two-node state is advanced exactly with the matrix exponential of its 2 x 2 system, which stays exact with the singular matrix of a floating filter.
 
-The pump adds its UP current while UP is high and removes its DN current while DN is high, at the code, the gear and the present vctrl. Currents are interpolated over vctrl and linearly over the code between the measured codes 0, 8 and 15. At the end of each reset pulse the charge of the event beyond the overlap mismatch is added to C2. That charge is the measured net charge of a 250 ps event less (UP - DN) x 250 ps.
+The pump adds its UP current while UP is high and removes its DN current while DN is high, at the code, the gear and the present vctrl. vctrl is held within the range of the pump table (0.22 to 0.73 vdd, the pump's matched range). At either end the pump gives only the current that R draws, so a target beyond the VCO's reach leaves vctrl at the end and never locks. The real pump reaches a little further before its current falls, so the model is pessimistic there. Currents are interpolated over vctrl and linearly over the code between the measured codes 0, 8 and 15. At the end of each reset pulse the charge of the event beyond the overlap mismatch is added to C2. That charge is the measured net charge of a 250 ps event less (UP - DN) x 250 ps.
 
 The VCO frequency is a monotone cubic through the measured points of each band (six points over vctrl = 0.25 to 0.70 vdd), extended by its end slopes. The ring sees vctrl through one pole whose time constant is taken from an ac run of the V-to-I converter and interpolated over vctrl. The phase is integrated by three-point Gauss-Legendre quadrature over steps of at most 0.5 ns, and the crossings that the divider and the phase generator wait for are solved by Newton steps inside a step.
 
