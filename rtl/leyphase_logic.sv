@@ -2,7 +2,8 @@
 module leyphase_logic #(
     parameter int DRIFT_PCT = 3,
     parameter int PUMP_K = 52,
-    parameter int GEAR_DWELL = 90,
+    parameter int TAP_BOW = 11,
+    parameter int GEAR_DWELL = 150,
     parameter int LOCK_WINDOW = 32,
     parameter int LOCK_WINDOWS = 4,
     parameter int BIAS_WAIT = 16,
@@ -75,7 +76,7 @@ module leyphase_logic #(
     );
 
     sequencer #(
-        .DRIFT_PCT(DRIFT_PCT), .PUMP_K(PUMP_K), .GEAR_DWELL(GEAR_DWELL), .BIAS_WAIT(BIAS_WAIT),
+        .DRIFT_PCT(DRIFT_PCT), .PUMP_K(PUMP_K), .TAP_BOW(TAP_BOW), .GEAR_DWELL(GEAR_DWELL), .BIAS_WAIT(BIAS_WAIT),
         .BAND_SETTLE(BAND_SETTLE), .PRESET_SETTLE(PRESET_SETTLE), .LONG_SEARCH_BELOW(LONG_SEARCH_BELOW)
     ) control (
         .clk(ref_clk), .rstb(ref_rstb), .enable(enable), .auto_band(auto_band), .auto_pump(auto_pump),

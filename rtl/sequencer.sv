@@ -2,7 +2,8 @@
 module sequencer #(
     parameter int DRIFT_PCT = 3,
     parameter int PUMP_K = 52,
-    parameter int GEAR_DWELL = 90,
+    parameter int TAP_BOW = 11,
+    parameter int GEAR_DWELL = 150,
     parameter int BIAS_WAIT = 16,
     parameter int BAND_SETTLE = 3,
     parameter int PRESET_SETTLE = 10,
@@ -91,9 +92,11 @@ module sequencer #(
     logic signed [11:0] margin_first;
 
     logic [15:0] pump_numerator;
-    logic [15:0] tap_numerator;
+    logic [17:0] tap_numerator;
     logic [5:0]  pump_units;
-    logic [5:0]  tap_quotient;
+    logic [7:0]  tap_fraction;
+    logic [20:0] tap_weight;
+    logic [4:0]  tap_rounded;
     logic        pump_done;
     logic        tap_done;
 
@@ -142,17 +145,23 @@ module sequencer #(
     assign margin_now = margin(target, count_low, count_high);
     assign margin_first = margin(target, first_low, first_high);
 
-    // Pump code 12 + icp = K N / span and tap 31 (8N - low) / span, both rounded
+    // Pump code 12 + icp = K N / span, rounded
     assign pump_numerator = 16'(PUMP_K) * 16'(n_active);
-    assign tap_numerator = (!dead && 10'(target) > count_low) ? 16'd31 * 16'(10'(target) - count_low) : 16'd0;
+
+    // Tap from the target's place u = (8N - low) / span in the window, counted in 1/128. The ring's
+    // frequency bows above the straight line between the two counts, so u is bent back by
+    // b u (1 - u), with b = TAP_BOW / 64, before it is scaled to 31 and rounded.
+    assign tap_numerator = (!dead && 10'(target) > count_low) ? {1'b0, 10'(target) - count_low, 7'd0} : 18'd0;
+    assign tap_weight = {tap_fraction, 13'd0} - 21'(TAP_BOW) * 21'(tap_fraction) * 21'(8'd128 - tap_fraction);
+    assign tap_rounded = 5'((25'd31 * 25'(tap_weight) + 25'd524288) >> 20);
 
     round_divide #(.NUM_WIDTH(16), .DEN_WIDTH(10)) pump_divide (
         .clk(clk), .rstb(rstb), .start(divide_start), .numerator(pump_numerator),
         .denominator(dead ? 10'd0 : span), .quotient(pump_units), .done(pump_done)
     );
-    round_divide #(.NUM_WIDTH(16), .DEN_WIDTH(10)) tap_divide (
+    round_divide #(.NUM_WIDTH(18), .DEN_WIDTH(10), .QUOT_WIDTH(8)) tap_divide (
         .clk(clk), .rstb(rstb), .start(divide_start), .numerator(tap_numerator),
-        .denominator(dead ? 10'd0 : span), .quotient(tap_quotient), .done(tap_done)
+        .denominator(dead ? 10'd0 : span), .quotient(tap_fraction), .done(tap_done)
     );
 
     always_ff @(posedge clk or negedge rstb) begin
@@ -377,7 +386,7 @@ module sequencer #(
                             else if (10'(target) <= count_low)
                                 tap <= 5'd0;
                             else
-                                tap <= tap_quotient > 6'd31 ? TAP_HIGH : tap_quotient[4:0];
+                                tap <= tap_rounded;
                             timer <= 8'(PRESET_SETTLE);
                             state <= PRESET;
                         end

@@ -23,6 +23,9 @@ constexpr int taps = 32;
 // Pump code constant: 12 + icp = K N / (count_hi - count_lo)
 constexpr double pump_constant = 52.0;
 
+// Bow of the ring's frequency above the straight line between the gain counts, in 1/64
+constexpr long tap_bow = 11;
+
 // Gain counts before the search gives up stepping bands
 constexpr int maximum_counts = 3;
 
@@ -99,6 +102,20 @@ inline Table read_table(const std::string& path, double vdd) {
     return read_table(in, path, vdd);
 }
 
+// Preset tap for the target count, as the logic computes it. The target's place u in the window is
+// rounded to 1/128 and bent back by (tap_bow / 64) u (1 - u) for the bow, then scaled to 31 and rounded.
+inline long preset_tap(long target, long count_low, long count_high) {
+    if (count_high <= count_low || target >= count_high)
+        return taps - 1;
+    if (target <= count_low)
+        return 0;
+    const long span = count_high - count_low;
+    const long fraction = (256 * (target - count_low) + span) / (2 * span);
+    const long weight = fraction * 8192 - tap_bow * fraction * (128 - fraction);
+    const long tap = ((taps - 1) * weight + (1L << 19)) >> 20;
+    return tap < 0 ? 0 : (tap > taps - 1 ? taps - 1 : tap);
+}
+
 // pcnt rising edges in 16 reference cycles
 inline long search_count(double vco_hz) {
     return static_cast<long>(std::floor(vco_hz / 8.0 * 16.0 / reference_hz));
@@ -161,11 +178,7 @@ inline Result calibrate(const Table& table, int n) {
     result.icp = pump_units - 12;
     if (result.icp < 0 || result.icp > 15)
         result.failed = true;
-    result.tap = std::lround((taps - 1) * static_cast<double>(target - result.count_low) / span);
-    if (result.tap < 0)
-        result.tap = 0;
-    if (result.tap > taps - 1)
-        result.tap = taps - 1;
+    result.tap = preset_tap(target, result.count_low, result.count_high);
 
     // Fine start voltage for the bench, from the two end frequencies
     const BandEnds& end = table.ends.at(band);

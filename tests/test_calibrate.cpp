@@ -95,9 +95,10 @@ void calibration_tests() {
     // Bands of tests/cases/calibration_bands.txt in MHz at vlo and vhi (0.45 and 1.26 V at 1.8 V):
     // 0 300 450, 1 350 520, 2 400 600, 3 460 690, 4 530 832, 5 610 910, 6 700 1050, 7 800 1200.
     // Search counts at vhi (f / 16 MHz) are 28 32 37 43 52 56 65 75, gain counts are f / 4 MHz.
+    // The tap rounds u = 128 (8N - low) / span, bends it to u - 11 u (128 - u) / 8192, and rounds 31 / 128 of that.
     run_test("calibrate: N = 20 prints exactly the known result", [] {
         // Search needs 41.6, so band 3 (43). Counts 115 and 172 against 160, span 57:
-        // 12 + icp = 1040 / 57 = 18.2, tap = 31 x 45 / 57 = 24.5, Kvco = 230 MHz / 0.81 V
+        // 12 + icp = 1040 / 57 = 18.2, u = 101 / 128 bent to 97.34, tap = 23.6, Kvco = 230 MHz / 0.81 V
         const Run run = run_tool("calibration_bands.txt", "20");
         const std::string expected = "band = 3\nicp = 6\ntap = 24\ncount_low = 115\ncount_high = 172\n"
                                      "count_target = 160\nkvco_mhz_per_v = 283.951\nv_target = 1.08391\ncal_fail = 0\n";
@@ -108,27 +109,27 @@ void calibration_tests() {
 
     run_test("calibrate: N = 16 rounds the pump code up", [] {
         // Search needs 33.3, so band 2 (37). Counts 100 and 150 against 128:
-        // 12 + icp = 832 / 50 = 16.6, tap = 31 x 28 / 50 = 17.4, v = 0.45 + 112 x 0.81 / 200
+        // 12 + icp = 832 / 50 = 16.6, u = 72 / 128 bent to 66.59, tap = 16.1, v = 0.45 + 112 x 0.81 / 200
         return prints(run_tool("calibration_bands.txt", "16"), 0,
-                      {{"band", "2"}, {"icp", "5"}, {"tap", "17"}, {"count_low", "100"}, {"count_high", "150"},
+                      {{"band", "2"}, {"icp", "5"}, {"tap", "16"}, {"count_low", "100"}, {"count_high", "150"},
                        {"count_target", "128"}, {"kvco_mhz_per_v", "246.914"}, {"v_target", "0.90360"},
                        {"cal_fail", "0"}});
     });
 
     run_test("calibrate: N = 31 takes band 6", [] {
         // Search needs 64.5, so band 6 (65). Counts 175 and 262 against 248:
-        // 12 + icp = 1612 / 87 = 18.5, tap = 31 x 73 / 87 = 26.0
+        // 12 + icp = 1612 / 87 = 18.5, u = 107 / 128 bent to 103.98, tap = 25.2
         return prints(run_tool("calibration_bands.txt", "31"), 0,
-                      {{"band", "6"}, {"icp", "7"}, {"tap", "26"}, {"count_low", "175"}, {"count_high", "262"},
+                      {{"band", "6"}, {"icp", "7"}, {"tap", "25"}, {"count_low", "175"}, {"count_high", "262"},
                        {"count_target", "248"}, {"kvco_mhz_per_v", "432.099"}, {"v_target", "1.12577"},
                        {"cal_fail", "0"}});
     });
 
     run_test("calibrate: a count of exactly 1.04 x 2N is enough", [] {
         // N = 25 needs 52, which band 4 gives exactly. Counts 132 and 208 against 200:
-        // 12 + icp = 1300 / 76 = 17.1, tap = 31 x 68 / 76 = 27.7
+        // 12 + icp = 1300 / 76 = 17.1, u = 115 / 128 bent to 112.99, tap = 27.4
         return prints(run_tool("calibration_bands.txt", "25"), 0,
-                      {{"band", "4"}, {"icp", "5"}, {"tap", "28"}, {"count_low", "132"}, {"count_high", "208"},
+                      {{"band", "4"}, {"icp", "5"}, {"tap", "27"}, {"count_low", "132"}, {"count_high", "208"},
                        {"cal_fail", "0"}});
     });
 
@@ -145,9 +146,9 @@ void step_tests() {
     run_test("step: target under the guard of band 5 steps down to band 4", [] {
         // N = 24 needs 49.9, so band 5 (56, band 4 gives 49). Its low count 190 x 1.02 passes 192,
         // so band 4 is counted: 132 and 197, and 192 lies under 0.98 x 197 = 193.1.
-        // 12 + icp = 1248 / 65 = 19.2, tap = 31 x 60 / 65 = 28.6, v = 0.45 + 238 x 0.81 / 260
+        // 12 + icp = 1248 / 65 = 19.2, u = 118 / 128 bent to 116.42, tap = 28.2, v = 0.45 + 238 x 0.81 / 260
         return prints(run_tool("calibration_step.txt", "24"), 0,
-                      {{"band", "4"}, {"icp", "7"}, {"tap", "29"}, {"count_low", "132"}, {"count_high", "197"},
+                      {{"band", "4"}, {"icp", "7"}, {"tap", "28"}, {"count_low", "132"}, {"count_high", "197"},
                        {"count_target", "192"}, {"kvco_mhz_per_v", "320.988"}, {"v_target", "1.19146"},
                        {"cal_fail", "0"}});
     });
@@ -160,9 +161,9 @@ void step_tests() {
     run_test("step: a target between two guards fails on the band counted last", [] {
         // calibration_gap.txt tops band 4 at 780 MHz (195), and 192 > 0.98 x 195 = 191.1,
         // so the search goes 5, 4, 5 and stops on its third count with band 5: 190 and 227.
-        // 12 + icp = 1248 / 37 = 33.7 prints as 15, tap = 31 x 2 / 37 = 1.7
+        // 12 + icp = 1248 / 37 = 33.7 prints as 15, u = 7 / 128 bent to 5.86, tap = 1.4
         return prints(run_tool("calibration_gap.txt", "24"), 0,
-                      {{"band", "5"}, {"icp", "15"}, {"tap", "2"}, {"count_low", "190"}, {"count_high", "227"},
+                      {{"band", "5"}, {"icp", "15"}, {"tap", "1"}, {"count_low", "190"}, {"count_high", "227"},
                        {"kvco_mhz_per_v", "185.185"}, {"v_target", "0.49320"}, {"cal_fail", "1"}});
     });
 
@@ -177,7 +178,7 @@ void step_tests() {
 
     run_test("step: a target above band 7 fails and keeps band 7", [] {
         // N = 31 needs 64.5 and band 7 gives 62. 248 > 0.98 x 250, and no band lies above.
-        // 12 + icp = 1612 / 33 = 48.8 prints as 15, tap = 31 x 31 / 33 = 29.1
+        // 12 + icp = 1612 / 33 = 48.8 prints as 15, u = 120 / 128 bent to 118.71, tap = 28.7
         return prints(run_tool("calibration_narrow.txt", "31"), 0,
                       {{"band", "7"}, {"icp", "15"}, {"tap", "29"}, {"count_low", "217"}, {"count_high", "250"},
                        {"count_target", "248"}, {"kvco_mhz_per_v", "160.494"}, {"v_target", "1.21015"},
@@ -185,9 +186,10 @@ void step_tests() {
     });
 
     run_test("step: a pump code under 0 fails", [] {
-        // calibration_steep.txt band 0 runs 200 to 800 MHz: counts 50 and 200, 12 + icp = 832 / 150 = 5.5
+        // calibration_steep.txt band 0 runs 200 to 800 MHz: counts 50 and 200, 12 + icp = 832 / 150 = 5.5,
+        // u = 67 / 128 bent to 61.51, tap = 14.9
         return prints(run_tool("calibration_steep.txt", "16"), 0,
-                      {{"band", "0"}, {"icp", "0"}, {"tap", "16"}, {"count_low", "50"}, {"count_high", "200"},
+                      {{"band", "0"}, {"icp", "0"}, {"tap", "15"}, {"count_low", "50"}, {"count_high", "200"},
                        {"kvco_mhz_per_v", "740.741"}, {"v_target", "0.87120"}, {"cal_fail", "1"}});
     });
 }

@@ -50,8 +50,7 @@ Calibration trim(const Params& params, int n, int band) {
     if (cal.icp < 0 || cal.icp > code_count - 1)
         cal.failed = true;
     cal.icp = std::clamp(cal.icp, 0, code_count - 1);
-    const long tap = std::lround((tap_count - 1) * static_cast<double>(cal.count_target - cal.count_low) / span);
-    cal.tap = static_cast<int>(std::clamp<long>(tap, 0, tap_count - 1));
+    cal.tap = static_cast<int>(calibration::preset_tap(cal.count_target, cal.count_low, cal.count_high));
     return cal;
 }
 

@@ -1,6 +1,7 @@
 // Linear loop analysis and the calibration arithmetic
 #pragma once
 
+#include "calibration.hpp"
 #include "model/blocks.hpp"
 #include "model/params.hpp"
 
@@ -8,8 +9,7 @@
 
 namespace model {
 
-// Pump code constant of the calibration: 12 + icp = K N / (count_hi - count_lo)
-constexpr double pump_constant = 52.0;
+using calibration::pump_constant;
 
 // What the calibration picks for one N, from counts of the model's VCO at the preset ends
 struct Calibration {

@@ -1,4 +1,5 @@
 // Self-checking bench of the loop logic
+#include "calibration.hpp"
 #include "logic/bench_loop.hpp"
 #include "logic/vco_table.hpp"
 #include "logic/verilated_logic.hpp"
@@ -23,7 +24,6 @@ constexpr double ps = 1e-12;
 constexpr double reference_hz = 32e6;
 constexpr double one_degree = 87e-12;
 constexpr int drift_pct = 3;
-constexpr double pump_constant = 52.0;
 constexpr double release_time = 0.1 * us;
 
 int failures = 0;
@@ -89,13 +89,12 @@ Expected expected_band(const logic::VcoTable& table, int n, double scale, int ex
 // Pump code and tap from the logic's own counts
 int expected_icp(int n, int count_low, int count_high)
 {
-    return static_cast<int>(std::lround(pump_constant * n / (count_high - count_low))) - 12;
+    return static_cast<int>(std::lround(calibration::pump_constant * n / (count_high - count_low))) - 12;
 }
 
 int expected_tap(int n, int count_low, int count_high)
 {
-    const long tap = std::lround(31.0 * (8.0 * n - count_low) / (count_high - count_low));
-    return static_cast<int>(std::clamp(tap, 0L, 31L));
+    return static_cast<int>(calibration::preset_tap(8L * n, count_low, count_high));
 }
 
 // Build a loop of either kind around the logic, and watch its rising reference edges
