@@ -19,7 +19,7 @@ Plan review
      - After release from the nearest of three presets the slow mode starts near 80 degrees, and cold start takes 14 to 17 us against 10 us.
      - blocking
      - 32-tap preset from the two gain counts, divider released on a reference edge, acquisition in a wide gear. Budget 8.6 us at the slow corner.
-     - Model rows lock_time and retune (*not built*).
+     - Model rows lock_time and retune, with the Verilated logic, at every corner.
    * - 2
      - R = 33 kOhm, C1 = 50 pF and 12 uA give 1.18 MHz nominal and 0.98 MHz at the fast corner, under the 1.0 MHz row.
      - serious
@@ -119,18 +119,18 @@ Review of the changes
    * - B2
      - With capture on the falling edge, the window count is exact for any phase error under 15.6 ns, so the gear drops with 9 degrees left and normal-gear settling takes acquisition to 10.2 us.
      - serious
-     - Drop the gear after a fixed dwell of about 90 reference cycles, and state the window length.
-     - Logic bench and model row lock_time (*not built*).
+     - Drop the gear after a fixed dwell, and state the window length. The dwell is 150 reference cycles, because 90 left the model's cold starts at up to 10.9 us at the slow corner.
+     - Logic bench and model rows lock_time and retune.
    * - B3
      - The pfd release by a flop on the reference clock races the reference through its own analog path, so UP can still be set for a whole period.
      - serious
-     - Release the pfd from a falling-edge flop, half a reference period from both edges.
-     - Logic bench and a loop run from the hold state (*not built*).
+     - Release the pfd from a falling-edge flop, half a reference period from both edges. The divider keeps a release of its own on the rising edge before, so that its first feedback edge still lands near a reference edge.
+     - Logic bench, and the model test of a held pfd with the divider running. A loop run from the hold state is *not built*.
    * - B4
      - The first feedback edge after release lands up to one VCO period plus the divider latency late, about 42 degrees at N = 16 at the slow corner, against a 15 degree budget.
      - minor
      - Budget the worst start error, or shorten the first divider cycle.
-     - Model row lock_time (*not built*).
+     - Model rows lock_time and retune, whose divider gives its first edge N VCO cycles after its release.
    * - B5
      - In closed loop vctrl can overshoot vhi by 80 mV on band 7, above every frequency the count tests use.
      - minor
