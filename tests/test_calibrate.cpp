@@ -98,9 +98,9 @@ void calibration_tests() {
     // The tap rounds u = 128 (8N - low) / span, bends it to u - 11 u (128 - u) / 8192, and rounds 31 / 128 of that.
     run_test("calibrate: N = 20 prints exactly the known result", [] {
         // Search needs 41.6, so band 3 (43). Counts 115 and 172 against 160, span 57:
-        // 12 + icp = 1040 / 57 = 18.2, u = 101 / 128 bent to 97.34, tap = 23.6, Kvco = 230 MHz / 0.81 V
+        // 12 + icp = 980 / 57 = 17.2, u = 101 / 128 bent to 97.34, tap = 23.6, Kvco = 230 MHz / 0.81 V
         const Run run = run_tool("calibration_bands.txt", "20");
-        const std::string expected = "band = 3\nicp = 6\ntap = 24\ncount_low = 115\ncount_high = 172\n"
+        const std::string expected = "band = 3\nicp = 5\ntap = 24\ncount_low = 115\ncount_high = 172\n"
                                      "count_target = 160\nkvco_mhz_per_v = 283.951\nv_target = 1.08391\ncal_fail = 0\n";
         if (run.out != expected)
             std::cout << "  printed:\n" << run.out;
@@ -109,27 +109,27 @@ void calibration_tests() {
 
     run_test("calibrate: N = 16 rounds the pump code up", [] {
         // Search needs 33.3, so band 2 (37). Counts 100 and 150 against 128:
-        // 12 + icp = 832 / 50 = 16.6, u = 72 / 128 bent to 66.59, tap = 16.1, v = 0.45 + 112 x 0.81 / 200
+        // 12 + icp = 784 / 50 = 15.7, u = 72 / 128 bent to 66.59, tap = 16.1, v = 0.45 + 112 x 0.81 / 200
         return prints(run_tool("calibration_bands.txt", "16"), 0,
-                      {{"band", "2"}, {"icp", "5"}, {"tap", "16"}, {"count_low", "100"}, {"count_high", "150"},
+                      {{"band", "2"}, {"icp", "4"}, {"tap", "16"}, {"count_low", "100"}, {"count_high", "150"},
                        {"count_target", "128"}, {"kvco_mhz_per_v", "246.914"}, {"v_target", "0.90360"},
                        {"cal_fail", "0"}});
     });
 
     run_test("calibrate: N = 31 takes band 6", [] {
         // Search needs 64.5, so band 6 (65). Counts 175 and 262 against 248:
-        // 12 + icp = 1612 / 87 = 18.5, u = 107 / 128 bent to 103.98, tap = 25.2
+        // 12 + icp = 1519 / 87 = 17.5, u = 107 / 128 bent to 103.98, tap = 25.2
         return prints(run_tool("calibration_bands.txt", "31"), 0,
-                      {{"band", "6"}, {"icp", "7"}, {"tap", "25"}, {"count_low", "175"}, {"count_high", "262"},
+                      {{"band", "6"}, {"icp", "5"}, {"tap", "25"}, {"count_low", "175"}, {"count_high", "262"},
                        {"count_target", "248"}, {"kvco_mhz_per_v", "432.099"}, {"v_target", "1.12577"},
                        {"cal_fail", "0"}});
     });
 
     run_test("calibrate: a count of exactly 1.04 x 2N is enough", [] {
         // N = 25 needs 52, which band 4 gives exactly. Counts 132 and 208 against 200:
-        // 12 + icp = 1300 / 76 = 17.1, u = 115 / 128 bent to 112.99, tap = 27.4
+        // 12 + icp = 1225 / 76 = 16.1, u = 115 / 128 bent to 112.99, tap = 27.4
         return prints(run_tool("calibration_bands.txt", "25"), 0,
-                      {{"band", "4"}, {"icp", "5"}, {"tap", "27"}, {"count_low", "132"}, {"count_high", "208"},
+                      {{"band", "4"}, {"icp", "4"}, {"tap", "27"}, {"count_low", "132"}, {"count_high", "208"},
                        {"cal_fail", "0"}});
     });
 
@@ -146,9 +146,9 @@ void step_tests() {
     run_test("step: target under the guard of band 5 steps down to band 4", [] {
         // N = 24 needs 49.9, so band 5 (56, band 4 gives 49). Its low count 190 x 1.02 passes 192,
         // so band 4 is counted: 132 and 197, and 192 lies under 0.98 x 197 = 193.1.
-        // 12 + icp = 1248 / 65 = 19.2, u = 118 / 128 bent to 116.42, tap = 28.2, v = 0.45 + 238 x 0.81 / 260
+        // 12 + icp = 1176 / 65 = 18.1, u = 118 / 128 bent to 116.42, tap = 28.2, v = 0.45 + 238 x 0.81 / 260
         return prints(run_tool("calibration_step.txt", "24"), 0,
-                      {{"band", "4"}, {"icp", "7"}, {"tap", "28"}, {"count_low", "132"}, {"count_high", "197"},
+                      {{"band", "4"}, {"icp", "6"}, {"tap", "28"}, {"count_low", "132"}, {"count_high", "197"},
                        {"count_target", "192"}, {"kvco_mhz_per_v", "320.988"}, {"v_target", "1.19146"},
                        {"cal_fail", "0"}});
     });
@@ -161,7 +161,7 @@ void step_tests() {
     run_test("step: a target between two guards fails on the band counted last", [] {
         // calibration_gap.txt tops band 4 at 780 MHz (195), and 192 > 0.98 x 195 = 191.1,
         // so the search goes 5, 4, 5 and stops on its third count with band 5: 190 and 227.
-        // 12 + icp = 1248 / 37 = 33.7 prints as 15, u = 7 / 128 bent to 5.86, tap = 1.4
+        // 12 + icp = 1176 / 37 = 31.8 prints as 15, u = 7 / 128 bent to 5.86, tap = 1.4
         return prints(run_tool("calibration_gap.txt", "24"), 0,
                       {{"band", "5"}, {"icp", "15"}, {"tap", "1"}, {"count_low", "190"}, {"count_high", "227"},
                        {"kvco_mhz_per_v", "185.185"}, {"v_target", "0.49320"}, {"cal_fail", "1"}});
@@ -178,7 +178,7 @@ void step_tests() {
 
     run_test("step: a target above band 7 fails and keeps band 7", [] {
         // N = 31 needs 64.5 and band 7 gives 62. 248 > 0.98 x 250, and no band lies above.
-        // 12 + icp = 1612 / 33 = 48.8 prints as 15, u = 120 / 128 bent to 118.71, tap = 28.7
+        // 12 + icp = 1519 / 33 = 46.0 prints as 15, u = 120 / 128 bent to 118.71, tap = 28.7
         return prints(run_tool("calibration_narrow.txt", "31"), 0,
                       {{"band", "7"}, {"icp", "15"}, {"tap", "29"}, {"count_low", "217"}, {"count_high", "250"},
                        {"count_target", "248"}, {"kvco_mhz_per_v", "160.494"}, {"v_target", "1.21015"},
@@ -186,7 +186,7 @@ void step_tests() {
     });
 
     run_test("step: a pump code under 0 fails", [] {
-        // calibration_steep.txt band 0 runs 200 to 800 MHz: counts 50 and 200, 12 + icp = 832 / 150 = 5.5,
+        // calibration_steep.txt band 0 runs 200 to 800 MHz: counts 50 and 200, 12 + icp = 784 / 150 = 5.2,
         // u = 67 / 128 bent to 61.51, tap = 14.9
         return prints(run_tool("calibration_steep.txt", "16"), 0,
                       {{"band", "0"}, {"icp", "0"}, {"tap", "15"}, {"count_low", "50"}, {"count_high", "200"},

@@ -70,12 +70,14 @@ The lock detector counts fb over windows of 32 reference cycles, sampled on the 
 | parameter | default | meaning |
 |---|---|---|
 | DRIFT_PCT | 3 | drift reserve d in percent, until the VCO drift is measured |
-| PUMP_K | 52 | K of the pump code |
+| PUMP_K | 49 | K of the pump code, set so that the model's bandwidth lies near the middle of 1.0 to 2.0 MHz at every corner |
 | TAP_BOW | 11 | bow b of the tap in 1/64 |
 | GEAR_DWELL | 150 | reference cycles in the wide gear |
 | LOCK_WINDOW, LOCK_WINDOWS | 32, 4 | window length, and exact windows to assert locked |
 | BIAS_WAIT, BAND_SETTLE, PRESET_SETTLE | 16, 3, 10 | waits in reference cycles (the table above adds one cycle to each) |
 | LONG_SEARCH_BELOW | 24 | N below which the search counts 32 cycles |
+
+PUMP_K and TAP_BOW have their C++ twins, pump_constant and tap_bow, in src/calibration.hpp, which the model, the loop bench's calibration and the logic bench all use. The logic bench fails on any pump code or tap that differs from those rules, so a change must be made in both places.
 
 ## Benches and tools
 
