@@ -98,4 +98,4 @@ The logic bench (`signoff sim signoff/leyphase.toml logic --corner tt`) runs the
 | enable cleared while locked, then set again | 1 | every pin off and locked and busy clear, then lock again |
 | VCO 15 % slower at once while locked at N = 26, with relock clear and set | 2 | lost set, never locked with the phase adrift, and with relock a new calibration and lock |
 
-On the model with these parameters (logic bench, tt, schematic), the pump is enabled 6.07 us after the release of reset below N = 24 and 5.70 us from N = 24, the phase error comes within one degree 5.92 to 7.85 us after the release, and locked asserts 5.0 us after the pump enable (10.70 to 11.07 us). A write of N = 27 over N = 20 settles in 5.67 us and N = 20 over N = 27 in 7.36 us. The two band-step cases take 11.48 and 14.48 us, because a step repeats both gain counts and their edited bands are far from linear, and they are not held to 10 us.
+On the model with these parameters (logic bench, tt, schematic), the pump is enabled 6.07 us after the release of reset below N = 24 and 5.70 us from N = 24, the phase error comes within one degree 5.95 to 7.88 us after the release, and locked asserts 5.0 us after the pump enable (10.70 to 11.07 us). A write of N = 27 over N = 20 settles in 5.67 us and N = 20 over N = 27 in 7.42 us. The two band-step cases take 11.54 and 14.54 us, because a step repeats both gain counts and their edited bands are far from linear, and they are not held to 10 us.
