@@ -1,4 +1,5 @@
 // Self-checking bench of the loop logic
+#include "calibration.hpp"
 #include "logic/bench_loop.hpp"
 #include "logic/vco_table.hpp"
 #include "logic/verilated_logic.hpp"
@@ -23,7 +24,6 @@ constexpr double ps = 1e-12;
 constexpr double reference_hz = 32e6;
 constexpr double one_degree = 87e-12;
 constexpr int drift_pct = 3;
-constexpr double pump_constant = 52.0;
 constexpr double release_time = 0.1 * us;
 
 int failures = 0;
@@ -89,13 +89,12 @@ Expected expected_band(const logic::VcoTable& table, int n, double scale, int ex
 // Pump code and tap from the logic's own counts
 int expected_icp(int n, int count_low, int count_high)
 {
-    return static_cast<int>(std::lround(pump_constant * n / (count_high - count_low))) - 12;
+    return static_cast<int>(std::lround(calibration::pump_constant * n / (count_high - count_low))) - 12;
 }
 
 int expected_tap(int n, int count_low, int count_high)
 {
-    const long tap = std::lround(31.0 * (8.0 * n - count_low) / (count_high - count_low));
-    return static_cast<int>(std::clamp(tap, 0L, 31L));
+    return static_cast<int>(calibration::preset_tap(8L * n, count_low, count_high));
 }
 
 // Build a loop of either kind around the logic, and watch its rising reference edges
@@ -227,7 +226,7 @@ double cold_start(const model::Params& params, const logic::VcoTable& table, int
     if (run.lock_flag_at < 0.0) fail(name, "locked never asserted");
     if (run.lock_drops > 0 || status.lost) fail(name, "locked dropped after it asserted");
     if (pins.p != n - 16) fail(name, format("p = %.0f, expected %.0f", pins.p, n - 16));
-    if (pins.gear || pins.hold || !pins.pump_en || !pins.div_rstb) fail(name, "pins are not in the tracking state");
+    if (pins.gear || pins.hold || !pins.pump_en || !pins.div_rstb || !pins.pfd_rstb) fail(name, "pins are not in the tracking state");
     const double settled = run.settled_after(release_time, end);
     if (settled < 0.0) fail(name, "the phase error did not settle within one degree");
     std::printf("  pump enabled at %.2f us, locked flag at %.2f us, phase within one degree %.2f us after reset\n",
@@ -291,8 +290,7 @@ void calibration_fault(const model::Params& params)
     if (!status.cal_fail) fail(name, "cal_fail is clear");
     if (band != 7) fail(name, format("band %.0f kept, expected the nearest band 7", band));
     if (status.busy) fail(name, "busy is still set after the failed calibration");
-    if (status.locked && run.settled_after(release_time, end) < 0.0)
-        fail(name, "locked is set while the phase error is beyond one degree");
+    if (status.locked) fail(name, "locked is set although no band reaches the target");
 }
 
 // Jitter on ref and fb, with the pfd's ref moved so that fb lands offset after the logic's ref. The
@@ -402,9 +400,9 @@ void disable(const model::Params& params)
     run.loop->run_until(16 * us);
     const model::Controls off = run.loop->controls();
     const model::Status idle = run.chip->status();
-    std::printf("  off: bias_en %d, hold %d, pump_en %d, div_rstb %d, phase_rstb %d, locked %d, busy %d\n", off.bias_en,
-                off.hold, off.pump_en, off.div_rstb, off.phase_rstb, idle.locked, idle.busy);
-    if (off.bias_en || off.hold || off.pump_en || off.div_rstb || off.phase_rstb || off.gear)
+    std::printf("  off: bias_en %d, hold %d, pump_en %d, div_rstb %d, pfd_rstb %d, phase_rstb %d, locked %d, busy %d\n",
+                off.bias_en, off.hold, off.pump_en, off.div_rstb, off.pfd_rstb, off.phase_rstb, idle.locked, idle.busy);
+    if (off.bias_en || off.hold || off.pump_en || off.div_rstb || off.pfd_rstb || off.phase_rstb || off.gear)
         fail(name, "the pins are not all off with enable clear");
     if (idle.locked || idle.busy) fail(name, "locked or busy is set with enable clear");
     run.write_at(16 * us + 5 * ns, model::ctrl, 7);
