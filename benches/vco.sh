@@ -83,26 +83,40 @@ fi
 
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_DIR:?}" "${SIGNOFF_VDD:?}"
 corner=${SIGNOFF_CORNER:-unknown}
-deck=$SIGNOFF_DIR/vco.sp
-log=$SIGNOFF_DIR/vco.log
-table=$SIGNOFF_DIR/vco_table.txt
+dir=$SIGNOFF_DIR
+table=$dir/vco_table.txt
 points=6
+
+# Time one ngspice run and add up its CPU seconds
+TIMEFORMAT='%U %S'
+cpu_total=0
+run_spice() {
+  local deck=$1 log=${1%.sp}.log cpu
+  if ! cpu=$( { time ngspice -b "$deck" > "$log" 2>&1; } 2>&1 ); then
+    echo "vco: ngspice failed on $deck, see $log" >&2
+    exit 1
+  fi
+  if grep -q -E '^(Error|ERROR)' "$log" || grep -q -i 'warning.*on non-existent node' "$log"; then
+    echo "vco: ngspice reported an error or a missing node in $log" >&2
+    exit 1
+  fi
+  cpu_total=$(awk -v total="$cpu_total" -v cpu="$cpu" 'BEGIN { split(cpu, t, " "); printf "%.2f", total + t[1] + t[2] }')
+}
 
 # Build the vctrl list over the window, 0.25 vdd to 0.70 vdd
 vctrls=$(awk -v v="$SIGNOFF_VDD" -v n="$points" \
   'BEGIN { for (k = 0; k < n; k++) printf "%.5f ", v * (0.25 + 0.45 * k / (n - 1)) }')
-first=${vctrls%% *}
 half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 vpole=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.5f %.5f %.5f", 0.25 * v, 0.475 * v, 0.70 * v }')
 
-# Write the deck
-cat > "$deck" <<EOF
-* VCO tuning range, corner $corner
+# Write the circuit of both decks
+circuit() {
+  cat <<EOF
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $PWD/spice/vco.spice
 .include $PWD/spice/divider.spice
-.options method=trap
+.options method=trap klu
 
 * supply, enable and control
 Vdd vdd 0 $SIGNOFF_VDD
@@ -137,12 +151,56 @@ Cph5 ph5 0 100f
 Cph6 ph6 0 100f
 Cph7 ph7 0 100f
 Cpcnt pcnt 0 20f
+EOF
+}
 
-* ring released from an unbalanced state after the operating point
-.ic v(xvco.n1)=0 v(xvco.n2)=$SIGNOFF_VDD
+# Solve one operating point mid-window and keep its node voltages
+# Started cold, each operating point of this deck takes 800 to 3000 iterations of gmin stepping.
+# Seeded by .nodeset from this one, each takes under 200 and lands on the same solution.
+{
+  echo "* VCO operating point, corner $corner"
+  circuit
+  cat <<EOF
 
 .control
 set num_threads=1
+alter vb2 dc = $SIGNOFF_VDD
+alter vctrl dc = $half
+op
+print all
+quit 0
+.endc
+.end
+EOF
+} > "$dir/vco_op.sp"
+echo "vco: corner $corner, vdd $SIGNOFF_VDD, seed operating point" >&2
+run_spice "$dir/vco_op.sp"
+awk '$2 == "=" && $1 !~ /#/ && $1 != "xvco.n1" && $1 != "xvco.n2" && $3 ~ /^-?[0-9]/ {
+  printf ".nodeset v(%s)=%s\n", $1, $3 }' "$dir/vco_op.log" > "$dir/vco_nodeset.inc"
+if [ "$(wc -l < "$dir/vco_nodeset.inc")" -lt 100 ]; then
+  echo "vco: too few node voltages in $dir/vco_op.log" >&2
+  exit 1
+fi
+
+# Write a sweep deck for a list of bands, with the ring kicked from n1 at $1 and the poles run when $3 is 1
+# Every bank unit that is switched out floats on its bottom plate, and the kick sets its charge for the
+# whole short run, which moves the upper bands by up to 2 %. Those bands keep the kick from n1 = 0.
+# Band 0 has no floating unit, so it starts from n1 at mid-rail and skips the 12 ns that n1 takes to charge.
+sweep_deck() {
+  local kick=$1 bands=$2 poles=$3 fest=$4 base=$5 below=$6 lead=$7
+  echo "* VCO tuning range, corner $corner, bands $bands"
+  circuit
+  cat <<EOF
+.include $dir/vco_nodeset.inc
+
+* start the ring from a kicked state
+.ic v(xvco.n1)=$kick v(xvco.n2)=$SIGNOFF_VDD
+
+.control
+set num_threads=1
+EOF
+  if [ "$poles" = 1 ]; then
+    cat <<EOF
 
 * find the small-signal pole from vctrl to both starve lines at three control voltages
 foreach vc $vpole
@@ -159,48 +217,77 @@ foreach vc $vpole
   echo POLE \$vc \$&fn \$&fp
   destroy all
 end
+EOF
+  fi
+  cat <<EOF
 
-set fest = 2e8
-foreach band 0 1 2 3 4 5 6 7
+* sweep the bands
+set fest = $fest
+set base = $base
+set below = $below
+set lead = $lead
+set gain = 0.12
+foreach band $bands
   let b2 = floor(\$band / 4)
   let b1 = floor((\$band - 4 * b2) / 2)
   let b0 = \$band - 4 * b2 - 2 * b1
   alter vb2 dc = \$&b2 * $SIGNOFF_VDD
   alter vb1 dc = \$&b1 * $SIGNOFF_VDD
   alter vb0 dc = \$&b0 * $SIGNOFF_VDD
-  * start each band from the one below, since the tops step by about 1.15
-  if \$band > 0
-    let fnext = 1.15 * \$fband
-    set fest = "\$&fnext"
-  end
+  set k = 0
   foreach vc $vctrls
     alter vctrl dc = \$vc
+
+    * estimate the first two points from the bands below, the rest along the band
+    if \$k = 0
+      if \$band = 1
+        let fnext = 1.2 * \$base
+        set fest = "\$&fnext"
+      end
+      if \$band > 1
+        let fnext = \$base * \$base / \$below
+        set fest = "\$&fnext"
+      end
+    end
+    if \$k = 1
+      let fnext = \$f1 * (1 + \$gain)
+      set fest = "\$&fnext"
+    end
+    if \$k > 1
+      let fnext = 2 * \$f1 - \$f0
+      set fest = "\$&fnext"
+    end
+
+    * count 6 periods from the third rise at 55 steps a cycle, and rerun outside 0.9 to 1.1 x the estimate
     set ok = 0
-    * step for 50 points a cycle up to 1.3 x the estimate, 20 cycles at the estimate plus 3 ns for the start,
-    * and a rerun with the new estimate when the frequency lands outside 0.6 to 1.3 x
     repeat 4
-      let tstep = 1 / (65 * \$fest)
-      let tstop = 20 / \$fest + 3e-9
+      let tstep = 1 / (55 * \$fest)
+      let tstop = 9.5 / \$fest + 1.2 * \$lead + 0.5e-9
       tran \$&tstep \$&tstop 0 \$&tstep
+      let t0 = -1
       let t1 = -1
       let t2 = -1
-      meas tran t1 when v(clk) = $half rise = 5
-      meas tran t2 when v(clk) = $half rise = 12
+      meas tran t0 when v(clk) = $half rise = 1
+      meas tran t1 when v(clk) = $half rise = 3
+      meas tran t2 when v(clk) = $half rise = 9
       let supply = 0
       meas tran supply avg i(vdd) from = t1 to = t2
+      if t0 > 0
+        set lead = "\$&t0"
+      end
       if t1 > 0 & t2 > t1
-        let f = 7 / (t2 - t1)
+        let f = 6 / (t2 - t1)
         let power = -supply * $SIGNOFF_VDD
         set powerstr = "\$&power"
         let ratio = f / \$fest
         set fest = "\$&f"
-        if ratio < 1.3
-          if ratio > 0.6
+        if ratio < 1.1
+          if ratio > 0.9
             set ok = 1
           end
         end
       else
-        let f = \$fest / 2
+        let f = 0.75 * \$fest
         set fest = "\$&f"
       end
       destroy all
@@ -210,25 +297,49 @@ foreach band 0 1 2 3 4 5 6 7
     end
     if \$ok = 1
       echo ROW \$band \$vc \$fest \$powerstr
-      if \$vc = $first
-        set fband = \$fest
-      end
     else
       echo FAIL \$band \$vc
     end
+
+    * keep the last two points and the first step of the band
+    if \$k = 0
+      set first = \$fest
+    else
+      set f0 = \$f1
+    end
+    set f1 = \$fest
+    if \$k = 1
+      let step = \$f1 / \$f0 - 1
+      set gain = "\$&step"
+    end
+    let knext = \$k + 1
+    set k = "\$&knext"
   end
+  set below = \$base
+  set base = \$first
 end
 quit 0
 .endc
 .end
 EOF
+}
 
-# Run the sweep
-echo "vco: corner $corner, vdd $SIGNOFF_VDD, 8 bands x $points points" >&2
-if ! ngspice -b "$deck" > "$log" 2>&1; then
-  echo "vco: ngspice failed, see $log" >&2
+# Sweep band 0 with the poles, then the bands above it from band 0's first point
+echo "vco: corner $corner, band 0 and the starve-line poles" >&2
+sweep_deck "$half" 0 1 350e6 0 0 2e-9 > "$dir/vco_low.sp"
+run_spice "$dir/vco_low.sp"
+base=$(awk '$1 == "ROW" { print $4; exit }' "$dir/vco_low.log")
+if [ -z "$base" ]; then
+  echo "vco: no first point in band 0, see $dir/vco_low.log" >&2
   exit 1
 fi
+echo "vco: corner $corner, bands 1 to 7 x $points points" >&2
+sweep_deck 0 "1 2 3 4 5 6 7" 0 "$base" "$base" 0 10e-9 > "$dir/vco_high.sp"
+run_spice "$dir/vco_high.sp"
+
+# Gather the rows of both runs
+log=$dir/vco.log
+cat "$dir/vco_low.log" "$dir/vco_high.log" > "$log"
 if grep -q '^FAIL' "$log"; then
   echo "vco: no frequency at $(grep '^FAIL' "$log" | head -1)" >&2
   exit 1
@@ -250,4 +361,5 @@ if [ "$poles" = none ]; then
 fi
 
 reduce_table "$table" "$poles"
+echo "cpu_min = $(awk -v s="$cpu_total" 'BEGIN { printf "%.2f", s / 60 }')"
 echo "vco: done, table in $table" >&2
