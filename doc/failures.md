@@ -9,7 +9,8 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Calibration counts read low at the bottom of the window.** Band 0 at vlo gave 340 MHz over the first 14 ns against 372 MHz settled, because the ring's first edge after the start-up kick comes only at 11 ns there. The gain sweeps now run 30 ns and measure from 18 ns, while the band search at vhi, where the ring starts at once, keeps 16 ns runs.
 - **Bypass gave a wrong VCO.** With `.options bypass=1` the sweep deck found a wrong operating point at vctrl = 1.0575 V (pstarve 0.84 V against 0.90 V), and the ring ran at 221 MHz instead of 537 MHz, so the calibration table did not rise with vctrl. Bypass is no longer used, and the loop bench fails when a swept band does not rise monotonically.
 - **Behavioural divider ignored its reset.** The settling run's divider was a d_fdiv with 1 ps delays and no reset, so its first feedback edge came on the first VCO edge of the run, and each edge came about 27 ps after its VCO edge against 134 to 226 ps on transistors. It is now a down counter preset to N while rstb is low, so fb is high in reset, falls on the first VCO edge after release and rises on the N-th, as on transistors. Its delay is the deck's fit_div_delay, measured by the divider delay deck at the loop frequency and corner. In a scratch deck at tt with both dividers on one fin and a second reset in mid-count, the model's first edge after each release came 4.9 ps (N = 31, 992 MHz) and 11.6 ps (N = 16, 512 MHz) after the transistor divider's.
-- **VCO bench CPU with its real load.** With the transistor divider (N = 31) and phase generator (100 fF a phase) on clk in place of 40 fF, one sweep point took about 13 CPU seconds, and ten points a band about 17 minutes a corner. Six points a band, runs of 20 cycles measured over 7 and each band started from 1.15 times the band below give 8.4 minutes at tt, 7.8 at slow, 8.4 at ss, -40 C and 11.6 at fast, where the clock reaches 2.2 GHz.
+- **VCO bench CPU with its real load.** With the transistor divider (N = 31) and phase generator (100 fF a phase) on clk in place of 40 fF, one sweep point took about 13 CPU seconds, and ten points a band about 17 minutes a corner. Six points a band, runs of 20 cycles measured over 7 and each band started from 1.15 times the band below gave 8.4 minutes at tt, 7.8 at slow, 8.4 at ss, -40 C and 11.6 at fast. Two causes remained. Every operating point of the loaded deck took about 800 to 2500 Newton iterations of gmin stepping (1 to 3 CPU seconds), and every run was about twice as long as the count needs. The operating points are now seeded by .nodeset from one point solved mid-window, which brings each one to the same solution in under 200 iterations. Each run counts 6 periods from the third rise at 55 steps a cycle of a frequency extrapolated along the band, and KLU takes about a fifth off the time a step. Holding the divider in reset was tried and dropped, because it left the frequency within 0.01 % but took 14 % off the supply power at 928 MHz. The bench now takes 3.65 CPU minutes at tt, 3.78 at slow, 3.90 at ss, -40 C and 8.30 at fast (the previous bench took 14.9 there in the same conditions, with other runs sharing the cores), and its figures moved by at most 0.2 % in frequency and gain and 0.75 points in slope deviation (benches/vco.sh at each corner against the previous bench on the same circuits). At fast every seeded operating point still falls back to gmin stepping, which is most of the remaining time there. Not fixed yet. The next step is a seed solved in the kicked state, with the .ic applied.
+- **Kick sets the charge of the floating bank units.** A kick from n1 at mid-rail, which starts band 0 at once instead of after 12 ns, moved the upper bands by up to -1.9 % at tt (band 7 at 0.25 vdd). A unit that is switched out floats on its bottom plate, so the charge that the operating point leaves on it holds for the whole run and sets how far the plate swings below vss. Band 0 has no floating unit and now starts from mid-rail, while bands 1 to 7 keep the kick from n1 = 0. In silicon that charge is set by the switch leakage, so the upper bands of this bench depend on the start-up state by up to about 2 %. Not fixed.
 - **Kick on a missing node.** The start-up `.ic` named the ring's own node (xvco.xring.n1), which does not exist because ngspice names a port net after the parent's net (xvco.n1). ngspice only warned, so the bench now fails on that warning.
 - **Calibration kept a band it had not counted.** The gain search stepped a band after its third count as well, so a target lying between the guards of two bands left band 4 printed with the counts, tap and pump code of band 5. The known-answer tests of the calibration (tests/test_calibrate.cpp) found it. The third count now ends the search, and the band counted last is kept with cal_fail set.
 - **Scratch runs disagreed with signoff by 2 to 4 %.** signoff runs ngspice in HSPICE compatibility mode (`set ngbehavior=hsa`). Scratch runs now take the same .spiceinit.
