@@ -10,12 +10,14 @@ TOOL_SRC    := src/leyphase.cpp $(MEASURE_SRC)
 TEST_SRC    := $(wildcard tests/*.cpp) $(MEASURE_SRC)
 HEADERS     := $(wildcard src/measure/*.hpp)
 
-.PHONY: all tools test check loop vco phases plots clean
+LOOP_SRC    := src/loop/check.cpp
+
+.PHONY: all tools test check loop loop-transistor vco phases plots clean
 
 # Run the closed loop at the typical corner
 all: loop
 
-tools: $(BIN)/leyphase $(BIN)/test_measure $(BIN)/calibrate
+tools: $(BIN)/leyphase $(BIN)/test_measure $(BIN)/calibrate $(BIN)/loopcheck $(BIN)/test_loop_check
 
 $(BIN)/calibrate: src/calibrate.cpp
 	@mkdir -p $(BIN)
@@ -29,11 +31,25 @@ $(BIN)/test_measure: $(TEST_SRC) $(HEADERS)
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -Isrc -o $@ $(TEST_SRC)
 
-test: $(BIN)/test_measure
+$(BIN)/loopcheck: src/loopcheck.cpp $(LOOP_SRC) src/loop/check.hpp $(MEASURE_SRC) $(HEADERS)
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Isrc -o $@ src/loopcheck.cpp $(LOOP_SRC) $(MEASURE_SRC)
+
+$(BIN)/test_loop_check: tests/loop/test_check.cpp $(LOOP_SRC) src/loop/check.hpp
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Isrc -o $@ tests/loop/test_check.cpp $(LOOP_SRC)
+
+test: $(BIN)/test_measure $(BIN)/test_loop_check
 	$(BIN)/test_measure tests/cases
+	$(BIN)/test_loop_check tests/cases
 
 loop: tools
 	signoff sim $(CONFIG) loop --corner tt
+
+# Run the whole loop on transistors at tt, N = 16 and 31, outside CI (about 35 CPU minutes each)
+loop-transistor: tools
+	LOOP_ROUTE=transistor signoff sim $(CONFIG) loop --corner tt --samples 0 -j 2
+	benches/lock_plot.sh build/signoff/leyphase.sim.loop/spec/loop/tt_n_*
 
 vco: tools
 	signoff sim $(CONFIG) vco --corner tt

@@ -7,7 +7,8 @@ dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
-n=${SIGNOFF_N:-31}
+corner=${SIGNOFF_CORNER:-?}
+route=${LOOP_ROUTE:-fallback}
 bin=$root/build/bin
 
 say() { printf 'loop: %s\n' "$*" >&2; }
@@ -15,19 +16,28 @@ fail() { say "$*"; exit 1; }
 figure() { sed -n "s/^$1 = //p" "$2" | tail -n 1; }
 calc() { awk "BEGIN { printf \"%.6g\", $* }"; }
 
-for tool in leyphase calibrate; do
+# Take N as a whole number, since signoff may pass 31.0
+n=${SIGNOFF_N:-31}
+n=${n%.0}
+[[ $n =~ ^[0-9]+$ ]] && (( n >= 16 && n <= 31 )) || fail "N = ${SIGNOFF_N:-} is not a whole number from 16 to 31"
+case $route in fallback | transistor) ;; *) fail "LOOP_ROUTE must be fallback or transistor, not $route" ;; esac
+
+for tool in leyphase calibrate loopcheck; do
     [ -x "$bin/$tool" ] || fail "$bin/$tool is missing (make tools)"
 done
 cd "$dir"
 
 # Time one ngspice run and keep its CPU seconds
 TIMEFORMAT='%U %S'
+parts=()
 run_spice() {
     local deck=$1 log=${1%.sp}.log cpu
     cpu=$( { time ngspice -b "$deck" > "$log" 2>&1; } 2>&1 ) || fail "ngspice failed on $deck (see $log)"
     grep -q -E '^(Error|ERROR)' "$log" && fail "ngspice reported an error in $log"
     grep -q -i 'warning.*IC on non-existent node' "$log" && fail "an initial condition missed its node in $log"
     awk -v cpu="$cpu" 'BEGIN { split(cpu, t, " "); printf "%.2f\n", t[1] + t[2] }' > "${deck%.sp}.cpu"
+    parts+=("${deck%.sp}")
+    say "${deck%.sp} took $(cat "${deck%.sp}.cpu") CPU s"
 }
 
 # Drive a control pin through a source resistance
@@ -49,7 +59,7 @@ cells_without() {
         tolower($1) ~ /^\.ends/ { skip = 0 }' "$netlist"
 }
 
-# Load clk as the pll does
+# Load the phases as the pll does
 clock_loads() {
     cat <<EOF
 cph0 ph0 0 100f
@@ -69,11 +79,13 @@ vlo=$(calc "0.25 * $vdd")
 vhi=$(calc "0.70 * $vdd")
 target=$(calc "$n * 32e6")
 step=$(calc "1 / ($n * 32e6) / 50")
-say "corner ${SIGNOFF_CORNER:-?}, vdd $vdd V, N = $n, window $vlo to $vhi V"
+say "corner $corner, vdd $vdd V, N = $n, window $vlo to $vhi V, $route route"
 
-# Sweep the VCO on transistors over bands and control voltages
+# Count the VCO on transistors at the given bands and control voltages
+# The deck holds the oscillator alone. clk carries 35 fF, the divider and phasegen inputs (27 fF of charge
+# per rising edge at tt, from a deck of both blocks clocked at 1 GHz) and the 8 fF clock wire of the pll.
 # The ring starts slowly at the bottom of the window, so those runs are longer.
-vco_sweep() {
+vco_count() {
     local deck=$1 bands=$2 points=$3 t_stop=$4 t_from=$5 band bit vctrl
     {
         echo "* loop VCO counts"
@@ -81,7 +93,6 @@ vco_sweep() {
 .include $header
 .include $netlist
 .include $root/spice/vco.spice
-.include $root/spice/divider.spice
 .options method=trap klu
 vsupply vdd 0 {vdd}
 vctl vctrl_drive 0 $vlo
@@ -93,18 +104,15 @@ rb2 b2 band2 1k
 rb1 b1 band1 1k
 rb0 b0 band0 1k
 ren vdd bias_en 1k
-rphrst vdd phase_rstb 1k
 xbias bias_en ib_v2i ib_amp ib_ring vdd 0 bias
 xvco vctrl band2 band1 band0 ib_v2i ib_amp ib_ring clk vdd 0 vco
-xdiv clk 0 0 0 0 0 fb vdd 0 divider
-xphase clk phase_rstb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 pcnt vdd 0 phasegen
+cclk clk 0 35f
+.ic v(xvco.n1)=0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
 EOF
-        clock_loads
-        echo ".ic v(xvco.n1)=0"
-        echo ".control"
-        echo "set num_threads=1"
-        echo "set wr_singlescale"
-        echo "set wr_vecnames"
         for band in $bands; do
             for bit in 2 1 0; do
                 if (( band >> bit & 1 )); then echo "alter vb$bit dc = $vdd"; else echo "alter vb$bit dc = 0"; fi
@@ -130,24 +138,28 @@ EOF
     done
 }
 
-# Calibrate as the logic will: band search at vhi, gain counts, pump code and tap
-say "counting every band at vhi"
-vco_sweep search.sp "0 1 2 3 4 5 6 7" "$vhi" 16e-9 8e-9 > vco_table.txt
+# Calibrate as the logic will, counting only what its search asks for
 points=$(awk -v lo="$vlo" -v hi="$vhi" 'BEGIN { for (k = 0; k < 5; k++) printf "%.4f ", lo + k * (hi - lo) / 4 }')
-swept=""
-for attempt in 1 2 3; do
+: > vco_table.txt
+status=3
+for attempt in 1 2 3 4 5 6 7 8; do
     status=0
     "$bin/calibrate" vco_table.txt "$n" "$vdd" > calibration.txt || status=$?
     [ "$status" = 3 ] || break
     need=$(figure need_band calibration.txt)
-    say "sweeping band $need over the window"
-    vco_sweep "band$need.sp" "$need" "$points" 30e-9 18e-9 > "band$need.txt"
-    awk 'NR > 1 && $3 <= last { bad = 1 } { last = $3 } END { exit bad }' "band$need.txt" \
-        || fail "band $need does not rise with vctrl: $(tr '\n' ' ' < "band$need.txt")"
-    cat "band$need.txt" >> vco_table.txt
-    swept="$swept band$need"
+    point=$(figure need_point calibration.txt)
+    if [ "$point" = vhi ]; then
+        say "counting band $need at vhi"
+        vco_count "count$need.sp" "$need" "$vhi" 16e-9 8e-9 >> vco_table.txt
+    else
+        say "sweeping band $need over the window"
+        vco_count "band$need.sp" "$need" "$points" 30e-9 18e-9 > "band$need.txt"
+        awk 'NR > 1 && $3 <= last { bad = 1 } { last = $3 } END { exit bad }' "band$need.txt" \
+            || fail "band $need does not rise with vctrl: $(tr '\n' ' ' < "band$need.txt")"
+        cat "band$need.txt" >> vco_table.txt
+    fi
 done
-[ "$status" = 0 ] || fail "calibration failed"
+[ "$status" = 0 ] || fail "calibration failed (status $status)"
 band=$(figure band calibration.txt)
 icp=$(figure icp calibration.txt)
 tap=$(figure tap calibration.txt)
@@ -165,7 +177,7 @@ say "band $band, pump code $icp, tap $tap, start $v_start V, Kvco $kvco MHz/V"
 
 # Write a loop deck; the enable time is past the end for an open-loop run
 loop_deck() {
-    local deck=$1 route=$2 v_preset=$3 t_ref0=$4 t_enable=$5 t_stop=$6 t_div=$7 step=$step
+    local deck=$1 route=$2 v_ctrl=$3 v_int=$4 t_ref0=$5 t_enable=$6 t_stop=$7 t_div=$8 step=$step
     # Step the behavioural route as at 512 MHz, because its clock edges are breakpoints of their own
     [ "$route" = behavioural ] && step=$(calc "1 / (16 * 32e6) / 50")
     {
@@ -209,9 +221,9 @@ xpll ref div_rstb phase_rstb bias_en pump_en hold tap4 tap3 tap2 tap1 tap0 gear
 EOF
         clock_loads
         if [ "$route" = behavioural ]; then
-            echo ".ic v(vint)=$v_preset v(vctrl)=$v_preset"
+            echo ".ic v(vint)=$v_int v(vctrl)=$v_ctrl"
         else
-            echo ".ic v(vint)=$v_preset v(vctrl)=$v_preset v(xpll.xvco.n1)=0"
+            echo ".ic v(vint)=$v_int v(vctrl)=$v_ctrl v(xpll.xvco.n1)=0"
         fi
         cat <<EOF
 .control
@@ -223,7 +235,7 @@ EOF
         [ "$route" = behavioural ] && echo "set xtrtol=7"
         cat <<EOF
 tran $step $t_stop 0 $step
-wrdata ${deck%.sp}.txt v(ref) v(fb) v(clk) v(vctrl) i(vsupply)
+wrdata ${deck%.sp}.txt v(ref) v(fb) v(clk) v(vctrl) v(vint) i(vsupply)
 quit
 .endc
 .end
@@ -231,17 +243,77 @@ EOF
     } > "$deck"
 }
 
+# Place the reference so that its edge at t_edge leads the feedback by 1 ns
+reference_start() { calc "$1 - 1e-9 - int(($1 - 1e-9 - 2e-9) / $tref) * $tref"; }
+
 # Trim the preset by a short open-loop run of the transistor deck, pump held
 say "open-loop trim run on transistors"
 t_div=5e-9
-loop_deck trim.sp transistors "$v_start" 10e-9 1 80e-9 "$t_div"
+t_trim=60e-9
+loop_deck trim.sp transistors "$v_start" "$v_start" 10e-9 1 "$t_trim" "$t_div"
 run_spice trim.sp
-f_trim=$("$bin/leyphase" frequency trim.txt 'v(clk)' 40e-9 80e-9 | sed -n 's/^frequency_hz = //p')
+f_trim=$("$bin/leyphase" frequency trim.txt 'v(clk)' 25e-9 "$t_trim" | sed -n 's/^frequency_hz = //p')
 [ -n "$f_trim" ] || fail "no frequency in the trim run"
-t_fb=$("$bin/leyphase" first-edge trim.txt 'v(fb)' "$t_div" 80e-9 | sed -n 's/^edge_s = //p')
+t_fb=$("$bin/leyphase" first-edge trim.txt 'v(fb)' "$t_div" "$t_trim" | sed -n 's/^edge_s = //p')
 [ -n "$t_fb" ] || fail "no feedback edge in the trim run"
 v_trim=$(calc "$v_start + ($target - $f_trim) / $kvco_local")
+# First feedback edge of a transistor run at the trimmed preset
+t_fb_trimmed=$(calc "$t_div + ($t_fb - $t_div) * $f_trim / $target")
 say "open loop at $v_start V runs at $f_trim Hz, preset trimmed to $v_trim V, first fb edge at $t_fb s"
+
+# Judge lock from the first reference edge after enable
+judge_lock() {
+    local data=$1 t_enable=$2 t_stop=$3 out=$4
+    "$bin/leyphase" phase-error "$data" 'v(ref)' 'v(fb)' "$t_enable" "$t_stop" 87e-12 32 > "$out" \
+        || fail "no phase error in $data"
+}
+
+# Average a column over a window
+mean_of() {
+    awk -v column="$2" -v t0="$3" -v t1="$4" '
+        NR == 1 { for (k = 1; k <= NF; k++) if ($k == column) c = k; next }
+        c && $1 >= t0 && $1 <= t1 { sum += $c; count++ }
+        END { if (!count) exit 1; printf "%.6f\n", sum / count }' "$1" || fail "no $2 in $1 between $3 and $4"
+}
+
+total_cpu() {
+    local total=0 part
+    for part in "${parts[@]}"; do
+        echo "${part}_cpu_min = $(calc "$(cat "$part.cpu") / 60")"
+        total=$(calc "$total + $(cat "$part.cpu")")
+    done
+    echo "cpu_min = $(calc "$total / 60")"
+}
+
+# Run the whole loop on transistors from the preset, reference 1 ns early after a four-cycle lead-in
+if [ "$route" = transistor ]; then
+    t_edge=$(calc "$t_fb_trimmed + 4 * $tref")
+    t_ref0=$(reference_start "$t_edge")
+    t_enable=$(calc "$t_edge - 1e-9 - 5e-9")
+    t_stop=$(calc "$t_enable + 1.6e-6")
+    say "whole loop on transistors to $t_stop s"
+    loop_deck whole.sp transistors "$v_trim" "$v_trim" "$t_ref0" "$t_enable" "$t_stop" "$t_div"
+    run_spice whole.sp
+    judge_lock whole.txt "$t_enable" "$t_stop" whole_lock.txt
+    t_held=$(calc "$t_stop - 32 * $tref - 1e-9")
+    "$bin/leyphase" spur whole.txt 'v(clk)' 32e6 "$t_held" "$(calc "$t_held + 32 * $tref")" > spur.txt || fail "no spur"
+    "$bin/leyphase" power whole.txt 'i(vsupply)' "$vdd" "$(calc "$t_stop - 8 * $tref")" "$t_stop" > power.txt \
+        || fail "no power"
+    locked=$(figure locked whole_lock.txt)
+    echo "locked = $locked"
+    lock_time=$(figure lock_time_us whole_lock.txt)
+    [ -n "$lock_time" ] && echo "settle_time_us = $(calc "$lock_time - $t_enable * 1e6")"
+    echo "initial_error_ps = $(figure error_first_ps whole_lock.txt)"
+    echo "spur_dbc = $(figure spur_dbc spur.txt)"
+    echo "power_mw = $(figure power_mw power.txt)"
+    echo "band = $band"
+    echo "icp_code = $icp"
+    echo "tap = $tap"
+    echo "whole_ns = $(calc "$t_stop * 1e9")"
+    echo "whole_cpu_s_per_ns = $(calc "$(cat whole.cpu) / ($t_stop * 1e9)")"
+    total_cpu
+    exit 0
+fi
 
 # Fit the behavioural VCO to the five points of the band, shifted onto the trim run
 [ -s "band$band.txt" ] || fail "band $band was not swept"
@@ -256,72 +328,101 @@ awk -v shift="$shift_hz" -v n="$n" '
     { printf ".param fit_v%d = %s\n.param fit_f%d = %.6e\n", NR - 1, $2, NR - 1, $3 + shift }
     END { printf ".param fit_n = %d\n", n }' fit_table.txt > fit.spice
 
-# Settle on the fallback route: behavioural VCO and dividers, transistor pump and filter
+# Find the feedback edges of the behavioural route, then settle from them
 t_div_settle=5e-9
+t_probe=75e-9
 say "settling run, behavioural VCO and dividers"
-loop_deck settle_probe.sp behavioural "$v_trim" 10e-9 1 60e-9 "$t_div_settle"
+loop_deck settle_probe.sp behavioural "$v_trim" "$v_trim" 10e-9 1 "$t_probe" "$t_div_settle"
 run_spice settle_probe.sp
-t_fb_settle=$("$bin/leyphase" first-edge settle_probe.txt 'v(fb)' "$t_div_settle" 60e-9 | sed -n 's/^edge_s = //p')
+t_fb_settle=$("$bin/leyphase" first-edge settle_probe.txt 'v(fb)' "$t_div_settle" "$t_probe" | sed -n 's/^edge_s = //p')
 [ -n "$t_fb_settle" ] || fail "no feedback edge in the behavioural probe run"
-t_lead=$(calc "$t_fb_settle - 1e-9")
-t_ref0=$(calc "$t_lead - int(($t_lead - 2e-9) / $tref) * $tref")
-t_enable=$(calc "$t_lead + 4 * $tref - 5e-9")
-t_stop=$(calc "$t_enable + 1.6e-6")
-loop_deck settle.sp behavioural "$v_trim" "$t_ref0" "$t_enable" "$t_stop" "$t_div_settle"
+t_fb_next=$("$bin/leyphase" first-edge settle_probe.txt 'v(fb)' "$(calc "$t_fb_settle + 1e-9")" "$t_probe" \
+    | sed -n 's/^edge_s = //p')
+[ -n "$t_fb_next" ] || fail "no second feedback edge in the behavioural probe run"
+t_edge=$(calc "$t_fb_settle + 4 * ($t_fb_next - $t_fb_settle)")
+t_ref0=$(reference_start "$t_edge")
+t_enable_settle=$(calc "$t_edge - 1e-9 - 5e-9")
+# Every settling run so far locked within 0.32 us of enable, so stop 0.45 us and 33 cycles after it
+t_stop_settle=$(calc "$t_enable_settle + 0.45e-6 + 33 * $tref")
+loop_deck settle.sp behavioural "$v_trim" "$v_trim" "$t_ref0" "$t_enable_settle" "$t_stop_settle" "$t_div_settle"
 run_spice settle.sp
-
-# Judge lock, lead-in and spur on the settling run
-t_last=$(calc "$t_stop - 32 * $tref - 1e-9")
-"$bin/leyphase" frequency settle.txt 'v(fb)' "$t_div_settle" "$t_enable" > leadin_frequency.txt || fail "no lead-in frequency"
-"$bin/leyphase" phase-error settle.txt 'v(ref)' 'v(fb)' 2e-9 "$t_enable" 87e-12 1 > leadin_error.txt || fail "no lead-in phase"
-"$bin/leyphase" phase-error settle.txt 'v(ref)' 'v(fb)' "$t_enable" "$t_stop" 87e-12 32 > settle_lock.txt \
-    || fail "no phase error in the settling run"
-"$bin/leyphase" spur settle.txt 'v(clk)' 32e6 "$t_last" "$(calc "$t_last + 32 * $tref")" > spur.txt || fail "no spur"
-
-# Start the transistor deck in lock, reference 1 ns early, and run ten reference cycles
-say "ten reference cycles on transistors, started in lock"
-t_lead=$(calc "$t_div + ($t_fb - $t_div) * $f_trim / $target - 1e-9")
-t_ref0=$(calc "$t_lead - int(($t_lead - 2e-9) / $tref) * $tref")
-t_enable=$(calc "$t_lead - 5e-9")
-t_stop=$(calc "$t_lead + 10 * $tref - 1e-9")
-loop_deck closed.sp transistors "$v_trim" "$t_ref0" "$t_enable" "$t_stop" "$t_div"
-run_spice closed.sp
-"$bin/leyphase" phase-error closed.txt 'v(ref)' 'v(fb)' "$(calc "$t_lead - 2e-9")" "$t_stop" 87e-12 1 > check.txt \
-    || fail "no phase error in the transistor run"
-"$bin/leyphase" power closed.txt 'i(vsupply)' "$vdd" "$(calc "$t_stop - 8 * $tref")" "$t_stop" > power.txt \
-    || fail "no power"
-
-# Check the count and the sign of the correction
-cycles=$("$bin/leyphase" count closed.txt 'v(fb)' "$(calc "$t_lead - 2e-9")" "$t_stop" | sed -n 's/^edge_count = //p')
-[ -n "$cycles" ] || fail "no feedback count in the transistor run"
-read -r first last < <(awk '/^# [0-9]/ { e[++k] = $3 } END { print e[1], e[k] }' check.txt)
-count_ok=$([ "$cycles" = 10 ] && echo 1 || echo 0)
-sign_ok=$(awk -v a="$first" -v b="$last" 'BEGIN { print (a > 0 && b < a && b > -a) ? 1 : 0 }')
+"$bin/leyphase" frequency settle.txt 'v(fb)' "$t_div_settle" "$t_enable_settle" > leadin_frequency.txt \
+    || fail "no lead-in frequency"
+"$bin/leyphase" phase-error settle.txt 'v(ref)' 'v(fb)' 2e-9 "$t_enable_settle" 87e-12 1 > leadin_error.txt \
+    || fail "no lead-in phase"
+judge_lock settle.txt "$t_enable_settle" "$t_stop_settle" settle_lock.txt
 settle_locked=$(figure locked settle_lock.txt)
-locked=$(( settle_locked == 1 && count_ok == 1 && sign_ok == 1 ? 1 : 0 ))
-say "settling run locked $settle_locked, transistor run: $cycles cycles, error $first ps to $last ps"
+
+# Run ten reference cycles on transistors from the same preset, reference 1 ns early
+say "ten reference cycles on transistors, started in lock"
+t_ref0=$(reference_start "$t_fb_trimmed")
+t_enable=$(calc "$t_fb_trimmed - 1e-9 - 5e-9")
+t_stop=$(calc "$t_fb_trimmed - 1e-9 + 10 * $tref - 1e-9")
+loop_deck closed.sp transistors "$v_trim" "$v_trim" "$t_ref0" "$t_enable" "$t_stop" "$t_div"
+run_spice closed.sp
+"$bin/leyphase" phase-error closed.txt 'v(ref)' 'v(fb)' "$t_enable" "$t_stop" 87e-12 1 > check.txt \
+    || fail "no phase error in the transistor run"
+
+# Check that the transistor errors follow the settling run and that the divider counts N
+"$bin/loopcheck" follow settle_lock.txt check.txt 10 > follow.txt || fail "the transistor run can't be compared"
+"$bin/loopcheck" clock-counts closed.txt 'v(clk)' 'v(fb)' "$t_enable" "$t_stop" > counts.txt \
+    || fail "no clock count in the transistor run"
+cycles=$("$bin/leyphase" count closed.txt 'v(fb)' "$t_enable" "$t_stop" | sed -n 's/^edge_count = //p')
+[ -n "$cycles" ] || fail "no feedback count in the transistor run"
+deviation=$(figure follow_deviation_pct follow.txt)
+count_min=$(figure clock_count_min counts.txt)
+count_max=$(figure clock_count_max counts.txt)
+follow_ok=$(awk -v d="$deviation" 'BEGIN { print (d <= 20) ? 1 : 0 }')
+count_ok=$([ "$cycles" = 10 ] && [ "$count_min" = "$n" ] && [ "$count_max" = "$n" ] && echo 1 || echo 0)
+locked=$(( settle_locked == 1 && follow_ok == 1 && count_ok == 1 ? 1 : 0 ))
+say "settling run locked $settle_locked, transistor run follows within $deviation %, clk counts $(sed -n 's/^# clock_counts //p' counts.txt)"
+
+# Take the spur and power at the typical corner from transistors in lock with no phase error
+spur=""
+if [ "$corner" = tt ]; then
+    t_held=$(calc "$t_stop_settle - 1e-9 - 32 * $tref")
+    vctrl_held=$(mean_of settle.txt 'v(vctrl)' "$t_held" "$t_stop_settle")
+    vint_held=$(mean_of settle.txt 'v(vint)' "$t_held" "$t_stop_settle")
+    say "spur run on transistors from the settled vctrl $vctrl_held V and vint $vint_held V"
+    t_ref0=$(calc "$t_fb_trimmed - int(($t_fb_trimmed - 2e-9) / $tref) * $tref")
+    t_enable=$(calc "$t_fb_trimmed - 5e-9")
+    t_stop=$(calc "$t_fb_trimmed + 9 * $tref + 1e-9")
+    loop_deck locked.sp transistors "$vctrl_held" "$vint_held" "$t_ref0" "$t_enable" "$t_stop" "$t_div"
+    run_spice locked.sp
+    t_spur=$(calc "$t_stop - 8 * $tref")
+    "$bin/leyphase" phase-error locked.txt 'v(ref)' 'v(fb)' "$t_enable" "$t_stop" 87e-12 1 > locked_error.txt \
+        || fail "no phase error in the spur run"
+    spur=$("$bin/leyphase" spur locked.txt 'v(clk)' 32e6 "$t_spur" "$t_stop" | sed -n 's/^spur_dbc = //p')
+    [ -n "$spur" ] || fail "no spur in the transistor run"
+    "$bin/leyphase" power locked.txt 'i(vsupply)' "$vdd" "$t_spur" "$t_stop" > power.txt || fail "no power"
+else
+    "$bin/leyphase" power closed.txt 'i(vsupply)' "$vdd" "$(calc "$t_stop - 8 * $tref")" "$t_stop" > power.txt \
+        || fail "no power"
+fi
 
 # Report
 echo "locked = $locked"
 echo "settle_locked = $settle_locked"
 lock_time=$(figure lock_time_us settle_lock.txt)
-[ -n "$lock_time" ] && echo "settle_time_us = $lock_time"
+[ -n "$lock_time" ] && echo "settle_time_us = $(calc "$lock_time - $t_enable_settle * 1e6")"
 echo "transistor_cycles = $cycles"
+echo "transistor_follow_ok = $follow_ok"
 echo "transistor_count_ok = $count_ok"
-echo "transistor_sign_ok = $sign_ok"
-echo "transistor_error_first_ps = $first"
-echo "transistor_error_last_ps = $last"
+echo "follow_deviation_pct = $deviation"
+echo "initial_error_ps = $(figure initial_error_ps follow.txt)"
+echo "clock_count_min = $count_min"
+echo "clock_count_max = $count_max"
+echo "transistor_error_first_ps = $(figure error_first_ps check.txt)"
+echo "transistor_error_last_ps = $(figure error_last_ps check.txt)"
 echo "leadin_frequency_offset_ppm = $(calc "($(figure frequency_hz leadin_frequency.txt) / 32e6 - 1) * 1e6")"
 echo "leadin_phase_offset_ps = $(figure error_last_ps leadin_error.txt)"
-echo "spur_dbc = $(figure spur_dbc spur.txt)"
+if [ -n "$spur" ]; then
+    echo "spur_dbc = $spur"
+    echo "spur_run_error_last_ps = $(figure error_last_ps locked_error.txt)"
+fi
 echo "power_mw = $(figure power_mw power.txt)"
 echo "band = $band"
 echo "icp_code = $icp"
 echo "tap = $tap"
 echo "preset_trim_mv = $(calc "($v_trim - $v_start) * 1e3")"
-total=0
-for part in search $swept trim settle_probe settle closed; do
-    echo "${part}_cpu_min = $(calc "$(cat "$part.cpu") / 60")"
-    total=$(calc "$total + $(cat "$part.cpu")")
-done
-echo "cpu_min = $(calc "$total / 60")"
+total_cpu

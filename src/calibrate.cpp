@@ -56,16 +56,26 @@ Table read_table(const std::string& path, double vdd)
         if (std::fabs(vctrl - table.vlo) < 1e-3) { end.low_hz = frequency; end.has_low = true; }
         else if (std::fabs(vctrl - table.vhi) < 1e-3) { end.high_hz = frequency; end.has_high = true; }
     }
-    for (int band = 0; band < bands; ++band)
-        if (!table.ends[band].has_high)
-            throw std::runtime_error(path + ": band " + std::to_string(band) + " lacks a count at vhi");
     return table;
 }
 
-// Thrown when a band's count at vlo has not been measured yet
+// Thrown when a count that the search needs has not been measured yet
 struct MissingBand {
     int band;
+    const char* point;
 };
+
+bool has_high(const Table& table, int band)
+{
+    const auto end = table.ends.find(band);
+    return end != table.ends.end() && end->second.has_high;
+}
+
+bool has_low(const Table& table, int band)
+{
+    const auto end = table.ends.find(band);
+    return end != table.ends.end() && end->second.has_low;
+}
 
 // pcnt rising edges in 16 reference cycles
 long search_count(double vco_hz) { return static_cast<long>(std::floor(vco_hz / 8.0 * 16.0 / reference_hz)); }
@@ -79,8 +89,8 @@ int main(int argc, char** argv)
 {
     if (argc != 4) {
         std::fprintf(stderr, "usage: calibrate TABLE N VDD\n"
-                             "TABLE rows are: band vctrl frequency. Every band needs vhi; exit status 3 with\n"
-                             "need_band = B asks for band B at vlo.\n");
+                             "TABLE rows are: band vctrl frequency. Exit status 3 with need_band = B and\n"
+                             "need_point = vhi or vlo asks for the count that the search needs next.\n");
         return 2;
     }
     try {
@@ -94,6 +104,7 @@ int main(int argc, char** argv)
         bool reached = false;
         while (low <= high) {
             const int middle = (low + high) / 2;
+            if (!has_high(table, middle)) throw MissingBand{middle, "vhi"};
             if (100 * search_count(table.ends.at(middle).high_hz) >= 208L * n) { reached = true; high = middle - 1; }
             else low = middle + 1;
         }
@@ -104,7 +115,7 @@ int main(int argc, char** argv)
         const long target = 8L * n;
         long count_low = 0, count_high = 0;
         for (int step = 0; step < 3; ++step) {
-            if (!table.ends.at(band).has_low) throw MissingBand{band};
+            if (!has_low(table, band) || !has_high(table, band)) throw MissingBand{band, "vlo"};
             count_low = gain_count(table.ends.at(band).low_hz);
             count_high = gain_count(table.ends.at(band).high_hz);
             if (count_high <= count_low) { failed = true; break; }
@@ -137,7 +148,7 @@ int main(int argc, char** argv)
         std::printf("kvco_mhz_per_v = %.3f\nv_target = %.5f\ncal_fail = %d\n", kvco / 1e6, v_target, failed ? 1 : 0);
         return 0;
     } catch (const MissingBand& missing) {
-        std::printf("need_band = %d\n", missing.band);
+        std::printf("need_band = %d\nneed_point = %s\n", missing.band, missing.point);
         return 3;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "calibrate: %s\n", error.what());
