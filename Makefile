@@ -46,10 +46,11 @@ test: $(BIN)/test_measure $(BIN)/test_loop_check
 loop: tools
 	signoff sim $(CONFIG) loop --corner tt
 
-# Run the whole loop on transistors at tt, N = 16 and 31, outside CI (about 35 CPU minutes each)
+# Run the whole loop on transistors at tt, N = 16 and 31, outside CI (10 to 15 CPU minutes each)
+# signoff exits non-zero while the agreement row has no value, so the plot step checks the runs itself.
 loop-transistor: tools
-	LOOP_ROUTE=transistor signoff sim $(CONFIG) loop --corner tt --samples 0 -j 2
-	benches/lock_plot.sh build/signoff/leyphase.sim.loop/spec/loop/tt_n_*
+	-LOOP_ROUTE=transistor signoff sim $(CONFIG) loop --corner tt --samples 0 -j 2
+	benches/lock_plot.sh build/signoff/leyphase.sim.loop/spec/loop/tt_n_16 build/signoff/leyphase.sim.loop/spec/loop/tt_n_31
 
 vco: tools
 	signoff sim $(CONFIG) vco --corner tt
