@@ -329,6 +329,40 @@ void phase_tests() {
                near(report.spacing[1], t + 3 * ps, 0.01 * ps, "s1") && near(report.spacing_error, 9 * ps, 0.01 * ps, "spacing error");
     });
 
+    // Skew two neighbours unequally, so the worst error has one sign only
+    run_test("phases: ph1 9 ps and ph2 4.5 ps late", [] {
+        PhaseSetup setup;
+        setup.skew[1] = 9 * ps;
+        setup.skew[2] = 4.5 * ps;
+        const PhaseReport report = phases_of(setup);
+        const double t = setup.period;
+        return near(report.spacing[0], t + 9 * ps, 0.01 * ps, "s0") && near(report.spacing[1], t - 4.5 * ps, 0.01 * ps, "s1") &&
+               near(report.spacing[2], t - 4.5 * ps, 0.01 * ps, "s2") &&
+               near(report.spacing_error, 9 * ps, 0.01 * ps, "spacing error");
+    });
+
+    run_test("phases: ph1 9 ps and ph2 4.5 ps early", [] {
+        PhaseSetup setup;
+        setup.skew[1] = -9 * ps;
+        setup.skew[2] = -4.5 * ps;
+        const PhaseReport report = phases_of(setup);
+        const double t = setup.period;
+        return near(report.spacing[0], t - 9 * ps, 0.01 * ps, "s0") && near(report.spacing[1], t + 4.5 * ps, 0.01 * ps, "s1") &&
+               near(report.spacing[2], t + 4.5 * ps, 0.01 * ps, "s2") &&
+               near(report.spacing_error, 9 * ps, 0.01 * ps, "spacing error");
+    });
+
+    run_test("phases: closing pair alone is worst", [] {
+        PhaseSetup setup;
+        setup.skew[6] = 4.5 * ps;
+        setup.skew[7] = 9 * ps;
+        const PhaseReport report = phases_of(setup);
+        const double t = setup.period;
+        return near(report.spacing[5], t + 4.5 * ps, 0.01 * ps, "s5") && near(report.spacing[6], t + 4.5 * ps, 0.01 * ps, "s6") &&
+               near(report.spacing[7], t - 9 * ps, 0.01 * ps, "s7") &&
+               near(report.spacing_error, 9 * ps, 0.01 * ps, "spacing error");
+    });
+
     run_test("phases: two phases exchanged", [] {
         const PhaseSetup setup;
         const PhaseReport report = phases_of(setup, {0, 1, 2, 4, 3, 5, 6, 7});
@@ -362,23 +396,39 @@ void phase_tests() {
         return near(report.spacing_error, 0.0, 0.01 * ps, "spacing error") && near(report.duty_min, 0.40, 1e-5, "duty min");
     });
 
-    run_test("phases: start-up in the first half is discarded", [] {
-        const PhaseSetup setup;
-        Waveform wave = phase_record(setup);
-        std::vector<std::string> names = wave.names();
+    run_test("phases: a record cut inside an edge is read from its start", [] {
+        // Cut at 12 T, the middle of a ph3 edge, which leaves ph0 rising at 17 T to 121 T
+        PhaseSetup setup;
+        setup.skew[3] = 4 * ps;
+        setup.duty[5] = 0.47;
+        const Waveform wave = phase_record(setup);
         std::vector<std::vector<double>> columns;
-        for (const std::string& name : names)
-            columns.push_back(wave.column(name));
-        for (std::size_t r = 0; r < wave.rows() / 3; ++r)
-            std::swap(columns[4][r], columns[7][r]);
-        const PhaseReport report = measure_phases(Waveform("start-up", names, columns));
-        return near(report.spacing_error, 0.0, 0.01 * ps, "spacing error");
+        for (const std::string& name : wave.names()) {
+            const std::vector<double>& column = wave.column(name);
+            std::vector<double> kept;
+            for (std::size_t r = 0; r < wave.rows(); ++r)
+                if (wave.time()[r] >= 12 * setup.period - 1e-15)
+                    kept.push_back(column[r]);
+            columns.push_back(kept);
+        }
+        const PhaseReport report = measure_phases(Waveform("cut", wave.names(), columns));
+        return report.cycles == 13 && near(report.spacing_error, 4 * ps, 0.01 * ps, "spacing error") &&
+               near(report.spacing[2], setup.period + 4 * ps, 0.01 * ps, "s2") &&
+               near(report.duty_min, 0.47, 1e-5, "duty min") && near(report.duty_max, 0.5, 1e-5, "duty max");
     });
 
-    run_test("phases: too few cycles fail", [] {
-        PhaseSetup setup;
-        setup.cycles = 8;
-        return rejects([&] { phases_of(setup); }, "complete cycles");
+    run_test("phases: four cycles of every phase pass, three fail", [] {
+        // Only whole pulses are drawn, so 6 and 5 counter cycles leave the late phases 4 and 3 cycles
+        PhaseSetup enough;
+        enough.cycles = 6;
+        PhaseSetup short_record;
+        short_record.cycles = 5;
+        PhaseSetup shorter;
+        shorter.cycles = 4;
+        const PhaseReport report = phases_of(enough);
+        return report.cycles == 5 && near(report.spacing_error, 0.0, 0.01 * ps, "spacing error") &&
+               rejects([&] { phases_of(short_record); }, "the phase has 3 complete cycles") &&
+               rejects([&] { phases_of(shorter); }, "v(ph0) has 3 complete cycles");
     });
 
     run_test("phases: a missing phase column fails", [] {
@@ -446,9 +496,9 @@ std::vector<double> shifted(const std::vector<double>& edges, const std::functio
     return moved;
 }
 
-std::vector<PhaseError> glitch_at(int index) {
+std::vector<PhaseError> glitch_at(int index, double glitch = 150 * ps) {
     const std::vector<double> reference = reference_edges(50);
-    const std::vector<double> feedback = shifted(reference, [&](int k) { return k == index ? 150 * ps : 20 * ps; });
+    const std::vector<double> feedback = shifted(reference, [&](int k) { return k == index ? glitch : 20 * ps; });
     return phase_errors(reference, feedback, 0, 1e-3);
 }
 
@@ -475,6 +525,14 @@ void lock_tests() {
                near(errors[1].error, -1.4 * ns, 1e-15, "second error");
     });
 
+    run_test("lock: feedback settling from early gives its lock time", [] {
+        // -2 ns times 0.7^k first stays within 87 ps at k = 9, with no overshoot
+        const std::vector<double> reference = reference_edges(50);
+        const std::vector<double> feedback = shifted(reference, [](int k) { return -2 * ns * std::pow(0.7, k); });
+        const Lock lock = judge_lock(phase_errors(reference, feedback, 0, 1e-3), 87 * ps, 32);
+        return lock.locked && lock.time && near(*lock.time, reference[9], 1e-15, "lock time");
+    });
+
     run_test("lock: an outlier opening the last count is not locked", [] {
         const Lock lock = judge_lock(glitch_at(50 - 32), 87 * ps, 32);
         return !lock.locked && !lock.time;
@@ -482,6 +540,11 @@ void lock_tests() {
 
     run_test("lock: an outlier on the last edge is not locked", [] {
         const Lock lock = judge_lock(glitch_at(49), 87 * ps, 32);
+        return !lock.locked && !lock.time;
+    });
+
+    run_test("lock: an early outlier on the last edge is not locked", [] {
+        const Lock lock = judge_lock(glitch_at(49, -150 * ps), 87 * ps, 32);
         return !lock.locked && !lock.time;
     });
 
@@ -558,10 +621,17 @@ void power_tests() {
                near(supply_power(time, current, 1.0, 5.25 * ns, 5.75 * ns), 0.5e-3, 1e-12, "ramp");
     });
 
+    run_test("power: a source written the other way round reads the same", [] {
+        const std::vector<double> time = time_grid(10 * ns, 1 * ns);
+        const std::vector<double> current(time.size(), 0.9e-3);
+        return near(supply_power(time, current, 1.8, 2 * ns, 8 * ns), 1.62e-3, 1e-12, "power");
+    });
+
     run_test("power: a window outside the record fails", [] {
         const std::vector<double> time = time_grid(10 * ns, 1 * ns);
         const std::vector<double> current(time.size(), -1e-3);
-        return rejects([&] { supply_power(time, current, 1.8, 5 * ns, 11 * ns); }, "outside");
+        return rejects([&] { supply_power(time, current, 1.8, 5 * ns, 11 * ns); }, "outside") &&
+               rejects([&] { supply_power(time, current, 1.8, 8 * ns, 2 * ns); }, "outside");
     });
 }
 
@@ -583,6 +653,22 @@ void command_tests() {
                near(figure(run, "duty_max_pct"), 50.0, 0.001, "duty_max_pct") &&
                near(figure(run, "vco_period_ps"), 1e12 / 992e6, 0.01, "vco_period_ps") &&
                near(figure(run, "spacing_ps_6"), 1e12 / 992e6 - 5.0, 0.01, "spacing_ps_6");
+    });
+
+    run_test("tool: phases threshold moves the duty, not the spacing", [] {
+        // At 0.3 vdd each crossing moves by 0.2 of the T/5 ramp, so the high time grows by 0.08 T, 1 % of 8 T
+        PhaseSetup setup;
+        setup.skew[3] = 4 * ps;
+        const std::filesystem::path path = scratch_dir / "threshold.txt";
+        write_wrdata(path, phase_record(setup));
+        const Run low = run_tool({"phases", path.string(), text(0.3 * vdd)});
+        const Run high = run_tool({"phases", path.string(), text(0.7 * vdd)});
+        const Run outside = run_tool({"phases", path.string(), text(1.1 * vdd)});
+        return low.status == 0 && near(figure(low, "duty_min_pct"), 51.0, 0.001, "duty_min_pct at 0.3 vdd") &&
+               near(figure(low, "spacing_error_ps"), 4.0, 0.01, "spacing_error_ps at 0.3 vdd") &&
+               high.status == 0 && near(figure(high, "duty_max_pct"), 49.0, 0.001, "duty_max_pct at 0.7 vdd") &&
+               near(figure(high, "spacing_ps_3"), 1e12 / 992e6 - 4.0, 0.01, "spacing_ps_3 at 0.7 vdd") &&
+               outside.status == 1 && outside.out.empty();
     });
 
     run_test("tool: frequency and power of the ngspice reference", [] {

@@ -10,6 +10,7 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Bypass gave a wrong VCO.** With `.options bypass=1` the sweep deck found a wrong operating point at vctrl = 1.0575 V (pstarve 0.84 V against 0.90 V), and the ring ran at 221 MHz instead of 537 MHz, so the calibration table did not rise with vctrl. Bypass is no longer used, and the loop bench fails when a swept band does not rise monotonically.
 - **Behavioural divider ignored its reset.** The settling run's divider was a d_fdiv with 1 ps delays and no reset, so its first feedback edge came on the first VCO edge of the run, and each edge came about 27 ps after its VCO edge against 134 to 226 ps on transistors. It is now a down counter preset to N while rstb is low, so fb is high in reset, falls on the first VCO edge after release and rises on the N-th, as on transistors. Its delay is the deck's fit_div_delay, measured by the divider delay deck at the loop frequency and corner. In a scratch deck at tt with both dividers on one fin and a second reset in mid-count, the model's first edge after each release came 4.9 ps (N = 31, 992 MHz) and 11.6 ps (N = 16, 512 MHz) after the transistor divider's.
 - **Kick on a missing node.** The start-up `.ic` named the ring's own node (xvco.xring.n1), which does not exist because ngspice names a port net after the parent's net (xvco.n1). ngspice only warned, so the bench now fails on that warning.
+- **Calibration kept a band it had not counted.** The gain search stepped a band after its third count as well, so a target lying between the guards of two bands left band 4 printed with the counts, tap and pump code of band 5. The known-answer tests of the calibration (tests/test_calibrate.cpp) found it. The third count now ends the search, and the band counted last is kept with cal_fail set.
 - **Scratch runs disagreed with signoff by 2 to 4 %.** signoff runs ngspice in HSPICE compatibility mode (`set ngbehavior=hsa`). Scratch runs now take the same .spiceinit.
 
 ## VCO
@@ -27,7 +28,8 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 ## Phases and clock buffer
 
 - **Spacing at slow.** The first phasegen cut gave 14.6 ps at slow, 992 MHz, 20 mismatch samples. The rising-edge path (flop evaluate pair 8 um, output PMOS 12 um, first buffer inverter 3/6 um) was widened, which gave 3.8 ps.
-- **Too few measured cycles.** The phases measurement uses the second half of the written data and failed with 2 cycles there. The deck now writes 84 VCO periods.
+- **Too few measured cycles.** The phases measurement used the second half of the written data and failed with 2 cycles there. The deck then wrote 84 VCO periods.
+- **Phases bench CPU.** Writing 84 periods after a lead of 8, of which the post read only the second half, took 21.5 to 40.4 CPU seconds a run (tt and slow, 992 and 512 MHz), and CI runs the bench 121 times. The counter settles in its first cycle after release, since the per-cycle spacing of those records stays within 0.1 ps of the later cycles from the first one. The deck now releases reset after 4 periods and writes 42 from 2 periods later, and the post measures the whole record. A run takes 10.7 to 20.0 CPU seconds, and spacing and duty moved by at most 0.03 ps and 0.001 % at nominal and on three mismatch samples at slow, 992 MHz.
 - **clkbuf rise time.** 66 ps at slow against 60 ps, from a 10 um output PMOS on about 45 fF. A 3/1.5, 8/4, 16/8 um taper gives 51 ps at slow.
 - **Operating point failed on one fast sample.** The bench sine started at vdd/2, which put every clkbuf and phasegen stage at mid-rail, a high-gain point closed through the counter. The sine now starts at its low peak.
 - **Mismatch runs flooded the machine.** `signoff sim` on the phases bench starts 20 samples on every core. Pass `-j 2` and `--samples 0` while designing.
@@ -52,3 +54,9 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Two-level preset missed settling at slow.** Three switches in series with the 2 kOhm string left 2.3 mV at tap 31 after 0.3 us. A 1.43 kOhm string and wider switches give 0.71 mV.
 - **vint jumped when hold fell.** The string switch opened before the slower bus switch, so the string pulled vint by up to 19 mV. The string switches now run from a delayed copy of hold, which leaves at most 3.9 mV.
 - **Pump bench CPU.** The preset decoder tripled the run time, so the pump bench takes vir from a divider built like the vir string.
+
+## Logic
+
+- **Relock over 10 us below N = 24.** With the 32-cycle band count that the second review asks for below N = 24, the first cut of the sequencer enabled the pump 6.9 us after a write of N = 20 over N = 27, and the phase error came within one degree 10.9 us after the write (logic bench, on the bench's own phase-domain loop before the model was merged). Each 32-cycle search probe now counts both pcnt edges as well, and that count at vhi is kept as the gain count of the chosen band, so only the vlo count follows the search. Every band but 7 has been probed by the end of the search, which saves 1.1 us. The same write now settles in 8.48 us on the model with the parameters of the model bench at tt.
+- **Write of N lost at start-up.** The model writes N at the release of reset and ctrl one reference cycle later. The register file leaves reset only on the third rising edge after release, behind its synchronizer, and the first adapter held a single write, so the ctrl write replaced N before it was taken. The adapter now queues writes and presents one on each rising edge from the third on.
+- **First feedback edge half a period from the reference.** The pfd and the divider are released together on the falling reference edge, and the divider gives its first edge N input cycles after release (16 and 31 in the model bench at tt), so the first phase error is about 15 ns (close to 180 degrees) at every N. On the model the wide gear pulls it under 1 ns within six reference cycles, and every cold start still settles within 9.26 us, so nothing was changed. A shortened first divider cycle would remove it.
