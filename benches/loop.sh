@@ -22,7 +22,7 @@ n=${n%.0}
 [[ $n =~ ^[0-9]+$ ]] && (( n >= 16 && n <= 31 )) || fail "N = ${SIGNOFF_N:-} is not a whole number from 16 to 31"
 case $route in fallback | transistor) ;; *) fail "LOOP_ROUTE must be fallback or transistor, not $route" ;; esac
 
-for tool in leyphase calibrate loopcheck; do
+for tool in leyphase logic_calibrate loopcheck; do
     [ -x "$bin/$tool" ] || fail "$bin/$tool is missing (make tools)"
 done
 cd "$dir"
@@ -138,26 +138,22 @@ EOF
     done
 }
 
-# Calibrate as the logic will, counting only what its search asks for
+# Calibrate with the logic itself: every band at vhi, then the gain sweeps that it asks for
 points=$(awk -v lo="$vlo" -v hi="$vhi" 'BEGIN { for (k = 0; k < 5; k++) printf "%.4f ", lo + k * (hi - lo) / 4 }')
-: > vco_table.txt
+say "counting every band at vhi"
+vco_count search.sp "0 1 2 3 4 5 6 7" "$vhi" 16e-9 8e-9 > vco_table.txt
 status=3
-for attempt in 1 2 3 4 5 6 7 8; do
+for attempt in 1 2 3; do
     status=0
-    "$bin/calibrate" vco_table.txt "$n" "$vdd" > calibration.txt || status=$?
+    "$bin/logic_calibrate" vco_table.txt "$n" "$vdd" > calibration.txt || status=$?
     [ "$status" = 3 ] || break
     need=$(figure need_band calibration.txt)
-    point=$(figure need_point calibration.txt)
-    if [ "$point" = vhi ]; then
-        say "counting band $need at vhi"
-        vco_count "count$need.sp" "$need" "$vhi" 16e-9 8e-9 >> vco_table.txt
-    else
-        say "sweeping band $need over the window"
-        vco_count "band$need.sp" "$need" "$points" 30e-9 18e-9 > "band$need.txt"
-        awk 'NR > 1 && $3 <= last { bad = 1 } { last = $3 } END { exit bad }' "band$need.txt" \
-            || fail "band $need does not rise with vctrl: $(tr '\n' ' ' < "band$need.txt")"
-        cat "band$need.txt" >> vco_table.txt
-    fi
+    say "sweeping band $need over the window"
+    vco_count "band$need.sp" "$need" "$points" 30e-9 18e-9 > "band$need.txt"
+    awk 'NR > 1 && $3 <= last { bad = 1 } { last = $3 } END { exit bad }' "band$need.txt" \
+        || fail "band $need does not rise with vctrl: $(tr '\n' ' ' < "band$need.txt")"
+    # Keep the search's own count at vhi, since the logic reads one point a voltage
+    awk -v hi="$vhi" '$2 + 0 != hi + 0' "band$need.txt" >> vco_table.txt
 done
 [ "$status" = 0 ] || fail "calibration failed (status $status)"
 band=$(figure band calibration.txt)
@@ -315,6 +311,22 @@ if [ "$route" = transistor ]; then
     exit 0
 fi
 
+# Measure the divider delay from fin to fb on transistors at the target frequency
+{
+    echo "* loop divider delay"
+    echo ".include $header"
+    echo ".include $netlist"
+    echo ".include $root/benches/divider_delay.sp"
+    echo ".param fdiv=$target ndiv=$n"
+    echo ".end"
+} > div_delay.sp
+run_spice div_delay.sp
+div_delay_ps=$(sed -n 's/^fb_delay_ps = //p' div_delay.log | tail -n 1)
+[ "$(sed -n 's/^fb_latency_cycles = //p' div_delay.log | tail -n 1)" = "$n" ] \
+    || fail "the divider delay deck did not count N = $n (see div_delay.log)"
+awk -v d="$div_delay_ps" 'BEGIN { exit !(d > 20 && d < 2000) }' || fail "divider delay '$div_delay_ps' ps is out of range"
+say "divider delay $div_delay_ps ps"
+
 # Fit the behavioural VCO to the five points of the band, shifted onto the trim run
 [ -s "band$band.txt" ] || fail "band $band was not swept"
 cp "band$band.txt" fit_table.txt
@@ -327,6 +339,7 @@ shift_hz=$(calc "$f_trim - $f_fit_start")
 awk -v shift="$shift_hz" -v n="$n" '
     { printf ".param fit_v%d = %s\n.param fit_f%d = %.6e\n", NR - 1, $2, NR - 1, $3 + shift }
     END { printf ".param fit_n = %d\n", n }' fit_table.txt > fit.spice
+echo ".param fit_div_delay = ${div_delay_ps}e-12" >> fit.spice
 
 # Find the feedback edges of the behavioural route, then settle from them
 t_div_settle=5e-9
@@ -425,4 +438,5 @@ echo "band = $band"
 echo "icp_code = $icp"
 echo "tap = $tap"
 echo "preset_trim_mv = $(calc "($v_trim - $v_start) * 1e3")"
+echo "divider_delay_ps = $div_delay_ps"
 total_cpu
