@@ -20,7 +20,7 @@ done
 cd "$dir"
 say "corner $corner, vdd $vdd V"
 
-# Assemble a block deck from its body and run it, keeping its CPU seconds
+# Assemble a block deck from its file, less the title, and run it, keeping its CPU seconds
 TIMEFORMAT='%U %S'
 run_deck() {
     local name=$1 log=$1.log cpu
@@ -30,11 +30,17 @@ run_deck() {
         echo ".include $header"
         echo ".include $netlist"
         for parent in "$@"; do echo ".include $root/spice/$parent.spice"; done
-        cat "$decks/$name.sp"
+        tail -n +2 "$decks/$name.sp"
     } > "$name.sp"
     say "running $name"
     cpu=$( { time ngspice -b "$name.sp" > "$log" 2>&1; } 2>&1 ) || fail "ngspice failed on $name.sp (see $dir/$log)"
     grep -q -i 'fatal\|no such vector\|warning.*IC on non-existent node' "$log" && fail "ngspice reported a fault in $dir/$log"
+    # Only the VCO deck may miss a measure, which it retries with a new estimate
+    if [ "$name" = vco ]; then
+        grep '^Error' "$log" | grep -q -v '^Error: measure' && fail "ngspice reported an error in $dir/$log"
+    else
+        grep -q '^Error' "$log" && fail "ngspice reported an error in $dir/$log"
+    fi
     awk -v cpu="$cpu" 'BEGIN { split(cpu, t, " "); printf "%.2f\n", t[1] + t[2] }' > "$name.cpu"
 }
 
@@ -54,6 +60,7 @@ run_deck divider divider
 run_deck filter
 run_deck preset
 run_deck bias
+run_deck v2i vco
 
 grep -q '^FAIL' vco.log && fail "no VCO frequency at $(grep '^FAIL' vco.log | head -n 1)"
 [ "$(grep -c '^ROW' vco.log)" = 48 ] || fail "the VCO deck gave $(grep -c '^ROW' vco.log) of 48 points"
@@ -94,6 +101,12 @@ grep -q '^FAIL' vco.log && fail "no VCO frequency at $(grep '^FAIL' vco.log | he
     echo "preset_r_vctrl_ohm = $(pick preset.log 'PRESET r_vctrl')"
     echo "bias_start_s = $(pick bias.log 'BIAS start')"
 
+    # Take the mean lag of the two starve lines, since both currents set the ring's edges
+    read -r low_n low_p < <(pick v2i.log 'V2I 0.25')
+    read -r high_n high_p < <(pick v2i.log 'V2I 0.70')
+    echo "v2i_vctrl_v = $(awk -v v="$vdd" 'BEGIN { print 0.25 * v, 0.70 * v }')"
+    echo "v2i_delay_s = $(awk -v a="$low_n" -v b="$low_p" -v c="$high_n" -v d="$high_p" 'BEGIN { print (a + b) / 2, (c + d) / 2 }')"
+
     echo "vco_vctrl_v = $(awk -v v="$vdd" 'BEGIN { for (k = 0; k < 6; k++) printf "%.5f ", v * (0.25 + 0.09 * k) }')"
     for band in 0 1 2 3 4 5 6 7; do
         echo "vco_band${band}_hz = $(awk -v b="$band" '$1 == "ROW" && $2 == b { f[$3] = $4 }
@@ -126,7 +139,8 @@ if [ "$corner" = tt ]; then
     "$bin/model" point params.txt 31 > loop_point.txt || fail "no loop values at N = 31"
     if [ -x "$root/benches/jitter.sh" ]; then
         (cd "$root" && benches/jitter.sh "$dir/loop_point.txt") > jitter.txt || fail "the jitter estimate failed"
-        grep '^jitter_ps = ' jitter.txt || fail "the jitter estimate printed no jitter_ps"
+        grep -q '^jitter_ps = ' jitter.txt || fail "the jitter estimate printed no jitter_ps"
+        grep -E '^[a-z0-9_]+ = ' jitter.txt | grep -v '^cpu_min = '
     else
         say "benches/jitter.sh is not present, so jitter_ps is not printed"
     fi
@@ -136,7 +150,9 @@ fi
 awk '{ printf "pfd_reset_ps = %.1f\n", $0 * 1e12 }' <<< "$(pick pfd.log 'PFD reset')"
 echo "fb_delay_ps = $(awk -v a="$delay16" -v b="$delay31" 'BEGIN { printf "%.1f", (a + b) / 2 * 1e12 }')"
 echo "bias_start_ns = $(awk -v t="$(pick bias.log 'BIAS start')" 'BEGIN { printf "%.1f", t * 1e9 }')"
-for part in vco pump pfd divider filter preset bias; do
+echo "v2i_lag_low_ns = $(awk -v a="$low_n" -v b="$low_p" 'BEGIN { printf "%.2f", (a + b) / 2 * 1e9 }')"
+echo "v2i_lag_high_ns = $(awk -v a="$high_n" -v b="$high_p" 'BEGIN { printf "%.2f", (a + b) / 2 * 1e9 }')"
+for part in vco pump pfd divider filter preset bias v2i; do
     echo "${part}_cpu_min = $(awk -v s="$(cat "$part.cpu")" 'BEGIN { printf "%.3f", s / 60 }')"
 done
 

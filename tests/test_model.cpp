@@ -259,6 +259,7 @@ int main(int argc, char** argv) {
 
     run_test("VCO phase over a linear table with a relaxing vctrl", [] {
         Params p = read_params(cases + "/nominal.txt");
+        p.v2i_delay.assign(p.v2i_vctrl.size(), 0.0);
         linear_vco(p, 0.0, 1e9);
         Controls controls;
         controls.bias_en = controls.div_rstb = true;
@@ -280,6 +281,34 @@ int main(int argc, char** argv) {
         }
         return near(loop.feedback_edges().front(), want, 1e-14, "first fb edge") &&
                near(loop.filter().vctrl, 0.5 + 0.5 * std::exp(-60e-9 / tau), 1e-9, "vctrl at the end");
+    });
+
+    run_test("VCO phase behind the V-to-I lag", [] {
+        Params p = read_params(cases + "/nominal.txt");
+        p.v2i_delay.assign(p.v2i_vctrl.size(), 8e-9);
+        linear_vco(p, 0.0, 1e9);
+        Controls controls;
+        controls.bias_en = controls.div_rstb = true;
+        Loop loop(p, controls);
+        loop.set_filter(1.0, 0.49);
+        loop.set_divider_phase(40.0);
+        loop.run_until(100e-9);
+        // vctrl = 0.5 + 0.5 exp(-t / tf) seen through 1 / (1 + s tv), from a lagged start of 1 V
+        const double tf = 33e3 * 50e-12 * 1e-12 / 51e-12, tv = 8e-9;
+        auto phase = [tf, tv](double t) {
+            return 1e9 * (0.5 * t + 0.5 * (tf * tf * (1.0 - std::exp(-t / tf)) - tv * tv * (1.0 - std::exp(-t / tv))) /
+                                        (tf - tv));
+        };
+        double low = 0.0, high = 100e-9;
+        for (int k = 0; k < 200; ++k)
+            (phase(0.5 * (low + high)) < 40.0 ? low : high) = 0.5 * (low + high);
+        const double lagged = 0.5 + 0.5 * (tf * std::exp(-100e-9 / tf) - tv * std::exp(-100e-9 / tv)) / (tf - tv);
+        if (loop.feedback_edges().empty()) {
+            std::cout << "  no fb edge\n";
+            return false;
+        }
+        return near(loop.feedback_edges().front(), 0.5 * (low + high) + p.divider_delay, 1e-12, "first fb edge") &&
+               near(loop.lagged_vctrl(), lagged, 1e-6, "lagged vctrl at the end");
     });
 
     run_test("fb period is N over the table frequency", [] {
@@ -377,6 +406,46 @@ int main(int argc, char** argv) {
         return std::abs(logic.count - want) <= 1 && errors.size() == 32 && worst < lock_tolerance;
     });
 
+    run_test("cold start around the stand-in locks after the pump is enabled", [] {
+        const Params p = read_params(cases + "/nominal.txt");
+        Sequencer logic(23);
+        const LockResult result = cold_start(p, logic, 23, 14e-6);
+        std::printf("  lock %.3f us after reset release, last error %.1f ps\n", result.lock_time * 1e6, result.last_error * 1e12);
+        // The pump and divider start on the 40th reference cycle after release, 1.25 us in, from vhi and 16 % fast
+        return result.locked && result.lock_time > 40 * 31.25e-9 && result.lock_time < 12e-6 && result.band == 3;
+    });
+
+    run_test("an action scheduled in the past runs at once", [] {
+        const Params p = read_params(cases + "/nominal.txt");
+        Sequencer logic(20);
+        Loop loop(p, logic);
+        loop.run_until(1e-6);
+        double ran_at = -1.0;
+        loop.schedule(0.5e-6, [&](Logic&) { ran_at = loop.time(); });
+        loop.run_until(1.1e-6);
+        return near(ran_at, 1e-6, 1e-15, "action time") && near(loop.time(), 1.1e-6, 0.0, "end time");
+    });
+
+    run_test("lock judge finds the start of the last settled stretch", [] {
+        std::vector<std::pair<double, double>> errors;
+        const double period = 31.25e-9;
+        for (int k = 0; k < 100; ++k) {
+            // Settles at edge 20, after a late excursion at edge 19 of either sign
+            double error = k < 19 ? 900e-12 * std::pow(0.8, k) : 50e-12 * ((k % 2) ? 1 : -1);
+            if (k == 19)
+                error = -120e-12;
+            errors.emplace_back(1e-6 + k * period, error);
+        }
+        const LockResult settled = judge_errors(errors, 1e-6, 1e-6 + 100 * period);
+        errors[19].second = 120e-12;
+        const LockResult flipped = judge_errors(errors, 1e-6, 1e-6 + 100 * period);
+        errors[50].second = 100e-12;
+        const LockResult short_tail = judge_errors(errors, 1e-6, 1e-6 + 100 * period);
+        return settled.locked && near(settled.lock_time, 20 * period, 1e-15, "lock time") && flipped.locked &&
+               near(flipped.lock_time, 20 * period, 1e-15, "lock time after a positive excursion") &&
+               !short_tail.locked && near(short_tail.lock_time, 100 * period, 1e-15, "time of a run that never locks");
+    });
+
     run_test("calibration picks the band and code of the formula", [] {
         const Params p = read_params(cases + "/nominal.txt");
         const Calibration cal = calibrate(p, 31);
@@ -391,6 +460,7 @@ int main(int argc, char** argv) {
     run_test("missing parameter file fails", [] { return rejects("no_such_file.txt", "cannot open"); });
     run_test("unknown parameter fails", [] { return rejects("unknown_key.txt", "unknown parameter 'filter_r3_ohm'"); });
     run_test("missing parameter fails", [] { return rejects("missing_key.txt", "'bias_start_s' is missing"); });
+    run_test("negative lag fails", [] { return rejects("negative_lag.txt", "'v2i_delay_s' must lie"); });
     run_test("garbled number fails", [] { return rejects("garbled_number.txt", "'3.3.0e4' is not a number"); });
     run_test("line without a value fails", [] { return rejects("no_value.txt", "has no value"); });
     run_test("line without '=' fails", [] { return rejects("no_equals.txt", "expected 'name = value'"); });
