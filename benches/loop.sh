@@ -22,7 +22,7 @@ n=${n%.0}
 [[ $n =~ ^[0-9]+$ ]] && (( n >= 16 && n <= 31 )) || fail "N = ${SIGNOFF_N:-} is not a whole number from 16 to 31"
 case $route in fallback | transistor) ;; *) fail "LOOP_ROUTE must be fallback or transistor, not $route" ;; esac
 
-for tool in leyphase logic_calibrate loopcheck; do
+for tool in leyphase logic_calibrate loopcheck model; do
     [ -x "$bin/$tool" ] || fail "$bin/$tool is missing (make tools)"
 done
 cd "$dir"
@@ -278,6 +278,10 @@ total_cpu() {
         echo "${part}_cpu_min = $(calc "$(cat "$part.cpu") / 60")"
         total=$(calc "$total + $(cat "$part.cpu")")
     done
+    if [ -n "${model_cpu:-}" ]; then
+        echo "model_cpu_min = $model_cpu"
+        total=$(calc "$total + $model_cpu * 60")
+    fi
     echo "cpu_min = $(calc "$total / 60")"
 }
 
@@ -366,19 +370,23 @@ run_spice settle.sp
 judge_lock settle.txt "$t_enable_settle" "$t_stop_settle" settle_lock.txt
 settle_locked=$(figure locked settle_lock.txt)
 
-# Run ten reference cycles on transistors from the same preset, reference 1 ns early
+# Run ten reference cycles on transistors from the same preset, reference 1 ns early after a two-cycle lead-in
 say "ten reference cycles on transistors, started in lock"
-t_ref0=$(reference_start "$t_fb_trimmed")
-t_enable=$(calc "$t_fb_trimmed - 1e-9 - 5e-9")
-t_stop=$(calc "$t_fb_trimmed - 1e-9 + 10 * $tref - 1e-9")
+t_edge=$(calc "$t_fb_trimmed + 2 * $tref")
+t_ref0=$(reference_start "$t_edge")
+t_enable=$(calc "$t_edge - 1e-9 - 5e-9")
+t_stop=$(calc "$t_edge - 1e-9 + 10 * $tref - 1e-9")
 loop_deck closed.sp transistors "$v_trim" "$v_trim" "$t_ref0" "$t_enable" "$t_stop" "$t_div"
 run_spice closed.sp
 "$bin/leyphase" phase-error closed.txt 'v(ref)' 'v(fb)' "$t_enable" "$t_stop" 87e-12 1 > check.txt \
     || fail "no phase error in the transistor run"
+# The pump acts only from 1 ns before the third feedback edge, so that edge still counts to the lead-in
+"$bin/leyphase" frequency closed.txt 'v(fb)' "$t_div" "$(calc "$t_edge + 2e-9")" > check_leadin.txt \
+    || fail "no lead-in frequency in the transistor run"
 
 # Check that the transistor errors follow the settling run and that the divider counts N
 "$bin/loopcheck" follow settle_lock.txt check.txt 10 > follow.txt || fail "the transistor run can't be compared"
-"$bin/loopcheck" clock-counts closed.txt 'v(clk)' 'v(fb)' "$t_enable" "$t_stop" > counts.txt \
+"$bin/loopcheck" clock-counts closed.txt 'v(clk)' 'v(fb)' "$t_div" "$t_stop" > counts.txt \
     || fail "no clock count in the transistor run"
 cycles=$("$bin/leyphase" count closed.txt 'v(fb)' "$t_enable" "$t_stop" | sed -n 's/^edge_count = //p')
 [ -n "$cycles" ] || fail "no feedback count in the transistor run"
@@ -389,6 +397,21 @@ follow_ok=$(awk -v d="$deviation" 'BEGIN { print (d <= 20) ? 1 : 0 }')
 count_ok=$([ "$cycles" = 10 ] && [ "$count_min" = "$n" ] && [ "$count_max" = "$n" ] && echo 1 || echo 0)
 locked=$(( settle_locked == 1 && follow_ok == 1 && count_ok == 1 ? 1 : 0 ))
 say "settling run locked $settle_locked, transistor run follows within $deviation %, clk counts $(sed -n 's/^# clock_counts //p' counts.txt)"
+
+# Run the model from the transistor run's lead-in and compare the phase errors
+say "model bench at this corner, then the model from the transistor lead-in"
+mkdir -p model
+(cd "$root" && SIGNOFF_DIR="$dir/model" bash benches/model.sh) > model/figures.txt 2> model/progress.txt \
+    || fail "the model bench failed (see model/progress.txt)"
+model_cpu=$(figure cpu_min model/figures.txt)
+[ -n "$model_cpu" ] || fail "the model bench printed no cpu_min"
+leadin_ppm=$(calc "($(figure frequency_hz check_leadin.txt) / 32e6 - 1) * 1e6")
+"$bin/model" step model/params.txt n="$n" band="$band" code="$icp" gear=0 vctrl="$v_trim" vint="$v_trim" \
+    ppm="$leadin_ppm" phase_ps="$(figure error_first_ps check.txt)" cycles=10 > model_step.txt \
+    || fail "the model step run failed"
+awk '!/^#/ && NF == 2 { print "# " $1, $2 }' model_step.txt > model_errors.txt
+"$bin/loopcheck" follow check.txt model_errors.txt 10 > agreement.txt || fail "the model run can't be compared"
+model_error=$(figure follow_deviation_pct agreement.txt)
 
 # Take the spur and power at the typical corner from transistors in lock with no phase error
 spur=""
@@ -427,6 +450,8 @@ echo "clock_count_min = $count_min"
 echo "clock_count_max = $count_max"
 echo "transistor_error_first_ps = $(figure error_first_ps check.txt)"
 echo "transistor_error_last_ps = $(figure error_last_ps check.txt)"
+echo "model_error_pct = $model_error"
+echo "transistor_leadin_ppm = $leadin_ppm"
 echo "leadin_frequency_offset_ppm = $(calc "($(figure frequency_hz leadin_frequency.txt) / 32e6 - 1) * 1e6")"
 echo "leadin_phase_offset_ps = $(figure error_last_ps leadin_error.txt)"
 if [ -n "$spur" ]; then
