@@ -33,23 +33,4 @@ do for [corner in "tt slow fast"] {
 unset multiplot
 GNUPLOT
 
-# Plot the phase error of the settling run and of the transistor run at N = 31, tt
-loop=$runs/loop/tt_n_31
-require "$loop/settle_lock.txt" "$loop/check.txt"
-echo "plots: lock transient" >&2
-gnuplot <<GNUPLOT
-set terminal pngcairo size 900,450 font ",10"
-set output "$out/lock.png"
-set title "Phase error at the pfd, N = 31, tt: settling run (behavioural VCO and dividers) and ten cycles on transistors"
-set xlabel "time after the first reference edge shown (us)"
-set ylabel "fb - ref (ps)"
-set grid
-# The listed cycles are comment lines, so strip the mark before gnuplot reads them
-cycles(file) = sprintf("< grep '^# [0-9]' %s | cut -c3-", file)
-first_settle = system("grep -m1 '^# [0-9]' $loop/settle_lock.txt | cut -d' ' -f2") + 0
-first_check = system("grep -m1 '^# [0-9]' $loop/check.txt | cut -d' ' -f2") + 0
-plot cycles("$loop/settle_lock.txt") using ((\$1 - first_settle) * 1e6):2 with linespoints pointsize 0.5 title "settling run", \
-     cycles("$loop/check.txt") using ((\$1 - first_check) * 1e6):2 with linespoints pointsize 0.8 title "transistors", \
-     87 with lines dashtype 2 title "one degree", -87 with lines dashtype 2 notitle
-GNUPLOT
-echo "plots: wrote $out/tuning.png and $out/lock.png" >&2
+echo "plots: wrote $out/tuning.png; make loop-transistor makes $out/lock.png" >&2

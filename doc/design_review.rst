@@ -49,12 +49,12 @@ Plan review
      - A 0.1 % difference between the VCO bench and the loop deck is 2.2 mV of preset, 15 % of the agreement figure.
      - serious
      - The model starts from the frequency and phase measured in the same transistor run before the pump is enabled.
-     - The loop bench prints the frequency and phase offsets measured before the pump is enabled. Row agreement (*not built*, needs the model).
+     - The loop bench prints the frequency and phase offsets measured before the pump is enabled, and row agreement runs the model from the lead-in of the ten transistor cycles.
    * - 8
      - A 10 mV preset gap adds 4.8 us of settling at slow, about 28 CPU minutes a run.
      - serious
      - A short open-loop run of the same deck trims the preset, and each loop run is budgeted at 15 CPU minutes.
-     - Every loop run prints cpu_min. The values are in the README, and they are over 15 minutes on the fallback route.
+     - Every loop run prints cpu_min and the CPU of each part. The values are in the README.
    * - 9
      - vhi = 0.70 x 1.89 V = 1.32 V lies above a matched range ending at 1.3 V.
      - minor

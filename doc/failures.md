@@ -4,8 +4,12 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 
 ## Loop and benches
 
-- **Transistor loop over its CPU budget.** The open-loop trim run of the whole transistor deck took 408 CPU seconds for 250 ns at N = 31, tt (5660 equations, 4.8 Newton iterations a time point at 20 ps steps). A closed loop of 2.5 us would take about an hour against 15 minutes, and KLU gained little. The loop bench therefore takes the fallback route: the settling run uses the behavioural VCO and dividers fitted at the corner, and ten reference cycles on transistors, started in lock, show the count and the sign of the correction.
-- **Loop bench over its CPU budget on the fallback route.** The whole bench took 19.9 to 34.0 CPU minutes a run in the clean-clone CI run (eight cores busy), against 15 minutes. The settling run takes 7.4 to 10.3 minutes, because every edge of the behavioural clock is a breakpoint for the transistor pump and filter, and the ten transistor cycles take 5.7 to 13.1 minutes. Not fixed yet. The next steps are fewer band counts (a binary search as the logic does) and a shorter settling run, since every run locked within 0.47 us.
+- **Transistor loop over its CPU budget.** The open-loop trim run of the whole transistor deck took 408 CPU seconds for 250 ns at N = 31, tt (5660 equations, 4.8 Newton iterations a time point at 20 ps steps), and ten transistor cycles took 0.78 to 1.16 CPU seconds a nanosecond in a clean-clone CI run with eight cores busy. The loop bench therefore took the fallback route. The whole loop on transistors (`make loop-transistor` on commit b8c6873, 1.75 us from the preset with the reference 1 ns early) later took 0.34 and 0.47 CPU seconds a nanosecond at N = 16 and 31, tt, with the machine shared by other runs, which is 9.9 and 13.7 CPU minutes, so both N of the typical corner fit in the 30 minutes a corner beyond which the specification allows the two-run route. The route is listed in signoff/pending until slow and fast have been measured the same way.
+- **Loop bench over its CPU budget on the fallback route.** The whole bench took 19.9 to 34.0 CPU minutes a run in the clean-clone CI run (eight cores busy), against 15 minutes. The eight band counts and the band sweep ran on the whole VCO, divider and phase generator, and the settling run lasted 1.6 us after enable although every run settled within 0.32 us of it. The counts now run on a deck of bias and VCO alone with 35 fF on clk for the divider and phasegen inputs (27 fF of charge a rising edge at 1 GHz, tt, plus the 8 fF wire), which moved the counted frequencies by less than 0.02 %. The settling run stops 0.45 us and 33 reference cycles after enable, and the trim run lasts 60 ns. A 100 ps step bound in the behavioural run saved 40 % of its CPU but moved the phase errors by up to 3 % of the initial error, so the 39 ps bound was kept.
+- **Settle time read from the start of the run.** The bench printed the lock time of the settling run from t = 0 as the settle time after enable, so the tables gave 0.38 to 0.47 us where the loop settled 0.22 to 0.32 us after the pump was enabled. It now subtracts the enable time.
+- **Transistor check too weak.** The ten transistor cycles passed when the first error was positive and the last one smaller, so a V-to-I converter with a pole inside the loop bandwidth, which the behavioural run never sees, or a divider that counts 17 at N = 16 still gave locked = 1. The ten transistor errors must now follow the settling run's first ten after enable within 20 % of the initial error, and every interval between feedback edges must hold exactly N clock edges.
+- **Spur taken from the behavioural clock.** spur_loop came from the settling run, whose behavioural VCO puts no v2i load on vctrl, and gave -62.2 and -56.9 dBc at N = 16 and 31, tt. At tt the bench now adds a transistor run started in lock from the settled vctrl and vint with no phase error, and takes the spur and power over its last eight reference cycles. It gives -54.8 and -49.2 dBc, 7 to 8 dB worse (loop bench at tt, schematic).
+- **N passed as 31.0.** `signoff sim --at n=31` passes SIGNOFF_N = 31.0, which the bench's shell arithmetic rejected after the counts. The bench now takes N as a whole number and fails on anything else.
 - **Calibration counts read low at the bottom of the window.** Band 0 at vlo gave 340 MHz over the first 14 ns against 372 MHz settled, because the ring's first edge after the start-up kick comes only at 11 ns there. The gain sweeps now run 30 ns and measure from 18 ns, while the band search at vhi, where the ring starts at once, keeps 16 ns runs.
 - **Bypass gave a wrong VCO.** With `.options bypass=1` the sweep deck found a wrong operating point at vctrl = 1.0575 V (pstarve 0.84 V against 0.90 V), and the ring ran at 221 MHz instead of 537 MHz, so the calibration table did not rise with vctrl. Bypass is no longer used, and the loop bench fails when a swept band does not rise monotonically.
 - **Behavioural divider ignored its reset.** The settling run's divider was a d_fdiv with 1 ps delays and no reset, so its first feedback edge came on the first VCO edge of the run, and each edge came about 27 ps after its VCO edge against 134 to 226 ps on transistors. It is now a down counter preset to N while rstb is low, so fb is high in reset, falls on the first VCO edge after release and rises on the N-th, as on transistors. Its delay is the deck's fit_div_delay, measured by the divider delay deck at the loop frequency and corner. In a scratch deck at tt with both dividers on one fin and a second reset in mid-count, the model's first edge after each release came 4.9 ps (N = 31, 992 MHz) and 11.6 ps (N = 16, 512 MHz) after the transistor divider's.
