@@ -26,10 +26,11 @@ The figures come from a clean-clone run of `.ci/run` (`signoff run signoff/leyph
 | band_overlap | at least 10 % | 53.5 / 40.6 / 61.3 % | vco bench |
 | spacing, worst of 20 mismatch samples | at most 15 ps | 3.78 ps worst (slow, 992 MHz) | phases bench, 512 and 992 MHz, every corner |
 | duty_low / duty_high | 48.5 to 51.5 % | 50.04 to 50.48 % | phases bench |
-| lock_typical | 1 | 1 at N = 16 and 31 | loop bench at tt, fallback route (below) |
-| lock | 1 | 1 at N = 16 and 31, every corner | loop bench, fallback route |
-| spur_loop | at most -35 dBc | -62.2 dBc (N = 16), -56.9 dBc (N = 31) | loop bench at tt, settling run (behavioural VCO fitted to the transistor bands, transistor pump and filter) |
-| power | at most 18 mW | 4.65 mW at N = 31 | loop bench at tt, ten cycles on transistors, every analog block and the 100 fF phase loads |
+| lock_typical | 1 | 1 at N = 16 and 31 | loop bench at tt, two-run route (below); the whole loop on transistors also locks (`make loop-transistor`) |
+| lock | 1 | 1 at N = 16 and 31, every corner | loop bench, two-run route |
+| agreement | at most 20 % | 5.4 % worst (fast, N = 31) | loop bench, ten transistor cycles against the model run from their lead-in |
+| spur_loop | at most -35 dBc | -54.8 dBc (N = 16), -49.2 dBc (N = 31) | loop bench at tt, transistor run in lock |
+| power | at most 18 mW | 4.64 mW at N = 31 | loop bench at tt, transistor run in lock, every analog block and the 100 fF phase loads |
 | pump_match (own row) | at most 5 % | 2.00 % worst (slow) | pump bench |
 | pump_charge (own row) | within 5 fC | -1.33 fC worst (fast) | pump bench |
 | preset_settle (own row) | at most 2 mV | 0.71 mV worst (slow) | preset bench |
@@ -40,33 +41,49 @@ The figures come from a clean-clone run of `.ci/run` (`signoff run signoff/leyph
 
 The vco bench also prints the gain of each band and the largest deviation of its local slope from the two-point slope. Kvco runs from 184 to 531 MHz/V over the bands at tt (126 to 372 at slow, 288 to 733 at fast). The slope deviation is 14 to 22 % at tt and up to 24 % at fast, against the 5 % that the V-to-I converter was sized for, because the ring's frequency follows its current as about I^0.64. The loop-gain budget of the architecture allows 8 % for this term, so the bandwidth spread will be larger than planned until the model shows how much.
 
-The loop rows at each corner and N, from the same run:
+The loop rows come from `signoff sim signoff/leyphase.toml loop --corner C --samples 0 -j 2` at tt, slow and fast on commit 111a32a, on the schematic, with other runs sharing the machine. Settle time is counted from the pump enable to the first of the 32 held reference cycles. Follow is the largest deviation of the ten transistor errors from the settling run's, and model is model_error_pct, both as a share of the initial error.
 
-| corner, N | band | icp | settle time after enable | error after ten transistor cycles | lead-in frequency offset | spur | power | cpu_min |
-|---|---|---|---|---|---|---|---|---|
-| tt, 16 | 1 | 8 | 0.44 us | 51 ps | -191 ppm | -62.2 dBc | 3.47 mW | 20.4 |
-| tt, 31 | 6 | 5 | 0.44 us | 44 ps | -124 ppm | -56.9 dBc | 4.65 mW | 27.0 |
-| slow, 16 | 3 | 10 | 0.41 us | 24 ps | 10 ppm | -66.9 dBc | 2.92 mW | 19.9 |
-| slow, 31 | 7 | 11 | 0.41 us | 19 ps | -54 ppm | -60.8 dBc | 4.08 mW | 25.5 |
-| fast, 16 | 0 | 2 | 0.38 us | 2 ps | 194 ppm | -57.8 dBc | 3.73 mW | 27.6 |
-| fast, 31 | 4 | 4 | 0.47 us | 58 ps | 8 ppm | -52.9 dBc | 5.59 mW | 34.0 |
+| corner, N | band | icp | settle time | follow | model | clk counts | spur | power | cpu_min |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 16 | 1 | 8 | 0.29 us | 9.0 % | 3.4 % | 16 | -54.8 dBc | 3.46 mW | 7.4 |
+| tt, 31 | 6 | 5 | 0.29 us | 4.0 % | 3.3 % | 31 | -49.2 dBc | 4.64 mW | 9.3 |
+| slow, 16 | 3 | 9 | 0.29 us | 3.6 % | 1.9 % | 16 | not run | 2.92 mW | 5.9 |
+| slow, 31 | 7 | 10 | 0.29 us | 3.2 % | 3.0 % | 31 | not run | 4.08 mW | 7.5 |
+| fast, 16 | 0 | 2 | 0.22 us | 5.4 % | 1.8 % | 16 | not run | 3.73 mW | 7.4 |
+| fast, 31 | 4 | 4 | 0.29 us | 4.5 % | 5.4 % | 31 | not run | 5.59 mW | 9.5 |
 
-Every loop run started with the reference 1 ns early (about 940 ps of error at the pfd when the pump was enabled). cpu_min is the whole bench, counts, sweeps, trim and both runs, measured with the eight cores busy, and it is over the 15-minute budget of a loop run (see doc/failures.md). The whole `.ci/run` took 55 minutes of wall time on 8 cores. A second clean-clone run on commit 16c3cff gave the same figures and SIGNOFF OPEN in 50 minutes, with cpu_min of 16.5 to 30.0, which shows how much of cpu_min is contention.
+Every interval between feedback edges of the transistor runs held exactly N clock edges (eleven intervals a run). The spur run is made at tt only, since spur_loop is judged there, and elsewhere the power comes from the last eight of the ten transistor cycles. cpu_min covers the counts, sweep, trim, divider delay, settling run, transistor runs and the model bench, and the six runs took 47 CPU minutes together, against 154 (20.4 to 34.0 a run) in the clean-clone CI run of commit 7f24ce3.
 
 ![VCO tuning curves](doc/plots/tuning.png)
 
-![Phase error at the pfd, N = 31, tt](doc/plots/lock.png)
+![Phase error at the pfd, whole loop on transistors, tt](doc/plots/lock.png)
 
-The two plots are made by `make plots` (benches/plots.sh, gnuplot) from the run folders of the last sign-off run.
+The tuning plot is made by `make plots` (benches/plots.sh, gnuplot) from the run folders of the last sign-off run, and the lock plot by `make loop-transistor`.
 
-The closed loop on transistors takes about 1.4 CPU seconds per nanosecond at N = 31, so a whole settling run would take about an hour against the 15-minute budget of a loop run. The loop bench therefore takes the fallback route of the architecture, fixed from that measured CPU time:
+### Whole loop on transistors
 
-1. Every band is counted at vhi on transistors, and the chosen band is swept at five control voltages. The band, pump code and preset tap come from those counts as the logic will compute them.
-2. A short open-loop run of the whole transistor deck, pump held, trims the preset of vint and vctrl to the target frequency.
-3. The settling run uses the behavioural VCO, divider and phase generator of benches/behavioural, fitted to the five swept points and shifted onto the trim run's frequency, with the pfd, pump, filter, preset, iref and bias on transistors. The reference starts 1 ns early and the pump is enabled after four reference cycles. locked requires the phase error at the pfd to stay within 87 ps (one degree) for the last 32 reference cycles. The spur is taken over those 32 cycles.
-4. Ten reference cycles run on transistors alone, started in lock from the trimmed preset with the reference 1 ns early. The divider must give exactly ten feedback edges, and the phase error must shrink without changing sign. The power is taken over the last eight of these cycles.
+`make loop-transistor` runs the loop bench with LOOP_ROUTE=transistor at tt, N = 16 and 31 in parallel. The figures below are from its run on commit b8c6873, on the schematic. Each run is calibrated and trimmed as below, then runs every block on transistors for 1.75 us from the trimmed preset, with the pump enabled after four reference cycles and the reference 1 ns early. It is locked when the phase error at the pfd stays within 87 ps for the last 32 reference cycles. The spur is taken over those 32 cycles and the power over the last eight.
 
-The row locked is 1 only when the settling run locks and the transistor run shows the right count and sign.
+| N | locked | settle time | spur | power | CPU of the 1.75 us run | CPU a nanosecond | cpu_min of the bench |
+|---|---|---|---|---|---|---|---|
+| 16 | 1 | 0.22 us | -58.8 dBc | 3.46 mW | 9.9 min | 0.34 s | 10.6 |
+| 31 | 1 | 0.26 us | -51.8 dBc | 4.64 mW | 13.7 min | 0.47 s | 14.6 |
+
+Both N of the typical corner take 25 CPU minutes together, under the 30 minutes a corner beyond which the specification allows the two-run route. The route was chosen from an earlier measurement of 0.78 to 1.16 CPU seconds a nanosecond, taken with eight cores busy, so it stays open in signoff/pending until slow and fast have been run the same way.
+
+### Two-run route
+
+The loop bench (`benches/loop.sh`, run by CI at every corner for N = 16 and 31) takes these steps:
+
+1. Every band is counted at vhi on transistors, on a deck of bias and VCO alone with 35 fF on clk for the divider and phasegen inputs and their wire. The Verilated logic (build/bin/logic_calibrate) then chooses the band, pump code and tap from these counts, and asks for a sweep of five control voltages over each band whose gain it counts.
+2. A 60 ns open-loop run of the whole transistor deck, pump held, trims the preset of vint and vctrl to the target frequency.
+3. The divider delay deck (benches/divider_delay.sp) measures the transistor divider's delay at the target frequency, which sets fit_div_delay.
+4. The settling run uses the behavioural VCO, divider and phase generator of benches/behavioural, fitted to the five swept points and shifted onto the trim run's frequency, with the pfd, pump, filter, preset, iref and bias on transistors. The reference leads the fifth feedback edge by 1 ns, and the pump is enabled just before that edge. The run stops 0.45 us and 33 reference cycles after enable. It is locked when the phase error stays within 87 ps for the last 32 reference cycles.
+5. Ten reference cycles run on transistors alone from the same preset, with the pump enabled after a two-cycle lead-in and the reference 1 ns early. Their phase errors must follow the settling run's first ten after enable within 20 % of the initial error, and every interval between feedback edges must hold exactly N clock edges.
+6. The model bench (benches/model.sh) measures the blocks at the corner, and `model step` runs the loop from the frequency and phase of the transistor run's lead-in. model_error_pct compares its ten phase errors with the transistors'.
+7. At tt only, a last transistor run starts in lock from the settled vctrl and vint of the settling run, with the reference aligned to the first feedback edge. The spur and power are taken over the last eight of its nine reference cycles.
+
+The row locked is 1 only when the settling run locks and both checks of step 5 hold.
 
 ## Building and running
 
@@ -77,6 +94,7 @@ You need the machine's `signoff` command (the project's sign-off, installed unde
 | `make` | builds the tools and runs the loop bench at the typical corner, N = 16 and 31 |
 | `make check` | runs the measurement tests, then `signoff run signoff/leyphase.toml` on every bench at every corner |
 | `make vco`, `make phases` | one bench at the typical corner |
+| `make loop-transistor` | the whole loop on transistors at tt, N = 16 and 31, outside CI, and doc/plots/lock.png |
 
 A single bench at one corner runs with `signoff sim signoff/leyphase.toml BENCH --corner tt`. Pass `-j 2`, and `--samples 0` for nominal runs, because the phases rows carry 20 mismatch samples and signoff otherwise starts them on every core.
 
