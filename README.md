@@ -122,8 +122,8 @@ The capbank decodes its three band bits into seven units, rather than switching 
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a block, plus the parents vco.spice, divider.spice and pll.spice |
-| benches/ | the vco, phases and loop benches, the block benches (pump, preset, pfd, divider), and the behavioural VCO, divider and phase generator of the fallback loop route |
-| src/ | the measurement code (edges, spacing, duty, frequency, phase error, spur, power) and the loop calibration, in C++ |
+| benches/ | the vco, phases and loop benches, the block benches (pump, preset, pfd, divider), the behavioural VCO, divider and phase generator of the two-run loop route, and the lock plot of the whole transistor loop |
+| src/ | the measurement code (edges, spacing, duty, frequency, phase error, spur, power), the checks of the transistor loop run (src/loop) and the loop calibration, in C++ |
 | tests/ | tests of the measurement code, with their inputs in tests/cases |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review table and the design failures |
