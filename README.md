@@ -64,12 +64,16 @@ The tuning plot is made by `make plots` (benches/plots.sh, gnuplot) from the run
 
 `make loop-transistor` runs the loop bench with LOOP_ROUTE=transistor at tt, N = 16 and 31 in parallel. The figures below are from its run on commit b8c6873, on the schematic. Each run is calibrated and trimmed as below, then runs every block on transistors for 1.75 us from the trimmed preset, with the pump enabled after four reference cycles and the reference 1 ns early. It is locked when the phase error at the pfd stays within 87 ps for the last 32 reference cycles. The spur is taken over those 32 cycles and the power over the last eight.
 
-| N | locked | settle time | spur | power | CPU of the 1.75 us run | CPU a nanosecond | cpu_min of the bench |
+| corner, N | locked | settle time | spur | power | CPU of the 1.75 us run | CPU a nanosecond | cpu_min of the bench |
 |---|---|---|---|---|---|---|---|
-| 16 | 1 | 0.22 us | -58.8 dBc | 3.46 mW | 9.9 min | 0.34 s | 10.6 |
-| 31 | 1 | 0.26 us | -51.8 dBc | 4.64 mW | 13.7 min | 0.47 s | 14.6 |
+| tt, 16 | 1 | 0.22 us | -58.8 dBc | 3.46 mW | 9.9 min | 0.34 s | 10.6 |
+| tt, 31 | 1 | 0.26 us | -51.8 dBc | 4.64 mW | 13.7 min | 0.47 s | 14.6 |
+| slow, 16 | 1 | 0.26 us | -65.4 dBc | 2.91 mW | 7.9 min | 0.27 s | 8.7 |
+| slow, 31 | 1 | 0.26 us | -62.3 dBc | 4.06 mW | 12.7 min | 0.43 s | 13.6 |
+| fast, 16 | 1 | 0.22 us | -56.2 dBc | 3.72 mW | 16.2 min | 0.55 s | 17.3 |
+| fast, 31 | 1 | 0.29 us | -50.5 dBc | 5.57 mW | 24.7 min | 0.84 s | 26.1 |
 
-Both N of the typical corner take 25 CPU minutes together, under the 30 minutes a corner beyond which the specification allows the two-run route. The route was chosen from an earlier measurement of 0.78 to 1.16 CPU seconds a nanosecond, taken with eight cores busy, so it stays open in signoff/pending until slow and fast have been run the same way.
+The slow and fast rows come from the same bench with LOOP_ROUTE=transistor at those corners, on commit 111a32a. A corner's two whole runs take 25 CPU minutes at tt and 22 at slow, under the 30 minutes beyond which the specification allows the two-run route, and 43 at fast. The route was chosen from an earlier measurement of 0.78 to 1.16 CPU seconds a nanosecond, taken with eight cores busy, so it is listed as open in signoff/pending.
 
 ### Two-run route
 
