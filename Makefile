@@ -31,7 +31,7 @@ MODEL_FLAGS := -I$(LOGIC_OBJ) -isystem $(VERILATED) -isystem $(VERILATED)/vltstd
 
 LOOP_SRC    := src/loop/check.cpp
 
-.PHONY: all tools test check loop loop-transistor vco phases model logic plots clean
+.PHONY: all tools test check signoff-leyphase signoff-phasegen loop loop-transistor vco phases model logic plots clean
 
 # Run the closed loop at the typical corner
 all: loop
@@ -97,6 +97,7 @@ test: $(BIN)/test_measure $(BIN)/test_calibrate $(BIN)/test_model $(BIN)/test_lo
 	$(BIN)/test_calibrate tests/cases
 	$(BIN)/test_model tests/cases/model
 	$(BIN)/test_logic tests/cases/logic $(BIN)/logic_calibrate
+	tests/divider_count.sh
 
 model: tools
 	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1
@@ -119,8 +120,13 @@ phases: tools
 logic: tools
 	signoff sim $(CONFIG) logic --corner tt
 
-check: tools test
+check: signoff-leyphase signoff-phasegen
+
+signoff-leyphase: tools test
 	signoff run $(CONFIG)
+
+signoff-phasegen: tools test
+	signoff run signoff/phasegen.toml
 
 clean:
 	rm -rf build

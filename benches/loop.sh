@@ -198,6 +198,7 @@ vref ref_drive 0 pulse(0 {vdd} $t_ref0 100p 100p {0.5 * $tref - 100p} $tref)
 rref ref_drive ref 200
 vdivrst div_rstb_drive 0 pwl(0 0 $t_div 0 {$t_div + 100p} {vdd})
 rdivrst div_rstb_drive div_rstb 1k
+rpfdrst div_rstb_drive pfd_rstb 1k
 vphrst phase_rstb_drive 0 pwl(0 0 2n 0 2.1n {vdd})
 rphrst phase_rstb_drive phase_rstb 1k
 venable pump_en_drive 0 pwl(0 0 $t_enable 0 {$t_enable + 100p} {vdd})
@@ -211,7 +212,7 @@ EOF
         bus band 3 "$band"
         bus p 4 $((n - 16))
         cat <<EOF
-xpll ref div_rstb phase_rstb bias_en pump_en hold tap4 tap3 tap2 tap1 tap0 gear
+xpll ref div_rstb pfd_rstb phase_rstb bias_en pump_en hold tap4 tap3 tap2 tap1 tap0 gear
 + icp3 icp2 icp1 icp0 band2 band1 band0 p3 p2 p1 p0
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 pcnt fb clk vctrl vint vdd 0 pll
 EOF

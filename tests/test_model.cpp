@@ -102,7 +102,7 @@ public:
         controls_.tap = 31;
         controls_.phase_rstb = cycle_ >= 10;
         counting_ = cycle_ >= 20 && cycle_ < 36;
-        controls_.pump_en = controls_.div_rstb = cycle_ >= 40;
+        controls_.pump_en = controls_.div_rstb = controls_.pfd_rstb = cycle_ >= 40;
         controls_.icp = 5;
         controls_.band = 3;
     }
@@ -129,14 +129,30 @@ int main(int argc, char** argv) {
         const Params p = read_params(cases + "/nominal.txt");
         Filter filter(p);
         filter.set_drive(FilterDrive{});
-        const FilterState start = filter.inject({0.0, 0.0}, 51e-15);
+        const FilterState start = filter.inject({0.5, 0.5}, 51e-15);
         const double tau = 33e3 * 50e-12 * 1e-12 / 51e-12;
         const FilterState at_tau = filter.advance(start, tau);
         const FilterState settled = filter.advance(start, 10e-6);
-        return near(start.vctrl, 51e-3, 1e-9, "vctrl after the charge") &&
-               near(at_tau.vctrl, 19.394e-3, 2e-6, "vctrl after one time constant") &&
-               near(at_tau.vint, 0.63212e-3, 2e-7, "vint after one time constant") &&
-               near(settled.vctrl, 1e-3, 1e-9, "settled vctrl") && near(settled.vint, 1e-3, 1e-9, "settled vint");
+        return near(start.vctrl, 0.551, 1e-9, "vctrl after the charge") &&
+               near(at_tau.vctrl, 0.519394, 2e-6, "vctrl after one time constant") &&
+               near(at_tau.vint, 0.50063212, 2e-7, "vint after one time constant") &&
+               near(settled.vctrl, 0.501, 1e-9, "settled vctrl") && near(settled.vint, 0.501, 1e-9, "settled vint");
+    });
+
+    run_test("filter holds vctrl within the pump's measured range", [] {
+        const Params p = read_params(cases + "/nominal.txt");
+        Filter filter(p);
+        FilterDrive drive;
+        drive.current = 20e-6;
+        filter.set_drive(drive);
+        // 20 uA for 2 ns would lift C2 by about 40 mV, past the ceiling of 1.314 V
+        const FilterState high = filter.advance({1.3, 1.3}, 2e-9);
+        drive.current = -20e-6;
+        filter.set_drive(drive);
+        const FilterState low = filter.advance({0.41, 0.41}, 2e-9);
+        const FilterState kicked = filter.inject({1.3, 1.3}, 1e-13);
+        return near(high.vctrl, 1.314, 1e-12, "vctrl at the top") && near(low.vctrl, 0.396, 1e-12, "vctrl at the bottom") &&
+               near(kicked.vctrl, 1.314, 1e-12, "vctrl after a charge at the top");
     });
 
     run_test("filter integrates a constant pump current", [] {
@@ -262,7 +278,7 @@ int main(int argc, char** argv) {
         p.v2i_delay.assign(p.v2i_vctrl.size(), 0.0);
         linear_vco(p, 0.0, 1e9);
         Controls controls;
-        controls.bias_en = controls.div_rstb = true;
+        controls.bias_en = controls.div_rstb = controls.pfd_rstb = true;
         controls.p = 0;
         Loop loop(p, controls);
         loop.set_filter(1.0, 0.49);
@@ -288,7 +304,7 @@ int main(int argc, char** argv) {
         p.v2i_delay.assign(p.v2i_vctrl.size(), 8e-9);
         linear_vco(p, 0.0, 1e9);
         Controls controls;
-        controls.bias_en = controls.div_rstb = true;
+        controls.bias_en = controls.div_rstb = controls.pfd_rstb = true;
         Loop loop(p, controls);
         loop.set_filter(1.0, 0.49);
         loop.set_divider_phase(40.0);
@@ -315,7 +331,7 @@ int main(int argc, char** argv) {
         Params p = read_params(cases + "/nominal.txt");
         linear_vco(p, 200e6, 600e6);
         Controls controls;
-        controls.bias_en = controls.div_rstb = true;
+        controls.bias_en = controls.div_rstb = controls.pfd_rstb = true;
         controls.p = 9;
         Loop loop(p, controls);
         loop.set_filter(1.0, 1.0);
@@ -335,7 +351,7 @@ int main(int argc, char** argv) {
         p.pump.event_charge.assign(p.pump.event_codes.size(), -1e-6 * p.pump.event_width + injection);
         linear_vco(p, 1e9, 1e3);
         Controls controls;
-        controls.bias_en = controls.div_rstb = controls.pump_en = true;
+        controls.bias_en = controls.div_rstb = controls.pfd_rstb = controls.pump_en = true;
         Loop loop(p, controls);
         loop.set_filter(0.8, 0.8);
         loop.set_reference_start(10e-9);
@@ -362,6 +378,36 @@ int main(int argc, char** argv) {
         const bool ok = pfd_event(9e-9, 1e-15, want, got);
         return ok && near(want, 10e-6 * 0.25e-9 - 11e-6 * 1.25e-9 + 1e-15, 1e-18, "hand value") &&
                near(got, want, 1e-19, "net charge");
+    });
+
+    run_test("held pfd moves no charge while the divider runs", [] {
+        Params p = simple();
+        linear_vco(p, 1e9, 1e3);
+        Controls controls;
+        controls.bias_en = controls.div_rstb = controls.pump_en = true;
+        Loop loop(p, controls);
+        loop.set_filter(0.8, 0.8);
+        loop.set_reference_start(10e-9);
+        loop.set_divider_phase(9.0);
+        loop.run_until(14e-9);
+        if (loop.feedback_edges().empty() || loop.reference_edges().empty()) {
+            std::cout << "  no ref or fb edge\n";
+            return false;
+        }
+        return near(loop.filter().vctrl, 0.8, 1e-12, "vctrl") && near(loop.filter().vint, 0.8, 1e-12, "vint");
+    });
+
+    run_test("a VCO too slow leaves vctrl at the pump's ceiling", [] {
+        Params p = simple();
+        linear_vco(p, 1e6, 1e3);
+        Controls controls;
+        controls.bias_en = controls.div_rstb = controls.pfd_rstb = controls.pump_en = true;
+        Loop loop(p, controls);
+        loop.set_filter(1.2, 1.2);
+        loop.run_until(10e-6);
+        // UP stays high without fb, and vint follows vctrl with R C1 = 1.65 us
+        return loop.feedback_edges().empty() && near(loop.filter().vctrl, 1.314, 1e-9, "vctrl") &&
+               near(loop.filter().vint, 1.314, 1e-3, "vint") && loop.filter().vint <= 1.314 + 1e-9;
     });
 
     run_test("step starts at its phase offset and corrects with the right sign", [] {

@@ -4,7 +4,7 @@ The loop logic is synthesisable SystemVerilog in rtl/, one module a file, with l
 
 | module | contents |
 |---|---|
-| leyphase_logic | top level, and the falling-edge flop that drives div_rstb |
+| leyphase_logic | top level, and the release flops of the divider (rising edge) and the pfd (falling edge) |
 | registers | register file, with the refusal of N outside 16 to 31 |
 | sequencer | start-up, band search, gain counts, band step, pump code and tap, gear dwell |
 | pcnt_count | rising and falling pcnt counters and their synchronizers |
@@ -22,7 +22,8 @@ The loop logic is synthesisable SystemVerilog in rtl/, one module a file, with l
 | rdata[15:0] | out | register at address, combinational |
 | bias_en, hold, tap[4:0] | out | bias enable, preset hold and preset tap (31 is vhi) |
 | gear, band[2:0], icp[3:0], pump_en | out | wide gear, capbank band, pump code and pump enable |
-| div_rstb | out | divider and pfd release, from a falling-edge flop |
+| div_rstb | out | divider release, from a rising-edge flop one cycle after pump_en |
+| pfd_rstb | out | pfd release, from a falling-edge flop half a cycle after div_rstb, and cleared half a cycle before it |
 | phase_rstb, p[3:0] | out | phase generator release, and N - 16 for the divider |
 | locked, lost, cal_fail, busy, refused | out | the status bits |
 
@@ -55,10 +56,14 @@ The logic starts by itself when reset is released, because enable is set at rese
 | gain at vlo | 11 + 32 | both pcnt edges |
 | check, code and tap | 9 | at most one band step, each step repeating both gain counts |
 | preset | 11 | hold at the computed tap |
-| acquisition | | pump enabled in the wide gear, and the divider and pfd released half a period later |
-| gear drop | 90 after the pump enable | fixed dwell |
+| acquisition | | pump enabled in the wide gear, the divider released on the next rising edge, the pfd half a cycle after that |
+| gear drop | 150 after the pump enable | fixed dwell, ending before the earliest locked (160) |
 
-The target is 8N on the gain counts. The target passes the guard when it lies within (2 % + d) of both counts. Otherwise the band is stepped once towards the target, and if the new band fails the guard too, the band with the larger margin (in counts, from the target to the nearer end) is kept. cal_fail is set when a step would leave band 0 or band 7, when no edge is counted or count_high does not exceed count_low, when the kept band does not contain the target, or when 12 + icp = round(K N / (count_high - count_low)) falls outside 12 to 27. The tap is round(31 (8N - count_low) / (count_high - count_low)), held to 0 to 31. After a failed calibration the nearest band is kept, the code and tap are clamped, and the loop is started anyway.
+The target is 8N on the gain counts. The target passes the guard when it lies within (2 % + d) of both counts. Otherwise the band is stepped once towards the target, and if the new band fails the guard too, the band with the larger margin (in counts, from the target to the nearer end) is kept. cal_fail is set when a step would leave band 0 or band 7, when no edge is counted or count_high does not exceed count_low, when the kept band does not contain the target, or when 12 + icp = round(K N / (count_high - count_low)) falls outside 12 to 27. The tap starts from the target's place in the window, u = round(128 (8N - count_low) / (count_high - count_low)). Because the ring's frequency bows above the straight line between the two counts, u is bent back to u - b u (128 - u) / 128 with b = TAP_BOW / 64, and the tap is round(31 / 128 of that). A tap from the straight line lay up to 2 taps (about 50 mV) high at mid-window, and b = 11/64 is the middle of the bow measured on the model bench's VCO tables at tt, slow and fast (0.11 to 0.27). After a failed calibration the nearest band is kept, the code and tap are clamped, and the loop is started anyway.
+
+The divider is released on a rising reference edge, so its first fb edge comes N VCO cycles later, within one VCO period and the divider delay of the next rising edge. The pfd is released on the falling edge between them. It therefore never sees the reference edge of the divider release, and its first pair of edges is that next reference edge and the first fb edge. A release of the pfd on a rising edge would race the reference through the pfd, and a release of the divider on a falling edge would start acquisition half a period (180 degrees) off, which cost 1.6 us of lock time at N = 23 in the model at the slow corner (schematic parameters). On a restart the pfd is held half a cycle before the divider.
+
+The gear is dropped after a fixed dwell of 150 cycles. The drop halves the proportional path, so the phase error left at that moment doubles and then decays with the slow time constant of the normal gear (about 2.2 us at the slow corner). The pump's static phase offset (about +55 ps in the model at every corner, from the net charge of the reset event) moves from a quarter of that value to all of it at the drop, so only about 30 ps of the one-degree tolerance are left above it. The dwell must therefore leave less than about 20 ps of error at the drop. In the model on the slow corner's parameters (model bench, schematic), a dwell of 90 or 120 cycles left some cold starts and N steps at 10.0 to 10.9 us, and from 130 cycles on none took over 8.2 us.
 
 The lock detector counts fb over windows of 32 reference cycles, sampled on the falling reference edge, half a period from a locked fb edge. It drops the first window after the pump is enabled, asserts locked after four windows of exactly 32, and clears it on any other count.
 
@@ -66,7 +71,8 @@ The lock detector counts fb over windows of 32 reference cycles, sampled on the 
 |---|---|---|
 | DRIFT_PCT | 3 | drift reserve d in percent, until the VCO drift is measured |
 | PUMP_K | 52 | K of the pump code |
-| GEAR_DWELL | 90 | reference cycles in the wide gear |
+| TAP_BOW | 11 | bow b of the tap in 1/64 |
+| GEAR_DWELL | 150 | reference cycles in the wide gear |
 | LOCK_WINDOW, LOCK_WINDOWS | 32, 4 | window length, and exact windows to assert locked |
 | BIAS_WAIT, BAND_SETTLE, PRESET_SETTLE | 16, 3, 10 | waits in reference cycles (the table above adds one cycle to each) |
 | LONG_SEARCH_BELOW | 24 | N below which the search counts 32 cycles |
@@ -80,7 +86,7 @@ The logic bench (`signoff sim signoff/leyphase.toml logic --corner tt`) runs the
 | case | count | passes when |
 |---|---|---|
 | cold start at every N | 16 | band as the rules give it, pump code and tap as the rules give them from the logic's counts, counts within 2 of the ideal, locked asserted and held, phase error within one degree for the last 32 cycles |
-| VCO 35 % slow at N = 31 | 1 | cal_fail set, band 7 kept, busy clear |
+| VCO 35 % slow at N = 31 | 1 | cal_fail set, band 7 kept, busy and locked clear |
 | band step kept, band step taken back | 2 | band as the rules give it, lock, no cal_fail |
 | ref and fb jitter of 30 ps rms, fb -3 to +3 ns from ref at the logic | 7 | locked asserts and never drops, lost stays clear |
 | N written across a band edge (20 to 27, 27 to 20) | 2 | new band, lock, phase within one degree within 10 us of the write |
@@ -90,4 +96,4 @@ The logic bench (`signoff sim signoff/leyphase.toml logic --corner tt`) runs the
 | enable cleared while locked, then set again | 1 | every pin off and locked and busy clear, then lock again |
 | VCO 15 % slower at once while locked at N = 26, with relock clear and set | 2 | lost set, never locked with the phase adrift, and with relock a new calibration and lock |
 
-On the model with these parameters (logic bench, tt, schematic), the pump is enabled 6.01 us after the release of reset below N = 24 and 5.63 us from N = 24, the phase error comes within one degree 8.01 to 9.26 us after the release, and locked asserts at 10.63 to 11.01 us. A write of N = 27 over N = 20 settles in 8.02 us and N = 20 over N = 27 in 8.48 us. The two band-step cases take 11.7 and 15.6 us, because a step repeats both gain counts and their edited bands are far from linear, and they are not held to 10 us.
+On the model with these parameters (logic bench, tt, schematic), the pump is enabled 6.07 us after the release of reset below N = 24 and 5.70 us from N = 24, the phase error comes within one degree 5.92 to 7.85 us after the release, and locked asserts 5.0 us after the pump enable (10.70 to 11.07 us). A write of N = 27 over N = 20 settles in 5.67 us and N = 20 over N = 27 in 7.36 us. The two band-step cases take 11.48 and 14.48 us, because a step repeats both gain counts and their edited bands are far from linear, and they are not held to 10 us.
