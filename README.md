@@ -54,7 +54,7 @@ The loop rows come from `signoff sim signoff/leyphase.toml loop --corner C --sam
 
 Every interval between feedback edges of the transistor runs held exactly N clock edges (eleven intervals a run). The spur run is made at tt only, since spur_loop is judged there, and elsewhere the power comes from the last eight of the ten transistor cycles. cpu_min covers the counts, sweep, trim, divider delay, settling run, transistor runs and the model bench, and the six runs took 47 CPU minutes together, against 154 (20.4 to 34.0 a run) in the clean-clone CI run of commit 7f24ce3.
 
-The tt runs were repeated on commit 6b299bb, after the logic's later changes (the pfd on its own pfd_rstb, which the bench releases with div_rstb, and the bent tap rule). They gave locked = 1 at both N, follow 8.9 and 2.8 %, model 3.8 and 3.9 %, spur -53.7 and -49.7 dBc and 4.64 mW at N = 31. Their cpu_min was 11.7 and 15.3, because the machine was busier and every part, the unchanged counts included, took 1.5 to 2.2 times as long. Slow and fast were not repeated on that commit.
+The tt runs were repeated on commit 6b299bb, after the logic's later changes (the pfd on its own pfd_rstb, which the bench releases with div_rstb, and the bent tap rule). They gave locked = 1 at both N, follow 8.9 and 2.8 %, model 3.8 and 3.9 %, spur -53.7 and -49.7 dBc and 4.64 mW at N = 31. Their cpu_min was 11.7 and 15.3, because the machine was busier and every part, the unchanged counts included, took 1.5 to 2.2 times as long. With the pump constant K = 49 of the logic (merge commit f2e1ff0, icp 7 and 4), tt gave locked = 1, follow 10.7 and 3.1 %, model 4.5 and 3.6 %, spur -56.3 and -49.5 dBc, 4.64 mW at N = 31, and cpu_min 11.5 and 14.8. Slow and fast were not repeated after either merge.
 
 ![VCO tuning curves](doc/plots/tuning.png)
 
