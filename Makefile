@@ -31,13 +31,16 @@ BENCH_SRC   := $(wildcard tests/logic/*.cpp)
 MODEL_LOGIC := src/logic/model_logic.cpp $(LOGIC_SRC) $(LOGIC_LIB) $(LOGIC_OBJ)/libverilated.a
 MODEL_FLAGS := -I$(LOGIC_OBJ) -isystem $(VERILATED) -isystem $(VERILATED)/vltstd -pthread
 
-.PHONY: all tools test check signoff-leyphase signoff-phasegen loop vco phases model logic plots clean
+LOOP_SRC    := src/loop/check.cpp
+
+.PHONY: all tools test check signoff-leyphase signoff-phasegen loop loop-transistor vco phases model logic plots clean
 
 # Run the closed loop at the typical corner
 all: loop
 
 tools: $(BIN)/leyphase $(BIN)/test_measure $(BIN)/calibrate $(BIN)/test_calibrate $(BIN)/model $(BIN)/test_model \
-       $(BIN)/logic_calibrate $(BIN)/logic_bench $(BIN)/test_logic $(BIN)/jitter $(BIN)/test_jitter
+       $(BIN)/logic_calibrate $(BIN)/logic_bench $(BIN)/test_logic $(BIN)/jitter $(BIN)/test_jitter \
+       $(BIN)/loopcheck $(BIN)/test_loop_check
 
 $(BIN)/jitter: src/jitter/main.cpp $(JITTER_SRC) $(JITTER_HDR)
 	@mkdir -p $(BIN)
@@ -71,6 +74,14 @@ $(BIN)/test_measure: $(TEST_SRC) $(HEADERS)
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -Isrc -o $@ $(TEST_SRC)
 
+$(BIN)/loopcheck: src/loopcheck.cpp $(LOOP_SRC) src/loop/check.hpp $(MEASURE_SRC) $(HEADERS)
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Isrc -o $@ src/loopcheck.cpp $(LOOP_SRC) $(MEASURE_SRC)
+
+$(BIN)/test_loop_check: tests/loop/test_check.cpp $(LOOP_SRC) src/loop/check.hpp
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Isrc -o $@ tests/loop/test_check.cpp $(LOOP_SRC)
+
 # Verilate the loop logic into a library
 $(LOGIC_LIB): $(RTL_SRC)
 	@mkdir -p $(LOGIC_OBJ)
@@ -90,8 +101,10 @@ $(BIN)/test_logic: tests/test_logic.cpp $(LOGIC_SRC) $(LOGIC_HDR) $(LOGIC_LIB)
 
 $(LOGIC_OBJ)/libverilated.a: $(LOGIC_LIB)
 
-test: $(BIN)/test_measure $(BIN)/test_calibrate $(BIN)/test_model $(BIN)/test_logic $(BIN)/logic_calibrate $(BIN)/test_jitter
+test: $(BIN)/test_measure $(BIN)/test_calibrate $(BIN)/test_model $(BIN)/test_logic $(BIN)/logic_calibrate \
+      $(BIN)/test_jitter $(BIN)/test_loop_check
 	$(BIN)/test_measure tests/cases
+	$(BIN)/test_loop_check tests/cases
 	$(BIN)/test_calibrate tests/cases
 	$(BIN)/test_model tests/cases/model
 	$(BIN)/test_logic tests/cases/logic $(BIN)/logic_calibrate
@@ -103,6 +116,12 @@ model: tools
 
 loop: tools
 	signoff sim $(CONFIG) loop --corner tt
+
+# Run the whole loop on transistors at tt, N = 16 and 31, outside CI (10 to 15 CPU minutes each)
+# signoff exits non-zero while the agreement row has no value, so the plot step checks the runs itself.
+loop-transistor: tools
+	-LOOP_ROUTE=transistor signoff sim $(CONFIG) loop --corner tt --samples 0 -j 2
+	benches/lock_plot.sh build/signoff/leyphase.sim.loop/spec/loop/tt_n_16 build/signoff/leyphase.sim.loop/spec/loop/tt_n_31
 
 vco: tools
 	signoff sim $(CONFIG) vco --corner tt
