@@ -1,7 +1,7 @@
 // Start-up sequencer and calibration
 module sequencer #(
     parameter int DRIFT_PCT = 3,
-    parameter int PUMP_K = 49,
+    parameter int PUMP_K = 80,
     parameter int TAP_BOW = 11,
     parameter int GEAR_DWELL = 150,
     parameter int BIAS_WAIT = 16,

@@ -21,7 +21,7 @@ constexpr int bands = 8;
 constexpr int taps = 32;
 
 // Pump code constant: 12 + icp = K N / (count_hi - count_lo)
-constexpr double pump_constant = 49.0;
+constexpr double pump_constant = 80.0;
 
 // Bow of the ring's frequency above the straight line between the gain counts, in 1/64
 constexpr long tap_bow = 11;

@@ -498,7 +498,7 @@ int main(int argc, char** argv) {
         const Vco vco(p);
         const long low = static_cast<long>(vco.frequency(cal.band, 0.45) / 4.0 * 32.0 / 32e6);
         const long high = static_cast<long>(vco.frequency(cal.band, 1.26) / 4.0 * 32.0 / 32e6);
-        const long code = std::lround(52.0 * 31 / (high - low)) - 12;
+        const long code = std::lround(calibration::pump_constant * 31 / (high - low)) - 12;
         const bool lower_misses = 100 * static_cast<long>(vco.frequency(cal.band - 1, 1.26) / 8.0 * 16.0 / 32e6) < 208 * 31;
         return !cal.failed && cal.icp == code && cal.count_low == low && cal.count_high == high && lower_misses;
     });
