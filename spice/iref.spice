@@ -20,7 +20,7 @@ XMn2 out d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 XCc out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * follower forcing vir on the resistor
-* W=4 L=1 keeps the gate well above vfb at 8 uA
+* W=4 L=1 keeps the gate well above vfb at 5 uA
 XMset pbias_cp out vfb vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * 71.5 kOhm, 13 loop-filter segments (w=1.41 l=22.7), so Icp R tracks the filter

@@ -241,19 +241,20 @@ void set_point(model::Params& params, logic::VcoTable& table, int band, std::siz
     table.bands[band].hertz[k] = hertz;
 }
 
-// N = 20 with band 3 flattened at the bottom, so that the target lies under its bottom guard and
-// the calibration steps down to band 2. With the top of band 2 raised into its guard the step is
-// kept; without it band 3 is better centred and is taken back. The top of band 3 is raised too, so
-// that its gain keeps the pump code within 0 to 15.
-void band_step(model::Params params, logic::VcoTable table, bool raise_band2)
+// N = 23 with band 2 flattened at the bottom, so that the target lies under its bottom guard and
+// the calibration steps down to band 1. With the top of band 1 at 778 MHz, inside its guard but under
+// the search threshold, the step is kept. With it at 750 MHz band 2 is better centred and is taken
+// back. The top of band 2 is raised too, so that its gain keeps the pump code within 0 to 15. N stays
+// under 24 because the 16-cycle search leaves no room between the guard and the threshold.
+void band_step(model::Params params, logic::VcoTable table, bool keep_step)
 {
-    const std::string name = raise_band2 ? "band_step_down" : "band_step_back";
+    const std::string name = keep_step ? "band_step_down" : "band_step_back";
     begin_case(name);
-    const int n = 20;
-    for (std::size_t k = 0; k < 4; ++k)
-        set_point(params, table, 3, k, std::max(table.bands[3].hertz[k], 621e6 + 0.5e6 * static_cast<double>(k)));
-    set_point(params, table, 3, table.bands[3].hertz.size() - 1, 800e6);
-    if (raise_band2) set_point(params, table, 2, table.bands[2].hertz.size() - 1, 680e6);
+    const int n = 23;
+    for (std::size_t k = 0; k < 3; ++k)
+        set_point(params, table, 2, k, std::max(table.bands[2].hertz[k], 710e6 + 0.5e6 * static_cast<double>(k)));
+    set_point(params, table, 2, table.bands[2].hertz.size() - 1, 1050e6);
+    set_point(params, table, 1, table.bands[1].hertz.size() - 1, keep_step ? 778e6 : 750e6);
 
     const Expected expected = expected_band(table, n, 1.0, 0);
     ModelRun run(params, n);
@@ -261,7 +262,7 @@ void band_step(model::Params params, logic::VcoTable table, bool raise_band2)
     run.loop->run_until(end);
     const model::Status status = run.chip->status();
     std::printf("  searched band %d, rules give band %d\n", expected.searched, expected.band);
-    if (expected.searched != 3 || expected.band != (raise_band2 ? 2 : 3))
+    if (expected.searched != 2 || expected.band != (keep_step ? 1 : 2))
         fail(name, "the edited table does not make the calibration step as intended");
     check_calibration(name, run, table, n, 1.0);
     const double settled = run.settled_after(release_time, end);
@@ -273,13 +274,13 @@ void band_step(model::Params params, logic::VcoTable table, bool raise_band2)
     if (settled < 0.0) fail(name, "the phase error did not settle within one degree");
 }
 
-// N = 31 with every band 35 % slow, so that even band 7 can't reach the target
+// N = 31 with every band 45 % slow, so that even band 7 can't reach the target
 void calibration_fault(const model::Params& params)
 {
     const std::string name = "cal_fail_n31_slow_vco";
     begin_case(name);
     ModelRun run(params, 31);
-    run.loop->set_vco_scale(0.65);
+    run.loop->set_vco_scale(0.55);
     const double end = 20 * us;
     run.loop->run_until(end);
     const model::Status status = run.chip->status();

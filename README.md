@@ -11,7 +11,7 @@ Leyphase is an eight-phase sampling-clock PLL in SKY130 for an 8-way time-interl
       logic (ref domain) ◄── fb, pcnt ─────────────────────── phasegen: Johnson + 8 buffers ── ph[7:0]
 ```
 
-The loop keeps its bandwidth over N, band and corner by one calibration. The pump unit current is a fraction of the supply across a res_high_po resistor of the loop-filter type, so the product of pump current and filter resistance does not move with the resistor corner or the supply. The band is chosen by counting the VCO at the top of the control window, and the pump code is set from N and the counted gain of that band, so that 12 + icp = 49 N / (count_hi - count_lo). The preset tap is interpolated between the same two counts, with an allowance for the bow of the ring's curve.
+The loop keeps its bandwidth over N, band and corner by one calibration. The pump unit current is a fraction of the supply across a res_high_po resistor of the loop-filter type, so the product of pump current and filter resistance does not move with the resistor corner or the supply. The band is chosen by counting the VCO at the top of the control window, and the pump code is set from N and the counted gain of that band, so that 12 + icp = 80 N / (count_hi - count_lo). The preset tap is interpolated between the same two counts, with an allowance for the bow of the ring's curve.
 
 ## Results
 
@@ -86,7 +86,7 @@ A single bench at one corner runs with `signoff sim signoff/leyphase.toml BENCH 
 |---|---|
 | bias | beta multiplier with start-up and enable, mirrored outputs ib_v2i, ib_amp (gate line, 5 uA per W = 2 um, L = 1 um NMOS), ib_ring |
 | preset | always-on vir string, and a 32-tap string powered only while hold is high, selected in two levels onto vint and vctrl |
-| iref | OTA forcing vir = 0.2 vdd across 44 kOhm of res_high_po, 0.81 uA unit at tt |
+| iref | OTA forcing vir = 0.2 vdd across 71.5 kOhm of res_high_po, 0.50 uA unit at tt |
 | pfd | two dynamic reset flops with a NAND reset of 194 to 319 ps, and rstb that holds both flops cleared |
 | pump | current-steering pump of (12 + icp) unit sources, 4 x in gear, dump node held at vctrl by two unity-gain OTAs |
 | loopfilter | R = 33 kOhm in two halves with a gear switch across one, C1 = 50 pF, C2 = 1 pF |

@@ -16,6 +16,7 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Model VCO table read before the ring settled.** The first VCO deck of the model bench stepped vctrl down the window in one transient, 15 ns a level. At tt the second half of each level ran 2.5 to 3 % slower than the first half, because the V-to-I converter and the starve lines settle in about 8 to 21 ns. Each point is now a transient of its own from the operating point, measured over its last 6 cycles, which matches the vco bench's band ends (354.6 and 1375.6 MHz against 354.3 and 1375.8 MHz) in 0.9 CPU minutes.
 - **Model bandwidth over 2 MHz at slow once the V-to-I lag is in.** The model bench on the schematic gives 2.04 MHz at slow (N = 29, band 7), against 1.77 MHz without the lag. An ac run of the VCO deck shows the starve lines 11.5 to 21.3 ns behind vctrl at slow (8.2 to 15.2 ns at tt, 5.7 to 10.7 ns at fast), and that lag adds phase near the loop's crossover. With the pump constant K at 50 in place of 52 the same parameter files give 1.21 to 1.94 MHz at all three corners and at most 0.92 dB of peaking. Fixed by K = 49, now one constant of the logic (PUMP_K) and of src/calibration.hpp, which the model and the loop bench's calibration share. The model bench on the same circuits then gives 1.27 to 1.59 MHz at tt, 1.47 to 1.84 MHz at slow and 1.21 to 1.68 MHz at fast, with at most 0.92 dB of peaking (fast, N = 25, band 2).
 - **Model lock time over 10 us at slow.** The model's cold starts around the Verilated logic took 9.82 to 10.85 us at slow (worst N = 23) and 10.29 us for the worst N step, against 8.01 to 9.32 us at tt and 7.63 to 8.23 us at fast. The runs used the model bench's parameters at each corner, with the logic of the main line merged into a scratch copy of this version. At slow, N = 23, the calibration ends 6.14 us after reset release, and the divider, released half a reference period after the pump, gives its first fb edge about 15 ns from the reference edge, because its latency is N VCO cycles. The wide gear brings that to -178 ps by the gear drop at 8.95 us, and the slow mode then needs 1.9 us more to stay within 87 ps. Fixed in the logic by three changes. The divider is now released on a rising reference edge, one cycle after the pump enable, and the pfd by a falling-edge flop half a cycle later, so the first fb edge lands within a VCO period and the divider delay of a reference edge. The preset tap now allows for the bow of the ring's curve, which had put it up to 2 taps high at mid-window and left a slow mode of 0.9 ns at N = 23. The gear dwell went from 90 to 150 cycles, because the drop doubles the error that is left and the pump's static offset of about +55 ps leaves only 30 ps of the tolerance. On the same parameter files the worst cold start became 8.13 us at slow (N = 20), 7.85 us at tt and 7.20 us at fast, and with K = 49 (below) the model bench gives 8.23, 7.88 and 7.23 us.
+- **Pump code below its range at fast on the redesigned VCO.** With K = 49 the model bench at fast failed calibration at 9 of the 16 N, because the wider bands of the new ring asked for 12 + icp below 12 on band 0, and no K from 46 to 54 cleared it. K is now 80, which keeps icp between 0 and 13 on the chosen bands at tt, slow and fast. The iref resistor went from 8 to 13 loop-filter segments (about 71.5 kOhm, 0.499 uA a unit in the pump bench at tt) so that K times the unit current, and with it the bandwidth, stays where K = 49 had it. The model bench (commit 8c67826, schematic) then gives 1.20 to 1.57 MHz at tt, 1.27 to 1.57 MHz at slow and 1.20 to 1.53 MHz at fast with no calibration failure and at most 0.90 dB of peaking (fast, N = 25, band 0). A band that the calibration does not choose but a retune can keep reaches 2.01 MHz at slow (N = 24, band 6, near the bottom of the window), so a lower K times unit would trade that against the peaking at fast.
 
 ## VCO
 

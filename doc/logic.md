@@ -70,7 +70,7 @@ The lock detector counts fb over windows of 32 reference cycles, sampled on the 
 | parameter | default | meaning |
 |---|---|---|
 | DRIFT_PCT | 3 | drift reserve d in percent, until the VCO drift is measured |
-| PUMP_K | 49 | K of the pump code, set so that the model's bandwidth lies near the middle of 1.0 to 2.0 MHz at every corner |
+| PUMP_K | 80 | K of the pump code, set so that the model's bandwidth lies near the middle of 1.0 to 2.0 MHz at every corner |
 | TAP_BOW | 11 | bow b of the tap in 1/64 |
 | GEAR_DWELL | 150 | reference cycles in the wide gear |
 | LOCK_WINDOW, LOCK_WINDOWS | 32, 4 | window length, and exact windows to assert locked |
