@@ -93,15 +93,15 @@ void count_tests() {
 
 void calibration_tests() {
     // Bands of tests/cases/calibration_bands.txt in MHz at vlo and vhi (0.45 and 1.26 V at 1.8 V):
-    // 0 300 450, 1 350 520, 2 400 600, 3 460 690, 4 530 832, 5 610 910, 6 700 1050, 7 800 1200.
+    // 0 300 450, 1 350 520, 2 400 600, 3 420 690, 4 530 832, 5 610 910, 6 640 1050, 7 800 1200.
     // Search counts at vhi (f / 16 MHz) are 28 32 37 43 52 56 65 75, gain counts are f / 4 MHz.
     // The tap rounds u = 128 (8N - low) / span, bends it to u - 11 u (128 - u) / 8192, and rounds 31 / 128 of that.
     run_test("calibrate: N = 20 prints exactly the known result", [] {
-        // Search needs 41.6, so band 3 (43). Counts 115 and 172 against 160, span 57:
-        // 12 + icp = 980 / 57 = 17.2, u = 101 / 128 bent to 97.34, tap = 23.6, Kvco = 230 MHz / 0.81 V
+        // Search needs 41.6, so band 3 (43). Counts 105 and 172 against 160, span 67:
+        // 12 + icp = 1600 / 67 = 23.9, u = 105 / 128 bent to 101.76, tap = 24.6, Kvco = 270 MHz / 0.81 V
         const Run run = run_tool("calibration_bands.txt", "20");
-        const std::string expected = "band = 3\nicp = 5\ntap = 24\ncount_low = 115\ncount_high = 172\n"
-                                     "count_target = 160\nkvco_mhz_per_v = 283.951\nv_target = 1.08391\ncal_fail = 0\n";
+        const std::string expected = "band = 3\nicp = 12\ntap = 25\ncount_low = 105\ncount_high = 172\n"
+                                     "count_target = 160\nkvco_mhz_per_v = 333.333\nv_target = 1.11000\ncal_fail = 0\n";
         if (run.out != expected)
             std::cout << "  printed:\n" << run.out;
         return run.status == 0 && run.out == expected;
@@ -109,27 +109,27 @@ void calibration_tests() {
 
     run_test("calibrate: N = 16 rounds the pump code up", [] {
         // Search needs 33.3, so band 2 (37). Counts 100 and 150 against 128:
-        // 12 + icp = 784 / 50 = 15.7, u = 72 / 128 bent to 66.59, tap = 16.1, v = 0.45 + 112 x 0.81 / 200
+        // 12 + icp = 1280 / 50 = 25.6, u = 72 / 128 bent to 66.59, tap = 16.1, v = 0.45 + 112 x 0.81 / 200
         return prints(run_tool("calibration_bands.txt", "16"), 0,
-                      {{"band", "2"}, {"icp", "4"}, {"tap", "16"}, {"count_low", "100"}, {"count_high", "150"},
+                      {{"band", "2"}, {"icp", "14"}, {"tap", "16"}, {"count_low", "100"}, {"count_high", "150"},
                        {"count_target", "128"}, {"kvco_mhz_per_v", "246.914"}, {"v_target", "0.90360"},
                        {"cal_fail", "0"}});
     });
 
     run_test("calibrate: N = 31 takes band 6", [] {
-        // Search needs 64.5, so band 6 (65). Counts 175 and 262 against 248:
-        // 12 + icp = 1519 / 87 = 17.5, u = 107 / 128 bent to 103.98, tap = 25.2
+        // Search needs 64.5, so band 6 (65). Counts 160 and 262 against 248:
+        // 12 + icp = 2480 / 102 = 24.3, u = 110 / 128 bent to 107.34, tap = 26.0
         return prints(run_tool("calibration_bands.txt", "31"), 0,
-                      {{"band", "6"}, {"icp", "5"}, {"tap", "25"}, {"count_low", "175"}, {"count_high", "262"},
-                       {"count_target", "248"}, {"kvco_mhz_per_v", "432.099"}, {"v_target", "1.12577"},
+                      {{"band", "6"}, {"icp", "12"}, {"tap", "26"}, {"count_low", "160"}, {"count_high", "262"},
+                       {"count_target", "248"}, {"kvco_mhz_per_v", "506.173"}, {"v_target", "1.14541"},
                        {"cal_fail", "0"}});
     });
 
     run_test("calibrate: a count of exactly 1.04 x 2N is enough", [] {
         // N = 25 needs 52, which band 4 gives exactly. Counts 132 and 208 against 200:
-        // 12 + icp = 1225 / 76 = 16.1, u = 115 / 128 bent to 112.99, tap = 27.4
+        // 12 + icp = 2000 / 76 = 26.3, u = 115 / 128 bent to 112.99, tap = 27.4
         return prints(run_tool("calibration_bands.txt", "25"), 0,
-                      {{"band", "4"}, {"icp", "4"}, {"tap", "27"}, {"count_low", "132"}, {"count_high", "208"},
+                      {{"band", "4"}, {"icp", "14"}, {"tap", "27"}, {"count_low", "132"}, {"count_high", "208"},
                        {"cal_fail", "0"}});
     });
 
@@ -142,14 +142,14 @@ void calibration_tests() {
 // Band steps and the end bands
 
 void step_tests() {
-    // calibration_step.txt has band 4 at 530 to 790 MHz and band 5 at 760 to 910 MHz
+    // calibration_step.txt has band 4 at 480 to 790 MHz and band 5 at 760 to 910 MHz
     run_test("step: target under the guard of band 5 steps down to band 4", [] {
         // N = 24 needs 49.9, so band 5 (56, band 4 gives 49). Its low count 190 x 1.02 passes 192,
-        // so band 4 is counted: 132 and 197, and 192 lies under 0.98 x 197 = 193.1.
-        // 12 + icp = 1176 / 65 = 18.1, u = 118 / 128 bent to 116.42, tap = 28.2, v = 0.45 + 238 x 0.81 / 260
+        // so band 4 is counted: 120 and 197, and 192 lies under 0.98 x 197 = 193.1.
+        // 12 + icp = 1920 / 77 = 24.9, u = 120 / 128 bent to 118.71, tap = 28.7, v = 0.45 + 288 x 0.81 / 310
         return prints(run_tool("calibration_step.txt", "24"), 0,
-                      {{"band", "4"}, {"icp", "6"}, {"tap", "28"}, {"count_low", "132"}, {"count_high", "197"},
-                       {"count_target", "192"}, {"kvco_mhz_per_v", "320.988"}, {"v_target", "1.19146"},
+                      {{"band", "4"}, {"icp", "13"}, {"tap", "29"}, {"count_low", "120"}, {"count_high", "197"},
+                       {"count_target", "192"}, {"kvco_mhz_per_v", "382.716"}, {"v_target", "1.20252"},
                        {"cal_fail", "0"}});
     });
 
@@ -161,7 +161,7 @@ void step_tests() {
     run_test("step: a target between two guards fails on the band counted last", [] {
         // calibration_gap.txt tops band 4 at 780 MHz (195), and 192 > 0.98 x 195 = 191.1,
         // so the search goes 5, 4, 5 and stops on its third count with band 5: 190 and 227.
-        // 12 + icp = 1176 / 37 = 31.8 prints as 15, u = 7 / 128 bent to 5.86, tap = 1.4
+        // 12 + icp = 1920 / 37 = 51.9 prints as 15, u = 7 / 128 bent to 5.86, tap = 1.4
         return prints(run_tool("calibration_gap.txt", "24"), 0,
                       {{"band", "5"}, {"icp", "15"}, {"tap", "1"}, {"count_low", "190"}, {"count_high", "227"},
                        {"kvco_mhz_per_v", "185.185"}, {"v_target", "0.49320"}, {"cal_fail", "1"}});
@@ -178,7 +178,7 @@ void step_tests() {
 
     run_test("step: a target above band 7 fails and keeps band 7", [] {
         // N = 31 needs 64.5 and band 7 gives 62. 248 > 0.98 x 250, and no band lies above.
-        // 12 + icp = 1519 / 33 = 46.0 prints as 15, u = 120 / 128 bent to 118.71, tap = 28.7
+        // 12 + icp = 2480 / 33 = 75.2 prints as 15, u = 120 / 128 bent to 118.71, tap = 28.7
         return prints(run_tool("calibration_narrow.txt", "31"), 0,
                       {{"band", "7"}, {"icp", "15"}, {"tap", "29"}, {"count_low", "217"}, {"count_high", "250"},
                        {"count_target", "248"}, {"kvco_mhz_per_v", "160.494"}, {"v_target", "1.21015"},
@@ -186,7 +186,7 @@ void step_tests() {
     });
 
     run_test("step: a pump code under 0 fails", [] {
-        // calibration_steep.txt band 0 runs 200 to 800 MHz: counts 50 and 200, 12 + icp = 784 / 150 = 5.2,
+        // calibration_steep.txt band 0 runs 200 to 800 MHz: counts 50 and 200, 12 + icp = 1280 / 150 = 8.5,
         // u = 67 / 128 bent to 61.51, tap = 14.9
         return prints(run_tool("calibration_steep.txt", "16"), 0,
                       {{"band", "0"}, {"icp", "0"}, {"tap", "15"}, {"count_low", "50"}, {"count_high", "200"},
