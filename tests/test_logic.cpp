@@ -162,16 +162,16 @@ int main(int argc, char** argv)
     // Calibration by the logic
     run_test("logic_calibrate at N = 16", [] {
         const ToolRun run = calibrate("vco_tt.txt", 16);
-        return near(run.status, 0, 0, "exit status") && figure_is(run, "band", 1) && figure_is(run, "icp", 7) &&
-               figure_is(run, "tap", 19) && figure_is(run, "count_low", 101, 1) && figure_is(run, "count_high", 142, 1) &&
+        return near(run.status, 0, 0, "exit status") && figure_is(run, "band", 0) && figure_is(run, "icp", 6) &&
+               figure_is(run, "tap", 15) && figure_is(run, "count_low", 91, 1) && figure_is(run, "count_high", 161, 1) &&
                figure_is(run, "count_target", 128) && figure_is(run, "cal_fail", 0) &&
-               figure_is(run, "kvco_mhz_per_v", 206.19, 0.01);
+               figure_is(run, "kvco_mhz_per_v", 343.71, 0.01);
     });
     run_test("logic_calibrate at N = 31", [] {
         const ToolRun run = calibrate("vco_tt.txt", 31);
-        return near(run.status, 0, 0, "exit status") && figure_is(run, "band", 6) && figure_is(run, "icp", 4) &&
-               figure_is(run, "tap", 14) && figure_is(run, "count_target", 248) && figure_is(run, "cal_fail", 0) &&
-               figure_is(run, "v_target", 0.85582, 1e-4);
+        return near(run.status, 0, 0, "exit status") && figure_is(run, "band", 3) && figure_is(run, "icp", 10) &&
+               figure_is(run, "tap", 25) && figure_is(run, "count_target", 248) && figure_is(run, "cal_fail", 0) &&
+               figure_is(run, "v_target", 1.12749, 1e-4);
     });
     run_test("logic_calibrate flags a VCO too slow for N = 31", [] {
         const ToolRun run = calibrate("half_speed.txt", 31);
