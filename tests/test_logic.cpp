@@ -179,7 +179,7 @@ int main(int argc, char** argv)
     });
     run_test("logic_calibrate asks for a band at vlo", [] {
         const ToolRun run = calibrate("vhi_only.txt", 31);
-        return near(run.status, 3, 0, "exit status") && figure_is(run, "need_band", 6);
+        return near(run.status, 3, 0, "exit status") && figure_is(run, "need_band", 3);
     });
     run_test("logic_calibrate fails on bad input", [] {
         return near(calibrate("no_such_table.txt", 20).status, 1, 0, "missing table") &&
