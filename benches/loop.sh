@@ -8,7 +8,10 @@ vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 corner=${SIGNOFF_CORNER:-?}
-route=${LOOP_ROUTE:-fallback}
+# Take the route fixed from measured CPU: the whole transistor loop took 25 CPU minutes a corner at tt, 22 at
+# slow and 43 at fast (both N), and only a corner over 30 minutes may take the two-run route.
+case $corner in fast) route=fallback ;; *) route=transistor ;; esac
+route=${LOOP_ROUTE:-$route}
 bin=$root/build/bin
 
 say() { printf 'loop: %s\n' "$*" >&2; }
@@ -286,6 +289,25 @@ total_cpu() {
     echo "cpu_min = $(calc "$total / 60")"
 }
 
+# Run the model bench, then the model from the transistor run's lead-in, and compare the phase errors
+# The loop bench needs only the block parameters, so it leaves out the jitter estimate.
+model_agreement() {
+    say "model bench at this corner, then the model from the transistor lead-in"
+    mkdir -p model
+    (cd "$root" && SIGNOFF_DIR="$dir/model" MODEL_JITTER=0 bash benches/model.sh) > model/figures.txt \
+        2> model/progress.txt || fail "the model bench failed (see model/progress.txt)"
+    model_cpu=$(figure cpu_min model/figures.txt)
+    [ -n "$model_cpu" ] || fail "the model bench printed no cpu_min"
+    leadin_ppm=$(calc "($(figure frequency_hz check_leadin.txt) / 32e6 - 1) * 1e6")
+    "$bin/model" step model/params.txt n="$n" band="$band" code="$icp" gear=0 vctrl="$v_trim" vint="$v_trim" \
+        ppm="$leadin_ppm" phase_ps="$(figure error_first_ps check.txt)" cycles=10 > model_step.txt \
+        || fail "the model step run failed"
+    awk '!/^#/ && NF == 2 { print "# " $1, $2 }' model_step.txt > model_errors.txt
+    "$bin/loopcheck" follow check.txt model_errors.txt 10 > agreement.txt || fail "the model run can't be compared"
+    model_error=$(figure follow_deviation_pct agreement.txt)
+    [ -n "$model_error" ] || fail "no model error"
+}
+
 # Run the whole loop on transistors from the preset, reference 1 ns early after a four-cycle lead-in
 if [ "$route" = transistor ]; then
     t_edge=$(calc "$t_fb_trimmed + 4 * $tref")
@@ -296,12 +318,31 @@ if [ "$route" = transistor ]; then
     loop_deck whole.sp transistors "$v_trim" "$v_trim" "$t_ref0" "$t_enable" "$t_stop" "$t_div"
     run_spice whole.sp
     judge_lock whole.txt "$t_enable" "$t_stop" whole_lock.txt
+
+    # Compare the first ten cycles with the model and count the clock between feedback edges
+    t_ten=$(calc "$t_edge - 1e-9 + 10 * $tref - 1e-9")
+    "$bin/leyphase" phase-error whole.txt 'v(ref)' 'v(fb)' "$t_enable" "$t_ten" 87e-12 1 > check.txt \
+        || fail "no phase error in the first ten cycles"
+    "$bin/leyphase" frequency whole.txt 'v(fb)' "$t_div" "$(calc "$t_edge + 2e-9")" > check_leadin.txt \
+        || fail "no lead-in frequency in the transistor run"
+    "$bin/loopcheck" clock-counts whole.txt 'v(clk)' 'v(fb)' "$t_div" "$t_stop" > counts.txt \
+        || fail "no clock count in the transistor run"
+    count_min=$(figure clock_count_min counts.txt)
+    count_max=$(figure clock_count_max counts.txt)
+    count_ok=$([ "$count_min" = "$n" ] && [ "$count_max" = "$n" ] && echo 1 || echo 0)
+    model_agreement
     t_held=$(calc "$t_stop - 32 * $tref - 1e-9")
     "$bin/leyphase" spur whole.txt 'v(clk)' 32e6 "$t_held" "$(calc "$t_held + 32 * $tref")" > spur.txt || fail "no spur"
     "$bin/leyphase" power whole.txt 'i(vsupply)' "$vdd" "$(calc "$t_stop - 8 * $tref")" "$t_stop" > power.txt \
         || fail "no power"
-    locked=$(figure locked whole_lock.txt)
+    whole_locked=$(figure locked whole_lock.txt)
+    locked=$(( whole_locked == 1 && count_ok == 1 ? 1 : 0 ))
     echo "locked = $locked"
+    echo "whole_locked = $whole_locked"
+    echo "clock_count_min = $count_min"
+    echo "clock_count_max = $count_max"
+    echo "model_error_pct = $model_error"
+    echo "transistor_leadin_ppm = $leadin_ppm"
     lock_time=$(figure lock_time_us whole_lock.txt)
     [ -n "$lock_time" ] && echo "settle_time_us = $(calc "$lock_time - $t_enable * 1e6")"
     echo "initial_error_ps = $(figure error_first_ps whole_lock.txt)"
@@ -399,20 +440,7 @@ count_ok=$([ "$cycles" = 10 ] && [ "$count_min" = "$n" ] && [ "$count_max" = "$n
 locked=$(( settle_locked == 1 && follow_ok == 1 && count_ok == 1 ? 1 : 0 ))
 say "settling run locked $settle_locked, transistor run follows within $deviation %, clk counts $(sed -n 's/^# clock_counts //p' counts.txt)"
 
-# Run the model from the transistor run's lead-in and compare the phase errors
-say "model bench at this corner, then the model from the transistor lead-in"
-mkdir -p model
-(cd "$root" && SIGNOFF_DIR="$dir/model" bash benches/model.sh) > model/figures.txt 2> model/progress.txt \
-    || fail "the model bench failed (see model/progress.txt)"
-model_cpu=$(figure cpu_min model/figures.txt)
-[ -n "$model_cpu" ] || fail "the model bench printed no cpu_min"
-leadin_ppm=$(calc "($(figure frequency_hz check_leadin.txt) / 32e6 - 1) * 1e6")
-"$bin/model" step model/params.txt n="$n" band="$band" code="$icp" gear=0 vctrl="$v_trim" vint="$v_trim" \
-    ppm="$leadin_ppm" phase_ps="$(figure error_first_ps check.txt)" cycles=10 > model_step.txt \
-    || fail "the model step run failed"
-awk '!/^#/ && NF == 2 { print "# " $1, $2 }' model_step.txt > model_errors.txt
-"$bin/loopcheck" follow check.txt model_errors.txt 10 > agreement.txt || fail "the model run can't be compared"
-model_error=$(figure follow_deviation_pct agreement.txt)
+model_agreement
 
 # Take the spur and power at the typical corner from transistors in lock with no phase error
 spur=""

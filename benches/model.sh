@@ -135,7 +135,8 @@ else
 fi
 
 # Hand the loop values at 992 MHz to the jitter estimate at the typical corner
-if [ "$corner" = tt ]; then
+# The loop bench sets MODEL_JITTER=0, because it needs only the block parameters
+if [ "$corner" = tt ] && [ "${MODEL_JITTER:-1}" = 1 ]; then
     "$bin/model" point params.txt 31 > loop_point.txt || fail "no loop values at N = 31"
     if [ -x "$root/benches/jitter.sh" ]; then
         (cd "$root" && benches/jitter.sh "$dir/loop_point.txt") > jitter.txt || fail "the jitter estimate failed"
