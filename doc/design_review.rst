@@ -146,3 +146,58 @@ Review of the changes
      - minor
      - The ADC ignores its clocks while busy is set.
      - Datasheet note (*not written*).
+
+Review of the first closed loop
+-------------------------------
+
+The landed design was reviewed once the loop locked at every corner, with a clean-clone CI run and scratch simulations of the failing cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - C1
+     - A .noise run of v2i with bias at tt and vctrl = 0.828 V (band 6, 992 MHz) gives 73 nV/rtHz on nstarve at 1 MHz, a third from the nstarve diode mirrored 4 x and 12 x into the ring and most of the rest from the 30 uA floor. Through Kvco R = 459 MHz/V x 20 kOhm that is about -74 dBc/Hz at 1 MHz against -91 dBc/Hz, and about 67 ps rms in the calibrated loop.
+     - serious
+     - The v2i forces vctrl across 5 kOhm with an 80 um lvt device whose gate line drives the ring PMOS directly, the NMOS starve line comes from a W = 96, L = 12 diode at 1:1, and the floor current is a tenth of vdd across a res_high_po, low-pass filtered near 50 kHz. The current path then gives -98.5 dBc/Hz at 1 MHz.
+     - Jitter estimate in the model bench at tt (row jitter), with its table by source in the README.
+   * - C2
+     - The kit's MIM model has no bottom-plate parasitic. The seven bank plates hold about 72 fF, 65 fF of which stays on n1 in band 7, so at the slow corner band 7 tops out near 1025 MHz, under the 1032 MHz that the search needs at N = 31.
+     - serious
+     - Every bank unit carries its estimated bottom-plate capacitance to vss, the two largest units grew to 5 pF and 2.3 pF, and the v2i's line capacitor has its bottom plate on vdd.
+     - vco rows at every corner and the project's row vco_high_cold.
+   * - C3
+     - The divider bench ran with bypass and loose truncation and charge tolerances and a 71 ps step ceiling at 1.4 GHz, where a TSPC evaluate at ff takes 40 to 50 ps. Its miss at the fast corner came from the bench, and its passes proved nothing.
+     - serious
+     - The option line is gone, the step ceiling is a fortieth of the input period, and the deck counts again at an eightieth. The miss was the bench's, not a race in the cell.
+     - Rows divider_exact and divider_exact_top, and the project's rows divider_step_agreement and divider_step_agreement_top, at every corner.
+   * - C4
+     - The two-run route was justified by a 250 ns trim run that the bench no longer makes. The ten transistor cycles cost 0.78 to 1.16 CPU s/ns, so a whole run takes 23 to 34 CPU minutes and a corner's two runs 48 to 59. spur_loop came from the behavioural clock, which has no v2i load on vctrl.
+     - serious
+     - The whole transistor loop was measured at every corner (25, 22 and 43 CPU minutes a corner at tt, slow and fast), so tt and slow run the whole loop on transistors and only fast takes the two-run route. The spur at tt comes from the whole transistor run in lock.
+     - Loop bench at every corner (rows lock_typical, lock, spur_loop, power), `make loop-transistor`, and the route table in the README.
+   * - C5
+     - The transistor check needed only a positive first error and a smaller last one, so a v2i pole inside the loop bandwidth or a divide-by-17 at N = 16 still gave locked = 1.
+     - serious
+     - On the two-run route the ten transistor errors must follow the settling run's first ten within 20 % of the initial error, and every interval between feedback edges must hold exactly N clock edges. The whole route counts the clock the same way.
+     - Loop bench (locked, follow_deviation_pct, clock_count_min and clock_count_max) and the tests of the loop check.
+   * - C6
+     - Every spacing test skewed one phase, which gives an equal and opposite pair, so a signed spacing error passed every test and read 4.5 ps where ph1 at +9 ps and ph2 at +4.5 ps give 9 ps. The calibration code had no test.
+     - serious
+     - Spacing cases with two skews of one sign, lock, power and threshold cases, and hand-worked calibration tables for calibrate and for the logic.
+     - `make test` (test_measure, test_calibrate, test_logic) and the logic bench.
+   * - C7
+     - A hand estimate gives 0.84 dB of peaking at the fast corner, and 0.91 to 0.97 dB at N = 23 on band 1, where the local slope at lock is 0.86 of the two-point slope.
+     - minor until measured
+     - Measured by the model with the local Kvco at lock: 0.90 dB at fast (N = 25, band 0), a margin of 0.10 dB, under the 0.2 dB that asks for a fix. The gain count at two taps either side of the target is not built yet and stays on the pending list.
+     - Row peaking in the model bench at every corner.
+   * - C8
+     - At ss, 1.71 V and -40 C the vco bench gave 1015 MHz at the top of band 7, under the 1032 MHz that the search needs at N = 31, before the bottom plates of C2. The ring is slower cold than hot at ss and low supply.
+     - serious
+     - The redesigned VCO was sized at ss, 1.71 V and -40 C, where band 7 now reaches 1371 MHz.
+     - The project's row vco_high_cold (slow corner at -40 C, at least (1.04 + 0.22) x 992 MHz).
+   * - C9
+     - The loop table gave absolute times as settle time after enable. The behavioural divider ignored rstb and had 1 ps delays against 145 to 251 ps on transistors. The vco bench loaded clk with 40 fF instead of the divider and phasegen. A simulator log was committed.
+     - minor
+     - The loop table gives settle time from the pump enable. The behavioural divider is held by rstb and takes its delay from a transistor divider deck at the corner. The vco bench loads clk with the transistor divider and phasegen. The log is removed.
+     - Loop bench (divider_delay_ps, settle_time_us) and vco bench.
