@@ -401,8 +401,9 @@ t_fb_next=$("$bin/leyphase" first-edge settle_probe.txt 'v(fb)' "$(calc "$t_fb_s
 t_edge=$(calc "$t_fb_settle + 4 * ($t_fb_next - $t_fb_settle)")
 t_ref0=$(reference_start "$t_edge")
 t_enable_settle=$(calc "$t_edge - 1e-9 - 5e-9")
-# Every settling run so far locked within 0.32 us of enable, so stop 0.45 us and 33 cycles after it
-t_stop_settle=$(calc "$t_enable_settle + 0.45e-6 + 33 * $tref")
+# Stop 1.2 us and 33 cycles after enable. At fast, N = 16 the error overshoots to -110 ps and
+# returns inside 87 ps only after about 1.1 us, so a stop at 0.45 us and 33 cycles judged it unlocked.
+t_stop_settle=$(calc "$t_enable_settle + 1.2e-6 + 33 * $tref")
 loop_deck settle.sp behavioural "$v_trim" "$v_trim" "$t_ref0" "$t_enable_settle" "$t_stop_settle" "$t_div_settle"
 run_spice settle.sp
 "$bin/leyphase" frequency settle.txt 'v(fb)' "$t_div_settle" "$t_enable_settle" > leadin_frequency.txt \
