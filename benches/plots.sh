@@ -24,7 +24,8 @@ set output "$out/tuning.png"
 set multiplot layout 1,3 title "VCO tuning, schematic, vco bench of the sign-off run"
 set xlabel "vctrl (V)"
 set ylabel "f (MHz)"
-set yrange [200:1800]
+set yrange [200:2300]
+set xtics 0.2
 set key off
 do for [corner in "tt slow fast"] {
     set title corner

@@ -24,17 +24,17 @@ Plan review
      - R = 33 kOhm, C1 = 50 pF and 12 uA give 1.18 MHz nominal and 0.98 MHz at the fast corner, under the 1.0 MHz row.
      - serious
      - 14.5 uA at lock and a 19 % gain-spread budget, giving 1.14 to 1.82 MHz.
-     - Model rows bandwidth_low, bandwidth_high and peaking (*not built*).
+     - Model rows bandwidth_low, bandwidth_high and peaking at every corner.
    * - 3
      - A vmid search with 16-cycle divider counts keeps band 5 for N = 30, whose top is 947 MHz, so the loop never locks and cal_fail stays clear.
      - blocking
      - Search at vhi with pcnt counts for the lowest band reaching 1.04 x 2N, check the target against both gain counts with a 2 % guard, step one band.
-     - The loop bench calibrates this way from simulated band frequencies at every corner. Logic bench cases (*not built*).
+     - The loop bench calibrates with the Verilated logic on its transistor counts at every corner. Logic bench band-step cases and the calibration-fault case.
    * - 4
      - 8 fC a cycle into C2 gives -33.8 dBc at a band near 1140 MHz, and -32.7 dBc at the fast corner.
      - serious
      - Ripple at most 1.5 mV (5 fC a cycle), sized at the largest VCO gain any band can be chosen with.
-     - spur_loop at N = 16 and 31 on transistors at tt. Model row spur (*not built*).
+     - spur_loop at N = 16 and 31 on transistors at tt. Model row spur at every corner.
    * - 5
      - Skew terms scale about 1.7 x at the slow corner, so 13 ps at tt becomes 22 ps at slow.
      - serious
@@ -82,12 +82,12 @@ Second review of the plan
      - A locked feedback edge coincides with the rising reference edge that bounds the lock window, so a window reads 15 or 17 and a locked loop reports lost.
      - serious
      - Capture the feedback count on the falling reference edge.
-     - Logic bench with jitter and a swept fb-to-ref delay (*not built*).
+     - Logic bench cases with reference and fb jitter and the fb-to-ref delay swept through zero, and the planted fault lock_capture_rising.
    * - A3
      - Calibrated cold with the top of the band 4 % above target, the ring slows 7 % when hot and vctrl must leave the window.
      - serious
      - Measure the drift from -40 to 125 C and reserve it in threshold, guard and overlap, with the overlap rule of B1 below. Run the full search on every write of N.
-     - A vco bench at both temperature ends (*not built*).
+     - Drift measured from -40 to 125 C on the redesigned VCO (up to 22 %). The overlap rule is met only at fast, and the logic keeps d = 0.03, so the finding stays open (vco-drift on the pending list).
    * - A4
      - Calibration counts pcnt near 1.3 GHz at the slow corner while the phases bench stops at 992 MHz.
      - serious
@@ -115,7 +115,7 @@ Review of the changes
      - With a 5 % drift reserve, a target of 640 MHz fails the top guard of band 4 and the bottom guard of band 5, so the search steps between them for ever. One extra step costs 2.6 us and takes cold lock to 11.2 us.
      - blocking
      - The overlap must be at least (1.04 + d)(1.02 + d) - 1 of the band top for drift d. Allow one step at most, then keep the better-centred band or set cal_fail. Use a 32-cycle band count below N = 24.
-     - Logic bench and model rows (*not built*).
+     - Logic bench band-step cases and the model rows lock_time and retune. The overlap rule with the measured drift is open (vco-drift).
    * - B2
      - With capture on the falling edge, the window count is exact for any phase error under 15.6 ns, so the gear drops with 9 degrees left and normal-gear settling takes acquisition to 10.2 us.
      - serious
@@ -135,7 +135,7 @@ Review of the changes
      - In closed loop vctrl can overshoot vhi by 80 mV on band 7, above every frequency the count tests use.
      - minor
      - Test the divider at the pump's upper compliance on the chosen band.
-     - Rows divider_exact and divider_exact_top cover the top band of each corner. A test at the pump's upper compliance is *not built*.
+     - Rows divider_exact and divider_exact_top. With the redesigned VCO the top bands at tt and fast exceed the tested frequencies, and a test at the pump's upper compliance is *not built* (top-speed-count on the pending list).
    * - B6
      - The drawn phasegen is re-read only by the phases deck, not in the loop or in the top-speed count test.
      - minor

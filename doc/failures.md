@@ -4,9 +4,10 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 
 ## Loop and benches
 
-- **Transistor loop over its CPU budget.** The open-loop trim run of the whole transistor deck took 408 CPU seconds for 250 ns at N = 31, tt (5660 equations, 4.8 Newton iterations a time point at 20 ps steps), and ten transistor cycles took 0.78 to 1.16 CPU seconds a nanosecond in a clean-clone CI run with eight cores busy. The loop bench therefore took the fallback route. The whole loop on transistors (`make loop-transistor` on commit b8c6873, 1.75 us from the preset with the reference 1 ns early) later took 0.34 and 0.47 CPU seconds a nanosecond at N = 16 and 31, tt, with the machine shared by other runs, which is 9.9 and 13.7 CPU minutes, so both N of the typical corner fit in the 30 minutes a corner beyond which the specification allows the two-run route. The same runs took 22 CPU minutes for both N at slow and 43 at fast (0.27 to 0.84 CPU seconds a nanosecond), so the route holds at fast only, and it is listed in signoff/pending.
+- **Transistor loop over its CPU budget.** The open-loop trim run of the whole transistor deck took 408 CPU seconds for 250 ns at N = 31, tt (5660 equations, 4.8 Newton iterations a time point at 20 ps steps), and ten transistor cycles took 0.78 to 1.16 CPU seconds a nanosecond in a clean-clone CI run with eight cores busy. The loop bench therefore took the fallback route. The whole loop on transistors (`make loop-transistor` on commit b8c6873, 1.75 us from the preset with the reference 1 ns early) later took 0.34 and 0.47 CPU seconds a nanosecond at N = 16 and 31, tt, with the machine shared by other runs, which is 9.9 and 13.7 CPU minutes, so both N of the typical corner fit in the 30 minutes a corner beyond which the specification allows the two-run route. The same runs took 22 CPU minutes for both N at slow and 43 at fast (0.27 to 0.84 CPU seconds a nanosecond), so the route holds at fast only. The loop bench now runs the whole loop on transistors at tt and slow and takes the two-run route at fast, fixed by corner.
 - **Loop bench over its CPU budget on the fallback route.** The whole bench took 19.9 to 34.0 CPU minutes a run in the clean-clone CI run (eight cores busy), against 15 minutes. The eight band counts and the band sweep ran on the whole VCO, divider and phase generator, and the settling run lasted 1.6 us after enable although every run settled within 0.32 us of it. The counts now run on a deck of bias and VCO alone with 35 fF on clk for the divider and phasegen inputs (27 fF of charge a rising edge at 1 GHz, tt, plus the 8 fF wire), which moved the counted frequencies by less than 0.02 %. The settling run stops 0.45 us and 33 reference cycles after enable, and the trim run lasts 60 ns. A 100 ps step bound in the behavioural run saved 40 % of its CPU but moved the phase errors by up to 3 % of the initial error, so the 39 ps bound was kept.
 - **Settle time read from the start of the run.** The bench printed the lock time of the settling run from t = 0 as the settle time after enable, so the tables gave 0.38 to 0.47 us where the loop settled 0.22 to 0.32 us after the pump was enabled. It now subtracts the enable time.
+- **Settling run stopped before fast N = 16 settled.** With the redesigned VCO and K = 80 the two-run route's settling run at fast, N = 16 (band 0, code 0) overshot to -110 ps and came back inside 87 ps only about 1.1 us after enable, so a stop 0.45 us and 33 cycles after enable judged it unlocked in a clean-clone CI run. The settling run now stops 1.2 us and 33 cycles after enable.
 - **Transistor check too weak.** The ten transistor cycles passed when the first error was positive and the last one smaller, so a V-to-I converter with a pole inside the loop bandwidth, which the behavioural run never sees, or a divider that counts 17 at N = 16 still gave locked = 1. The ten transistor errors must now follow the settling run's first ten after enable within 20 % of the initial error, and every interval between feedback edges must hold exactly N clock edges.
 - **Spur taken from the behavioural clock.** spur_loop came from the settling run, whose behavioural VCO puts no v2i load on vctrl, and gave -62.2 and -56.9 dBc at N = 16 and 31, tt. At tt the bench now adds a transistor run started in lock from the settled vctrl and vint with no phase error, and takes the spur and power over its last eight reference cycles. It gives -54.8 and -49.2 dBc, 7 to 8 dB worse (loop bench at tt, schematic).
 - **N passed as 31.0.** `signoff sim --at n=31` passes SIGNOFF_N = 31.0, which the bench's shell arithmetic rejected after the counts. The bench now takes N as a whole number and fails on anything else.
