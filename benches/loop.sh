@@ -423,7 +423,7 @@ loop_deck closed.sp transistors "$v_trim" "$v_trim" "$t_ref0" "$t_enable" "$t_st
 run_spice closed.sp
 "$bin/leyphase" phase-error closed.txt 'v(ref)' 'v(fb)' "$t_enable" "$t_stop" 87e-12 1 > check.txt \
     || fail "no phase error in the transistor run"
-# The pump acts only from 1 ns before the third feedback edge, so that edge still counts to the lead-in
+# The pump acts only from 1 ns before the third feedback edge, so that edge still belongs to its lead-in cycles
 "$bin/leyphase" frequency closed.txt 'v(fb)' "$t_div" "$(calc "$t_edge + 2e-9")" > check_leadin.txt \
     || fail "no lead-in frequency in the transistor run"
 

@@ -49,7 +49,7 @@ Plan review
      - A 0.1 % difference between the VCO bench and the loop deck is 2.2 mV of preset, 15 % of the agreement figure.
      - serious
      - The model starts from the frequency and phase measured in the same transistor run before the pump is enabled.
-     - The loop bench prints the frequency and phase offsets measured before the pump is enabled, and row agreement runs the model from the lead-in of the ten transistor cycles.
+     - The loop bench prints the frequency and phase offsets measured before the pump is enabled, and row agreement runs the model from the first cycles of the transistor run, before the pump acts.
    * - 8
      - A 10 mV preset gap adds 4.8 us of settling at slow, about 28 CPU minutes a run.
      - serious

@@ -56,7 +56,7 @@ std::vector<std::pair<double, double>> step_response(const Params& params, const
     controls.p = setup.n - 16;
     controls.bias_en = controls.pump_en = controls.div_rstb = controls.pfd_rstb = controls.phase_rstb = true;
 
-    // Scale the VCO onto the lead-in frequency at the starting vctrl
+    // Scale the VCO onto the measured lead-in frequency at the starting vctrl
     const Vco vco(params);
     const double start_hz = setup.n * params.reference_hz * (1.0 + setup.frequency_offset);
     Loop loop(params, controls);
