@@ -110,6 +110,8 @@ test: $(BIN)/test_measure $(BIN)/test_calibrate $(BIN)/test_model $(BIN)/test_lo
 	$(BIN)/test_logic tests/cases/logic $(BIN)/logic_calibrate
 	$(BIN)/test_jitter tests/cases/jitter
 	tests/divider_count.sh
+	benches/vco.sh --check
+	benches/wireload.sh --check
 
 model: tools
 	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1
