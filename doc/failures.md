@@ -23,6 +23,7 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Model bandwidth over 2 MHz at slow once the V-to-I lag is in.** The model bench on the schematic gives 2.04 MHz at slow (N = 29, band 7), against 1.77 MHz without the lag. An ac run of the VCO deck shows the starve lines 11.5 to 21.3 ns behind vctrl at slow (8.2 to 15.2 ns at tt, 5.7 to 10.7 ns at fast), and that lag adds phase near the loop's crossover. With the pump constant K at 50 in place of 52 the same parameter files give 1.21 to 1.94 MHz at all three corners and at most 0.92 dB of peaking. Fixed by K = 49, now one constant of the logic (PUMP_K) and of src/calibration.hpp, which the model and the loop bench's calibration share. The model bench on the same circuits then gives 1.27 to 1.59 MHz at tt, 1.47 to 1.84 MHz at slow and 1.21 to 1.68 MHz at fast, with at most 0.92 dB of peaking (fast, N = 25, band 2).
 - **Model lock time over 10 us at slow.** The model's cold starts around the Verilated logic took 9.82 to 10.85 us at slow (worst N = 23) and 10.29 us for the worst N step, against 8.01 to 9.32 us at tt and 7.63 to 8.23 us at fast. The runs used the model bench's parameters at each corner, with the logic of the main line merged into a scratch copy of this version. At slow, N = 23, the calibration ends 6.14 us after reset release, and the divider, released half a reference period after the pump, gives its first fb edge about 15 ns from the reference edge, because its latency is N VCO cycles. The wide gear brings that to -178 ps by the gear drop at 8.95 us, and the slow mode then needs 1.9 us more to stay within 87 ps. Fixed in the logic by three changes. The divider is now released on a rising reference edge, one cycle after the pump enable, and the pfd by a falling-edge flop half a cycle later, so the first fb edge lands within a VCO period and the divider delay of a reference edge. The preset tap now allows for the bow of the ring's curve, which had put it up to 2 taps high at mid-window and left a slow mode of 0.9 ns at N = 23. The gear dwell went from 90 to 150 cycles, because the drop doubles the error that is left and the pump's static offset of about +55 ps leaves only 30 ps of the tolerance. On the same parameter files the worst cold start became 8.13 us at slow (N = 20), 7.85 us at tt and 7.20 us at fast, and with K = 49 (below) the model bench gives 8.23, 7.88 and 7.23 us.
 - **Pump code below its range at fast on the redesigned VCO.** With K = 49 the model bench at fast failed calibration at 9 of the 16 N, because the wider bands of the new ring asked for 12 + icp below 12 on band 0, and no K from 46 to 54 cleared it. K is now 80, which keeps icp between 0 and 13 on the chosen bands at tt, slow and fast. The iref resistor went from 8 to 13 loop-filter segments (about 71.5 kOhm, 0.499 uA a unit in the pump bench at tt) so that K times the unit current, and with it the bandwidth, stays where K = 49 had it. The model bench (commit 8c67826, schematic) then gives 1.20 to 1.57 MHz at tt, 1.27 to 1.57 MHz at slow and 1.20 to 1.53 MHz at fast with no calibration failure and at most 0.90 dB of peaking (fast, N = 25, band 0). A band that the calibration does not choose but a retune can keep reaches 2.01 MHz at slow (N = 24, band 6, near the bottom of the window), so a lower K times unit would trade that against the peaking at fast.
+- **Pump code out of range at ss with low passives.** At ss, 1.71 V, 125 C with res and cap low, calibration failed at 14 of the 16 N in the model bench, each time at code 15, and at -40 C at 3 of them. There the bands are narrower for their frequency (band 3 spans 629 to 907 MHz, against 493 to 853 MHz at ss, 1.71 V, -40 C, high), because the lower v2i resistor runs the ring at a higher current, where its frequency follows the current less (slope deviation 26 to 27 % on every band). 80 N / (count_hi - count_lo) then reaches 28 to 31 on the chosen bands, above the 27 that 12 + icp can give. The clamped code still gives 1.017 MHz and 0.97 dB in the same run and every cold start locks, but the Verilated logic raises cal_fail at 12 of the 16 N. At ff, 1.89 V, -40 C, high, N = 16 on band 0 asks for a code below 0. Not fixed. It needs a wider pump DAC or a pump constant that follows the band, which is a change of the logic and of the calibration, not of a circuit.
 
 ## VCO
 
@@ -75,9 +76,62 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **vint jumped when hold fell.** The string switch opened before the slower bus switch, so the string pulled vint by up to 19 mV. The string switches now run from a delayed copy of hold, which leaves at most 3.9 mV.
 - **Pump bench CPU.** The preset decoder tripled the run time, so the pump bench takes vir from a divider built like the vir string.
 - **Pump charge followed the time step.** Without a ceiling of its own the pump transient was bounded only by its 20 ps print step. The net charge of a reset event is the difference of two packets of about 5 fC, and it moved by up to 0.28 fC between ceilings of 20 and 10 ps (tt gave -0.86 fC at 20 ps and -1.05 fC at 2 ps). The bench now bounds the step at 5 ps, which is within 0.03 fC of a 2 ps ceiling at tt, slow and fast (schematic, pump bench). The event was moved from 20 to 5 ns and the run ends 15 ns after it, which changed the charge by less than 0.001 fC and halves the time points at 5 ps.
+- **Static phase offset from the pump's reset event.** The model bench missed lock_time and retune at three corner crossings (ss, 1.71 V, -40 C with res and cap high, 11.91 and 11.66 us; ff, 1.89 V, -40 C, high, 13.41 and 12.51 us; ff, 1.89 V, 125 C, high, no lock within 16 us at N = 26, 27 and 31) and retune at ff, 1.71 V, 125 C, high (11.88 us). In each of them the phase error settles at 63 to 83 ps in the normal gear, against the lock window of 87 ps, and at the first three the gear drop lifts it to 97 to 121 ps (model traces of N = 19, 16, 26 and 23). The pump deck of the model bench gives a net charge of -0.29 to -0.48 fC at code 0 and -0.70 to -1.01 fC at code 15 for one 250 ps reset event at the seven crossings, and that charge over a pump current of 5 to 12 uA is the offset. It is largest where the passives are high (unit current 0.39 to 0.47 uA) and the pump code is low. A copy of the pump deck with the steering currents split (ss, 1.71 V, -40 C, high, code 15) gave 2.48 fC from the up branch and 3.31 fC from the down branch, with peaks of 20.6 and 28.8 uA against 11.6 uA settled. With the event charge set to zero in the parameter files, the same model gives 9.23, 9.85 and 8.82 us for those three crossings. Three times wider NMOS steering switches (W = 6 um) brought the charge at code 15 to -0.45 to +0.01 fC at tt, slow and fast, but took code 0 to +0.54 to +0.74 fC, and the model bench at fast then did not lock at N = 16 (cold start and the step from 31), so that change was not kept. Not fixed. The charge must be balanced at every code, for example by matching the capacitance and the swing of pnode and nnode, and the loop bench must be run again after it.
 
 ## Logic
 
 - **Relock over 10 us below N = 24.** With the 32-cycle band count that the second review asks for below N = 24, the first cut of the sequencer enabled the pump 6.9 us after a write of N = 20 over N = 27, and the phase error came within one degree 10.9 us after the write (logic bench, on the bench's own phase-domain loop before the model was merged). Each 32-cycle search probe now counts both pcnt edges as well, and that count at vhi is kept as the gain count of the chosen band, so only the vlo count follows the search. Every band but 7 has been probed by the end of the search, which saves 1.1 us. The same write now settles in 8.48 us on the model with the parameters of the model bench at tt.
 - **Write of N lost at start-up.** The model writes N at the release of reset and ctrl one reference cycle later. The register file leaves reset only on the third rising edge after release, behind its synchronizer, and the first adapter held a single write, so the ctrl write replaced N before it was taken. The adapter now queues writes and presents one on each rising edge from the third on.
 - **First feedback edge half a period from the reference.** The pfd and the divider are released together on the falling reference edge, and the divider gives its first edge N input cycles after release (16 and 31 in the model bench at tt), so the first phase error is about 15 ns (close to 180 degrees) at every N. On the model the wide gear pulls it under 1 ns within six reference cycles, and every cold start still settles within 9.26 us, so nothing was changed. A shortened first divider cycle would remove it.
+
+## Corner crossings
+
+The specification's ranges (1.8 V ±5 %, -40 to 125 C, passives of either spread) allow corners that none of tt, slow and fast reaches. Each block's shortest bench was run once at seven of them, outside CI, on the schematic of commit a911e33. The command was `signoff sim CONFIG BENCH --corner x1,x1l,x2,x2h,x3h,x4c,x4h --samples 0 -j 3` for BENCH in vco, pump, preset, pfd, phases, divider and model, where CONFIG is a scratch configuration (not committed) that holds the cells and benches of signoff/leyphase.toml, the corners below and the rows of the vco, phases, model, pump, preset, pfd and divider benches. Phases ran at 512 and 992 MHz without mismatch, and the divider at 1.4 GHz with N = 16 and 31. Every figure below comes from those runs and from the schematic.
+
+| crossing | process | vdd | temp | res and cap |
+|---|---|---|---|---|
+| x1, slow and cold | ss | 1.71 V | -40 C | high |
+| x1l, slow and cold, passives low | ss | 1.71 V | -40 C | low |
+| x2, fast and hot at low supply | ff | 1.71 V | 125 C | low |
+| x2h, fast and hot at low supply, passives high | ff | 1.71 V | 125 C | high |
+| x3h, passives against slow transistors | ss | 1.71 V | 125 C | low |
+| x4c, passives against fast transistors | ff | 1.89 V | -40 C | high |
+| x4h, passives against fast transistors | ff | 1.89 V | 125 C | high |
+
+Crossing x1l is also the cold case of slow transistors with low passives, and x2h is also fast transistors with high passives at 1.71 V and 125 C. The pfd, phases and divider benches contain no resistor or capacitor of the kit, so x1l repeats x1, x2h repeats x2, x3h repeats slow and x4c repeats fast for them.
+
+| row (limit) | x1 | x1l | x2 | x2h | x3h | x4c | x4h |
+|---|---|---|---|---|---|---|---|
+| vco_low (at most 512 MHz) | 299.4 | 382.0 | 400.8 | 274.1 | 372.0 | 289.8 | 261.2 |
+| vco_high (at least 992 MHz) | 1371.4 | 1504.8 | 1603.6 | 1458.9 | 1341.7 | 1977.5 | 1614.7 |
+| vco_high_cold (at least 1250 MHz) | 1371.4 | 1504.8 | 1603.6 | 1458.9 | 1341.7 | 1977.5 | 1614.7 |
+| band_overlap (at least 10 %) | 52.0 | 39.0 | 55.7 | 63.9 | 43.7 | 73.0 | 66.3 |
+| spacing, worst of 512 and 992 MHz (at most 15 ps) | 0.078 | 0.078 | 0.060 | 0.060 | 0.063 | 0.111 | 0.051 |
+| duty_low / duty_high (48.5 to 51.5 %) | 50.03 / 50.09 | 50.03 / 50.09 | 50.13 / 50.27 | 50.13 / 50.27 | 50.20 / 50.41 | 50.06 / 50.11 | 50.12 / 50.24 |
+| divider_exact, divider_step_agreement, N = 16 and 31 (0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| pump_match (at most 5 %) | 1.07 | 1.29 | 1.55 | 1.67 | 1.48 | 1.99 | 2.01 |
+| pump_charge (within 5 fC) | -0.82 | -1.07 | -0.78 | -0.68 | -0.77 | -0.82 | -0.92 |
+| preset_settle (at most 2 mV) | 1.02 | 0.09 | 0.003 | 0.15 | 0.02 | 0.03 | 0.08 |
+| pfd_reset_short / long (150 to 400 ps) | 284.7 | 284.7 | 250.6 | 250.6 | 319.6 | 194.2 | 221.3 |
+| pfd_hold (0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| bandwidth_low (at least 1.0 MHz) | 1.355 | 1.113 | 1.148 | 1.248 | 1.017 | 1.294 | 1.336 |
+| bandwidth_high (at most 2.0 MHz) | 1.580 | 1.458 | 1.623 | 1.478 | 1.605 | 1.786 | 1.520 |
+| peaking (at most 1 dB) | 0.58 | 0.96 | 0.88 | 0.58 | 0.97 | 0.59 | 0.55 |
+| lock_time (at most 10 us) | **11.91** | 7.66 | 7.95 | 8.66 | 7.66 | **13.41** | **16, no lock** |
+| retune (at most 10 us) | **11.66** | 7.01 | 7.60 | **11.88** | 7.48 | **12.51** | **16, no lock** |
+| spur (at most -35 dBc) | -52.8 | -47.2 | -48.0 | -52.5 | -51.1 | -52.2 | -50.8 |
+| calibration failures of the 16 N (no row) | 0 | **3** | 0 | 0 | **14** | **1** | 0 |
+
+Figures in bold miss. Every other figure meets its row. The lock and retune misses come from the pump's static phase offset and the calibration failures from the pump code range (both under their blocks above). At x4h the cold starts at N = 26, 27 and 31 and the step from 16 to 31 did not lock within the 16 us of the run. Besides its rows, the vco bench prints a largest slope deviation of 27 to 33 % at x2, x2h and x3h (7.5 % at x1, 16.2 % at x1l, 11.3 % at x4c and 18.1 % at x4h), against 12 to 19 % at the three corners, and a v2i pole of 23.4 MHz at x2h, the lowest of every run. The usable bands that the calibration does not choose reach 2.17 MHz at x2 and 2.25 MHz at x2h in the model bench. A row does not judge either figure.
+
+| bench | x1 | x1l | x2 | x2h | x3h | x4c | x4h | all seven |
+|---|---|---|---|---|---|---|---|---|
+| vco | 3.51 | 3.25 | 3.08 | 3.58 | 3.08 | 8.19 | 3.48 | 28.3 |
+| model | 1.38 | 1.39 | 1.22 | 1.27 | 1.27 | 1.69 | 1.14 | 9.4 |
+| divider | | | | | | | | 22.7 |
+| phases | | | | | | | | 3.6 |
+| pump, preset, pfd | | | | | | | | 2.1 |
+
+The table gives CPU minutes. The vco and model columns are the benches' own cpu_min, and the last column is the CPU time of each `signoff sim` command, 66.0 minutes in all. The loop bench was not run at any crossing, and no crossing was run with mismatch.
+
+Crossings x1 and x2 can be held as rows of the slow and fast corners with `at` on temperature and supply, as vco_high_cold already does. The res and cap crossings (x1l, x2h, x3h, x4c and x4h) can't, because res and cap belong to a corner and `at` sets only supply, temperature and parameters, so their misses stand as open items.
