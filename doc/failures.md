@@ -135,3 +135,5 @@ Figures in bold miss. Every other figure meets its row. The lock and retune miss
 The table gives CPU minutes. The vco and model columns are the benches' own cpu_min, and the last column is the CPU time of each `signoff sim` command, 66.0 minutes in all. The loop bench was not run at any crossing, and no crossing was run with mismatch.
 
 Crossings x1 and x2 can be held as rows of the slow and fast corners with `at` on temperature and supply, as vco_high_cold already does. The res and cap crossings (x1l, x2h, x3h, x4c and x4h) can't, because res and cap belong to a corner and `at` sets only supply, temperature and parameters, so their misses stand as open items.
+
+A scratch copy of signoff/leyphase.toml with four such rows (lock time, retune and preset settling at slow with temp = -40, peaking at fast with vdd = 1.71 and temp = 125) gave 11.91 us, 11.66 us, 1.02 mV and 0.88 dB through `signoff sim ... model preset --corner slow,fast`, the same figures as x1 and x2 above, and the slow and fast figures of the clean-clone sign-off run.
