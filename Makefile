@@ -33,7 +33,7 @@ MODEL_FLAGS := -I$(LOGIC_OBJ) -isystem $(VERILATED) -isystem $(VERILATED)/vltstd
 
 LOOP_SRC    := src/loop/check.cpp
 
-.PHONY: all tools test check signoff-leyphase signoff-phasegen loop loop-transistor vco phases model logic plots clean
+.PHONY: all tools test check signoff-leyphase signoff-phasegen loop loop-transistor vco phases model logic plots clean layout layout-plot
 
 # Run the closed loop at the typical corner
 all: loop
@@ -134,14 +134,22 @@ logic: tools
 
 check: signoff-leyphase signoff-phasegen
 
-signoff-leyphase: tools test
+signoff-leyphase: tools test layout
 	signoff run $(CONFIG)
 
-signoff-phasegen: tools test
+signoff-phasegen: tools test layout
 	signoff run signoff/phasegen.toml
 
 clean:
 	rm -rf build
+
+# Draw the phase generator in Magic and write build/layout/phasegen.gds
+layout:
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/phasegen.tcl
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/phasegen.gds doc/plots/layout.png
 
 # Remake the datasheet plots from the last sign-off run (needs gnuplot)
 plots:

@@ -16,10 +16,6 @@ XM6 b clk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps
 XM7 z y vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ rising z sets the phase edge, wide for matching
 XM8 z y c vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ falling z only sets the duty
 XM9 c clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XM8
-
-* internal wiring
-Cwx x vss 1f $ short net
-Cwy y vss 2f $ three wide gates
 .ends
 
 * static inverter, minimum size unless set
@@ -55,15 +51,12 @@ XMND n d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 Xnextb next nextb vdd vss phasegen_inverter wn=0.6 wp=1.2 $ drives one flop input
 Xtrue next clk qb vdd vss phasegen_flop
 Xcomp nextb clk q vdd vss phasegen_flop
-Cwn next vss 1.5f $ short net
-Cwnb nextb vss 1.5f $ short net
 .ends
 
 * phase buffer for 100 fF
 .subckt phasegen_buffer in out vdd vss
 Xfirst in mid vdd vss phasegen_inverter wn=3 wp=6 $ sets the rising edge with XM7, wide for matching
 Xlast mid out vdd vss phasegen_inverter wn=6 wp=12 $ 100 fF, rising edge about 110 ps at tt
-Cwm mid vss 2f $ short net, wide gates
 .ends
 
 .subckt phasegen clk rstb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 pcnt vdd vss
@@ -71,16 +64,11 @@ Cwm mid vss 2f $ short net, wide gates
 * local clock driver
 Xclk1 clk clkb vdd vss phasegen_inverter wn=4 wp=8 $ about 15 fF on clkbuf
 Xclk2 clkb clki vdd vss phasegen_inverter wn=16 wp=32 $ ten flops, about 250 fF
-Cwclkb clkb vss 2f $ short net
-Cwclki clki vss 12f $ clock spine along the ten flops
 
 * reset retiming, rst goes low two clocks after rstb rises
 Xsync1 rstb clki sync1 vdd vss phasegen_flop
 Xsync2 sync1 clki sync2 vdd vss phasegen_flop
 Xrst sync2 rst vdd vss phasegen_inverter wn=1 wp=2 $ four gate inputs
-Cwsync1 sync1 vss 1f $ short net
-Cwsync2 sync2 vss 1f $ short net
-Cwrst rst vss 4f $ runs along the four stages
 
 * next state
 * Stage 2 takes q1 only while q2 is high or q4 is low, which returns every illegal
@@ -105,29 +93,10 @@ Xtapc1 zc1 qb1 vdd vss phasegen_inverter
 Xtapc2 zc2 qb2 vdd vss phasegen_inverter
 Xtapc3 zc3 qb3 vdd vss phasegen_inverter
 Xtapc4 zc4 qb4 vdd vss phasegen_inverter
-Cwq1 q1 vss 1f $ short net
-Cwq2 q2 vss 1f $ short net
-Cwq3 q3 vss 1f $ short net
-Cwq4 q4 vss 2f $ two gates
-Cwqb1 qb1 vss 1f $ short net
-Cwqb2 qb2 vss 2f $ two gates
-Cwqb3 qb3 vss 1f $ short net
-Cwqb4 qb4 vss 1f $ short net
 
 * count tap
 Xcount1 q1 countb vdd vss phasegen_inverter wn=0.6 wp=1.2 $ small load on the tap
 Xcount2 countb pcnt vdd vss phasegen_inverter wn=2 wp=4 $ drives the calibration counters
-Cwcount countb vss 1f $ short net
-
-* flop outputs, equal wire on every one
-Cwzt1 zt1 vss 3f $ flop to buffer and tap
-Cwzt2 zt2 vss 3f $ flop to buffer and tap
-Cwzt3 zt3 vss 3f $ flop to buffer and tap
-Cwzt4 zt4 vss 3f $ flop to buffer and tap
-Cwzc1 zc1 vss 3f $ flop to buffer and tap
-Cwzc2 zc2 vss 3f $ flop to buffer and tap
-Cwzc3 zc3 vss 3f $ flop to buffer and tap
-Cwzc4 zc4 vss 3f $ flop to buffer and tap
 
 * phase buffers
 Xbuffer0 zc1 ph0 vdd vss phasegen_buffer

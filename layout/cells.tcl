@@ -1,0 +1,352 @@
+# Phase generator leaf cells
+
+# Every leaf cell shares one row frame, so cells abut on their rails and wells.
+# The NMOS row hangs below nmos_edge and the PMOS row stands on pmos_edge, with
+# a channel of eight met2 tracks between them. Each device takes a column of
+# its own (an inverter's pair shares one), and every terminal that is not a
+# rail drops a met1 stub to the track of its net.
+namespace eval pg {
+    variable nmos_edge 3.6
+    variable pmos_edge 10.4
+    variable track_base 4.9
+    variable track_pitch 0.6
+    variable rail_width 0.5
+    variable cell_height 14.0
+    variable well_bottom 9.8
+    variable cells
+    array set cells {}
+}
+
+# Paint one rectangle, coordinates in um
+proc pg::rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc pg::track_y {index} {
+    variable track_base
+    variable track_pitch
+    return [expr {$track_base + $track_pitch * $index}]
+}
+
+# Drop a via1 onto a met2 track
+proc pg::via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Outermost source/drain strip, from the generator's finger pitch
+proc pg::strip_span {nf} {
+    if {$nf == 1} {return 0.22}
+    return [expr {0.24 * $nf}]
+}
+
+proc pg::strip_x {nf k} {
+    if {$nf == 1} {return [expr {$k == 0 ? -0.22 : 0.22}]}
+    return [expr {-0.24 * $nf + 0.48 * $k}]
+}
+
+# Gate contact of finger j: x offset and side (+1 top, -1 bottom)
+proc pg::pad {nf j} {
+    if {$nf == 1} {return {0 0}}
+    set x [expr {-0.24 * $nf + 0.24 + 0.48 * $j}]
+    return [list $x [expr {$j % 2 ? 1 : -1}]]
+}
+
+# Column width: gate stub on the left, source stub on the right
+proc pg::column_width {nf} {
+    set span [strip_span $nf]
+    return [expr {2 * $span + 0.47 + 0.55 + 0.3}]
+}
+
+# Place one transistor and wire it to its column
+# kind is n or p; the device sits on its row edge with the drain toward the
+# channel and the source toward the rail. Returns the stubs {net x} it drops.
+proc pg::device {cell kind w nf cx gate source drain} {
+    variable nmos_edge
+    variable pmos_edge
+    variable rail_width
+    variable cell_height
+    variable serial
+
+    # side: +1 when the rail lies above (PMOS), -1 below (NMOS)
+    if {$kind eq "p"} {
+        set side 1
+        set edge $pmos_edge
+        set rail [list vdd [expr {$cell_height - $rail_width}]]
+        set model sky130_fd_pr__pfet_01v8
+    } else {
+        set side -1
+        set edge $nmos_edge
+        set rail [list vss $rail_width]
+        set model sky130_fd_pr__nfet_01v8
+    }
+    set cy [expr {$edge + $side * $w / 2.0}]
+    set outer [expr {$edge + $side * $w}]
+    set span [strip_span $nf]
+
+    # generate the device centred on the column
+    set name ${cell}_[incr serial]
+    box [format %.3fum $cx] [format %.3fum $cy] [format %.3fum $cx] [format %.3fum $cy]
+    set parameters [sky130::${model}_defaults]
+    dict set parameters w $w
+    dict set parameters l 0.15
+    dict set parameters nf $nf
+    dict set parameters guard 0
+    dict set parameters viagate 0
+    magic::gencell sky130::$model $name {*}$parameters
+    select cell $name
+    set bounds [box values]
+    set dx [expr {round(($cx - 0.005 * ([lindex $bounds 0] + [lindex $bounds 2]) / 2.0) / 0.005)}]
+    set dy [expr {round(($cy - 0.005 * ([lindex $bounds 1] + [lindex $bounds 3]) / 2.0) / 0.005)}]
+    if {$dx != 0 || $dy != 0} {
+        move ${dx}i ${dy}i
+    }
+    select clear
+
+    # gate: li bars along both contact rows, tied by a li spine on the left
+    set gx [expr {$cx - $span - 0.34}]
+    set top [expr {$cy + $w / 2.0}]
+    set bottom [expr {$cy - $w / 2.0}]
+    set reach(1) $gx
+    set reach(-1) $gx
+    for {set j 0} {$j < $nf} {incr j} {
+        lassign [pad $nf $j] px pside
+        set px [expr {$cx + $px + 0.165}]
+        if {$pside >= 0 && $px > $reach(1)} {set reach(1) $px}
+        if {$pside <= 0 && $px > $reach(-1)} {set reach(-1) $px}
+    }
+    rect li [expr {$gx - 0.085}] [expr {$top + 0.19}] $reach(1) [expr {$top + 0.36}]
+    rect li [expr {$gx - 0.085}] [expr {$bottom - 0.36}] $reach(-1) [expr {$bottom - 0.19}]
+    set inner_contact [expr {$edge - $side * 0.535}]
+    set y1 [expr {$outer + $side * 0.36}]
+    set y2 [expr {$inner_contact - $side * 0.085}]
+    rect li [expr {$gx - 0.085}] [expr {min($y1, $y2)}] [expr {$gx + 0.085}] [expr {max($y1, $y2)}]
+    rect viali [expr {$gx - 0.085}] [expr {$inner_contact - 0.085}] [expr {$gx + 0.085}] [expr {$inner_contact + 0.085}]
+
+    # drain: odd strips joined by a bar on the channel side
+    set first 1e9
+    set last -1e9
+    for {set k 1} {$k <= $nf} {incr k 2} {
+        set sx [expr {$cx + [strip_x $nf $k]}]
+        set first [expr {min($first, $sx)}]
+        set last [expr {max($last, $sx)}]
+        rect metal1 [expr {$sx - 0.115}] [expr {min($edge, $edge - $side * 0.5)}] [expr {$sx + 0.115}] [expr {max($edge, $edge - $side * 0.5)}]
+    }
+    set dbar1 [expr {$edge - $side * 0.5}]
+    set dbar2 [expr {$edge - $side * 0.76}]
+    rect metal1 [expr {$first - 0.13}] [expr {min($dbar1, $dbar2)}] [expr {$last + 0.13}] [expr {max($dbar1, $dbar2)}]
+    set dx [expr {$nf == 1 ? $cx + 0.22 : $cx - $span + 0.48}]
+
+    # source: even strips joined by a bar on the rail side
+    set sbar1 [expr {$outer + $side * 0.5}]
+    set sbar2 [expr {$outer + $side * 0.76}]
+    set first 1e9
+    set last -1e9
+    for {set k 0} {$k <= $nf} {incr k 2} {
+        set sx [expr {$cx + [strip_x $nf $k]}]
+        set first [expr {min($first, $sx)}]
+        set last [expr {max($last, $sx)}]
+        rect metal1 [expr {$sx - 0.115}] [expr {min($outer, $sbar1)}] [expr {$sx + 0.115}] [expr {max($outer, $sbar1)}]
+    }
+    set sx [expr {$cx + $span + 0.42}]
+    if {$source eq [lindex $rail 0]} {
+        set ry [lindex $rail 1]
+        rect metal1 [expr {$first - 0.13}] [expr {min($sbar1, $ry)}] [expr {$last + 0.13}] [expr {max($sbar1, $ry)}]
+        set stubs [list [list $gate $gx [expr {$edge - $side * 0.38}]] [list $drain $dx $dbar2]]
+    } else {
+        # the source bar runs round the right of the device to the channel
+        rect metal1 [expr {$first - 0.13}] [expr {min($sbar1, $sbar2)}] [expr {$sx + 0.13}] [expr {max($sbar1, $sbar2)}]
+        set stubs [list [list $gate $gx [expr {$edge - $side * 0.38}]] [list $drain $dx $dbar2] [list $source $sx $sbar2]]
+    }
+    return $stubs
+}
+
+# Build one leaf cell
+# columns: a list of {pmos nmos}, each {w nf gate source drain} or {}
+# tracks: nets of the channel, bottom up; ports: nets that get a pin
+proc pg::leaf {cell columns tracks ports} {
+    variable cells
+    variable nmos_edge
+    variable pmos_edge
+    variable cell_height
+    variable rail_width
+    variable well_bottom
+
+    load $cell -force
+    set x 0.1
+    set stubs {}
+
+    # place the columns
+    foreach column $columns {
+        lassign $column pmos nmos
+        set nf [lindex [expr {[llength $pmos] ? $pmos : $nmos}] 1]
+        set span [strip_span $nf]
+        set cx [expr {$x + 0.15 + $span + 0.47}]
+        set pair {}
+        if {[llength $pmos]} {
+            lassign $pmos w nfp gate source drain
+            set pair [device $cell p $w $nfp $cx $gate $source $drain]
+        }
+        if {[llength $nmos]} {
+            lassign $nmos w nfn gate source drain
+            set below [device $cell n $w $nfn $cx $gate $source $drain]
+            if {[llength $pair]} {
+                # a shared column joins the gate and drain stubs straight across
+                foreach top $pair bottom $below {
+                    lassign $top net tx ty
+                    lassign $bottom bnet bx by
+                    if {$net ne $bnet || $tx != $bx} {error "$cell: column pair does not line up"}
+                    rect metal1 [expr {$tx - 0.13}] $by [expr {$tx + 0.13}] $ty
+                }
+            }
+            set pair [concat $pair $below]
+        }
+        foreach stub $pair {lappend stubs $stub}
+        set x [expr {$x + [column_width $nf]}]
+    }
+    # keep pins of neighbouring cells apart for their met3 drops
+    set width [expr {$x + 0.1}]
+
+    # stubs down or up to their tracks
+    array unset spanof
+    foreach stub $stubs {
+        lassign $stub net sx sy
+        set index [lsearch -exact $tracks $net]
+        if {$index < 0} {error "$cell: net $net has no track"}
+        set ty [track_y $index]
+        rect metal1 [expr {$sx - 0.13}] [expr {min($sy, $ty - 0.18)}] [expr {$sx + 0.13}] [expr {max($sy, $ty + 0.18)}]
+        via1 $sx $ty
+        lappend xs($net) $sx
+    }
+
+    # Pick pins beside the via1 of a stub, since Magic does not stack via2
+    # on via1, and at least 0.7 um apart for the met3 drops.
+    set pins {}
+    set taken {}
+    foreach net $ports {
+        set chosen {}
+        set candidates {}
+        foreach sx $xs($net) {
+            lappend candidates [expr {$sx - 0.3}] [expr {$sx + 0.3}]
+        }
+        foreach candidate [lsort -real $candidates] {
+            set free [expr {$candidate > 0.4 && $candidate < $width - 0.4}]
+            foreach other [concat $taken $xs($net)] {
+                if {abs($other - $candidate) < 0.28} {set free 0}
+            }
+            foreach other $taken {
+                if {abs($other - $candidate) < 0.7} {set free 0}
+            }
+            if {$free} {set chosen $candidate; break}
+        }
+        if {$chosen eq ""} {error "$cell: no room for the pin of $net"}
+        lappend taken $chosen
+        lappend pins $net [list $chosen [track_y [lsearch -exact $tracks $net]]]
+    }
+
+    # met2 tracks over the stubs and pin of each net
+    foreach {net at} $pins {lappend xs($net) [lindex $at 0]}
+    foreach net $tracks {
+        if {![info exists xs($net)]} continue
+        set ty [track_y [lsearch -exact $tracks $net]]
+        set low [tcl::mathfunc::min {*}$xs($net)]
+        set high [tcl::mathfunc::max {*}$xs($net)]
+        rect metal2 [expr {$low - 0.2}] [expr {$ty - 0.16}] [expr {$high + 0.2}] [expr {$ty + 0.16}]
+    }
+
+    # rails, substrate and well taps along the whole cell
+    rect metal1 0 0 $width $rail_width
+    rect metal1 0 [expr {$cell_height - $rail_width}] $width $cell_height
+    rect psd 0 0.08 $width 0.42
+    rect li 0 0.08 $width 0.42
+    rect psc 0.15 0.165 [expr {$width - 0.15}] 0.335
+    rect viali 0.15 0.165 [expr {$width - 0.15}] 0.335
+    set top [expr {$cell_height - $rail_width / 2.0}]
+    rect nwell -0.2 $well_bottom [expr {$width + 0.2}] [expr {$cell_height + 0.2}]
+    rect nsd 0 [expr {$top - 0.17}] $width [expr {$top + 0.17}]
+    rect li 0 [expr {$top - 0.17}] $width [expr {$top + 0.17}]
+    rect nsc 0.15 [expr {$top - 0.085}] [expr {$width - 0.15}] [expr {$top + 0.085}]
+    rect viali 0.15 [expr {$top - 0.085}] [expr {$width - 0.15}] [expr {$top + 0.085}]
+
+    set cells($cell) [list width $width pins $pins]
+    puts "pins of $cell: $pins"
+    save $cell
+    puts "cell $cell: [format %.2f $width] um wide, [llength $stubs] stubs"
+}
+
+# Row filler: rails, taps and well only
+proc pg::filler {cell width} {
+    variable cells
+    variable cell_height
+    variable rail_width
+    variable well_bottom
+    load $cell -force
+    rect metal1 0 0 $width $rail_width
+    rect metal1 0 [expr {$cell_height - $rail_width}] $width $cell_height
+    rect psd 0 0.08 $width 0.42
+    rect li 0 0.08 $width 0.42
+    set top [expr {$cell_height - $rail_width / 2.0}]
+    rect nwell -0.2 $well_bottom [expr {$width + 0.2}] [expr {$cell_height + 0.2}]
+    rect nsd 0 [expr {$top - 0.17}] $width [expr {$top + 0.17}]
+    rect li 0 [expr {$top - 0.17}] $width [expr {$top + 0.17}]
+    if {$width >= 0.67} {
+        rect psc 0.15 0.165 [expr {$width - 0.15}] 0.335
+        rect viali 0.15 0.165 [expr {$width - 0.15}] 0.335
+        rect nsc 0.15 [expr {$top - 0.085}] [expr {$width - 0.15}] [expr {$top + 0.085}]
+        rect viali 0.15 [expr {$top - 0.085}] [expr {$width - 0.15}] [expr {$top + 0.085}]
+    }
+    set cells($cell) [list width $width pins {}]
+    save $cell
+}
+
+# Inverter column: per-finger widths wp/nf and wn/nf
+proc pg::inverter_column {wn wp nf in out} {
+    return [list [list [expr {$wp / $nf}] $nf $in vdd $out] [list [expr {$wn / $nf}] $nf $in vss $out]]
+}
+
+# Leaf cells of the schematic
+proc pg::build_cells {} {
+    # TSPC flop; wide devices are split into 2 um fingers
+    leaf flop {
+        {{2 1 d vdd a} {}}
+        {{2 1 clk a x} {}}
+        {{} {1 1 d vss x}}
+        {{1.25 2 clk vdd y} {}}
+        {{} {2 4 x b y}}
+        {{} {2 4 clk vss b}}
+        {{2 6 y vdd z} {}}
+        {{} {2 1 y c z}}
+        {{} {2 1 clk vss c}}
+    } {d a x clk b y c z} {d clk z}
+
+    # inverters by size
+    foreach {name wn wp nf} {
+        inverter_min 0.42 0.84 1
+        inverter_next 0.6 1.2 1
+        inverter_reset 1 2 1
+    } {
+        leaf $name [list [inverter_column $wn $wp $nf in out]] {in out} {in out}
+    }
+
+    leaf buffer [list [inverter_column 3 6 3 in mid] [inverter_column 6 12 6 mid out]] {in mid out} {in out}
+    leaf clockdriver [list [inverter_column 4 8 4 clk clkb] [inverter_column 16 32 16 clkb clki]] {clk clkb clki} {clk clki}
+    leaf counttap [list [inverter_column 0.6 1.2 1 in countb] [inverter_column 2 4 2 countb out]] {in countb out} {in out}
+
+    leaf nor2 {
+        {{1.5 1 a vdd m} {}}
+        {{1.5 1 b m out} {}}
+        {{} {0.5 1 a vss out}}
+        {{} {0.5 1 b vss out}}
+    } {a b m out} {a b out}
+
+    leaf aoi {
+        {{2 1 a vdd m1} {}}
+        {{2 1 b m1 m2} {}}
+        {{2 1 c m2 out} {}}
+        {{2 1 d m2 out} {}}
+        {{} {0.5 1 a vss out}}
+        {{} {0.5 1 b vss out}}
+        {{} {1 1 c n out}}
+        {{} {1 1 d vss n}}
+    } {a b c d m1 m2 n out} {a b c d out}
+}
