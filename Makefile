@@ -143,8 +143,10 @@ signoff-phasegen: tools test layout
 clean:
 	rm -rf build
 
-# Draw the phase generator in Magic and write build/layout/phasegen.gds
+# Draw the phase generator in Magic and write build/layout/phasegen.gds.
+# Start from an empty folder, since Magic would load and paint over old .mag files.
 layout:
+	rm -rf build/layout
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/phasegen.tcl
 

@@ -3,45 +3,89 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here cells.tcl]
 
+# Three rows: stages 1 and 2 below, the next-state gates, reset retiming and
+# clock driver in the middle, and stages 4 and 3 above, upside down and straight
+# over stages 1 and 2. Each gate sits between the stages it joins, so every
+# next-state net stays short. The rows are mirror images about the middle of
+# the middle row, which carries the clock tree's spine on met4.
 namespace eval pg {
     variable pins
     array set pins {}
-    variable channel_top -1.2
+    variable drops {}
+    variable channel_base 15.2
+    variable channel_pitch 0.8
+    variable channel_tracks 8
+    variable middle_row 0.0
+    variable upper_row 0.0
+    variable axis 0.0
 }
 
-# Place a leaf cell with its left edge at x; mirrored cells are flipped in place
-proc pg::place {cell instance x {mirror 0}} {
+# Place a leaf cell with its left edge at x in row lower, middle or upper
+# mirror flips it left to right, and the upper row is upside down
+proc pg::place {cell instance x row {mirror 0}} {
     variable cells
     variable pins
+    variable cell_height
+    variable middle_row
+    variable upper_row
     set width [dict get $cells($cell) width]
+    set height [expr {$cell_height + 0.2}]
+    set base [dict get [list lower 0.0 middle $middle_row upper $upper_row] $row]
+    set flip [expr {$row eq "upper"}]
+
     # the cell's bounding box starts at its well, 0.2 um left of its origin
-    box [format %.3fum [expr {$x - 0.2}]] 0um [format %.3fum [expr {$x - 0.2}]] 0um
+    box [format %.3fum [expr {$x - 0.2}]] [format %.3fum $base] [format %.3fum [expr {$x - 0.2}]] [format %.3fum $base]
     getcell $cell
     identify $instance
     if {$mirror} {sideways}
+    if {$flip} {upsidedown}
     select clear
     foreach {net at} [dict get $cells($cell) pins] {
         lassign $at px py
         set px [expr {$mirror ? $x + $width - $px : $x + $px}]
+        set py [expr {$flip ? $base + $height - $py : $base + $py}]
         set pins($instance.$net) [list $px $py]
     }
     return [expr {$x + $width}]
 }
 
+# Track k of the lower channel, or of the upper channel for 100 + k, which
+# mirrors the lower one about the axis
 proc pg::channel_y {index} {
-    variable channel_top
-    return [expr {$channel_top - 0.6 * $index}]
+    variable channel_base
+    variable channel_pitch
+    variable axis
+    if {$index >= 100} {
+        return [expr {2 * $axis - $channel_base - $channel_pitch * ($index - 100)}]
+    }
+    return [expr {$channel_base + $channel_pitch * $index}]
 }
 
 proc pg::via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+proc pg::via3 {x y} {
+    rect metal3 [expr {$x - 0.16}] [expr {$y - 0.22}] [expr {$x + 0.16}] [expr {$y + 0.22}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 # Drop met3 from y1 to y2 with a via2 at each end
-proc pg::drop {x y1 y2} {
-    rect metal3 [expr {$x - 0.18}] [expr {min($y1, $y2) - 0.18}] [expr {$x + 0.18}] [expr {max($y1, $y2) + 0.18}]
-    via2 $x $y1
-    via2 $x $y2
+# Every drop is kept, so that two nets that would touch stop the build.
+proc pg::drop {net x y1 y2 {ends 2}} {
+    variable drops
+    set low [expr {min($y1, $y2) - 0.18}]
+    set high [expr {max($y1, $y2) + 0.18}]
+    foreach other $drops {
+        lassign $other onet ox olow ohigh
+        if {$onet ne $net && abs($ox - $x) < 0.66 && $low < $ohigh + 0.3 && $olow < $high + 0.3} {
+            error "met3 of $net at [format %.2f $x] meets $onet at [format %.2f $ox]"
+        }
+    }
+    lappend drops [list $net $x $low $high]
+    rect metal3 [expr {$x - 0.18}] $low [expr {$x + 0.18}] $high
+    if {$ends > 0} {via2 $x $y1}
+    if {$ends > 1} {via2 $x $y2}
 }
 
 # Run one met2 channel track over a list of x
@@ -51,135 +95,168 @@ proc pg::run {index xs} {
 }
 
 # Connect pins through one channel track
-proc pg::connect {index args} {
+proc pg::connect {net index args} {
     variable pins
     set xs {}
     foreach pin $args {
         lassign $pins($pin) x y
-        drop $x $y [channel_y $index]
+        drop $net $x $y [channel_y $index]
         lappend xs $x
     }
     run $index $xs
     return $xs
 }
 
-# Label a port on a short met3 tail below its pin
+# Label a port on a met3 tail, which leaves an outer row away from the
+# channels and stays short in the middle row
 proc pg::port_label {pin name index} {
     variable pins
+    variable middle_row
+    variable upper_row
+    variable cell_height
     lassign $pins($pin) x y
-    via2 $x $y
-    rect metal3 [expr {$x - 0.18}] -0.6 [expr {$x + 0.18}] [expr {$y + 0.18}]
-    box [format %.3fum [expr {$x - 0.18}]] -0.6um [format %.3fum [expr {$x + 0.18}]] -0.2um
+    if {$y < $middle_row} {
+        set end -0.6
+    } elseif {$y < $upper_row} {
+        set end [expr {$y + 1.0}]
+    } else {
+        set end [expr {$upper_row + $cell_height + 0.8}]
+    }
+    drop $name $x $y $end 1
+    box [format %.3fum [expr {$x - 0.18}]] [format %.3fum [expr {$end - 0.18}]] [format %.3fum [expr {$x + 0.18}]] [format %.3fum [expr {$end + 0.18}]]
     label $name c metal3
     port make $index
+}
+
+# One counter stage, mirrored about its nextb inverter so that zt and zc run
+# the same wire to the same buffer cell, and the clock reaches both flops
+# through the same length from the stage centre
+proc pg::stage {i x row} {
+    variable cells
+    set x [place buffer buffer[expr {$i + 3}] $x $row]
+    set x [place flop true$i $x $row 1]
+    set x [place inverter_min tapt$i $x $row]
+    set center [expr {$x + [dict get $cells(inverter_next) width] / 2.0}]
+    set x [place inverter_next nextb$i $x $row]
+    set x [place inverter_min tapc$i $x $row 1]
+    set x [place flop comp$i $x $row]
+    set x [place buffer buffer[expr {$i - 1}] $x $row 1]
+    return [list $x $center]
+}
+
+# Fill the middle row from x up to a cell edge
+proc pg::fill_to {x edge name} {
+    set width [expr {round(($edge - $x) / 0.005) * 0.005}]
+    if {$width < 0} {error "middle row overlaps at $name"}
+    if {$width == 0} {return $x}
+    filler $name $width
+    load phasegen
+    return [place $name $name $x middle]
 }
 
 proc pg::build {} {
     variable cells
     variable pins
+    variable middle_row
+    variable upper_row
+    variable axis
+    variable cell_height
+    variable channel_tracks
     build_cells
 
+    # rows mirror about the axis in the middle of the middle row
+    set middle_row [expr {[channel_y [expr {$channel_tracks - 1}]] + 1.0}]
+    set axis [expr {$middle_row + ($cell_height + 0.2) / 2.0}]
+    set upper_row [expr {2 * $axis - $cell_height - 0.2}]
+
+    # Leave room on the left of both outer rows for the reset flops and
+    # count tap in the middle row.
+    set margin 30.0
+    filler fill_margin $margin
     load phasegen -force
 
-    # reset retiming, next-state gates and count tap
+    # outer rows: stage 4 over stage 1, stage 3 over stage 2
+    set x [place fill_margin margin_lower 0.0 lower]
+    lassign [stage 1 $x lower] x center1
+    lassign [stage 2 $x lower] width center2
+    set x [place fill_margin margin_upper 0.0 upper]
+    lassign [stage 4 $x upper] x center4
+    lassign [stage 3 $x upper] x center3
+    set middle [expr {($center1 + $center2) / 2.0}]
+
+    # Middle row. Gates 1 and 3 sit at their own stage centres, gates 2 and 4
+    # join the two halves and sit midway. No gate pin may lie within 0.7 um of
+    # a stage centre or of a flop clock drop, where the tree runs.
     set x 0.0
-    set x [place flop sync1 $x]
-    set x [place flop sync2 $x]
-    set x [place inverter_reset rst $x]
-    set x [place nor2 next1 $x]
-    set x [place aoi next2 $x]
-    set x [place nor2 next3 $x]
-    set x [place nor2 next4 $x]
-    set x [place counttap count $x]
+    set x [place flop sync1 $x middle]
+    set x [place flop sync2 $x middle]
+    set x [place inverter_reset rst $x middle]
+    set x [place counttap count $x middle]
+    set x [fill_to $x [expr {$center1 - 4.0}] fill_m1]
+    set x [place nor2 next1 $x middle]
+    set x [fill_to $x [expr {$center1 + 5.0}] fill_m2]
+    set x [place clockdriver clock $x middle]
+    set next2_left [expr {$middle - 2.72}]
+    set x [fill_to $x [expr {$next2_left - [dict get $cells(nor2) width]}] fill_m3]
+    set x [place nor2 next4 $x middle]
+    set x [place aoi next2 $x middle]
+    set x [fill_to $x [expr {$center2 + 5.0}] fill_m4]
+    set x [place nor2 next3 $x middle]
+    set x [fill_to $x $width fill_m5]
 
-    # counter stages, each mirrored about its nextb inverter so that zt and zc
-    # run the same wire to the same buffer cell
-    set middle [dict get $cells(inverter_next) width]
-    set group [expr {2 * ([dict get $cells(buffer) width] + [dict get $cells(inverter_min) width] + [dict get $cells(flop) width]) + $middle}]
-    set stage_x {}
-    for {set i 1} {$i <= 4} {incr i} {
-        if {$i == 3} {
-            # The clock driver sits so that its output lies exactly midway
-            # between stages 2 and 3, which the H tree below depends on.
-            set driver [dict get $cells(clockdriver) width]
-            lassign [dict get [dict get $cells(clockdriver) pins] clki] offset
-            set center2 [lindex $stage_x 1]
-            set start [expr {$x + max(0.0, $driver - 2 * $offset)}]
-            if {$start > $x} {
-                filler fill_driver [expr {$start - $x}]
-                load phasegen
-                set x [place fill_driver fill1 $x]
-            }
-            set x [place clockdriver clock $x]
-            set clock_x [expr {$start + $offset}]
-            set next_start [expr {2 * $clock_x - $center2 - $group / 2.0}]
-            set gap [expr {round(($next_start - $x) / 0.005) * 0.005}]
-            if {$gap < 0} {error "clock driver does not fit between stages 2 and 3"}
-            if {$gap > 0} {
-                filler fill_tree $gap
-                load phasegen
-                set x [place fill_tree fill2 $x]
-            }
-        }
-        set x [place buffer buffer[expr {$i + 3}] $x]
-        set x [place inverter_min tapt$i $x]
-        set x [place flop true$i $x]
-        lappend stage_x [expr {$x + $middle / 2.0}]
-        set x [place inverter_next nextb$i $x]
-        set x [place flop comp$i $x 1]
-        set x [place inverter_min tapc$i $x 1]
-        set x [place buffer buffer[expr {$i - 1}] $x 1]
-    }
-    set width $x
-
-    # logic nets, one channel track each
-    connect 0 sync1.z sync2.d
-    connect 1 sync2.z rst.in
-    connect 2 rst.out next1.a next2.a next3.a next4.a
-    connect 3 tapt4.out next1.b next2.d
-    connect 4 tapc1.out next2.b
-    connect 5 tapc2.out next2.c next3.b
-    connect 6 tapc3.out next4.b
-    connect 7 tapt1.out count.in
-    for {set i 1} {$i <= 4} {incr i} {
-        connect [expr {7 + $i}] next$i.out true$i.d nextb$i.in
-    }
-
-    # Stage-local nets share two tracks, since no two stages overlap. Each
-    # zc run is the mirror image of its zt run.
-    for {set i 1} {$i <= 4} {incr i} {
-        connect 12 nextb$i.out comp$i.d
-        connect 13 true$i.z tapt$i.in buffer[expr {$i + 3}].in
-        connect 13 comp$i.z tapc$i.in buffer[expr {$i - 1}].in
-    }
-
-    # Clock H tree at the bottom of the channel, below every other drop:
-    # driver to the midpoints of stages 1-2 and 3-4 (track 16), on to the
-    # stage centres (track 15), and out to both flops of each stage (track 14).
-    # Every flop sees the same length of each level.
-    lassign $stage_x x1 x2 x3 x4
-    set left [expr {($x1 + $x2) / 2.0}]
-    set right [expr {($x3 + $x4) / 2.0}]
-    if {abs(($clock_x - $left) - ($right - $clock_x)) > 0.001} {error "clock tree is not balanced"}
-    for {set i 1} {$i <= 4} {incr i} {
-        set xi [lindex $stage_x [expr {$i - 1}]]
-        set xs [connect 14 true$i.clk comp$i.clk]
-        if {abs(($xi - [lindex $xs 0]) - ([lindex $xs 1] - $xi)) > 0.001} {error "stage $i clock is not balanced"}
-        run 14 [concat $xs $xi]
-        drop $xi [channel_y 14] [channel_y 15]
-    }
-    run 15 [list $x1 $x2]
-    run 15 [list $x3 $x4]
-    drop $left [channel_y 15] [channel_y 16]
-    drop $right [channel_y 15] [channel_y 16]
-    run 16 [list $left $right]
+    # Clock H tree. The spine on met4 runs along the axis from one stage
+    # centre to the other and is fed at its midpoint. At each centre a met3
+    # riser reaches the top track of the lower channel and the bottom track of
+    # the upper one, which run out to the two flops of each stage. Every flop
+    # sees the same length from the feed.
     lassign $pins(clock.clki) cx cy
-    drop $cx $cy [channel_y 17]
-    via2 $cx [channel_y 16]
+    foreach {lower upper center} [list 1 4 $center1 2 3 $center2] {
+        set xs [connect clki 7 true$lower.clk comp$lower.clk]
+        if {abs(($center - [lindex $xs 0]) - ([lindex $xs 1] - $center)) > 0.001} {error "stage $lower clock is not balanced"}
+        run 7 [concat $xs $center]
+        run 107 [concat [connect clki 107 true$upper.clk comp$upper.clk] $center]
+        drop clki $center [channel_y 7] [channel_y 107]
+        via3 $center $axis
+    }
+    rect metal4 [expr {$center1 - 0.3}] [expr {$axis - 0.24}] [expr {$center2 + 0.3}] [expr {$axis + 0.24}]
 
-    # reset flops hang off the driver on their own track
-    connect 17 sync1.clk sync2.clk
-    run 17 [list [lindex $pins(sync1.clk) 0] $cx]
+    # feed: the driver output rises to a second met4 line above the spine and
+    # comes down onto the spine at its midpoint
+    set feed [expr {$axis + 1.2}]
+    drop clki $cx $cy $feed 1
+    via3 $cx $feed
+    rect metal4 [expr {$cx - 0.3}] [expr {$feed - 0.24}] [expr {$middle + 0.3}] [expr {$feed + 0.24}]
+    via3 $middle $feed
+    drop clki $middle $axis $feed 0
+    via3 $middle $axis
+
+    # Lower channel: stage 1 and 2 nets and the middle row's own nets. Nets
+    # that do not overlap share a track, which keeps the channels low.
+    foreach i {1 2} {
+        connect zt$i 0 true$i.z tapt$i.in buffer[expr {$i + 3}].in
+        connect zc$i 0 comp$i.z tapc$i.in buffer[expr {$i - 1}].in
+        connect nextb$i 1 nextb$i.out comp$i.d
+    }
+    connect q1 2 tapt1.out count.in
+    connect qb1 3 tapc1.out next2.b
+    connect qb2 4 tapc2.out next2.c next3.b
+    connect next1 5 next1.out true1.d nextb1.in
+    connect next2 6 next2.out true2.d nextb2.in
+    connect sync1 0 sync1.z sync2.d
+    connect sync2 1 sync2.z rst.in
+    connect clki 4 clock.clki sync1.clk sync2.clk
+
+    # upper channel: stage 3 and 4 nets
+    foreach i {3 4} {
+        connect zt$i 100 true$i.z tapt$i.in buffer[expr {$i + 3}].in
+        connect zc$i 100 comp$i.z tapc$i.in buffer[expr {$i - 1}].in
+        connect nextb$i 101 nextb$i.out comp$i.d
+    }
+    connect qb3 102 tapc3.out next4.b
+    connect q4 103 tapt4.out next1.b next2.d
+    connect next3 104 next3.out true3.d nextb3.in
+    connect next4 105 next4.out true4.d nextb4.in
+    connect rst 106 rst.out next1.a next2.a next3.a next4.a
 
     # ports
     port_label clock.clk clk 1
@@ -188,30 +265,38 @@ proc pg::build {} {
         port_label buffer$k.out ph$k [expr {3 + $k}]
     }
     port_label count.out pcnt 11
-    rect metal1 0 [expr {$pg::cell_height - 0.5}] 2 $pg::cell_height
-    box 0um [format %.3fum [expr {$pg::cell_height - 0.5}]] 2um [format %.3fum $pg::cell_height]
-    label vdd c metal1
-    port make 12
-    rect metal1 0 0 2 0.5
-    box 0um 0um 2um 0.5um
+
+    # Tie the rails of the three rows at the ends, vss on the left and vdd on
+    # the right, outside every channel track.
+    set top [expr {$upper_row + $cell_height + 0.2}]
+    foreach y [list 0.0 $middle_row [expr {$top - 0.5}]] {
+        rect metal1 -3 $y 0 [expr {$y + 0.5}]
+    }
+    rect metal1 -3 0 -1 $top
+    foreach y [list [expr {$cell_height - 0.5}] [expr {$middle_row + $cell_height - 0.5}] [expr {$upper_row + 0.2}]] {
+        rect metal1 $width $y [expr {$width + 3}] [expr {$y + 0.5}]
+    }
+    rect metal1 [expr {$width + 1}] [expr {$cell_height - 0.5}] [expr {$width + 3}] [expr {$upper_row + 0.7}]
+    box -3um 2um -1um 4um
     label vss c metal1
     port make 13
+    box [format %.3fum [expr {$width + 1}]] 20um [format %.3fum [expr {$width + 3}]] 22um
+    label vdd c metal1
+    port make 12
 
     save phasegen
-    puts "phasegen: [format %.2f $width] um wide, clock driver at [format %.3f $cx] um"
-    return $width
+    puts "phasegen: [format %.2f $width] x [format %.2f $top] um, clock spine fed at [format %.3f $middle] um"
 }
 
 # Build, check in Magic's full rules and write the GDS
 if {[catch {
     drc off
-    set width [pg::build]
+    pg::build
     select top cell
     drc style drc(full)
     drc on
     drc check
     drc catchup
-    set errors [drc list count total]
     set count 0
     foreach {why boxes} [drc listall why] {
         puts "drc: $why ([llength $boxes]) first at [lindex $boxes 0]"
