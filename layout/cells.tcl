@@ -103,7 +103,7 @@ proc pg::device {cell kind w nf cx gate source drain} {
     }
     select clear
 
-    # gate: li bars along both contact rows, tied by a li spine on the left
+    # gate: li bars along the contact rows, tied by a li spine on the left
     set gx [expr {$cx - $span - 0.34}]
     set top [expr {$cy + $w / 2.0}]
     set bottom [expr {$cy - $w / 2.0}]
@@ -115,10 +115,15 @@ proc pg::device {cell kind w nf cx gate source drain} {
         if {$pside >= 0 && $px > $reach(1)} {set reach(1) $px}
         if {$pside <= 0 && $px > $reach(-1)} {set reach(-1) $px}
     }
-    rect li [expr {$gx - 0.085}] [expr {$top + 0.19}] $reach(1) [expr {$top + 0.36}]
-    rect li [expr {$gx - 0.085}] [expr {$bottom - 0.36}] $reach(-1) [expr {$bottom - 0.19}]
+    # a single finger is contacted at both ends, so only its channel end is wired
+    if {$nf > 1 || $side < 0} {
+        rect li [expr {$gx - 0.085}] [expr {$top + 0.19}] $reach(1) [expr {$top + 0.36}]
+    }
+    if {$nf > 1 || $side > 0} {
+        rect li [expr {$gx - 0.085}] [expr {$bottom - 0.36}] $reach(-1) [expr {$bottom - 0.19}]
+    }
     set inner_contact [expr {$edge - $side * 0.535}]
-    set y1 [expr {$outer + $side * 0.36}]
+    set y1 [expr {$nf > 1 ? $outer + $side * 0.36 : $edge - $side * 0.19}]
     set y2 [expr {$inner_contact - $side * 0.085}]
     rect li [expr {$gx - 0.085}] [expr {min($y1, $y2)}] [expr {$gx + 0.085}] [expr {max($y1, $y2)}]
     rect viali [expr {$gx - 0.085}] [expr {$inner_contact - 0.085}] [expr {$gx + 0.085}] [expr {$inner_contact + 0.085}]
@@ -208,7 +213,6 @@ proc pg::leaf {cell columns tracks ports} {
     set width [expr {$x + 0.1}]
 
     # stubs down or up to their tracks
-    array unset spanof
     foreach stub $stubs {
         lassign $stub net sx sy
         set index [lsearch -exact $tracks $net]
@@ -219,8 +223,8 @@ proc pg::leaf {cell columns tracks ports} {
         lappend xs($net) $sx
     }
 
-    # Pick pins beside the via1 of a stub, since Magic does not stack via2
-    # on via1, and at least 0.7 um apart for the met3 drops.
+    # Pick pins beside the via1 of a stub, so that no via2 sits on a via1,
+    # and at least 0.7 um apart for the met3 drops.
     set pins {}
     set taken {}
     foreach net $ports {
@@ -269,7 +273,6 @@ proc pg::leaf {cell columns tracks ports} {
     rect viali 0.15 [expr {$top - 0.085}] [expr {$width - 0.15}] [expr {$top + 0.085}]
 
     set cells($cell) [list width $width pins $pins]
-    puts "pins of $cell: $pins"
     save $cell
     puts "cell $cell: [format %.2f $width] um wide, [llength $stubs] stubs"
 }
@@ -317,18 +320,19 @@ proc pg::build_cells {} {
         {{2 6 y vdd z} {}}
         {{} {2 1 y c z}}
         {{} {2 1 clk vss c}}
-    } {d a x clk b y c z} {d clk z}
+    } {a x clk b y c d z} {d clk z}
 
-    # inverters by size
+    # Inverters and buffers keep their nets on the top tracks, which face the
+    # channel in the outer rows and so shorten the drops of the tap and nextb pins.
     foreach {name wn wp nf} {
         inverter_min 0.42 0.84 1
         inverter_next 0.6 1.2 1
         inverter_reset 1 2 1
     } {
-        leaf $name [list [inverter_column $wn $wp $nf in out]] {in out} {in out}
+        leaf $name [list [inverter_column $wn $wp $nf in out]] {- - - - - - in out} {in out}
     }
 
-    leaf buffer [list [inverter_column 3 6 3 in mid] [inverter_column 6 12 6 mid out]] {in mid out} {in out}
+    leaf buffer [list [inverter_column 3 6 3 in mid] [inverter_column 6 12 6 mid out]] {- - - - - in mid out} {in out}
     leaf clockdriver [list [inverter_column 4 8 4 clk clkb] [inverter_column 16 32 16 clkb clki]] {clk clkb clki} {clk clki}
     leaf counttap [list [inverter_column 0.6 1.2 1 in countb] [inverter_column 2 4 2 countb out]] {in countb out} {in out}
 
@@ -348,5 +352,5 @@ proc pg::build_cells {} {
         {{} {0.5 1 b vss out}}
         {{} {1 1 c n out}}
         {{} {1 1 d vss n}}
-    } {a b c d m1 m2 n out} {a b c d out}
+    } {out b c n m1 m2 d a} {a b c d out}
 }

@@ -13,8 +13,8 @@ namespace eval pg {
     array set pins {}
     variable drops {}
     variable channel_base 15.2
-    variable channel_pitch 0.8
-    variable channel_tracks 8
+    variable channel_pitch 0.6
+    variable channel_tracks 9
     variable middle_row 0.0
     variable upper_row 0.0
     variable axis 0.0
@@ -108,7 +108,8 @@ proc pg::connect {net index args} {
 }
 
 # Label a port on a met3 tail, which leaves an outer row away from the
-# channels and stays short in the middle row
+# channels and stays short in the middle row. The eight phase buffers are one
+# cell, so every phase gets the same tail.
 proc pg::port_label {pin name index} {
     variable pins
     variable middle_row
@@ -207,15 +208,15 @@ proc pg::build {} {
     # Clock H tree. The spine on met4 runs along the axis from one stage
     # centre to the other and is fed at its midpoint. At each centre a met3
     # riser reaches the top track of the lower channel and the bottom track of
-    # the upper one, which run out to the two flops of each stage. Every flop
-    # sees the same length from the feed.
+    # the upper one, each a track clear of the others, and these run out to the
+    # two flops of each stage. Every flop sees the same length from the feed.
     lassign $pins(clock.clki) cx cy
     foreach {lower upper center} [list 1 4 $center1 2 3 $center2] {
-        set xs [connect clki 7 true$lower.clk comp$lower.clk]
+        set xs [connect clki 8 true$lower.clk comp$lower.clk]
         if {abs(($center - [lindex $xs 0]) - ([lindex $xs 1] - $center)) > 0.001} {error "stage $lower clock is not balanced"}
-        run 7 [concat $xs $center]
-        run 107 [concat [connect clki 107 true$upper.clk comp$upper.clk] $center]
-        drop clki $center [channel_y 7] [channel_y 107]
+        run 8 [concat $xs $center]
+        run 108 [concat [connect clki 108 true$upper.clk comp$upper.clk] $center]
+        drop clki $center [channel_y 8] [channel_y 108]
         via3 $center $axis
     }
     rect metal4 [expr {$center1 - 0.3}] [expr {$axis - 0.24}] [expr {$center2 + 0.3}] [expr {$axis + 0.24}]
@@ -243,7 +244,7 @@ proc pg::build {} {
     connect next1 5 next1.out true1.d nextb1.in
     connect next2 6 next2.out true2.d nextb2.in
     connect sync1 0 sync1.z sync2.d
-    connect sync2 1 sync2.z rst.in
+    connect sync2 2 sync2.z rst.in
     connect clki 4 clock.clki sync1.clk sync2.clk
 
     # upper channel: stage 3 and 4 nets
@@ -256,7 +257,7 @@ proc pg::build {} {
     connect q4 103 tapt4.out next1.b next2.d
     connect next3 104 next3.out true3.d nextb3.in
     connect next4 105 next4.out true4.d nextb4.in
-    connect rst 106 rst.out next1.a next2.a next3.a next4.a
+    connect rst 107 rst.out next1.a next2.a next3.a next4.a
 
     # ports
     port_label clock.clk clk 1
