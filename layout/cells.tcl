@@ -58,9 +58,9 @@ proc pg::column_width {nf} {
     return [expr {2 * $span + 0.47 + 0.55 + 0.3}]
 }
 
-# Place one transistor and wire it to its column
-# kind is n or p; the device sits on its row edge with the drain toward the
-# channel and the source toward the rail. Returns the stubs {net x} it drops.
+# Place one transistor (kind n or p) and wire it to its column
+# The device sits on its row edge with the drain toward the channel and the
+# source toward the rail. It returns the stubs {net x y} that it drops.
 proc pg::device {cell kind w nf cx gate source drain} {
     variable nmos_edge
     variable pmos_edge
@@ -168,7 +168,7 @@ proc pg::device {cell kind w nf cx gate source drain} {
 
 # Build one leaf cell
 # columns: a list of {pmos nmos}, each {w nf gate source drain} or {}
-# tracks: nets of the channel, bottom up; ports: nets that get a pin
+# tracks lists the nets of the channel bottom up, ports the nets that get a pin
 proc pg::leaf {cell columns tracks ports} {
     variable cells
     variable nmos_edge
@@ -309,7 +309,7 @@ proc pg::inverter_column {wn wp nf in out} {
 
 # Leaf cells of the schematic
 proc pg::build_cells {} {
-    # TSPC flop; wide devices are split into 2 um fingers
+    # TSPC flop, wide devices in 2 um fingers
     leaf flop {
         {{2 1 d vdd a} {}}
         {{2 1 clk a x} {}}
