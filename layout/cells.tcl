@@ -320,7 +320,7 @@ proc pg::build_cells {} {
         {{2 6 y vdd z} {}}
         {{} {2 1 y c z}}
         {{} {2 1 clk vss c}}
-    } {a x clk b y c d z} {d clk z}
+    } {b c x clk y d a z} {d clk z}
 
     # Inverters and buffers keep their nets on the top tracks, which face the
     # channel in the outer rows and so shorten the drops of the tap and nextb pins.
@@ -341,7 +341,7 @@ proc pg::build_cells {} {
         {{1.5 1 b m out} {}}
         {{} {0.5 1 a vss out}}
         {{} {0.5 1 b vss out}}
-    } {a b m out} {a b out}
+    } {a b out m} {a b out}
 
     leaf aoi {
         {{2 1 a vdd m1} {}}
@@ -352,5 +352,5 @@ proc pg::build_cells {} {
         {{} {0.5 1 b vss out}}
         {{} {1 1 c n out}}
         {{} {1 1 d vss n}}
-    } {out b c n m1 m2 d a} {a b c d out}
+    } {n out b c d a m1 m2} {a b c d out}
 }
