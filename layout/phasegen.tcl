@@ -1,7 +1,10 @@
 # Phase generator layout
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here cells.tcl]
+if {[catch {source [file join $here cells.tcl]} message]} {
+    puts stderr "layout failed: $message"
+    exit 1
+}
 
 # Three rows: stages 1 and 2 below, the next-state gates, reset retiming and
 # clock driver in the middle, and stages 4 and 3 above, upside down and straight
@@ -306,6 +309,7 @@ if {[catch {
     puts "drc: $count errors in Magic's full rules"
     writeall force
     gds write phasegen.gds
+    if {![file exists phasegen.gds]} {error "phasegen.gds was not written"}
     puts "wrote [file normalize phasegen.gds]"
     if {$count > 0} {error "Magic DRC found $count errors"}
 } message]} {
