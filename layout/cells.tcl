@@ -2,17 +2,19 @@
 
 # Every leaf cell shares one row frame, so cells abut on their rails and wells.
 # The NMOS row hangs below nmos_edge and the PMOS row stands on pmos_edge, with
-# a channel of eight met2 tracks between them. Each device takes a column of
+# a channel of eight met2 tracks between them. The rows take fingers of up to
+# 4 um (NMOS) and 6 um (PMOS), because the extracted netlist holds one device
+# a finger and its simulation time grows with their count. Each device takes a column of
 # its own (an inverter's pair shares one), and every terminal that is not a
 # rail drops a met1 stub to the track of its net.
 namespace eval pg {
-    variable nmos_edge 3.6
-    variable pmos_edge 10.4
-    variable track_base 4.9
+    variable nmos_edge 5.6
+    variable pmos_edge 12.4
+    variable track_base 6.9
     variable track_pitch 0.6
     variable rail_width 0.5
-    variable cell_height 14.0
-    variable well_bottom 9.8
+    variable cell_height 20.0
+    variable well_bottom 11.8
     variable cells
     array set cells {}
 }
@@ -309,15 +311,15 @@ proc pg::inverter_column {wn wp nf in out} {
 
 # Leaf cells of the schematic
 proc pg::build_cells {} {
-    # TSPC flop, wide devices in 2 um fingers
+    # TSPC flop
     leaf flop {
         {{2 1 d vdd a} {}}
         {{2 1 clk a x} {}}
         {{} {1 1 d vss x}}
-        {{1.25 2 clk vdd y} {}}
-        {{} {2 4 x b y}}
-        {{} {2 4 clk vss b}}
-        {{2 6 y vdd z} {}}
+        {{2.5 1 clk vdd y} {}}
+        {{} {4 2 x b y}}
+        {{} {4 2 clk vss b}}
+        {{6 2 y vdd z} {}}
         {{} {2 1 y c z}}
         {{} {2 1 clk vss c}}
     } {b c x clk y d a z} {d clk z}
@@ -332,9 +334,9 @@ proc pg::build_cells {} {
         leaf $name [list [inverter_column $wn $wp $nf in out]] {- - - - - - in out} {in out}
     }
 
-    leaf buffer [list [inverter_column 3 6 3 in mid] [inverter_column 6 12 6 mid out]] {- - - - - in mid out} {in out}
-    leaf clockdriver [list [inverter_column 4 8 4 clk clkb] [inverter_column 16 32 16 clkb clki]] {clk clkb clki} {clk clki}
-    leaf counttap [list [inverter_column 0.6 1.2 1 in countb] [inverter_column 2 4 2 countb out]] {in countb out} {in out}
+    leaf buffer [list [inverter_column 3 6 1 in mid] [inverter_column 6 12 2 mid out]] {- - - - - in mid out} {in out}
+    leaf clockdriver [list [inverter_column 4 8 2 clk clkb] [inverter_column 16 32 8 clkb clki]] {clk clkb clki} {clk clki}
+    leaf counttap [list [inverter_column 0.6 1.2 1 in countb] [inverter_column 2 4 1 countb out]] {in countb out} {in out}
 
     leaf nor2 {
         {{1.5 1 a vdd m} {}}

@@ -15,7 +15,7 @@ namespace eval pg {
     variable pins
     array set pins {}
     variable drops {}
-    variable channel_base 15.2
+    variable channel_base 0.0
     variable channel_pitch 0.6
     variable channel_tracks 9
     variable middle_row 0.0
@@ -166,9 +166,11 @@ proc pg::build {} {
     variable axis
     variable cell_height
     variable channel_tracks
+    variable channel_base
     build_cells
 
     # rows mirror about the axis in the middle of the middle row
+    set channel_base [expr {$cell_height + 1.2}]
     set middle_row [expr {[channel_y [expr {$channel_tracks - 1}]] + 1.0}]
     set axis [expr {$middle_row + ($cell_height + 0.2) / 2.0}]
     set upper_row [expr {2 * $axis - $cell_height - 0.2}]
