@@ -18,6 +18,9 @@ Rring ring_src ring 2k
 Cring ring vss 5f
 Xclkbuf ring clk vdd_cb vss clkbuf
 
+* Take clkbuf from its schematic where the configuration does not list it as a cell
+.include $ROOT/spice/clkbuf.spice
+
 * Load the clock with the divider input
 Cdivider clk vss 20f
 

@@ -327,8 +327,8 @@ proc pg::build_cells {} {
     # Inverters and buffers keep their nets on the top tracks, which face the
     # channel in the outer rows and so shorten the drops of the tap and nextb pins.
     foreach {name wn wp nf} {
-        inverter_min 0.42 0.84 1
-        inverter_next 0.6 1.2 1
+        inverter_tap 0.84 1.68 1
+        inverter_next 1.2 2.4 1
         inverter_reset 1 2 1
     } {
         leaf $name [list [inverter_column $wn $wp $nf in out]] {- - - - - - in out} {in out}
@@ -339,20 +339,20 @@ proc pg::build_cells {} {
     leaf counttap [list [inverter_column 0.6 1.2 1 in countb] [inverter_column 2 4 1 countb out]] {in countb out} {in out}
 
     leaf nor2 {
-        {{1.5 1 a vdd m} {}}
-        {{1.5 1 b m out} {}}
-        {{} {0.5 1 a vss out}}
-        {{} {0.5 1 b vss out}}
+        {{3 1 a vdd m} {}}
+        {{3 1 b m out} {}}
+        {{} {1 1 a vss out}}
+        {{} {1 1 b vss out}}
     } {a b out m} {a b out}
 
     leaf aoi {
-        {{2 1 a vdd m1} {}}
-        {{2 1 b m1 m2} {}}
-        {{2 1 c m2 out} {}}
-        {{2 1 d m2 out} {}}
-        {{} {0.5 1 a vss out}}
-        {{} {0.5 1 b vss out}}
-        {{} {1 1 c n out}}
-        {{} {1 1 d vss n}}
+        {{4 1 a vdd m1} {}}
+        {{4 1 b m1 m2} {}}
+        {{4 1 c m2 out} {}}
+        {{4 1 d m2 out} {}}
+        {{} {1 1 a vss out}}
+        {{} {1 1 b vss out}}
+        {{} {2 1 c n out}}
+        {{} {2 1 d vss n}}
     } {n out b c d a m1 m2} {a b c d out}
 }

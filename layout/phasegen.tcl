@@ -139,10 +139,10 @@ proc pg::stage {i x row} {
     variable cells
     set x [place buffer buffer[expr {$i + 3}] $x $row]
     set x [place flop true$i $x $row 1]
-    set x [place inverter_min tapt$i $x $row]
+    set x [place inverter_tap tapt$i $x $row]
     set center [expr {$x + [dict get $cells(inverter_next) width] / 2.0}]
     set x [place inverter_next nextb$i $x $row]
-    set x [place inverter_min tapc$i $x $row 1]
+    set x [place inverter_tap tapc$i $x $row 1]
     set x [place flop comp$i $x $row]
     set x [place buffer buffer[expr {$i - 1}] $x $row 1]
     return [list $x $center]
