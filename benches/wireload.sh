@@ -66,7 +66,7 @@ fi
 dir=$SIGNOFF_DIR
 root=$PWD
 
-# Write the phases deck around the doubled netlist
+# Write the phases deck around the doubled netlist, which holds every cell the deck includes
 double_wiring "$SIGNOFF_NETLIST" "$dir/doubled.spice"
 read -r count wiring < "$dir/doubled.spice.count"
 {
@@ -74,7 +74,7 @@ read -r count wiring < "$dir/doubled.spice.count"
   echo ".include $SIGNOFF_HEADER"
   echo ".param fvco=$SIGNOFF_FVCO"
   echo ".include $dir/doubled.spice"
-  tail -n +2 "$root/benches/phases.sp"
+  tail -n +2 "$root/benches/phases.sp" | grep -v '^\.include \$ROOT/spice/'
 } > "$dir/wireload.sp"
 
 # Run it and read the phases

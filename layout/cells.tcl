@@ -320,15 +320,15 @@ proc pg::build_cells {} {
         {{} {4 2 x b y}}
         {{} {4 2 clk vss b}}
         {{6 2 y vdd z} {}}
-        {{} {2 1 y c z}}
-        {{} {2 1 clk vss c}}
+        {{} {4 1 y c z}}
+        {{} {4 1 clk vss c}}
     } {b c x clk y d a z} {d clk z}
 
     # Inverters and buffers keep their nets on the top tracks, which face the
     # channel in the outer rows and so shorten the drops of the tap and nextb pins.
     foreach {name wn wp nf} {
-        inverter_tap 0.84 1.68 1
-        inverter_next 1.2 2.4 1
+        inverter_tap 1.68 3.36 1
+        inverter_next 2.4 4.8 1
         inverter_reset 1 2 1
     } {
         leaf $name [list [inverter_column $wn $wp $nf in out]] {- - - - - - in out} {in out}
@@ -339,20 +339,20 @@ proc pg::build_cells {} {
     leaf counttap [list [inverter_column 0.6 1.2 1 in countb] [inverter_column 2 4 1 countb out]] {in countb out} {in out}
 
     leaf nor2 {
-        {{3 1 a vdd m} {}}
-        {{3 1 b m out} {}}
-        {{} {1 1 a vss out}}
-        {{} {1 1 b vss out}}
+        {{6 1 a vdd m} {}}
+        {{6 1 b m out} {}}
+        {{} {2 1 a vss out}}
+        {{} {2 1 b vss out}}
     } {a b out m} {a b out}
 
     leaf aoi {
-        {{4 1 a vdd m1} {}}
-        {{4 1 b m1 m2} {}}
-        {{4 1 c m2 out} {}}
-        {{4 1 d m2 out} {}}
-        {{} {1 1 a vss out}}
-        {{} {1 1 b vss out}}
-        {{} {2 1 c n out}}
-        {{} {2 1 d vss n}}
+        {{4 2 a vdd m1} {}}
+        {{4 2 b m1 m2} {}}
+        {{4 2 c m2 out} {}}
+        {{4 2 d m2 out} {}}
+        {{} {2 1 a vss out}}
+        {{} {2 1 b vss out}}
+        {{} {4 1 c n out}}
+        {{} {4 1 d vss n}}
     } {n out b c d a m1 m2} {a b c d out}
 }

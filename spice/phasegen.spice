@@ -14,8 +14,8 @@ XM6 b clk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps
 
 * output stage, holds z while clk is low
 XM7 z y vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ rising z sets the phase edge, wide for matching
-XM8 z y c vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ falling z only sets the duty
-XM9 c clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XM8
+XM8 z y c vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ falling z sets the duty, wide against the drawn wire on z
+XM9 c clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM8
 .ends
 
 * static inverter, minimum size unless set
@@ -26,29 +26,29 @@ XMN out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*w
 
 * two-input NOR, next state of a plain stage
 .subckt phasegen_nor2 a b out vdd vss
-XMPA m a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series into 10 to 18 fF of drawn wire
-XMPB out b m vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series into 10 to 18 fF of drawn wire
-XMNA out a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ falls into the same wire
-XMNB out b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ falls into the same wire
+XMPA m a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two in series into 10 to 18 fF of drawn wire
+XMPB out b m vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two in series into 10 to 18 fF of drawn wire
+XMNA out a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ falls into the same wire
+XMNB out b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ falls into the same wire
 .ends
 
 * out = not (a + b + c d), next state of the correcting stage
 .subckt phasegen_aoi a b c d out vdd vss
-XMPA m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ up to three in series into the drawn wire
-XMPB m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ up to three in series into the drawn wire
-XMPC out c m2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ up to three in series into the drawn wire
-XMPD out d m2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ up to three in series into the drawn wire
-XMNA out a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ falls into the same wire
-XMNB out b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ falls into the same wire
-XMNC out c n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
-XMND n d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series
+XMPA m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ up to three in series into the drawn wire
+XMPB m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ up to three in series into the drawn wire
+XMPC out c m2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ up to three in series into the drawn wire
+XMPD out d m2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ up to three in series into the drawn wire
+XMNA out a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ falls into the same wire
+XMNB out b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ falls into the same wire
+XMNC out c n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two in series
+XMND n d vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two in series
 .ends
 
 * one counter stage, true and complement halves
 * The complement half samples the inverted next state, so both phase edges of a
 * stage come from the same rising z transition and the true and complement taps match.
 .subckt phasegen_stage next clk qb q vdd vss
-Xnextb next nextb vdd vss phasegen_inverter wn=1.2 wp=2.4 $ one flop input and about 8 fF of drawn wire
+Xnextb next nextb vdd vss phasegen_inverter wn=2.4 wp=4.8 $ one flop input and about 9 fF of drawn wire
 Xtrue next clk qb vdd vss phasegen_flop
 Xcomp nextb clk q vdd vss phasegen_flop
 .ends
@@ -85,15 +85,16 @@ Xstage3 next3 clki zt3 zc3 vdd vss phasegen_stage
 Xstage4 next4 clki zt4 zc4 vdd vss phasegen_stage
 
 * logic taps, one inverter on every flop output so all see the same load
-* Twice the minimum width, because the drawn next-state nets carry 10 to 18 fF and the count must settle in one period at slow.
-Xtapt1 zt1 q1 vdd vss phasegen_inverter wn=0.84 wp=1.68
-Xtapt2 zt2 q2 vdd vss phasegen_inverter wn=0.84 wp=1.68
-Xtapt3 zt3 q3 vdd vss phasegen_inverter wn=0.84 wp=1.68
-Xtapt4 zt4 q4 vdd vss phasegen_inverter wn=0.84 wp=1.68
-Xtapc1 zc1 qb1 vdd vss phasegen_inverter wn=0.84 wp=1.68
-Xtapc2 zc2 qb2 vdd vss phasegen_inverter wn=0.84 wp=1.68
-Xtapc3 zc3 qb3 vdd vss phasegen_inverter wn=0.84 wp=1.68
-Xtapc4 zc4 qb4 vdd vss phasegen_inverter wn=0.84 wp=1.68
+* Four times the minimum width, because the drawn next-state nets carry 10 to 20 fF and the count must settle
+* in one period at slow with that wire doubled.
+Xtapt1 zt1 q1 vdd vss phasegen_inverter wn=1.68 wp=3.36
+Xtapt2 zt2 q2 vdd vss phasegen_inverter wn=1.68 wp=3.36
+Xtapt3 zt3 q3 vdd vss phasegen_inverter wn=1.68 wp=3.36
+Xtapt4 zt4 q4 vdd vss phasegen_inverter wn=1.68 wp=3.36
+Xtapc1 zc1 qb1 vdd vss phasegen_inverter wn=1.68 wp=3.36
+Xtapc2 zc2 qb2 vdd vss phasegen_inverter wn=1.68 wp=3.36
+Xtapc3 zc3 qb3 vdd vss phasegen_inverter wn=1.68 wp=3.36
+Xtapc4 zc4 qb4 vdd vss phasegen_inverter wn=1.68 wp=3.36
 
 * count tap
 Xcount1 q1 countb vdd vss phasegen_inverter wn=0.6 wp=1.2 $ small load on the tap
