@@ -4,6 +4,8 @@ CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
 BIN      := build/bin
 CONFIG   := signoff/leyphase.toml
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python
 
 MEASURE_SRC := $(wildcard src/measure/*.cpp)
 TOOL_SRC    := src/leyphase.cpp $(MEASURE_SRC)
