@@ -76,7 +76,28 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **vint jumped when hold fell.** The string switch opened before the slower bus switch, so the string pulled vint by up to 19 mV. The string switches now run from a delayed copy of hold, which leaves at most 3.9 mV.
 - **Pump bench CPU.** The preset decoder tripled the run time, so the pump bench takes vir from a divider built like the vir string.
 - **Pump charge followed the time step.** Without a ceiling of its own the pump transient was bounded only by its 20 ps print step. The net charge of a reset event is the difference of two packets of about 5 fC, and it moved by up to 0.28 fC between ceilings of 20 and 10 ps (tt gave -0.86 fC at 20 ps and -1.05 fC at 2 ps). The bench now bounds the step at 5 ps, which is within 0.03 fC of a 2 ps ceiling at tt, slow and fast (schematic, pump bench). The event was moved from 20 to 5 ns and the run ends 15 ns after it, which changed the charge by less than 0.001 fC and halves the time points at 5 ps.
-- **Static phase offset from the pump's reset event.** The model bench missed lock_time and retune at three corner crossings (ss, 1.71 V, -40 C with res and cap high, 11.91 and 11.66 us; ff, 1.89 V, -40 C, high, 13.41 and 12.51 us; ff, 1.89 V, 125 C, high, no lock within 16 us at N = 26, 27 and 31) and retune at ff, 1.71 V, 125 C, high (11.88 us). In each of them the phase error settles at 63 to 83 ps in the normal gear, against the lock window of 87 ps, and at the first three the gear drop lifts it to 97 to 121 ps (model traces of N = 19, 16, 26 and 23). The pump deck of the model bench gives a net charge of -0.29 to -0.48 fC at code 0 and -0.70 to -1.01 fC at code 15 for one 250 ps reset event at the seven crossings, and that charge over a pump current of 5 to 12 uA is the offset. It is largest where the passives are high (unit current 0.39 to 0.47 uA) and the pump code is low. A copy of the pump deck with the steering currents split (ss, 1.71 V, -40 C, high, code 15) gave 2.48 fC from the up branch and 3.31 fC from the down branch, with peaks of 20.6 and 28.8 uA against 11.6 uA settled. With the event charge set to zero in the parameter files, the same model gives 9.23, 9.85 and 8.82 us for those three crossings. Three times wider NMOS steering switches (W = 6 um) brought the charge at code 15 to -0.45 to +0.01 fC at tt, slow and fast, but took code 0 to +0.54 to +0.74 fC, and the model bench at fast then did not lock at N = 16 (cold start and the step from 31), so that change was not kept. Not fixed. The charge must be balanced at every code, for example by matching the capacitance and the swing of pnode and nnode, and the loop bench must be run again after it.
+- **Static phase offset from the pump's reset event.** The model bench missed lock_time and retune at three corner crossings (ss, 1.71 V, -40 C with res and cap high, 11.91 and 11.66 us; ff, 1.89 V, -40 C, high, 13.41 and 12.51 us; ff, 1.89 V, 125 C, high, no lock within 16 us at N = 26, 27 and 31) and retune at ff, 1.71 V, 125 C, high (11.88 us). In each of them the phase error settles at 63 to 83 ps in the normal gear, against the lock window of 87 ps, and at the first three the gear drop lifts it to 97 to 121 ps (model traces of N = 19, 16, 26 and 23). The pump deck of the model bench gives a net charge of -0.29 to -0.48 fC at code 0 and -0.70 to -1.01 fC at code 15 for one 250 ps reset event at the seven crossings, and that charge over a pump current of 5 to 12 uA is the offset. It is largest where the passives are high (unit current 0.39 to 0.47 uA) and the pump code is low. A copy of the pump deck with the steering currents split (ss, 1.71 V, -40 C, high, code 15) gave 2.48 fC from the up branch and 3.31 fC from the down branch, with peaks of 20.6 and 28.8 uA against 11.6 uA settled. With the event charge set to zero in the parameter files, the same model gives 9.23, 9.85 and 8.82 us for those three crossings. A scratch deck that drives the pump both from the bench's inverter chain and from the pfd itself, with the up and down steering currents split, found the cause at tt. The chain gives upb 38 ps ahead of up and dnb 34 ps ahead of dn. The up side steered on its earlier input and the down side on its later one, so the up window closed a stage early and the down window opened a stage early. The up branch delivered 1.21 and 2.80 fC at codes 0 and 15 against 1.50 and 3.37 fC of current times width (40 to 48 ps short), while the down branch was within 8 to 12 ps. Driven by the pfd's aligned outputs the same pump gave -0.50 and -0.66 fC, so the charge also depended on the drive. Four attempts were made.
+  - Attempt 1, NMOS steering switches at W = 6 um. Code 15 came to -0.45 to +0.01 fC at tt, slow and fast, but code 0 went to +0.54 to +0.74 fC, and the model bench at fast then did not lock at N = 16 (cold start and the step from 31). Not kept.
+  - Attempt 2, switch sizes alone (scratch deck, tt): PMOS switches at W = 8 um, NMOS at W = 1 um, lvt PMOS at W = 4 to 12 um and L = 0.35 um, NMOS at L = 0.3 um, half-size dummy switches on vctrl, and 20 fF on nnode. The lvt PMOS cut the drop across the up switch from 158 to 13 mV, but with the bench's drive every variant left -0.16 to -0.46 fC at code 0 and -0.53 to -0.86 fC at code 15, because the skew of the drive was untouched. Not kept.
+  - Attempt 3, each dump switch driven by a local inverter from its steering input (upb and dn), with lvt PMOS switches (W = 8 um, L = 0.35 um) and NMOS at W = 1 um. tt gave -0.14 and -0.21 fC from the bench's drive and -0.05 and -0.17 fC from the pfd. With the NMOS switches at L = 0.3 um tt came within 0.1 fC, but ss, 1.71 V, -40 C, high gave -0.40 and -0.60 fC, and -0.56 and -1.02 fC from the pfd. The steering gates still took the edges of the driver, and their loads differed by an order of magnitude (about 25 fF of lvt PMOS gate on upb against 2 fF of NMOS gate on dn). Not kept.
+  - Attempt 4, kept. Every switch gate is now driven by local inverters of one size (W = 2 / 1 um), up through three and dn through two, so that on both sides the dump switch turns off one stage before its steering switch turns on, and upb and dnb carry only a matching load. Each window then starts and ends on edges of the same direction. Driving the up side from upb through two inverters instead gave the same figures at tt, but the two drives differed by 0.23 fC at x1, because each window then mixed a rising and a falling edge. The net charge from the bench's drive and from the pfd now agree within 0.16 fC at every corner in the normal gear (table below), and pump_match is unchanged (1.07 to 2.01 %). The model bench meets lock_time and retune at tt, slow, fast, x1, x4c, x4h and x2h (Corner crossings, below).
+
+The table gives the net charge of one 250 ps reset event at mid-window, in fC, from the schematic. The pump bench column is charge_per_cycle_fc (code 15, normal gear) before and after the change. The other columns come from the scratch deck with the bench's inverter chain and 3 fF on each input, as in the model bench's pump deck, for codes 0 and 15 in the normal gear and in gear. The scratch deck was not run for the pump before the change at x1l, x2 and x3h.
+
+| corner | pump bench, before | pump bench, after | code 0 | code 15 | code 0, gear | code 15, gear | before, code 0 / 15 |
+|---|---|---|---|---|---|---|---|
+| tt | -0.72 | -0.03 | -0.05 | -0.03 | +0.29 | -0.27 | -0.34 / -0.73 |
+| slow | -0.60 | -0.09 | -0.05 | -0.09 | +0.22 | -0.32 | -0.29 / -0.59 |
+| fast | -0.97 | -0.21 | -0.09 | -0.28 | +0.03 | -0.60 | -0.41 / -1.05 |
+| slow at -40 C, x1 | -0.82 | +0.08 | +0.03 | +0.08 | +0.32 | -0.28 | -0.33 / -0.73 |
+| x1l | -1.07 | +0.09 | +0.04 | +0.09 | +0.29 | -0.60 | |
+| x2 | -0.78 | -0.23 | -0.09 | -0.24 | +0.15 | -0.60 | |
+| x2h | -0.68 | -0.27 | -0.12 | -0.28 | +0.12 | -0.42 | -0.28 / -0.68 |
+| x3h | -0.77 | -0.08 | -0.05 | -0.08 | +0.25 | -0.48 | |
+| x4c | -0.82 | -0.26 | -0.10 | -0.33 | +0.01 | -0.30 | -0.32 / -0.88 |
+| x4h | -0.92 | -0.62 | -0.22 | -0.64 | -0.12 | -0.97 | -0.33 / -0.96 |
+
+The charge at x4h (ff, 1.89 V, 125 C, high) still misses the aim of 0.3 fC at code 15. There the up side's gap between dump-off and steering-on is 54 ps against about 30 ps on the down side, because the PMOS switch turns on nearer its rail, and pnode is still 13 mV above its rest voltage when the window ends, so part of the charge that the gap stored goes to the dump node (waveforms of the scratch deck at x4h). The offset it leaves is 42 ps at code 0 and 54 ps at code 15, and the model bench locks there in 8.98 us. Not fixed.
 
 ## Logic
 
@@ -133,6 +154,8 @@ Figures in bold miss. Every other figure meets its row. The lock and retune miss
 | pump, preset, pfd | | | | | | | | 2.1 |
 
 The table gives CPU minutes. The vco and model columns are the benches' own cpu_min, and the last column is the CPU time of each `signoff sim` command, 66.0 minutes in all. The loop bench was not run at any crossing, and no crossing was run with mismatch.
+
+After the pump's switch drivers were changed (Pump, above), the model bench was run again at four crossings on the schematic. lock_time and retune were 9.20 and 8.91 us at x1, 9.85 and 9.10 us at x4c, 8.98 and 8.38 us at x4h and 8.73 and 9.04 us at x2h, with bandwidth, peaking and spur inside their rows (1.25 to 1.79 MHz, at most 0.59 dB, -54.3 dBc at worst). x4c still has its one calibration failure at N = 16. The model bench was not run again at x1l, x2 and x3h, and the other benches at no crossing.
 
 Crossings x1 and x2 can be held as rows of the slow and fast corners with `at` on temperature and supply, as vco_high_cold already does. The res and cap crossings (x1l, x2h, x3h, x4c and x4h) can't, because res and cap belong to a corner and `at` sets only supply, temperature and parameters, so their misses stand as open items.
 
