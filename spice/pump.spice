@@ -74,34 +74,12 @@ Xgbit1 pg1 ng1 pnode nnode pbias_cp nbias_cp vdd vss pump_group k=6
 Xgbit2 pg2 ng2 pnode nnode pbias_cp nbias_cp vdd vss pump_group k=12
 Xgbit3 pg3 ng3 pnode nnode pbias_cp nbias_cp vdd vss pump_group k=24
 
-* switch drivers
-* Every switch gate is driven from up or dn through local inverters of one size, and on both sides the
-* dump switch turns off one stage before its steering switch turns on. Each window then starts and ends
-* on edges of the same direction, so the net charge of a reset event does not depend on the skew between
-* up and upb or between dn and dnb. upb and dnb are left as loads only.
-XMu1p u1 up vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMu1n u1 up vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu2p u2 u1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMu2n u2 u1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu3p u3 u2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMu3n u3 u2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMd1p d1 dn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd1n d1 dn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMd2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* load upb and dnb like up and dn, to keep the pfd outputs balanced
-XMxup vdd upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMxun vss upb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMxdp vdd dnb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMxdn vss dnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * steering switches
 * sized for 86 uA in gear. Near the far rail a switch runs as a common-gate stage, which keeps the source saturated.
-XMsu vctrl u3 pnode vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdu dump u2 pnode vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMsd vctrl d2 nnode vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdd dump d1 nnode vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsu vctrl upb pnode vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdu dump up pnode vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsd vctrl dn nnode vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdd dump dnb nnode vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * dump follower
 * an NMOS-input and a PMOS-input OTA share the output, so that one of them follows vctrl over 0.22 to 0.73 vdd
@@ -135,11 +113,6 @@ XCnb nbias_cp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 Cwp pnode vss 3f
 Cwn nnode vss 3f
 Cwd dump vss 3f
-Cwu1 u1 vss 2f
-Cwu2 u2 vss 2f
-Cwu3 u3 vss 2f
-Cwd1 d1 vss 2f
-Cwd2 d2 vss 2f
 Cwv vctrl vss 5f
 Cwna na vss 1f
 Cwpa pa vss 1f

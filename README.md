@@ -133,7 +133,7 @@ A single bench at one corner runs with `signoff sim signoff/leyphase.toml BENCH 
 | preset | always-on vir string, and a 32-tap string powered only while hold is high, selected in two levels onto vint and vctrl |
 | iref | OTA forcing vir = 0.2 vdd across 71.5 kOhm of res_high_po, 0.50 uA unit at tt |
 | pfd | two dynamic reset flops with a NAND reset of 194 to 320 ps, and rstb (pfd_rstb of the logic) that holds both flops cleared |
-| pump | current-steering pump of (12 + icp) unit sources, 4 x in gear, dump node held at vctrl by two unity-gain OTAs, switch gates driven from up and dn by local inverters so that the reset charge does not follow the skew of upb and dnb |
+| pump | current-steering pump of (12 + icp) unit sources, 4 x in gear, dump node held at vctrl by two unity-gain OTAs |
 | loopfilter | R = 33 kOhm in two halves with a gear switch across one, C1 = 50 pF, C2 = 1 pF |
 | v2i | complementary-input OTA forcing vctrl across 5 kOhm with an 80 um lvt device whose gate line drives the ring PMOS, a W = 96, L = 12 NMOS diode at 1:1 into the ring, a square-law device that straightens the top of the window, and an 80 uA floor from a tenth of vdd across res_high_po, filtered near 50 kHz |
 | ring | three current-starved stages, lvt NMOS at twice the minimum length, lvt switching PMOS in stage 1, the banked stage at three times the current |

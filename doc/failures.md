@@ -80,11 +80,11 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
   - Attempt 1, NMOS steering switches at W = 6 um. Code 15 came to -0.45 to +0.01 fC at tt, slow and fast, but code 0 went to +0.54 to +0.74 fC, and the model bench at fast then did not lock at N = 16 (cold start and the step from 31). Not kept.
   - Attempt 2, switch sizes alone (scratch deck, tt): PMOS switches at W = 8 um, NMOS at W = 1 um, lvt PMOS at W = 4 to 12 um and L = 0.35 um, NMOS at L = 0.3 um, half-size dummy switches on vctrl, and 20 fF on nnode. The lvt PMOS cut the drop across the up switch from 158 to 13 mV, but with the bench's drive every variant left -0.16 to -0.46 fC at code 0 and -0.53 to -0.86 fC at code 15, because the skew of the drive was untouched. Not kept.
   - Attempt 3, each dump switch driven by a local inverter from its steering input (upb and dn), with lvt PMOS switches (W = 8 um, L = 0.35 um) and NMOS at W = 1 um. tt gave -0.14 and -0.21 fC from the bench's drive and -0.05 and -0.17 fC from the pfd. With the NMOS switches at L = 0.3 um tt came within 0.1 fC, but ss, 1.71 V, -40 C, high gave -0.40 and -0.60 fC, and -0.56 and -1.02 fC from the pfd. The steering gates still took the edges of the driver, and their loads differed by an order of magnitude (about 25 fF of lvt PMOS gate on upb against 2 fF of NMOS gate on dn). Not kept.
-  - Attempt 4, kept. Every switch gate is now driven by local inverters of one size (W = 2 / 1 um), up through three and dn through two, so that on both sides the dump switch turns off one stage before its steering switch turns on, and upb and dnb carry only a matching load. Each window then starts and ends on edges of the same direction. Driving the up side from upb through two inverters instead gave the same figures at tt, but the two drives differed by 0.23 fC at x1, because each window then mixed a rising and a falling edge. The net charge from the bench's drive and from the pfd now agree within 0.16 fC at every corner in the normal gear (table below), and pump_match is unchanged (1.07 to 2.01 %). The model bench meets lock_time and retune at tt, slow, fast, x1, x4c, x4h and x2h (Corner crossings, below).
+  - Attempt 4, every switch gate driven by local inverters of one size (W = 2 / 1 um), up through three and dn through two, so that on both sides the dump switch turns off one stage before its steering switch turns on, with upb and dnb carrying only a matching load. Each window then starts and ends on edges of the same direction. Driving the up side from upb through two inverters instead gave the same figures at tt, but the two drives differed by 0.23 fC at x1, because each window then mixed a rising and a falling edge. At mid-window the net charge from the bench's drive and from the pfd agreed within 0.16 fC at every corner in the normal gear (table below), and pump_match was unchanged (1.07 to 2.01 %). The model bench met every row at tt, slow, fast, x1, x4c, x4h and x2h (lock_time 7.76, 8.32, 7.73, 9.20, 9.85, 8.98 and 8.73 us, retune 7.13, 7.66, 7.32, 8.91, 9.10, 8.38 and 9.04 us, spur -54.3 dBc at worst). The loop bench at fast then failed at N = 16 (band 0, code 0): the settling run stayed between -128 and -166 ps from 0.44 us after the first reference edge to the end of the run 2.22 us after it, so locked = 0, while N = 31 locked (model_error_pct 5.10 and 1.40 %, 11.0 and 13.5 CPU minutes). Not kept, and the pump is as it was before the four attempts.
 
-The table gives the net charge of one 250 ps reset event at mid-window, in fC, from the schematic. The pump bench column is charge_per_cycle_fc (code 15, normal gear) before and after the change. The other columns come from the scratch deck with the bench's inverter chain and 3 fF on each input, as in the model bench's pump deck, for codes 0 and 15 in the normal gear and in gear. The scratch deck was not run for the pump before the change at x1l, x2 and x3h.
+The table gives the net charge of one 250 ps reset event at vctrl = 0.475 vdd, in fC, from the schematic. The pump bench columns are charge_per_cycle_fc (code 15, normal gear) of the pump as it is and of attempt 4. The other columns come from the scratch deck with the bench's inverter chain and 3 fF on each input, as in the model bench's pump deck, for attempt 4 at codes 0 and 15 in the normal gear and in gear, and for the pump as it is at codes 0 and 15 in the normal gear. The scratch deck was not run for the pump as it is at x1l, x2 and x3h.
 
-| corner | pump bench, before | pump bench, after | code 0 | code 15 | code 0, gear | code 15, gear | before, code 0 / 15 |
+| corner | pump bench | pump bench, attempt 4 | code 0, attempt 4 | code 15, attempt 4 | code 0 in gear, attempt 4 | code 15 in gear, attempt 4 | codes 0 / 15, pump as it is |
 |---|---|---|---|---|---|---|---|
 | tt | -0.72 | -0.03 | -0.05 | -0.03 | +0.29 | -0.27 | -0.34 / -0.73 |
 | slow | -0.60 | -0.09 | -0.05 | -0.09 | +0.22 | -0.32 | -0.29 / -0.59 |
@@ -97,7 +97,7 @@ The table gives the net charge of one 250 ps reset event at mid-window, in fC, f
 | x4c | -0.82 | -0.26 | -0.10 | -0.33 | +0.01 | -0.30 | -0.32 / -0.88 |
 | x4h | -0.92 | -0.62 | -0.22 | -0.64 | -0.12 | -0.97 | -0.33 / -0.96 |
 
-The charge at x4h (ff, 1.89 V, 125 C, high) still misses the aim of 0.3 fC at code 15. There the up side's gap between dump-off and steering-on is 54 ps against about 30 ps on the down side, because the PMOS switch turns on nearer its rail, and pnode is still 13 mV above its rest voltage when the window ends, so part of the charge that the gap stored goes to the dump node (waveforms of the scratch deck at x4h). The offset it leaves is 42 ps at code 0 and 54 ps at code 15, and the model bench locks there in 8.98 us. Not fixed.
+The charge at mid-window is not the charge in lock. At fast, code 0, the same scratch deck with vctrl moved over the window gave, for the pump as it is, +0.47, +0.04, -0.36, -0.64 and -1.13 fC from the pfd at 0.25, 0.31, 0.40, 0.60 and 0.70 vdd, and +1.13, +0.63, +0.17, -0.33 and -1.09 fC for attempt 4. The loop at fast, N = 16 settles near 0.31 vdd (vctrl = 0.583 V), where attempt 4 leaves +0.63 fC against +0.04 fC. The slope follows the dump follower: dump sits +11, +4, -2, -15 and -22 mV from vctrl at those five points (operating point of the same deck), and every switching event moves pnode and nnode by that offset, so their capacitance carries a charge of about 50 fF times the offset into or out of vctrl. At x4h attempt 4 also left -0.64 fC at mid-window, because the up side's gap between dump-off and steering-on is 54 ps against about 30 ps on the down side. Not fixed. The next step is a dump follower that holds dump within about 2 mV of vctrl over 0.22 to 0.73 vdd, and the pump deck of the model bench must then measure the charge at the lock point, or over the window, rather than at 0.475 vdd alone.
 
 ## Logic
 
@@ -154,8 +154,6 @@ Figures in bold miss. Every other figure meets its row. The lock and retune miss
 | pump, preset, pfd | | | | | | | | 2.1 |
 
 The table gives CPU minutes. The vco and model columns are the benches' own cpu_min, and the last column is the CPU time of each `signoff sim` command, 66.0 minutes in all. The loop bench was not run at any crossing, and no crossing was run with mismatch.
-
-After the pump's switch drivers were changed (Pump, above), the model bench was run again at four crossings on the schematic. lock_time and retune were 9.20 and 8.91 us at x1, 9.85 and 9.10 us at x4c, 8.98 and 8.38 us at x4h and 8.73 and 9.04 us at x2h, with bandwidth, peaking and spur inside their rows (1.25 to 1.79 MHz, at most 0.59 dB, -54.3 dBc at worst). x4c still has its one calibration failure at N = 16. The model bench was not run again at x1l, x2 and x3h, and the other benches at no crossing.
 
 Crossings x1 and x2 can be held as rows of the slow and fast corners with `at` on temperature and supply, as vco_high_cold already does. The res and cap crossings (x1l, x2h, x3h, x4c and x4h) can't, because res and cap belong to a corner and `at` sets only supply, temperature and parameters, so their misses stand as open items.
 
