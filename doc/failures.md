@@ -76,13 +76,13 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **vint jumped when hold fell.** The string switch opened before the slower bus switch, so the string pulled vint by up to 19 mV. The string switches now run from a delayed copy of hold, which leaves at most 3.9 mV.
 - **Pump bench CPU.** The preset decoder tripled the run time, so the pump bench takes vir from a divider built like the vir string.
 - **Pump charge followed the time step.** Without a ceiling of its own the pump transient was bounded only by its 20 ps print step. The net charge of a reset event is the difference of two packets of about 5 fC, and it moved by up to 0.28 fC between ceilings of 20 and 10 ps (tt gave -0.86 fC at 20 ps and -1.05 fC at 2 ps). The bench now bounds the step at 5 ps, which is within 0.03 fC of a 2 ps ceiling at tt, slow and fast (schematic, pump bench). The event was moved from 20 to 5 ns and the run ends 15 ns after it, which changed the charge by less than 0.001 fC and halves the time points at 5 ps.
-- **Static phase offset from the pump's reset event.** The model bench missed lock_time and retune at three corner crossings (ss, 1.71 V, -40 C with res and cap high, 11.91 and 11.66 us; ff, 1.89 V, -40 C, high, 13.41 and 12.51 us; ff, 1.89 V, 125 C, high, no lock within 16 us at N = 26, 27 and 31) and retune at ff, 1.71 V, 125 C, high (11.88 us). In each of them the phase error settles at 63 to 83 ps in the normal gear, against the lock window of 87 ps, and at the first three the gear drop lifts it to 97 to 121 ps (model traces of N = 19, 16, 26 and 23). The pump deck of the model bench gives a net charge of -0.29 to -0.48 fC at code 0 and -0.70 to -1.01 fC at code 15 for one 250 ps reset event at the seven crossings, and that charge over a pump current of 5 to 12 uA is the offset. It is largest where the passives are high (unit current 0.39 to 0.47 uA) and the pump code is low. A copy of the pump deck with the steering currents split (ss, 1.71 V, -40 C, high, code 15) gave 2.48 fC from the up branch and 3.31 fC from the down branch, with peaks of 20.6 and 28.8 uA against 11.6 uA settled. With the event charge set to zero in the parameter files, the same model gives 9.23, 9.85 and 8.82 us for those three crossings. A scratch deck that drives the pump both from the bench's inverter chain and from the pfd itself, with the up and down steering currents split, found the cause at tt. The chain gives upb 38 ps ahead of up and dnb 34 ps ahead of dn. The up side steered on its earlier input and the down side on its later one, so the up window closed a stage early and the down window opened a stage early. The up branch delivered 1.21 and 2.80 fC at codes 0 and 15 against 1.50 and 3.37 fC of current times width (40 to 48 ps short), while the down branch was within 8 to 12 ps. Driven by the pfd's aligned outputs the same pump gave -0.50 and -0.66 fC, so the charge also depended on the drive. Four attempts were made.
+- **Static phase offset from the pump's reset event.** The model bench missed lock_time and retune at three corner crossings (ss, 1.71 V, -40 C with res and cap high, 11.91 and 11.66 us; ff, 1.89 V, -40 C, high, 13.41 and 12.51 us; ff, 1.89 V, 125 C, high, no lock within 16 us at N = 26, 27 and 31) and retune at ff, 1.71 V, 125 C, high (11.88 us). In each of them the phase error settles at 63 to 83 ps in the normal gear, against the lock window of 87 ps, and at the first three the gear drop lifts it to 97 to 121 ps (model traces of N = 19, 16, 26 and 23). The pump deck of the model bench gives a net charge of -0.29 to -0.48 fC at code 0 and -0.70 to -1.01 fC at code 15 for one 250 ps reset event at the seven crossings, and that charge over a pump current of 5 to 12 uA is the offset. It is largest where the passives are high (unit current 0.39 to 0.47 uA) and the pump code is low. A copy of the pump deck with the steering currents split (ss, 1.71 V, -40 C, high, code 15) gave 2.48 fC from the up branch and 3.31 fC from the down branch, with peaks of 20.6 and 28.8 uA against 11.6 uA settled. With the event charge set to zero in the parameter files, the same model gives 9.23, 9.85 and 8.82 us for those three crossings. A scratch deck that drives the pump both from the bench's inverter chain and from the pfd itself, with the up and down steering currents split, found the cause at tt. The chain gives upb 38 ps ahead of up and dnb 34 ps ahead of dn. The up side steered on its earlier input and the down side on its later one, so the up window closed a stage early and the down window opened a stage early. The up branch delivered 1.21 and 2.80 fC at codes 0 and 15 against 1.50 and 3.37 fC of current times width (42 and 48 ps short), while the down branch was within 8 to 12 ps. Driven by the pfd's aligned outputs the same pump gave -0.50 and -0.66 fC, so the charge also depended on the drive. Four attempts were made.
   - Attempt 1, NMOS steering switches at W = 6 um. Code 15 came to -0.45 to +0.01 fC at tt, slow and fast, but code 0 went to +0.54 to +0.74 fC, and the model bench at fast then did not lock at N = 16 (cold start and the step from 31). Not kept.
   - Attempt 2, switch sizes alone (scratch deck, tt): PMOS switches at W = 8 um, NMOS at W = 1 um, lvt PMOS at W = 4 to 12 um and L = 0.35 um, NMOS at L = 0.3 um, half-size dummy switches on vctrl, and 20 fF on nnode. The lvt PMOS cut the drop across the up switch from 158 to 13 mV, but with the bench's drive every variant left -0.16 to -0.46 fC at code 0 and -0.53 to -0.86 fC at code 15, because the skew of the drive was untouched. Not kept.
   - Attempt 3, each dump switch driven by a local inverter from its steering input (upb and dn), with lvt PMOS switches (W = 8 um, L = 0.35 um) and NMOS at W = 1 um. tt gave -0.14 and -0.21 fC from the bench's drive and -0.05 and -0.17 fC from the pfd. With the NMOS switches at L = 0.3 um tt came within 0.1 fC, but ss, 1.71 V, -40 C, high gave -0.40 and -0.60 fC, and -0.56 and -1.02 fC from the pfd. The steering gates still took the edges of the driver, and their loads differed by an order of magnitude (about 25 fF of lvt PMOS gate on upb against 2 fF of NMOS gate on dn). Not kept.
   - Attempt 4, every switch gate driven by local inverters of one size (W = 2 / 1 um), up through three and dn through two, so that on both sides the dump switch turns off one stage before its steering switch turns on, with upb and dnb carrying only a matching load. Each window then starts and ends on edges of the same direction. Driving the up side from upb through two inverters instead gave the same figures at tt, but the two drives differed by 0.23 fC at x1, because each window then mixed a rising and a falling edge. At mid-window the net charge from the bench's drive and from the pfd agreed within 0.16 fC at every corner in the normal gear (table below), and pump_match was unchanged (1.07 to 2.01 %). The model bench met every row at tt, slow, fast, x1, x4c, x4h and x2h (lock_time 7.76, 8.32, 7.73, 9.20, 9.85, 8.98 and 8.73 us, retune 7.13, 7.66, 7.32, 8.91, 9.10, 8.38 and 9.04 us, spur -54.3 dBc at worst). The loop bench at fast then failed at N = 16 (band 0, code 0): the settling run stayed between -128 and -166 ps from 0.44 us after the first reference edge to the end of the run 2.22 us after it, so locked = 0, while N = 31 locked (model_error_pct 5.10 and 1.40 %, 11.0 and 13.5 CPU minutes). Not kept, and the pump is as it was before the four attempts.
 
-The table gives the net charge of one 250 ps reset event at vctrl = 0.475 vdd, in fC, from the schematic. The pump bench columns are charge_per_cycle_fc (code 15, normal gear) of the pump as it is and of attempt 4. The other columns come from the scratch deck with the bench's inverter chain and 3 fF on each input, as in the model bench's pump deck, for attempt 4 at codes 0 and 15 in the normal gear and in gear, and for the pump as it is at codes 0 and 15 in the normal gear. The scratch deck was not run for the pump as it is at x1l, x2 and x3h.
+The table gives the net charge of one 250 ps reset event at vctrl = 0.475 vdd, in fC, from the schematic. The pump bench columns are charge_per_cycle_fc (code 15, normal gear) of the pump as it is and of attempt 4. The other columns come from the scratch deck with the bench's inverter chain and 3 fF on each input, as in the model bench's pump deck, and the step bounded at 5 ps, for attempt 4 at codes 0 and 15 in the normal gear and in gear, and for the pump as it is at codes 0 and 15 in the normal gear. The scratch deck was not run for the pump as it is at x1l, x2 and x3h.
 
 | corner | pump bench | pump bench, attempt 4 | code 0, attempt 4 | code 15, attempt 4 | code 0 in gear, attempt 4 | code 15 in gear, attempt 4 | codes 0 / 15, pump as it is |
 |---|---|---|---|---|---|---|---|
@@ -97,7 +97,7 @@ The table gives the net charge of one 250 ps reset event at vctrl = 0.475 vdd, i
 | x4c | -0.82 | -0.26 | -0.10 | -0.33 | +0.01 | -0.30 | -0.32 / -0.88 |
 | x4h | -0.92 | -0.62 | -0.22 | -0.64 | -0.12 | -0.97 | -0.33 / -0.96 |
 
-The charge at mid-window is not the charge in lock. At fast, code 0, the same scratch deck with vctrl moved over the window gave, for the pump as it is, +0.47, +0.04, -0.36, -0.64 and -1.13 fC from the pfd at 0.25, 0.31, 0.40, 0.60 and 0.70 vdd, and +1.13, +0.63, +0.17, -0.33 and -1.09 fC for attempt 4. The loop at fast, N = 16 settles near 0.31 vdd (vctrl = 0.583 V), where attempt 4 leaves +0.63 fC against +0.04 fC. The slope follows the dump follower: dump sits +11, +4, -2, -15 and -22 mV from vctrl at those five points (operating point of the same deck), and every switching event moves pnode and nnode by that offset, so their capacitance carries a charge of about 50 fF times the offset into or out of vctrl. At x4h attempt 4 also left -0.64 fC at mid-window, because the up side's gap between dump-off and steering-on is 54 ps against about 30 ps on the down side. Not fixed. The next step is a dump follower that holds dump within about 2 mV of vctrl over 0.22 to 0.73 vdd, and the pump deck of the model bench must then measure the charge at the lock point, or over the window, rather than at 0.475 vdd alone.
+The charge at mid-window is not the charge in lock. At fast, code 0, the same scratch deck with vctrl moved over the window gave, for the pump as it is, +0.47, +0.04, -0.36, -0.64 and -1.13 fC from the pfd at 0.25, 0.31, 0.40, 0.60 and 0.70 vdd, and +1.13, +0.63, +0.17, -0.33 and -1.09 fC for attempt 4. The loop at fast, N = 16 settles near 0.31 vdd (vctrl = 0.583 V), where attempt 4 leaves +0.63 fC against +0.04 fC. The slope matches the offset of the dump follower, which holds dump +11, +4, -2, -15 and -22 mV from vctrl at those five points (operating point of the same deck). Every switching event moves pnode and nnode by that offset, and about 50 fF on those nodes accounts for the slope. No change of the follower was tried. At x4h attempt 4 also left -0.64 fC at mid-window, because the up side's gap between dump-off and steering-on is 54 ps against about 30 ps on the down side. Not fixed. The next step is a dump follower that holds dump within about 2 mV of vctrl over 0.22 to 0.73 vdd, and the pump deck of the model bench must then measure the charge at the lock point, or over the window, rather than at 0.475 vdd alone.
 
 ## Logic
 
