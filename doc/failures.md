@@ -80,7 +80,7 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
   - Attempt 1, NMOS steering switches at W = 6 um. Code 15 came to -0.45 to +0.01 fC at tt, slow and fast, but code 0 went to +0.54 to +0.74 fC, and the model bench at fast then did not lock at N = 16 (cold start and the step from 31). Not kept.
   - Attempt 2, switch sizes alone (scratch deck, tt): PMOS switches at W = 8 um, NMOS at W = 1 um, lvt PMOS at W = 4 to 12 um and L = 0.35 um, NMOS at L = 0.3 um, half-size dummy switches on vctrl, and 20 fF on nnode. The lvt PMOS cut the drop across the up switch from 158 to 13 mV, but with the bench's drive every variant left -0.16 to -0.46 fC at code 0 and -0.53 to -0.86 fC at code 15, because the skew of the drive was untouched. Not kept.
   - Attempt 3, each dump switch driven by a local inverter from its steering input (upb and dn), with lvt PMOS switches (W = 8 um, L = 0.35 um) and NMOS at W = 1 um. tt gave -0.14 and -0.21 fC from the bench's drive and -0.05 and -0.17 fC from the pfd. With the NMOS switches at L = 0.3 um tt came within 0.1 fC, but ss, 1.71 V, -40 C, high gave -0.40 and -0.60 fC, and -0.56 and -1.02 fC from the pfd. The steering gates still took the edges of the driver, and their loads differed by an order of magnitude (about 25 fF of lvt PMOS gate on upb against 2 fF of NMOS gate on dn). Not kept.
-  - Attempt 4, every switch gate driven by local inverters of one size (W = 2 / 1 um), up through three and dn through two, so that on both sides the dump switch turns off one stage before its steering switch turns on, with upb and dnb carrying only a matching load. Each window then starts and ends on edges of the same direction. Driving the up side from upb through two inverters instead gave the same figures at tt, but the two drives differed by 0.23 fC at x1, because each window then mixed a rising and a falling edge. At mid-window the net charge from the bench's drive and from the pfd agreed within 0.16 fC at every corner in the normal gear (table below), and pump_match was unchanged (1.07 to 2.01 %). The model bench met every row at tt, slow, fast, x1, x4c, x4h and x2h (lock_time 7.76, 8.32, 7.73, 9.20, 9.85, 8.98 and 8.73 us, retune 7.13, 7.66, 7.32, 8.91, 9.10, 8.38 and 9.04 us, spur -54.3 dBc at worst). The loop bench at fast then failed at N = 16 (band 0, code 0): the settling run stayed between -128 and -166 ps from 0.44 us after the first reference edge to the end of the run 2.22 us after it, so locked = 0, while N = 31 locked (model_error_pct 5.10 and 1.40 %, 11.0 and 13.5 CPU minutes). Not kept, and the pump is as it was before the four attempts.
+  - Attempt 4, every switch gate driven by local inverters of one size (W = 2 / 1 um), up through three and dn through two, so that on both sides the dump switch turns off one stage before its steering switch turns on, with upb and dnb carrying only a matching load. Each window then starts and ends on edges of the same direction. Driving the up side from upb through two inverters instead gave the same figures at tt, but the two drives differed by 0.23 fC at x1, because each window then mixed a rising and a falling edge. At mid-window the net charge from the bench's drive and from the pfd agreed within 0.16 fC at every corner in the normal gear (table below), and pump_match was unchanged (1.07 to 2.01 %). The model bench met every row at tt, slow, fast, x1, x4c, x4h and x2h (lock_time 7.76, 8.32, 7.73, 9.20, 9.85, 8.98 and 8.73 us, retune 7.13, 7.66, 7.32, 8.91, 9.10, 8.38 and 9.04 us, spur -54.3 dBc at worst). The loop bench at fast then failed at N = 16 (band 0, code 0): the settling run stayed between -128 and -166 ps from 0.44 us after the first reference edge to the end of the run 2.22 us after it, so locked = 0, while N = 31 locked (model_error_pct 5.10 and 1.40 %, 11.0 and 13.5 CPU minutes). Not kept, and the pump is as it was before the four attempts. The loop bench at fast on that pump locked at N = 16 and 31 in the same session (agreement 4.13 and 2.73 %, follow 2.44 and 7.05 %, 12.2 and 14.4 CPU minutes), as in the clean-clone run.
 
 The table gives the net charge of one 250 ps reset event at vctrl = 0.475 vdd, in fC, from the schematic. The pump bench columns are charge_per_cycle_fc (code 15, normal gear) of the pump as it is and of attempt 4. The other columns come from the scratch deck with the bench's inverter chain and 3 fF on each input, as in the model bench's pump deck, and the step bounded at 5 ps, for attempt 4 at codes 0 and 15 in the normal gear and in gear, and for the pump as it is at codes 0 and 15 in the normal gear. The scratch deck was not run for the pump as it is at x1l, x2 and x3h.
 
