@@ -117,6 +117,7 @@ circuit() {
 .include $SIGNOFF_NETLIST
 .include $PWD/spice/vco.spice
 .include $PWD/spice/divider.spice
+.include $PWD/spice/phasegen.spice
 .options method=trap klu
 
 * supply, enable and control
@@ -139,8 +140,11 @@ Xvco vctrl band2 band1 band0 ib_v2i ib_amp ib_ring clk vdd 0 vco
 Vrel release_source 0 $SIGNOFF_VDD
 Rrel release_source release 1k
 Xdiv clk vdd vdd vdd vdd release fb vdd 0 divider
+* The phase generator is the schematic here, with the 3 fF that its extraction puts on clk added to the
+* clock wire. With the extracted netlist the sweep decks at fast found no operating point and fell back
+* to a transient operating point that had not finished after 30 minutes.
 Xphase clk release ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 pcnt vdd 0 phasegen
-Cwclk clk 0 8f
+Cwclk clk 0 11f
 Cwfb fb 0 4f
 Cpfd fb 0 10f
 Cph0 ph0 0 100f
