@@ -97,7 +97,7 @@ Second review of the plan
      - Spacing and duty bind on the extracted layout, but the phases deck only reads the schematic.
      - serious
      - A configuration of kind analog runs the phases deck on the extracted phasegen. Spacing and duty stay pending until it passes.
-     - *not built* (no layout yet).
+     - signoff/phasegen.toml (DRC, LVS, extraction and row drawn_spacing at every corner), and the spacing and duty rows of signoff/leyphase.toml, which simulate the extracted phasegen with 20 mismatch samples since phasegen has its layout key there. Closed by the clean-clone sign-off run named in the README.
 
 Review of the changes
 ---------------------
@@ -140,7 +140,7 @@ Review of the changes
      - The drawn phasegen is re-read only by the phases deck, not in the loop or in the top-speed count test.
      - minor
      - Use the extracted phasegen in the loop deck and in the count test.
-     - *not built* (no layout yet).
+     - The loop bench (whole transistor route at tt and slow, ten transistor cycles at fast) and row phases_top take the extracted phasegen from the layout key. The vco bench keeps the schematic phasegen as its clock load (D3 below). Closed by the clean-clone sign-off run named in the README.
    * - B7
      - A full search on every write of N runs the phases up to 167 MHz at tt for about 8 us.
      - minor
@@ -201,3 +201,53 @@ The landed design was reviewed once the loop locked at every corner, with a clea
      - minor
      - The loop table gives settle time from the pump enable. The behavioural divider is held by rstb and takes its delay from a transistor divider deck at the corner. The vco bench loads clk with the transistor divider and phasegen. The log is removed.
      - Loop bench (divider_delay_ps, settle_time_us) and vco bench.
+
+Findings of the drawn phase generator and the corner crossings
+--------------------------------------------------------------
+
+These came from runs, not from a review: the extracted phasegen in the benches, and each block's shortest bench at the corner crossings of doc/failures.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The drawn next-state nets carry 10 to 20 fF against the 1 to 2 fF that the schematic estimated, so the extracted counter divided by 9, 10 or 14 at slow, 992 MHz and miscounted at fast, 1.8 GHz.
+     - blocking
+     - Three cell rows with the next-state gates between the stages they join, and the tap inverters, nextb inverters and nor and aoi gates at four times their first width.
+     - Rows spacing, duty_low, duty_high and phases_top on the extracted phasegen, and drawn_spacing in signoff/phasegen.toml.
+   * - D2
+     - With the drawn wire on the flop outputs the phases stayed high longer, 50.94 % at slow and 51.45 % with the wiring doubled, because z fell through a 2 um stack.
+     - serious
+     - XM8 and XM9 of the flop are 4 um wide.
+     - Rows duty_low and duty_high, and the project's stretch rows wireload_duty_low and wireload_duty_high.
+   * - D3
+     - With the extracted phasegen as the clock load, the vco bench's sweep at fast found no operating point and its transient operating point had not finished after 30 minutes.
+     - serious
+     - The vco bench loads clk with the schematic phasegen and the 3 fF that the extraction puts on clk. The loop bench and the phases rows keep the extracted phasegen.
+     - vco rows at every corner.
+   * - D4
+     - At ss, 1.71 V, -40 C and at ff with res and cap high, the model's cold start and retune take 11.7 to 13.4 us or do not lock, because the pump leaves about -0.8 fC a reset event, a static offset of 63 to 83 ps against the 87 ps window.
+     - serious
+     - Four attempts on the pump's switches and their drive are recorded in doc/failures.md. The charge follows the dump follower's offset from vctrl across the window, and the best attempt lost lock at fast, N = 16. *Not fixed*.
+     - The project's rows lock_time_cold and retune_cold (pending), and the pending item crossing-lock.
+   * - D5
+     - At ss, 1.71 V with res and cap low the counted gain asks for pump codes above 15, and at ff, 1.89 V, -40 C with res and cap high N = 16 asks for one below 0, so cal_fail is raised although the clamped code locks.
+     - minor
+     - A wider pump code range or a constant that follows the band. *Not built*.
+     - The pending item crossing-calibration.
+   * - D6
+     - With every wiring capacitor of the drawn phasegen doubled, the spacing at slow, 992 MHz reaches 6.4 to 23.5 ps over 20 mismatch samples, against 0.8 to 4.8 ps as drawn. Without mismatch the error sits at ph0, which comes from the complement flop of stage 1, whose data passes through q4, the nor gate and the nextb inverter, and keeping those nets at their drawn wire while the rest doubles gives 2.0 ps.
+     - minor
+     - A shorter next-state path for the complement flops (a gate of their own in place of the nextb inverter) is not built.
+     - The project's stretch row wireload_spacing and the pending item phasegen-wire-margin.
+   * - D7
+     - The drawn bench of phasegen drove it through a clkbuf with no layout, so drawn_spacing was never measured.
+     - minor
+     - The phasegen configuration lists phasegen alone, and the phases deck includes clkbuf's schematic where the configuration does not list it.
+     - Row drawn_spacing in signoff/phasegen.toml.
