@@ -242,7 +242,7 @@ These came from runs, not from a review: the extracted phasegen in the benches, 
      - A wider pump code range or a constant that follows the band. *Not built*.
      - The pending item crossing-calibration.
    * - D6
-     - With every wiring capacitor of the drawn phasegen doubled, the spacing at slow, 992 MHz reaches 6.4 to 23.5 ps over 20 mismatch samples, against 0.8 to 4.8 ps as drawn. Without mismatch the error sits at ph0, which comes from the complement flop of stage 1, whose data passes through q4, the nor gate and the nextb inverter, and keeping those nets at their drawn wire while the rest doubles gives 2.0 ps.
+     - With every wiring capacitor of the drawn phasegen doubled, the spacing at slow, 992 MHz reaches 6.4 to 23.5 ps over 20 mismatch samples, against 0.8 to 4.8 ps as drawn. Without mismatch the error sits at ph0, which comes from the complement flop of stage 1, whose data passes through q4, the nor gate and the nextb inverter, and keeping those nets at their drawn wire while the rest doubles gave 2.0 ps (scratch run on the extraction with those gates at twice their first width).
      - minor
      - A shorter next-state path for the complement flops (a gate of their own in place of the nextb inverter) is not built.
      - The project's stretch row wireload_spacing and the pending item phasegen-wire-margin.
