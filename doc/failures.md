@@ -171,3 +171,11 @@ The table gives CPU minutes. The vco and model columns are the benches' own cpu_
 Crossings x1 and x2 can be held as rows of the slow and fast corners with `at` on temperature and supply, as vco_high_cold already does. The res and cap crossings (x1l, x2h, x3h, x4c and x4h) can't, because res and cap belong to a corner and `at` sets only supply, temperature and parameters, so their misses stand as open items.
 
 A scratch copy of signoff/leyphase.toml with four such rows (lock time, retune and preset settling at slow with temp = -40, peaking at fast with vdd = 1.71 and temp = 125) gave 11.91 us, 11.66 us, 1.02 mV and 0.88 dB through `signoff sim ... model preset --corner slow,fast`, the same figures as x1 and x2 above, and the slow and fast figures of the clean-clone sign-off run.
+
+After phasegen was drawn and widened, the phases bench ran again at the crossings on its extracted netlist (commit a672844 and later, which change no circuit of phasegen), with `signoff sim signoff/leyphase.toml phases --corner slow --at temp=-40` and `--corner fast --at temp=125 --at vdd=1.71,1.89`, at 512 and 992 MHz without mismatch. The phasegen contains no resistor or capacitor of the kit, so these cover x1, x1l, x2, x2h and x4h, and slow and fast cover x3h and x4c.
+
+| crossing | spacing, 512 / 992 MHz (at most 15 ps) | duty (48.5 to 51.5 %) |
+|---|---|---|
+| x1 and x1l (ss, 1.71 V, -40 C) | 0.76 / 0.75 ps | 49.74 to 49.85 % |
+| x2 and x2h (ff, 1.71 V, 125 C) | 0.51 / 0.50 ps | 49.98 to 49.99 % |
+| x4h (ff, 1.89 V, 125 C) | 0.42 / 0.42 ps | 49.99 to 50.00 % |
