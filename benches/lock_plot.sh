@@ -24,7 +24,7 @@ echo "lock_plot: writing $out" >&2
 gnuplot <<GNUPLOT
 set terminal pngcairo size 900,450 font ",10"
 set output "$out"
-set title "Phase error at the pfd, whole loop on transistors, tt, schematic (make loop-transistor)"
+set title "Phase error at the pfd, whole loop on transistors with the extracted phasegen, tt"
 set xlabel "time after the pump is enabled (us)"
 set ylabel "fb - ref (ps)"
 set grid
