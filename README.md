@@ -88,7 +88,7 @@ The plot is drawn from the GDS of this version by `make layout-plot` (layout/plo
 
 The schematic figures come from the clean-clone run on commit 9d75814, before the layout, with estimated wire loads.
 
-The wireload bench (benches/wireload.sh) doubles every wiring capacitor of the extracted phasegen and runs the phases deck at slow, 992 MHz, with the same 20 mismatch samples as the spacing row. Its stretch rows print the figures and gate nothing. With the wiring doubled, the spacing rises from 0.80 to 4.84 ps to 6.4 to 23.5 ps (8 of the 20 samples above 15 ps), while the duty stays at 49.93 to 50.17 %. Without mismatch the error sits at ph0, whose flop takes its data through q4, the nor gate and the nextb inverter, and a scratch run that left the next-state nets at their drawn wire gave 2.0 ps, so the count path, not the buffers, sets this margin (phasegen-wire-margin in signoff/pending).
+The wireload bench (benches/wireload.sh) doubles every wiring capacitor of the extracted phasegen and runs the phases deck at slow, 992 MHz, with the same 20 mismatch samples as the spacing row. Its stretch rows print the figures and gate nothing. With the wiring doubled, the spacing rises from 0.80 to 4.84 ps to 6.4 to 23.5 ps (8 of the 20 samples above 15 ps), while the duty stays at 49.93 to 50.17 %. Without mismatch the error sits at ph0, whose flop takes its data through q4, the nor gate and the nextb inverter, and a scratch run on the extraction before the last widening, with the next-state nets left at their drawn wire, gave 2.0 ps, so the count path, not the buffers, sets this margin (phasegen-wire-margin in signoff/pending).
 
 ### Model and jitter estimate
 

@@ -62,6 +62,8 @@ Figures in this section are from the extracted layout unless they say otherwise.
 - **Extracted netlist slow to simulate.** Magic extracts every finger as a device, so fingers of 2 um gave 446 transistors against 176 in the schematic, and the phases deck took about 32 s of analysis at tt, 992 MHz. Fingers of up to 4 um (NMOS) and 6 um (PMOS) in taller rows give 238 transistors and 15.7 s, with 1.76 ps at tt and 0.32 ps at fast (`signoff run signoff/phasegen.toml`).
 - **Counter still miscounts at slow.** At ss, 1.71 V, 125 C and 992 MHz the path from a flop output through the tap inverter and the next-state gate settles too late for the next clock edge. In the scratch run, q4 fell 224 ps after zt4 rose and next1 rose 328 ps after that, and the complement flop of stage 1, which sees next1 through the nextb inverter, took its input a cycle late. Each phase then repeated every 10 clocks, and the bench found 3 cycles in its record. Two scratch runs of the extracted netlist of commit 20e9b4a counted right at slow: one with the wire capacitance on the q, qb, next and nextb nets scaled to 0.7 (0.8 still failed), and one with the tap inverters and the nor and aoi gates at twice their width. The later 10 to 15 % cut of those nets still miscounts there, while the final extracted netlist counts right at slow with either the tap inverters alone or the nor and aoi gates alone at twice their width (scratch runs). The extracted counter also miscounts at fast, 1.8 GHz, where the phases_top row of the leyphase configuration runs (`signoff sim signoff/phasegen.toml phases --corner fast --at fvco=1.8e9`). Twice the width of the tap inverters, the nextb inverters and the nor and aoi gates made the extracted counter count at slow, 992 MHz (1.56 ps, no mismatch) and at fast, 1.8 GHz (0.53 ps), but with its wiring doubled (wireload bench) it still miscounted at slow. These gates are now four times their first width (taps 1.68 and 3.36 um, nextb 2.4 and 4.8 um), and the counter counts at slow with doubled wiring too (`signoff sim` of the phases and wireload benches on the extracted netlist).
 - **Duty rose with the drawn wire.** The flop output z falls through XM8 and XM9, which were 2 um wide because the falling edge sets only the duty. With the drawn wire on z (about 14 fF) and the wider taps, the phases stayed high longer: 50.89 to 50.94 % at slow, 992 MHz, and 51.31 to 51.45 % with the wiring doubled, against 51.5 %. XM8 and XM9 are now 4 um, which gives 49.94 to 49.96 % and 50.04 to 50.11 % (no mismatch, `signoff sim` of the phases and wireload benches).
+- **drawn_spacing not measured.** The phasegen configuration listed clkbuf as a cell without a layout, and signoff measures no row of a drawn block through a bench that holds an undrawn cell. The configuration now lists phasegen alone, and the phases deck includes clkbuf's schematic itself, which the leyphase configuration replaces with its own copy of the cell.
+- **vco bench hung at fast.** With the extracted phasegen as the clock load, the sweep deck at fast found no operating point by gmin or source stepping, and the transient operating point that followed had not finished after 30 minutes (clean-clone run on commit 4ea834d). The schematic phasegen had converged there by gmin stepping. The vco bench now loads clk with the schematic phasegen and the 3 fF that the extraction puts on clk, and gives the same band edges as before within 0.4 MHz (452.9 against 452.5 MHz at fast).
 - **Top cell placed 0.2 um off.** Magic's `getcell` places a cell by its bounding box, which starts at the well, 0.2 um left of the cell's origin. Every via2 of the top level then sat 0.2 um from its track end (via2.4a, 312 errors in Magic's full rules). Cells are now placed 0.2 um left of their origin.
 - **Tap and well ends.** The tap contacts ran to the cell edge (licon.7) and the n tap reached the row end with no well beyond it (diff/tap.10). The contacts now stop 0.15 um inside each cell and the well runs 0.2 um past both cell edges. The gate's mcon had 0.045 um of met1 on two sides (met1.5, 1003 errors), and the stubs now start 0.07 um beyond it.
 - **Old cells painted over.** A second `make layout` loaded the .mag files of the first from build/layout and drew over them, so the ports were labelled twice and LVS reported them open. The target now empties the folder first.
