@@ -47,6 +47,19 @@ proc pg::strip_x {nf k} {
     return [expr {-0.24 * $nf + 0.48 * $k}]
 }
 
+# Paint every other source/drain strip from k between y1 and y2, and return the outer strips' x
+proc pg::strips {cx nf k y1 y2} {
+    set first 1e9
+    set last -1e9
+    for {} {$k <= $nf} {incr k 2} {
+        set sx [expr {$cx + [strip_x $nf $k]}]
+        set first [expr {min($first, $sx)}]
+        set last [expr {max($last, $sx)}]
+        rect metal1 [expr {$sx - 0.115}] [expr {min($y1, $y2)}] [expr {$sx + 0.115}] [expr {max($y1, $y2)}]
+    }
+    return [list $first $last]
+}
+
 # Gate contact of finger j: x offset and side (+1 top, -1 bottom)
 proc pg::pad {nf j} {
     if {$nf == 1} {return {0 0}}
@@ -131,14 +144,7 @@ proc pg::device {cell kind w nf cx gate source drain} {
     rect viali [expr {$gx - 0.085}] [expr {$inner_contact - 0.085}] [expr {$gx + 0.085}] [expr {$inner_contact + 0.085}]
 
     # drain: odd strips joined by a bar on the channel side
-    set first 1e9
-    set last -1e9
-    for {set k 1} {$k <= $nf} {incr k 2} {
-        set sx [expr {$cx + [strip_x $nf $k]}]
-        set first [expr {min($first, $sx)}]
-        set last [expr {max($last, $sx)}]
-        rect metal1 [expr {$sx - 0.115}] [expr {min($edge, $edge - $side * 0.5)}] [expr {$sx + 0.115}] [expr {max($edge, $edge - $side * 0.5)}]
-    }
+    lassign [strips $cx $nf 1 $edge [expr {$edge - $side * 0.5}]] first last
     set dbar1 [expr {$edge - $side * 0.5}]
     set dbar2 [expr {$edge - $side * 0.76}]
     rect metal1 [expr {$first - 0.13}] [expr {min($dbar1, $dbar2)}] [expr {$last + 0.13}] [expr {max($dbar1, $dbar2)}]
@@ -147,14 +153,7 @@ proc pg::device {cell kind w nf cx gate source drain} {
     # source: even strips joined by a bar on the rail side
     set sbar1 [expr {$outer + $side * 0.5}]
     set sbar2 [expr {$outer + $side * 0.76}]
-    set first 1e9
-    set last -1e9
-    for {set k 0} {$k <= $nf} {incr k 2} {
-        set sx [expr {$cx + [strip_x $nf $k]}]
-        set first [expr {min($first, $sx)}]
-        set last [expr {max($last, $sx)}]
-        rect metal1 [expr {$sx - 0.115}] [expr {min($outer, $sbar1)}] [expr {$sx + 0.115}] [expr {max($outer, $sbar1)}]
-    }
+    lassign [strips $cx $nf 0 $outer $sbar1] first last
     set sx [expr {$cx + $span + 0.42}]
     if {$source eq [lindex $rail 0]} {
         set ry [lindex $rail 1]
