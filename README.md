@@ -15,7 +15,7 @@ The loop keeps its bandwidth over N, band and corner by one calibration. The pum
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit f188f03, whose circuits and benches are those of this version (`signoff run` on signoff/leyphase.toml and signoff/phasegen.toml), unless its row names another run. The phase generator is drawn, so the spacing and duty rows, phases_top and the loop runs simulate its extracted netlist (capacitance only). Every other circuit figure is from the schematic with estimated wire loads, and every loop-dynamics figure is from the C++ model with block parameters simulated at the same corner. The open items are listed in signoff/pending.
+Every figure below comes from the clean-clone run of `.ci/run` on commit d0861ed, whose circuits and benches are those of this version (`signoff run` on signoff/leyphase.toml and signoff/phasegen.toml), unless its row names another run. The phase generator is drawn, so the spacing and duty rows, phases_top and the loop runs simulate its extracted netlist (capacitance only). Every other circuit figure is from the schematic with estimated wire loads, and every loop-dynamics figure is from the C++ model with block parameters simulated at the same corner. The open items are listed in signoff/pending.
 
 | row | limit | result | source |
 |---|---|---|---|
@@ -53,22 +53,22 @@ The vco bench also prints the gain of each band and the largest deviation of its
 
 ### Closed loop on transistors
 
-The loop bench (benches/loop.sh) calibrates with the Verilated logic on its own transistor counts of every band at vhi and a sweep of the chosen band, trims the preset by a 60 ns open-loop run, and then closes the loop with the reference 1 ns early. The specification allows the two-run route only where a corner's whole transistor runs take over 30 CPU minutes. The whole transistor loop of 1.75 us was measured at every corner on commit 111a32a (loop bench with LOOP_ROUTE=transistor, a lightly loaded machine): 25 CPU minutes for N = 16 and 31 at tt, 22 at slow and 43 at fast. So tt and slow run the whole loop on transistors, and fast takes the two-run route. The route is fixed by corner in the bench. In the clean-clone run above, with the extracted phasegen in every loop deck, the whole transistor runs took 21.8 CPU minutes at tt and 19.7 at slow for both N, and the loop bench 25.2 and 23.0 in all, so the route by corner still holds.
+The loop bench (benches/loop.sh) calibrates with the Verilated logic on its own transistor counts of every band at vhi and a sweep of the chosen band, trims the preset by a 60 ns open-loop run, and then closes the loop with the reference 1 ns early. The specification allows the two-run route only where a corner's whole transistor runs take over 30 CPU minutes. The whole transistor loop of 1.75 us was measured at every corner on commit 111a32a (loop bench with LOOP_ROUTE=transistor, a lightly loaded machine): 25 CPU minutes for N = 16 and 31 at tt, 22 at slow and 43 at fast. So tt and slow run the whole loop on transistors, and fast takes the two-run route. The route is fixed by corner in the bench. In the clean-clone run above, with the extracted phasegen in every loop deck, the whole transistor runs took 16.3 CPU minutes at tt and 14.6 at slow for both N, and the loop bench 18.8 and 17.0 in all, so the route by corner still holds. An earlier clean-clone run of the same circuits (commit f188f03), on a machine busy with other simulations, took 21.8 and 19.7 CPU minutes for the whole runs.
 
 | corner, N | route | band | icp | settle after enable | follow | model | spur | power | cpu_min |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 16 | whole | 0 | 7 | 0.26 us | | 3.42 % | -64.2 dBc | 5.29 mW | 10.6 |
-| tt, 31 | whole | 3 | 10 | 0.32 us | | 2.64 % | -52.4 dBc | 7.85 mW | 14.6 |
-| slow, 16 | whole | 1 | 10 | 0.29 us | | 3.87 % | -58.7 dBc | 4.55 mW | 9.7 |
-| slow, 31 | whole | 6 | 11 | 0.29 us | | 3.15 % | -53.4 dBc | 6.02 mW | 13.3 |
-| fast, 16 | two-run | 0 | 0 | 1.10 us | 4.74 % | 2.91 % | not run | 5.62 mW | 8.5 |
-| fast, 31 | two-run | 2 | 5 | 0.29 us | 7.12 % | 4.09 % | not run | 8.82 mW | 10.1 |
+| tt, 16 | whole | 0 | 7 | 0.26 us | | 3.42 % | -64.2 dBc | 5.29 mW | 7.8 |
+| tt, 31 | whole | 3 | 10 | 0.32 us | | 2.64 % | -52.4 dBc | 7.85 mW | 11.1 |
+| slow, 16 | whole | 1 | 10 | 0.29 us | | 3.87 % | -58.7 dBc | 4.55 mW | 7.0 |
+| slow, 31 | whole | 6 | 11 | 0.29 us | | 3.15 % | -53.4 dBc | 6.02 mW | 10.0 |
+| fast, 16 | two-run | 0 | 0 | 1.10 us | 4.74 % | 2.91 % | not run | 5.62 mW | 6.3 |
+| fast, 31 | two-run | 2 | 5 | 0.29 us | 7.12 % | 4.09 % | not run | 8.82 mW | 7.4 |
 
 At fast, N = 16 (band 0, code 0) the settling run overshoots to about -110 ps and returns inside 87 ps 1.10 us after enable. Settle time is counted from the pump enable to the first of the 32 held reference cycles within 87 ps. On the whole route, locked needs those 32 cycles and exactly N clock edges between successive feedback edges. On the two-run route the settling run uses the behavioural VCO, divider and phase generator of benches/behavioural, fitted to the transistor sweep and the transistor divider delay at the corner, and ten reference cycles on transistors alone must follow its first ten within 20 % of the initial error (follow) with exactly N clock edges between feedback edges. The model column is model_error_pct: the model, run from the frequency and phase of the transistor lead-in, against the transistor phase errors of the first ten cycles, as a share of the initial error of about 900 ps.
 
 ![Phase error at the pfd, whole loop on transistors, tt](doc/plots/lock.png)
 
-The lock plot comes from the loop bench at tt (whole route) in the clean-clone run above, and is made by `benches/lock_plot.sh`.
+The lock plot comes from the loop bench at tt (whole route) in the clean-clone run on f188f03, whose loop figures equal those above, and is made by `benches/lock_plot.sh`.
 
 ### Phase generator layout
 
@@ -118,7 +118,7 @@ The free-running VCO gives -92.4 dBc/Hz at 1 MHz. The divider and pfd are not si
 
 ![VCO tuning curves](doc/plots/tuning.png)
 
-The tuning and phase-noise plots are made from the run folders of the sign-off run named above, by `make plots` (benches/plots.sh) and benches/jitter/plot.sh.
+The tuning plot is made from the run folders of the clean-clone run on f188f03 and the phase-noise plot from those of the run on 9d75814, whose vco and jitter figures equal those above, by `make plots` (benches/plots.sh) and benches/jitter/plot.sh.
 
 ### Corner crossings
 
@@ -126,17 +126,17 @@ Each block's shortest bench was also run once, outside CI, at the crossings that
 
 ### CPU
 
-`make check` took 27.3 minutes of wall time on 8 cores and 161.9 CPU minutes in all (9640 s user and 72 s system), against the 200 that a 2-core machine can spend in CI's 120 minutes. The CPU of each bench, as .ci/run prints it:
+`make check` took 19.2 minutes of wall time on 8 cores and 113.4 CPU minutes in all (6752 s user and 51 s system), against the 200 that a 2-core machine can spend in CI's 120 minutes. The earlier run on commit f188f03, with other simulations sharing the machine, took 27.3 minutes and 161.9 CPU minutes for the same work. The CPU of each bench in the run on d0861ed, as .ci/run prints it:
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| loop | 6 | 66.8 |
-| phases (leyphase, 121 runs with mismatch; phasegen, 3) | 124 | 51.0 |
-| vco | 4 | 17.2 |
-| divider | 8 | 12.3 |
-| model | 5 | 6.9 |
-| wireload | 20 | 4.2 |
-| pump, preset, pfd | 10 | 0.6 |
+| loop | 6 | 49.5 |
+| phases (leyphase, 121 runs with mismatch; phasegen, 3) | 124 | 31.4 |
+| vco | 4 | 11.6 |
+| divider | 8 | 9.0 |
+| model | 5 | 4.9 |
+| wireload | 20 | 2.8 |
+| pump, preset, pfd | 10 | 0.5 |
 | logic | 1 | under 0.1 |
 
 The layout, its DRC, LVS and extraction, and the planted faults take about 3 minutes of wall time besides.
