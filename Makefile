@@ -35,7 +35,7 @@ MODEL_FLAGS := -I$(LOGIC_OBJ) -isystem $(VERILATED) -isystem $(VERILATED)/vltstd
 
 LOOP_SRC    := src/loop/check.cpp
 
-.PHONY: all tools test check signoff-leyphase signoff-phasegen loop loop-transistor vco phases model logic plots clean layout layout-plot
+.PHONY: all tools test check signoff-leyphase signoff-phasegen loop loop-transistor vco phases model logic plots clean layout layout-plot flow
 
 # Run the closed loop at the typical corner
 all: loop
@@ -135,6 +135,10 @@ phases: tools
 
 logic: tools
 	signoff sim $(CONFIG) logic --corner tt
+
+# Take the logic through ORFS on sky130hd into build/flow
+flow:
+	flow/run.sh
 
 check: signoff-leyphase signoff-phasegen
 
