@@ -2,6 +2,9 @@
 
 source /opt/signoff/sdc.tcl
 
+# Periods at the top band
+# pcnt and fb are timed at the fastest VCO that the vco bench finds at any corner (2187.9 MHz at fast),
+# divided by 8 and by the least N of 16, although lock never runs above 992 MHz.
 set ref_period 31.25
 set pcnt_period 3.65
 set fb_period 7.3
