@@ -70,6 +70,31 @@ XS6 b6 c6 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.
 XC7 node b7 sky130_fd_pr__cap_mim_m3_1 w=7.91 l=7.91 $ about 130 fF, step from band 7 to band 6
 XS7 b7 c7 vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16  $ about 143 Ohm, 19 ps with its unit
 
+* bleed the switched-out units
+* A unit that is switched out has no DC path on its bottom plate, so the plate would keep whatever charge the
+* band change left on it and move the band by up to 2.5 %. An NMOS across each MIM, on only while its unit is
+* out, returns the plate to the ring node's level. The plate can only start below the node, so the NMOS sees
+* its full gate drive then, and it carries only the small bottom-plate current once settled.
+XO1 o1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ complement of c1, minimum
+XQ1 o1 c1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ complement of c1, minimum
+XO2 o2 c2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as c1
+XQ2 o2 c2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as c1
+XO3 o3 c3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as c1
+XQ3 o3 c3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as c1
+XO5 o5 c5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as c1
+XQ5 o5 c5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as c1
+XO6 o6 c6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as c1
+XQ6 o6 c6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as c1
+XO7 o7 c7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as c1
+XQ7 o7 c7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as c1
+XB1 node o1 b1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ about 10 ns with its unit at tt, against 0.9 % off the band 7 top for the seven
+XB2 node o2 b2 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ scaled with its unit from unit 1
+XB3 node o3 b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, faster than unit 1
+XB4 node band2 b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ band2 is the complement of c4, minimum
+XB5 node o5 b5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, faster than unit 1
+XB6 node o6 b6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, faster than unit 1
+XB7 node o7 b7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, faster than unit 1
+
 * add the bottom plates
 * The MIM model has no bottom-plate parasitic. Each met3 plate is estimated at 12.4 aF/um2 and 41 aF/um to substrate, with its wire to the switch.
 Cbp1 b1 vss 40.2f $ 2500 um2 x 12.4 aF + 200 um x 41 aF + 1 fF wire
@@ -88,5 +113,11 @@ Cwc4 c4 vss 1f $ decode line 4
 Cwc5 c5 vss 1f $ decode line 5
 Cwc6 c6 vss 1f $ decode line 6
 Cwc7 c7 vss 1f $ decode line 7
+Cwo1 o1 vss 1f $ bleed gate 1
+Cwo2 o2 vss 1f $ bleed gate 2
+Cwo3 o3 vss 1f $ bleed gate 3
+Cwo5 o5 vss 1f $ bleed gate 5
+Cwo6 o6 vss 1f $ bleed gate 6
+Cwo7 o7 vss 1f $ bleed gate 7
 Cwnode node vss 10f $ top plates spread over about 150 um
 .ends capbank
