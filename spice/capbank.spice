@@ -72,7 +72,7 @@ XS7 b7 c7 vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.
 
 * bleed the switched-out units
 * A unit that is switched out has no DC path on its bottom plate, so the plate would keep whatever charge the
-* band change left on it and move the band by up to 2.5 %. An NMOS across each MIM, on only while its unit is
+* band change left on it and move the band by about 2 %. An NMOS across each MIM, on only while its unit is
 * out, returns the plate to the ring node's level. The plate can only start below the node, so the NMOS sees
 * its full gate drive then, and it carries only the small bottom-plate current once settled.
 XO1 o1 c1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ complement of c1, minimum
@@ -87,7 +87,7 @@ XO6 o6 c6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 XQ6 o6 c6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as c1
 XO7 o7 c7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as c1
 XQ7 o7 c7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ as c1
-XB1 node o1 b1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ about 10 ns with its unit at tt, against 0.9 % off the band 7 top for the seven
+XB1 node o1 b1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ settles its unit in about 10 ns at tt and 20 ns at slow, and the seven take 0.9 % off the band 7 top
 XB2 node o2 b2 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ scaled with its unit from unit 1
 XB3 node o3 b3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, faster than unit 1
 XB4 node band2 b4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ band2 is the complement of c4, minimum
