@@ -188,9 +188,8 @@ if [ "$(wc -l < "$dir/vco_nodeset.inc")" -lt 100 ]; then
 fi
 
 # Write a sweep deck for a list of bands, with the ring kicked from n1 at $1 and the poles run when $3 is 1
-# Every bank unit that is switched out floats on its bottom plate, and the kick sets its charge for the
-# whole short run, which moves the upper bands by up to 2 %. Those bands keep the kick from n1 = 0.
-# Band 0 has no floating unit, so it starts from n1 at mid-rail and skips the 12 ns that n1 takes to charge.
+# Band 0 starts from n1 at mid-rail, which skips the 12 ns that n1 takes to charge from 0 V. Bands 1 to 7
+# start from n1 = 0. The bank's bleed devices make the two starts agree within 0.1 % (scratch runs at tt).
 sweep_deck() {
   local kick=$1 bands=$2 poles=$3 fest=$4 base=$5 below=$6 lead=$7
   echo "* VCO tuning range, corner $corner, bands $bands"
