@@ -327,11 +327,13 @@ proc pg::build_cells {} {
     # channel in the outer rows and so shorten the drops of the tap and nextb pins.
     foreach {name wn wp nf} {
         inverter_tap 1.68 3.36 1
-        inverter_next 2.4 4.8 1
         inverter_reset 1 2 1
     } {
         leaf $name [list [inverter_column $wn $wp $nf in out]] {- - - - - - in out} {in out}
     }
+
+    # Tap with the minimum inverter of the repairing stage beside it
+    leaf tap_pair [list [inverter_column 1.68 3.36 1 in out] [inverter_column 0.42 0.84 1 out late]] {- - - - - in out late} {in out late}
 
     leaf buffer [list [inverter_column 3 6 1 in mid] [inverter_column 6 12 2 mid out]] {- - - - - in mid out} {in out}
     leaf clockdriver [list [inverter_column 4 8 2 clk clkb] [inverter_column 16 32 8 clkb clki]] {clk clkb clki} {clk clki}
@@ -344,6 +346,13 @@ proc pg::build_cells {} {
         {{} {2 1 b vss out}}
     } {a b out m} {a b out}
 
+    leaf nand2 {
+        {{4 1 a vdd out} {}}
+        {{4 1 b vdd out} {}}
+        {{} {3 1 a n out}}
+        {{} {3 1 b vss n}}
+    } {n a b out} {a b out}
+
     leaf aoi {
         {{4 2 a vdd m1} {}}
         {{4 2 b m1 m2} {}}
@@ -354,4 +363,37 @@ proc pg::build_cells {} {
         {{} {4 1 c n out}}
         {{} {4 1 d vss n}}
     } {n out b c d a m1 m2} {a b c d out}
+
+    leaf oai {
+        {{4 1 a vdd out} {}}
+        {{4 1 b vdd out} {}}
+        {{4 2 c vdd m} {}}
+        {{4 2 d m out} {}}
+        {{} {4 1 a n1 out}}
+        {{} {4 1 b n2 n1}}
+        {{} {4 1 c vss n2}}
+        {{} {4 1 d vss n2}}
+    } {n2 n1 out a b c d m} {a b c d out}
+
+    leaf oaoi {
+        {{6 1 a vdd m} {}}
+        {{6 1 b m out} {}}
+        {{3 1 c m p} {}}
+        {{3 1 d p out} {}}
+        {{} {2 1 a vss out}}
+        {{} {4 1 b n out}}
+        {{} {2 1 c vss n}}
+        {{} {4 1 d vss n}}
+    } {n out a b c d p m} {a b c d out}
+
+    leaf aoai {
+        {{4 1 a vdd out} {}}
+        {{4 2 b vdd m} {}}
+        {{2 1 c m out} {}}
+        {{4 2 d m out} {}}
+        {{} {3 1 a vss n}}
+        {{} {3 1 b n out}}
+        {{} {2 1 c p out}}
+        {{} {2 1 d n p}}
+    } {n p out a b c d m} {a b c d out}
 }

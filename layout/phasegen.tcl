@@ -132,17 +132,24 @@ proc pg::port_label {pin name index} {
     port make $index
 }
 
-# One counter stage, mirrored about its nextb inverter so that zt and zc run
-# the same wire to the same buffer cell, and the clock reaches both flops
-# through the same length from the stage centre
+# One counter stage, mirrored about its centre so that zt and zc run the same
+# wire to the same buffer cell, and the clock reaches both flops through the
+# same length from the stage centre. Stages 2 and 3 carry the inverted taps of
+# the repairing stage beside their taps, and stages 1 and 4 a filler as wide.
 proc pg::stage {i x row} {
-    variable cells
     set x [place buffer buffer[expr {$i + 3}] $x $row]
     set x [place flop true$i $x $row 1]
-    set x [place inverter_tap tapt$i $x $row]
-    set center [expr {$x + [dict get $cells(inverter_next) width] / 2.0}]
-    set x [place inverter_next nextb$i $x $row]
-    set x [place inverter_tap tapc$i $x $row 1]
+    if {$i == 2 || $i == 3} {
+        set x [place tap_pair tapt$i $x $row]
+        set center $x
+        set x [place tap_pair tapc$i $x $row 1]
+    } else {
+        set x [place inverter_tap tapt$i $x $row]
+        set x [place fill_tap fill_tapt$i $x $row]
+        set center $x
+        set x [place fill_tap fill_tapc$i $x $row]
+        set x [place inverter_tap tapc$i $x $row 1]
+    }
     set x [place flop comp$i $x $row]
     set x [place buffer buffer[expr {$i - 1}] $x $row 1]
     return [list $x $center]
@@ -175,39 +182,52 @@ proc pg::build {} {
     set axis [expr {$middle_row + ($cell_height + 0.2) / 2.0}]
     set upper_row [expr {2 * $axis - $cell_height - 0.2}]
 
-    # Leave room on the left of both outer rows for the reset flops and
-    # count tap in the middle row.
-    set margin 30.0
+    # Leave room on the left of both outer rows for the reset flops, count tap
+    # and clock driver in the middle row, and on the right for the gates of
+    # stage 3.
+    set margin 39.8
     filler fill_margin $margin
+    filler fill_tap [expr {[dict get $cells(tap_pair) width] - [dict get $cells(inverter_tap) width]}]
     load phasegen -force
 
     # outer rows: stage 4 over stage 1, stage 3 over stage 2
     set x [place fill_margin margin_lower 0.0 lower]
     lassign [stage 1 $x lower] x center1
-    lassign [stage 2 $x lower] width center2
+    lassign [stage 2 $x lower] x center2
+    set gates [expr {[dict get $cells(oaoi) width] + [dict get $cells(aoai) width]}]
+    set end [expr {round(($center2 + 1.08 + $gates + 0.1) / 0.005) * 0.005}]
+    filler fill_end [expr {$end - $x}]
+    load phasegen
+    set width [place fill_end end_lower $x lower]
     set x [place fill_margin margin_upper 0.0 upper]
     lassign [stage 4 $x upper] x center4
     lassign [stage 3 $x upper] x center3
+    place fill_end end_upper $x upper
     set middle [expr {($center1 + $center2) / 2.0}]
 
-    # Middle row. Gates 1 and 3 sit at their own stage centres, gates 2 and 4
-    # join the two halves and sit midway. No gate pin may lie within 0.7 um of
-    # a stage centre or of a flop clock drop, where the tree runs.
+    # Middle row. Each flop's gate sits between the stage that it reads and
+    # the stage that it drives: stage 1 left of its centre, stages 4 and 2
+    # between the centres and stage 3 right of its centre. No gate pin may
+    # lie within 0.7 um of a stage centre, of the clock feed or of a flop
+    # clock drop, where the tree runs, nor beside an outer pin whose drop
+    # reaches past its track. The offsets of next4 and next3 are the first
+    # places right of their stage centres that meet none.
     set x 0.0
     set x [place flop sync1 $x middle]
     set x [place flop sync2 $x middle]
     set x [place inverter_reset rst $x middle]
     set x [place counttap count $x middle]
-    set x [fill_to $x [expr {$center1 - 4.0}] fill_m1]
-    set x [place nor2 next1 $x middle]
-    set x [fill_to $x [expr {$center1 + 5.0}] fill_m2]
     set x [place clockdriver clock $x middle]
-    set next2_left [expr {$middle - 2.72}]
-    set x [fill_to $x [expr {$next2_left - [dict get $cells(nor2) width]}] fill_m3]
+    set x [place nor2 next1 $x middle]
+    set x [place nand2 nextb1 $x middle]
+    set x [fill_to $x [expr {$center1 + 5.54}] fill_m2]
     set x [place nor2 next4 $x middle]
+    set x [place nand2 nextb4 $x middle]
     set x [place aoi next2 $x middle]
-    set x [fill_to $x [expr {$center2 + 5.0}] fill_m4]
-    set x [place nor2 next3 $x middle]
+    set x [place oai nextb2 $x middle]
+    set x [fill_to $x [expr {$center2 + 1.08}] fill_m4]
+    set x [place oaoi next3 $x middle]
+    set x [place aoai nextb3 $x middle]
     set x [fill_to $x $width fill_m5]
 
     # Clock H tree. The spine on met4 runs along the axis from one stage
@@ -242,15 +262,17 @@ proc pg::build {} {
         connect zt$i 0 true$i.z tapt$i.in buffer[expr {$i + 3}].in
         connect zc$i 0 comp$i.z tapc$i.in buffer[expr {$i - 1}].in
         connect nextb$i 1 nextb$i.out comp$i.d
+        connect next$i 2 next$i.out true$i.d
     }
-    connect q1 2 tapt1.out count.in
-    connect qb1 3 tapc1.out next2.b
+    connect q1 3 tapt1.out count.in nextb2.b
+    connect nq2 3 tapt2.late next3.c
+    connect qb1 4 tapc1.out next2.b
     connect qb2 4 tapc2.out next2.c next3.b
-    connect next1 5 next1.out true1.d nextb1.in
-    connect next2 6 next2.out true2.d nextb2.in
+    connect sync2 5 sync2.z rst.in nextb1.a nextb4.a nextb2.a nextb3.a
+    connect q2 6 tapt2.out nextb2.c nextb3.b
+    connect nqb2 7 tapc2.late nextb3.c
     connect sync1 0 sync1.z sync2.d
-    connect sync2 2 sync2.z rst.in
-    connect clki 4 clock.clki sync1.clk sync2.clk
+    connect clki 6 clock.clki sync1.clk sync2.clk
 
     # upper channel: stage 3 and 4 nets
     foreach i {3 4} {
@@ -260,9 +282,13 @@ proc pg::build {} {
     }
     connect qb3 102 tapc3.out next4.b
     connect q4 103 tapt4.out next1.b next2.d
-    connect next3 104 next3.out true3.d nextb3.in
-    connect next4 105 next4.out true4.d nextb4.in
-    connect rst 107 rst.out next1.a next2.a next3.a next4.a
+    connect nq3 103 tapt3.late nextb3.d
+    connect qb4 104 tapc4.out nextb1.b nextb2.d
+    connect nqb3 104 tapc3.late next3.d
+    connect rst 105 rst.out next1.a next4.a next2.a next3.a
+    connect next4 106 next4.out true4.d
+    connect q3 106 tapt3.out nextb4.b
+    connect next3 107 next3.out true3.d
 
     # ports
     port_label clock.clk clk 1

@@ -24,7 +24,7 @@ XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*w
 XMN out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends
 
-* two-input NOR, next state of a plain stage
+* two-input NOR, next state of a true flop
 .subckt phasegen_nor2 a b out vdd vss
 XMPA m a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two in series into 16 to 19 fF of drawn wire
 XMPB out b m vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two in series into 16 to 19 fF of drawn wire
@@ -32,7 +32,15 @@ XMNA out a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 XMNB out b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ falls into the same wire
 .ends
 
-* out = not (a + b + c d), next state of the correcting stage
+* two-input NAND, next state of a complement flop
+.subckt phasegen_nand2 a b out vdd vss
+XMPA out a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rises as fast as the nor falls
+XMPB out b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ rises as fast as the nor falls
+XMNA out a n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series, falls as fast as the nor rises
+XMNB n b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series, falls as fast as the nor rises
+.ends
+
+* out = not (a + b + c d), true flop of the correcting stage
 .subckt phasegen_aoi a b c d out vdd vss
 XMPA m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ up to three in series into the drawn wire
 XMPB m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ up to three in series into the drawn wire
@@ -44,13 +52,50 @@ XMNC out c n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8
 XMND n d vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two in series
 .ends
 
+* out = not (a b (c + d)), complement flop of the correcting stage
+.subckt phasegen_oai a b c d out vdd vss
+XMPA out a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMNA of the aoi
+XMPB out b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMNB of the aoi
+XMPC m c vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two in series
+XMPD out d m vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two in series
+XMNA out a n1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ up to three in series into the drawn wire
+XMNB n1 b n2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ up to three in series into the drawn wire
+XMNC n2 c vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ up to three in series into the drawn wire
+XMND n2 d vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ up to three in series into the drawn wire
+.ends
+
+* out = not (a + b (c + d)), true flop of the repairing stage
+* In the eight-state cycle d is steady whenever out falls, and c only holds out low later.
+.subckt phasegen_oaoi a b c d out vdd vss
+XMPA m a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the nor
+XMPB out b m vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the nor
+XMPC p c m vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ repair only
+XMPD out d p vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ repair only
+XMNA out a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the nor
+XMNB out b n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two in series
+XMNC n c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds only
+XMND n d vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two in series
+.ends
+
+* out = not (a (b + c d)), complement flop of the repairing stage
+* In the eight-state cycle d is steady whenever out rises, and c only holds out high later.
+.subckt phasegen_aoai a b c d out vdd vss
+XMPA out a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the nand
+XMPB m b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two in series
+XMPC out c m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds only
+XMPD out d m vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two in series
+XMNA n a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the nand
+XMNB out b n vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the nand
+XMNC out c p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ repair only
+XMND p d n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ repair only
+.ends
+
 * one counter stage, true and complement halves
-* The complement half samples the inverted next state, so both phase edges of a
-* stage come from the same rising z transition and the true and complement taps match.
-.subckt phasegen_stage next clk qb q vdd vss
-Xnextb next nextb vdd vss phasegen_inverter wn=2.4 wp=4.8 $ one flop input and about 9 fF of drawn wire
-Xtrue next clk qb vdd vss phasegen_flop
-Xcomp nextb clk q vdd vss phasegen_flop
+* Each half samples a next-state gate of its own, so both phase edges of a stage come from the
+* same clock edge through matched paths.
+.subckt phasegen_stage next nextb clk zt zc vdd vss
+Xtrue next clk zt vdd vss phasegen_flop
+Xcomp nextb clk zc vdd vss phasegen_flop
 .ends
 
 * phase buffer for 100 fF
@@ -66,23 +111,42 @@ Xclk1 clk clkb vdd vss phasegen_inverter wn=4 wp=8 $ about 15 fF on clkbuf
 Xclk2 clkb clki vdd vss phasegen_inverter wn=16 wp=32 $ ten flops, about 250 fF
 
 * reset retiming, rst goes low two clocks after rstb rises
+* The complement gates take sync2 from its flop, so a release reaches both halves of a stage one
+* gate after the clock, as the count does.
 Xsync1 rstb clki sync1 vdd vss phasegen_flop
 Xsync2 sync1 clki sync2 vdd vss phasegen_flop
 Xrst sync2 rst vdd vss phasegen_inverter wn=1 wp=2 $ four gate inputs
 
-* next state
-* Stage 2 takes q1 only while q2 is high or q4 is low, which returns every illegal
-* state to the eight-state cycle within five clocks.
+* next state, true halves
+* Stage 2 takes q1 only while q2 is high or q4 is low, which returns every state with matching
+* halves to the eight-state cycle within five clocks.
 Xnext1 rst q4 next1 vdd vss phasegen_nor2
 Xnext2 rst qb1 qb2 q4 next2 vdd vss phasegen_aoi
-Xnext3 rst qb2 next3 vdd vss phasegen_nor2
+Xnext3 rst qb2 nq2 nqb3 next3 vdd vss phasegen_oaoi
 Xnext4 rst qb3 next4 vdd vss phasegen_nor2
 
+* next state, complement halves
+Xnextb1 sync2 qb4 nextb1 vdd vss phasegen_nand2
+Xnextb2 sync2 q1 q2 qb4 nextb2 vdd vss phasegen_oai
+Xnextb3 sync2 q2 nqb2 nq3 nextb3 vdd vss phasegen_aoai
+Xnextb4 sync2 q3 nextb4 vdd vss phasegen_nand2
+
+* repair of halves that disagree
+* Gates on the taps alone can't repair halves that disagree, because the state with every flop
+* output high and the one with every output low would trade places on each clock. Stage 3 sets
+* both its flops when either half of stage 2 is set while that half of stage 3 is clear, through
+* inverted taps that never decide a gate in the eight-state cycle and so may settle a clock late.
+* Every one of the 256 states returns to the cycle within nine clocks.
+Xinvt2 q2 nq2 vdd vss phasegen_inverter
+Xinvc2 qb2 nqb2 vdd vss phasegen_inverter
+Xinvt3 q3 nq3 vdd vss phasegen_inverter
+Xinvc3 qb3 nqb3 vdd vss phasegen_inverter
+
 * counter stages
-Xstage1 next1 clki zt1 zc1 vdd vss phasegen_stage
-Xstage2 next2 clki zt2 zc2 vdd vss phasegen_stage
-Xstage3 next3 clki zt3 zc3 vdd vss phasegen_stage
-Xstage4 next4 clki zt4 zc4 vdd vss phasegen_stage
+Xstage1 next1 nextb1 clki zt1 zc1 vdd vss phasegen_stage
+Xstage2 next2 nextb2 clki zt2 zc2 vdd vss phasegen_stage
+Xstage3 next3 nextb3 clki zt3 zc3 vdd vss phasegen_stage
+Xstage4 next4 nextb4 clki zt4 zc4 vdd vss phasegen_stage
 
 * logic taps, one inverter on every flop output so all see the same load
 * Four times the minimum width, because the drawn next-state nets carry up to 21 fF and the count must settle
