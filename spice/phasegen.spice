@@ -26,8 +26,8 @@ XMN out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*w
 
 * two-input NOR, next state of a true flop
 .subckt phasegen_nor2 a b out vdd vss
-XMPA m a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two in series into 16 to 19 fF of drawn wire
-XMPB out b m vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two in series into 16 to 19 fF of drawn wire
+XMPA m a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two in series into about 14 fF of drawn wire
+XMPB out b m vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two in series into about 14 fF of drawn wire
 XMNA out a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ falls into the same wire
 XMNB out b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ falls into the same wire
 .ends
@@ -149,7 +149,7 @@ Xstage3 next3 nextb3 clki zt3 zc3 vdd vss phasegen_stage
 Xstage4 next4 nextb4 clki zt4 zc4 vdd vss phasegen_stage
 
 * logic taps, one inverter on every flop output so all see the same load
-* Four times the minimum width, because the drawn next-state nets carry up to 21 fF and the count must settle
+* Four times the minimum width, because the drawn tap nets carry up to 23 fF and the count must settle
 * in one period at slow with that wire doubled.
 Xtapt1 zt1 q1 vdd vss phasegen_inverter wn=1.68 wp=3.36
 Xtapt2 zt2 q2 vdd vss phasegen_inverter wn=1.68 wp=3.36
