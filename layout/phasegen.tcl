@@ -183,14 +183,14 @@ proc pg::build {} {
     set upper_row [expr {2 * $axis - $cell_height - 0.2}]
 
     # Leave room on the left of both outer rows for the reset flops, count tap
-    # and clock driver in the middle row, and on the right for the gates of
-    # stage 3.
+    # and clock driver in the middle row.
     set margin 39.8
     filler fill_margin $margin
     filler fill_tap [expr {[dict get $cells(tap_pair) width] - [dict get $cells(inverter_tap) width]}]
     load phasegen -force
 
-    # outer rows: stage 4 over stage 1, stage 3 over stage 2
+    # Outer rows: stage 4 over stage 1, stage 3 over stage 2. Both rows run on
+    # past stages 2 and 3 as far as the gates of stage 3 in the middle row.
     set x [place fill_margin margin_lower 0.0 lower]
     lassign [stage 1 $x lower] x center1
     lassign [stage 2 $x lower] x center2
