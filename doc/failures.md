@@ -70,6 +70,7 @@ Figures in this section are from the extracted layout unless they say otherwise.
 - **Tap and well ends.** The tap contacts ran to the cell edge (licon.7) and the n tap reached the row end with no well beyond it (diff/tap.10). The contacts now stop 0.15 um inside each cell and the well runs 0.2 um past both cell edges. The gate's mcon had 0.045 um of met1 on two sides (met1.5, 1003 errors), and the stubs now start 0.07 um beyond it.
 - **Old cells painted over.** A second `make layout` loaded the .mag files of the first from build/layout and drew over them, so the ports were labelled twice and LVS reported them open. The target now empties the folder first.
 - **via3 enclosure.** The met3 riser held each via3 by 0.02 um (via3.5). A met3 pad 0.06 um longer than the via now sits under every via3.
+- **Complement flops late with the wiring doubled.** Each complement flop took its data through the nextb inverter, one gate after the true flop, and with every wiring capacitor of the extraction doubled the spacing at slow, 992 MHz reached 6.4 to 23.5 ps (8 of 20 mismatch samples over 15 ps, wireload bench). Each complement flop now has a next-state gate of its own, fed by the complement taps and sync2, in place of the nextb inverter. With inputs from the taps alone, the two halves of a stage could disagree for ever: the counter then has 256 states, and 220 of them never returned to the cycle, among them all eight outputs high alternating with all low. Stage 3 therefore also reads minimum inverters on q2, qb2, q3 and qb3, and a scratch enumeration of the logic brings every state back to the cycle within nine clocks and every state to state 0 under reset. The doubled-wire spacing is now 2.13 to 6.21 ps with duty 49.995 to 50.194 % (signoff sim of the wireload bench, slow, 20 samples, extracted, commit 727acc2). The block grew to 147.3 x 74.2 um of cell rows with 204 devices, and a scratch phases run at tt, 992 MHz put phasegen's power 0.13 mW higher (3.27 against 3.14 mW with the 100 fF loads).
 
 ## Divider and PFD
 
