@@ -25,6 +25,7 @@ const char* const usage =
     "       model point PARAMS N\n"
     "       model step PARAMS n=N band=B code=C gear=G vctrl=V vint=V ppm=F phase_ps=P cycles=K\n"
     "       model lock PARAMS TABLE\n"
+    "       model trace PARAMS N\n"
     "\n"
     "PARAMS is the parameter file that the model bench writes (name = value lines).\n"
     "analyze prints the linear figures over every N: bandwidth and peaking on the band that the\n"
@@ -35,7 +36,10 @@ const char* const usage =
     "to run F ppm off N x fref, and fb P ps late at the first reference edge (t = 0). It prints the\n"
     "phase error at the PFD (fb minus ref, ps) at each of K reference edges, one a line.\n"
     "lock runs cold starts at every N and N steps around the Verilated logic and prints lock and\n"
-    "retune times; it exits with status 3 when the tool was built without the logic.\n";
+    "retune times; it exits with status 3 when the tool was built without the logic.\n"
+    "trace runs one cold start at N around the Verilated logic, as lock does, and prints one line at\n"
+    "each rising reference edge: time from the reset release, VCO frequency, filter voltages, the\n"
+    "logic's controls and status, and the phase error at the PFD (nan while the pfd is held).\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -305,6 +309,66 @@ int lock(const std::vector<std::string>& args) {
     return 0;
 }
 
+// One cold start, sampled at every rising reference edge
+int trace(const std::vector<std::string>& args) {
+    if (args.size() != 3)
+        throw UsageError("trace takes PARAMS N");
+    const Params params = load(args[1]);
+    const int n = whole(args[2], "N", 16, 31);
+    auto logic = make_logic();
+    if (!logic) {
+        std::fprintf(stderr, "model: built without the Verilated logic, so no cold start to trace\n");
+        return 3;
+    }
+
+    struct Sample {
+        double time;
+        double vco_hz;
+        FilterState filter;
+        Controls controls;
+        bool locked;
+    };
+    std::vector<Sample> samples;
+    Loop loop(params, *logic);
+    Logic& watched = *logic;
+    loop.observer = [&samples, &watched](const Loop& l, Event event) {
+        if (event == Event::ref_rise)
+            samples.push_back({l.time(), l.vco_hz(), l.filter(), l.controls(), watched.status().locked});
+    };
+
+    // Start as the lock command does
+    logic->set_reset(true);
+    loop.schedule(reset_release, [n](Logic& l) {
+        l.set_reset(false);
+        l.write(ndiv, n);
+    });
+    loop.schedule(reset_release + 1.0 / params.reference_hz,
+                  [](Logic& l) { l.write(ctrl, ctrl_enable | ctrl_auto_band | ctrl_auto_pump); });
+    constexpr double run = 16e-6;
+    loop.run_until(reset_release + run);
+
+    // Match the phase errors to their reference edges
+    std::map<double, double> errors;
+    for (const auto& error : loop.phase_errors(reset_release, loop.time()))
+        errors[error.first] = error.second;
+    const LockResult result = judge(loop, reset_release);
+
+    std::printf("# t_us f_vco_mhz vctrl_v vint_v band icp tap hold gear pump_en locked error_ps\n");
+    for (const Sample& s : samples) {
+        if (s.time < reset_release)
+            continue;
+        const auto found = errors.find(s.time);
+        const double error = s.controls.pfd_rstb && found != errors.end() ? found->second * 1e12 : std::nan("");
+        std::printf("%.5f %.4f %.5f %.5f %d %d %d %d %d %d %d %.2f\n", (s.time - reset_release) * 1e6, s.vco_hz / 1e6,
+                    s.filter.vctrl, s.filter.vint, s.controls.band, s.controls.icp, s.controls.tap, s.controls.hold ? 1 : 0,
+                    s.controls.gear ? 1 : 0, s.controls.pump_en ? 1 : 0, s.locked ? 1 : 0, error);
+    }
+    std::fprintf(stderr, "model: cold start at N = %d, band %d, code %d, %s %.3f us after the reset release\n", n,
+                 result.band, result.icp, result.locked ? "within one degree from" : "not settled by",
+                 result.lock_time * 1e6);
+    return 0;
+}
+
 int check(const std::vector<std::string>& args) {
     if (args.size() != 2)
         throw UsageError("check takes PARAMS");
@@ -330,6 +394,8 @@ int main(int argc, char** argv) {
             return step(args);
         if (args[0] == "lock")
             return lock(args);
+        if (args[0] == "trace")
+            return trace(args);
         throw UsageError("unknown command '" + args[0] + "'");
     } catch (const UsageError& error) {
         std::fprintf(stderr, "model: %s\n%s", error.what(), usage);
