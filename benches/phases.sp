@@ -57,6 +57,16 @@ set wr_singlescale
 set wr_vecnames
 wrdata phases.txt v(clk) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 
+* Print the supply power of clkbuf and phasegen over the written window
+let tfirst = time[0]
+let tlast = time[length(time)-1]
+meas tran clkbuf_supply avg i(vcb) from=$&tfirst to=$&tlast
+meas tran phasegen_supply avg i(vpg) from=$&tfirst to=$&tlast
+let clkbuf_power_mw = -clkbuf_supply*v(vdd_cb)[0]*1e3
+let phasegen_power_mw = -phasegen_supply*v(vdd_pg)[0]*1e3
+print clkbuf_power_mw
+print phasegen_power_mw
+
 * Print the CPU time of the analyses
 rusage time
 .endc

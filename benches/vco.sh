@@ -139,11 +139,14 @@ Xvco vctrl band2 band1 band0 ib_v2i ib_amp ib_ring clk vdd 0 vco
 * load clk with the divider at N = 31 and the phase generator, both out of reset
 Vrel release_source 0 $SIGNOFF_VDD
 Rrel release_source release 1k
-Xdiv clk vdd vdd vdd vdd release fb vdd 0 divider
+* The divider and the phase generator have supplies of their own, for the power by block.
+Vdddiv vdd_div 0 $SIGNOFF_VDD
+Vddpg vdd_pg 0 $SIGNOFF_VDD
+Xdiv clk vdd vdd vdd vdd release fb vdd_div 0 divider
 * The phase generator is the schematic here, with the 3 fF that its extraction puts on clk added to the
 * clock wire. With the extracted netlist the sweep decks at fast found no operating point and fell back
 * to a transient operating point that had not finished after 30 minutes.
-Xphase clk release ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 pcnt vdd 0 phasegen
+Xphase clk release ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 pcnt vdd_pg 0 phasegen
 Cwclk clk 0 11f
 Cwfb fb 0 4f
 Cpfd fb 0 10f
@@ -276,14 +279,22 @@ foreach band $bands
       meas tran t1 when v(clk) = $half rise = 3
       meas tran t2 when v(clk) = $half rise = 9
       let supply = 0
+      let supply_div = 0
+      let supply_pg = 0
       meas tran supply avg i(vdd) from = t1 to = t2
+      meas tran supply_div avg i(vdddiv) from = t1 to = t2
+      meas tran supply_pg avg i(vddpg) from = t1 to = t2
       if t0 > 0
         set lead = "\$&t0"
       end
       if t1 > 0 & t2 > t1
         let f = 6 / (t2 - t1)
-        let power = -supply * $SIGNOFF_VDD
+        let power = -(supply + supply_div + supply_pg) * $SIGNOFF_VDD
         set powerstr = "\$&power"
+        let power_vco = -supply * $SIGNOFF_VDD
+        let power_div = -supply_div * $SIGNOFF_VDD
+        let power_pg = -supply_pg * $SIGNOFF_VDD
+        set splitstr = "\$&power_vco \$&power_div \$&power_pg"
         let ratio = f / \$fest
         set fest = "\$&f"
         if ratio < 1.1
@@ -302,6 +313,7 @@ foreach band $bands
     end
     if \$ok = 1
       echo ROW \$band \$vc \$fest \$powerstr
+      echo SPLIT \$band \$vc \$fest \$splitstr
     else
       echo FAIL \$band \$vc
     end
@@ -366,5 +378,16 @@ if [ "$poles" = none ]; then
 fi
 
 reduce_table "$table" "$poles"
+
+# Split the power of the point nearest 992 MHz into the VCO with its bias, the divider and the phase generator
+awk '$1 == "SPLIT" && NF == 7 {
+  f = $4 / 1e6
+  if (nearest == "" || (f - 992) ^ 2 < (nearest - 992) ^ 2) { nearest = f; vco = $5; div = $6; pg = $7 }
+}
+END {
+  if (nearest == "") { print "vco: no power split in the sweep" > "/dev/stderr"; exit 1 }
+  printf "vco_power_near_992_mw = %.3f\ndivider_power_near_992_mw = %.3f\n", vco * 1e3, div * 1e3
+  printf "phasegen_power_near_992_mw = %.3f\nf_near_992_mhz = %.1f\n", pg * 1e3, nearest
+}' "$log"
 echo "cpu_min = $(awk -v s="$cpu_total" 'BEGIN { printf "%.2f", s / 60 }')"
 echo "vco: done, table in $table" >&2
