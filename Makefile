@@ -157,6 +157,8 @@ layout:
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/phasegen.gds doc/plots/layout.png
 
-# Remake the datasheet plots from the last sign-off run (needs gnuplot)
-plots:
-	benches/plots.sh
+# Remake the datasheet plots and tables from the last sign-off run, named by RUN (its commit and kind)
+plots: $(BIN)/model
+	@test -n "$(RUN)" || { echo "plots: name the sign-off run for the datasheet, as in make plots RUN='abc1234, clean clone'"; exit 1; }
+	PYTHON_EXE=$(PYTHON_EXE) benches/plots.sh
+	$(PYTHON_EXE) doc/datasheet.py --run "$(RUN)"
