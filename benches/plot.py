@@ -464,7 +464,7 @@ def spacing(out, drawn, doubled):
 
 
 def power(out, rows):
-    chart = Chart(800, 60 + 30 * len(rows) + 80, "POWER BY BLOCK AT ABOUT 992 MHZ, TT")
+    chart = Chart(800, 60 + 30 * len(rows) + 50, "POWER BY BLOCK AT ABOUT 992 MHZ, TT")
     height = 30 * len(rows)
     top = max(value for _, value in rows) * 1.2
     widest = max(text_width(label, 9) for label, _ in rows)

@@ -27,8 +27,8 @@ The analog top level is the subcircuit `pll` in spice/pll.spice. Every digital i
 |---|---|---|---|
 | ref | in | 32 MHz reference | reference clock into the pfd |
 | bias_en | in | logic | enables the bias generator |
-| hold, tap[4:0] | in | logic | preset: while hold is high, vctrl and vint are driven to tap of 32 levels from 0.25 vdd (tap 0) to 0.70 vdd (tap 31) |
-| gear | in | logic | wide gear for acquisition: four times the pump current, half of R shorted |
+| hold, tap[4:0] | in | logic | preset, which drives vctrl and vint while hold is high to one of 32 taps from 0.25 vdd (tap 0) to 0.70 vdd (tap 31) |
+| gear | in | logic | wide gear for acquisition, with four times the pump current and half of R shorted |
 | icp[3:0] | in | logic | pump code, (12 + icp) unit currents |
 | pump_en | in | logic | enables the pump |
 | band[2:0] | in | logic | capacitor bank band, band 7 is the fastest |
@@ -36,12 +36,12 @@ The analog top level is the subcircuit `pll` in spice/pll.spice. Every digital i
 | div_rstb | in | logic | divider reset, low holds the divider |
 | pfd_rstb | in | logic | pfd reset, low holds both pfd flops cleared |
 | phase_rstb | in | logic | phase generator reset, released into the VCO clock domain inside the block |
-| ph[7:0] | out | VCO / 8 | the eight phases, ph[k] rising on VCO edge k; each buffer is sized for 100 fF |
+| ph[7:0] | out | VCO / 8 | the eight phases, ph[k] rising on VCO edge k, each buffer sized for 100 fF |
 | pcnt | out | VCO / 8 | count tap of the phase generator, to the logic only |
 | fb | out | reference | divider output, to the logic |
 | clk | out | VCO | full-swing VCO clock, internal net, leave unloaded |
 | vctrl, vint | inout | analog | filter nodes, leave unloaded |
-| vdd, vss | supply | | 1.8 V supply and ground of every analog block |
+| vdd, vss | supply | analog | 1.8 V supply and ground of every analog block |
 
 ### Logic
 
@@ -62,19 +62,21 @@ The top module is `leyphase_logic` in rtl/. Every register input is taken on a r
 
 Every output comes from a flop that is reset, so all of them have a known value while rstb is low.
 
+Each phase buffer is sized for 100 fF, the load that the phases and loop benches put on every phase, and pcnt for a counter input with its wire (20 fF). The jitter estimate takes the reference at a floor of -150 dBc/Hz, so a noisier reference raises the reference part of the jitter table under Results.
+
 ## Registers
 
 | address | register | field | bits | access | reset | description |
 |---|---|---|---|---|---|---|
-| 0 | ctrl | enable | 0 | read/write | 1 | runs the sequence; clearing it powers every block down |
+| 0 | ctrl | enable | 0 | read/write | 1 | runs the sequence, and clearing it powers every block down |
 | 0 | ctrl | auto_band | 1 | read/write | 1 | band from the band search, else from the band register |
 | 0 | ctrl | auto_pump | 2 | read/write | 1 | pump code from the gain counts, else from the icp register |
 | 0 | ctrl | relock | 3 | read/write | 0 | a loss of lock starts the calibration again |
-| 1 | ndiv | N | 4:0 | read/write | 16 | divide ratio, 16 to 31; a write of any other value is refused |
+| 1 | ndiv | N | 4:0 | read/write | 16 | divide ratio from 16 to 31, any other value being refused |
 | 2 | band | band | 2:0 | read/write | 3 | band override, used when auto_band is clear |
 | 3 | icp | icp | 3:0 | read/write | 8 | pump code override, used when auto_pump is clear |
 | 4 | status | locked | 0 | read only | 0 | four lock windows in a row held exactly 32 fb edges |
-| 4 | status | lost | 1 | read only | 0 | lock was lost; sticky until the next write of N or the next enable |
+| 4 | status | lost | 1 | read only | 0 | lock was lost, held until the next write of N or the next enable |
 | 4 | status | cal_fail | 2 | read only | 0 | calibration could not meet its rules, and the nearest band was kept |
 | 4 | status | busy | 3 | read only | 0 | calibration or acquisition in progress |
 | 4 | status | refused | 4 | read only | 0 | the last write of N was outside 16 to 31 |
@@ -92,7 +94,7 @@ Enable is set at reset, so the loop starts by itself when you release rstb. The 
 
 1. Hold rstb low until the supply and the reference are stable, then release it.
 2. Write N to ndiv within the first 17 reference cycles, or leave the reset value of 16. A write during this wait is taken without a restart.
-3. Wait for busy to clear and locked to set. Ignore the phases while busy is set.
+3. Wait for busy to clear. It clears when locked asserts, or when the pump is enabled after a failed calibration. Ignore the phases while busy is set.
 4. Read status. With cal_fail set the loop still runs, but on a band or pump code outside the rules, so treat the part as out of its specification at that N.
 
 The logic runs these steps, in reference cycles of 31.25 ns.
@@ -101,7 +103,7 @@ The logic runs these steps, in reference cycles of 31.25 ns.
 |---|---|---|
 | bias wait | 17 | bias on, filter held at tap 31 (vhi), phase generator held |
 | band search | 3 x (4 + 16), or 3 x (4 + 32) below N = 24 | binary search for the lowest band whose pcnt count at vhi reaches (1.04 + 0.03) x 2N per 16 cycles |
-| gain at vhi | 4 + 32 | both pcnt edges counted; skipped below N = 24, where the search has counted the band |
+| gain at vhi | 4 + 32 | both pcnt edges counted, skipped below N = 24 where the search has counted the band |
 | gain at vlo | 11 + 32 | both pcnt edges counted at tap 0 |
 | check, code and tap | 9 | at most one band step, which repeats both gain counts |
 | preset | 11 | filter held at the computed tap |
@@ -119,7 +121,7 @@ A write of N from 16 to 31 clears lost and refused and runs the whole calibratio
 
 ### Loss of lock and power down
 
-locked clears on any window whose fb count differs from 32, and lost then stays set. With relock set, a loss of lock also starts the calibration again. Clearing enable turns off the bias, the pump and the preset, holds the phase generator in reset and clears busy. Setting it again starts the sequence from the bias wait.
+locked clears on any window whose fb count differs from 32, and lost is then set. With relock set, a loss of lock also starts the calibration again. Clearing enable turns off the bias, the pump and the preset, holds the phase generator in reset and clears busy. Setting it again starts the sequence from the bias wait.
 
 ### Overrides
 
