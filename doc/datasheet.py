@@ -148,7 +148,7 @@ def number(value):
     magnitude = abs(value)
     if magnitude >= 100:
         return f"{value:.1f}"
-    if magnitude >= 10:
+    if magnitude >= 1:
         return f"{value:.4g}"
     return f"{value:.3g}"
 
@@ -591,7 +591,8 @@ def generate(build, run, repository):
         lines += [f"![{title}](plots/{image})", "", caption + ".", ""]
 
     # Open items as the pending list words them
-    lines += ["", "### Open items", "", "The pending list of the project (signoff/pending) at the time of the run.", ""]
+    lines += ["", "### Pending list", "",
+              "The project's pending list (signoff/pending) as it stood when this part was generated.", ""]
     lines += table(("item", "reason"), sorted(pending.items()))
     return lines
 

@@ -152,7 +152,7 @@ To regenerate this part and the plots from a sign-off run in build/signoff, run 
 
 ## Open items
 
-The open items of the project are listed word for word at the end of the generated part. For an integrator they come down to the following.
+The open items of the project are listed word for word in the pending list at the end of Results. For an integrator they come down to the following.
 
 - The logic has not yet been through the OpenROAD flow, so its routing, slack, power and area are missing, and the power of the whole IP (analog blocks and logic) has no figure. The rows stand in the table as having no figure.
 - The ring slows as the die warms at the same band and control voltage. The band search keeps a drift reserve, but that reserve covers the full temperature range within one band only at the fast corner. If the die temperature moves over a wide range after lock, watch lost, and set relock or write N again so that the loop is calibrated anew.
