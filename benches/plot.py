@@ -374,6 +374,8 @@ def lock(runs, out):
     for n in (16, 31):
         for corner in ("tt", "slow", "fast"):
             folder = f"{runs}/loop/{corner}_n_{n}"
+            if not os.path.isdir(folder):
+                folder += ".0"
             if os.path.isfile(f"{folder}/whole_lock.txt"):
                 curves[n, corner] = ("whole", read_lock_list(f"{folder}/whole_lock.txt"))
             else:
@@ -394,7 +396,7 @@ def lock(runs, out):
                        dash=5 if kind != "whole" else None, label=f"{corner.upper()}, {kind.upper()}")
         panel.hline(87, GREY, 4, "ONE DEGREE")
         panel.hline(-87, GREY, 4)
-        panel.finish("bottom right")
+        panel.finish("top right")
     chart.save(out)
 
 

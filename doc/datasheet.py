@@ -308,7 +308,7 @@ def spec_rows(config_name, config, values, pending, loop_routes, model):
 def loop_runs(folder):
     runs = []
     for where, figures in run_figures(folder, "loop").items():
-        match = re.match(r"^([a-z]+)_n_(\d+)$", where)
+        match = re.match(r"^([a-z]+)_n_(\d+)(\.0)?$", where)
         if not match:
             continue
         route = "two-run" if "follow_deviation_pct" in figures else "whole"
