@@ -148,6 +148,7 @@ Power is measured only where a bench has a supply of its own for the block. The 
 To regenerate this part and the plots from a sign-off run in build/signoff, run `make plots RUN="commit, kind of run"`. It calls benches/plots.sh, which needs build/bin/model and $PYTHON_EXE with numpy and the klayout module, and then doc/datasheet.py, which needs only the Python standard library.
 
 <!-- datasheet.py: begin -->
+The tables of this part have not been generated from a sign-off run yet. `make plots RUN="..."` writes them here.
 <!-- datasheet.py: end -->
 
 ## Open items
