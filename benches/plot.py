@@ -403,11 +403,14 @@ def lock(runs, out):
 def model_lock(out, traces):
     chart = Chart(900, 520, "COLD START IN THE MODEL WITH THE VERILATED LOGIC, WORST N OF EACH CORNER")
     end = 12.0
+    tables = [read_columns(path, 12) for _, _, path in traces]
+    errors = np.concatenate([table[:, 11][np.isfinite(table[:, 11])] for table in tables])
+    if errors.size == 0:
+        fail("no trace holds a phase error")
+    span = (min(errors.min() * 1.1, -200), max(errors.max() * 1.1, 200))
     frequency = chart.panel((90, 300, 860, 470), (0, end), (-50, 70), "", "F / (N FREF) - 1 (%)")
-    phase = chart.panel((90, 60, 860, 250), (0, end), (-1500, 500), "TIME AFTER RESET RELEASE (US)",
-                        "FB - REF (PS)")
-    for colour, (label, n, path) in enumerate(traces):
-        table = read_columns(path, 12)
+    phase = chart.panel((90, 60, 860, 250), (0, end), span, "TIME AFTER RESET RELEASE (US)", "FB - REF (PS)")
+    for colour, ((label, n, _), table) in enumerate(zip(traces, tables)):
         target = n * 32.0
         times = table[:, 0]
         running = table[:, 1] > 0
