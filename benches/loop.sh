@@ -12,6 +12,9 @@ corner=${SIGNOFF_CORNER:-?}
 # slow and 43 at fast (both N), and only a corner over 30 minutes may take the two-run route.
 case $corner in fast) route=fallback ;; *) route=transistor ;; esac
 route=${LOOP_ROUTE:-$route}
+# A hold start runs the transistor loop from the preset's hold state with the logic's releases. It is not the
+# default, because from the tap it needs about 3 us a run against 1.6 us from the trimmed preset.
+start=${LOOP_START:-preset}
 bin=$root/build/bin
 
 say() { printf 'loop: %s\n' "$*" >&2; }
@@ -24,6 +27,8 @@ n=${SIGNOFF_N:-31}
 n=${n%.0}
 [[ $n =~ ^[0-9]+$ ]] && (( n >= 16 && n <= 31 )) || fail "N = ${SIGNOFF_N:-} is not a whole number from 16 to 31"
 case $route in fallback | transistor) ;; *) fail "LOOP_ROUTE must be fallback or transistor, not $route" ;; esac
+case $start in hold | preset) ;; *) fail "LOOP_START must be hold or preset, not $start" ;; esac
+[ "$start" = preset ] || [ "$route" = transistor ] || fail "the hold start runs only on the transistor route"
 
 for tool in leyphase logic_calibrate loopcheck model; do
     [ -x "$bin/$tool" ] || fail "$bin/$tool is missing (make tools)"
@@ -78,11 +83,13 @@ EOF
 }
 
 tref=31.25e-9
+# The routed logic has no timing yet, so its outputs change 0.5 ns after their reference edge
+t_out=0.5e-9
 vlo=$(calc "0.25 * $vdd")
 vhi=$(calc "0.70 * $vdd")
 target=$(calc "$n * 32e6")
 step=$(calc "1 / ($n * 32e6) / 50")
-say "corner $corner, vdd $vdd V, N = $n, window $vlo to $vhi V, $route route"
+say "corner $corner, vdd $vdd V, N = $n, window $vlo to $vhi V, $route route, $start start"
 
 # Count the VCO on transistors at the given bands and control voltages
 # The deck holds the oscillator alone. clk carries 35 fF, the divider and phasegen inputs (27 fF of charge
@@ -175,8 +182,11 @@ read -r v_start kvco_local < <(awk -v f="$target" '
 say "band $band, pump code $icp, tap $tap, start $v_start V, Kvco $kvco MHz/V"
 
 # Write a loop deck; the enable time is past the end for an open-loop run
+# A hold start keeps the preset on its tap and raises the wide gear at the enable, as the logic does. A preset
+# start leaves hold low and the gear in its normal setting, with the filter set by the initial condition.
 loop_deck() {
-    local deck=$1 route=$2 v_ctrl=$3 v_int=$4 t_ref0=$5 t_enable=$6 t_stop=$7 t_div=$8 step=$step
+    local deck=$1 route=$2 v_ctrl=$3 v_int=$4 t_ref0=$5 t_enable=$6 t_stop=$7 t_div=$8 t_pfd=$9 start=${10}
+    local step=$step
     # Step the behavioural route as at 512 MHz, because its clock edges are breakpoints of their own
     [ "$route" = behavioural ] && step=$(calc "1 / (16 * 32e6) / 50")
     {
@@ -201,15 +211,21 @@ vref ref_drive 0 pulse(0 {vdd} $t_ref0 100p 100p {0.5 * $tref - 100p} $tref)
 rref ref_drive ref 200
 vdivrst div_rstb_drive 0 pwl(0 0 $t_div 0 {$t_div + 100p} {vdd})
 rdivrst div_rstb_drive div_rstb 1k
-rpfdrst div_rstb_drive pfd_rstb 1k
+vpfdrst pfd_rstb_drive 0 pwl(0 0 $t_pfd 0 {$t_pfd + 100p} {vdd})
+rpfdrst pfd_rstb_drive pfd_rstb 1k
 vphrst phase_rstb_drive 0 pwl(0 0 2n 0 2.1n {vdd})
 rphrst phase_rstb_drive phase_rstb 1k
 venable pump_en_drive 0 pwl(0 0 $t_enable 0 {$t_enable + 100p} {vdd})
 renable pump_en_drive pump_en 1k
 EOF
         pin bias_en '{vdd}'
-        pin hold 0
-        pin gear 0
+        if [ "$start" = hold ]; then
+            printf 'vhold hold_drive 0 pwl(0 {vdd} %s {vdd} {%s + 100p} 0)\nrhold hold_drive hold 1k\n' "$t_enable" "$t_enable"
+            printf 'vgear gear_drive 0 pwl(0 0 %s 0 {%s + 100p} {vdd})\nrgear gear_drive gear 1k\n' "$t_enable" "$t_enable"
+        else
+            pin hold 0
+            pin gear 0
+        fi
         bus tap 5 "$tap"
         bus icp 4 "$icp"
         bus band 3 "$band"
@@ -235,7 +251,7 @@ EOF
         [ "$route" = behavioural ] && echo "set xtrtol=7"
         cat <<EOF
 tran $step $t_stop 0 $step
-wrdata ${deck%.sp}.txt v(ref) v(fb) v(clk) v(vctrl) v(vint) i(vsupply)
+wrdata ${deck%.sp}.txt v(ref) v(fb) v(clk) v(vctrl) v(vint) i(vsupply) v(xpll.up) v(xpll.dn)
 quit
 .endc
 .end
@@ -246,25 +262,16 @@ EOF
 # Place the reference so that its edge at t_edge leads the feedback by 1 ns
 reference_start() { calc "$1 - 1e-9 - int(($1 - 1e-9 - 2e-9) / $tref) * $tref"; }
 
-# Trim the preset by a short open-loop run of the transistor deck, pump held
-say "open-loop trim run on transistors"
-t_div=5e-9
-t_trim=60e-9
-loop_deck trim.sp transistors "$v_start" "$v_start" 10e-9 1 "$t_trim" "$t_div"
-run_spice trim.sp
-f_trim=$("$bin/leyphase" frequency trim.txt 'v(clk)' 25e-9 "$t_trim" | sed -n 's/^frequency_hz = //p')
-[ -n "$f_trim" ] || fail "no frequency in the trim run"
-t_fb=$("$bin/leyphase" first-edge trim.txt 'v(fb)' "$t_div" "$t_trim" | sed -n 's/^edge_s = //p')
-[ -n "$t_fb" ] || fail "no feedback edge in the trim run"
-v_trim=$(calc "$v_start + ($target - $f_trim) / $kvco_local")
-# First feedback edge of a transistor run at the trimmed preset
-t_fb_trimmed=$(calc "$t_div + ($t_fb - $t_div) * $f_trim / $target")
-say "open loop at $v_start V runs at $f_trim Hz, preset trimmed to $v_trim V, first fb edge at $t_fb s"
+# Release the pfd on the first falling reference edge after the divider, as the logic does
+pfd_release() {
+    awk -v t="$1" -v r0="$2" -v period="$tref" -v delay="$t_out" '
+        BEGIN { f = r0 + 50e-12 + period / 2; while (f < t) f += period; printf "%.6g\n", f + delay }'
+}
 
-# Judge lock from the first reference edge after enable
+# Judge lock from the first reference edge that the pfd compares
 judge_lock() {
-    local data=$1 t_enable=$2 t_stop=$3 out=$4
-    "$bin/leyphase" phase-error "$data" 'v(ref)' 'v(fb)' "$t_enable" "$t_stop" 87e-12 32 > "$out" \
+    local data=$1 t_from=$2 t_stop=$3 out=$4
+    "$bin/leyphase" phase-error "$data" 'v(ref)' 'v(fb)' "$t_from" "$t_stop" 87e-12 32 > "$out" \
         || fail "no phase error in $data"
 }
 
@@ -289,17 +296,17 @@ total_cpu() {
     echo "cpu_min = $(calc "$total / 60")"
 }
 
-# Run the model bench, then the model from the transistor run's lead-in, and compare the phase errors
-# The loop bench needs only the block parameters, so it leaves out the jitter estimate.
+# Run the model bench, then the model from the transistor run's state at the first pfd edge, and compare the
+# phase errors. The loop bench needs only the block parameters, so it leaves out the jitter estimate.
 model_agreement() {
+    local gear=$1 v_ctrl=$2 v_int=$3
     say "model bench at this corner, then the model from the transistor lead-in"
     mkdir -p model
     (cd "$root" && SIGNOFF_DIR="$dir/model" MODEL_JITTER=0 bash benches/model.sh) > model/figures.txt \
         2> model/progress.txt || fail "the model bench failed (see model/progress.txt)"
     model_cpu=$(figure cpu_min model/figures.txt)
     [ -n "$model_cpu" ] || fail "the model bench printed no cpu_min"
-    leadin_ppm=$(calc "($(figure frequency_hz check_leadin.txt) / 32e6 - 1) * 1e6")
-    "$bin/model" step model/params.txt n="$n" band="$band" code="$icp" gear=0 vctrl="$v_trim" vint="$v_trim" \
+    "$bin/model" step model/params.txt n="$n" band="$band" code="$icp" gear="$gear" vctrl="$v_ctrl" vint="$v_int" \
         ppm="$leadin_ppm" phase_ps="$(figure error_first_ps check.txt)" cycles=10 > model_step.txt \
         || fail "the model step run failed"
     awk '!/^#/ && NF == 2 { print "# " $1, $2 }' model_step.txt > model_errors.txt
@@ -308,6 +315,118 @@ model_agreement() {
     [ -n "$model_error" ] || fail "no model error"
 }
 
+# Run the whole loop on transistors from the hold state, released as the logic releases it
+if [ "$start" = hold ]; then
+    say "preset voltage at tap $tap"
+    {
+        echo "* loop preset tap"
+        echo ".include $header"
+        echo ".include $netlist"
+        echo "vsupply vdd 0 {vdd}"
+        pin hold '{vdd}'
+        bus tap 5 "$tap"
+        cat <<EOF
+xpreset hold tap4 tap3 tap2 tap1 tap0 vctrl vint vir vdd 0 preset
+.control
+set num_threads=1
+op
+print v(vint)
+quit
+.endc
+.end
+EOF
+    } > tap.sp
+    run_spice tap.sp
+    v_tap=$(sed -n 's/^v(vint) = //p' tap.log | tail -n 1)
+    [ -n "$v_tap" ] || fail "no preset voltage in tap.log"
+    v_tap=$(calc "$v_tap")
+
+    # Time the releases from reference edges R0, R1 and R2, taken at the midpoints of the pulse edges.
+    # Hold, pump_en and gear change on R0, div_rstb on R1 and pfd_rstb on the falling edge after R1, so the
+    # pfd compares from R2 on.
+    t_ref0=2e-9
+    t_r0=$(calc "$t_ref0 + 50e-12 + 2 * $tref")
+    t_enable=$(calc "$t_r0 + $t_out")
+    t_div=$(calc "$t_r0 + $tref + $t_out")
+    t_pfd=$(pfd_release "$t_div" "$t_ref0")
+    t_first=$(calc "$t_r0 + 2 * $tref")
+    # Run 3 us after the enable. At tt, N = 31 the tap left the VCO 0.4 % slow and the error came within 87 ps
+    # only 1.66 us after the enable, so a run of 2.5 us held 28 of the 32 cycles that lock is judged on.
+    t_stop=$(calc "$t_enable + 3.0e-6")
+    say "hold at $v_tap V to $t_enable s, divider released at $t_div s, pfd at $t_pfd s, whole loop to $t_stop s"
+    loop_deck whole.sp transistors "$v_tap" "$v_tap" "$t_ref0" "$t_enable" "$t_stop" "$t_div" "$t_pfd" hold
+    run_spice whole.sp
+    judge_lock whole.txt "$t_pfd" "$t_stop" whole_lock.txt
+
+    # Take the VCO at the tap under hold, and the state that the pump and pfd start from
+    # The window runs from the divider release to the first reference edge that the pfd compares, where the
+    # pump is enabled and the pfd has no edge yet.
+    "$bin/leyphase" frequency whole.txt 'v(clk)' 30e-9 "$t_enable" > tap_frequency.txt \
+        || fail "no VCO frequency under hold"
+    tap_ppm=$(calc "($(figure frequency_hz tap_frequency.txt) / $target - 1) * 1e6")
+    t_from=$(calc "$t_div + 5e-9")
+    t_to=$(calc "$t_first - 1e-9")
+    "$bin/leyphase" frequency whole.txt 'v(clk)' "$t_from" "$t_to" > check_leadin.txt \
+        || fail "no lead-in frequency in the transistor run"
+    leadin_ppm=$(calc "($(figure frequency_hz check_leadin.txt) / $target - 1) * 1e6")
+    v_ctrl_start=$(mean_of whole.txt 'v(vctrl)' "$t_from" "$t_to")
+    v_int_start=$(mean_of whole.txt 'v(vint)' "$t_from" "$t_to")
+
+    # Compare the first ten cycles with the model and count the clock between feedback edges
+    t_ten=$(calc "$t_first + 10 * $tref - 1e-9")
+    "$bin/leyphase" phase-error whole.txt 'v(ref)' 'v(fb)' "$t_pfd" "$t_ten" 87e-12 1 > check.txt \
+        || fail "no phase error in the first ten cycles"
+    "$bin/loopcheck" clock-counts whole.txt 'v(clk)' 'v(fb)' "$t_div" "$t_stop" > counts.txt \
+        || fail "no clock count in the transistor run"
+    count_min=$(figure clock_count_min counts.txt)
+    count_max=$(figure clock_count_max counts.txt)
+    count_ok=$([ "$count_min" = "$n" ] && [ "$count_max" = "$n" ] && echo 1 || echo 0)
+    model_agreement 1 "$v_ctrl_start" "$v_int_start"
+    t_held=$(calc "$t_stop - 32 * $tref - 1e-9")
+    "$bin/leyphase" spur whole.txt 'v(clk)' 32e6 "$t_held" "$(calc "$t_held + 32 * $tref")" > spur.txt || fail "no spur"
+    "$bin/leyphase" power whole.txt 'i(vsupply)' "$vdd" "$(calc "$t_stop - 8 * $tref")" "$t_stop" > power.txt \
+        || fail "no power"
+    whole_locked=$(figure locked whole_lock.txt)
+    locked=$(( whole_locked == 1 && count_ok == 1 ? 1 : 0 ))
+    echo "locked = $locked"
+    echo "whole_locked = $whole_locked"
+    echo "clock_count_min = $count_min"
+    echo "clock_count_max = $count_max"
+    echo "model_error_pct = $model_error"
+    echo "preset_vint_v = $v_tap"
+    echo "tap_offset_ppm = $tap_ppm"
+    echo "transistor_leadin_ppm = $leadin_ppm"
+    echo "start_vctrl_v = $v_ctrl_start"
+    echo "start_vint_v = $v_int_start"
+    lock_time=$(figure lock_time_us whole_lock.txt)
+    [ -n "$lock_time" ] && echo "settle_time_us = $(calc "$lock_time - $t_enable * 1e6")"
+    echo "initial_error_ps = $(figure error_first_ps whole_lock.txt)"
+    echo "spur_dbc = $(figure spur_dbc spur.txt)"
+    echo "power_mw = $(figure power_mw power.txt)"
+    echo "band = $band"
+    echo "icp_code = $icp"
+    echo "tap = $tap"
+    echo "whole_ns = $(calc "$t_stop * 1e9")"
+    echo "whole_cpu_s_per_ns = $(calc "$(cat whole.cpu) / ($t_stop * 1e9)")"
+    total_cpu
+    exit 0
+fi
+
+# Trim the preset by a short open-loop run of the transistor deck, pump held
+say "open-loop trim run on transistors"
+t_div=5e-9
+t_trim=60e-9
+loop_deck trim.sp transistors "$v_start" "$v_start" 10e-9 1 "$t_trim" "$t_div" "$t_div" preset
+run_spice trim.sp
+f_trim=$("$bin/leyphase" frequency trim.txt 'v(clk)' 25e-9 "$t_trim" | sed -n 's/^frequency_hz = //p')
+[ -n "$f_trim" ] || fail "no frequency in the trim run"
+t_fb=$("$bin/leyphase" first-edge trim.txt 'v(fb)' "$t_div" "$t_trim" | sed -n 's/^edge_s = //p')
+[ -n "$t_fb" ] || fail "no feedback edge in the trim run"
+v_trim=$(calc "$v_start + ($target - $f_trim) / $kvco_local")
+# First feedback edge of a transistor run at the trimmed preset
+t_fb_trimmed=$(calc "$t_div + ($t_fb - $t_div) * $f_trim / $target")
+say "open loop at $v_start V runs at $f_trim Hz, preset trimmed to $v_trim V, first fb edge at $t_fb s"
+
 # Run the whole loop on transistors from the preset, reference 1 ns early after a four-cycle lead-in
 if [ "$route" = transistor ]; then
     t_edge=$(calc "$t_fb_trimmed + 4 * $tref")
@@ -315,7 +434,7 @@ if [ "$route" = transistor ]; then
     t_enable=$(calc "$t_edge - 1e-9 - 5e-9")
     t_stop=$(calc "$t_enable + 1.6e-6")
     say "whole loop on transistors to $t_stop s"
-    loop_deck whole.sp transistors "$v_trim" "$v_trim" "$t_ref0" "$t_enable" "$t_stop" "$t_div"
+    loop_deck whole.sp transistors "$v_trim" "$v_trim" "$t_ref0" "$t_enable" "$t_stop" "$t_div" "$t_div" preset
     run_spice whole.sp
     judge_lock whole.txt "$t_enable" "$t_stop" whole_lock.txt
 
@@ -330,7 +449,8 @@ if [ "$route" = transistor ]; then
     count_min=$(figure clock_count_min counts.txt)
     count_max=$(figure clock_count_max counts.txt)
     count_ok=$([ "$count_min" = "$n" ] && [ "$count_max" = "$n" ] && echo 1 || echo 0)
-    model_agreement
+    leadin_ppm=$(calc "($(figure frequency_hz check_leadin.txt) / 32e6 - 1) * 1e6")
+    model_agreement 0 "$v_trim" "$v_trim"
     t_held=$(calc "$t_stop - 32 * $tref - 1e-9")
     "$bin/leyphase" spur whole.txt 'v(clk)' 32e6 "$t_held" "$(calc "$t_held + 32 * $tref")" > spur.txt || fail "no spur"
     "$bin/leyphase" power whole.txt 'i(vsupply)' "$vdd" "$(calc "$t_stop - 8 * $tref")" "$t_stop" > power.txt \
@@ -391,7 +511,7 @@ echo ".param fit_div_delay = ${div_delay_ps}e-12" >> fit.spice
 t_div_settle=5e-9
 t_probe=75e-9
 say "settling run, behavioural VCO and dividers"
-loop_deck settle_probe.sp behavioural "$v_trim" "$v_trim" 10e-9 1 "$t_probe" "$t_div_settle"
+loop_deck settle_probe.sp behavioural "$v_trim" "$v_trim" 10e-9 1 "$t_probe" "$t_div_settle" "$t_div_settle" preset
 run_spice settle_probe.sp
 t_fb_settle=$("$bin/leyphase" first-edge settle_probe.txt 'v(fb)' "$t_div_settle" "$t_probe" | sed -n 's/^edge_s = //p')
 [ -n "$t_fb_settle" ] || fail "no feedback edge in the behavioural probe run"
@@ -404,7 +524,8 @@ t_enable_settle=$(calc "$t_edge - 1e-9 - 5e-9")
 # Stop 1.2 us and 33 cycles after enable. At fast, N = 16 the error overshoots to -110 ps and
 # returns inside 87 ps only after about 1.1 us, so a stop at 0.45 us and 33 cycles judged it unlocked.
 t_stop_settle=$(calc "$t_enable_settle + 1.2e-6 + 33 * $tref")
-loop_deck settle.sp behavioural "$v_trim" "$v_trim" "$t_ref0" "$t_enable_settle" "$t_stop_settle" "$t_div_settle"
+loop_deck settle.sp behavioural "$v_trim" "$v_trim" "$t_ref0" "$t_enable_settle" "$t_stop_settle" "$t_div_settle" \
+    "$t_div_settle" preset
 run_spice settle.sp
 "$bin/leyphase" frequency settle.txt 'v(fb)' "$t_div_settle" "$t_enable_settle" > leadin_frequency.txt \
     || fail "no lead-in frequency"
@@ -419,7 +540,7 @@ t_edge=$(calc "$t_fb_trimmed + 2 * $tref")
 t_ref0=$(reference_start "$t_edge")
 t_enable=$(calc "$t_edge - 1e-9 - 5e-9")
 t_stop=$(calc "$t_edge - 1e-9 + 10 * $tref - 1e-9")
-loop_deck closed.sp transistors "$v_trim" "$v_trim" "$t_ref0" "$t_enable" "$t_stop" "$t_div"
+loop_deck closed.sp transistors "$v_trim" "$v_trim" "$t_ref0" "$t_enable" "$t_stop" "$t_div" "$t_div" preset
 run_spice closed.sp
 "$bin/leyphase" phase-error closed.txt 'v(ref)' 'v(fb)' "$t_enable" "$t_stop" 87e-12 1 > check.txt \
     || fail "no phase error in the transistor run"
@@ -441,7 +562,8 @@ count_ok=$([ "$cycles" = 10 ] && [ "$count_min" = "$n" ] && [ "$count_max" = "$n
 locked=$(( settle_locked == 1 && follow_ok == 1 && count_ok == 1 ? 1 : 0 ))
 say "settling run locked $settle_locked, transistor run follows within $deviation %, clk counts $(sed -n 's/^# clock_counts //p' counts.txt)"
 
-model_agreement
+leadin_ppm=$(calc "($(figure frequency_hz check_leadin.txt) / 32e6 - 1) * 1e6")
+model_agreement 0 "$v_trim" "$v_trim"
 
 # Take the spur and power at the typical corner from transistors in lock with no phase error
 spur=""
@@ -453,7 +575,7 @@ if [ "$corner" = tt ]; then
     t_ref0=$(calc "$t_fb_trimmed - int(($t_fb_trimmed - 2e-9) / $tref) * $tref")
     t_enable=$(calc "$t_fb_trimmed - 5e-9")
     t_stop=$(calc "$t_fb_trimmed + 9 * $tref + 1e-9")
-    loop_deck locked.sp transistors "$vctrl_held" "$vint_held" "$t_ref0" "$t_enable" "$t_stop" "$t_div"
+    loop_deck locked.sp transistors "$vctrl_held" "$vint_held" "$t_ref0" "$t_enable" "$t_stop" "$t_div" "$t_div" preset
     run_spice locked.sp
     t_spur=$(calc "$t_stop - 8 * $tref")
     "$bin/leyphase" phase-error locked.txt 'v(ref)' 'v(fb)' "$t_enable" "$t_stop" 87e-12 1 > locked_error.txt \
