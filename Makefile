@@ -35,7 +35,7 @@ MODEL_FLAGS := -I$(LOGIC_OBJ) -isystem $(VERILATED) -isystem $(VERILATED)/vltstd
 
 LOOP_SRC    := src/loop/check.cpp
 
-.PHONY: all tools test check signoff-leyphase signoff-phasegen loop loop-transistor vco phases model logic plots clean layout layout-plot flow
+.PHONY: all tools test check signoff-leyphase signoff-phasegen loop loop-transistor loop-hold vco phases model logic plots clean layout layout-plot flow
 
 # Run the closed loop at the typical corner
 all: loop
@@ -121,11 +121,13 @@ model: tools
 loop: tools
 	signoff sim $(CONFIG) loop --corner tt
 
-# Run the whole loop on transistors at tt, N = 16 and 31, outside CI (10 to 15 CPU minutes each)
-# signoff exits non-zero while the agreement row has no value, so the plot step checks the runs itself.
-loop-transistor: tools
-	-LOOP_ROUTE=transistor signoff sim $(CONFIG) loop --corner tt --samples 0 -j 2
-	benches/lock_plot.sh build/signoff/leyphase.sim.loop/spec/loop/tt_n_16 build/signoff/leyphase.sim.loop/spec/loop/tt_n_31
+# Run the whole loop on transistors at fast, which CI takes by the two-run route, outside CI
+loop-transistor: tools layout
+	LOOP_ROUTE=transistor signoff sim $(CONFIG) loop --corner fast --samples 0 -j 2
+
+# Start the whole transistor loop from the hold state with the logic's release sequence, outside CI
+loop-hold: tools layout
+	LOOP_START=hold signoff sim $(CONFIG) loop --corner tt --samples 0 -j 2
 
 vco: tools
 	signoff sim $(CONFIG) vco --corner tt

@@ -38,7 +38,7 @@ Every output is driven from a flop that is reset, so all of them have a known va
 | 2 | band | 2:0 band override, used when auto_band is clear | 3 |
 | 3 | icp | 3:0 pump code override, used when auto_pump is clear | 8 |
 | 4 | status (read only) | 0 locked, 1 lost, 2 cal_fail, 3 busy, 4 refused | 0 |
-| 5 | result (read only) | 2:0 band, 7:4 pump code, 12:8 tap in use | 0 |
+| 5 | result (read only) | 2:0 band, 7:4 pump code, 12:8 tap in use | 0x1F00 (tap 31, vhi) |
 | 6 | count_low (read only) | 9:0 gain count at vlo of the band in use | 0 |
 | 7 | count_high (read only) | 9:0 gain count at vhi of the band in use | 0 |
 

@@ -40,6 +40,7 @@ The bench writes params.txt in its run folder as `name = value ...` lines. Every
 | `model point PARAMS N` | loop values at the lock point of N, in the names that benches/jitter.sh reads |
 | `model step PARAMS n=N band=B code=C gear=G vctrl=V vint=V ppm=F phase_ps=P cycles=K` | fixed controls, pump enabled, no logic: the phase error at each reference edge |
 | `model lock PARAMS TABLE` | cold start at every N and N steps around the Verilated logic |
+| `model trace PARAMS N` | one cold start at N around the Verilated logic: at each rising reference edge the time, VCO frequency, filter voltages, the logic's controls and status, and the phase error at the pfd |
 
 The step command is the model side of the agreement with the transistor loop. The VCO table is scaled so that the VCO runs F ppm off N x 32 MHz at the starting vctrl, and fb is placed P ps late at the first reference edge, which is t = 0 and is the first edge that the enabled pump sees. Each output line holds the time of a reference edge and the phase error (fb minus ref) in ps.
 
