@@ -7,6 +7,17 @@ XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps
 XMn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
+* switch drivers
+.subckt pump_driver a y vdd vss
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+.subckt pump_driver_slow_rise a y vdd vss
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
 .subckt pump_nand2 a b y vdd vss
 XMpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -74,33 +85,75 @@ Xgbit1 pg1 ng1 pnode nnode pbias_cp nbias_cp vdd vss pump_group k=6
 Xgbit2 pg2 ng2 pnode nnode pbias_cp nbias_cp vdd vss pump_group k=12
 Xgbit3 pg3 ng3 pnode nnode pbias_cp nbias_cp vdd vss pump_group k=24
 
+* switch gates
+* Each side is driven from its own input alone, because the skew between up and upb moved the charge of a reset
+* event by about 0.5 fC. The dump switch turns off a stage before its steering switch turns on, up through three
+* stages and dn through two, so that both windows open and close on edges of one kind.
+Xup1 up up1 vdd vss pump_driver
+Xup2 up1 up2 vdd vss pump_driver
+Xup3 up2 up3 vdd vss pump_driver
+Xdn1 dn dn1 vdd vss pump_driver
+Xdn2 dn1 dn2 vdd vss pump_driver
+* The weak pull-up turns the down dump switch on together with its steering switch rather than a stage ahead, since
+* the early turn-on left up to 0.7 fC of channel charge in vctrl at the bottom of the window.
+Xdnd dn dn_dump vdd vss pump_driver_slow_rise
+
+* load upb and dnb like up and dn
+Xupb upb upb_load vdd vss pump_driver
+Xdnb dnb dnb_load vdd vss pump_driver
+Xdnbd dnb dnb_load_slow vdd vss pump_driver_slow_rise
+
 * steering switches
 * sized for 86 uA in gear. Near the far rail a switch runs as a common-gate stage, which keeps the source saturated.
-XMsu vctrl upb pnode vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdu dump up pnode vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMsd vctrl dn nnode vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdd dump dnb nnode vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMsu vctrl up3 pnode vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdu dump up2 pnode vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsd vctrl dn2 nnode vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdd dump dn_dump nnode vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * dump follower
-* an NMOS-input and a PMOS-input OTA share the output, so that one of them follows vctrl over 0.22 to 0.73 vdd
-* each tail is 30 pump units, 120 in gear, so that one OTA alone can carry a full UP-only or DN-only current and the sources never collapse
-* lvt pairs widen the input range where both OTAs work
+* A rail-to-rail folded cascode holds dump within 1.5 mV of vctrl over 0.22 to 0.73 vdd in the normal gear. Two
+* plain OTAs on one output drifted 15 to 25 mV from it toward the window ends, and every switching event carried
+* that step of pnode and nnode into vctrl.
+
+* input tails, 30 units and 120 in gear, so that one pair alone carries a full UP-only or DN-only current
 XMnt ntail nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMntg ntg nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=90 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMnte ntail ng ntg vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMn1 na vctrl ntail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMn2 dump dump ntail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* PMOS mirror kept under 0.35 V overdrive at 100 uA, for the top of the window at slow
-XMnl1 na na vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMnl2 dump na vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMpt ptail pbias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMptg ptg pbias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=90 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpte ptail pg ptg vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMp1 pa vctrl ptail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMp2 dump dump ptail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* NMOS mirror near 0.25 V overdrive at 100 uA
-XMpl1 pa pa vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMpl2 dump pa vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* input pairs, lvt to overlap where both work
+XMn1 fa vctrl ntail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMn2 fb dump ntail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMp1 ga vctrl ptail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMp2 gb dump ptail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* folding sources
+* 45 units a side and 180 in gear, half again the NMOS tail, so that no folded branch starves when the pair is fully steered
+XMfa fa pbias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=45 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfb fb pbias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=45 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfag fag pbias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=135 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfbg fbg pbias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=135 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfae fa pg fag vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMfbe fb pg fbg vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* cascodes, wide to saturate in under 0.15 V at the window ends
+XMca oa vcp fa vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMcb dump vcp fb vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMna oa vcn ga vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMnb dump vcn gb vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* summing mirror
+* wide so that it stays near saturation in gear, since a triode mirror turns a few mV between ga and gb into offset
+XMma ga oa vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMmb gb oa vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* cascode bias, about 0.2 V across the mirror and 0.2 to 0.3 V across the folding sources
+XMvcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMvcns vcn pbias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMvcps vcp nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reservoir on dump, 1 pF, also the follower's dominant pole
 XCd dump vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -114,8 +167,21 @@ Cwp pnode vss 3f
 Cwn nnode vss 3f
 Cwd dump vss 3f
 Cwv vctrl vss 5f
-Cwna na vss 1f
-Cwpa pa vss 1f
+Cwfa fa vss 1f
+Cwfb fb vss 1f
+Cwga ga vss 1f
+Cwgb gb vss 1f
+Cwoa oa vss 2f
+Cwfag fag vss 1f
+Cwfbg fbg vss 1f
+Cwvcn vcn vss 1f
+Cwvcp vcp vss 1f
+Cwup1 up1 vss 1f
+Cwup2 up2 vss 2f
+Cwup3 up3 vss 2f
+Cwdn1 dn1 vss 1f
+Cwdn2 dn2 vss 2f
+Cwdnd dn_dump vss 2f
 Cwnt ntail vss 1f
 Cwpt ptail vss 1f
 Cwntg ntg vss 1f
