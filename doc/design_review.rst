@@ -205,7 +205,7 @@ The landed design was reviewed once the loop locked at every corner, with a clea
 Findings of the drawn phase generator and the corner crossings
 --------------------------------------------------------------
 
-These came from runs, not from a review: the extracted phasegen in the benches, and each block's shortest bench at the corner crossings of doc/failures.md.
+These came from runs, not from a review: the extracted phasegen in the benches, and each block's shortest bench at the corner crossings of Design failures, Corner crossings.
 
 .. list-table::
    :header-rows: 1
@@ -234,8 +234,8 @@ These came from runs, not from a review: the extracted phasegen in the benches, 
    * - D4
      - At ss, 1.71 V, -40 C and at ff with res and cap high, the model's cold start and retune take 11.7 to 13.4 us or do not lock, because the pump leaves about -0.8 fC a reset event, a static offset of 63 to 83 ps against the 87 ps window.
      - serious
-     - Four attempts on the pump's switches and their drive are recorded in doc/failures.md. The charge follows the dump follower's offset from vctrl across the window, and the best attempt lost lock at fast, N = 16. *Not fixed*.
-     - The project's rows lock_time_cold and retune_cold (pending), and the pending item crossing-lock.
+     - Four attempts on the pump's switches and their drive, recorded in Design failures, Pump, iref, filter and preset, cut the charge at mid-window only, because it followed the dump follower's offset from vctrl. The fifth, a folded-cascode follower within 1.3 mV of vctrl and one input for each switch pair, leaves +0.07 to -0.06 fC (lock_time_cold 9.20 us, retune_cold 8.95 us in the model bench).
+     - The project's rows lock_time_cold and retune_cold, and the pending item crossing-lock for the res and cap crossings, which have not been run with the new pump.
    * - D5
      - At ss, 1.71 V with res and cap low the counted gain asks for pump codes above 15, and at ff, 1.89 V, -40 C with res and cap high N = 16 asks for one below 0, so cal_fail is raised although the clamped code locks.
      - minor
@@ -244,10 +244,60 @@ These came from runs, not from a review: the extracted phasegen in the benches, 
    * - D6
      - With every wiring capacitor of the drawn phasegen doubled, the spacing at slow, 992 MHz reaches 6.4 to 23.5 ps over 20 mismatch samples, against 0.8 to 4.8 ps as drawn. Without mismatch the error sits at ph0, which comes from the complement flop of stage 1, whose data passes through q4, the nor gate and the nextb inverter, and keeping those nets at their drawn wire while the rest doubles gave 2.0 ps (scratch run on the extraction with those gates at twice their first width).
      - minor
-     - A shorter next-state path for the complement flops (a gate of their own in place of the nextb inverter) is not built.
-     - The project's stretch row wireload_spacing and the pending item phasegen-wire-margin.
+     - Each complement flop has a next-state gate of its own in place of the nextb inverter, and stage 3 reads four minimum inverters so that every one of the 256 states returns to the cycle (E4).
+     - The project's stretch rows wireload_spacing, wireload_duty_low and wireload_duty_high.
    * - D7
      - The drawn bench of phasegen drove it through a clkbuf with no layout, so drawn_spacing was never measured.
      - minor
      - The phasegen configuration lists phasegen alone, and the phases deck includes clkbuf's schematic where the configuration does not list it.
      - Row drawn_spacing in signoff/phasegen.toml.
+
+Findings of the routed logic, the planted faults and the release
+----------------------------------------------------------------
+
+These came from the flow, the fault and the loop runs, not from a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The kit's half-adder mapping made the increment of the pcnt Gray counters a ripple carry, 0.27 ns short of the 3.65 ns pcnt period at the slow corner after the clock tree.
+     - serious
+     - Adders are left to ABC in the flow's configuration. The RTL is unchanged.
+     - Rows route, setup_slack and hold_slack of the flow bench.
+   * - E2
+     - A designer draws the pfd's first UP pull-down at the 0.5 um length of the weak latch devices beside it. UP then rises 17 to 43 ps late, the reset pulse at the pump falls to 140 ps at tt and 115 ps at fast, and a dead zone returns.
+     - serious
+     - The device stays at minimum length and is weakened by its width.
+     - Row pfd_reset_short and the planted fault pfd_long_up_pulldown.
+   * - E3
+     - A switched-out bank unit floated on its bottom plate, so the tops of bands 1 to 7 moved by up to 2.1 % with the ring's start-up state.
+     - minor
+     - An NMOS across each unit, on while the unit is out, sets the plate within about 10 ns at tt.
+     - The vco rows at every corner. The kick comparison was a scratch run at tt.
+   * - E4
+     - With per-flop next-state gates fed by the taps alone, the true and complement halves of a stage could disagree for ever, and 220 of the 256 states never returned to the cycle.
+     - blocking
+     - Stage 3 also reads minimum inverters on q2, qb2, q3 and qb3, and every state returns within nine clocks.
+     - A scratch enumeration of the logic, and a scratch phases run started with every flop output high. No bench starts the counter from an illegal state.
+   * - E5
+     - Started from the hold state with the logic's release sequence, the transistor loop at tt, N = 31 had not locked after 2.5 us and agreed with the model only to 18.7 %, because the model adds the reset-event charge of the normal gear while the wide gear's event charge is about -2 fC.
+     - serious
+     - *Not fixed*. CI keeps the trimmed preset start.
+     - make loop-hold, and the pending items pfd-release-timing and model-gear-charge.
+   * - E6
+     - The ring slows by up to 22 % from -40 to 125 C at the same band and control voltage, so the band guard that the drift rule asks (56 %) is met only at fast.
+     - serious
+     - Three attempts on the ring's devices and the floor current are recorded in Design failures, VCO. *Out of reach* with this ring, and the logic keeps a drift reserve of 3 %.
+     - The project's row band_drift_guard (out of reach, pending).
+   * - E7
+     - The model gives 0.90 dB of peaking at fast (N = 25, band 0), 0.10 dB inside the peaking row.
+     - minor
+     - None. The figure is inside the plan's budget of 0.92 dB.
+     - Row peaking at every corner.

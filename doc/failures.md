@@ -95,11 +95,12 @@ Figures in this section are from the extracted layout unless they say otherwise.
 - **vint jumped when hold fell.** The string switch opened before the slower bus switch, so the string pulled vint by up to 19 mV. The string switches now run from a delayed copy of hold, which leaves at most 3.9 mV.
 - **Pump bench CPU.** The preset decoder tripled the run time, so the pump bench takes vir from a divider built like the vir string.
 - **Pump charge followed the time step.** Without a ceiling of its own the pump transient was bounded only by its 20 ps print step. The net charge of a reset event is the difference of two packets of about 5 fC, and it moved by up to 0.28 fC between ceilings of 20 and 10 ps (tt gave -0.86 fC at 20 ps and -1.05 fC at 2 ps). The bench now bounds the step at 5 ps, which is within 0.03 fC of a 2 ps ceiling at tt, slow and fast (schematic, pump bench). The event was moved from 20 to 5 ns and the run ends 15 ns after it, which changed the charge by less than 0.001 fC and halves the time points at 5 ps.
-- **Static phase offset from the pump's reset event.** The model bench missed lock_time and retune at three corner crossings (ss, 1.71 V, -40 C with res and cap high, 11.91 and 11.66 us; ff, 1.89 V, -40 C, high, 13.41 and 12.51 us; ff, 1.89 V, 125 C, high, no lock within 16 us at N = 26, 27 and 31) and retune at ff, 1.71 V, 125 C, high (11.88 us). In each of them the phase error settles at 63 to 83 ps in the normal gear, against the lock window of 87 ps, and at the first three the gear drop lifts it to 97 to 121 ps (model traces of N = 19, 16, 26 and 23). The pump deck of the model bench gives a net charge of -0.29 to -0.48 fC at code 0 and -0.70 to -1.01 fC at code 15 for one 250 ps reset event at the seven crossings, and that charge over a pump current of 5 to 12 uA is the offset. It is largest where the passives are high (unit current 0.39 to 0.47 uA) and the pump code is low. A copy of the pump deck with the steering currents split (ss, 1.71 V, -40 C, high, code 15) gave 2.48 fC from the up branch and 3.31 fC from the down branch, with peaks of 20.6 and 28.8 uA against 11.6 uA settled. With the event charge set to zero in the parameter files, the same model gives 9.23, 9.85 and 8.82 us for those three crossings. A scratch deck that drives the pump both from the bench's inverter chain and from the pfd itself, with the up and down steering currents split, found the cause at tt. The chain gives upb 38 ps ahead of up and dnb 34 ps ahead of dn. The up side steered on its earlier input and the down side on its later one, so the up window closed a stage early and the down window opened a stage early. The up branch delivered 1.21 and 2.80 fC at codes 0 and 15 against 1.50 and 3.37 fC of current times width (42 and 48 ps short), while the down branch was within 8 to 12 ps. Driven by the pfd's aligned outputs the same pump gave -0.50 and -0.66 fC, so the charge also depended on the drive. Four attempts were made.
+- **Static phase offset from the pump's reset event.** The model bench missed lock_time and retune at three corner crossings (ss, 1.71 V, -40 C with res and cap high, 11.91 and 11.66 us; ff, 1.89 V, -40 C, high, 13.41 and 12.51 us; ff, 1.89 V, 125 C, high, no lock within 16 us at N = 26, 27 and 31) and retune at ff, 1.71 V, 125 C, high (11.88 us). In each of them the phase error settles at 63 to 83 ps in the normal gear, against the lock window of 87 ps, and at the first three the gear drop lifts it to 97 to 121 ps (model traces of N = 19, 16, 26 and 23). The pump deck of the model bench gives a net charge of -0.29 to -0.48 fC at code 0 and -0.70 to -1.01 fC at code 15 for one 250 ps reset event at the seven crossings, and that charge over a pump current of 5 to 12 uA is the offset. It is largest where the passives are high (unit current 0.39 to 0.47 uA) and the pump code is low. A copy of the pump deck with the steering currents split (ss, 1.71 V, -40 C, high, code 15) gave 2.48 fC from the up branch and 3.31 fC from the down branch, with peaks of 20.6 and 28.8 uA against 11.6 uA settled. With the event charge set to zero in the parameter files, the same model gives 9.23, 9.85 and 8.82 us for those three crossings. A scratch deck that drives the pump both from the bench's inverter chain and from the pfd itself, with the up and down steering currents split, found the cause at tt. The chain gives upb 38 ps ahead of up and dnb 34 ps ahead of dn. The up side steered on its earlier input and the down side on its later one, so the up window closed a stage early and the down window opened a stage early. The up branch delivered 1.21 and 2.80 fC at codes 0 and 15 against 1.50 and 3.37 fC of current times width (42 and 48 ps short), while the down branch was within 8 to 12 ps. Driven by the pfd's aligned outputs the same pump gave -0.50 and -0.66 fC, so the charge also depended on the drive. Five attempts were made, and the fifth is kept.
   - Attempt 1, NMOS steering switches at W = 6 um. Code 15 came to -0.45 to +0.01 fC at tt, slow and fast, but code 0 went to +0.54 to +0.74 fC, and the model bench at fast then did not lock at N = 16 (cold start and the step from 31). Not kept.
   - Attempt 2, switch sizes alone (scratch deck, tt): PMOS switches at W = 8 um, NMOS at W = 1 um, lvt PMOS at W = 4 to 12 um and L = 0.35 um, NMOS at L = 0.3 um, half-size dummy switches on vctrl, and 20 fF on nnode. The lvt PMOS cut the drop across the up switch from 158 to 13 mV, but with the bench's drive every variant left -0.16 to -0.46 fC at code 0 and -0.53 to -0.86 fC at code 15, because the skew of the drive was untouched. Not kept.
   - Attempt 3, each dump switch driven by a local inverter from its steering input (upb and dn), with lvt PMOS switches (W = 8 um, L = 0.35 um) and NMOS at W = 1 um. tt gave -0.14 and -0.21 fC from the bench's drive and -0.05 and -0.17 fC from the pfd. With the NMOS switches at L = 0.3 um tt came within 0.1 fC, but ss, 1.71 V, -40 C, high gave -0.40 and -0.60 fC, and -0.56 and -1.02 fC from the pfd. The steering gates still took the edges of the driver, and their loads differed by an order of magnitude (about 25 fF of lvt PMOS gate on upb against 2 fF of NMOS gate on dn). Not kept.
   - Attempt 4, every switch gate driven by local inverters of one size (W = 2 / 1 um), up through three and dn through two, so that on both sides the dump switch turns off one stage before its steering switch turns on, with upb and dnb carrying only a matching load. Each window then starts and ends on edges of the same direction. Driving the up side from upb through two inverters instead gave the same figures at tt, but the two drives differed by 0.23 fC at x1, because each window then mixed a rising and a falling edge. At mid-window the net charge from the bench's drive and from the pfd agreed within 0.16 fC at every corner in the normal gear (table below), and pump_match was unchanged (1.07 to 2.01 %). The model bench met every row at tt, slow, fast, x1, x4c, x4h and x2h (lock_time 7.76, 8.32, 7.73, 9.20, 9.85, 8.98 and 8.73 us, retune 7.13, 7.66, 7.32, 8.91, 9.10, 8.38 and 9.04 us, spur -54.3 dBc at worst). The loop bench at fast then failed at N = 16 (band 0, code 0): the settling run stayed between -128 and -166 ps from 0.44 us after the first reference edge to the end of the run 2.22 us after it, so locked = 0, while N = 31 locked (model_error_pct 5.10 and 1.40 %, 11.0 and 13.5 CPU minutes). Not kept, and the pump is as it was before the four attempts. The loop bench at fast on that pump locked at N = 16 and 31 in the same session (agreement 4.13 and 2.73 %, follow 2.44 and 7.05 %, 12.2 and 14.4 CPU minutes), as in the clean-clone run.
+  - Attempt 5, a folded-cascode dump follower and one-input switch drivers. The follower offset (dump less vctrl) was +14 to +18 mV at 0.22 vdd and -19 to -36 mV at 0.72 vdd at tt, slow, fast and ss, 1.71 V, -40 C. A rail-to-rail folded cascode (the old tails and lvt pairs, 45-unit folding sources, 180 in gear, cascodes and a summing mirror) holds dump within 1.3 mV of vctrl over 0.22 to 0.73 vdd in the normal gear at those four corners (scratch deck operating point, schematic), and within +5.9 / -3.1 mV in gear at tt. With the follower alone the charge no longer followed vctrl (tt, code 0, +0.11 to -0.13 fC from 0.25 to 0.70 vdd), but the skew of the drive was left and the model still took 11.32 us at ss, 1.71 V, -40 C. Each switch pair is therefore driven from one input, up through three inverters and dn through two as in attempt 4, and a weak pull-up on the down dump gate turns that switch on together with its steering switch, since the early turn-on left up to +0.68 fC at 0.25 vdd. charge_per_cycle_fc is +0.07, -0.06, +0.02 and +0.02 fC at tt, slow, fast and ss, 1.71 V, -40 C (pump bench), pump_match is unchanged (1.07 to 1.73 %), and pump_idle_mw rose from 0.05 to 0.09 mW to 0.09 to 0.16 mW. The model bench gives 9.20 us for lock_time_cold and 8.95 us for retune_cold, 8.32 / 7.66 us at slow and 7.70 / 7.32 us at fast, and the loop bench at fast locks at N = 16 and 31 (agreement 8.35 and 1.27 %). Kept. At 0.70 vdd a reset event still leaves -0.45 and -0.57 fC at tt (codes 0 and 15, scratch deck), because the up window is about 30 ps short there, and the model's pump deck measures the charge at 0.475 vdd only.
 
 The table gives the net charge of one 250 ps reset event at vctrl = 0.475 vdd, in fC, from the schematic. The pump bench columns are charge_per_cycle_fc (code 15, normal gear) of the pump as it is and of attempt 4. The other columns come from the scratch deck with the bench's inverter chain and 3 fF on each input, as in the model bench's pump deck, and the step bounded at 5 ps, for attempt 4 at codes 0 and 15 in the normal gear and in gear, and for the pump as it is at codes 0 and 15 in the normal gear. The scratch deck was not run for the pump as it is at x1l, x2 and x3h.
 
