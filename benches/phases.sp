@@ -44,9 +44,10 @@ Cpcnt pcnt vss 20f
 
 * Write 42 periods from two periods after release, since the counter settles in its first cycle
 * and the post measures the whole record. Any 42 periods hold four whole cycles of every phase.
-* Hold the step to 8 ps. Against a 2 ps step it moved no spacing by more than 0.03 ps and no duty
-* by more than 0.002 % at 512 and 992 MHz (tt and slow), and the spacing by 0.1 ps at 1.8 GHz (fast).
-.tran 2p {tstop} {tstart} 8p
+* Hold the step to a 124th of the VCO period (8 ps at 992 MHz). A fixed 8 ps step moved no spacing by more
+* than 0.03 ps and no duty by more than 0.002 % against 2 ps at 512 and 992 MHz (tt and slow). At 512 MHz
+* the 16 ps step moved the spacing of one mismatch sample by 0.06 ps against 8 ps (tt, scratch run).
+.tran 2p {tstop} {tstart} {tvco/124}
 
 .control
 * Run and write the settled window
