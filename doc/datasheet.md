@@ -125,7 +125,7 @@ locked clears on any window whose fb count differs from 32, and lost is then set
 
 ### Overrides
 
-With auto_band clear, the band register is used instead of the band search, and with auto_pump clear, the icp register is used instead of the computed code. The tap is still computed from the gain counts of the band in use. Both take effect at the next calibration, which a write of N starts. A band override can select the fastest bands at the fast corner, which run above the speed at which the divider and the phase generator are tested (open item top-speed-count below).
+With auto_band clear, the band register is used instead of the band search, and with auto_pump clear, the icp register is used instead of the computed code. The tap is still computed from the gain counts of the band in use. Both take effect at the next calibration, which a write of N starts. The divider and the phase generator are run at the top of band 7 at tt and fast (rows divider_exact_tt_top, divider_exact_top, phases_tt_top and phases_top), so a band override stays within the tested speed there.
 
 ## Results
 
@@ -155,19 +155,14 @@ The tables of this part have not been generated from a sign-off run yet. `make p
 
 The open items of the project are listed word for word in the pending list at the end of Results. For an integrator they come down to the following.
 
-- The logic has not yet been through the OpenROAD flow, so its routing, slack, power and area are missing, and the power of the whole IP (analog blocks and logic) has no figure. The rows stand in the table as having no figure.
-- The ring slows as the die warms at the same band and control voltage. The band search keeps a drift reserve, but that reserve covers the full temperature range within one band only at the fast corner. If the die temperature moves over a wide range after lock, watch lost, and set relock or write N again so that the loop is calibrated anew.
-- At slow transistors with the low supply and -40 °C, the model takes longer than 10 us to lock and to retune, because the pump leaves a small net charge at each reset event. The resulting static phase offset sits close to the one-degree lock window at the low pump current there. The same offset gives misses at the crossings of fast transistors with high passives.
-- At the crossings of transistor and passive corners, the counted gain can ask for a pump code outside 0 to 15. The logic then sets cal_fail, clamps the code and still locks in the model.
-- A switched-out bank unit floats on its bottom plate, so the upper bands move slightly with the start-up state of the ring.
-- The peaking at the fast corner is close to its limit.
-- A band override can select the fastest bands at the fast corner, which run above the speeds at which the divider and phase generator are tested. Leave auto_band set unless you have checked the frequency.
-- With every wiring capacitor of the drawn phase generator doubled, some mismatch samples exceed the spacing limit. The margin is set by the count path of the first stage, not by the buffers. The drawn block meets the row as it is, and any change to its wiring should be run through the wireload bench again.
-- The release of the pfd half a cycle after the divider is verified in the logic bench and the model, but no transistor loop run starts from the hold state with that sequence.
+- The ring slows as the die warms at the same band and control voltage. The band search keeps a drift reserve of 3 %, and the guard between bands that a reserve for the full temperature range would need is met only at the fast corner (row band_drift_guard, out of reach with this ring after three recorded attempts). If the die temperature moves over a wide range after lock, watch lost, and set relock or write N again so that the loop is calibrated anew.
+- Started from the hold state with the logic's own release sequence, the whole transistor loop shows no race at the pfd, but it has not been shown to lock within the bench's run, and the model does not yet follow it, because the model adds the reset-event charge of the normal gear in the wide gear too. The sign-off loop runs start from the trimmed preset.
 - The local slope of each band deviates from its two-point slope by more than the loop-gain budget allows for. The model takes the local slope at lock, and its bandwidth rows hold with it.
+- At the crossings of transistor and passive corners, the counted gain can ask for a pump code outside 0 to 15. The logic then sets cal_fail, clamps the code and still locks in the model. The lock time at the crossings of fast transistors with high passives has not been run again since the pump's static phase offset was removed.
+- A band override can select any band. The divider and the phase generator are run at the top of band 7 at tt and fast, so leave auto_band set unless you have checked the frequency at your corner.
 
 ## Known limits
 
-The specification's ranges allow corners that the three sign-off corners do not reach: slow transistors at the low supply and -40 °C, fast transistors at the low supply and 125 °C, and passives of one spread against transistors of the other. Each block's shortest bench was run once at seven such crossings, outside CI, on the schematic (Design failures, Corner crossings, which gives every figure with its command). At every crossing the VCO range and band overlap, the spacing and duty of the phases, the divider count, the pump match and charge, the preset settling and the pfd reset hold their rows. The model misses the lock time and the retune at the slow and cold crossing and at the crossings of fast transistors with high passives, and the calibration raises cal_fail at three of the passive crossings. The loop bench was not run at any crossing, and no crossing was run with mismatch.
+The specification's ranges allow corners that the three sign-off corners do not reach: slow transistors at the low supply and -40 °C, fast transistors at the low supply and 125 °C, and passives of one spread against transistors of the other. Each block's shortest bench was run once at seven such crossings, outside CI, on the schematic (Design failures, Corner crossings, which gives every figure with its command). At every crossing the VCO range and band overlap, the spacing and duty of the phases, the divider count, the pump match and charge, the preset settling and the pfd reset hold their rows. With the pump as it was then, the model missed the lock time and the retune at the slow and cold crossing and at the crossings of fast transistors with high passives, from the pump's static phase offset, and the calibration raised cal_fail at three of the passive crossings. The rebuilt pump meets lock_time_cold and retune_cold at the slow and cold crossing, and the passive crossings have not been run with it. The loop bench was not run at any crossing, and no crossing was run with mismatch.
 
 The crossings that a corner reaches by supply and temperature are held as rows of their own (lock_time_cold, retune_cold, preset_settle_cold and the bandwidth, peaking, lock and retune rows at fast, 1.71 V, 125 °C), so they appear in the generated table. The crossings of passives against transistors can't be rows, because the resistor and capacitor spread belong to a corner, and they stand as the open items crossing-lock and crossing-calibration.
