@@ -17,7 +17,7 @@ doc/datasheet.md is the integrator's guide: ports, registers, the start-up and c
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit ec62e5f, started at 09:47 UTC on 2026-12-21, (`signoff run` on signoff/leyphase.toml and signoff/phasegen.toml). The phase generator is drawn, so the spacing and duty rows, the top-speed phase rows and the loop runs simulate its extracted netlist (capacitance only). Every other circuit figure is from the schematic with estimated wire loads, every loop-dynamics figure is from the C++ model with block parameters simulated at the same corner, and the flow figures are from the routed logic. The verdict was SIGNOFF FAIL for signoff/leyphase.toml, because the lock row at fast, N = 16 was not yet on the pending list (it is now, as leyphase:spec:lock), and the open items are listed in signoff/pending.
+Every figure below comes from the clean-clone run of `.ci/run` on commit ec62e5f, started at 09:47 UTC on 2026-12-21, (`signoff run` on signoff/leyphase.toml and signoff/phasegen.toml). The phase generator is drawn, so the spacing and duty rows, the top-speed phase rows and the loop runs simulate its extracted netlist (capacitance only). Every other circuit figure is from the schematic with estimated wire loads, every loop-dynamics figure is from the C++ model with block parameters simulated at the same corner, and the flow figures are from the routed logic. The run had not finished when these figures were read from its run folders (11:03 UTC): the whole transistor runs at tt and slow, N = 31 were still running after 50 minutes, and the fast run at N = 31, the faults and signoff/phasegen.toml had not ended. The lock row had already failed at fast, N = 16, which that commit did not list as pending, so its verdict cannot be better than SIGNOFF FAIL. The row is now listed as leyphase:spec:lock, and the open items are in signoff/pending.
 
 | row | limit | result (tt / slow / fast) | source |
 |---|---|---|---|
@@ -39,7 +39,11 @@ Every figure below comes from the clean-clone run of `.ci/run` on commit ec62e5f
 | pfd_reset_short / long, pfd_hold (own rows) | 150 to 400 ps, 0 | 243.5 / 319.6 / 194.2 ps, 0 | schematic, pfd bench |
 | route, setup_slack, hold_slack | 0, at least 0, at least 0 | 0 violations, +0.351 ns (slow), +0.156 ns (fast) | routed logic, flow bench |
 | logic_power (reported only), area | | 1.79 mW at tt, 5169 cells, 41834 um2 of cell area | routed logic, flow bench, activity estimated |
-| lock_typical, lock | 1 | 1 at slow, N = 16; 0 at fast, N = 16 (settling run too short for its tail, pending); the other runs are given in the datasheet | transistors (tt, slow), two-run route (fast) |
+| lock_typical, lock | 1 | 1 at tt and slow, N = 16 (settled 0.22 and 0.26 us after the pump enable); **0** at fast, N = 16 (settling run too short for its tail, pending); the N = 31 runs had not finished | transistors (tt, slow), two-run route (fast) |
+| power, and the ip_power_mw goal with the logic | at most 18 mW | tt, N = 31 had not finished; tt, N = 16 gave 5.43 mW, and with the 1.79 mW of the logic 7.22 mW | transistors, loop bench, and routed logic |
+| agreement | at most 20 % | 2.87 % (tt, N = 16), 4.93 % (slow, N = 16), 11.9 % (fast, N = 16) | transistors against model, loop bench |
+| divider_exact at 1.4 GHz and at the band tops (own rows) | 0 | 0 at every corner and at 1.63 GHz (tt) and 2.17 GHz (fast) | schematic, divider bench |
+| phases_tt_top, phases_top (own rows) | at least 48.5 % | 49.88 % at 1.63 GHz (tt), 49.84 % at 2.17 GHz (fast) | extracted phasegen, phases bench |
 
 ## Sign-off
 
@@ -49,7 +53,7 @@ The project's sign-off is the machine's `signoff` command, installed under /opt/
 
 The loop bench (benches/loop.sh) calibrates with the Verilated logic on its own transistor counts of every band at vhi and a sweep of the chosen band, trims the preset by a 60 ns open-loop run, and then closes the loop with the reference 1 ns early. The specification allows the two-run route only where a corner's whole transistor runs take over 30 CPU minutes. The whole transistor loop of 1.75 us was measured at every corner on commit 111a32a (loop bench with LOOP_ROUTE=transistor, a lightly loaded machine): 25 CPU minutes for N = 16 and 31 at tt, 22 at slow and 43 at fast. So tt and slow run the whole loop on transistors, and fast takes the two-run route. The route is fixed by corner in the bench. On this machine (Intel Xeon at 2.0 GHz) a whole transistor run now takes more CPU than that measurement: the loop bench at slow, N = 16 took 38.8 CPU minutes in the clean-clone run, so the whole runs at tt and slow exceed 30 CPU minutes a corner, and the two-run route would serve there too. The bench has not been changed for it yet (ci-cpu in signoff/pending).
 
-The datasheet lists every loop run of the last sign-off run with its route, band, pump code, settle time, agreement, spur, power and CPU.
+The datasheet's generated part lists every loop run of a sign-off run with its route, band, pump code, settle time, agreement, spur, power and CPU. It has not been generated yet, because the clean-clone run on ec62e5f had not finished. Of that run, tt, N = 16 took 44.6 CPU minutes (locked, -59.1 dBc, 5.43 mW), slow, N = 16 38.8 (locked, -63.9 dBc, 4.66 mW) and fast, N = 16 34.5 on the two-run route (not locked, 5.80 mW).
 
 `make loop-hold` starts the whole transistor loop from the hold state with the logic's release sequence (LOOP_START=hold). It shows no race at the pfd, but it is not yet part of sign-off (pfd-release-timing and model-gear-charge in signoff/pending).
 
