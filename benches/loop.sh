@@ -219,7 +219,37 @@ venable pump_en_drive 0 pwl(0 0 $t_enable 0 {$t_enable + 100p} {vdd})
 renable pump_en_drive pump_en 1k
 EOF
         pin bias_en '{vdd}'
-        if [ "$start" = hold ]; then
+        # Judge a whole transistor run and print its figures, then stop
+report_whole() {
+    t_held=$(calc "$t_stop - 32 * $tref - 1e-9")
+    "$bin/leyphase" spur whole.txt 'v(clk)' 32e6 "$t_held" "$(calc "$t_held + 32 * $tref")" > spur.txt || fail "no spur"
+    "$bin/leyphase" power whole.txt 'i(vsupply)' "$vdd" "$(calc "$t_stop - 8 * $tref")" "$t_stop" > power.txt \
+        || fail "no power"
+    whole_locked=$(figure locked whole_lock.txt)
+    locked=$(( whole_locked == 1 && count_ok == 1 ? 1 : 0 ))
+    echo "locked = $locked"
+    echo "whole_locked = $whole_locked"
+    echo "clock_count_min = $count_min"
+    echo "clock_count_max = $count_max"
+    echo "model_error_pct = $model_error"
+    echo "transistor_leadin_ppm = $leadin_ppm"
+    [ "$start" = hold ] && printf '%s\n' "preset_vint_v = $v_tap" "tap_offset_ppm = $tap_ppm" \
+        "start_vctrl_v = $v_ctrl_start" "start_vint_v = $v_int_start"
+    lock_time=$(figure lock_time_us whole_lock.txt)
+    [ -n "$lock_time" ] && echo "settle_time_us = $(calc "$lock_time - $t_enable * 1e6")"
+    echo "initial_error_ps = $(figure error_first_ps whole_lock.txt)"
+    echo "spur_dbc = $(figure spur_dbc spur.txt)"
+    echo "power_mw = $(figure power_mw power.txt)"
+    echo "band = $band"
+    echo "icp_code = $icp"
+    echo "tap = $tap"
+    echo "whole_ns = $(calc "$t_stop * 1e9")"
+    echo "whole_cpu_s_per_ns = $(calc "$(cat whole.cpu) / ($t_stop * 1e9)")"
+    total_cpu
+    exit 0
+}
+
+if [ "$start" = hold ]; then
             printf 'vhold hold_drive 0 pwl(0 {vdd} %s {vdd} {%s + 100p} 0)\nrhold hold_drive hold 1k\n' "$t_enable" "$t_enable"
             printf 'vgear gear_drive 0 pwl(0 0 %s 0 {%s + 100p} {vdd})\nrgear gear_drive gear 1k\n' "$t_enable" "$t_enable"
         else
@@ -382,34 +412,7 @@ EOF
     count_max=$(figure clock_count_max counts.txt)
     count_ok=$([ "$count_min" = "$n" ] && [ "$count_max" = "$n" ] && echo 1 || echo 0)
     model_agreement 1 "$v_ctrl_start" "$v_int_start"
-    t_held=$(calc "$t_stop - 32 * $tref - 1e-9")
-    "$bin/leyphase" spur whole.txt 'v(clk)' 32e6 "$t_held" "$(calc "$t_held + 32 * $tref")" > spur.txt || fail "no spur"
-    "$bin/leyphase" power whole.txt 'i(vsupply)' "$vdd" "$(calc "$t_stop - 8 * $tref")" "$t_stop" > power.txt \
-        || fail "no power"
-    whole_locked=$(figure locked whole_lock.txt)
-    locked=$(( whole_locked == 1 && count_ok == 1 ? 1 : 0 ))
-    echo "locked = $locked"
-    echo "whole_locked = $whole_locked"
-    echo "clock_count_min = $count_min"
-    echo "clock_count_max = $count_max"
-    echo "model_error_pct = $model_error"
-    echo "preset_vint_v = $v_tap"
-    echo "tap_offset_ppm = $tap_ppm"
-    echo "transistor_leadin_ppm = $leadin_ppm"
-    echo "start_vctrl_v = $v_ctrl_start"
-    echo "start_vint_v = $v_int_start"
-    lock_time=$(figure lock_time_us whole_lock.txt)
-    [ -n "$lock_time" ] && echo "settle_time_us = $(calc "$lock_time - $t_enable * 1e6")"
-    echo "initial_error_ps = $(figure error_first_ps whole_lock.txt)"
-    echo "spur_dbc = $(figure spur_dbc spur.txt)"
-    echo "power_mw = $(figure power_mw power.txt)"
-    echo "band = $band"
-    echo "icp_code = $icp"
-    echo "tap = $tap"
-    echo "whole_ns = $(calc "$t_stop * 1e9")"
-    echo "whole_cpu_s_per_ns = $(calc "$(cat whole.cpu) / ($t_stop * 1e9)")"
-    total_cpu
-    exit 0
+    report_whole
 fi
 
 # Trim the preset by a short open-loop run of the transistor deck, pump held
@@ -451,30 +454,7 @@ if [ "$route" = transistor ]; then
     count_ok=$([ "$count_min" = "$n" ] && [ "$count_max" = "$n" ] && echo 1 || echo 0)
     leadin_ppm=$(calc "($(figure frequency_hz check_leadin.txt) / 32e6 - 1) * 1e6")
     model_agreement 0 "$v_trim" "$v_trim"
-    t_held=$(calc "$t_stop - 32 * $tref - 1e-9")
-    "$bin/leyphase" spur whole.txt 'v(clk)' 32e6 "$t_held" "$(calc "$t_held + 32 * $tref")" > spur.txt || fail "no spur"
-    "$bin/leyphase" power whole.txt 'i(vsupply)' "$vdd" "$(calc "$t_stop - 8 * $tref")" "$t_stop" > power.txt \
-        || fail "no power"
-    whole_locked=$(figure locked whole_lock.txt)
-    locked=$(( whole_locked == 1 && count_ok == 1 ? 1 : 0 ))
-    echo "locked = $locked"
-    echo "whole_locked = $whole_locked"
-    echo "clock_count_min = $count_min"
-    echo "clock_count_max = $count_max"
-    echo "model_error_pct = $model_error"
-    echo "transistor_leadin_ppm = $leadin_ppm"
-    lock_time=$(figure lock_time_us whole_lock.txt)
-    [ -n "$lock_time" ] && echo "settle_time_us = $(calc "$lock_time - $t_enable * 1e6")"
-    echo "initial_error_ps = $(figure error_first_ps whole_lock.txt)"
-    echo "spur_dbc = $(figure spur_dbc spur.txt)"
-    echo "power_mw = $(figure power_mw power.txt)"
-    echo "band = $band"
-    echo "icp_code = $icp"
-    echo "tap = $tap"
-    echo "whole_ns = $(calc "$t_stop * 1e9")"
-    echo "whole_cpu_s_per_ns = $(calc "$(cat whole.cpu) / ($t_stop * 1e9)")"
-    total_cpu
-    exit 0
+    report_whole
 fi
 
 # Measure the divider delay from fin to fb on transistors at the target frequency
