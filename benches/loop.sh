@@ -219,37 +219,7 @@ venable pump_en_drive 0 pwl(0 0 $t_enable 0 {$t_enable + 100p} {vdd})
 renable pump_en_drive pump_en 1k
 EOF
         pin bias_en '{vdd}'
-        # Judge a whole transistor run and print its figures, then stop
-report_whole() {
-    t_held=$(calc "$t_stop - 32 * $tref - 1e-9")
-    "$bin/leyphase" spur whole.txt 'v(clk)' 32e6 "$t_held" "$(calc "$t_held + 32 * $tref")" > spur.txt || fail "no spur"
-    "$bin/leyphase" power whole.txt 'i(vsupply)' "$vdd" "$(calc "$t_stop - 8 * $tref")" "$t_stop" > power.txt \
-        || fail "no power"
-    whole_locked=$(figure locked whole_lock.txt)
-    locked=$(( whole_locked == 1 && count_ok == 1 ? 1 : 0 ))
-    echo "locked = $locked"
-    echo "whole_locked = $whole_locked"
-    echo "clock_count_min = $count_min"
-    echo "clock_count_max = $count_max"
-    echo "model_error_pct = $model_error"
-    echo "transistor_leadin_ppm = $leadin_ppm"
-    [ "$start" = hold ] && printf '%s\n' "preset_vint_v = $v_tap" "tap_offset_ppm = $tap_ppm" \
-        "start_vctrl_v = $v_ctrl_start" "start_vint_v = $v_int_start"
-    lock_time=$(figure lock_time_us whole_lock.txt)
-    [ -n "$lock_time" ] && echo "settle_time_us = $(calc "$lock_time - $t_enable * 1e6")"
-    echo "initial_error_ps = $(figure error_first_ps whole_lock.txt)"
-    echo "spur_dbc = $(figure spur_dbc spur.txt)"
-    echo "power_mw = $(figure power_mw power.txt)"
-    echo "band = $band"
-    echo "icp_code = $icp"
-    echo "tap = $tap"
-    echo "whole_ns = $(calc "$t_stop * 1e9")"
-    echo "whole_cpu_s_per_ns = $(calc "$(cat whole.cpu) / ($t_stop * 1e9)")"
-    total_cpu
-    exit 0
-}
-
-if [ "$start" = hold ]; then
+        if [ "$start" = hold ]; then
             printf 'vhold hold_drive 0 pwl(0 {vdd} %s {vdd} {%s + 100p} 0)\nrhold hold_drive hold 1k\n' "$t_enable" "$t_enable"
             printf 'vgear gear_drive 0 pwl(0 0 %s 0 {%s + 100p} {vdd})\nrgear gear_drive gear 1k\n' "$t_enable" "$t_enable"
         else
@@ -287,6 +257,36 @@ quit
 .end
 EOF
     } > "$deck"
+}
+
+# Judge a whole transistor run and print its figures, then stop
+report_whole() {
+    t_held=$(calc "$t_stop - 32 * $tref - 1e-9")
+    "$bin/leyphase" spur whole.txt 'v(clk)' 32e6 "$t_held" "$(calc "$t_held + 32 * $tref")" > spur.txt || fail "no spur"
+    "$bin/leyphase" power whole.txt 'i(vsupply)' "$vdd" "$(calc "$t_stop - 8 * $tref")" "$t_stop" > power.txt \
+        || fail "no power"
+    whole_locked=$(figure locked whole_lock.txt)
+    locked=$(( whole_locked == 1 && count_ok == 1 ? 1 : 0 ))
+    echo "locked = $locked"
+    echo "whole_locked = $whole_locked"
+    echo "clock_count_min = $count_min"
+    echo "clock_count_max = $count_max"
+    echo "model_error_pct = $model_error"
+    echo "transistor_leadin_ppm = $leadin_ppm"
+    [ "$start" = hold ] && printf '%s\n' "preset_vint_v = $v_tap" "tap_offset_ppm = $tap_ppm" \
+        "start_vctrl_v = $v_ctrl_start" "start_vint_v = $v_int_start"
+    lock_time=$(figure lock_time_us whole_lock.txt)
+    [ -n "$lock_time" ] && echo "settle_time_us = $(calc "$lock_time - $t_enable * 1e6")"
+    echo "initial_error_ps = $(figure error_first_ps whole_lock.txt)"
+    echo "spur_dbc = $(figure spur_dbc spur.txt)"
+    echo "power_mw = $(figure power_mw power.txt)"
+    echo "band = $band"
+    echo "icp_code = $icp"
+    echo "tap = $tap"
+    echo "whole_ns = $(calc "$t_stop * 1e9")"
+    echo "whole_cpu_s_per_ns = $(calc "$(cat whole.cpu) / ($t_stop * 1e9)")"
+    total_cpu
+    exit 0
 }
 
 # Place the reference so that its edge at t_edge leads the feedback by 1 ns
@@ -501,9 +501,9 @@ t_fb_next=$("$bin/leyphase" first-edge settle_probe.txt 'v(fb)' "$(calc "$t_fb_s
 t_edge=$(calc "$t_fb_settle + 4 * ($t_fb_next - $t_fb_settle)")
 t_ref0=$(reference_start "$t_edge")
 t_enable_settle=$(calc "$t_edge - 1e-9 - 5e-9")
-# Stop 1.2 us and 33 cycles after enable. At fast, N = 16 the error overshoots to -110 ps and
-# returns inside 87 ps only after about 1.1 us, so a stop at 0.45 us and 33 cycles judged it unlocked.
-t_stop_settle=$(calc "$t_enable_settle + 1.2e-6 + 33 * $tref")
+# Stop 2.4 us and 33 cycles after enable. At fast, N = 16 the error overshoots to -95 ps and has
+# returned inside 87 ps as late as 1.6 us after enable, so a stop at 1.2 us and 33 cycles judged it unlocked.
+t_stop_settle=$(calc "$t_enable_settle + 2.4e-6 + 33 * $tref")
 loop_deck settle.sp behavioural "$v_trim" "$v_trim" "$t_ref0" "$t_enable_settle" "$t_stop_settle" "$t_div_settle" \
     "$t_div_settle" preset
 run_spice settle.sp
