@@ -52,7 +52,7 @@ Cpcnt pcnt vss 20f
 .control
 * Run and write the settled window
 set num_threads=1
-option method=trap
+option method=trap klu
 run
 set wr_singlescale
 set wr_vecnames

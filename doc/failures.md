@@ -25,7 +25,7 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Pump code below its range at fast on the redesigned VCO.** With K = 49 the model bench at fast failed calibration at 9 of the 16 N, because the wider bands of the new ring asked for 12 + icp below 12 on band 0, and no K from 46 to 54 cleared it. K is now 80, which keeps icp between 0 and 13 on the chosen bands at tt, slow and fast. The iref resistor went from 8 to 13 loop-filter segments (about 71.5 kOhm, 0.499 uA a unit in the pump bench at tt) so that K times the unit current, and with it the bandwidth, stays where K = 49 had it. The model bench (commit 8c67826, schematic) then gives 1.20 to 1.57 MHz at tt, 1.27 to 1.57 MHz at slow and 1.20 to 1.53 MHz at fast with no calibration failure and at most 0.90 dB of peaking (fast, N = 25, band 0). A band that the calibration does not choose but a retune can keep reaches 2.01 MHz at slow (N = 24, band 6, near the bottom of the window), so a lower K times unit would trade that against the peaking at fast.
 - **Pump code out of range at ss with low passives.** At ss, 1.71 V, 125 C with res and cap low, calibration failed at 14 of the 16 N in the model bench, each time at code 15, and at -40 C at 3 of them. There the bands are narrower for their frequency (band 3 spans 629 to 907 MHz, against 493 to 853 MHz at ss, 1.71 V, -40 C, high), because the lower v2i resistor runs the ring at a higher current, where its frequency follows the current less (slope deviation 26 to 27 % on every band). 80 N / (count_hi - count_lo) then reaches 28 to 31 on the chosen bands, above the 27 that 12 + icp can give. The clamped code still gives 1.017 MHz and 0.97 dB in the same run and every cold start locks, but the Verilated logic raises cal_fail at 12 of the 16 N. At ff, 1.89 V, -40 C, high, N = 16 on band 0 asks for a code below 0. Not fixed. It needs a wider pump DAC or a pump constant that follows the band, which is a change of the logic and of the calibration, not of a circuit.
 - **Transistor loop from the hold state.** The loop bench started from the trimmed preset with the pfd and the divider released together, while the logic holds the filter on the preset tap, enables the pump in the wide gear, releases the divider on the next rising reference edge and the pfd on the falling edge after it. LOOP_START=hold (make loop-hold) now follows that sequence, with every logic output 0.5 ns after its clock edge. In the run of commit 5e3a115 (transistors, extracted phasegen, a machine loaded with other simulations) and its 0.4 us start runs, no pfd pulse came before the first compared reference edge at tt, slow or fast, the first pulse had the sign of the first phase error, and the clock counts were exact, so the release sequence has no race. The first errors ran from -852 to +564 ps, because the preset tap leaves the VCO -4945 to +5262 ppm off target and dropping hold moves vint by -1.5 to +1.4 mV. From there tt, N = 31 came within 87 ps 1.66 us after the pump enable but held only 28 of the last 32 cycles when the 2.5 us run ended (locked 0), with agreement 18.7 % (73.6 CPU minutes under load), and the start runs at tt and slow, N = 16 gave 48 and 265 % against the model. Every transistor run sat on the down side of the model: the model adds the reset-event charge measured in the normal gear, while a scratch pump deck in the wide gear gave -2.13 fC at tt and -1.91 fC at slow (code 7, mid-window). Not fixed. CI keeps the preset start, and the hold start waits for a gear-dependent event charge in the model and a run long enough for the wide gear.
-- **Fast, N = 16 settles after the end of the run.** In the clean-clone CI on ec62e5f, with the rebuilt pump, the bank bleed and the phase generator with its own next-state gates, the fast corner's settling run at N = 16 (band 0, code 1, two-run route) overshot to -95.5 ps, came back inside 87 ps 1.6 us after the pump enable, and ended at 2.35 us with about 24 of the 32 held cycles that locked needs, so the lock row failed there. Its ten transistor cycles followed it within 4.07 %, and the model agreed within 11.9 %. A loop bench run at fast on the rebuilt pump alone had come inside at 1.0 us with an overshoot to -111 ps. Not fixed. The settling run is too short for this tail, and the cause of the slower tail (code 1 where that run had code 0) has not been traced.
+- **Fast, N = 16 settles after the end of the run.** In the clean-clone CI on ec62e5f, with the rebuilt pump, the bank bleed and the phase generator with its own next-state gates, the fast corner's settling run at N = 16 (band 0, code 1, two-run route) overshot to -95.5 ps, came back inside 87 ps 1.6 us after the pump enable, and ended at 2.35 us with about 24 of the 32 held cycles that locked needs, so the lock row failed there. Its ten transistor cycles followed it within 4.07 %, and the model agreed within 11.9 %. A loop bench run at fast on the rebuilt pump alone had come inside at 1.0 us with an overshoot to -111 ps. The loop bench at fast, N = 16 on commit 8e23cdc shows the tail: the settling run's error holds between -90 and -96 ps from 0.94 to 1.47 us after its start, then comes inside within 0.3 us. The whole loop on transistors at the same corner and N (loop bench with LOOP_ROUTE=transistor on commit 1e8d352) settled 0.22 us after the pump enable with no such hold, so the hold belongs to the behavioural settling run and not to the circuit; its cause in the behavioural VCO fit has not been traced. Fix: the settling run now stops 2.4 us and 33 cycles after enable, and at fast, N = 16 it locked 1.35 us after enable; its CPU rose from about 3.5 to 6.1 CPU minutes.
 
 ## VCO
 
