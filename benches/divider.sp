@@ -7,7 +7,7 @@
 .param bit1={floor(pval/2)-2*floor(pval/4)}
 .param bit2={floor(pval/4)-2*floor(pval/8)}
 .param bit3={floor(pval/8)}
-.param tstop={trel+(20.5*ndiv+3)*tper}
+.param tstop={trel+(10.5*ndiv+3)*tper}
 .csparam tper={tper} trel={trel} ndiv={ndiv} tstop={tstop}
 .include ../spice/divider.spice
 
@@ -71,9 +71,10 @@ foreach division 40 80
   meas tran tlaunch when v(fin)=$&vh rise=$&latency from=$&trel
   let delay = (tfb1-tlaunch)*1e12
 
-  * count fb edges in 20 N input cycles, the window offset by half a division
+  * count fb edges in 10 N input cycles, the window offset by half a division. The run has no noise, so
+  * every division after the first repeats the same states, and 20 N cycles cost twice the CPU for the same count.
   let tstart = tfb1 - 0.5*ndiv*tper
-  let tend = tstart + 20*ndiv*tper
+  let tend = tstart + 10*ndiv*tper
   let edges = floor(mean(rfb*(t1 ge tstart)*(t1 lt tend))*(np-1)+0.5)
   let cycles = floor(mean(rck*(t1 ge tstart)*(t1 lt tend))*(np-1)+0.5)
   echo fb_edges_step$division = $&edges
@@ -93,8 +94,8 @@ foreach division 40 80
 end
 
 * judge the worse count, and the agreement of the two
-let coarse_error = $edges_40 - 20
-let fine_error = $edges_80 - 20
+let coarse_error = $edges_40 - 10
+let fine_error = $edges_80 - 10
 let divide_error = coarse_error
 if abs(fine_error) gt abs(coarse_error)
   let divide_error = fine_error

@@ -89,7 +89,7 @@ deck_head() {
 * $1
 .include $header
 .include $netlist
-.options method=trap
+.options method=trap klu
 vsupply vdd 0 {vdd}
 ven en_drive 0 {vdd}
 ren en_drive en 1k

@@ -35,7 +35,7 @@ Cdnb dnb 0 10f
 
 .control
 set num_threads=1
-option method=trap
+option method=trap klu
 echo pfd bench: running the transient
 run
 let vh = 0.5*v(vdd)[0]

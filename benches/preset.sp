@@ -37,7 +37,7 @@ Xlf 0 vctrl vint vdd 0 loopfilter
 
 .control
 set num_threads=1
-option method=trap
+option method=trap klu
 
 * declare the working vectors before the first analysis so that they live in the const plot and outlive every later plot
 let vdd0 = 0

@@ -54,7 +54,7 @@ Vc vctrl 0 {0.475*vdd}
 
 .control
 set num_threads=1
-option method=trap
+option method=trap klu
 op
 let vdd0 = v(vdd)
 set vdds = "$&vdd0"

@@ -48,7 +48,7 @@ expect short divide_error 1
 run_pulses long ".param fbper=17"
 expect long divide_error -1
 run_pulses twice ".param fbper=8"
-expect twice divide_error 19
+expect twice divide_error 9
 
 # Fail without an fb edge
 run_pulses flat ".param fbamp=0"
@@ -68,10 +68,10 @@ judge_case() {
     expect "$name" divide_error "$error"
     expect "$name" step_count_difference "$difference"
 }
-judge_case 21 20 1 1
-judge_case 20 21 1 -1
-judge_case 19 20 -1 -1
-judge_case 20 18 -2 2
+judge_case 11 10 1 1
+judge_case 10 11 1 -1
+judge_case 9 10 -1 -1
+judge_case 10 8 -2 2
 
 if [ "$failures" -ne 0 ]; then
     say "$failures failed"

@@ -18,7 +18,7 @@ cwring ib_ring 0 3f
 
 .control
 set num_threads=1
-option method=trap
+option method=trap klu
 tran 1n 2u 0 1n
 let np = length(time)
 let ring_end = i(vmring)[np-1]

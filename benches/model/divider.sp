@@ -35,7 +35,7 @@ cload fb 0 15f
 
 .control
 set num_threads=1
-option method=trap
+option method=trap klu
 let half = 0.5 * vsup
 foreach n 16 31
   let p = $n - 16

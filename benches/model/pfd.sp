@@ -29,7 +29,7 @@ cdnb dnb 0 10f
 
 .control
 set num_threads=1
-option method=trap
+option method=trap klu
 tran 5p 40n 0 5p
 let half = 0.5 * vsup
 let tw = 1n + tref - 1n

@@ -60,7 +60,7 @@ vctl vctrl 0 {0.475*vdd}
 
 .control
 set num_threads=1
-option method=trap
+option method=trap klu
 let vlo = 0.22 * vsup
 let vhi = 0.73 * vsup
 let vstep = (vhi - vlo) / 5

@@ -28,7 +28,7 @@ cclk clk 0 48f
 
 .control
 set num_threads=1
-option method=trap
+option method=trap klu
 let half = 0.5 * vsup
 set fest = 1e9
 foreach band 0 1 2 3 4 5 6 7

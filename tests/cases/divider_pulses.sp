@@ -3,7 +3,7 @@
 * fbamp = 0 leaves fb flat.
 .param vdd=1.8 fdiv=1.4e9 ndiv=16 fbper=16 fbamp=1.8
 .param tper={1/fdiv} trel={3.6*tper}
-.param tstop={trel+(20.5*ndiv+3)*tper}
+.param tstop={trel+(10.5*ndiv+3)*tper}
 .param tfin={0.4*tper} tfb={trel+15.8*tper+150p}
 .csparam tper={tper} trel={trel} ndiv={ndiv} tstop={tstop}
 
