@@ -121,9 +121,10 @@ model: tools
 loop: tools
 	signoff sim $(CONFIG) loop --corner tt
 
-# Run the whole loop on transistors at fast, which CI takes by the two-run route, outside CI
+# Run the whole loop on transistors at a corner that CI takes by the two-run route, outside CI
+LOOP_CORNER ?= fast
 loop-transistor: tools layout
-	LOOP_ROUTE=transistor signoff sim $(CONFIG) loop --corner fast --samples 0 -j 2
+	LOOP_ROUTE=transistor signoff sim $(CONFIG) loop --corner $(LOOP_CORNER) --samples 0 -j 2
 
 # Start the whole transistor loop from the hold state with the logic's release sequence, outside CI
 loop-hold: tools layout
