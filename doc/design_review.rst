@@ -140,7 +140,7 @@ Review of the changes
      - The drawn phasegen is re-read only by the phases deck, not in the loop or in the top-speed count test.
      - minor
      - Use the extracted phasegen in the loop deck and in the count test.
-     - The loop bench (whole transistor route at tt and slow, ten transistor cycles at fast) and row phases_top take the extracted phasegen from the layout key. The vco bench keeps the schematic phasegen as its clock load (D3 below). Closed by the clean-clone sign-off run named in the README.
+     - The loop bench (whole transistor route at tt, ten transistor cycles at slow and fast) and row phases_top take the extracted phasegen from the layout key. The vco bench keeps the schematic phasegen as its clock load (D3 below). Closed by the clean-clone sign-off run named in the README.
    * - B7
      - A full search on every write of N runs the phases up to 167 MHz at tt for about 8 us.
      - minor
@@ -174,7 +174,7 @@ The landed design was reviewed once the loop locked at every corner, with a clea
    * - C4
      - The two-run route was justified by a 250 ns trim run that the bench no longer makes. The ten transistor cycles cost 0.78 to 1.16 CPU s/ns, so a whole run takes 23 to 34 CPU minutes and a corner's two runs 48 to 59. spur_loop came from the behavioural clock, which has no v2i load on vctrl.
      - serious
-     - The whole transistor loop was measured at every corner (25, 22 and 43 CPU minutes a corner at tt, slow and fast), so tt and slow run the whole loop on transistors and only fast takes the two-run route. The spur at tt comes from the whole transistor run in lock.
+     - The whole transistor loop was measured at every corner (25, 22 and 43 CPU minutes a corner at tt, slow and fast), so tt and slow ran the whole loop on transistors and only fast took the two-run route. With the drawn phasegen and the rebuilt pump it took 46.9, 42.2 and 61.3 CPU minutes a corner on the present machine, so slow now takes the two-run route too. The spur at tt comes from the whole transistor run in lock.
      - Loop bench at every corner (rows lock_typical, lock, spur_loop, power), `make loop-transistor`, and the route table in the README.
    * - C5
      - The transistor check needed only a positive first error and a smaller last one, so a v2i pole inside the loop bandwidth or a divide-by-17 at N = 16 still gave locked = 1.
@@ -235,7 +235,7 @@ These came from runs, not from a review: the extracted phasegen in the benches, 
      - At ss, 1.71 V, -40 C and at ff with res and cap high, the model's cold start and retune take 11.7 to 13.4 us or do not lock, because the pump leaves about -0.8 fC a reset event, a static offset of 63 to 83 ps against the 87 ps window.
      - serious
      - Four attempts on the pump's switches and their drive, recorded in Design failures, Pump, iref, filter and preset, cut the charge at mid-window only, because it followed the dump follower's offset from vctrl. The fifth, a folded-cascode follower within 1.3 mV of vctrl and one input for each switch pair, leaves +0.07 to -0.06 fC (lock_time_cold 9.20 us, retune_cold 8.95 us in the model bench).
-     - The project's rows lock_time_cold and retune_cold, and the pending item crossing-lock for the res and cap crossings, which have not been run with the new pump.
+     - The project's rows lock_time_cold and retune_cold, and a scratch run of the model bench at the seven crossings on the new pump (Design failures, Corner crossings), where every cold start and step locked within 9.79 us.
    * - D5
      - At ss, 1.71 V with res and cap low the counted gain asks for pump codes above 15, and at ff, 1.89 V, -40 C with res and cap high N = 16 asks for one below 0, so cal_fail is raised although the clamped code locks.
      - minor
@@ -301,3 +301,13 @@ These came from the flow, the fault and the loop runs, not from a review.
      - minor
      - None. The figure is inside the plan's budget of 0.92 dB.
      - Row peaking at every corner.
+   * - E8
+     - CI took more than 200 CPU minutes. The extracted phasegen costs half of every whole transistor loop run (214 against 102 CPU s for 0.3 us at tt, N = 16), and the 121 runs of the phases bench took 22 to 30 s each.
+     - serious
+     - KLU in the phases, block and model decks, the divider counted over 10 N cycles, and the two-run route at slow. A coarser step in the phases deck or in the loop moved the figures and was not kept.
+     - The CPU report of .ci/run, and the pending item ci-cpu while CI stays over 200 CPU minutes.
+   * - E9
+     - On the two-run route at fast, N = 16 the settling run's error held near -95 ps for about 0.5 us before it came inside 87 ps at 1.35 us, while the whole transistor loop at the same corner settled 0.22 us after the pump enable.
+     - minor
+     - The settling run lasts 2.4 us and 33 cycles after enable. The hold is the behavioural route's and is not traced.
+     - Rows lock_typical and lock at fast, and `make loop-transistor`.

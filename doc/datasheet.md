@@ -163,6 +163,6 @@ The open items of the project are listed word for word in the pending list at th
 
 ## Known limits
 
-The specification's ranges allow corners that the three sign-off corners do not reach: slow transistors at the low supply and -40 °C, fast transistors at the low supply and 125 °C, and passives of one spread against transistors of the other. Each block's shortest bench was run once at seven such crossings, outside CI, on the schematic (Design failures, Corner crossings, which gives every figure with its command). At every crossing the VCO range and band overlap, the spacing and duty of the phases, the divider count, the pump match and charge, the preset settling and the pfd reset hold their rows. With the pump as it was then, the model missed the lock time and the retune at the slow and cold crossing and at the crossings of fast transistors with high passives, from the pump's static phase offset, and the calibration raised cal_fail at three of the passive crossings. The rebuilt pump meets lock_time_cold and retune_cold at the slow and cold crossing, and the passive crossings have not been run with it. The loop bench was not run at any crossing, and no crossing was run with mismatch.
+The specification's ranges allow corners that the three sign-off corners do not reach: slow transistors at the low supply and -40 °C, fast transistors at the low supply and 125 °C, and passives of one spread against transistors of the other. Each block's shortest bench was run once at seven such crossings, outside CI, on the schematic (Design failures, Corner crossings, which gives every figure with its command). At every crossing the VCO range and band overlap, the spacing and duty of the phases, the divider count, the pump match and charge, the preset settling and the pfd reset hold their rows. With the pump as it was then, the model missed the lock time and the retune at the slow and cold crossing and at the crossings of fast transistors with high passives, from the pump's static phase offset, and the calibration raised cal_fail at three of the passive crossings. With the rebuilt pump the model bench ran again at all seven crossings: every cold start and N step locked, the worst lock time was 9.79 us (fast transistors with high passives, 1.89 V, -40 °C) and the worst retune 8.98 us, and the calibration failures stayed as they were. The loop bench was not run at any crossing, and no crossing was run with mismatch.
 
-The crossings that a corner reaches by supply and temperature are held as rows of their own (lock_time_cold, retune_cold, preset_settle_cold and the bandwidth, peaking, lock and retune rows at fast, 1.71 V, 125 °C), so they appear in the generated table. The crossings of passives against transistors can't be rows, because the resistor and capacitor spread belong to a corner, and they stand as the open items crossing-lock and crossing-calibration.
+The crossings that a corner reaches by supply and temperature are held as rows of their own (lock_time_cold, retune_cold, preset_settle_cold and the bandwidth, peaking, lock and retune rows at fast, 1.71 V, 125 °C), so they appear in the generated table. The crossings of passives against transistors can't be rows, because the resistor and capacitor spread belong to a corner, and their calibration failures stand as the open item crossing-calibration.

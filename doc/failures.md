@@ -26,6 +26,7 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Pump code out of range at ss with low passives.** At ss, 1.71 V, 125 C with res and cap low, calibration failed at 14 of the 16 N in the model bench, each time at code 15, and at -40 C at 3 of them. There the bands are narrower for their frequency (band 3 spans 629 to 907 MHz, against 493 to 853 MHz at ss, 1.71 V, -40 C, high), because the lower v2i resistor runs the ring at a higher current, where its frequency follows the current less (slope deviation 26 to 27 % on every band). 80 N / (count_hi - count_lo) then reaches 28 to 31 on the chosen bands, above the 27 that 12 + icp can give. The clamped code still gives 1.017 MHz and 0.97 dB in the same run and every cold start locks, but the Verilated logic raises cal_fail at 12 of the 16 N. At ff, 1.89 V, -40 C, high, N = 16 on band 0 asks for a code below 0. Not fixed. It needs a wider pump DAC or a pump constant that follows the band, which is a change of the logic and of the calibration, not of a circuit.
 - **Transistor loop from the hold state.** The loop bench started from the trimmed preset with the pfd and the divider released together, while the logic holds the filter on the preset tap, enables the pump in the wide gear, releases the divider on the next rising reference edge and the pfd on the falling edge after it. LOOP_START=hold (make loop-hold) now follows that sequence, with every logic output 0.5 ns after its clock edge. In the run of commit 5e3a115 (transistors, extracted phasegen, a machine loaded with other simulations) and its 0.4 us start runs, no pfd pulse came before the first compared reference edge at tt, slow or fast, the first pulse had the sign of the first phase error, and the clock counts were exact, so the release sequence has no race. The first errors ran from -852 to +564 ps, because the preset tap leaves the VCO -4945 to +5262 ppm off target and dropping hold moves vint by -1.5 to +1.4 mV. From there tt, N = 31 came within 87 ps 1.66 us after the pump enable but held only 28 of the last 32 cycles when the 2.5 us run ended (locked 0), with agreement 18.7 % (73.6 CPU minutes under load), and the start runs at tt and slow, N = 16 gave 48 and 265 % against the model. Every transistor run sat on the down side of the model: the model adds the reset-event charge measured in the normal gear, while a scratch pump deck in the wide gear gave -2.13 fC at tt and -1.91 fC at slow (code 7, mid-window). Not fixed. CI keeps the preset start, and the hold start waits for a gear-dependent event charge in the model and a run long enough for the wide gear.
 - **Fast, N = 16 settles after the end of the run.** In the clean-clone CI on ec62e5f, with the rebuilt pump, the bank bleed and the phase generator with its own next-state gates, the fast corner's settling run at N = 16 (band 0, code 1, two-run route) overshot to -95.5 ps, came back inside 87 ps 1.6 us after the pump enable, and ended at 2.35 us with about 24 of the 32 held cycles that locked needs, so the lock row failed there. Its ten transistor cycles followed it within 4.07 %, and the model agreed within 11.9 %. A loop bench run at fast on the rebuilt pump alone had come inside at 1.0 us with an overshoot to -111 ps. The loop bench at fast, N = 16 on commit 8e23cdc shows the tail: the settling run's error holds between -90 and -96 ps from 0.94 to 1.47 us after its start, then comes inside within 0.3 us. The whole loop on transistors at the same corner and N (loop bench with LOOP_ROUTE=transistor on commit 1e8d352) settled 0.22 us after the pump enable with no such hold, so the hold belongs to the behavioural settling run and not to the circuit; its cause in the behavioural VCO fit has not been traced. Fix: the settling run now stops 2.4 us and 33 cycles after enable, and at fast, N = 16 it locked 1.35 us after enable; its CPU rose from about 3.5 to 6.1 CPU minutes.
+- **CI over 200 CPU minutes.** The clean-clone CI on ec62e5f took more than 200 CPU minutes on an Intel Xeon at 2.0 GHz (phases about 115, vco 53.1, flow 51.7, loop 34.5 to 44.6 a run), and on this machine (AMD EPYC) the whole transistor loop took 46.9, 42.2 and 61.3 CPU minutes a corner at tt, slow and fast (both N, loop bench with LOOP_ROUTE=transistor on commit 1e8d352). Cause: at tt, N = 16 a 0.3 us cut of the whole deck took 214 CPU s, and 102 CPU s with the behavioural phase generator in place of the extracted one, so the phase generator costs half of every whole run; the step bound of a fiftieth of the VCO period also binds (52004 points in 1.757 us, 33.8 ps on average against a 39 ps bound). Attempt 1: the KLU solver in the phases deck and in the block and model decks gave the same spacing, duty and model figures to the sixth digit, at 35 % less CPU for a phases run (15 to 17 s against 22 to 30 s at tt) and 10 % less for the model bench. Attempt 2: the divider counts over 10 N input cycles in place of 20 N (note under Divider and PFD). Attempt 3: slow takes the two-run route as fast does, which the measurement above allows: 11.3 and 14.4 CPU minutes at N = 16 and 31 against 17.2 and 25.0 on the whole route, both locked, agreement 6.6 and 5.5 %. Tried and not kept: a phases step of a 62nd of the VCO period in place of a 124th saved 35 % but moved the spacing of one tt sample at 512 MHz from 3.74 to 5.07 ps, and a whole-loop step bound of a 35th of the VCO period saved 33 % but moved the phase error by about 200 ps over eight reference cycles against a 50th, because the ring's simulated frequency follows the step. The result of the three attempts in CI is in the README.
 
 ## VCO
 
@@ -78,7 +79,7 @@ Figures in this section are from the extracted layout unless they say otherwise.
 
 - **Divider missed at 1.4 GHz, slow.** The modulus loop took about 750 ps against a 714 ps period. modout is now driven straight from the M flop's node, two inverters were dropped and the second and third TSPC stages widened.
 - **Divider miscounts at the fast corner at 1.4 GHz.** The clean-clone CI run gave the first feedback edge after 14 and 24 input cycles instead of 16 and 31 (2 extra and 7 missing edges), while 2 GHz at the same corner and 1.4 GHz at tt and slow were exact. The fault was in the bench, not in the cell. The bench carried `.option bypass=1 trtol=14 chgtol=1e-13` and left the step ceiling at its default of a tenth of the input period (71 ps at 1.4 GHz), which lets the simulator step across a TSPC evaluate of 40 to 50 ps at ff. Scratch runs of that bench at fast, N = 31, gave a divide error of -7 as it stood, and exactly 0 both without the option line and with the options kept but the step bounded at a fortieth of the period. The bench now keeps the default tolerances and runs the transient twice, with the step bounded at a fortieth and at an eightieth of the input period. divide_error is the worse of the two counts, and rows divider_step_agreement and divider_step_agreement_top require both counts to be equal. Every count is exact at tt, slow and fast for N = 16 and 31 at 1.4 GHz, and at fast at 2 GHz (signoff sim of the divider bench on the schematic). The first feedback edge comes on the N-th input edge at every corner, 134 to 226 ps after it.
-- **Divider bench CPU.** The bench took 2 CPU minutes for N = 31 at a step ceiling of a tenth of the period. Bypass and loose charge and truncation tolerances halved that and caused the miscount above, so they are not used in a bench that counts edges. The two bounded runs now take 69 to 73 CPU seconds for N = 16 and 121 to 145 CPU seconds for N = 31 at 1.4 GHz (tt and fast, signoff sim, one core). The KLU solver saves about a fifth against the sparse solver with the same counts and delays. The run ends 20.5 N plus 3 input cycles after release, which is the least that holds the 20 N counted cycles offset by half a division.
+- **Divider bench CPU.** The bench took 2 CPU minutes for N = 31 at a step ceiling of a tenth of the period. Bypass and loose charge and truncation tolerances halved that and caused the miscount above, so they are not used in a bench that counts edges. The two bounded runs now take 69 to 73 CPU seconds for N = 16 and 121 to 145 CPU seconds for N = 31 at 1.4 GHz (tt and fast, signoff sim, one core). The KLU solver saves about a fifth against the sparse solver with the same counts and delays. The run ends 20.5 N plus 3 input cycles after release, which is the least that holds the 20 N counted cycles offset by half a division. The count now runs over 10 N input cycles and the run ends 10.5 N plus 3 cycles after release: the run has no noise, so every division after the first repeats the same states, and the six divider runs at tt (1.4, 1.63 and 2.17 GHz, N = 16 and 31, signoff sim on commit 8c5310d) fell from 12.1 to 5.1 CPU minutes with every count exact.
 - **PFD reset pulse too long.** 790 ps at tt and 1058 ps at slow, because the reset NAND read the buffered outputs through delay inverters. The NAND now reads the flop outputs, and its 0.18 um length sets the pulse to 194 to 319 ps over the corners.
 - **PFD complement skew.** Up to 20 ps at slow from unequal pass-gate and inverter paths. Resizing left at most 7 ps.
 - **PFD bench stopped at some step ceilings.** With a step ceiling of 2, 6 or 10 ps the transient stopped with timestep too small at a reference edge, at the same time at tt, slow and fast. A run of equal steps ended 2.9e-21 s short of the corner of the input pulse, and the step that followed, of that length, did not converge. The bench now bounds the step at 12 ps, which runs at tt, slow and fast. The reset pulse at 12 ps is within 0.7 ps of a 4 ps ceiling at tt, slow and fast (schematic, pfd bench).
@@ -186,6 +187,20 @@ The table gives CPU minutes. The vco and model columns are the benches' own cpu_
 Crossings x1 and x2 can be held as rows of the slow and fast corners with `at` on temperature and supply, as vco_high_cold already does. The res and cap crossings (x1l, x2h, x3h, x4c and x4h) can't, because res and cap belong to a corner and `at` sets only supply, temperature and parameters, so their misses stand as open items.
 
 A scratch copy of signoff/leyphase.toml with four such rows (lock time, retune and preset settling at slow with temp = -40, peaking at fast with vdd = 1.71 and temp = 125) gave 11.91 us, 11.66 us, 1.02 mV and 0.88 dB through `signoff sim ... model preset --corner slow,fast`, the same figures as x1 and x2 above, and the slow and fast figures of the clean-clone sign-off run.
+
+With the rebuilt pump (folded-cascode dump follower) the model bench ran again at the seven crossings on commit 6348ee5, outside CI, with `signoff sim CONFIG model --corner x1,x1l,x2,x2h,x3h,x4c,x4h --samples 0 -j 2`, where CONFIG is a scratch configuration (not committed) with the cells of signoff/leyphase.toml, the model bench, copies of its rows and the seven corners above. phasegen was extracted from its layout and every other cell was the schematic. Every cold start and every N step locked, and every row below is met. The calibration failures did not change, and each failing N still locks with its code clamped to 15 (to 0 at x4c). The seven runs took 11.8 CPU minutes.
+
+| row (limit) | x1 | x1l | x2 | x2h | x3h | x4c | x4h |
+|---|---|---|---|---|---|---|---|
+| bandwidth_low (at least 1.0 MHz) | 1.345 | 1.110 | 1.146 | 1.263 | 1.009 | 1.293 | 1.341 |
+| bandwidth_high (at most 2.0 MHz) | 1.575 | 1.432 | 1.619 | 1.473 | 1.603 | 1.780 | 1.465 |
+| peaking (at most 1 dB) | 0.59 | 0.96 | 0.88 | 0.58 | 0.98 | 0.59 | 0.55 |
+| lock_time (at most 10 us), worst N | 9.23, 19 | 7.07, 17 | 8.01, 16 | 7.79, 22 | 7.73, 17 | 9.79, 16 | 8.95, 21 |
+| retune (at most 10 us) | 8.98 | 7.01 | 7.76 | 8.54 | 7.51 | 8.66 | 8.41 |
+| spur (at most -35 dBc) | -72.3 | -68.7 | -68.0 | -71.7 | -70.9 | -68.0 | -61.1 |
+| calibration failures of the 16 N (no row) | 0 | **3** | 0 | 0 | **14** | **1** | 0 |
+
+The thinnest margins are the lock time at x4c (0.21 us), and bandwidth_low (9 kHz) and peaking (0.02 dB) at x3h.
 
 After phasegen was drawn and widened, the phases bench ran again at the crossings on its extracted netlist (commit a672844 and later, which change no circuit of phasegen), with `signoff sim signoff/leyphase.toml phases --corner slow --at temp=-40` and `--corner fast --at temp=125 --at vdd=1.71,1.89`, at 512 and 992 MHz without mismatch. The phasegen contains no resistor or capacitor of the kit, so these cover x1, x1l, x2, x2h and x4h, and slow and fast cover x3h and x4c.
 
