@@ -272,6 +272,10 @@ def spec_rows(config_name, config, values, pending, loop_routes, model):
         name = spec["name"]
         entries = values.get(name, [])
         corners = spec.get("corners") or [corner["name"] for corner in config["corner"]]
+
+        # Give a figure of the layout once, under the place it was measured
+        if entries and not any(corner_of(entry["where"]) in CORNERS for entry in entries):
+            corners = sorted({entry["where"] for entry in entries})
         by_corner = {}
         for entry in entries:
             by_corner.setdefault(corner_of(entry["where"]), []).append(entry)
@@ -382,8 +386,8 @@ PLOTS = (
      "Cold start in the model with the Verilated logic at the worst N of each corner, from the model bench's "
      "parameters (schematic blocks)"),
     ("lock.png", "Loop bench settling",
-     "Phase error at the pfd in the loop bench, whole loop on transistors with the extracted phasegen at tt and "
-     "slow, and the behavioural settling run of the two-run route at fast"),
+     "Phase error at the pfd in the loop bench, whole loop on transistors with the extracted phasegen at tt, and "
+     "the behavioural settling run of the two-run route at slow and fast"),
     ("tuning.png", "VCO tuning", "VCO tuning curves of the eight bands from the vco bench (schematic)"),
     ("phase_noise.png", "Phase noise by source",
      "Phase noise by source at a phase output, with the integrated jitter of each, estimate from the model bench at "
