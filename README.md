@@ -17,7 +17,7 @@ doc/datasheet.md is the integrator's guide: ports, registers, the start-up and c
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit ec62e5f, started at 09:47 UTC on 2026-12-21, (`signoff run` on signoff/leyphase.toml and signoff/phasegen.toml). The phase generator is drawn, so the spacing and duty rows, the top-speed phase rows and the loop runs simulate its extracted netlist (capacitance only). Every other circuit figure is from the schematic with estimated wire loads, every loop-dynamics figure is from the C++ model with block parameters simulated at the same corner, and the flow figures are from the routed logic. The run had not finished when these figures were read from its run folders (11:03 UTC): the whole transistor runs at tt and slow, N = 31 were still running after 50 minutes, and the fast run at N = 31, the faults and signoff/phasegen.toml had not ended. The lock row had already failed at fast, N = 16, which that commit did not list as pending, so its verdict cannot be better than SIGNOFF FAIL. The row is now listed as leyphase:spec:lock, and the open items are in signoff/pending.
+Every figure below comes from the clean-clone run of `.ci/run` on commit 6348ee5, started at 14:13 UTC on 2026-12-21 (`signoff run` on signoff/leyphase.toml and signoff/phasegen.toml). It ended with exit 0 after 44.3 minutes: SIGNOFF OPEN for signoff/leyphase.toml, whose only failing item is the pending row band_drift_guard, and SIGNOFF PASS for signoff/phasegen.toml. The four planted faults were each caught. The phase generator is drawn, so the spacing and duty rows, the top-speed phase rows and the loop runs simulate its extracted netlist (capacitance only). Every other circuit figure is from the schematic with estimated wire loads, every loop-dynamics figure is from the C++ model with block parameters simulated at the same corner, and the flow figures are from the routed logic. The datasheet gives every row at every corner from the same run.
 
 | row | limit | result (tt / slow / fast) | source |
 |---|---|---|---|
@@ -39,11 +39,13 @@ Every figure below comes from the clean-clone run of `.ci/run` on commit ec62e5f
 | pfd_reset_short / long, pfd_hold (own rows) | 150 to 400 ps, 0 | 243.5 / 319.6 / 194.2 ps, 0 | schematic, pfd bench |
 | route, setup_slack, hold_slack | 0, at least 0, at least 0 | 0 violations, +0.351 ns (slow), +0.156 ns (fast) | routed logic, flow bench |
 | logic_power (reported only), area | | 1.79 mW at tt, 5169 cells, 41834 um2 of cell area | routed logic, flow bench, activity estimated |
-| lock_typical, lock | 1 | 1 at tt and slow, N = 16 (settled 0.22 and 0.26 us after the pump enable); **0** at fast, N = 16 (settling run too short for its tail, pending); the N = 31 runs had not finished | transistors (tt, slow), two-run route (fast) |
-| power, and the ip_power_mw goal with the logic | at most 18 mW | tt, N = 31 had not finished; tt, N = 16 gave 5.43 mW, and with the 1.79 mW of the logic 7.22 mW | transistors, loop bench, and routed logic |
-| agreement | at most 20 % | 2.87 % (tt, N = 16), 4.93 % (slow, N = 16), 11.9 % (fast, N = 16) | transistors against model, loop bench |
+| lock_typical, lock | 1 | 1 at every corner and N = 16 and 31, settled 0.22 to 0.29 us after the pump enable (1.35 us at fast, N = 16) | transistors (tt), two-run route (slow, fast) |
+| power, and the ip_power_mw goal with the logic | at most 18 mW | 8.05 mW at tt, N = 31, and 9.84 mW with the logic | transistors, loop bench, and routed logic |
+| spur_loop (stretch -40 dBc) | at most -35 dBc | -52.3 dBc at tt, N = 31 | transistors, loop bench |
+| agreement | at most 20 % | 3.77 / 6.62 / 11.93 % | transistors against model, loop bench |
 | divider_exact at 1.4 GHz and at the band tops (own rows) | 0 | 0 at every corner and at 1.63 GHz (tt) and 2.17 GHz (fast) | schematic, divider bench |
 | phases_tt_top, phases_top (own rows) | at least 48.5 % | 49.88 % at 1.63 GHz (tt), 49.84 % at 2.17 GHz (fast) | extracted phasegen, phases bench |
+| drawn_spacing (phasegen configuration) | at most 15 ps | 0.72 / 0.84 / 0.57 ps | extracted phasegen, no mismatch |
 
 ## Sign-off
 
@@ -51,19 +53,19 @@ The project's sign-off is the machine's `signoff` command, installed under /opt/
 
 ## Closed loop on transistors
 
-The loop bench (benches/loop.sh) calibrates with the Verilated logic on its own transistor counts of every band at vhi and a sweep of the chosen band, trims the preset by a 60 ns open-loop run, and then closes the loop with the reference 1 ns early. The specification allows the two-run route only where a corner's whole transistor runs take over 30 CPU minutes. The whole transistor loop of 1.75 us was measured at every corner on commit 111a32a (loop bench with LOOP_ROUTE=transistor, a lightly loaded machine): 25 CPU minutes for N = 16 and 31 at tt, 22 at slow and 43 at fast. So tt and slow run the whole loop on transistors, and fast takes the two-run route. The route is fixed by corner in the bench. On this machine (Intel Xeon at 2.0 GHz) a whole transistor run now takes more CPU than that measurement: the loop bench at slow, N = 16 took 38.8 CPU minutes in the clean-clone run, so the whole runs at tt and slow exceed 30 CPU minutes a corner, and the two-run route would serve there too. The bench has not been changed for it yet (ci-cpu in signoff/pending).
+The loop bench (benches/loop.sh) calibrates with the Verilated logic on its own transistor counts of every band at vhi and a sweep of the chosen band, trims the preset by a 60 ns open-loop run, and then closes the loop with the reference 1 ns early. The specification allows the two-run route only where a corner's whole transistor runs take over 30 CPU minutes. The whole transistor loop, 1.6 us after the pump enable, was measured at every corner on this machine (AMD EPYC, 8 cores) with `LOOP_ROUTE=transistor signoff sim signoff/leyphase.toml loop --corner CORNER --samples 0 -j 2` on commit 1e8d352: 19.2 and 27.7 CPU minutes for N = 16 and 31 at tt (46.9 a corner), 17.2 and 25.0 at slow (42.2) and 27.4 and 33.9 at fast (61.3), and every run locked. Every corner may therefore take the two-run route. tt keeps the whole loop, because there the two-run route needs a third run on transistors in lock for the spur and would cost about as much, and because its runs give the datasheet's transistor settling transient. slow and fast take the two-run route. The route is fixed by corner in the bench, and `make loop-transistor LOOP_CORNER=slow` (or fast) runs the whole loop there outside CI.
 
-The datasheet's generated part lists every loop run of a sign-off run with its route, band, pump code, settle time, agreement, spur, power and CPU. It has not been generated yet, because the clean-clone run on ec62e5f had not finished. Of that run, tt, N = 16 took 44.6 CPU minutes (locked, -59.1 dBc, 5.43 mW), slow, N = 16 38.8 (locked, -63.9 dBc, 4.66 mW) and fast, N = 16 34.5 on the two-run route (not locked, 5.80 mW).
+In the clean-clone run every loop run locked. tt took 20.7 and 27.7 CPU minutes on the whole route, slow 13.0 and 17.6 and fast 17.7 and 19.9 on the two-run route. At fast, N = 16 the behavioural settling run holds near -95 ps for about 0.5 us before it comes inside 87 ps at 1.35 us, while the whole transistor loop at that corner settled 0.22 us after the enable, so the settling run lasts 2.4 us (Design failures, Loop and benches).
 
 `make loop-hold` starts the whole transistor loop from the hold state with the logic's release sequence (LOOP_START=hold). It shows no race at the pfd, but it is not yet part of sign-off (pfd-release-timing and model-gear-charge in signoff/pending).
 
 ## Logic flow
 
-The logic in rtl/ goes through the stock OpenROAD flow (ORFS under $FLOW_HOME) on sky130hd by `make flow` (flow/run.sh), and the flow bench runs it in sign-off. The flow repairs at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate in the constraints. pcnt is timed at 3.65 ns and fb at 7.3 ns, from the fastest band top of the vco bench (VCO / 8 and VCO / 16), and the Gray-coded counts cross into the reference domain under a maximum delay of one period of their own clock with no hold check. The flow's own `make lvs` is not used. In the clean-clone run the flow gives 0 routing violations, a worst setup slack of +0.351 ns (slow, pcnt counter) and a worst hold slack of +0.156 ns (fast, fb synchronizer), with 5169 cells and 41834 um2 of cell area. Power is 1.79 mW at tt with the clocks of lock at 992 MHz and 0.1 toggles a reference cycle on every other net, which is an estimate. The flow bench took 51.7 CPU minutes, most of it in detailed routing.
+The logic in rtl/ goes through the stock OpenROAD flow (ORFS under $FLOW_HOME) on sky130hd by `make flow` (flow/run.sh), and the flow bench runs it in sign-off. The flow repairs at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate in the constraints. pcnt is timed at 3.65 ns and fb at 7.3 ns, from the fastest band top of the vco bench (VCO / 8 and VCO / 16), and the Gray-coded counts cross into the reference domain under a maximum delay of one period of their own clock with no hold check. The flow's own `make lvs` is not used. In the clean-clone run the flow gives 0 routing violations, a worst setup slack of +0.351 ns (slow, pcnt counter) and a worst hold slack of +0.156 ns (fast, fb synchronizer), with 5169 cells and 41834 um2 of cell area. Power is 1.79 mW at tt with the clocks of lock at 992 MHz and 0.1 toggles a reference cycle on every other net, which is an estimate. The flow bench took 27.3 CPU minutes in the clean-clone run, 21 of them in detailed routing.
 
 ## CPU
 
-CI must stay within 200 CPU minutes, so that a 2-core machine finishes in the 120 minutes that CI is given. The clean-clone run on ec62e5f did not: on this machine the phases bench took about 115 CPU minutes (121 runs), the vco bench 53.1 (4 runs), the flow 51.7, and each loop run 34.5 to 38.8 or more. The same phases run of the earlier phase generator takes 45 s here against about 15 s a run in the CI of the earlier version on another machine, so this machine runs the benches about three times slower. The cuts that remain are the two-run route at tt and slow, which the measurement above now allows, and a shorter phases record (ci-cpu in signoff/pending).
+CI must stay within 200 CPU minutes, so that a 2-core machine finishes in the 120 minutes that CI is given. The clean-clone run on 6348ee5 did not: `make check` took 241.4 CPU minutes (14307 s user and 177 s system) in 44.3 minutes of wall time on 8 cores. By bench it took 116.5 for the loop (6 runs), 41.0 for the phases (122 runs), 27.3 for the flow, 21.3 for the vco (4 runs), 13.1 for the divider (10 runs), 12.1 for the model (5 runs), 6.3 for the wireload (20 runs) and 3.2 for the rest, with the faults in 199 s of wall time. The extracted phase generator costs half of each whole transistor loop run. The KLU solver, the divider's shorter count and the two-run route at slow were the three recorded attempts (Design failures, Loop and benches), and the item stays open as ci-cpu in signoff/pending.
 
 ## Building and running
 
@@ -76,7 +78,7 @@ You need the machine's `signoff` command, ngspice 45 with XSPICE, Verilator, Ica
 | `make test` | the tests of the measurement code, calibration, model, logic tools, jitter code and loop checks |
 | `make vco`, `make phases`, `make model`, `make logic` | one bench at the typical corner |
 | `make flow` | the logic through ORFS on sky130hd into build/flow |
-| `make loop-transistor` | the whole loop on transistors at fast, which sign-off takes by the two-run route |
+| `make loop-transistor` | the whole loop on transistors at fast (or at `LOOP_CORNER=slow`), which sign-off takes by the two-run route |
 | `make loop-hold` | the whole transistor loop at tt from the hold state with the logic's release sequence |
 | `make layout` | draws phasegen in Magic and writes build/layout/phasegen.gds |
 | `make layout-plot` | draws doc/plots/layout.png from that GDS |
