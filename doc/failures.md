@@ -26,7 +26,7 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Pump code out of range at ss with low passives.** At ss, 1.71 V, 125 C with res and cap low, calibration failed at 14 of the 16 N in the model bench, each time at code 15, and at -40 C at 3 of them. There the bands are narrower for their frequency (band 3 spans 629 to 907 MHz, against 493 to 853 MHz at ss, 1.71 V, -40 C, high), because the lower v2i resistor runs the ring at a higher current, where its frequency follows the current less (slope deviation 26 to 27 % on every band). 80 N / (count_hi - count_lo) then reaches 28 to 31 on the chosen bands, above the 27 that 12 + icp can give. The clamped code still gives 1.017 MHz and 0.97 dB in the same run and every cold start locks, but the Verilated logic raises cal_fail at 12 of the 16 N. At ff, 1.89 V, -40 C, high, N = 16 on band 0 asks for a code below 0. Not fixed. It needs a wider pump DAC or a pump constant that follows the band, which is a change of the logic and of the calibration, not of a circuit.
 - **Transistor loop from the hold state.** The loop bench started from the trimmed preset with the pfd and the divider released together, while the logic holds the filter on the preset tap, enables the pump in the wide gear, releases the divider on the next rising reference edge and the pfd on the falling edge after it. LOOP_START=hold (make loop-hold) now follows that sequence, with every logic output 0.5 ns after its clock edge. In the run of commit 5e3a115 (transistors, extracted phasegen, a machine loaded with other simulations) and its 0.4 us start runs, no pfd pulse came before the first compared reference edge at tt, slow or fast, the first pulse had the sign of the first phase error, and the clock counts were exact, so the release sequence has no race. The first errors ran from -852 to +564 ps, because the preset tap leaves the VCO -4945 to +5262 ppm off target and dropping hold moves vint by -1.5 to +1.4 mV. From there tt, N = 31 came within 87 ps 1.66 us after the pump enable but held only 28 of the last 32 cycles when the 2.5 us run ended (locked 0), with agreement 18.7 % (73.6 CPU minutes under load), and the start runs at tt and slow, N = 16 gave 48 and 265 % against the model. Every transistor run sat on the down side of the model: the model adds the reset-event charge measured in the normal gear, while a scratch pump deck in the wide gear gave -2.13 fC at tt and -1.91 fC at slow (code 7, mid-window). Not fixed. CI keeps the preset start, and the hold start waits for a gear-dependent event charge in the model and a run long enough for the wide gear.
 - **Fast, N = 16 settles after the end of the run.** In the clean-clone CI on ec62e5f, with the rebuilt pump, the bank bleed and the phase generator with its own next-state gates, the fast corner's settling run at N = 16 (band 0, code 1, two-run route) overshot to -95.5 ps, came back inside 87 ps 1.6 us after the pump enable, and ended at 2.35 us with about 24 of the 32 held cycles that locked needs, so the lock row failed there. Its ten transistor cycles followed it within 4.07 %, and the model agreed within 11.9 %. A loop bench run at fast on the rebuilt pump alone had come inside at 1.0 us with an overshoot to -111 ps. The loop bench at fast, N = 16 on commit 8e23cdc shows the tail: the settling run's error holds between -90 and -96 ps from 0.94 to 1.47 us after its start, then comes inside within 0.3 us. The whole loop on transistors at the same corner and N (loop bench with LOOP_ROUTE=transistor on commit 1e8d352) settled 0.22 us after the pump enable with no such hold, so the hold belongs to the behavioural settling run and not to the circuit; its cause in the behavioural VCO fit has not been traced. Fix: the settling run now stops 2.4 us and 33 cycles after enable, and at fast, N = 16 it locked 1.35 us after enable; its CPU rose from about 3.5 to 6.1 CPU minutes.
-- **CI over 200 CPU minutes.** The clean-clone CI on ec62e5f took more than 200 CPU minutes on an Intel Xeon at 2.0 GHz (phases about 115, vco 53.1, flow 51.7, loop 34.5 to 44.6 a run), and on this machine (AMD EPYC) the whole transistor loop took 46.9, 42.2 and 61.3 CPU minutes a corner at tt, slow and fast (both N, loop bench with LOOP_ROUTE=transistor on commit 1e8d352). Cause: at tt, N = 16 a 0.3 us cut of the whole deck took 214 CPU s, and 102 CPU s with the behavioural phase generator in place of the extracted one, so the phase generator costs half of every whole run; the step bound of a fiftieth of the VCO period also binds (52004 points in 1.757 us, 33.8 ps on average against a 39 ps bound). Attempt 1: the KLU solver in the phases deck and in the block and model decks gave the same spacing, duty and model figures to the sixth digit, at 35 % less CPU for a phases run (15 to 17 s against 22 to 30 s at tt) and 10 % less for the model bench. Attempt 2: the divider counts over 10 N input cycles in place of 20 N (note under Divider and PFD). Attempt 3: slow takes the two-run route as fast does, which the measurement above allows: 11.3 and 14.4 CPU minutes at N = 16 and 31 against 17.2 and 25.0 on the whole route, both locked, agreement 6.6 and 5.5 %. Tried and not kept: a phases step of a 62nd of the VCO period in place of a 124th saved 35 % but moved the spacing of one tt sample at 512 MHz from 3.74 to 5.07 ps, and a whole-loop step bound of a 35th of the VCO period saved 33 % but moved the phase error by about 200 ps over eight reference cycles against a 50th, because the ring's simulated frequency follows the step. The result of the three attempts in CI is in the README.
+- **CI over 200 CPU minutes.** The clean-clone CI on ec62e5f took more than 200 CPU minutes on an Intel Xeon at 2.0 GHz (phases about 115, vco 53.1, flow 51.7, loop 34.5 to 44.6 a run), and on this machine (AMD EPYC) the whole transistor loop took 46.9, 42.2 and 61.3 CPU minutes a corner at tt, slow and fast (both N, loop bench with LOOP_ROUTE=transistor on commit 1e8d352). Cause: at tt, N = 16 a 0.3 us cut of the whole deck took 214 CPU s, and 102 CPU s with the behavioural phase generator in place of the extracted one, so the phase generator costs half of every whole run; the step bound of a fiftieth of the VCO period also binds (52004 points in 1.757 us, 33.8 ps on average against a 39 ps bound). Attempt 1: the KLU solver in the phases deck and in the block and model decks gave the same spacing, duty and model figures to the sixth digit, at 35 % less CPU for a phases run (15 to 17 s against 22 to 30 s at tt) and 10 % less for the model bench. Attempt 2: the divider counts over 10 N input cycles in place of 20 N (note under Divider and PFD). Attempt 3: slow takes the two-run route as fast does, which the measurement above allows: 11.3 and 14.4 CPU minutes at N = 16 and 31 against 17.2 and 25.0 on the whole route, both locked, agreement 6.6 and 5.5 %. Tried and not kept: a phases step of a 62nd of the VCO period in place of a 124th saved 35 % but moved the spacing of one tt sample at 512 MHz from 3.74 to 5.07 ps, and a whole-loop step bound of a 35th of the VCO period saved 33 % but moved the phase error by about 200 ps over eight reference cycles against a 50th, because the ring's simulated frequency follows the step. With all three, the clean-clone CI on 6348ee5 took 241.4 CPU minutes in 44.3 minutes of wall time (loop 116.5, phases 41.0, flow 27.3, vco 21.3, divider 13.1, model 12.1), so the item stays open. The next cuts would have to come from the cost of the extracted phase generator in the whole loop and from the flow's detailed routing.
 
 ## VCO
 
