@@ -19,6 +19,8 @@ doc/datasheet.md is the integrator's guide: ports, registers, the start-up and c
 
 Every figure below comes from the clean-clone run of `.ci/run` on commit 6348ee5, started at 14:13 UTC on 2026-12-21 (`signoff run` on signoff/leyphase.toml and signoff/phasegen.toml). It ended with exit 0 after 44.3 minutes: SIGNOFF OPEN for signoff/leyphase.toml, whose only failing item is the pending row band_drift_guard, and SIGNOFF PASS for signoff/phasegen.toml. The four planted faults were each caught. The phase generator is drawn, so the spacing and duty rows, the top-speed phase rows and the loop runs simulate its extracted netlist (capacitance only). Every other circuit figure is from the schematic with estimated wire loads, every loop-dynamics figure is from the C++ model with block parameters simulated at the same corner, and the flow figures are from the routed logic. The datasheet gives every row at every corner from the same run.
 
+A second clean-clone run on f758895, which changes only documents, the pending list and the records that the row band_drift_guard names, gave the same figure in every row, exit 0 and the same verdicts. It ran beside `signoff run --release` on both configurations in another clean clone, so its CPU time (308.9 minutes) is not a measurement. The release runs gave SIGNOFF PASS for signoff/phasegen.toml and SIGNOFF OPEN for signoff/leyphase.toml, whose only open item is band_drift_guard, unmet and recorded as out of reach. The project's own open items are in signoff/pending.
+
 | row | limit | result (tt / slow / fast) | source |
 |---|---|---|---|
 | vco_low, lowest band bottom | at most 512 MHz | 365.8 / 283.7 / 453.0 MHz | schematic, vco bench |
