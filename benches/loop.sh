@@ -11,7 +11,7 @@ corner=${SIGNOFF_CORNER:-?}
 # Take the route fixed from measured CPU: the whole transistor loop took 46.9 CPU minutes a corner at tt, 42.2 at
 # slow and 61.3 at fast (both N, LOOP_ROUTE=transistor on commit 1e8d352, AMD EPYC), and only a corner over 30
 # minutes may take the two-run route. tt keeps the whole loop, because its two runs and the spur run in lock
-# would cost about as much; slow and fast take the two-run route at 25.7 and about 32 CPU minutes.
+# would cost about as much.
 case $corner in tt) route=transistor ;; *) route=fallback ;; esac
 route=${LOOP_ROUTE:-$route}
 # A hold start runs the transistor loop from the preset's hold state with the logic's releases. It is not the

@@ -435,11 +435,11 @@ The open items of the project are listed word for word in the pending list at th
 - The ring slows as the die warms at the same band and control voltage. The band search keeps a drift reserve of 3 %, and the guard between bands that a reserve for the full temperature range would need is met only at the fast corner (row band_drift_guard, out of reach with this ring after three recorded attempts). If the die temperature moves over a wide range after lock, watch lost, and set relock or write N again so that the loop is calibrated anew.
 - Started from the hold state with the logic's own release sequence, the whole transistor loop shows no race at the pfd, but it has not been shown to lock within the bench's run, and the model does not yet follow it, because the model adds the reset-event charge of the normal gear in the wide gear too. The sign-off loop runs start from the trimmed preset.
 - The local slope of each band deviates from its two-point slope by more than the loop-gain budget allows for. The model takes the local slope at lock, and its bandwidth rows hold with it.
-- At the crossings of transistor and passive corners, the counted gain can ask for a pump code outside 0 to 15. The logic then sets cal_fail, clamps the code and still locks in the model. With the rebuilt pump every crossing locks within 9.79 us in the model.
+- At the crossings of transistor and passive corners, the counted gain can ask for a pump code outside 0 to 15. The logic then sets cal_fail, clamps the code and still locks in the model. With the rebuilt pump every crossing locks within 9.79 us in the model (Known limits).
 - A band override can select any band. The divider and the phase generator are run at the top of band 7 at tt and fast, so leave auto_band set unless you have checked the frequency at your corner.
 
 ## Known limits
 
-The specification's ranges allow corners that the three sign-off corners do not reach: slow transistors at the low supply and -40 °C, fast transistors at the low supply and 125 °C, and passives of one spread against transistors of the other. Each block's shortest bench was run once at seven such crossings, outside CI, on the schematic (Design failures, Corner crossings, which gives every figure with its command). At every crossing the VCO range and band overlap, the spacing and duty of the phases, the divider count, the pump match and charge, the preset settling and the pfd reset hold their rows. With the pump as it was then, the model missed the lock time and the retune at the slow and cold crossing and at the crossings of fast transistors with high passives, from the pump's static phase offset, and the calibration raised cal_fail at three of the passive crossings. With the rebuilt pump the model bench ran again at all seven crossings: every cold start and N step locked, the worst lock time was 9.79 us (fast transistors with high passives, 1.89 V, -40 °C) and the worst retune 8.98 us, and the calibration failures stayed as they were. The loop bench was not run at any crossing, and no crossing was run with mismatch.
+The specification's ranges allow corners that the three sign-off corners do not reach: slow transistors at the low supply and -40 °C, fast transistors at the low supply and 125 °C, and passives of one spread against transistors of the other. Each block's shortest bench was run once at seven such crossings, outside CI, on the schematic (Design failures, Corner crossings, which gives every figure with its command). At every crossing the VCO range and band overlap, the spacing and duty of the phases, the divider count, the pump match and charge, the preset settling and the pfd reset hold their rows. With the pump as it was then, the model missed the lock time and the retune at the slow and cold crossing and at the crossings of fast transistors with high passives, from the pump's static phase offset, and the calibration raised cal_fail at three of the passive crossings. With the rebuilt pump the model bench ran again at all seven crossings (commit 6348ee5, outside CI, model with schematic blocks and the extracted phasegen): every cold start and N step locked, the worst lock time was 9.79 us (fast transistors with high passives, 1.89 V, -40 °C) and the worst retune 8.98 us, and the calibration failures stayed as they were. The loop bench was not run at any crossing, and no crossing was run with mismatch.
 
 The crossings that a corner reaches by supply and temperature are held as rows of their own (lock_time_cold, retune_cold, preset_settle_cold and the bandwidth, peaking, lock and retune rows at fast, 1.71 V, 125 °C), so they appear in the generated table. The crossings of passives against transistors can't be rows, because the resistor and capacitor spread belong to a corner, and their calibration failures stand as the open item crossing-calibration.

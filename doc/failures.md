@@ -47,6 +47,7 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Slope deviation of the lightly starved ring.** With the new current path the frequency followed the control current ever less toward the top of each band, and the local slope deviated by up to 33 % from the two-point slope. A square-law NMOS (W = 4, L = 3 um) from the resistor head, gated by vctrl, adds current toward the top and leaves 12.6 to 14.0 % at tt, 15.6 to 19.1 % at slow 12.0 to 15.2 % at fast and 4.3 to 7.3 % at ss, -40 C. This is still above the 8 % that the loop-gain budget allows, and not fixed.
 - **Drift and band spread from the floor current.** The first floor of the new current path was a copy of the beta-multiplier current and rose by about 55 % from -40 to 125 C. Read at the same band and vctrl, the VCO at ss, 1.71 V ran 27 % faster hot at the bottom of the window and 6 % slower at the top, so each band narrowed when hot. N / (count_hi - count_lo) then ran from 0.147 (fast, N = 16) to 0.392 (slow, N = 31), a ratio of 2.7 against the 2.25 that 12 + icp = 12 to 27 can hold. The floor is now a tenth of vdd forced across a res_high_po by a small amplifier and copied 10:1, so it tracks the window and the resistor as the signal current does. The bias current only feeds that amplifier's tail. The two largest bank units were enlarged to keep band 0 below 512 MHz at the fast corner with the larger floor there.
 - **Drift of the ring itself.** With the floor fixed, the VCO read at the same band and vctrl runs slower hot at every corner, by up to 16 % at tt and 18 % at ff, 1.89 V, band 7, vctrl = 0.70 vdd (schematic, bands 0, 3 and 7 at 0.25, 0.475 and 0.70 vdd, -40 against 125 C, every process at 1.71, 1.8 and 1.89 V). The band search must therefore keep a reserve of d = 0.22 (0.17 at ss, 0.20 at tt). Band 7 still reaches (1.04 + d) x 992 = 1250 MHz at ss, -40 C (1372 MHz), but only 1238 MHz at ss, 125 C, and the least ratio of a band top to the next band bottom (35.0 % at ss, -40 C, 37.8 % at slow, 44.1 % at tt, 56.9 % at fast) is short of the (1.04 + d)(1.02 + d) - 1 = 56 % that the rule asks. With regular PMOS in stage 1 the ss corner drifted the other way by up to 31 %, so no single choice of that stage cancels it at every process. Not fixed.
+- **Attempt records that sign-off could not read.** The row band_drift_guard named its three attempts in out_of_reach by the titles of their notes here, and `signoff run` read each entry as a file, so the clean-clone CI on 6348ee5 gave an error on the row (the verdict stayed OPEN only because the row is pending). The three records are now short files of their own that the row names, and the release run on f758895 notes the row as unmet and recorded as out of reach.
 - **Band tops followed the ring's start-up state.** A switched-out bank unit floated on its bottom plate, so its charge was whatever the ring's first cycles left there. In a scratch copy of the vco bench's sweep deck at tt, a kick of n1 from mid-rail against one from 0 V moved the tops of bands 1 to 7 by -0.15 to -2.08 %, and a step from band 0 to band 7 settled 2.5 % low, with the plate held near -0.5 V by its switch conducting backwards. Each unit now has an NMOS across it, from n1 to its bottom plate, turned on by the complement of the unit's decode line while the unit is out. A bleed to vss would need about 4 kOhm to settle unit 1 in 20 ns, close to the reactance of the bottom plate, and would hold the plate at 0 V. Three sizes were tried in a scratch step from band 0 to band 7 at tt: a 3 um PMOS gated by the decode line settled in about 42 ns and cost 0.9 % of the band 7 top, a 3 um NMOS settled in 20 ns and cost 1.3 %, and the 1.5 um NMOS that was kept settles in about 10 ns (20 ns at slow, against 125 ns before the count starts) and costs 0.9 %. The kick now moves every point by -0.07 to +0.04 %. The vco bench gives vco_high 1622.0 / 1225.8 / 2168.2 MHz (tt / slow / fast) against 1636.9 / 1237.3 / 2187.9 before, and every vco row holds (signoff sim of the vco bench, schematic).
 - **Scratch decks read high without the kit's start-up file.** A copy of a vco deck run outside signoff without its .spiceinit (ngbehavior=hsa, ng_nomodcheck) stopped at fast on a BSIM4 check of a bank switch, and at tt read 0.9 to 1.2 % high on every band, which at first looked like a remaining kick effect. Scratch decks now take the same start-up file through SPICE_USERINIT_DIR.
 
