@@ -55,15 +55,15 @@ The project's sign-off is the machine's `signoff` command, installed under /opt/
 
 ## Closed loop on transistors
 
-The loop bench (benches/loop.sh) calibrates with the Verilated logic on its own transistor counts of every band at vhi and a sweep of the chosen band, trims the preset by a 60 ns open-loop run, and then closes the loop with the reference 1 ns early. The specification allows the two-run route only where a corner's whole transistor runs take over 30 CPU minutes. The whole transistor loop, 1.6 us after the pump enable, was measured at every corner on this machine (AMD EPYC, 8 cores) with `LOOP_ROUTE=transistor signoff sim signoff/leyphase.toml loop --corner CORNER --samples 0 -j 2` on commit 1e8d352: 19.2 and 27.7 CPU minutes for N = 16 and 31 at tt (46.9 a corner), 17.2 and 25.0 at slow (42.2) and 27.4 and 33.9 at fast (61.3), and every run locked. Every corner may therefore take the two-run route. tt keeps the whole loop, because there the two-run route needs a third run on transistors in lock for the spur and would cost about as much, and because its runs give the datasheet's transistor settling transient. slow and fast take the two-run route. The route is fixed by corner in the bench, and `make loop-transistor LOOP_CORNER=slow` (or fast) runs the whole loop there outside CI.
+The loop bench (benches/loop.sh) calibrates with the Verilated logic on its own transistor counts of every band at vhi and a sweep of the chosen band, trims the preset by a 60 ns open-loop run, and then closes the loop with the reference 1 ns early. The specification allows the two-run route only where a corner's whole transistor runs take over 30 CPU minutes. The whole transistor loop (every analog block on the schematic, the extracted phasegen), 1.6 us after the pump enable, was measured at every corner on this machine (AMD EPYC, 8 cores) with `LOOP_ROUTE=transistor signoff sim signoff/leyphase.toml loop --corner CORNER --samples 0 -j 2` on commit 1e8d352: 19.2 and 27.7 CPU minutes for N = 16 and 31 at tt (46.9 a corner), 17.2 and 25.0 at slow (42.2) and 27.4 and 33.9 at fast (61.3), and every run locked. Every corner may therefore take the two-run route. tt keeps the whole loop, because there the two-run route needs a third run on transistors in lock for the spur and would cost about as much, and because its runs give the datasheet's transistor settling transient. slow and fast take the two-run route. The route is fixed by corner in the bench, and `make loop-transistor LOOP_CORNER=slow` (or fast) runs the whole loop there outside CI.
 
-In the clean-clone run every loop run locked. tt took 20.7 and 27.7 CPU minutes on the whole route, slow 13.0 and 17.6 and fast 17.7 and 19.9 on the two-run route. At fast, N = 16 the behavioural settling run holds near -95 ps for about 0.5 us before it comes inside 87 ps at 1.35 us, while the whole transistor loop at that corner settled 0.22 us after the enable, so the settling run lasts 2.4 us (Design failures, Loop and benches).
+In the clean-clone run on 6348ee5 every loop run locked. tt took 20.7 and 27.7 CPU minutes on the whole route, slow 13.0 and 17.6 and fast 17.7 and 19.9 on the two-run route. At fast, N = 16 the behavioural settling run holds near -95 ps for about 0.5 us before it comes inside 87 ps at 1.35 us, while the whole transistor loop at that corner settled 0.22 us after the enable, so the settling run lasts 2.4 us (Design failures, Loop and benches).
 
 `make loop-hold` starts the whole transistor loop from the hold state with the logic's release sequence (LOOP_START=hold). It shows no race at the pfd, but it is not yet part of sign-off (pfd-release-timing and model-gear-charge in signoff/pending).
 
 ## Logic flow
 
-The logic in rtl/ goes through the stock OpenROAD flow (ORFS under $FLOW_HOME) on sky130hd by `make flow` (flow/run.sh), and the flow bench runs it in sign-off. The flow repairs at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate in the constraints. pcnt is timed at 3.65 ns and fb at 7.3 ns, from the fastest band top of the vco bench (VCO / 8 and VCO / 16), and the Gray-coded counts cross into the reference domain under a maximum delay of one period of their own clock with no hold check. The flow's own `make lvs` is not used. In the clean-clone run the flow gives 0 routing violations, a worst setup slack of +0.351 ns (slow, pcnt counter) and a worst hold slack of +0.156 ns (fast, fb synchronizer), with 5169 cells and 41834 um2 of cell area. Power is 1.79 mW at tt with the clocks of lock at 992 MHz and 0.1 toggles a reference cycle on every other net, which is an estimate. The flow bench took 27.3 CPU minutes in the clean-clone run, 21 of them in detailed routing.
+The logic in rtl/ goes through the stock OpenROAD flow (ORFS under $FLOW_HOME) on sky130hd by `make flow` (flow/run.sh), and the flow bench runs it in sign-off. The flow repairs at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate in the constraints. pcnt is timed at 3.65 ns and fb at 7.3 ns, from the fastest band top of the vco bench (VCO / 8 and VCO / 16), and the Gray-coded counts cross into the reference domain under a maximum delay of one period of their own clock with no hold check. The flow's own `make lvs` is not used. In the clean-clone run on 6348ee5 the flow gives 0 routing violations, a worst setup slack of +0.351 ns (slow, pcnt counter) and a worst hold slack of +0.156 ns (fast, fb synchronizer), with 5169 cells and 41834 um2 of cell area. Power is 1.79 mW at tt with the clocks of lock at 992 MHz and 0.1 toggles a reference cycle on every other net, which is an estimate. The flow bench took 27.3 CPU minutes in that run, 21 of them in detailed routing.
 
 ## CPU
 
