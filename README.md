@@ -19,7 +19,7 @@ doc/datasheet.md is the integrator's guide: ports, registers, the start-up and c
 
 Every figure below comes from the clean-clone run of `.ci/run` on commit 6348ee5, started at 14:13 UTC on 2026-12-21 (`signoff run` on signoff/leyphase.toml and signoff/phasegen.toml). It ended with exit 0 after 44.3 minutes: SIGNOFF OPEN for signoff/leyphase.toml, whose only failing item is the pending row band_drift_guard, and SIGNOFF PASS for signoff/phasegen.toml. The four planted faults were each caught. The phase generator is drawn, so the spacing and duty rows, the top-speed phase rows and the loop runs simulate its extracted netlist (capacitance only). Every other circuit figure is from the schematic with estimated wire loads, every loop-dynamics figure is from the C++ model with block parameters simulated at the same corner, and the flow figures are from the routed logic. The datasheet gives every row at every corner from the same run.
 
-A second clean-clone run on f758895, which changes only documents, the pending list and the records that the row band_drift_guard names, gave the same figure in every row, exit 0 and the same verdicts. It ran beside `signoff run --release` on both configurations in another clean clone, so its CPU time (308.9 minutes) is not a measurement. The release runs gave SIGNOFF PASS for signoff/phasegen.toml and SIGNOFF OPEN for signoff/leyphase.toml, whose only open item is band_drift_guard, unmet and recorded as out of reach. The project's own open items are in signoff/pending.
+A second clean-clone run on f758895, which changes only documents, the pending list and the records that the row band_drift_guard names, gave the same figure in every row, exit 0 and the same verdicts. It ran beside `signoff run --release` on both configurations in another clean clone, so its CPU time (308.9 minutes) is not a measurement. A third clean-clone run on 35aeff8, alone on the machine, again gave exit 0, the same figures and verdicts, 41.6 minutes of wall time and 225.9 CPU minutes (13395 s user and 158 s system). The release runs gave SIGNOFF PASS for signoff/phasegen.toml and SIGNOFF OPEN for signoff/leyphase.toml, whose only open item is band_drift_guard, unmet and recorded as out of reach. The project's own open items are in signoff/pending.
 
 | row | limit | result (tt / slow / fast) | source |
 |---|---|---|---|
@@ -67,7 +67,7 @@ The logic in rtl/ goes through the stock OpenROAD flow (ORFS under $FLOW_HOME) o
 
 ## CPU
 
-CI must stay within 200 CPU minutes, so that a 2-core machine finishes in the 120 minutes that CI is given. The clean-clone run on 6348ee5 did not: `make check` took 241.4 CPU minutes (14307 s user and 177 s system) in 44.3 minutes of wall time on 8 cores. By bench it took 116.5 for the loop (6 runs), 41.0 for the phases (122 runs), 27.3 for the flow, 21.3 for the vco (4 runs), 13.1 for the divider (10 runs), 12.1 for the model (5 runs), 6.3 for the wireload (20 runs) and 3.2 for the rest, with the faults in 199 s of wall time. The extracted phase generator costs half of each whole transistor loop run. The KLU solver, the divider's shorter count and the two-run route at slow were the three recorded attempts (Design failures, Loop and benches), and the item stays open as ci-cpu in signoff/pending.
+CI must stay within 200 CPU minutes, so that a 2-core machine finishes in the 120 minutes that CI is given. The clean-clone run on 6348ee5 did not: `make check` took 241.4 CPU minutes (14307 s user and 177 s system) in 44.3 minutes of wall time on 8 cores. By bench it took 116.5 for the loop (6 runs), 41.0 for the phases (122 runs), 27.3 for the flow, 21.3 for the vco (4 runs), 13.1 for the divider (10 runs), 12.1 for the model (5 runs), 6.3 for the wireload (20 runs) and 3.2 for the rest, with the faults in 199 s of wall time. The extracted phase generator costs half of each whole transistor loop run. The KLU solver, the divider's shorter count and the two-run route at slow were the three recorded attempts (Design failures, Loop and benches), and the item stays open as ci-cpu in signoff/pending. The run on 35aeff8 took 225.9 CPU minutes (loop 104.6, phases 36.7, flow 23.5, vco 20.0, model 11.4, divider 10.7), so the figure moves by about 7 % between runs of the same benches.
 
 ## Building and running
 
