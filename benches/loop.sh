@@ -8,12 +8,10 @@ vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 corner=${SIGNOFF_CORNER:-?}
-# Take the route fixed from measured CPU: the whole transistor loop took 46.9 CPU minutes a corner at tt, 42.2 at
-# slow and 61.3 at fast (both N, LOOP_ROUTE=transistor on commit 1e8d352, AMD EPYC), and only a corner over 30
-# minutes may take the two-run route. tt keeps the whole loop, because its two runs and the spur run in lock
-# would cost about as much.
-case $corner in tt) route=transistor ;; *) route=fallback ;; esac
-route=${LOOP_ROUTE:-$route}
+# Run the whole loop on transistors at every corner. Only a corner whose whole runs take over 30 CPU minutes may
+# take the two-run route, and none does: 10.2, 6.5 and 9.5 CPU minutes a corner at tt, slow and fast (both N,
+# commit aa036be, AMD EPYC). LOOP_ROUTE=fallback still runs the two-run route.
+route=${LOOP_ROUTE:-transistor}
 # A hold start runs the transistor loop from the preset's hold state with the logic's releases. It is not the
 # default, because from the tap it needs about 3 us a run against 1.6 us from the trimmed preset.
 start=${LOOP_START:-preset}
@@ -124,6 +122,7 @@ cclk clk 0 35f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(clk)
 EOF
         for band in $bands; do
             for bit in 2 1 0; do
@@ -185,9 +184,11 @@ say "band $band, pump code $icp, tap $tap, start $v_start V, Kvco $kvco MHz/V"
 
 # Write a loop deck; the enable time is past the end for an open-loop run
 # A hold start keeps the preset on its tap and raises the wide gear at the enable, as the logic does. A preset
-# start leaves hold low and the gear in its normal setting, with the filter set by the initial condition.
+# start leaves hold low and the gear in its normal setting, with the filter set by the initial condition, unless
+# gear_until names when a wide gear raised at the enable drops. step_at names when the reference moves late.
 loop_deck() {
     local deck=$1 route=$2 v_ctrl=$3 v_int=$4 t_ref0=$5 t_enable=$6 t_stop=$7 t_div=$8 t_pfd=$9 start=${10}
+    local gear_until=${11:-} step_at=${12:-}
     local step=$step
     # Step the behavioural route as at 512 MHz, because its clock edges are breakpoints of their own
     [ "$route" = behavioural ] && step=$(calc "1 / (16 * 32e6) / 50")
@@ -209,7 +210,13 @@ loop_deck() {
         cat <<EOF
 .options method=trap klu
 vsupply vdd 0 {vdd}
-vref ref_drive 0 pulse(0 {vdd} $t_ref0 100p 100p {0.5 * $tref - 100p} $tref)
+EOF
+        if [ -n "$step_at" ]; then
+            reference_steps "$t_ref0" "$t_stop" "$step_at"
+        else
+            echo "vref ref_drive 0 pulse(0 {vdd} $t_ref0 100p 100p {0.5 * $tref - 100p} $tref)"
+        fi
+        cat <<EOF
 rref ref_drive ref 200
 vdivrst div_rstb_drive 0 pwl(0 0 $t_div 0 {$t_div + 100p} {vdd})
 rdivrst div_rstb_drive div_rstb 1k
@@ -224,6 +231,10 @@ EOF
         if [ "$start" = hold ]; then
             printf 'vhold hold_drive 0 pwl(0 {vdd} %s {vdd} {%s + 100p} 0)\nrhold hold_drive hold 1k\n' "$t_enable" "$t_enable"
             printf 'vgear gear_drive 0 pwl(0 0 %s 0 {%s + 100p} {vdd})\nrgear gear_drive gear 1k\n' "$t_enable" "$t_enable"
+        elif [ -n "$gear_until" ]; then
+            pin hold 0
+            printf 'vgear gear_drive 0 pwl(0 0 %s 0 {%s + 100p} {vdd} %s {vdd} {%s + 100p} 0)\nrgear gear_drive gear 1k\n' \
+                "$t_enable" "$t_enable" "$gear_until" "$gear_until"
         else
             pin hold 0
             pin gear 0
@@ -252,6 +263,7 @@ EOF
         # Keep the analog truncation tolerance, which XSPICE would cut to 1 and so slow the run
         [ "$route" = behavioural ] && echo "set xtrtol=7"
         cat <<EOF
+save v(ref) v(fb) v(clk) v(vctrl) v(vint) i(vsupply) v(xpll.up) v(xpll.dn)
 tran $step $t_stop 0 $step
 wrdata ${deck%.sp}.txt v(ref) v(fb) v(clk) v(vctrl) v(vint) i(vsupply) v(xpll.up) v(xpll.dn)
 quit
@@ -261,11 +273,28 @@ EOF
     } > "$deck"
 }
 
+# Drive the reference by its edges, each one from step_at on moving step_ps late
+step_ps=100
+reference_steps() {
+    awk -v t0="$1" -v t_end="$2" -v t_step="$3" -v period="$tref" -v late="${step_ps}e-12" '
+        BEGIN {
+            printf "vref ref_drive 0 pwl(0 0"
+            for (k = 0; t0 + k * period < t_end; k++) {
+                t = t0 + k * period
+                if (t >= t_step) t += late
+                printf "\n+ %.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0", t, t + 100e-12, t + period / 2, t + period / 2 + 100e-12
+            }
+            printf ")\n"
+        }'
+}
+
 # Judge a whole transistor run and print its figures, then stop
+# The held window ends at t_held_end, which a reference step moves before the end of the run.
 report_whole() {
-    t_held=$(calc "$t_stop - 32 * $tref - 1e-9")
+    local t_end=${t_held_end:-$t_stop}
+    t_held=$(calc "$t_end - 32 * $tref - 1e-9")
     "$bin/leyphase" spur whole.txt 'v(clk)' 32e6 "$t_held" "$(calc "$t_held + 32 * $tref")" > spur.txt || fail "no spur"
-    "$bin/leyphase" power whole.txt 'i(vsupply)' "$vdd" "$(calc "$t_stop - 8 * $tref")" "$t_stop" > power.txt \
+    "$bin/leyphase" power whole.txt 'i(vsupply)' "$vdd" "$(calc "$t_end - 8 * $tref")" "$t_end" > power.txt \
         || fail "no power"
     whole_locked=$(figure locked whole_lock.txt)
     locked=$(( whole_locked == 1 && count_ok == 1 ? 1 : 0 ))
@@ -285,6 +314,9 @@ report_whole() {
     echo "band = $band"
     echo "icp_code = $icp"
     echo "tap = $tap"
+    [ -n "${gear_until:-}" ] && echo "model_error_wide_pct = $model_error"
+    [ -n "${step_error:-}" ] && printf '%s\n' "step_ps = $step_ps" "step_error_first_ps = $step_first" \
+        "step_model_error_pct = $step_error"
     echo "whole_ns = $(calc "$t_stop * 1e9")"
     echo "whole_cpu_s_per_ns = $(calc "$(cat whole.cpu) / ($t_stop * 1e9)")"
     total_cpu
@@ -328,23 +360,64 @@ total_cpu() {
     echo "cpu_min = $(calc "$total / 60")"
 }
 
-# Run the model bench, then the model from the transistor run's state at the first pfd edge, and compare the
-# phase errors. The loop bench needs only the block parameters, so it leaves out the jitter estimate.
-model_agreement() {
-    local gear=$1 v_ctrl=$2 v_int=$3
-    say "model bench at this corner, then the model from the transistor lead-in"
+# Measure the block parameters that the model's step run reads, once a run
+model_params() {
+    [ -s model/params.txt ] && return
+    say "model bench at this corner, the parts that a step run reads"
     mkdir -p model
-    (cd "$root" && SIGNOFF_DIR="$dir/model" MODEL_JITTER=0 bash benches/model.sh) > model/figures.txt \
+    (cd "$root" && SIGNOFF_DIR="$dir/model" MODEL_SCOPE=step MODEL_BAND="$band" bash benches/model.sh) > model/figures.txt \
         2> model/progress.txt || fail "the model bench failed (see model/progress.txt)"
     model_cpu=$(figure cpu_min model/figures.txt)
     [ -n "$model_cpu" ] || fail "the model bench printed no cpu_min"
+}
+
+# Run the model for ten reference edges from a state, writing its errors as the phase-error lines
+model_errors() {
+    local gear=$1 v_ctrl=$2 v_int=$3 ppm=$4 phase_ps=$5 out=$6
     "$bin/model" step model/params.txt n="$n" band="$band" code="$icp" gear="$gear" vctrl="$v_ctrl" vint="$v_int" \
-        ppm="$leadin_ppm" phase_ps="$(figure error_first_ps check.txt)" cycles=10 > model_step.txt \
-        || fail "the model step run failed"
-    awk '!/^#/ && NF == 2 { print "# " $1, $2 }' model_step.txt > model_errors.txt
+        ppm="$ppm" phase_ps="$phase_ps" cycles=10 > "${out%.txt}.raw" || fail "the model step run failed"
+    awk '!/^#/ && NF == 2 { print "# " $1, $2 }' "${out%.txt}.raw" > "$out"
+}
+
+# Run the model from the transistor run's state at the first pfd edge, and compare the phase errors
+model_agreement() {
+    local gear=$1 v_ctrl=$2 v_int=$3
+    model_params
+    model_errors "$gear" "$v_ctrl" "$v_int" "$leadin_ppm" "$(figure error_first_ps check.txt)" model_errors.txt
     "$bin/loopcheck" follow check.txt model_errors.txt 10 > agreement.txt || fail "the model run can't be compared"
     model_error=$(figure follow_deviation_pct agreement.txt)
     [ -n "$model_error" ] || fail "no model error"
+}
+
+# Compare the response to the reference step in lock with the model's, each less its run without the step
+step_agreement() {
+    local t_step=$1 t_before v_ctrl v_int ppm held_ps
+    t_before=$(calc "$t_step - 4 * $tref")
+    "$bin/leyphase" phase-error whole.txt 'v(ref)' 'v(fb)' "$t_before" "$t_step" 87e-12 1 > step_before.txt \
+        || fail "no phase error before the reference step"
+    held_ps=$(awk '/^# [0-9]/ { sum += $3; count++ } END { if (count) printf "%.4f", sum / count }' step_before.txt)
+    [ -n "$held_ps" ] || fail "no held phase error before the reference step"
+    "$bin/leyphase" phase-error whole.txt 'v(ref)' 'v(fb)' "$t_step" "$t_stop" 87e-12 1 > step_check.txt \
+        || fail "no phase error after the reference step"
+    "$bin/leyphase" frequency whole.txt 'v(fb)' "$t_before" "$t_step" > step_frequency.txt \
+        || fail "no held frequency before the reference step"
+    ppm=$(calc "($(figure frequency_hz step_frequency.txt) / 32e6 - 1) * 1e6")
+    v_ctrl=$(mean_of whole.txt 'v(vctrl)' "$(calc "$t_step - $tref")" "$t_step")
+    v_int=$(mean_of whole.txt 'v(vint)' "$(calc "$t_step - $tref")" "$t_step")
+    step_first=$(awk '/^# [0-9]/ { print $3; exit }' step_check.txt)
+    [ -n "$step_first" ] || fail "no reference edge after the step"
+    model_params
+    model_errors 0 "$v_ctrl" "$v_int" "$ppm" "$step_first" step_model.txt
+    model_errors 0 "$v_ctrl" "$v_int" "$ppm" "$held_ps" step_model_held.txt
+    awk -v held="$held_ps" '/^# [0-9]/ && count < 10 { print "# " $2, $3 - held; count++ }' step_check.txt \
+        > step_response.txt
+    paste -d ' ' <(grep '^# [0-9]' step_model.txt) <(grep '^# [0-9]' step_model_held.txt) \
+        | awk '{ print "# " $2, $3 - $6 }' > step_model_response.txt
+    "$bin/loopcheck" follow step_response.txt step_model_response.txt 10 > step_agreement.txt \
+        || fail "the reference step can't be compared with the model"
+    step_error=$(figure follow_deviation_pct step_agreement.txt)
+    [ -n "$step_error" ] || fail "no model error on the reference step"
+    say "reference step of $step_ps ps from a held error of $held_ps ps, model within $step_error %"
 }
 
 # Run the whole loop on transistors from the hold state, released as the logic releases it
@@ -433,15 +506,32 @@ t_fb_trimmed=$(calc "$t_div + ($t_fb - $t_div) * $f_trim / $target")
 say "open loop at $v_start V runs at $f_trim Hz, preset trimmed to $v_trim V, first fb edge at $t_fb s"
 
 # Run the whole loop on transistors from the preset, reference 1 ns early after a four-cycle lead-in
+# At tt, N = 16 the run starts in the wide gear, as every acquisition does, and drops it after twelve cycles,
+# two past the cycles that the model follows; the logic holds it 150 cycles, longer than the run. The drop moved
+# the error from about 0 to -118 ps, back inside 87 ps some 35 cycles later, so this run lasts 1 us longer.
+# At tt, N = 31 the reference moves 100 ps late after the 32 held cycles, and the model follows the ten cycles
+# after it.
 if [ "$route" = transistor ]; then
     t_edge=$(calc "$t_fb_trimmed + 4 * $tref")
     t_ref0=$(reference_start "$t_edge")
     t_enable=$(calc "$t_edge - 1e-9 - 5e-9")
     t_stop=$(calc "$t_enable + 1.6e-6")
+    gear=0
+    gear_until=""
+    t_held_end=""
+    if [ "$corner" = tt ] && [ "$n" = 16 ]; then
+        gear=1
+        gear_until=$(calc "$t_enable + 12 * $tref")
+        t_stop=$(calc "$t_enable + 2.6e-6")
+    elif [ "$corner" = tt ] && [ "$n" = 31 ]; then
+        t_held_end=$t_stop
+        t_stop=$(calc "$t_held_end + 10.5 * $tref")
+    fi
     say "whole loop on transistors to $t_stop s"
-    loop_deck whole.sp transistors "$v_trim" "$v_trim" "$t_ref0" "$t_enable" "$t_stop" "$t_div" "$t_div" preset
+    loop_deck whole.sp transistors "$v_trim" "$v_trim" "$t_ref0" "$t_enable" "$t_stop" "$t_div" "$t_div" preset \
+        "$gear_until" "$t_held_end"
     run_spice whole.sp
-    judge_lock whole.txt "$t_enable" "$t_stop" whole_lock.txt
+    judge_lock whole.txt "$t_enable" "${t_held_end:-$t_stop}" whole_lock.txt
 
     # Compare the first ten cycles with the model and count the clock between feedback edges
     t_ten=$(calc "$t_edge - 1e-9 + 10 * $tref - 1e-9")
@@ -455,7 +545,8 @@ if [ "$route" = transistor ]; then
     count_max=$(figure clock_count_max counts.txt)
     count_ok=$([ "$count_min" = "$n" ] && [ "$count_max" = "$n" ] && echo 1 || echo 0)
     leadin_ppm=$(calc "($(figure frequency_hz check_leadin.txt) / 32e6 - 1) * 1e6")
-    model_agreement 0 "$v_trim" "$v_trim"
+    model_agreement "$gear" "$v_trim" "$v_trim"
+    [ -n "$t_held_end" ] && step_agreement "$t_held_end"
     report_whole
 fi
 
