@@ -1,23 +1,17 @@
-// Loop calibration from VCO counts
+// Pump code and preset tap rules
 #pragma once
 
 #include <cerrno>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
-#include <fstream>
-#include <istream>
-#include <map>
 #include <ostream>
-#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
 namespace calibration {
 
-constexpr double reference_hz = 32e6;
-constexpr int bands = 8;
 constexpr int taps = 32;
 
 // Pump code constant: 12 + icp = K N / (count_hi - count_lo)
@@ -26,84 +20,18 @@ constexpr double pump_constant = 80.0;
 // Bow of the ring's frequency above the straight line between the gain counts, in 1/64
 constexpr long tap_bow = 11;
 
-// Gain counts before the search gives up stepping bands
-constexpr int maximum_counts = 3;
+// Pump units 12 + icp for codes 0 to 15
+constexpr long lowest_units = 12;
+constexpr long highest_units = 27;
 
-struct BandEnds {
-    double low_hz = 0.0;
-    double high_hz = 0.0;
-    bool has_low = false;
-    bool has_high = false;
-};
-
-struct Table {
-    double vlo = 0.0;
-    double vhi = 0.0;
-    std::map<int, BandEnds> ends;
-};
-
-// Thrown when a band's count at vlo has not been measured yet
-struct MissingBand {
-    int band;
-};
-
-struct Result {
-    int band = 0;
-    long icp = 0;
-    long tap = 0;
-    long count_low = 0;
-    long count_high = 0;
-    long count_target = 0;
-    double kvco_hz_per_v = 0.0;
-    double v_target = 0.0;
-    bool failed = false;
-};
-
-// Read "band vctrl frequency" rows. Rows at vlo and vhi give the band ends, and other points are skipped.
-inline Table read_table(std::istream& in, const std::string& source, double vdd) {
-    Table table;
-    table.vlo = 0.25 * vdd;
-    table.vhi = 0.70 * vdd;
-    std::string line;
-    int number = 0;
-    while (std::getline(in, line)) {
-        ++number;
-        if (line.empty() || line[0] == '#')
-            continue;
-        std::istringstream fields(line);
-        int band;
-        double vctrl, frequency;
-        std::string extra;
-        if (!(fields >> band >> vctrl >> frequency) || (fields >> extra))
-            throw std::runtime_error(source + ":" + std::to_string(number) + ": expected band vctrl frequency");
-        if (band < 0 || band >= bands || !(frequency > 0.0) || !std::isfinite(frequency))
-            throw std::runtime_error(source + ":" + std::to_string(number) + ": band or frequency out of range");
-        BandEnds& end = table.ends[band];
-        if (std::fabs(vctrl - table.vlo) < 1e-3) {
-            end.low_hz = frequency;
-            end.has_low = true;
-        } else if (std::fabs(vctrl - table.vhi) < 1e-3) {
-            end.high_hz = frequency;
-            end.has_high = true;
-        }
-    }
-    if (in.bad())
-        throw std::runtime_error(source + ": read error");
-    for (int band = 0; band < bands; ++band)
-        if (!table.ends[band].has_high)
-            throw std::runtime_error(source + ": band " + std::to_string(band) + " lacks a count at vhi");
-    return table;
+// These rules repeat the logic's arithmetic on a pair of gain counts, so that a bench can hold the
+// logic to them. The band itself is only ever chosen by the logic.
+inline long pump_units(int n, long count_low, long count_high) {
+    return std::lround(pump_constant * n / static_cast<double>(count_high - count_low));
 }
 
-inline Table read_table(const std::string& path, double vdd) {
-    std::ifstream in(path);
-    if (!in)
-        throw std::runtime_error("cannot open " + path);
-    return read_table(in, path, vdd);
-}
-
-// Preset tap for the target count, as the logic computes it. The target's place u in the window is
-// rounded to 1/128 and bent back by (tap_bow / 64) u (1 - u) for the bow, then scaled to 31 and rounded.
+// Preset tap for the target count. The target's place u in the window is rounded to 1/128 and bent
+// back by (tap_bow / 64) u (1 - u) for the bow, then scaled to 31 and rounded.
 inline long preset_tap(long target, long count_low, long count_high) {
     if (count_high <= count_low || target >= count_high)
         return taps - 1;
@@ -116,128 +44,60 @@ inline long preset_tap(long target, long count_low, long count_high) {
     return tap < 0 ? 0 : (tap > taps - 1 ? taps - 1 : tap);
 }
 
-// pcnt rising edges in 16 reference cycles
-inline long search_count(double vco_hz) {
-    return static_cast<long>(std::floor(vco_hz / 8.0 * 16.0 / reference_hz));
-}
+struct Result {
+    long icp = 0;
+    long tap = 0;
+    bool failed = false;
+};
 
-// Both pcnt edges in 32 reference cycles
-inline long gain_count(double vco_hz) {
-    return static_cast<long>(std::floor(vco_hz / 4.0 * 32.0 / reference_hz));
-}
-
-inline Result calibrate(const Table& table, int n) {
+// Code and tap for N from the two gain counts. A span that is not positive, or a code outside
+// 0 to 15, fails, and the code is clamped as the logic clamps it (15 without a span).
+inline Result code_and_tap(int n, long count_low, long count_high) {
     Result result;
-
-    // Search the lowest band reaching 1.04 x 2N at vhi
-    int low = 0, high = bands - 1;
-    bool reached = false;
-    while (low <= high) {
-        const int middle = (low + high) / 2;
-        if (100 * search_count(table.ends.at(middle).high_hz) >= 208L * n) {
-            reached = true;
-            high = middle - 1;
-        } else {
-            low = middle + 1;
-        }
-    }
-    int band = reached ? low : bands - 1;
-    result.failed = !reached;
-
-    // Count the gain and step a band when the target lies outside the guard.
-    // The last count ends the search, so the band kept is always the band counted.
-    const long target = 8L * n;
-    for (int count = 1;; ++count) {
-        if (!table.ends.at(band).has_low)
-            throw MissingBand{band};
-        result.count_low = gain_count(table.ends.at(band).low_hz);
-        result.count_high = gain_count(table.ends.at(band).high_hz);
-        if (result.count_high <= result.count_low) {
-            result.failed = true;
-            break;
-        }
-        int step = 0;
-        if (100 * target > 98 * result.count_high)
-            step = 1;
-        else if (100 * target < 102 * result.count_low)
-            step = -1;
-        if (step == 0)
-            break;
-        if (band + step < 0 || band + step >= bands || count == maximum_counts) {
-            result.failed = true;
-            break;
-        }
-        band += step;
-    }
-    result.band = band;
-    result.count_target = target;
-
-    // Pump code and preset tap
-    const long span = result.count_high - result.count_low;
-    const long pump_units = std::lround(pump_constant * n / static_cast<double>(span));
-    result.icp = pump_units - 12;
-    if (result.icp < 0 || result.icp > 15)
+    result.tap = preset_tap(8L * n, count_low, count_high);
+    if (count_high <= count_low) {
+        result.icp = 15;
         result.failed = true;
-    result.tap = preset_tap(target, result.count_low, result.count_high);
-
-    // Fine start voltage for the bench, from the two end frequencies
-    const BandEnds& end = table.ends.at(band);
-    const double target_hz = n * reference_hz;
-    result.kvco_hz_per_v = (end.high_hz - end.low_hz) / (table.vhi - table.vlo);
-    result.v_target = table.vlo + (target_hz - end.low_hz) / result.kvco_hz_per_v;
+        return result;
+    }
+    const long units = pump_units(n, count_low, count_high);
+    result.failed = units < lowest_units || units > highest_units;
+    result.icp = units < lowest_units ? 0 : (units > highest_units ? 15 : units - lowest_units);
     return result;
 }
 
-inline void print_result(const Result& result, std::ostream& out) {
-    const long icp = result.icp < 0 ? 0 : (result.icp > 15 ? 15 : result.icp);
-    char text[256];
-    std::snprintf(text, sizeof text, "band = %d\nicp = %ld\ntap = %ld\n", result.band, icp, result.tap);
-    out << text;
-    std::snprintf(text, sizeof text, "count_low = %ld\ncount_high = %ld\ncount_target = %ld\n", result.count_low,
-                  result.count_high, result.count_target);
-    out << text;
-    std::snprintf(text, sizeof text, "kvco_mhz_per_v = %.3f\nv_target = %.5f\ncal_fail = %d\n",
-                  result.kvco_hz_per_v / 1e6, result.v_target, result.failed ? 1 : 0);
-    out << text;
-}
-
-// Parse a whole argument, since atoi and atof would take "20x" as 20
-inline int whole_argument(const std::string& text, const char* name) {
+// Parse a whole argument, since atoi would take "20x" as 20
+inline long whole_argument(const std::string& text, const char* name) {
     char* end = nullptr;
     errno = 0;
     const long value = std::strtol(text.c_str(), &end, 10);
     if (text.empty() || *end != '\0' || errno != 0)
         throw std::runtime_error(std::string(name) + " '" + text + "' is not a whole number");
-    return static_cast<int>(value);
-}
-
-inline double number_argument(const std::string& text, const char* name) {
-    char* end = nullptr;
-    const double value = std::strtod(text.c_str(), &end);
-    if (text.empty() || *end != '\0' || !std::isfinite(value))
-        throw std::runtime_error(std::string(name) + " '" + text + "' is not a number");
     return value;
 }
 
-// Command line: TABLE N VDD. Exit status 0 with the result, 3 with need_band, 1 on an error, 2 on usage.
+// Command line: N COUNT_LOW COUNT_HIGH. Exit status 0 with the result, 1 on an error, 2 on usage.
 inline int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& log) {
     if (arguments.size() != 3) {
-        log << "usage: calibrate TABLE N VDD\n"
-               "TABLE rows are: band vctrl frequency. Every band needs vhi; exit status 3 with\n"
-               "need_band = B asks for band B at vlo.\n";
+        log << "usage: calibrate N COUNT_LOW COUNT_HIGH\n"
+               "prints the pump code and preset tap that the rules give for N from the two gain counts\n"
+               "(both pcnt edges over 32 reference cycles at vlo and vhi).\n";
         return 2;
     }
     try {
-        const int n = whole_argument(arguments[1], "N");
-        const double vdd = number_argument(arguments[2], "VDD");
-        if (n < 16 || n > 31 || !(vdd > 1.0))
-            throw std::runtime_error("N or VDD out of range");
-        const Table table = read_table(arguments[0], vdd);
-        print_result(calibrate(table, n), out);
+        const long n = whole_argument(arguments[0], "N");
+        const long count_low = whole_argument(arguments[1], "COUNT_LOW");
+        const long count_high = whole_argument(arguments[2], "COUNT_HIGH");
+        if (n < 16 || n > 31)
+            throw std::runtime_error("N must lie from 16 to 31");
+        if (count_low < 0 || count_high < 0 || count_low > 1023 || count_high > 1023)
+            throw std::runtime_error("a count must lie from 0 to 1023");
+        const Result result = code_and_tap(static_cast<int>(n), count_low, count_high);
+        char text[128];
+        std::snprintf(text, sizeof text, "icp = %ld\ntap = %ld\ncal_fail = %d\n", result.icp, result.tap,
+                      result.failed ? 1 : 0);
+        out << text;
         return 0;
-    } catch (const MissingBand& missing) {
-        out << "need_band = " << missing.band << '\n';
-        return 3;
     } catch (const std::exception& error) {
         log << "calibrate: " << error.what() << '\n';
         return 1;

@@ -10,6 +10,7 @@
 #include <cstdio>
 #include <functional>
 #include <iostream>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -78,7 +79,7 @@ double total_charge(const Params& p, const FilterState& x) { return p.filter_c1 
 // Stand-in for the logic's controls: bias, a hold at tap 31 while pcnt is counted, then release
 class Sequencer : public Logic {
 public:
-    explicit Sequencer(int n) { controls_.p = n - 16; }
+    explicit Sequencer(int n, long release = 40) : release_(release) { controls_.p = n - 16; }
     void set_reset(bool asserted) override { reset_ = asserted; }
     void set_ref(bool level) override {
         rising_ = level && !ref_;
@@ -90,27 +91,40 @@ public:
             ++count;
         pcnt_ = level;
     }
-    void write(int, int) override {}
-    int read(int) override { return 0; }
+    void write(int address, int data) override { written[address] = data; }
+    int read(int address) override {
+        if (address == result)
+            return controls_.band | controls_.icp << 4 | controls_.tap << 8;
+        if (address == count_low)
+            return 100;
+        return address == count_high ? 180 : 0;
+    }
     void eval() override {
         if (!rising_ || reset_)
             return;
         rising_ = false;
         ++cycle_;
         controls_.bias_en = true;
-        controls_.hold = cycle_ < 40;
+        controls_.hold = cycle_ < release_;
         controls_.tap = 31;
         controls_.phase_rstb = cycle_ >= 10;
         counting_ = cycle_ >= 20 && cycle_ < 36;
-        controls_.pump_en = controls_.div_rstb = controls_.pfd_rstb = cycle_ >= 40;
+        controls_.pump_en = controls_.div_rstb = controls_.pfd_rstb = cycle_ >= release_;
         controls_.icp = 5;
         controls_.band = 3;
     }
     Controls controls() const override { return controls_; }
-    Status status() const override { return {}; }
+    Status status() const override {
+        Status bits;
+        bits.cal_fail = cal_fail;
+        return bits;
+    }
     long count = 0;
+    bool cal_fail = false;
+    std::map<int, int> written;
 
 private:
+    long release_;
     Controls controls_;
     bool reset_ = false, ref_ = false, pcnt_ = false, rising_ = false, counting_ = false;
     long cycle_ = 0;
@@ -492,16 +506,53 @@ int main(int argc, char** argv) {
                !short_tail.locked && near(short_tail.lock_time, 100 * period, 1e-15, "time of a run that never locks");
     });
 
-    run_test("calibration picks the band and code of the formula", [] {
+    run_test("calibration reads band, code, tap and counts from the logic at the pump enable", [] {
         const Params p = read_params(cases + "/nominal.txt");
-        const Calibration cal = calibrate(p, 31);
-        const Vco vco(p);
-        const long low = static_cast<long>(vco.frequency(cal.band, 0.45) / 4.0 * 32.0 / 32e6);
-        const long high = static_cast<long>(vco.frequency(cal.band, 1.26) / 4.0 * 32.0 / 32e6);
-        const long code = std::lround(calibration::pump_constant * 31 / (high - low)) - 12;
-        const bool lower_misses = 100 * static_cast<long>(vco.frequency(cal.band - 1, 1.26) / 8.0 * 16.0 / 32e6) < 208 * 31;
-        return !cal.failed && cal.icp == code && cal.count_low == low && cal.count_high == high && lower_misses;
+        Sequencer logic(23);
+        const Calibration cal = calibrate(p, logic, 23);
+        const double cycles = cal.pump_enabled * 32e6;
+        std::printf("  pump enabled %.2f reference cycles after the reset release\n", cycles);
+        return cal.n == 23 && cal.band == 3 && cal.icp == 5 && cal.tap == 31 && cal.count_low == 100 &&
+               cal.count_high == 180 && cal.count_target == 184 && !cal.failed && cycles > 39.2 && cycles < 40.3 &&
+               logic.written[ndiv] == 23 && logic.written[ctrl] == (ctrl_enable | ctrl_auto_band | ctrl_auto_pump) &&
+               logic.written.count(band_override) == 0;
     });
+
+    run_test("calibration on a given band writes the override and clears auto_band", [] {
+        const Params p = read_params(cases + "/nominal.txt");
+        Sequencer logic(20);
+        logic.cal_fail = true;
+        const Calibration cal = calibrate(p, logic, 20, 5);
+        return cal.failed && logic.written[ndiv] == 20 && logic.written[band_override] == 5 &&
+               logic.written[ctrl] == (ctrl_enable | ctrl_auto_pump);
+    });
+
+    run_test("calibration fails when the logic never enables the pump", [] {
+        const Params p = read_params(cases + "/nominal.txt");
+        Sequencer logic(20, 1000);
+        try {
+            calibrate(p, logic, 20);
+        } catch (const std::runtime_error& error) {
+            std::printf("  %s\n", error.what());
+            return std::string(error.what()).find("did not enable the pump") != std::string::npos;
+        }
+        return false;
+    });
+
+    run_test("calibration refuses a band outside 0 to 7", [] {
+        const Params p = read_params(cases + "/nominal.txt");
+        Sequencer logic(20);
+        for (int band : {-2, 8}) {
+            try {
+                calibrate(p, logic, 20, band);
+                return false;
+            } catch (const std::runtime_error&) {
+            }
+        }
+        return true;
+    });
+
+    run_test("the build without the logic has no logic to calibrate with", [] { return make_logic() == nullptr; });
 
     run_test("missing parameter file fails", [] { return rejects("no_such_file.txt", "cannot open"); });
     run_test("unknown parameter fails", [] { return rejects("unknown_key.txt", "unknown parameter 'filter_r3_ohm'"); });

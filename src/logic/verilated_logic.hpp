@@ -7,14 +7,12 @@
 
 namespace logic {
 
-// Read-only registers beyond model::Register: the gain counts of the band in use
-constexpr int count_low_register = 6;
-constexpr int count_high_register = 7;
-
-// Fields of the result register
-constexpr int result_band(int value) { return value & 0x7; }
-constexpr int result_icp(int value) { return (value >> 4) & 0xf; }
-constexpr int result_tap(int value) { return (value >> 8) & 0x1f; }
+// Gain counts of the band in use, and the fields of the result register
+constexpr int count_low_register = model::count_low;
+constexpr int count_high_register = model::count_high;
+using model::result_band;
+using model::result_icp;
+using model::result_tap;
 
 // The RTL of rtl/ behind model::Logic
 std::unique_ptr<model::Logic> make_verilated_logic();

@@ -1,4 +1,4 @@
-// Linear loop analysis and the calibration arithmetic
+// Linear loop analysis
 #include "model/analysis.hpp"
 
 #include <algorithm>
@@ -13,10 +13,6 @@ namespace {
 using Complex = std::complex<double>;
 constexpr double pi = 3.14159265358979323846;
 
-// pcnt rising edges in 16 reference cycles, and both edges in 32
-long search_count(const Params& params, double vco_hz) { return static_cast<long>(std::floor(vco_hz / 8.0 * 16.0 / params.reference_hz)); }
-long gain_count(const Params& params, double vco_hz) { return static_cast<long>(std::floor(vco_hz / 4.0 * 32.0 / params.reference_hz)); }
-
 Complex impedance(const OperatingPoint& point, double hz) {
     const Complex s(0.0, 2.0 * pi * hz);
     const double series = point.c1 * point.c2 / (point.c1 + point.c2);
@@ -29,77 +25,6 @@ Complex open_loop(const OperatingPoint& point, double hz) {
            (1.0 + s * point.v2i_delay);
 }
 
-}
-
-Calibration trim(const Params& params, int n, int band) {
-    const Vco vco(params);
-    const double v_low = tap_volts(params, 0), v_high = tap_volts(params, tap_count - 1);
-    Calibration cal;
-    cal.n = n;
-    cal.band = band;
-    cal.count_target = 8L * n;
-    cal.count_low = gain_count(params, vco.frequency(band, v_low));
-    cal.count_high = gain_count(params, vco.frequency(band, v_high));
-    const long span = cal.count_high - cal.count_low;
-    if (span <= 0) {
-        cal.failed = true;
-        return cal;
-    }
-    const long units = std::lround(pump_constant * n / static_cast<double>(span));
-    cal.icp = static_cast<int>(units - 12);
-    if (cal.icp < 0 || cal.icp > code_count - 1)
-        cal.failed = true;
-    cal.icp = std::clamp(cal.icp, 0, code_count - 1);
-    cal.tap = static_cast<int>(calibration::preset_tap(cal.count_target, cal.count_low, cal.count_high));
-    return cal;
-}
-
-Calibration calibrate(const Params& params, int n) {
-    const Vco vco(params);
-    const double v_high = tap_volts(params, tap_count - 1);
-
-    // Search the lowest band reaching 1.04 x 2N at vhi
-    int low = 0, high = band_count - 1;
-    bool reached = false;
-    while (low <= high) {
-        const int middle = (low + high) / 2;
-        if (100 * search_count(params, vco.frequency(middle, v_high)) >= 208L * n) {
-            reached = true;
-            high = middle - 1;
-        } else {
-            low = middle + 1;
-        }
-    }
-    int band = reached ? low : band_count - 1;
-
-    // Count the gain and step one band when the target lies outside the guard
-    Calibration cal = trim(params, n, band);
-    cal.failed = cal.failed || !reached;
-    const long target = cal.count_target;
-    if (100 * target > 98 * cal.count_high) {
-        if (band == band_count - 1)
-            cal.failed = true;
-        else
-            cal = trim(params, n, band + 1);
-    } else if (100 * target < 102 * cal.count_low) {
-        if (band == 0)
-            cal.failed = true;
-        else
-            cal = trim(params, n, band - 1);
-    }
-    if (100 * target > 98 * cal.count_high || 100 * target < 102 * cal.count_low)
-        cal.failed = true;
-    return cal;
-}
-
-std::vector<int> usable_bands(const Params& params, int n) {
-    std::vector<int> bands;
-    for (int band = 0; band < band_count; ++band) {
-        const Calibration cal = trim(params, n, band);
-        if (!cal.failed && 100 * cal.count_target <= 98 * cal.count_high && 100 * cal.count_target >= 102 * cal.count_low)
-            bands.push_back(band);
-    }
-    return bands;
 }
 
 OperatingPoint operating_point(const Params& params, int n, int band, int icp, bool gear) {

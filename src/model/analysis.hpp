@@ -1,35 +1,12 @@
-// Linear loop analysis and the calibration arithmetic
+// Linear loop analysis
 #pragma once
 
-#include "calibration.hpp"
 #include "model/blocks.hpp"
 #include "model/params.hpp"
 
 #include <vector>
 
 namespace model {
-
-using calibration::pump_constant;
-
-// What the calibration picks for one N, from counts of the model's VCO at the preset ends
-struct Calibration {
-    int n = 0;
-    int band = 0;
-    int icp = 0;
-    int tap = 0;
-    long count_low = 0;
-    long count_high = 0;
-    long count_target = 0;
-    bool failed = false;
-};
-
-Calibration calibrate(const Params& params, int n);
-
-// Pump code and preset tap for N on a given band, without the search
-Calibration trim(const Params& params, int n, int band);
-
-// Bands whose guarded gain window holds the target with a pump code in range
-std::vector<int> usable_bands(const Params& params, int n);
 
 // Loop values at the lock point of one N, band and code
 struct OperatingPoint {

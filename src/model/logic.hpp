@@ -28,7 +28,12 @@ struct Status {
 };
 
 // Register addresses
-enum Register { ctrl = 0, ndiv = 1, band_override = 2, icp_override = 3, status = 4, result = 5 };
+enum Register { ctrl = 0, ndiv = 1, band_override = 2, icp_override = 3, status = 4, result = 5, count_low = 6, count_high = 7 };
+
+// Fields of the result register
+constexpr int result_band(int value) { return value & 0x7; }
+constexpr int result_icp(int value) { return (value >> 4) & 0xf; }
+constexpr int result_tap(int value) { return (value >> 8) & 0x1f; }
 
 // Digital side of the loop, clocked by ref, with pcnt and fb as count inputs.
 // Set an input, then call eval() before reading the outputs. write() holds the register

@@ -28,10 +28,12 @@ const char* const usage =
     "       model trace PARAMS N\n"
     "\n"
     "PARAMS is the parameter file that the model bench writes (name = value lines).\n"
-    "analyze prints the linear figures over every N: bandwidth and peaking on the band that the\n"
-    "calibration chooses, the same over every usable band (usable_*), and the spur at the largest\n"
-    "gain of any usable band. It writes one row per N and band to TABLE.\n"
-    "point prints the loop values at the lock point of N after calibration, for the jitter estimate.\n"
+    "analyze runs the Verilated logic's calibration at every N and prints the linear figures:\n"
+    "bandwidth and peaking on the band, code and tap that the logic chooses, the same over every band\n"
+    "that the logic keeps without cal_fail when given it (usable_*), the spur at the largest gain of\n"
+    "those bands, and the logic's choice at each N. It writes one row per N and band to TABLE.\n"
+    "point prints the loop values at the lock point of N on the logic's choice, for the jitter estimate.\n"
+    "analyze and point exit with status 3 when the tool was built without the logic.\n"
     "step runs the loop with fixed controls and the pump enabled, from vctrl and vint, the VCO scaled\n"
     "to run F ppm off N x fref, and fb P ps late at the first reference edge (t = 0). It prints the\n"
     "phase error at the PFD (fb minus ref, ps) at each of K reference edges, one a line.\n"
@@ -72,43 +74,60 @@ Params load(const std::string& path) {
     return params;
 }
 
-// Linear figures over every N and usable band
+// Band, code and tap that the logic chooses at every N
+std::vector<Calibration> choose(const Params& params) {
+    std::vector<Calibration> choices;
+    for (int n = 16; n <= 31; ++n) {
+        choices.push_back(calibrate(params, *make_logic(), n));
+        const Calibration& c = choices.back();
+        std::fprintf(stderr, "model: N = %d: band %d, code %d, tap %d, counts %ld and %ld%s\n", n, c.band, c.icp, c.tap,
+                     c.count_low, c.count_high, c.failed ? ", cal_fail" : "");
+    }
+    return choices;
+}
+
+// Linear figures over every N, on the band that the logic chooses and on every band it can keep
 int analyze(const std::vector<std::string>& args) {
     if (args.size() != 3)
         throw UsageError("analyze takes PARAMS TABLE");
     const Params params = load(args[1]);
+    if (!make_logic()) {
+        std::fprintf(stderr, "model: built without the Verilated logic, so no band, code or tap is chosen and the "
+                             "linear figures are not judged\n");
+        return 3;
+    }
     std::ofstream table(args[2]);
     if (!table)
         throw std::runtime_error("cannot write " + args[2]);
-    table << "# n band chosen icp vctrl_v kvco_mhz_per_v icp_ua zeta bandwidth_mhz peaking_db spur_dbc\n";
+    table << "# n band chosen icp tap vctrl_v kvco_mhz_per_v icp_ua zeta bandwidth_mhz peaking_db spur_dbc\n";
 
+    const std::vector<Calibration> choices = choose(params);
     Spread bandwidth, peaking, gain, chosen_bandwidth, chosen_peaking;
     std::map<std::pair<int, int>, std::pair<OperatingPoint, Response>> chosen_points;
     double charge_max = 0.0;
     int failures = 0, points = 0;
     OperatingPoint spur_point;
-    for (int n = 16; n <= 31; ++n) {
-        const Calibration chosen = calibrate(params, n);
+    for (const Calibration& chosen : choices) {
+        const int n = chosen.n;
         if (chosen.failed) {
             std::fprintf(stderr, "model: calibration fails at N = %d (band %d, code %d)\n", n, chosen.band, chosen.icp);
             ++failures;
         }
-        std::vector<int> bands = usable_bands(params, n);
-        if (std::find(bands.begin(), bands.end(), chosen.band) == bands.end())
-            bands.push_back(chosen.band);
-        std::sort(bands.begin(), bands.end());
 
-        for (int band : bands) {
-            const Calibration cal = trim(params, n, band);
+        // A band counts when the logic, given it by the override, keeps it without cal_fail
+        for (int band = 0; band < band_count; ++band) {
+            const bool is_chosen = band == chosen.band;
+            const Calibration cal = is_chosen ? chosen : calibrate(params, *make_logic(), n, band);
+            if (!is_chosen && cal.failed)
+                continue;
             const OperatingPoint point = operating_point(params, n, band, cal.icp, false);
             const Response response = closed_loop(point);
             const double spur = spur_dbc(point, params.reference_hz, point.reset_charge);
-            const bool is_chosen = band == chosen.band;
             ++points;
             char line[256];
-            std::snprintf(line, sizeof line, "%d %d %d %d %.4f %.1f %.3f %.3f %.4f %.3f %.1f\n", n, band, is_chosen ? 1 : 0,
-                          cal.icp, point.vctrl, point.kvco / 1e6, point.pump_current * 1e6, response.zeta,
-                          response.bandwidth_hz / 1e6, response.peaking_db, spur);
+            std::snprintf(line, sizeof line, "%d %d %d %d %d %.4f %.1f %.3f %.3f %.4f %.3f %.1f\n", n, band,
+                          is_chosen ? 1 : 0, cal.icp, cal.tap, point.vctrl, point.kvco / 1e6, point.pump_current * 1e6,
+                          response.zeta, response.bandwidth_hz / 1e6, response.peaking_db, spur);
             table << line;
 
             bandwidth.add(response.bandwidth_hz, n, band);
@@ -166,6 +185,17 @@ int analyze(const std::vector<std::string>& args) {
     figure("spur_ripple_mv", 2e3 * charge_max * params.reference_hz * filter_impedance(spur_point, params.reference_hz));
     figure("calibration_failures", failures);
     figure("operating_points", points);
+
+    // The logic's choice at every N, and the figures that the rows take from it
+    for (const Calibration& chosen : choices) {
+        const std::string suffix = "_n" + std::to_string(chosen.n);
+        const Response& response = chosen_points.at({chosen.n, chosen.band}).second;
+        figure("band" + suffix, chosen.band);
+        figure("icp" + suffix, chosen.icp);
+        figure("tap" + suffix, chosen.tap);
+        figure("bandwidth_mhz" + suffix, response.bandwidth_hz / 1e6);
+        figure("peaking_db" + suffix, response.peaking_db);
+    }
     return 0;
 }
 
@@ -175,7 +205,12 @@ int point(const std::vector<std::string>& args) {
         throw UsageError("point takes PARAMS N");
     const Params params = load(args[1]);
     const int n = whole(args[2], "N", 16, 31);
-    const Calibration cal = calibrate(params, n);
+    auto logic = make_logic();
+    if (!logic) {
+        std::fprintf(stderr, "model: built without the Verilated logic, so no band or code at N = %d\n", n);
+        return 3;
+    }
+    const Calibration cal = calibrate(params, *logic, n);
     if (cal.failed)
         throw std::runtime_error("calibration fails at N = " + std::to_string(n));
     const OperatingPoint p = operating_point(params, n, cal.band, cal.icp, false);
@@ -282,10 +317,11 @@ int lock(const std::vector<std::string>& args) {
 
     // N steps up, down and across a band edge
     std::vector<std::pair<int, int>> steps = {{16, 17}, {24, 23}, {16, 31}, {31, 16}};
-    for (int n = 16; n < 31; ++n)
-        if (calibrate(params, n).band != calibrate(params, n + 1).band) {
-            steps.push_back({n, n + 1});
-            steps.push_back({n + 1, n});
+    const std::vector<Calibration> choices = choose(params);
+    for (std::size_t k = 0; k + 1 < choices.size(); ++k)
+        if (choices[k].band != choices[k + 1].band) {
+            steps.push_back({choices[k].n, choices[k + 1].n});
+            steps.push_back({choices[k + 1].n, choices[k].n});
             break;
         }
     for (const auto& s : steps) {

@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cmath>
 #include <stdexcept>
+#include <string>
 
 namespace model {
 
@@ -19,6 +20,43 @@ void start(Loop& loop, Logic& logic, int n) {
                   [](Logic& l) { l.write(ctrl, ctrl_enable | ctrl_auto_band | ctrl_auto_pump); });
 }
 
+}
+
+Calibration calibrate(const Params& params, Logic& logic, int n, int band) {
+    if (band < search_band || band >= band_count)
+        throw std::runtime_error("band " + std::to_string(band) + " is out of range");
+    Loop loop(params, logic);
+    logic.set_reset(true);
+    loop.schedule(reset_release, [n, band](Logic& l) {
+        l.set_reset(false);
+        l.write(ndiv, n);
+        if (band != search_band)
+            l.write(band_override, band);
+    });
+    const int bits = band == search_band ? ctrl_enable | ctrl_auto_band | ctrl_auto_pump : ctrl_enable | ctrl_auto_pump;
+    loop.schedule(reset_release + 1.0 / params.reference_hz, [bits](Logic& l) { l.write(ctrl, bits); });
+
+    // Step a reference cycle at a time until the pump is enabled
+    const double period = 1.0 / params.reference_hz;
+    constexpr double limit = 20e-6;
+    while (!loop.controls().pump_en) {
+        if (loop.time() > reset_release + limit)
+            throw std::runtime_error("the logic did not enable the pump within 20 us at N = " + std::to_string(n));
+        loop.run_until(loop.time() + period);
+    }
+
+    Calibration cal;
+    const int chosen = logic.read(result);
+    cal.n = n;
+    cal.band = result_band(chosen);
+    cal.icp = result_icp(chosen);
+    cal.tap = result_tap(chosen);
+    cal.count_low = logic.read(count_low);
+    cal.count_high = logic.read(count_high);
+    cal.count_target = 8L * n;
+    cal.failed = logic.status().cal_fail;
+    cal.pump_enabled = loop.time() - reset_release;
+    return cal;
 }
 
 LockResult judge_errors(const std::vector<std::pair<double, double>>& errors, double t_from, double t_end) {

@@ -44,6 +44,24 @@ LockResult cold_start(const Params& params, Logic& logic, int n, double t_stop);
 // from the write
 LockResult retune(const Params& params, Logic& logic, int n_from, int n_to, double settle, double run_time);
 
+// What the logic holds when it enables the pump: band, pump code, tap and the gain counts of the band
+struct Calibration {
+    int n = 0;
+    int band = 0;
+    int icp = 0;
+    int tap = 0;
+    long count_low = 0;
+    long count_high = 0;
+    long count_target = 0;
+    bool failed = false;
+    double pump_enabled = 0.0;
+};
+
+// Cold start at N until the pump is enabled. With band from 0 to 7 the band is written to the override
+// register and auto_band is cleared, so the logic counts that band and sets its code and tap from the counts.
+constexpr int search_band = -1;
+Calibration calibrate(const Params& params, Logic& logic, int n, int band = search_band);
+
 // Fixed controls with the pump enabled, started from a lead-in's frequency and phase
 struct StepSetup {
     int n = 16;

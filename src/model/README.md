@@ -36,19 +36,21 @@ The bench writes params.txt in its run folder as `name = value ...` lines. Every
 | command | what it does |
 |---|---|
 | `model check PARAMS` | reads and checks a parameter file |
-| `model analyze PARAMS TABLE` | bandwidth, peaking and spur over every N, with one row per N and band in TABLE |
-| `model point PARAMS N` | loop values at the lock point of N, in the names that benches/jitter.sh reads |
+| `model analyze PARAMS TABLE` | the logic's band, pump code and tap at every N, and bandwidth, peaking and spur, with one row per N and band in TABLE |
+| `model point PARAMS N` | loop values at the lock point of N on the logic's band and code, in the names that benches/jitter.sh reads |
 | `model step PARAMS n=N band=B code=C gear=G vctrl=V vint=V ppm=F phase_ps=P cycles=K` | fixed controls, pump enabled, no logic: the phase error at each reference edge |
 | `model lock PARAMS TABLE` | cold start at every N and N steps around the Verilated logic |
 | `model trace PARAMS N` | one cold start at N around the Verilated logic: at each rising reference edge the time, VCO frequency, filter voltages, the logic's controls and status, and the phase error at the pfd |
 
 The step command is the model side of the agreement with the transistor loop. The VCO table is scaled so that the VCO runs F ppm off N x 32 MHz at the starting vctrl, and fb is placed P ps late at the first reference edge, which is t = 0 and is the first edge that the enabled pump sees. Each output line holds the time of a reference edge and the phase error (fb minus ref) in ps.
 
-The linear rows use the continuous-time loop with the third pole of C2 and the V-to-I pole, the pump current as the mean of UP and DN at the lock point, and the local slope of the VCO curve there. bandwidth_min_mhz, bandwidth_max_mhz and peaking_db are taken over the band that the calibration chooses for each N. The usable_* figures repeat them over every band whose guarded count window holds the target with a pump code in range, which shows the margin if a neighbouring band is chosen. The spur takes the largest local gain of any usable band with the largest net charge per cycle of any code in use, as a charge impulse each reference cycle into the filter impedance.
+The linear rows use the continuous-time loop with the third pole of C2 and the V-to-I pole, the pump current as the mean of UP and DN at the lock point, and the local slope of the VCO curve there. The band, pump code and tap come from the Verilated logic. For each N the model runs a cold start around the logic until the pump is enabled, and reads the result register, the two gain counts and cal_fail. The model has no search, guard or code rule of its own, so the rows always judge the calibration that the logic performs on the model's VCO and preset. bandwidth_min_mhz, bandwidth_max_mhz and peaking_db are taken over the band that the logic chooses for each N, and analyze prints that choice and its figures as band_nN, icp_nN, tap_nN, bandwidth_mhz_nN and peaking_db_nN.
+
+The usable_* figures repeat the rows over every band that the logic keeps without cal_fail when the band is written to its override register with auto_band clear, which shows the margin if a neighbouring band is chosen. On such a band the logic counts the band, sets the code and tap from its counts, and sets cal_fail only when the target lies outside the counts or the code falls outside 0 to 15. The spur takes the largest local gain of any of these bands with the largest net charge per cycle of any code in use, as a charge impulse each reference cycle into the filter impedance.
 
 ## Linking the logic
 
-The Makefile builds the tool with `MODEL_LOGIC`, which names the sources that define `model::make_logic()` (scenarios.hpp). By default it is src/model/no_logic.cpp, which returns no logic, so `model lock` exits with status 3 and the bench prints no lock_time_us or retune_time_us. A build with the Verilated logic passes its adapter and the Verilated objects, for example `make tools MODEL_LOGIC="src/logic/adapter.cpp build/logic/*.a" MODEL_FLAGS="-Ibuild/logic"`.
+The Makefile builds the tool with `MODEL_LOGIC`, which names the sources that define `model::make_logic()` (scenarios.hpp). By default these are the Verilated logic and its adapter (src/logic/model_logic.cpp). src/model/no_logic.cpp returns no logic. test_model is built with it, and the tool can be, with `make tools MODEL_LOGIC=src/model/no_logic.cpp MODEL_FLAGS=`. Such a tool can't choose a band, code or tap, so `model analyze`, `model point`, `model lock` and `model trace` print no figure and exit with status 3, and the model bench fails at its linear analysis. Only `model check` and `model step` work without the logic.
 
 A bench of its own runs the loop as below. The ctrl bits are enable = 1, auto_band = 2, auto_pump = 4 and relock = 8.
 
@@ -56,6 +58,9 @@ A bench of its own runs the loop as below. The ctrl bits are enable = 1, auto_ba
 model::Params params = model::read_params("params.txt");
 auto logic = model::make_logic();
 model::LockResult cold = model::cold_start(params, *logic, 27, 16e-6);
+
+// the logic's band, code and tap at N = 27, with a fresh logic
+model::Calibration chosen = model::calibrate(params, *model::make_logic(), 27);
 
 // or step by step
 model::Loop loop(params, *logic);
