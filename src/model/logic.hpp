@@ -28,7 +28,16 @@ struct Status {
 };
 
 // Register addresses
-enum Register { ctrl = 0, ndiv = 1, band_override = 2, icp_override = 3, status = 4, result = 5, count_low = 6, count_high = 7 };
+enum Register {
+    ctrl = 0,
+    ndiv = 1,
+    band_override = 2,
+    icp_override = 3,
+    status = 4,
+    result = 5,
+    count_low = 6,
+    count_high = 7
+};
 
 // Fields of the result register
 constexpr int result_band(int value) { return value & 0x7; }

@@ -114,7 +114,7 @@ int analyze(const std::vector<std::string>& args) {
             ++failures;
         }
 
-        // A band counts when the logic, given it by the override, keeps it without cal_fail
+        // Keep each band that the logic, given it by the override, holds without cal_fail
         for (int band = 0; band < band_count; ++band) {
             const bool is_chosen = band == chosen.band;
             const Calibration cal = is_chosen ? chosen : calibrate(params, *make_logic(), n, band);

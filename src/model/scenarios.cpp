@@ -10,22 +10,8 @@ namespace model {
 
 namespace {
 
-void start(Loop& loop, Logic& logic, int n) {
-    logic.set_reset(true);
-    loop.schedule(reset_release, [n](Logic& l) {
-        l.set_reset(false);
-        l.write(ndiv, n);
-    });
-    loop.schedule(reset_release + 1.0 / 32e6,
-                  [](Logic& l) { l.write(ctrl, ctrl_enable | ctrl_auto_band | ctrl_auto_pump); });
-}
-
-}
-
-Calibration calibrate(const Params& params, Logic& logic, int n, int band) {
-    if (band < search_band || band >= band_count)
-        throw std::runtime_error("band " + std::to_string(band) + " is out of range");
-    Loop loop(params, logic);
+// Release reset and write N, then the ctrl bits, with the band override in place of the search if one is given
+void start(Loop& loop, Logic& logic, int n, int band = search_band) {
     logic.set_reset(true);
     loop.schedule(reset_release, [n, band](Logic& l) {
         l.set_reset(false);
@@ -34,7 +20,16 @@ Calibration calibrate(const Params& params, Logic& logic, int n, int band) {
             l.write(band_override, band);
     });
     const int bits = band == search_band ? ctrl_enable | ctrl_auto_band | ctrl_auto_pump : ctrl_enable | ctrl_auto_pump;
-    loop.schedule(reset_release + 1.0 / params.reference_hz, [bits](Logic& l) { l.write(ctrl, bits); });
+    loop.schedule(reset_release + 1.0 / 32e6, [bits](Logic& l) { l.write(ctrl, bits); });
+}
+
+}
+
+Calibration calibrate(const Params& params, Logic& logic, int n, int band) {
+    if (band < search_band || band >= band_count)
+        throw std::runtime_error("band " + std::to_string(band) + " is out of range");
+    Loop loop(params, logic);
+    start(loop, logic, n, band);
 
     // Step a reference cycle at a time until the pump is enabled
     const double period = 1.0 / params.reference_hz;

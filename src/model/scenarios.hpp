@@ -54,6 +54,7 @@ struct Calibration {
     long count_high = 0;
     long count_target = 0;
     bool failed = false;
+    // Seconds from the reset release
     double pump_enabled = 0.0;
 };
 
