@@ -8,6 +8,7 @@ vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 corner=${SIGNOFF_CORNER:-unknown}
+temp=${SIGNOFF_TEMP:-unknown}
 bin=$root/build/bin
 decks=$root/benches/model
 
@@ -18,7 +19,7 @@ for tool in model leyphase; do
     [ -x "$bin/$tool" ] || fail "$bin/$tool is missing (make tools)"
 done
 cd "$dir"
-say "corner $corner, vdd $vdd V"
+say "corner $corner, vdd $vdd V, temperature $temp C"
 
 # Assemble a block deck from its file, less the title, and run it, keeping its CPU seconds
 TIMEFORMAT='%U %S'
@@ -119,6 +120,18 @@ grep -q '^FAIL' vco.log && fail "no VCO frequency at $(grep '^FAIL' vco.log | he
 "$bin/model" check params.txt > /dev/null || fail "the parameter file is not complete, see $dir/params.txt"
 say "parameters in $dir/params.txt"
 
+# Run the jitter estimate once, at the typical corner's own 1.8 V and 27 C, where its rows are judged.
+# signoff sim reruns the bench at tt for the crossings of other rows, and a fault reruns its own row in a
+# copy under faults/, which holds no jitter row, so both leave it out. MODEL_JITTER=1 forces it, 0 drops it.
+jitter=${MODEL_JITTER:-auto}
+if [ "$jitter" = auto ]; then
+    jitter=0
+    if [ "$corner" = tt ] && [[ $dir != */faults/*/run/* ]] \
+        && awk -v v="$vdd" -v t="$temp" 'BEGIN { exit !(v == 1.8 && t == 27) }'; then
+        jitter=1
+    fi
+fi
+
 # Linear figures over every N and band
 "$bin/model" analyze params.txt loop_table.txt > analyze.txt || fail "the linear analysis failed"
 cat analyze.txt
@@ -133,10 +146,10 @@ elif [ "$status" = 3 ]; then
 else
     fail "the cold start and N step runs failed"
 fi
+[ "$jitter" = 1 ] || say "the jitter estimate is left out of this run, since jitter_ps is judged at tt, 1.8 V and 27 C alone"
 
-# Hand the loop values at 992 MHz to the jitter estimate at the typical corner
-# The loop bench sets MODEL_JITTER=0, because it needs only the block parameters
-if [ "$corner" = tt ] && [ "${MODEL_JITTER:-1}" = 1 ]; then
+# Hand the loop values at 992 MHz to the jitter estimate
+if [ "$jitter" = 1 ]; then
     "$bin/model" point params.txt 31 > loop_point.txt || fail "no loop values at N = 31"
     if [ -x "$root/benches/jitter.sh" ]; then
         (cd "$root" && benches/jitter.sh "$dir/loop_point.txt") > jitter.txt || fail "the jitter estimate failed"

@@ -1,6 +1,6 @@
 # Jitter estimate
 
-ngspice has no periodic noise analysis, and its devices are silent in a transient. The integrated jitter of Leyphase is therefore an estimate, built from simulated sensitivities and the device noise of `.noise`, and every figure that `benches/jitter.sh` prints is such an estimate. The script works on the schematic of the VCO, pump, iref and bias at the corner that signoff gives it. The model bench calls it at the typical corner with the loop values at N = 31, and the specification's row on integrated jitter (10 kHz to 16 MHz at a phase output, 992 MHz) is judged on its `jitter_ps`.
+ngspice has no periodic noise analysis, and its devices are silent in a transient. The integrated jitter of Leyphase is therefore an estimate, built from simulated sensitivities and the device noise of `.noise`, and every figure that `benches/jitter.sh` prints is such an estimate. The script works on the schematic of the VCO, pump, iref and bias at the corner that signoff gives it. The model bench calls it once, at the typical corner's own 1.8 V and 27 °C, with the loop values at N = 31, and the specification's row on integrated jitter (10 kHz to 16 MHz at a phase output, 992 MHz) is judged on its `jitter_ps`. The model bench leaves it out at every other condition, including the temperature and supply crossings that `signoff sim --corner tt` adds for other rows, and in the copy where a fault reruns its row. Set MODEL_JITTER=1 to run it anyway, or MODEL_JITTER=0 to leave it out.
 
 ## Method
 
