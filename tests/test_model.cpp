@@ -514,6 +514,20 @@ int main(int argc, char** argv) {
     run_test("short VCO row fails", [] { return rejects("short_row.txt", "'vco_band4_hz' has 5 values"); });
     run_test("falling VCO row fails", [] { return rejects("falling_row.txt", "vco_band2_hz must rise"); });
     run_test("truncated file fails", [] { return rejects("truncated.txt", "is missing"); });
+    run_test("a listed band missing from the VCO table fails", [] { return rejects("missing_band.txt", "'vco_band3_hz' is missing"); });
+    run_test("a table of some bands serves those bands alone", [] {
+        const Params p = read_params(cases + "/some_bands.txt");
+        const Vco vco(p);
+        bool refused = false;
+        try {
+            vco.frequency(3, 0.9);
+        } catch (const std::exception&) {
+            refused = true;
+        }
+        if (!refused)
+            std::cout << "  band 3 gave a frequency\n";
+        return refused && near(vco.frequency(2, 0.45), 4.7634e8, 1.0, "band 2 at 0.45 V");
+    });
 
     std::cout << passed << " passed, " << failed << " failed" << std::endl;
     return failed == 0 ? 0 : 1;

@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cmath>
 #include <stdexcept>
+#include <string>
 
 namespace model {
 
@@ -212,19 +213,28 @@ double Pump::injection(int code) const {
 // VCO
 
 Vco::Vco(const Params& params) {
-    for (int band = 0; band < band_count; ++band)
+    for (int band : params.vco_bands) {
         curves_[band] = Curve(params.vco_vctrl, params.vco_hz[band]);
+        present_[band] = true;
+    }
+}
+
+const Curve& Vco::curve(int band) const {
+    band = std::clamp(band, 0, band_count - 1);
+    if (!present_[band])
+        throw std::runtime_error("band " + std::to_string(band) + " is not in the VCO table");
+    return curves_[band];
 }
 
 double Vco::frequency(int band, double vctrl) const {
-    const Curve& curve = curves_[std::clamp(band, 0, band_count - 1)];
+    const Curve& table = curve(band);
     // Keep a stalled ring slow but running, below the table's reach
-    return std::max(curve.value(vctrl), 0.05 * curve.value(curve.x_front()));
+    return std::max(table.value(vctrl), 0.05 * table.value(table.x_front()));
 }
 
-double Vco::gain(int band, double vctrl) const { return curves_[std::clamp(band, 0, band_count - 1)].slope(vctrl); }
+double Vco::gain(int band, double vctrl) const { return curve(band).slope(vctrl); }
 
-double Vco::vctrl_for(int band, double hz) const { return curves_[std::clamp(band, 0, band_count - 1)].inverse(hz); }
+double Vco::vctrl_for(int band, double hz) const { return curve(band).inverse(hz); }
 
 // Preset and divider
 

@@ -82,10 +82,11 @@ public:
     double frequency(int band, double vctrl) const;
     double gain(int band, double vctrl) const;
     double vctrl_for(int band, double hz) const;
-    const Curve& curve(int band) const { return curves_[band]; }
+    const Curve& curve(int band) const;
 
 private:
     std::array<Curve, band_count> curves_;
+    std::array<bool, band_count> present_{};
 };
 
 double tap_volts(const Params& params, int tap);

@@ -71,6 +71,8 @@ public:
         return found->second;
     }
 
+    bool has(const std::string& name) const { return values_.count(name) != 0; }
+
     double scalar(const std::string& name) { return list(name, 1).front(); }
 
     double positive(const std::string& name) {
@@ -197,7 +199,14 @@ Params read_params(const std::string& path) {
     if (p.vco_vctrl.size() < 3)
         throw std::runtime_error(path + ": vco_vctrl_v needs three points or more");
     require_rising(p.vco_vctrl, path + ": vco_vctrl_v");
-    for (int band = 0; band < band_count; ++band) {
+    // A file for the step command may hold only some bands, which vco_bands lists
+    if (in.has("vco_bands")) {
+        p.vco_bands = in.whole("vco_bands", 0, band_count - 1);
+    } else {
+        for (int band = 0; band < band_count; ++band)
+            p.vco_bands.push_back(band);
+    }
+    for (int band : p.vco_bands) {
         p.vco_hz[band] = in.list(band_key(band), p.vco_vctrl.size());
         require_positive(p.vco_hz[band], path + ": " + band_key(band));
         require_rising(p.vco_hz[band], path + ": " + band_key(band));
@@ -239,8 +248,10 @@ void write_params(const Params& p, const std::string& path) {
     put(out, "bias_start_s", {p.bias_start});
     put(out, "v2i_vctrl_v", p.v2i_vctrl);
     put(out, "v2i_delay_s", p.v2i_delay);
+    if (static_cast<int>(p.vco_bands.size()) != band_count)
+        put(out, "vco_bands", as_values(p.vco_bands));
     put(out, "vco_vctrl_v", p.vco_vctrl);
-    for (int band = 0; band < band_count; ++band)
+    for (int band : p.vco_bands)
         put(out, band_key(band), p.vco_hz[band]);
     if (!out)
         throw std::runtime_error("failed writing " + path);

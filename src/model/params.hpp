@@ -50,6 +50,8 @@ struct Params {
     std::vector<double> v2i_vctrl;
     std::vector<double> v2i_delay;
 
+    // Bands held in the VCO table; a band left out has an empty row
+    std::vector<int> vco_bands;
     std::vector<double> vco_vctrl;
     std::array<std::vector<double>, band_count> vco_hz;
 };

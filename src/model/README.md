@@ -14,7 +14,7 @@ The divider gives fb every N = 16 + p VCO cycles plus its measured delay. It is 
 
 ## Parameter file
 
-The bench writes params.txt in its run folder as `name = value ...` lines. Every key below must be present exactly once, and an unknown key, a missing value or a value that is not a number is an error.
+The bench writes params.txt in its run folder as `name = value ...` lines. Every key below must be present exactly once, and an unknown key, a missing value or a value that is not a number is an error. The one exception is vco_bands: a file that lists some bands there holds the VCO rows of those bands alone, and a command that reaches any other band stops with an error. The bench writes such a file for the step command (MODEL_SCOPE=step).
 
 | key | contents |
 |---|---|
@@ -30,6 +30,7 @@ The bench writes params.txt in its run folder as `name = value ...` lines. Every
 | bias_start_s | bias start time after bias_en |
 | v2i_vctrl_v, v2i_delay_s | V-to-I lag as one pole over vctrl |
 | vco_vctrl_v, vco_bandB_hz | VCO table for bands 0 to 7 |
+| vco_bands | optional: the bands that the VCO table holds, all eight when it is left out |
 
 ## Tool
 
