@@ -9,6 +9,7 @@ header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 corner=${SIGNOFF_CORNER:-unknown}
 temp=${SIGNOFF_TEMP:-unknown}
+scope=${MODEL_SCOPE:-all}
 bin=$root/build/bin
 decks=$root/benches/model
 
@@ -18,10 +19,22 @@ fail() { say "$*"; exit 1; }
 for tool in model leyphase; do
     [ -x "$bin/$tool" ] || fail "$bin/$tool is missing (make tools)"
 done
-cd "$dir"
-say "corner $corner, vdd $vdd V, temperature $temp C"
 
-# Assemble a block deck from its file, less the title, and run it, keeping its CPU seconds
+# The step scope measures only what the model's step command reads, for the loop bench's agreement run.
+# Its VCO table stops at the band of the step, since each band's first point starts from the band below.
+case "$scope" in
+all) last_band=7 ;;
+step)
+    last_band=${MODEL_BAND:-}
+    [[ $last_band =~ ^[0-7]$ ]] || fail "MODEL_SCOPE=step needs MODEL_BAND, the band of the step (0 to 7)"
+    ;;
+*) fail "MODEL_SCOPE is '$scope', not all or step" ;;
+esac
+cd "$dir"
+say "corner $corner, vdd $vdd V, temperature $temp C, scope $scope"
+
+# Assemble a block deck from its file, less the title, with the lines of deck_lines after the includes,
+# and run it, keeping its CPU seconds
 TIMEFORMAT='%U %S'
 run_deck() {
     local name=$1 log=$1.log cpu
@@ -31,6 +44,7 @@ run_deck() {
         echo ".include $header"
         echo ".include $netlist"
         for parent in "$@"; do echo ".include $root/spice/$parent.spice"; done
+        [ -z "${deck_lines:-}" ] || echo "$deck_lines"
         tail -n +2 "$decks/$name.sp"
     } > "$name.sp"
     say "running $name"
@@ -54,7 +68,7 @@ pick() {
 }
 
 # Measure the blocks
-run_deck vco vco
+deck_lines=".param last_band=$last_band" run_deck vco vco
 run_deck pump
 run_deck pfd
 run_deck divider divider
@@ -64,7 +78,8 @@ run_deck bias
 run_deck v2i vco
 
 grep -q '^FAIL' vco.log && fail "no VCO frequency at $(grep '^FAIL' vco.log | head -n 1)"
-[ "$(grep -c '^ROW' vco.log)" = 48 ] || fail "the VCO deck gave $(grep -c '^ROW' vco.log) of 48 points"
+points=$((6 * (last_band + 1)))
+[ "$(grep -c '^ROW' vco.log)" = "$points" ] || fail "the VCO deck gave $(grep -c '^ROW' vco.log) of $points points"
 
 # Write the parameter file
 {
@@ -108,8 +123,9 @@ grep -q '^FAIL' vco.log && fail "no VCO frequency at $(grep '^FAIL' vco.log | he
     echo "v2i_vctrl_v = $(awk -v v="$vdd" 'BEGIN { print 0.25 * v, 0.70 * v }')"
     echo "v2i_delay_s = $(awk -v a="$low_n" -v b="$low_p" -v c="$high_n" -v d="$high_p" 'BEGIN { print (a + b) / 2, (c + d) / 2 }')"
 
+    [ "$last_band" = 7 ] || echo "vco_bands = $(seq -s ' ' 0 "$last_band")"
     echo "vco_vctrl_v = $(awk -v v="$vdd" 'BEGIN { for (k = 0; k < 6; k++) printf "%.5f ", v * (0.25 + 0.09 * k) }')"
-    for band in 0 1 2 3 4 5 6 7; do
+    for band in $(seq 0 "$last_band"); do
         echo "vco_band${band}_hz = $(awk -v b="$band" '$1 == "ROW" && $2 == b { f[$3] = $4 }
             END { for (k = 0; k < 6; k++) printf "%s ", f[sprintf("%.2f", 0.25 + 0.09 * k)] }' vco.log)"
     done
@@ -132,21 +148,26 @@ if [ "$jitter" = auto ]; then
     fi
 fi
 
-# Linear figures over every N and band
-"$bin/model" analyze params.txt loop_table.txt > analyze.txt || fail "the linear analysis failed"
-cat analyze.txt
-
-# Cold start and N steps need the Verilated logic; without it the lock rows have no figure
-status=0
-"$bin/model" lock params.txt lock_table.txt > lock.txt || status=$?
-if [ "$status" = 0 ]; then
-    cat lock.txt
-elif [ "$status" = 3 ]; then
-    say "the tool was built without the logic, so lock_time_us and retune_time_us are not printed"
+if [ "$scope" = step ]; then
+    jitter=0
+    say "step scope, so the linear figures, the lock runs and the jitter estimate are left out"
 else
-    fail "the cold start and N step runs failed"
+    # Linear figures over every N and band
+    "$bin/model" analyze params.txt loop_table.txt > analyze.txt || fail "the linear analysis failed"
+    cat analyze.txt
+
+    # Cold start and N steps need the Verilated logic; without it the lock rows have no figure
+    status=0
+    "$bin/model" lock params.txt lock_table.txt > lock.txt || status=$?
+    if [ "$status" = 0 ]; then
+        cat lock.txt
+    elif [ "$status" = 3 ]; then
+        say "the tool was built without the logic, so lock_time_us and retune_time_us are not printed"
+    else
+        fail "the cold start and N step runs failed"
+    fi
+    [ "$jitter" = 1 ] || say "the jitter estimate is left out of this run, since jitter_ps is judged at tt, 1.8 V and 27 C alone"
 fi
-[ "$jitter" = 1 ] || say "the jitter estimate is left out of this run, since jitter_ps is judged at tt, 1.8 V and 27 C alone"
 
 # Hand the loop values at 992 MHz to the jitter estimate
 if [ "$jitter" = 1 ]; then

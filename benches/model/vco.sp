@@ -1,5 +1,5 @@
 * VCO frequency table for the loop model
-.csparam vsup={vdd}
+.csparam vsup={vdd} last_band={last_band}
 
 * supply and enable
 vsupply vdd 0 {vdd}
@@ -79,9 +79,12 @@ foreach band 0 1 2 3 4 5 6 7
     end
   end
 
-  * start the next band from this band's top
+  * start the next band from this band's top, up to the last band that the bench asks for
   let f = 1.25 * $fest * 1.55
   set fest = "$&f"
+  if $band >= last_band
+    break
+  end
 end
 quit
 .endc
