@@ -43,6 +43,14 @@ set_false_path -hold -from [get_clocks pcnt] -to [get_clocks ref_clk]
 set_max_delay -ignore_clock_latency -from [get_clocks fb] -to [get_clocks ref_clk] $fb_period
 set_false_path -hold -from [get_clocks fb] -to [get_clocks ref_clk]
 
+# Reference watchdog in the pcnt domain
+# A toggle of every reference edge and the phase generator's release enter the pcnt domain as single
+# bits, the toggle into two flops. Each must arrive within one pcnt period, so that the watchdog's 16
+# cycles keep their margin over one reference period and the synchronizer. The watchdog's flag returns
+# into a reset synchronizer under the pcnt to ref_clk bound above.
+set_max_delay -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks pcnt] $pcnt_period
+set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks pcnt]
+
 # Raw reset of the pcnt and fb counters
 # The counters leave reset on any edge of their own clock, because only differences of their counts are
 # read. The reference side stays in reset for two more reference edges, so the raw reset only needs to

@@ -9,7 +9,9 @@ module leyphase_logic #(
     parameter int BIAS_WAIT = 16,
     parameter int BAND_SETTLE = 3,
     parameter int PRESET_SETTLE = 10,
-    parameter int LONG_SEARCH_BELOW = 24
+    parameter int LONG_SEARCH_BELOW = 24,
+    parameter int ACQUIRE_TIME = 320,
+    parameter int QUIET_CYCLES = 16
 ) (
     input  logic        ref_clk,
     input  logic        rstb,
@@ -54,6 +56,14 @@ module leyphase_logic #(
     logic       slip;
     logic [9:0] count_low;
     logic [9:0] count_high;
+    logic       lost_state;
+    logic       starved;
+    // present is the lock detector's reset and is also synchronized as data below
+    /* verilator lint_off SYNCASYNCNET */
+    logic       present;
+    /* verilator lint_on SYNCASYNCNET */
+    logic       gap_first;
+    logic       gap;
 
     reset_sync ref_reset (.clk(ref_clk), .rstb_in(rstb), .rstb(ref_rstb));
 
@@ -70,20 +80,46 @@ module leyphase_logic #(
         .ref_clk(ref_clk), .rstb(ref_rstb), .pcnt_rstb(rstb), .pcnt(pcnt), .rising(rising), .both(both)
     );
 
+    // Watch for reference edges in the pcnt domain, which runs with the phase generator
+    reference_watchdog #(.QUIET_CYCLES(QUIET_CYCLES)) watchdog (
+        .ref_clk(ref_clk), .rstb(ref_rstb), .pcnt(pcnt), .pcnt_rstb(phase_rstb), .starved(starved)
+    );
+
+    // Hold the lock detector in reset from the moment the watchdog fires, with no reference edge
+    // needed, and release it on the second reference edge after the watchdog clears
+    reset_sync reference_reset (.clk(ref_clk), .rstb_in(rstb && !starved), .rstb(present));
+
+    // Synchronize the gap for the sequencer, because present falls without a reference edge
+    always_ff @(posedge ref_clk or negedge ref_rstb) begin
+        if (!ref_rstb) begin
+            gap_first <= 1'b0;
+            gap <= 1'b0;
+        end else begin
+            gap_first <= !present;
+            gap <= gap_first;
+        end
+    end
+
+    // Show the loss at once. gap holds the pin until the sequencer has made lost sticky, so it never
+    // drops in between.
+    assign lost = lost_state || (phase_rstb && (!present || gap));
+
     lock_detect #(.WINDOW(LOCK_WINDOW), .WINDOWS(LOCK_WINDOWS), .WIDTH(8)) lock_detector (
-        .ref_clk(ref_clk), .rstb(ref_rstb), .fb_rstb(rstb), .fb(fb), .run(pump_en), .locked(locked),
+        .ref_clk(ref_clk), .rstb(present), .fb_rstb(rstb), .fb(fb), .run(pump_en), .locked(locked),
         .slip(slip)
     );
 
     sequencer #(
         .DRIFT_PCT(DRIFT_PCT), .PUMP_K(PUMP_K), .TAP_BOW(TAP_BOW), .GEAR_DWELL(GEAR_DWELL), .BIAS_WAIT(BIAS_WAIT),
-        .BAND_SETTLE(BAND_SETTLE), .PRESET_SETTLE(PRESET_SETTLE), .LONG_SEARCH_BELOW(LONG_SEARCH_BELOW)
+        .BAND_SETTLE(BAND_SETTLE), .PRESET_SETTLE(PRESET_SETTLE), .LONG_SEARCH_BELOW(LONG_SEARCH_BELOW),
+        .ACQUIRE_TIME(ACQUIRE_TIME)
     ) control (
         .clk(ref_clk), .rstb(ref_rstb), .enable(enable), .auto_band(auto_band), .auto_pump(auto_pump),
         .relock(relock), .n(n), .n_written(n_written), .band_override(band_override),
         .icp_override(icp_override), .rising(rising), .both(both), .locked(locked), .slip(slip),
+        .gap(gap),
         .bias_en(bias_en), .hold(hold), .tap(tap), .gear(gear), .band(band), .icp(icp), .pump_en(pump_en),
-        .phase_rstb(phase_rstb), .p(p), .cal_fail(cal_fail), .busy(busy), .lost(lost),
+        .phase_rstb(phase_rstb), .p(p), .cal_fail(cal_fail), .busy(busy), .lost(lost_state),
         .count_low(count_low), .count_high(count_high)
     );
 

@@ -7,7 +7,8 @@ module sequencer #(
     parameter int BIAS_WAIT = 16,
     parameter int BAND_SETTLE = 3,
     parameter int PRESET_SETTLE = 10,
-    parameter int LONG_SEARCH_BELOW = 24
+    parameter int LONG_SEARCH_BELOW = 24,
+    parameter int ACQUIRE_TIME = 320
 ) (
     input  logic       clk,
     input  logic       rstb,
@@ -25,6 +26,7 @@ module sequencer #(
     input  logic [9:0] both,
     input  logic       locked,
     input  logic       slip,
+    input  logic       gap,
 
     output logic       bias_en,
     output logic       hold,
@@ -74,6 +76,9 @@ module sequencer #(
     logic [9:0]  first_low;
     logic [9:0]  first_high;
     logic        divide_start;
+    logic [8:0]  acquire;
+    logic        acquiring;
+    logic        expired;
 
     logic [9:0]  window_count;
     logic [9:0]  gain_count;
@@ -99,6 +104,9 @@ module sequencer #(
     logic [4:0]  tap_rounded;
     logic        pump_done;
     logic        tap_done;
+
+    // Acquisition that has not locked in time
+    assign expired = state == TRACK && acquiring && acquire == 9'd0 && !locked;
 
     // Counts over the current window
     assign window_count = rising - count_start;
@@ -185,6 +193,8 @@ module sequencer #(
             first_low <= '0;
             first_high <= '0;
             divide_start <= 1'b0;
+            acquire <= '0;
+            acquiring <= 1'b0;
             bias_en <= 1'b0;
             hold <= 1'b0;
             tap <= TAP_HIGH;
@@ -211,6 +221,7 @@ module sequencer #(
                 pump_en <= 1'b0;
                 phase_rstb <= 1'b0;
                 busy <= 1'b0;
+                acquiring <= 1'b0;
 
             // Start the bias with the filter held at vhi
             end else if (state == OFF) begin
@@ -229,9 +240,11 @@ module sequencer #(
                 n_active <= n;
                 lost <= 1'b0;
 
-            // Run the whole search again on a new N, or on a loss when relock is set.
-            // The preset must settle back to vhi before the first count.
-            end else if (n_written || (state == TRACK && slip && relock)) begin
+            // Run the whole search again on a new N, or on a loss or a late lock when relock is set.
+            // A reference gap spoils any count in progress, so it restarts a calibration too. The
+            // preset must settle back to vhi before the first count.
+            end else if (n_written || (state == TRACK && relock && (slip || expired || gap))
+                         || (state != TRACK && gap)) begin
                 state <= WARM;
                 timer <= 8'(PRESET_SETTLE);
                 n_active <= n;
@@ -239,6 +252,7 @@ module sequencer #(
                 tap <= TAP_HIGH;
                 gear <= 1'b0;
                 pump_en <= 1'b0;
+                acquiring <= 1'b0;
                 busy <= 1'b1;
                 cal_fail <= 1'b0;
                 lost <= n_written ? 1'b0 : 1'b1;
@@ -401,6 +415,8 @@ module sequencer #(
                             pump_en <= 1'b1;
                             gear <= 1'b1;
                             timer <= 8'(GEAR_DWELL - 1);
+                            acquire <= 9'(ACQUIRE_TIME - 1);
+                            acquiring <= 1'b1;
                             if (cal_fail)
                                 busy <= 1'b0;
                             state <= TRACK;
@@ -415,8 +431,19 @@ module sequencer #(
                             gear <= 1'b0;
                         if (locked)
                             busy <= 1'b0;
-                        if (slip)
+                        if (slip || gap)
                             lost <= 1'b1;
+
+                        // Give up on an acquisition that has not locked in time
+                        if (locked) begin
+                            acquiring <= 1'b0;
+                        end else if (expired) begin
+                            acquiring <= 1'b0;
+                            busy <= 1'b0;
+                            lost <= 1'b1;
+                        end else if (acquiring) begin
+                            acquire <= acquire - 1'b1;
+                        end
                     end
 
                     default: state <= OFF;

@@ -161,7 +161,7 @@ void BenchLoop::run_until(double t_end)
         case Next::step:
             break;
         case Next::reference:
-            reference_level_ = reference_index_ % 2 == 0;
+            reference_level_ = reference_index_ % 2 == 0 && !in_gap();
             ++reference_index_;
             this_jitter_ = reference_jitter_ * normal_(random_);
             logic_.set_ref(reference_level_);
@@ -170,9 +170,10 @@ void BenchLoop::run_until(double t_end)
             if (observer && reference_level_) observer(*this);
             break;
         case Next::pfd:
-            pfd_references_.push_back(time_);
             ++next_pfd_;
             pfd_jitter_ = reference_jitter_ * normal_(random_);
+            if (in_gap()) break;
+            pfd_references_.push_back(time_);
             pfd_up();
             break;
         case Next::feedback: {

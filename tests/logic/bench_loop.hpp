@@ -39,6 +39,12 @@ public:
         next_pfd_ = seconds < 0.0 ? 1 : 0;
     }
     void set_vco_scale(double scale) { vco_scale_ = scale; }
+    // Hold the reference low at the pfd and at the logic over [start, end)
+    void set_reference_gap(double start, double end)
+    {
+        gap_start_ = start;
+        gap_end_ = end;
+    }
     void schedule(double time, std::function<void(model::Logic&)> action) { actions_.emplace(time, std::move(action)); }
     void run_until(double time);
 
@@ -55,6 +61,7 @@ public:
 
 private:
     double next_reference_edge() const;
+    bool in_gap() const { return time_ >= gap_start_ && time_ < gap_end_; }
     void apply_controls();
     void advance(double dt, double hertz);
     void pfd_up();
@@ -77,6 +84,8 @@ private:
     double reference_jitter_ = 0.0;
     double feedback_jitter_ = 0.0;
     double reference_offset_ = 0.0;
+    double gap_start_ = 0.0;
+    double gap_end_ = 0.0;
     std::mt19937 random_{1};
     std::normal_distribution<double> normal_{0.0, 1.0};
     double this_jitter_ = 0.0;

@@ -25,6 +25,7 @@ constexpr double reference_hz = 32e6;
 constexpr double one_degree = 87e-12;
 constexpr int drift_pct = 3;
 constexpr double release_time = 0.1 * us;
+constexpr double acquire_time = 320 / reference_hz;
 
 int failures = 0;
 int cases = 0;
@@ -133,6 +134,8 @@ struct Run {
     bool cal_fail_seen = false;
     bool was_locked = false;
     double pump_enabled_at = -1.0;
+    double first_enable_at = -1.0;
+    double lost_at = -1.0;
 
     template <class Setup>
     Run(const Setup& setup, int n) : chip(logic::make_verilated_logic()), loop(make_loop(setup, *chip))
@@ -143,6 +146,8 @@ struct Run {
         watch(*loop, [this](double time, const model::Controls& pins) {
             const model::Status status = chip->status();
             if (pins.pump_en && pump_enabled_at < 0.0) pump_enabled_at = time;
+            if (pins.pump_en && first_enable_at < 0.0) first_enable_at = time;
+            if (status.lost && lost_at < 0.0) lost_at = time;
             if (!pins.pump_en) pump_enabled_at = -1.0;
             if (status.locked && !was_locked && lock_flag_at < 0.0) lock_flag_at = time;
             if (!status.locked && was_locked) ++lock_drops;
@@ -439,6 +444,119 @@ void loss(const model::Params& params, bool relock)
     if (status.locked && settled < 0.0) fail(name, "locked is set while the phase error is beyond one degree");
 }
 
+// Slow the VCO by 15 % from the pump enable at N = 26, as a temperature step just after the
+// calibration would. The band can't reach the target, so the acquisition must give up after its
+// time, and with relock set the search must run again and lock on a faster band.
+void late_lock(const model::Params& params, bool relock)
+{
+    const std::string name = relock ? "late_lock_with_relock" : "late_lock_flagged";
+    begin_case(name);
+    const int n = 26;
+    ModelRun run(params, n);
+    if (relock) run.write_at(1 * us, model::ctrl, 15);
+    while (run.first_enable_at < 0.0 && run.loop->time() < 20 * us)
+        run.loop->run_until(run.loop->time() + 0.5 / reference_hz);
+    if (run.first_enable_at < 0.0) {
+        fail(name, "the pump was never enabled");
+        return;
+    }
+    const double enabled = run.first_enable_at;
+    const int band_before = logic::result_band(run.chip->read(model::result));
+    run.loop->set_vco_scale(0.85);
+    const double end = enabled + 40 * us;
+    run.loop->run_until(end);
+
+    const model::Status status = run.chip->status();
+    const int band_after = logic::result_band(run.chip->read(model::result));
+    const double settled = run.settled_after(end - 10 * us, end);
+    const double given_up = run.lost_at < 0.0 ? -1.0 : run.lost_at - enabled;
+    const std::string lost_when = given_up < 0.0 ? "lost never set" : format("lost %.2f us after it", given_up / us);
+    std::printf("  pump enabled at %.2f us, %s, band %d to %d, locked %d, busy %d, cal_fail %d, vctrl %.3f V, phase %s\n",
+                (enabled - release_time) / us, lost_when.c_str(), band_before, band_after, status.locked, status.busy,
+                status.cal_fail, vctrl_of(*run.loop), settled >= 0.0 ? "held" : "not held");
+    if (!status.lost) fail(name, "lost is clear after an acquisition that never locked");
+    if (given_up >= 0.0 && std::fabs(given_up - acquire_time) > 1.5 / reference_hz)
+        fail(name, format("lost came %.2f us after the pump enable, expected %.2f us", given_up / us, acquire_time / us));
+    if (status.busy) fail(name, "busy is still set");
+    if (status.cal_fail) fail(name, "cal_fail is set");
+    if (status.locked && settled < 0.0) fail(name, "locked is set while the phase error is beyond one degree");
+    if (!relock && status.locked) fail(name, "locked is set on a band that can't reach the target");
+    if (relock && (!status.locked || settled < 0.0)) fail(name, "the loop did not lock again");
+    if (relock && band_after <= band_before) fail(name, "the search again did not move to a faster band");
+}
+
+// Hold the reference low for 5 us at N = 23 while locked. The pfd then only sees fb and pulls the
+// VCO down, so locked must clear and lost must set within the gap, with no reference edge to clock
+// them. The model has one reference for the pfd and the logic, so this case runs on the bench's loop.
+void reference_gap(const logic::VcoTable& table, bool relock)
+{
+    const std::string name = relock ? "reference_gap_with_relock" : "reference_gap_flagged";
+    begin_case(name);
+    const int n = 23;
+    BenchRun run(table, n);
+    if (relock) run.write_at(1 * us, model::ctrl, 15);
+    const double start = 15 * us;
+    const double length = 5 * us;
+    run.loop->set_reference_gap(start, start + length);
+    run.loop->run_until(start);
+    if (!run.chip->status().locked) fail(name, "not locked before the gap");
+    const double before_hz = run.loop->vco_hz();
+
+    // Poll the pins through the gap, since no reference edge calls the observer
+    double flagged = -1.0;
+    bool claimed = false;
+    for (double t = start + 10 * ns; t < start + length; t += 10 * ns) {
+        run.loop->run_until(t);
+        const model::Status status = run.chip->status();
+        if (flagged < 0.0 && !status.locked && status.lost) flagged = t;
+        if (flagged >= 0.0 && (status.locked || !status.lost)) claimed = true;
+    }
+    const double gap_hz = run.loop->vco_hz();
+    const double end = start + length + 20 * us;
+    run.loop->run_until(end);
+
+    const model::Status status = run.chip->status();
+    const double settled = run.settled_after(end - 5 * us, end);
+    const std::string flagged_when = flagged < 0.0 ? "locked not cleared or lost not set in the gap"
+                                                   : format("locked cleared and lost set %.0f ns into the gap",
+                                                            (flagged - start) / ns);
+    std::printf("  %s, VCO %.0f MHz at its end against %.0f MHz; after it lost %d, locked %d, busy %d, phase %s\n",
+                flagged_when.c_str(), gap_hz / 1e6, before_hz / 1e6, status.lost, status.locked, status.busy,
+                settled >= 0.0 ? "held" : "not held");
+    if (flagged < 0.0) fail(name, "locked stayed set or lost stayed clear through the gap");
+    if (flagged > start + 0.5 * us) fail(name, format("the watchdog took %.0f ns", (flagged - start) / ns));
+    if (claimed) fail(name, "locked set or lost cleared again within the gap");
+    if (!status.lost) fail(name, "lost did not stay set after the gap");
+    if (status.locked && settled < 0.0) fail(name, "locked is set while the phase error is beyond one degree");
+    if (relock && (!status.locked || status.busy || settled < 0.0)) fail(name, "the loop did not lock again");
+}
+
+// Stop the reference for 1 us during the band search at N = 20. The counts in progress are spoiled,
+// so the calibration must start again by itself and give the band of the rules.
+void reference_gap_in_search(const logic::VcoTable& table)
+{
+    const std::string name = "reference_gap_in_search";
+    begin_case(name);
+    const int n = 20;
+    BenchRun run(table, n);
+    const double start = 2 * us;
+    run.loop->set_reference_gap(start, start + 1 * us);
+    const double end = 25 * us;
+    run.loop->run_until(end);
+
+    const model::Status status = run.chip->status();
+    const double settled = run.settled_after(start, end);
+    std::printf("  pump enabled at %.2f us, lost %d, locked %d, busy %d, cal_fail %d, phase within one degree %.2f us "
+                "after the gap\n",
+                (run.pump_enabled_at - release_time) / us, status.lost, status.locked, status.busy, status.cal_fail,
+                (settled - 1 * us) / us);
+    check_calibration(name, run, table, n, 1.0);
+    if (run.pump_enabled_at < start + 1 * us) fail(name, "the calibration was not run again after the gap");
+    if (!status.lost) fail(name, "lost is clear after the gap");
+    if (!status.locked || status.busy || status.cal_fail) fail(name, "not locked after the calibration");
+    if (settled < 0.0) fail(name, "the phase error did not settle within one degree");
+}
+
 // Refused write of N: the loop keeps its N and its lock
 void refused(const model::Params& params, int bad)
 {
@@ -514,6 +632,11 @@ int main(int argc, char** argv)
         disable(params);
         loss(params, false);
         loss(params, true);
+        late_lock(params, false);
+        late_lock(params, true);
+        reference_gap(table, false);
+        reference_gap(table, true);
+        reference_gap_in_search(table);
 
         std::printf("cold_start_settle_worst_us = %.3f\n", worst_settle / us);
         std::printf("failures = %d\n", failures);
