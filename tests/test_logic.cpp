@@ -94,6 +94,31 @@ void clock(model::Logic& chip, int cycles)
     }
 }
 
+// One pcnt cycle
+void tick(model::Logic& chip)
+{
+    chip.set_pcnt(true);
+    chip.eval();
+    chip.set_pcnt(false);
+    chip.eval();
+}
+
+// Clock the logic with some pcnt cycles in each reference cycle
+void clock_with_pcnt(model::Logic& chip, int cycles, int pcnt_cycles)
+{
+    for (int k = 0; k < cycles; ++k) {
+        chip.set_ref(true);
+        chip.eval();
+        for (int j = 0; j < pcnt_cycles; ++j) {
+            if (j == pcnt_cycles / 2) {
+                chip.set_ref(false);
+                chip.eval();
+            }
+            tick(chip);
+        }
+    }
+}
+
 }
 
 int main(int argc, char** argv)
@@ -157,6 +182,35 @@ int main(int argc, char** argv)
         const bool good = !chip->status().refused && chip->read(model::ndiv) == 31;
         if (!(high && low && good)) std::cout << "  refused " << high << low << good << '\n';
         return high && low && good;
+    });
+
+    run_test("logic flags a silent reference from pcnt", [] {
+        auto chip = logic::make_verilated_logic();
+        chip->set_reset(true);
+        clock(*chip, 4);
+        chip->set_reset(false);
+        clock(*chip, 25);
+        if (!chip->controls().phase_rstb) {
+            std::cout << "  the phase generator is still held\n";
+            return false;
+        }
+
+        // Run pcnt at its fastest, 9 cycles a reference cycle, then stop the reference
+        clock_with_pcnt(*chip, 40, 9);
+        const bool quiet = !chip->status().lost;
+        int fired = -1;
+        for (int j = 1; j <= 40 && fired < 0; ++j) {
+            tick(*chip);
+            if (chip->status().lost) fired = 9 + j;
+        }
+
+        // Let the reference return
+        clock_with_pcnt(*chip, 4, 4);
+        const model::Status after = chip->status();
+        std::cout << "  lost set " << fired << " pcnt cycles after the last reference edge\n";
+        return near(quiet ? 1 : 0, 1, 0, "lost clear with the reference running") &&
+               fired > 12 && fired <= 20 && near(after.lost ? 1 : 0, 1, 0, "lost after the reference returned") &&
+               near(after.locked ? 1 : 0, 0, 0, "locked after the reference returned");
     });
 
     // Calibration by the logic

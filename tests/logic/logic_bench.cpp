@@ -271,10 +271,11 @@ void band_step(model::Params params, logic::VcoTable table, bool keep_step)
         fail(name, "the edited table does not make the calibration step as intended");
     check_calibration(name, run, table, n, 1.0);
     const double settled = run.settled_after(release_time, end);
-    std::printf("  pump enabled at %.2f us, phase within one degree %.2f us after reset\n",
-                (run.pump_enabled_at - release_time) / us, settled / us);
+    std::printf("  pump enabled at %.2f us, locked flag %.2f us after it, phase within one degree %.2f us after reset\n",
+                (run.pump_enabled_at - release_time) / us, (run.lock_flag_at - run.pump_enabled_at) / us, settled / us);
     if (run.pump_enabled_at - release_time < 7 * us) fail(name, "the pump was enabled before a second gain count could run");
     if (status.cal_fail) fail(name, "cal_fail is set");
+    if (status.lost) fail(name, "lost is set");
     if (!status.locked) fail(name, "not locked");
     if (settled < 0.0) fail(name, "the phase error did not settle within one degree");
 }
@@ -340,6 +341,7 @@ void retune(const model::Params& params, const logic::VcoTable& table, int from,
                 band_before, band_after, (run.pump_enabled_at - write_time) / us, settled / us);
     if (band_after == band_before) fail(name, "the write did not cross a band edge");
     if (!status.locked) fail(name, "not locked after the write");
+    if (status.lost) fail(name, "lost is set after the write");
     if (settled < 0.0 || settled > 10 * us) fail(name, format("relock took %.2f us, over 10 us", settled / us));
     if (run.loop->controls().p != to - 16) fail(name, "p does not follow the new N");
 }
@@ -392,6 +394,7 @@ void overrides(const model::Params& params)
     if (count_high > count_low && logic::result_tap(result) != expected_tap(n, count_low, count_high))
         fail(name, "the tap does not follow the counts of the override band");
     if (!status.locked || status.cal_fail) fail(name, "not locked on the override band");
+    if (status.lost) fail(name, "lost is set");
     if (run.settled_after(15 * us, end) < 0.0) fail(name, "the phase error did not settle within one degree");
 }
 
