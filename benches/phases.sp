@@ -1,9 +1,10 @@
 Leyphase phases bench, ring clock through clkbuf into phasegen
 
 .param tvco={1/fvco}
-.param trelease={4*tvco}
-.param tstart={trelease+2*tvco}
-.param tstop={tstart+42*tvco}
+.param trelease={2*tvco}
+.param tstart={trelease+11*tvco}
+.param tstop={tstart+17*tvco}
+.csparam tcycle={8*tvco}
 
 * Supply each block on its own source
 Vcb vdd_cb 0 {vdd}
@@ -24,7 +25,7 @@ Xclkbuf ring clk vdd_cb vss clkbuf
 * Load the clock with the divider input
 Cdivider clk vss 20f
 
-* Release reset through a resistor
+* Release reset through a resistor, after the first two clock edges have set the counter's reset state
 Vrst rst_src vss pwl(0 0 {trelease} 0 {trelease+100p} {vdd})
 Rrst rst_src rstb 5k
 
@@ -42,25 +43,32 @@ Cph6 ph6 vss 100f
 Cph7 ph7 vss 100f
 Cpcnt pcnt vss 20f
 
-* Write 42 periods from two periods after release, since the counter settles in its first cycle
-* and the post measures the whole record. Any 42 periods hold four whole cycles of every phase.
+* Write 17 periods from 11 periods after release. The counter starts 2.5 to 3.5 periods after release,
+* and its first cycle ran up to 1.5 ps off the later ones in spacing (slow, 992 MHz, wiring doubled),
+* so the window skips it. The outputs repeat every 8 periods and the post averages whole cycles, so one
+* whole cycle of each phase gives the figures, and any 17 periods hold one.
 * Hold the step to a 124th of the VCO period (8 ps at 992 MHz). A fixed 8 ps step moved no spacing by more
 * than 0.03 ps and no duty by more than 0.002 % against 2 ps at 512 and 992 MHz (tt and slow). At 512 MHz
-* the 16 ps step moved the spacing of one mismatch sample by 0.06 ps against 8 ps (tt, scratch run).
+* the 16 ps step moved the spacing of one mismatch sample by 0.06 ps against 8 ps (tt, scratch run). At
+* fast and 512 MHz it read the spacing up to 0.8 ps high against 2 ps, with as much scatter between cycles,
+* where an 8 ps step read it 0.03 ps high.
 .tran 2p {tstop} {tstart} {tvco/124}
 
 .control
-* Run and write the settled window
+* Run, keeping only the vectors that are written or measured
 set num_threads=1
 option method=trap klu
+save v(clk) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) i(vcb) i(vpg) v(vdd_cb) v(vdd_pg)
 run
+
+* Write the settled window
 set wr_singlescale
 set wr_vecnames
 wrdata phases.txt v(clk) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 
-* Print the supply power of clkbuf and phasegen over the written window
+* Print the supply power of clkbuf and phasegen over two whole output cycles
 let tfirst = time[0]
-let tlast = time[length(time)-1]
+let tlast = tfirst+2*tcycle
 meas tran clkbuf_supply avg i(vcb) from=$&tfirst to=$&tlast
 meas tran phasegen_supply avg i(vpg) from=$&tfirst to=$&tlast
 let clkbuf_power_mw = -clkbuf_supply*v(vdd_cb)[0]*1e3

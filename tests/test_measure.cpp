@@ -417,18 +417,45 @@ void phase_tests() {
                near(report.duty_min, 0.47, 1e-5, "duty min") && near(report.duty_max, 0.5, 1e-5, "duty max");
     });
 
-    run_test("phases: four cycles of every phase pass, three fail", [] {
-        // Only whole pulses are drawn, so 6 and 5 counter cycles leave the late phases 4 and 3 cycles
+    run_test("phases: one cycle of every phase passes, less fails", [] {
+        // Only whole pulses are drawn, so 3 and 2 counter cycles leave the late phases 1 and 0 cycles
         PhaseSetup enough;
-        enough.cycles = 6;
+        enough.cycles = 3;
+        enough.skew[4] = 3 * ps;
         PhaseSetup short_record;
-        short_record.cycles = 5;
+        short_record.cycles = 2;
         PhaseSetup shorter;
-        shorter.cycles = 4;
+        shorter.cycles = 1;
         const PhaseReport report = phases_of(enough);
-        return report.cycles == 5 && near(report.spacing_error, 0.0, 0.01 * ps, "spacing error") &&
-               rejects([&] { phases_of(short_record); }, "the phase has 3 complete cycles") &&
-               rejects([&] { phases_of(shorter); }, "v(ph0) has 3 complete cycles");
+        return report.cycles == 2 && near(report.spacing_error, 3 * ps, 0.01 * ps, "spacing error") &&
+               near(report.duty_min, 0.5, 1e-5, "duty min") && near(report.duty_max, 0.5, 1e-5, "duty max") &&
+               rejects([&] { phases_of(short_record); }, "the phase has 0 complete cycles") &&
+               rejects([&] { phases_of(shorter); }, "v(ph0) has 0 complete cycles");
+    });
+
+    run_test("phases: any 17 periods hold a whole cycle of every phase", [] {
+        // Cut the record at every quarter period across one output cycle, as the deck's window may fall
+        PhaseSetup setup;
+        setup.skew[2] = -6 * ps;
+        setup.duty[6] = 0.52;
+        const Waveform wave = phase_record(setup);
+        const double t = setup.period;
+        bool ok = true;
+        for (int quarter = 0; quarter < 4 * phase_count; ++quarter) {
+            const double start = (4.0 + 0.25 * quarter) * t;
+            std::vector<std::vector<double>> columns(wave.names().size());
+            for (std::size_t r = 0; r < wave.rows(); ++r) {
+                const double time = wave.time()[r];
+                if (time < start - 1e-15 || time > start + 17 * t + 1e-15)
+                    continue;
+                for (std::size_t c = 0; c < columns.size(); ++c)
+                    columns[c].push_back(wave.column(wave.names()[c])[r]);
+            }
+            const PhaseReport report = measure_phases(Waveform("window", wave.names(), columns));
+            ok = ok && report.cycles >= 1 && near(report.spacing_error, 6 * ps, 0.01 * ps, "spacing error") &&
+                 near(report.duty_min, 0.5, 1e-5, "duty min") && near(report.duty_max, 0.52, 1e-5, "duty max");
+        }
+        return ok;
     });
 
     run_test("phases: a missing phase column fails", [] {
@@ -653,6 +680,24 @@ void command_tests() {
                near(figure(run, "duty_max_pct"), 50.0, 0.001, "duty_max_pct") &&
                near(figure(run, "vco_period_ps"), 1e12 / 992e6, 0.01, "vco_period_ps") &&
                near(figure(run, "spacing_ps_6"), 1e12 / 992e6 - 5.0, 0.01, "spacing_ps_6");
+    });
+
+    run_test("tool: phases reads a record of one whole cycle", [] {
+        PhaseSetup setup;
+        setup.cycles = 3;
+        setup.skew[5] = 7 * ps;
+        const std::filesystem::path path = scratch_dir / "one_cycle.txt";
+        write_wrdata(path, phase_record(setup));
+        PhaseSetup shorter = setup;
+        shorter.cycles = 2;
+        const std::filesystem::path short_path = scratch_dir / "short.txt";
+        write_wrdata(short_path, phase_record(shorter));
+        const Run run = run_tool({"phases", path.string()});
+        const Run rejected = run_tool({"phases", short_path.string()});
+        return run.status == 0 && run.figures.size() == 20 &&
+               near(figure(run, "spacing_error_ps"), 7.0, 0.01, "spacing_error_ps") &&
+               near(figure(run, "duty_min_pct"), 50.0, 0.001, "duty_min_pct") &&
+               rejected.status == 1 && rejected.out.empty();
     });
 
     run_test("tool: phases threshold moves the duty, not the spacing", [] {

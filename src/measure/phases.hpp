@@ -11,7 +11,7 @@
 namespace measure {
 
 constexpr int phase_count = 8;
-constexpr int minimum_cycles = 4;
+constexpr int minimum_cycles = 1;
 
 struct PhaseEdges {
     std::vector<double> rising;
