@@ -191,6 +191,9 @@ fi
 say "lock point: band $band, vctrl $vctrl V, Kvco $kvco Hz/V"
 
 # Kick the ring nodes, twice with charges 2 fC and 4 fC, 200 steps a cycle
+# The second run repeats the first one's planned phases at twice the charge, to check that the ISF
+# scales with the charge. Its kicks do not land between the first one's, and they drift from them
+# by the phase that the earlier kicks added (isf_phase_offset_max).
 per_node=16
 gap=4
 warm=30
@@ -215,7 +218,11 @@ for size in 1 2; do
         echo ".endc"
         echo ".end"
     } > "kick$size.sp"
-    say "kick run $size, $((3 * per_node)) kicks of $charge C"
+    if [ $size = 1 ]; then
+        say "kick run $size, $((3 * per_node)) kicks of $charge C"
+    else
+        say "kick run $size, $((3 * per_node)) kicks of $charge C at the phases planned for run 1"
+    fi
     run_spice "kick$size.sp"
 done
 points=16
@@ -368,6 +375,10 @@ icp=${given[icp]:-$icp_measured}
 echo "icp_measured_ua = $(calc "$icp_measured * 1e6")"
 
 # Combine the sources in the loop
+# The phase generator enters at its 2 ps budget (architecture, Loop budgets), not a simulation. Its
+# device noise is estimated at about 0.1 to 0.2 ps, and its delay moves by -0.21 ps per mV of its
+# supply in simulation (Design review of the architecture, B5), so about 10 mV rms of supply noise
+# takes the whole budget.
 cat > values.txt <<EOF
 n = $n
 icp = $icp
@@ -390,6 +401,7 @@ echo "lock_vctrl_v = $vctrl"
 echo "kvco_mhz_per_v = $(calc "$kvco / 1e6")"
 echo "jitter_cpu_s = $cpu_total"
 say "table of L(f) by source in $dir/phase_noise.txt"
-say "jitter_phasegen_ps is the budget of the architecture for the phase generator, not a simulation"
+say "jitter_phasegen_ps is the architecture's 2 ps budget for the phase generator, not a simulation"
+say "the budget rests on its device noise of about 0.1 to 0.2 ps (an estimate) and -0.21 ps per mV of its supply (simulated)"
 say "the divider and pfd are left out of the reference path, which carries only the -150 dBc/Hz floor (see pfd_edge_to_output)"
 say "done, estimate only: ngspice devices are silent in transient, so this is built from ISF and .noise"

@@ -172,6 +172,14 @@ void isf_tests() {
                near(kicks[3].time, 30e-9 + 3 * 4e-9 + 0.25e-9, 1e-15, "fourth kick") &&
                near(kicks[1].time, 30e-9 + 4e-9 + 1e-9 / 12, 1e-15, "second kick");
     });
+    run_test("isf: the phase offset between two runs wraps over the cycle", [] {
+        const std::vector<IsfPoint> first = {{1, 0.10, 1.0}, {2, 0.98, 1.0}, {3, 0.50, 1.0}};
+        const std::vector<IsfPoint> second = {{1, 0.13, 1.0}, {2, 0.02, 1.0}, {3, 0.45, 1.0}};
+        const std::vector<IsfPoint> shuffled = {{2, 0.13, 1.0}, {1, 0.02, 1.0}, {3, 0.45, 1.0}};
+        return near(largest_phase_offset(first, second), 0.05, 1e-12, "offset") &&
+               rejects([&] { largest_phase_offset(first, shuffled); }, "different nodes") &&
+               rejects([&] { largest_phase_offset(first, {first[0]}); }, "number of kicks");
+    });
     run_test("isf: the largest rms change is found in either order and on any node", [] {
         std::vector<IsfPoint> small, large;
         for (int node = 1; node <= 3; ++node) {
@@ -200,6 +208,24 @@ void noise_tests() {
                near(ring.flicker[0], 16e-24, 1e-30, "flicker at 1 kHz") &&
                near(ring.flicker[1], 1e-24, 1e-30, "flicker at 1 MHz") && near(v2i.flicker[1], 0.0, 1e-40, "v2i flicker") &&
                near(total_density(record, {"xv2i"})[1], 4e-24, 1e-30, "v2i total");
+    });
+    run_test("noise: resistor columns (onoise_r with _thermal and _1overf) count in their block", [] {
+        const NoiseRecord record = read_noise(case_file("noise_resistor.txt"));
+        if (record.devices.size() != 3) {
+            std::cout << "  " << record.devices.size() << " devices, expected 3\n";
+            return false;
+        }
+        const DeviceNoise& body = record.devices[1];
+        const DeviceNoise& bench = record.devices[2];
+        return body.name == "r.xbias.xrs.rbody" && body.block == "xbias" && bench.block == "top" &&
+               near(body.white[0], 9e-24, 1e-30, "resistor white at 1 kHz") &&
+               near(body.flicker[0], 16e-24, 1e-30, "resistor flicker at 1 kHz") &&
+               near(body.flicker[1], 0.0, 1e-40, "resistor flicker at 1 MHz") &&
+               near(total_density(record, {"xbias"})[1], 9e-24, 1e-30, "bias total") &&
+               near(total_density(record, {"xv2i", "xbias"})[0], 29e-24, 1e-30, "current path total");
+    });
+    run_test("noise: a diode column, whose parts are not split, fails", [] {
+        return rejects([] { read_noise(case_file("noise_diode.txt")); }, "not a resistor");
     });
     run_test("noise: a flat ISF turns white current noise into g^2 S / (2 (2 pi f)^2)", [] {
         const NoiseRecord record = read_noise(case_file("noise_small.txt"));

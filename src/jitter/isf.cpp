@@ -149,6 +149,19 @@ double largest_rms_change(const std::vector<IsfPoint>& first, const std::vector<
     return change;
 }
 
+double largest_phase_offset(const std::vector<IsfPoint>& first, const std::vector<IsfPoint>& second) {
+    if (first.size() != second.size())
+        throw std::runtime_error("the two kick runs differ in their number of kicks");
+    double offset = 0;
+    for (std::size_t k = 0; k < first.size(); ++k) {
+        if (first[k].node != second[k].node)
+            throw std::runtime_error("kick " + std::to_string(k + 1) + " hits different nodes in the two runs");
+        const double apart = second[k].phase - first[k].phase;
+        offset = std::max(offset, std::abs(apart - std::round(apart)));
+    }
+    return offset;
+}
+
 void write_isf(const std::string& path, const std::vector<IsfPoint>& isf) {
     std::ofstream out(path);
     out.precision(10);

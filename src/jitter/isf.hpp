@@ -44,6 +44,9 @@ double isf_rms(const std::vector<IsfPoint>& isf, int node, int samples = 400);
 // Largest relative change of a node's rms between two kick runs
 double largest_rms_change(const std::vector<IsfPoint>& first, const std::vector<IsfPoint>& second);
 
+// Largest distance in cycles between the phases at which the same kick of two runs landed
+double largest_phase_offset(const std::vector<IsfPoint>& first, const std::vector<IsfPoint>& second);
+
 void write_isf(const std::string& path, const std::vector<IsfPoint>& isf);
 std::vector<IsfPoint> read_isf(const std::string& path);
 

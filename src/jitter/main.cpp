@@ -124,13 +124,17 @@ int isf_command(const Options& options) {
     std::vector<double> edges;
     std::vector<IsfPoint> isf = measure_isf(option(options, "wave"), option(options, "kicks"), vdd, wave, edges);
 
-    // Pool the two kick sizes, which doubles the phases sampled, once their rms agree
+    // Pool the second kick run with the first
+    // Its plan repeats the first one's phases, so the pool holds two samples near each phase and
+    // not a finer grid. The kicks themselves move the ring's phase, so the two runs drift apart by
+    // the phase that the earlier kicks added, and isf_phase_offset_max gives how far.
     if (options.count("wave2")) {
         measure::Waveform wave2 = wave;
         std::vector<double> edges2;
         const std::vector<IsfPoint> large = measure_isf(option(options, "wave2"), option(options, "kicks2"), vdd,
                                                         wave2, edges2);
         print_figure("isf_rms_change_pct", 100.0 * largest_rms_change(isf, large));
+        print_figure("isf_phase_offset_max", largest_phase_offset(isf, large));
         isf.insert(isf.end(), large.begin(), large.end());
     }
     write_isf(option(options, "isf"), isf);
@@ -233,7 +237,8 @@ int estimate_command(const Options& options) {
 
     // Free-running VCO: ring by its ISF, current path through its line sensitivities
     const std::vector<IsfPoint> isf = read_isf(option(options, "isf"));
-    const RingNoise ring = ring_noise(isf, read_held(option(options, "held")), {"xring", "xbank", "xbuf"});
+    const std::vector<HeldNoise> held = read_held(option(options, "held"));
+    const RingNoise ring = ring_noise(isf, held, {"xring", "xbank", "xbuf"});
     const NoiseRecord current = read_noise(option(options, "current"));
     const Spectrum v2i = from_frequency_noise(current.frequency, total_density(current, {"xv2i", "xbias"}));
     report_largest(current, {"xv2i", "xbias"}, 1e6, "current path");
@@ -272,7 +277,29 @@ int estimate_command(const Options& options) {
         }
     }
 
-    // Integrate each source and the root sum with the phase generator's figure
+    // Report the part of the ring row that the bank and clkbuf give
+    const std::set<std::string> ring_loads = {"xbank", "xbuf"};
+    bool loads_held = false;
+    for (const DeviceNoise& device : held.front().record.devices)
+        loads_held = loads_held || ring_loads.count(device.block);
+    if (loads_held) {
+        const RingNoise loads = ring_noise(isf, held, ring_loads);
+        Spectrum shaped;
+        for (double f : grid) {
+            shaped.frequency.push_back(f);
+            shaped.level.push_back(std::max((spectrum_at(loads.white, f) + spectrum_at(loads.flicker, f)) *
+                                                std::norm(1.0 - closed_loop(loop, f)),
+                                            1e-300));
+        }
+        std::cerr << "jitter: the bank and clkbuf alone give "
+                  << 1e12 * jitter_seconds(shaped, band_low, band_high, f_vco) << " ps in the ring row\n";
+    } else {
+        std::cerr << "jitter: the held records have no bank or clkbuf devices\n";
+    }
+
+    // Integrate each source and the root sum with the phase generator's budget
+    // phasegen_ps is the architecture's budget and not a simulation. Its device noise is estimated
+    // at about 0.1 to 0.2 ps, and its delay moves by -0.21 ps per mV of its supply in simulation.
     double total_squared = phasegen_ps * phasegen_ps;
     for (const auto& [name, spectrum] : sources) {
         const double ps = 1e12 * jitter_seconds(spectrum, band_low, band_high, f_vco);

@@ -15,7 +15,18 @@ namespace jitter {
 namespace {
 
 constexpr double two_pi = 6.28318530717958647692;
-const std::string prefix = "onoise.";
+
+// ngspice names a device's output noise in one of two ways: transistors as onoise.NAME with parts
+// .id, .1overf and so on, resistors as onoise_NAME with parts _thermal and _1overf
+const std::string transistor_prefix = "onoise.";
+const std::string resistor_prefix = "onoise_";
+const std::string total_column = "onoise_spectrum";
+
+struct DeviceColumn {
+    std::string column;
+    std::string name;     // without the prefix
+    std::string flicker;  // column of the flicker part
+};
 
 std::string block_of(const std::string& name) {
     // name is type.instance.rest, e.g. m.xring.xni1.msky130_fd_pr__nfet_01v8_lvt
@@ -65,34 +76,51 @@ NoiseRecord read_noise(const std::string& path) {
 
     // A device column is one that no other column extends by a part suffix
     std::set<std::string> all(names.begin(), names.end());
+    std::vector<DeviceColumn> columns;
+    for (const std::string& column : names) {
+        if (column.rfind(transistor_prefix, 0) == 0) {
+            const std::size_t dot = column.rfind('.');
+            if (dot > transistor_prefix.size() && all.count(column.substr(0, dot)))
+                continue;
+            columns.push_back({column, column.substr(transistor_prefix.size()), column + ".1overf"});
+        } else if (column.rfind(resistor_prefix, 0) == 0 && column != total_column) {
+            const std::string name = column.substr(resistor_prefix.size());
+            bool part = false;
+            for (const std::string suffix : {"_thermal", "_1overf"})
+                if (name.size() > suffix.size() && name.compare(name.size() - suffix.size(), suffix.size(), suffix) == 0 &&
+                    all.count(column.substr(0, column.size() - suffix.size())))
+                    part = true;
+            if (part)
+                continue;
+
+            // Stop on a diode or other device of this naming, whose parts are not split here
+            if (name.front() != 'r')
+                throw std::runtime_error(path + ": noise column " + column + " is not a resistor's");
+            columns.push_back({column, name, column + "_1overf"});
+        }
+    }
+
     NoiseRecord record;
     record.frequency = wave.time();
-    for (const std::string& column : names) {
-        if (column.rfind(prefix, 0) != 0)
-            continue;
-        const std::size_t dot = column.rfind('.');
-        if (dot > prefix.size() && all.count(column.substr(0, dot)))
-            continue;
-
+    for (const DeviceColumn& entry : columns) {
         DeviceNoise device;
-        device.name = column.substr(prefix.size());
+        device.name = entry.name;
         device.block = block_of(device.name);
-        const std::vector<double>& total = wave.column(column);
-        const std::string flicker_name = column + ".1overf";
+        const std::vector<double>& total = wave.column(entry.column);
         const std::vector<double> none(total.size(), 0.0);
-        const std::vector<double>& flicker = all.count(flicker_name) ? wave.column(flicker_name) : none;
+        const std::vector<double>& flicker = all.count(entry.flicker) ? wave.column(entry.flicker) : none;
         for (std::size_t i = 0; i < total.size(); ++i) {
             const double whole = total[i] * total[i];
             const double part = flicker[i] * flicker[i];
             if (total[i] < 0 || flicker[i] < 0)
-                throw std::runtime_error(path + ": negative noise density in " + column);
+                throw std::runtime_error(path + ": negative noise density in " + entry.column);
             device.white.push_back(std::max(0.0, whole - part));
             device.flicker.push_back(part);
         }
         record.devices.push_back(device);
     }
     if (record.devices.empty())
-        throw std::runtime_error(path + ": no device noise columns (onoise.*)");
+        throw std::runtime_error(path + ": no device noise columns (onoise.* or onoise_*)");
     for (double f : record.frequency)
         if (!(f > 0))
             throw std::runtime_error(path + ": frequency must be positive");

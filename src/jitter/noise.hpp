@@ -12,7 +12,7 @@ namespace jitter {
 
 // One device's contribution to the output, as power spectral densities (unit^2/Hz)
 struct DeviceNoise {
-    std::string name;   // as ngspice gives it, without the onoise. prefix
+    std::string name;   // as ngspice gives it, without the onoise. or onoise_ prefix
     std::string block;  // instance of the first level, e.g. xring, or top
     std::vector<double> white;
     std::vector<double> flicker;
