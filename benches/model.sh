@@ -56,6 +56,7 @@ pick() {
 run_deck vco vco
 run_deck pump
 run_deck pfd
+run_deck pfdpump
 run_deck divider divider
 run_deck filter
 run_deck preset
@@ -83,10 +84,12 @@ grep -q '^FAIL' vco.log && fail "no VCO frequency at $(grep '^FAIL' vco.log | he
             echo "pump_down_a_gear${gear}_code$code = $(pick pump.log "PUMP down $gear $code")"
         done
     done
-    echo "pump_event_codes = 0 15"
-    echo "pump_event_charge_c = $(pick pump.log 'PUMP event 0') $(pick pump.log 'PUMP event 15')"
-    echo "pump_event_width_s = 250e-12"
-    echo "pump_event_vctrl_v = $(awk -v v="$vdd" 'BEGIN { print 0.475 * v }')"
+    echo "pump_transfer_offset_s = -300e-12 -100e-12 -20e-12 -5e-12 0 5e-12 20e-12 100e-12 300e-12"
+    echo "pump_transfer_codes = 8"
+    echo "pump_transfer_vctrl_v = $(pick pfdpump.log 'PFDPUMP vctrl')"
+    for gear in 0 1; do
+        echo "pump_transfer_c_gear${gear}_code8 = $(awk -v g="$gear" '$1 == "PFDPUMP" && $2 == "charge" && $3 == g { printf "%s ", $6 }' pfdpump.log)"
+    done
 
     echo "pfd_reset_s = $(pick pfd.log 'PFD reset')"
     read -r latency16 delay16 period16 < <(pick divider.log 'DIVIDER 16')
@@ -153,7 +156,7 @@ echo "fb_delay_ps = $(awk -v a="$delay16" -v b="$delay31" 'BEGIN { printf "%.1f"
 echo "bias_start_ns = $(awk -v t="$(pick bias.log 'BIAS start')" 'BEGIN { printf "%.1f", t * 1e9 }')"
 echo "v2i_lag_low_ns = $(awk -v a="$low_n" -v b="$low_p" 'BEGIN { printf "%.2f", (a + b) / 2 * 1e9 }')"
 echo "v2i_lag_high_ns = $(awk -v a="$high_n" -v b="$high_p" 'BEGIN { printf "%.2f", (a + b) / 2 * 1e9 }')"
-for part in vco pump pfd divider filter preset bias v2i; do
+for part in vco pump pfd pfdpump divider filter preset bias v2i; do
     echo "${part}_cpu_min = $(awk -v s="$(cat "$part.cpu")" 'BEGIN { printf "%.3f", s / 60 }')"
 done
 

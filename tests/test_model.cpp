@@ -199,12 +199,12 @@ int main(int argc, char** argv) {
     run_test("closed loop matches the second-order closed form", [] {
         OperatingPoint point;
         point.n = 24;
-        point.pump_current = 12e-6;
+        point.pump_current = point.pump_gain = 12e-6;
         point.kvco = 400e6;
         point.r = 20e3;
         point.c1 = 60e-12;
         point.c2 = 1e-19;
-        const double omega = std::sqrt(point.pump_current * point.kvco / (point.n * point.c1));
+        const double omega = std::sqrt(point.pump_gain * point.kvco / (point.n * point.c1));
         const double zeta = 0.5 * point.r * point.c1 * omega;
         const double spread = 1.0 + 2.0 * zeta * zeta;
         const double bandwidth = omega * std::sqrt(spread + std::sqrt(spread * spread + 1.0)) / (2.0 * pi);
@@ -221,7 +221,7 @@ int main(int argc, char** argv) {
     run_test("ripple capacitor adds peaking and widens the loop", [] {
         OperatingPoint point;
         point.n = 24;
-        point.pump_current = 12e-6;
+        point.pump_current = point.pump_gain = 12e-6;
         point.kvco = 400e6;
         point.r = 20e3;
         point.c1 = 60e-12;
@@ -392,6 +392,61 @@ int main(int argc, char** argv) {
         const bool ok = pfd_event(9e-9, 1e-15, want, got);
         return ok && near(want, 10e-6 * 0.25e-9 - 11e-6 * 1.25e-9 + 1e-15, 1e-18, "hand value") &&
                near(got, want, 1e-19, "net charge");
+    });
+
+    run_test("transfer slope near zero sets the small-signal gain", [] {
+        const Params p = read_params(cases + "/transfer.txt");
+        const Pump pump(p);
+        const double mid_ratio = 1.4 + (1.35 - 1.4) * 8.0 / 15.0;
+        return near(pump.gain(0, false, 0.855), 1.4 * 9.72e-6, 1e-12, "gear 0, code 0") &&
+               near(pump.gain(15, true, 0.855), 1.3 * 87.48e-6, 1e-12, "gear 1, code 15") &&
+               near(pump.gain(8, false, 0.855), mid_ratio * 16.2e-6, 1e-12, "gear 0, code 8") &&
+               near(pump.gain(0, false, 0.396), 1.4 * 9.72e-6, 1e-12, "gear 0, code 0, low vctrl");
+    });
+
+    run_test("transfer charge is the pulses plus the excess, held beyond the table", [] {
+        const Params p = read_params(cases + "/transfer.txt");
+        const Pump pump(p);
+        const double current = 38.88e-6;
+        bool ok = true;
+        for (std::size_t k = 0; k < p.pump.transfer_offset.size(); ++k) {
+            const double offset = p.pump.transfer_offset[k];
+            const double pulses = current * offset;
+            ok = near(pulses + pump.excess(0, true, 0.855, offset), p.pump.transfer[1][0][k], 1e-21,
+                      "gear 1, code 0 at " + std::to_string(offset * 1e12) + " ps") && ok;
+        }
+        return ok && near(current * 1e-9 + pump.excess(0, true, 0.855, 1e-9), current * (1e-9 + 0.3 * 25e-12) - 2e-15, 1e-21,
+                          "fb 1 ns late");
+    });
+
+    run_test("transfer at one code scales with the current to every code", [] {
+        Params p = read_params(cases + "/transfer.txt");
+        const Pump both(p);
+        p.pump.transfer_codes.assign(1, 15);
+        for (int gear = 0; gear < 2; ++gear)
+            p.pump.transfer[gear].erase(p.pump.transfer[gear].begin());
+        const Pump one(p);
+        const double scale = 9.72e-6 / 21.87e-6;
+        return near(one.gain(0, false, 0.855), 1.35 * 9.72e-6, 1e-12, "gain at code 0") &&
+               near(one.excess(0, false, 0.855, 0.0), both.excess(15, false, 0.855, 0.0) * scale, 1e-22,
+                    "excess at code 0");
+    });
+
+    run_test("wide gear compare in the loop adds its own transfer charge", [] {
+        Params p = read_params(cases + "/transfer.txt");
+        linear_vco(p, 1e9, 1e3);
+        Controls controls;
+        controls.bias_en = controls.div_rstb = controls.pfd_rstb = controls.pump_en = controls.gear = true;
+        Loop loop(p, controls);
+        loop.set_filter(0.855, 0.855);
+        loop.set_reference_start(10e-9);
+        loop.set_divider_phase((10.02e-9 - p.divider_delay) * 1e9);
+        const double before = total_charge(p, loop.filter());
+        loop.run_until(14e-9);
+        // 20 ps late in the table of gear 1, code 0
+        const double want = p.pump.transfer[1][0][7];
+        return near(loop.feedback_edges().front() - loop.reference_edges().front(), 20e-12, 1e-13, "offset") &&
+               near(total_charge(p, loop.filter()) - before, want, 0.005 * std::abs(want), "net charge");
     });
 
     run_test("held pfd moves no charge while the divider runs", [] {
@@ -565,6 +620,10 @@ int main(int argc, char** argv) {
     run_test("short VCO row fails", [] { return rejects("short_row.txt", "'vco_band4_hz' has 5 values"); });
     run_test("falling VCO row fails", [] { return rejects("falling_row.txt", "vco_band2_hz must rise"); });
     run_test("truncated file fails", [] { return rejects("truncated.txt", "is missing"); });
+    run_test("transfer without an offset each side of zero fails",
+             [] { return rejects("transfer_one_side.txt", "within 25 ps"); });
+    run_test("transfer together with the reset event fails",
+             [] { return rejects("transfer_and_event.txt", "unknown parameter 'pump_event_charge_c'"); });
 
     std::cout << passed << " passed, " << failed << " failed" << std::endl;
     return failed == 0 ? 0 : 1;

@@ -1,4 +1,4 @@
-* Pump currents and reset charge for the loop model
+* Pump currents for the loop model
 .csparam vsup={vdd}
 
 * supplies, the pump on its own rail
@@ -24,9 +24,9 @@ xrv8 v9 v8 0 sky130_fd_pr__res_high_po w=1.41 l=22.7
 xrv9 vdd v9 0 sky130_fd_pr__res_high_po w=1.41 l=22.7
 xiref vir ib_amp pbias nbias vdd 0 iref
 
-* UP and DN through output inverters like the pfd's, both high for 250 ps at 20 ns in the transient
-vsu su 0 dc 0 pwl(0 0 20n 0 20.03n {vdd} 20.25n {vdd} 20.28n 0)
-vsd sd 0 dc 0 pwl(0 0 20n 0 20.03n {vdd} 20.25n {vdd} 20.28n 0)
+* UP and DN through output inverters like the pfd's
+vsu su 0 0
+vsd sd 0 0
 xmu1p upb su vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmu1n upb su 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmu2p up upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -94,26 +94,6 @@ foreach gear 0 1
   end
 end
 
-* net charge of one reset event at mid-window, normal gear
-alter vg dc = 0
-alter vsu dc = 0
-alter vsd dc = 0
-foreach code 0 15
-  let k3 = floor($code / 8)
-  let k2 = floor(($code - 8 * k3) / 4)
-  let k1 = floor(($code - 8 * k3 - 4 * k2) / 2)
-  let k0 = $code - 8 * k3 - 4 * k2 - 2 * k1
-  alter vc3 dc = $&k3 * $&vsup
-  alter vc2 dc = $&k2 * $&vsup
-  alter vc1 dc = $&k1 * $&vsup
-  alter vc0 dc = $&k0 * $&vsup
-  tran 10p 40n 0 10p
-  meas tran total integ i(vctl) from=15n to=40n
-  meas tran base avg i(vctl) from=10n to=15n
-  let charge = total - base * 25e-9
-  echo PUMP event $code $&charge
-  destroy all
-end
 quit
 .endc
 .end

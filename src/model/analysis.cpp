@@ -21,7 +21,7 @@ Complex impedance(const OperatingPoint& point, double hz) {
 
 Complex open_loop(const OperatingPoint& point, double hz) {
     const Complex s(0.0, 2.0 * pi * hz);
-    return point.pump_current * point.kvco * impedance(point, hz) / (s * static_cast<double>(point.n)) /
+    return point.pump_gain * point.kvco * impedance(point, hz) / (s * static_cast<double>(point.n)) /
            (1.0 + s * point.v2i_delay);
 }
 
@@ -39,10 +39,11 @@ OperatingPoint operating_point(const Params& params, int n, int band, int icp, b
     point.kvco = vco.gain(band, point.vctrl);
     const double up = pump.up(icp, gear, point.vctrl), down = pump.down(icp, gear, point.vctrl);
     point.pump_current = 0.5 * (up + down);
+    point.pump_gain = pump.gain(icp, gear, point.vctrl);
     point.r = gear ? params.filter_r_gear : params.filter_r;
     point.c1 = params.filter_c1;
     point.c2 = params.filter_c2;
-    point.reset_charge = (up - down) * params.pfd_reset + pump.injection(icp);
+    point.reset_charge = (up - down) * params.pfd_reset + pump.excess(icp, gear, point.vctrl, 0.0);
     point.v2i_delay = v2i_delay(params, point.vctrl);
     return point;
 }
@@ -55,10 +56,10 @@ double closed_loop_gain(const OperatingPoint& point, double hz) {
 }
 
 Response closed_loop(const OperatingPoint& point) {
-    if (!(point.pump_current > 0.0 && point.kvco > 0.0 && point.n > 0))
-        throw std::runtime_error("closed loop needs a positive pump current, VCO gain and N");
+    if (!(point.pump_gain > 0.0 && point.kvco > 0.0 && point.n > 0))
+        throw std::runtime_error("closed loop needs a positive pump gain, VCO gain and N");
     Response response;
-    const double omega = std::sqrt(point.pump_current * point.kvco / (point.n * point.c1));
+    const double omega = std::sqrt(point.pump_gain * point.kvco / (point.n * point.c1));
     response.natural_hz = omega / (2.0 * pi);
     response.zeta = 0.5 * point.r * point.c1 * omega;
 

@@ -16,7 +16,9 @@ struct OperatingPoint {
     bool gear = false;
     double vctrl = 0.0;
     double kvco = 0.0;
+    // DC mean of UP and DN, and the small-signal gain of the pfd and pump that sets the loop
     double pump_current = 0.0;
+    double pump_gain = 0.0;
     double r = 0.0;
     double c1 = 0.0;
     double c2 = 0.0;

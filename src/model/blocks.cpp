@@ -178,7 +178,28 @@ FilterState Filter::inject(const FilterState& x, double charge) const {
 
 // Pump
 
-Pump::Pump(const Params& params) : table_(params.pump) {}
+Pump::Pump(const Params& params) : table_(params.pump), reset_(params.pfd_reset) {
+    if (!table_.has_transfer())
+        return;
+
+    // Fit a line through the transfer within the gain span of zero
+    const std::vector<double>& offsets = table_.transfer_offset;
+    for (int gear = 0; gear < 2; ++gear)
+        for (std::size_t k = 0; k < table_.transfer_codes.size(); ++k) {
+            const std::vector<double>& charges = table_.transfer[gear][k];
+            double count = 0.0, sum_x = 0.0, sum_y = 0.0, sum_xx = 0.0, sum_xy = 0.0;
+            for (std::size_t j = 0; j < offsets.size(); ++j)
+                if (std::abs(offsets[j]) <= gain_span) {
+                    count += 1.0;
+                    sum_x += offsets[j];
+                    sum_y += charges[j];
+                    sum_xx += offsets[j] * offsets[j];
+                    sum_xy += offsets[j] * charges[j];
+                }
+            const double slope = (count * sum_xy - sum_x * sum_y) / (count * sum_xx - sum_x * sum_x);
+            ratio_[gear].push_back(slope / mean(table_.transfer_codes[k], gear, table_.transfer_vctrl));
+        }
+}
 
 double Pump::lookup(const std::array<std::vector<std::vector<double>>, 2>& table, int code, bool gear,
                     double vctrl) const {
@@ -195,18 +216,47 @@ double Pump::up(int code, bool gear, double vctrl) const { return lookup(table_.
 
 double Pump::down(int code, bool gear, double vctrl) const { return lookup(table_.down, code, gear, vctrl); }
 
-double Pump::injection(int code) const {
-    std::vector<double> codes, charges;
-    for (std::size_t k = 0; k < table_.event_codes.size(); ++k) {
-        const int measured = table_.event_codes[k];
-        const double overlap =
-            (up(measured, false, table_.event_vctrl) - down(measured, false, table_.event_vctrl)) * table_.event_width;
-        codes.push_back(measured);
-        charges.push_back(table_.event_charge[k] - overlap);
+double Pump::gain(int code, bool gear, double vctrl) const {
+    if (!table_.has_transfer())
+        return mean(code, gear, vctrl);
+    const std::vector<double> codes(table_.transfer_codes.begin(), table_.transfer_codes.end());
+    return interpolate(codes, ratio_[gear], std::clamp(code, 0, code_count - 1)) * mean(code, gear, vctrl);
+}
+
+// Beyond the measured offsets both pulses are long, so the excess holds its end value
+double Pump::measured_excess(std::size_t measured, bool gear, double offset) const {
+    const std::vector<double>& offsets = table_.transfer_offset;
+    const double at = std::clamp(offset, offsets.front(), offsets.back());
+    const int code = table_.transfer_codes[measured];
+    const double v = table_.transfer_vctrl;
+    const double pulses = up(code, gear, v) * (std::max(at, 0.0) + reset_) - down(code, gear, v) * (std::max(-at, 0.0) + reset_);
+    return interpolate(offsets, table_.transfer[gear][measured], at) - pulses;
+}
+
+double Pump::excess(int code, bool gear, double vctrl, double offset) const {
+    code = std::clamp(code, 0, code_count - 1);
+    if (!table_.has_transfer()) {
+        // Only the normal gear's reset event is known
+        std::vector<double> codes, charges;
+        for (std::size_t k = 0; k < table_.event_codes.size(); ++k) {
+            const int measured = table_.event_codes[k];
+            const double overlap = (up(measured, false, table_.event_vctrl) - down(measured, false, table_.event_vctrl)) *
+                                   table_.event_width;
+            codes.push_back(measured);
+            charges.push_back(table_.event_charge[k] - overlap);
+        }
+        return codes.size() == 1 ? charges.front() : interpolate(codes, charges, code);
     }
-    if (codes.size() == 1)
-        return charges.front();
-    return interpolate(codes, charges, code);
+
+    // Interpolate over the code at the transfer's vctrl, then scale with the mean current
+    const std::vector<int>& measured = table_.transfer_codes;
+    if (measured.size() == 1)
+        return measured_excess(0, gear, offset) * mean(code, gear, vctrl) / mean(measured.front(), gear, table_.transfer_vctrl);
+    const std::size_t k = std::min<std::size_t>(std::upper_bound(measured.begin(), measured.end(), code) - measured.begin() - 1,
+                                                measured.size() - 2);
+    const double low = measured_excess(k, gear, offset), high = measured_excess(k + 1, gear, offset);
+    const double at_transfer = low + (high - low) * (code - measured[k]) / static_cast<double>(measured[k + 1] - measured[k]);
+    return at_transfer * mean(code, gear, vctrl) / mean(code, gear, table_.transfer_vctrl);
 }
 
 // VCO

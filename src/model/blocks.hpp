@@ -67,12 +67,20 @@ public:
     explicit Pump(const Params& params);
     double up(int code, bool gear, double vctrl) const;
     double down(int code, bool gear, double vctrl) const;
-    // Net charge of one reset event beyond the current mismatch of its overlap
-    double injection(int code) const;
+    double mean(int code, bool gear, double vctrl) const { return 0.5 * (up(code, gear, vctrl) + down(code, gear, vctrl)); }
+    // Small-signal charge per second of phase error, the slope of the pfd and pump transfer near zero
+    double gain(int code, bool gear, double vctrl) const;
+    // Charge of one compare at offset (fb minus ref) beyond the currents over the pulse widths
+    double excess(int code, bool gear, double vctrl, double offset) const;
+    // Slope of the transfer over the DC mean current at one measured code
+    double ratio(std::size_t measured, bool gear) const { return ratio_[gear][measured]; }
 
 private:
     double lookup(const std::array<std::vector<std::vector<double>>, 2>& table, int code, bool gear, double vctrl) const;
+    double measured_excess(std::size_t measured, bool gear, double offset) const;
     PumpTable table_;
+    double reset_ = 0.0;
+    std::array<std::vector<double>, 2> ratio_;
 };
 
 // VCO frequency per band over vctrl

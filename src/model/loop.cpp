@@ -237,6 +237,8 @@ void Loop::handle(Event event) {
         if (reference_level_) {
             reference_edges_.push_back(time_);
             if (controls_.pfd_rstb) {
+                if (!up_)
+                    up_time_ = time_;
                 up_ = true;
                 if (down_ && reset_time_ < 0.0)
                     reset_time_ = time_ + params_.pfd_reset;
@@ -250,6 +252,8 @@ void Loop::handle(Event event) {
         if (fb_level_) {
             feedback_edges_.push_back(time_);
             if (controls_.pfd_rstb) {
+                if (!down_)
+                    down_time_ = time_;
                 down_ = true;
                 if (up_ && reset_time_ < 0.0)
                     reset_time_ = time_ + params_.pfd_reset;
@@ -264,7 +268,8 @@ void Loop::handle(Event event) {
         break;
     case Event::pfd_reset:
         if (controls_.pump_en && bias_ready_)
-            state_ = filter_.inject(state_, pump_.injection(controls_.icp));
+            state_ = filter_.inject(
+                state_, pump_.excess(controls_.icp, controls_.gear, state_.vctrl, down_time_ - up_time_));
         up_ = down_ = false;
         reset_time_ = -1.0;
         break;

@@ -107,6 +107,8 @@ private:
 
     bool up_ = false;
     bool down_ = false;
+    double up_time_ = 0.0;
+    double down_time_ = 0.0;
     double reset_time_ = -1.0;
 
     std::vector<Pending> pending_;

@@ -99,7 +99,7 @@ int analyze(const std::vector<std::string>& args) {
     std::ofstream table(args[2]);
     if (!table)
         throw std::runtime_error("cannot write " + args[2]);
-    table << "# n band chosen icp tap vctrl_v kvco_mhz_per_v icp_ua zeta bandwidth_mhz peaking_db spur_dbc\n";
+    table << "# n band chosen icp tap vctrl_v kvco_mhz_per_v icp_ua gain_ua zeta bandwidth_mhz peaking_db spur_dbc\n";
 
     const std::vector<Calibration> choices = choose(params);
     Spread bandwidth, peaking, gain, chosen_bandwidth, chosen_peaking;
@@ -125,8 +125,9 @@ int analyze(const std::vector<std::string>& args) {
             const double spur = spur_dbc(point, params.reference_hz, point.reset_charge);
             ++points;
             char line[256];
-            std::snprintf(line, sizeof line, "%d %d %d %d %d %.4f %.1f %.3f %.3f %.4f %.3f %.1f\n", n, band,
+            std::snprintf(line, sizeof line, "%d %d %d %d %d %.4f %.1f %.3f %.3f %.3f %.4f %.3f %.1f\n", n, band,
                           is_chosen ? 1 : 0, cal.icp, cal.tap, point.vctrl, point.kvco / 1e6, point.pump_current * 1e6,
+                          point.pump_gain * 1e6,
                           response.zeta, response.bandwidth_hz / 1e6, response.peaking_db, spur);
             table << line;
 
@@ -167,6 +168,7 @@ int analyze(const std::vector<std::string>& args) {
     auto explain = [&](const std::string& row, const Pick& pick) {
         const auto& found = chosen_points.at({pick.n, pick.band});
         figure(row + "_icp_ua", found.first.pump_current * 1e6);
+        figure(row + "_gain_ua", found.first.pump_gain * 1e6);
         figure(row + "_kvco_mhz_per_v", found.first.kvco / 1e6);
         figure(row + "_zeta", found.second.zeta);
     };
@@ -219,7 +221,8 @@ int point(const std::vector<std::string>& args) {
     figure("band", p.band);
     figure("icp_code", p.icp);
     figure("vctrl_v", p.vctrl);
-    figure("icp_a", p.pump_current);
+    // The jitter estimate shapes its loop with this current, so it is the small-signal gain
+    figure("icp_a", p.pump_gain);
     figure("r_ohm", p.r);
     figure("c1_f", p.c1);
     figure("c2_f", p.c2);

@@ -19,6 +19,10 @@ std::string pump_key(const char* side, int gear, int code) {
     return std::string("pump_") + side + "_a_gear" + std::to_string(gear) + "_code" + std::to_string(code);
 }
 
+std::string transfer_key(int gear, int code) {
+    return "pump_transfer_c_gear" + std::to_string(gear) + "_code" + std::to_string(code);
+}
+
 std::string band_key(int band) { return "vco_band" + std::to_string(band) + "_hz"; }
 
 class Reader {
@@ -70,6 +74,8 @@ public:
         used_[name] = true;
         return found->second;
     }
+
+    bool has(const std::string& name) const { return values_.count(name) != 0; }
 
     double scalar(const std::string& name) { return list(name, 1).front(); }
 
@@ -166,10 +172,29 @@ Params read_params(const std::string& path) {
             require_positive(p.pump.up[gear].back(), path + ": " + pump_key("up", gear, code));
             require_positive(p.pump.down[gear].back(), path + ": " + pump_key("down", gear, code));
         }
-    p.pump.event_codes = in.whole("pump_event_codes", 0, code_count - 1);
-    p.pump.event_charge = in.list("pump_event_charge_c", p.pump.event_codes.size());
-    p.pump.event_width = in.positive("pump_event_width_s");
-    p.pump.event_vctrl = in.positive("pump_event_vctrl_v");
+
+    // Charge per compare through the pfd and pump, or the reset event alone in a file without it
+    if (in.has("pump_transfer_codes")) {
+        p.pump.transfer_offset = in.list("pump_transfer_offset_s");
+        require_rising(p.pump.transfer_offset, path + ": pump_transfer_offset_s");
+        int below = 0, above = 0;
+        for (double offset : p.pump.transfer_offset) {
+            below += offset < 0.0 && offset >= -gain_span;
+            above += offset > 0.0 && offset <= gain_span;
+        }
+        if (below == 0 || above == 0)
+            throw std::runtime_error(path + ": pump_transfer_offset_s needs an offset on each side of 0 within 25 ps");
+        p.pump.transfer_codes = in.whole("pump_transfer_codes", 0, code_count - 1);
+        p.pump.transfer_vctrl = in.positive("pump_transfer_vctrl_v");
+        for (int gear = 0; gear < 2; ++gear)
+            for (int code : p.pump.transfer_codes)
+                p.pump.transfer[gear].push_back(in.list(transfer_key(gear, code), p.pump.transfer_offset.size()));
+    } else {
+        p.pump.event_codes = in.whole("pump_event_codes", 0, code_count - 1);
+        p.pump.event_charge = in.list("pump_event_charge_c", p.pump.event_codes.size());
+        p.pump.event_width = in.positive("pump_event_width_s");
+        p.pump.event_vctrl = in.positive("pump_event_vctrl_v");
+    }
 
     // PFD, divider, preset and bias
     p.pfd_reset = in.positive("pfd_reset_s");
@@ -224,10 +249,19 @@ void write_params(const Params& p, const std::string& path) {
             put(out, pump_key("up", gear, p.pump.codes[k]), p.pump.up[gear][k]);
             put(out, pump_key("down", gear, p.pump.codes[k]), p.pump.down[gear][k]);
         }
-    put(out, "pump_event_codes", as_values(p.pump.event_codes));
-    put(out, "pump_event_charge_c", p.pump.event_charge);
-    put(out, "pump_event_width_s", {p.pump.event_width});
-    put(out, "pump_event_vctrl_v", {p.pump.event_vctrl});
+    if (p.pump.has_transfer()) {
+        put(out, "pump_transfer_offset_s", p.pump.transfer_offset);
+        put(out, "pump_transfer_codes", as_values(p.pump.transfer_codes));
+        put(out, "pump_transfer_vctrl_v", {p.pump.transfer_vctrl});
+        for (int gear = 0; gear < 2; ++gear)
+            for (std::size_t k = 0; k < p.pump.transfer_codes.size(); ++k)
+                put(out, transfer_key(gear, p.pump.transfer_codes[k]), p.pump.transfer[gear][k]);
+    } else {
+        put(out, "pump_event_codes", as_values(p.pump.event_codes));
+        put(out, "pump_event_charge_c", p.pump.event_charge);
+        put(out, "pump_event_width_s", {p.pump.event_width});
+        put(out, "pump_event_vctrl_v", {p.pump.event_vctrl});
+    }
     put(out, "pfd_reset_s", {p.pfd_reset});
     put(out, "divider_delay_s", {p.divider_delay});
     put(out, "divider_latency_n", as_values(p.divider_latency_n));

@@ -11,16 +11,29 @@ constexpr int band_count = 8;
 constexpr int code_count = 16;
 constexpr int tap_count = 32;
 
+// Offsets of the pfd and pump transfer within this span give the small-signal pump gain
+constexpr double gain_span = 25e-12;
+
 // Pump current magnitudes in amperes, [gear][measured code][vctrl point]
 struct PumpTable {
     std::vector<double> vctrl;
     std::vector<int> codes;
     std::array<std::vector<std::vector<double>>, 2> up;
     std::array<std::vector<std::vector<double>>, 2> down;
+
+    // Net charge per compare through the pfd and pump at transfer_vctrl, [gear][transfer code][offset]
+    std::vector<double> transfer_offset;
+    std::vector<int> transfer_codes;
+    double transfer_vctrl = 0.0;
+    std::array<std::vector<std::vector<double>>, 2> transfer;
+
+    // Net charge of one reset event per code in the normal gear, for a file without the transfer
     std::vector<int> event_codes;
     std::vector<double> event_charge;
     double event_width = 0.0;
     double event_vctrl = 0.0;
+
+    bool has_transfer() const { return !transfer_codes.empty(); }
 };
 
 struct Params {

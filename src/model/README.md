@@ -6,7 +6,9 @@ The loop model is an event-driven simulator of the whole Leyphase loop around it
 
 The filter holds vctrl on C2 and vint on C1, with R between them (R in gear when gear is high), and while hold is high the preset drives vint from the tap through its switch resistance and vctrl from vint through the second switch. Between events the drive is constant, so the two-node state is advanced exactly with the matrix exponential of its 2 x 2 system, which stays exact with the singular matrix of a floating filter.
 
-The pump adds its UP current while UP is high and removes its DN current while DN is high, at the code, the gear and the present vctrl. vctrl is held within the range of the pump table (0.22 to 0.73 vdd, the pump's matched range). At either end the pump gives only the current that R draws, so a target beyond the VCO's reach leaves vctrl at the end and never locks. The real pump reaches a little further before its current falls, so the model is pessimistic there. Currents are interpolated over vctrl and linearly over the code between the measured codes 0, 8 and 15. At the end of each reset pulse the charge of the event beyond the overlap mismatch is added to C2. That charge is the measured net charge of a 250 ps event less (UP - DN) x 250 ps.
+The pump adds its UP current while UP is high and removes its DN current while DN is high, at the code, the gear and the present vctrl. vctrl is held within the range of the pump table (0.22 to 0.73 vdd, the pump's matched range). At either end the pump gives only the current that R draws, so a target beyond the VCO's reach leaves vctrl at the end and never locks. The real pump reaches a little further before its current falls, so the model is pessimistic there. Currents are interpolated over vctrl and linearly over the code between the measured codes 0, 8 and 15.
+
+Near lock the pfd and pump deliver more charge per picosecond of phase error than the DC current, because the lagging output's pulse shortens as the offset grows and the pump's current has not settled 250 ps after its switches turn. The bench therefore measures the net charge of one compare through the real pfd and pump (benches/model/pfdpump.sp) against the offset of fb from ref, in both gears, with vctrl held at 0.475 vdd. At the end of each reset pulse the model adds to C2 the measured charge at the compare's offset less the DC currents over the two pulse widths, so that a compare at the transfer's vctrl gives exactly the measured charge. Beyond the measured offsets that excess holds its end value. At other codes and at other vctrl the excess is scaled by the mean current.
 
 The VCO frequency is a monotone cubic through the measured points of each band (six points over vctrl = 0.25 to 0.70 vdd), extended by its end slopes. The ring sees vctrl through one pole whose time constant is taken from an ac run of the V-to-I converter and interpolated over vctrl. The phase is integrated by three-point Gauss-Legendre quadrature over steps of at most 0.5 ns, and the crossings that the divider and the phase generator wait for are solved by Newton steps inside a step.
 
@@ -14,7 +16,7 @@ The divider gives fb every N = 16 + p VCO cycles plus its measured delay. It is 
 
 ## Parameter file
 
-The bench writes params.txt in its run folder as `name = value ...` lines. Every key below must be present exactly once, and an unknown key, a missing value or a value that is not a number is an error.
+The bench writes params.txt in its run folder as `name = value ...` lines. Every key below must be present exactly once, except that a file holds either the pump_transfer keys or the pump_event keys, never both. An unknown key, a missing value or a value that is not a number is an error. A file with the pump_event keys gets the DC mean current as its small-signal gain and the normal gear's event charge in both gears.
 
 | key | contents |
 |---|---|
@@ -23,7 +25,10 @@ The bench writes params.txt in its run folder as `name = value ...` lines. Every
 | pump_vctrl_v | vctrl points of the pump table |
 | pump_codes | measured codes, 0 and 15 included |
 | pump_up_a_gearG_codeC, pump_down_a_gearG_codeC | current magnitudes (A) at each point |
-| pump_event_codes, pump_event_charge_c, pump_event_width_s, pump_event_vctrl_v | net charge of one reset event per code |
+| pump_transfer_offset_s | offsets of fb from ref (s), rising, at least one on each side of 0 within 25 ps |
+| pump_transfer_codes, pump_transfer_vctrl_v | codes and vctrl of the transfer |
+| pump_transfer_c_gearG_codeC | net charge of one compare (C) at each offset |
+| pump_event_codes, pump_event_charge_c, pump_event_width_s, pump_event_vctrl_v | net charge of one 250 ps reset event per code in the normal gear, only in a file without the transfer |
 | pfd_reset_s | reset pulse width |
 | divider_delay_s, divider_latency_n, divider_latency_cycles | fb delay after fin, and VCO cycles from release to the first fb |
 | preset_taps, preset_tap_v, preset_r_vint_ohm, preset_r_vctrl_ohm | tap voltages and switch resistances |
@@ -44,9 +49,9 @@ The bench writes params.txt in its run folder as `name = value ...` lines. Every
 
 The step command is the model side of the agreement with the transistor loop. The VCO table is scaled so that the VCO runs F ppm off N x 32 MHz at the starting vctrl, and fb is placed P ps late at the first reference edge, which is t = 0 and is the first edge that the enabled pump sees. Each output line holds the time of a reference edge and the phase error (fb minus ref) in ps.
 
-The linear rows use the continuous-time loop with the third pole of C2 and the V-to-I pole, the pump current as the mean of UP and DN at the lock point, and the local slope of the VCO curve there. The band, pump code and tap come from the Verilated logic. For each N the model runs a cold start around the logic until the pump is enabled, and reads the result register, the two gain counts and cal_fail. The model has no search, guard or code rule of its own, so the rows always judge the calibration that the logic performs on the model's VCO and preset. bandwidth_min_mhz, bandwidth_max_mhz and peaking_db are taken over the band that the logic chooses for each N, and analyze prints that choice and its figures as band_nN, icp_nN, tap_nN, bandwidth_mhz_nN and peaking_db_nN.
+The linear rows use the continuous-time loop with the third pole of C2 and the V-to-I pole, the small-signal pump gain at the lock point, and the local slope of the VCO curve there. The gain is the slope of a least-squares line through the transfer within 25 ps of zero, taken as a ratio to the mean of UP and DN at the transfer's vctrl and applied to the mean current at the lock point. The table of analyze gives both the DC mean (icp_ua) and the gain (gain_ua), and `model point` gives the gain as icp_a, since the jitter estimate shapes its loop with it. The band, pump code and tap come from the Verilated logic. For each N the model runs a cold start around the logic until the pump is enabled, and reads the result register, the two gain counts and cal_fail. The model has no search, guard or code rule of its own, so the rows always judge the calibration that the logic performs on the model's VCO and preset. bandwidth_min_mhz, bandwidth_max_mhz and peaking_db are taken over the band that the logic chooses for each N, and analyze prints that choice and its figures as band_nN, icp_nN, tap_nN, bandwidth_mhz_nN and peaking_db_nN.
 
-The usable_* figures repeat the rows over every band that the logic keeps without cal_fail when the band is written to its override register with auto_band clear, which shows the margin if a neighbouring band is chosen. On such a band the logic counts the band, sets the code and tap from its counts, and sets cal_fail only when the target lies outside the counts or the code falls outside 0 to 15. The spur takes the largest local gain of any of these bands with the largest net charge per cycle of any code in use, as a charge impulse each reference cycle into the filter impedance.
+The usable_* figures repeat the rows over every band that the logic keeps without cal_fail when the band is written to its override register with auto_band clear, which shows the margin if a neighbouring band is chosen. On such a band the logic counts the band, sets the code and tap from its counts, and sets cal_fail only when the target lies outside the counts or the code falls outside 0 to 15. The spur takes the largest local gain of any of these bands with the largest net charge of a compare at zero offset of any code in use, as a charge impulse each reference cycle into the filter impedance.
 
 ## Linking the logic
 
@@ -83,8 +88,8 @@ The step command was compared with two closed-loop transient runs of the whole t
 | 16, 1, 8 | 895.6 ps | +392 ppm | 46.4 ps (5.2 %) at edge 7 | 54.0 ps (6.0 %) |
 | 31, 6, 5 | 915.0 ps | +205 ppm | 24.7 ps (2.7 %) at edge 7 | 37.2 ps (4.1 %) |
 
-In both runs the model falls about 20 to 40 ps behind the transistors in the first ten cycles and then settles 10 to 20 ps further past zero.
+In both runs the model falls about 20 to 40 ps behind the transistors in the first ten cycles and then settles 10 to 20 ps further past zero. These runs used a model that took the DC mean current as the pump gain and added the normal gear's reset event, before the pfd and pump transfer was measured, so they do not show the present model.
 
 ## Not modelled
 
-Noise, the pump's finite output resistance beyond the measured tables, the divider's dependence of its delay on the VCO frequency, and the drift of the VCO with temperature within a run are not modelled. The V-to-I lag is a single pole fitted at 1 MHz, and the VCO table is measured with the ring's clock loaded by 48 fF in place of the divider and the phase generator.
+Noise, the pump's finite output resistance beyond the measured tables, the dependence of the pfd and pump transfer on vctrl and code other than through the mean current, the divider's dependence of its delay on the VCO frequency, and the drift of the VCO with temperature within a run are not modelled. The V-to-I lag is a single pole fitted at 1 MHz, and the VCO table is measured with the ring's clock loaded by 48 fF in place of the divider and the phase generator.
