@@ -415,8 +415,8 @@ int main(int argc, char** argv) {
             ok = near(pulses + pump.excess(0, true, 0.855, offset), p.pump.transfer[1][0][k], 1e-21,
                       "gear 1, code 0 at " + std::to_string(offset * 1e12) + " ps") && ok;
         }
-        return ok && near(current * 1e-9 + pump.excess(0, true, 0.855, 1e-9), current * (1e-9 + 0.3 * 25e-12) - 2e-15, 1e-21,
-                          "fb 1 ns late");
+        const double late = current * 1e-9 + pump.excess(0, true, 0.855, 1e-9);
+        return ok && near(late, current * (1e-9 + 0.3 * 25e-12) - 2e-15, 1e-21, "fb 1 ns late");
     });
 
     run_test("transfer at one code scales with the current to every code", [] {
@@ -622,6 +622,8 @@ int main(int argc, char** argv) {
     run_test("truncated file fails", [] { return rejects("truncated.txt", "is missing"); });
     run_test("transfer without an offset each side of zero fails",
              [] { return rejects("transfer_one_side.txt", "within 25 ps"); });
+    run_test("falling transfer fails",
+             [] { return rejects("transfer_falling.txt", "pump_transfer_c_gear0_code15 must rise"); });
     run_test("transfer together with the reset event fails",
              [] { return rejects("transfer_and_event.txt", "unknown parameter 'pump_event_charge_c'"); });
 

@@ -229,7 +229,8 @@ double Pump::measured_excess(std::size_t measured, bool gear, double offset) con
     const double at = std::clamp(offset, offsets.front(), offsets.back());
     const int code = table_.transfer_codes[measured];
     const double v = table_.transfer_vctrl;
-    const double pulses = up(code, gear, v) * (std::max(at, 0.0) + reset_) - down(code, gear, v) * (std::max(-at, 0.0) + reset_);
+    const double pulses =
+        up(code, gear, v) * (std::max(at, 0.0) + reset_) - down(code, gear, v) * (std::max(-at, 0.0) + reset_);
     return interpolate(offsets, table_.transfer[gear][measured], at) - pulses;
 }
 
@@ -240,8 +241,8 @@ double Pump::excess(int code, bool gear, double vctrl, double offset) const {
         std::vector<double> codes, charges;
         for (std::size_t k = 0; k < table_.event_codes.size(); ++k) {
             const int measured = table_.event_codes[k];
-            const double overlap = (up(measured, false, table_.event_vctrl) - down(measured, false, table_.event_vctrl)) *
-                                   table_.event_width;
+            const double v = table_.event_vctrl;
+            const double overlap = (up(measured, false, v) - down(measured, false, v)) * table_.event_width;
             codes.push_back(measured);
             charges.push_back(table_.event_charge[k] - overlap);
         }
@@ -251,11 +252,13 @@ double Pump::excess(int code, bool gear, double vctrl, double offset) const {
     // Interpolate over the code at the transfer's vctrl, then scale with the mean current
     const std::vector<int>& measured = table_.transfer_codes;
     if (measured.size() == 1)
-        return measured_excess(0, gear, offset) * mean(code, gear, vctrl) / mean(measured.front(), gear, table_.transfer_vctrl);
-    const std::size_t k = std::min<std::size_t>(std::upper_bound(measured.begin(), measured.end(), code) - measured.begin() - 1,
-                                                measured.size() - 2);
+        return measured_excess(0, gear, offset) * mean(code, gear, vctrl) /
+               mean(measured.front(), gear, table_.transfer_vctrl);
+    const std::size_t k = std::min<std::size_t>(
+        std::upper_bound(measured.begin(), measured.end(), code) - measured.begin() - 1, measured.size() - 2);
     const double low = measured_excess(k, gear, offset), high = measured_excess(k + 1, gear, offset);
-    const double at_transfer = low + (high - low) * (code - measured[k]) / static_cast<double>(measured[k + 1] - measured[k]);
+    const double at_transfer =
+        low + (high - low) * (code - measured[k]) / static_cast<double>(measured[k + 1] - measured[k]);
     return at_transfer * mean(code, gear, vctrl) / mean(code, gear, table_.transfer_vctrl);
 }
 

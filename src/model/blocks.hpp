@@ -67,7 +67,9 @@ public:
     explicit Pump(const Params& params);
     double up(int code, bool gear, double vctrl) const;
     double down(int code, bool gear, double vctrl) const;
-    double mean(int code, bool gear, double vctrl) const { return 0.5 * (up(code, gear, vctrl) + down(code, gear, vctrl)); }
+    double mean(int code, bool gear, double vctrl) const {
+        return 0.5 * (up(code, gear, vctrl) + down(code, gear, vctrl));
+    }
     // Small-signal charge per second of phase error, the slope of the pfd and pump transfer near zero
     double gain(int code, bool gear, double vctrl) const;
     // Charge of one compare at offset (fb minus ref) beyond the currents over the pulse widths

@@ -187,8 +187,10 @@ Params read_params(const std::string& path) {
         p.pump.transfer_codes = in.whole("pump_transfer_codes", 0, code_count - 1);
         p.pump.transfer_vctrl = in.positive("pump_transfer_vctrl_v");
         for (int gear = 0; gear < 2; ++gear)
-            for (int code : p.pump.transfer_codes)
+            for (int code : p.pump.transfer_codes) {
                 p.pump.transfer[gear].push_back(in.list(transfer_key(gear, code), p.pump.transfer_offset.size()));
+                require_rising(p.pump.transfer[gear].back(), path + ": " + transfer_key(gear, code));
+            }
     } else {
         p.pump.event_codes = in.whole("pump_event_codes", 0, code_count - 1);
         p.pump.event_charge = in.list("pump_event_charge_c", p.pump.event_codes.size());

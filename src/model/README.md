@@ -8,7 +8,7 @@ The filter holds vctrl on C2 and vint on C1, with R between them (R in gear when
 
 The pump adds its UP current while UP is high and removes its DN current while DN is high, at the code, the gear and the present vctrl. vctrl is held within the range of the pump table (0.22 to 0.73 vdd, the pump's matched range). At either end the pump gives only the current that R draws, so a target beyond the VCO's reach leaves vctrl at the end and never locks. The real pump reaches a little further before its current falls, so the model is pessimistic there. Currents are interpolated over vctrl and linearly over the code between the measured codes 0, 8 and 15.
 
-Near lock the pfd and pump deliver more charge per picosecond of phase error than the DC current, because the lagging output's pulse shortens as the offset grows and the pump's current has not settled 250 ps after its switches turn. The bench therefore measures the net charge of one compare through the real pfd and pump (benches/model/pfdpump.sp) against the offset of fb from ref, in both gears, with vctrl held at 0.475 vdd. At the end of each reset pulse the model adds to C2 the measured charge at the compare's offset less the DC currents over the two pulse widths, so that a compare at the transfer's vctrl gives exactly the measured charge. Beyond the measured offsets that excess holds its end value. At other codes and at other vctrl the excess is scaled by the mean current.
+Near lock the pfd and pump deliver more charge per picosecond of phase error than the DC current gives. At tt the pfd's output pulses differ by about 1.18 times the offset within 20 ps, and a 250 ps pump pulse gains about 1.17 times the DC current per picosecond of width, because the pump's current has not settled so soon after its switches turn. The bench therefore measures the net charge of one compare through the real pfd and pump (benches/model/pfdpump.sp) against the offset of fb from ref, in both gears, with vctrl held at 0.475 vdd. At the end of each reset pulse the model adds to C2 the measured charge at the compare's offset less the DC currents over the two pulse widths, so that a compare at the transfer's vctrl gives exactly the measured charge. Beyond the measured offsets that excess holds its end value. At other codes and at other vctrl the excess is scaled by the mean current.
 
 The VCO frequency is a monotone cubic through the measured points of each band (six points over vctrl = 0.25 to 0.70 vdd), extended by its end slopes. The ring sees vctrl through one pole whose time constant is taken from an ac run of the V-to-I converter and interpolated over vctrl. The phase is integrated by three-point Gauss-Legendre quadrature over steps of at most 0.5 ns, and the crossings that the divider and the phase generator wait for are solved by Newton steps inside a step.
 
