@@ -23,9 +23,11 @@ XCc out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * W=4 L=1 keeps the gate well above vfb at 5 uA
 XMset pbias_cp out vfb vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* 93.5 kOhm, 17 loop-filter segments (w=1.41 l=22.7), so Icp R tracks the filter
-* 17 segments give a 0.38 uA unit at tt. Through the pfd the pump gives 1.27 to 1.42 times its DC current
-* a picosecond near lock, so the unit is 13/17 of the 0.50 uA that centred the bandwidth on the DC current.
+* 82.5 kOhm, 15 loop-filter segments (w=1.41 l=22.7), so Icp R tracks the filter
+* 15 segments give a 0.43 uA unit at tt. Through the pfd the pump gives 1.27 to 1.42 times its DC current
+* a picosecond near lock, so the unit is 13/15 of the 0.50 uA that centred the bandwidth on the DC current.
+* 17 segments centred the bandwidth, but the loop's static phase offset, which grows as the current falls,
+* reached -130 ps at fast, N = 16 against the 87 ps lock window.
 XR1 vfb r1 vss sky130_fd_pr__res_high_po w=1.41 l=22.7
 XR2 r1 r2 vss sky130_fd_pr__res_high_po w=1.41 l=22.7
 XR3 r2 r3 vss sky130_fd_pr__res_high_po w=1.41 l=22.7
@@ -40,9 +42,7 @@ XR11 r10 r11 vss sky130_fd_pr__res_high_po w=1.41 l=22.7
 XR12 r11 r12 vss sky130_fd_pr__res_high_po w=1.41 l=22.7
 XR13 r12 r13 vss sky130_fd_pr__res_high_po w=1.41 l=22.7
 XR14 r13 r14 vss sky130_fd_pr__res_high_po w=1.41 l=22.7
-XR15 r14 r15 vss sky130_fd_pr__res_high_po w=1.41 l=22.7
-XR16 r15 r16 vss sky130_fd_pr__res_high_po w=1.41 l=22.7
-XR17 r16 vss vss sky130_fd_pr__res_high_po w=1.41 l=22.7
+XR15 r14 vss vss sky130_fd_pr__res_high_po w=1.41 l=22.7
 
 * PMOS reference, ten pump up units, so a unit carries Iref/10
 * copies use m= of the exact unit because the model bins do not scale with W
