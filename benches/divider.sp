@@ -44,6 +44,9 @@ Xdut fin p3 p2 p1 p0 rstb fb vdd 0 divider
 * load fb with the pfd clock gates (about 4 fF), logic input and wire
 Cload fb 0 15f
 
+* save only what the count, the delay and the power read
+.save v(fb) v(fin) v(vdd) i(vdd)
+
 .control
 set num_threads=1
 option method=trap klu
@@ -54,7 +57,6 @@ foreach division 40 80
   let tstep = tper/$division
   echo divider bench: running the transient at a step of tper/$division
   tran $&tstep $&tstop 0 $&tstep
-  rusage trantime tranpoints
   let vh = 0.5*v(vdd)[0]
   let np = length(time)
   let t1 = time[1,np-1]
@@ -92,6 +94,9 @@ foreach division 40 80
   set delay_$division = "$&delay"
   set power_$division = "$&power"
 end
+
+* print the analysis time of both runs once, since ngspice sums it over the session
+rusage time
 
 * judge the worse count, and the agreement of the two
 let coarse_error = $edges_40 - 10

@@ -203,6 +203,15 @@ sweep_deck() {
 * start the ring from a kicked state
 .ic v(xvco.n1)=$kick v(xvco.n2)=$SIGNOFF_VDD
 
+* stop each run at the ninth rise, the last one that the count reads
+* ngspice ends the run once this measure has found its crossing. tstop and the step bound stay as
+* they were, so every time point up to that rise is the one that the full run gives.
+.option autostop
+.meas tran rise9 when v(clk)=$half rise=9
+
+* save only what the measures read
+.save v(clk) i(vdd) i(vdddiv) i(vddpg) v(xvco.nstarve) v(xvco.pstarve)
+
 .control
 set num_threads=1
 EOF
