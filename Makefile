@@ -35,7 +35,7 @@ MODEL_FLAGS := -I$(LOGIC_OBJ) -isystem $(VERILATED) -isystem $(VERILATED)/vltstd
 
 LOOP_SRC    := src/loop/check.cpp
 
-.PHONY: all tools test check signoff-leyphase signoff-phasegen loop loop-fallback loop-hold vco phases model logic plots clean layout layout-plot flow
+.PHONY: all tools test check signoff-leyphase signoff-phasegen loop loop-fallback loop-hold vco phases phases-rc model logic plots clean layout layout-plot flow
 
 # Run the closed loop at the typical corner
 all: loop
@@ -135,6 +135,36 @@ vco: tools
 
 phases: tools
 	signoff sim $(CONFIG) phases --corner tt
+
+# Compare the phases bench on the capacitance-only and the RC extraction of phasegen, outside CI.
+# Both configurations are copies of signoff/phasegen.toml under build/rc, with a row of two
+# mismatch samples at slow; sample 2 is the one printed. Each RC run takes about half a minute.
+RC_DIR   := build/rc
+RC_CORES ?= 1
+phases-rc: tools layout
+	rm -rf $(RC_DIR)
+	@mkdir -p $(RC_DIR)
+	printf '\n[[spec]]\nname = "sampled_spacing"\nfigure = "phases.spacing_error_ps"\nmax = 15\nunit = "ps"\ncell = "phasegen"\nsamples = 2\ncorners = ["slow"]\nat = { fvco = [992e6] }\n' > $(RC_DIR)/sampled.toml
+	cat signoff/phasegen.toml $(RC_DIR)/sampled.toml > $(RC_DIR)/c.toml
+	sed '/^layout = "build\/layout\/phasegen.gds"/a parasitics = "rc"' $(RC_DIR)/c.toml > $(RC_DIR)/rc.toml
+	grep -q '^parasitics = "rc"' $(RC_DIR)/rc.toml
+	for extraction in c rc; do \
+	  signoff sim $(RC_DIR)/$$extraction.toml phases --corner tt --samples 0 -j $(RC_CORES) --out $(RC_DIR)/$$extraction-tt || exit 1; \
+	  signoff sim $(RC_DIR)/$$extraction.toml phases --corner slow --samples 2 -j $(RC_CORES) --out $(RC_DIR)/$$extraction-slow || exit 1; \
+	done
+	@printf '%-4s %-16s %10s %9s %9s %6s\n' extr run spacing_ps duty_min duty_max cpu_s
+	@for extraction in c rc; do \
+	  for run in tt/tt_fvco_992000000.0 slow/slow_fvco_992000000.0 slow/slow_fvco_992000000.0_sample_2; do \
+	    folder=$(RC_DIR)/$$extraction-$${run%%/*}/spec/phases/$${run#*/}; \
+	    test -s $$folder/post.log || { echo "phases-rc: no result in $$folder"; exit 1; }; \
+	    awk -v extraction=$$extraction -v run=$${run#*/} ' \
+	      FILENAME ~ /post.log$$/ && $$2 == "=" { value[$$1] = $$3 } \
+	      /^Total analysis time/ { cpu += $$6 } \
+	      END { sub(/_fvco_992000000.0/, "", run); \
+	            printf "%-4s %-16s %10.2f %9.3f %9.3f %6.1f\n", extraction, run, value["spacing_error_ps"], value["duty_min_pct"], value["duty_max_pct"], cpu }' \
+	      $$folder/post.log $$folder/run.log || exit 1; \
+	  done; \
+	done
 
 logic: tools
 	signoff sim $(CONFIG) logic --corner tt

@@ -15,6 +15,7 @@ namespace eval pg {
     variable rail_width 0.5
     variable cell_height 20.0
     variable well_bottom 11.8
+    variable decap_length 4.0
     variable cells
     array set cells {}
 }
@@ -278,9 +279,8 @@ proc pg::leaf {cell columns tracks ports} {
     puts "cell $cell: [format %.2f $width] um wide, [llength $stubs] stubs"
 }
 
-# Row filler: rails, taps and well only
-proc pg::filler {cell width} {
-    variable cells
+# Row frame: rails, taps and well only
+proc pg::frame {cell width} {
     variable cell_height
     variable rail_width
     variable well_bottom
@@ -299,8 +299,97 @@ proc pg::filler {cell width} {
         rect nsc 0.15 [expr {$top - 0.085}] [expr {$width - 0.15}] [expr {$top + 0.085}]
         rect viali 0.15 [expr {$top - 0.085}] [expr {$width - 0.15}] [expr {$top + 0.085}]
     }
+}
+
+proc pg::filler {cell width} {
+    variable cells
+    frame $cell $width
     set cells($cell) [list width $width pins {}]
     save $cell
+}
+
+# Place one gate capacitor of nf fingers with its diffusion from y up, its
+# gate contacts on the side that faces the other device of the pair
+proc pg::gate_capacitor {cell kind w nf cx y} {
+    variable serial
+    variable decap_length
+    set model [dict get {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8} $kind]
+    set name ${cell}_[incr serial]
+    box [format %.3fum $cx] [format %.3fum $y] [format %.3fum $cx] [format %.3fum $y]
+    set parameters [sky130::${model}_defaults]
+    dict set parameters w $w
+    dict set parameters l $decap_length
+    dict set parameters nf $nf
+    dict set parameters guard 0
+    dict set parameters viagate 0
+    dict set parameters topc [expr {$kind eq "n"}]
+    dict set parameters botc [expr {$kind eq "p"}]
+    magic::gencell sky130::$model $name {*}$parameters
+
+    # The NMOS cell ends with its poly, 0.13 um below and 0.44 um above the
+    # diffusion, the PMOS one with its well, 0.5 um below and 0.31 um above.
+    lassign [dict get {n {0.13 0.44} p {0.5 0.31}} $kind] below above
+    set cy [expr {$y - $below + ($w + $below + $above) / 2.0}]
+    select cell $name
+    set bounds [box values]
+    set dx [expr {round(($cx - 0.005 * ([lindex $bounds 0] + [lindex $bounds 2]) / 2.0) / 0.005)}]
+    set dy [expr {round(($cy - 0.005 * ([lindex $bounds 1] + [lindex $bounds 3]) / 2.0) / 0.005)}]
+    if {$dx != 0 || $dy != 0} {
+        move ${dx}i ${dy}i
+    }
+    select clear
+}
+
+# Decoupling cell: a row filler with an NMOS gate capacitor (gate on vdd)
+# below and a PMOS one (gate on vss) in the well above, as many fingers as fit.
+# The PMOS sits half a pitch to the left, so every source/drain strip of one
+# device runs straight up or down onto a gate contact of the other, and no
+# wire crosses another.
+proc pg::decap {cell width} {
+    variable decap_length
+    variable cell_height
+    variable rail_width
+    variable cells
+    set pitch [expr {$decap_length + 0.29}]
+    set nf [expr {int(($width - 1.29) / $pitch - 0.5)}]
+    if {$nf < 1} {
+        filler $cell $width
+        return 0
+    }
+    frame $cell $width
+
+    # NMOS from 1.0 to 10.2 um, PMOS from 12.6 to 19.0 um, both clear of the taps and the well edge
+    set cx [expr {round(($width / 2.0 + $pitch / 4.0) / 0.005) * 0.005}]
+    gate_capacitor $cell n 9.2 $nf $cx 1.0
+    gate_capacitor $cell p 6.4 $nf [expr {$cx - $pitch / 2.0}] 12.6
+
+    # gate contacts: NMOS ones up to 10.975, PMOS ones down to 11.825
+    for {set k 0} {$k < $nf} {incr k} {
+        set gn [expr {$cx + ($k + 0.5 - $nf / 2.0) * $pitch}]
+        rect li [expr {$gn - 0.2}] 10.39 [expr {$gn + 0.2}] 10.975
+        rect viali [expr {$gn - 0.085}] 10.72 [expr {$gn + 0.085}] 10.89
+        set gp [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+        rect li [expr {$gp - 0.2}] 11.825 [expr {$gp + 0.2}] 12.41
+        rect viali [expr {$gp - 0.085}] 11.91 [expr {$gp + 0.085}] 12.08
+    }
+
+    # NMOS strips to vss and up to the PMOS gates, PMOS strips to vdd and down to the NMOS gates
+    for {set k 0} {$k <= $nf} {incr k} {
+        set sn [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+        rect metal1 [expr {$sn - 0.115}] $rail_width [expr {$sn + 0.115}] 1.0
+        if {$k < $nf} {
+            rect metal1 [expr {$sn - 0.13}] 10.2 [expr {$sn + 0.13}] 12.14
+        }
+        set sp [expr {$sn - $pitch / 2.0}]
+        rect metal1 [expr {$sp - 0.115}] 19.0 [expr {$sp + 0.115}] [expr {$cell_height - $rail_width}]
+        if {$k > 0} {
+            rect metal1 [expr {$sp - 0.13}] 10.66 [expr {$sp + 0.13}] 12.6
+        }
+    }
+    set cells($cell) [list width $width pins {}]
+    save $cell
+    puts "cell $cell: [format %.2f $width] um wide, $nf fingers of each gate capacitor"
+    return $nf
 }
 
 # Inverter column: per-finger widths wp/nf and wn/nf

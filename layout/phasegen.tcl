@@ -91,6 +91,21 @@ proc pg::drop {net x y1 y2 {ends 2}} {
     if {$ends > 1} {via2 $x $y2}
 }
 
+# Tie a met1 rail to its met4 strap at x with a via stack, unless a met3 drop
+# passes within reach of its met3 pad
+proc pg::rail_stack {x y} {
+    variable drops
+    foreach other $drops {
+        lassign $other net ox low high
+        if {abs($ox - $x) < 0.8 && $low < $y + 0.6 && $high > $y - 0.6} {return 0}
+    }
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    via2 $x $y
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    return 1
+}
+
 # Run one met2 channel track over a list of x
 proc pg::run {index xs} {
     set y [channel_y $index]
@@ -155,12 +170,12 @@ proc pg::stage {i x row} {
     return [list $x $center]
 }
 
-# Fill the middle row from x up to a cell edge
+# Fill the middle row from x up to a cell edge, with decoupling where it fits
 proc pg::fill_to {x edge name} {
     set width [expr {round(($edge - $x) / 0.005) * 0.005}]
     if {$width < 0} {error "middle row overlaps at $name"}
     if {$width == 0} {return $x}
-    filler $name $width
+    decap $name $width
     load phasegen
     return [place $name $name $x middle]
 }
@@ -183,15 +198,15 @@ proc pg::build {} {
     set upper_row [expr {2 * $axis - $cell_height - 0.2}]
 
     # Leave room on the left of both outer rows for the reset flops, count tap
-    # and clock driver in the middle row.
+    # and clock driver in the middle row, and fill it with decoupling.
     set margin 39.8
-    filler fill_margin $margin
+    decap decap_margin $margin
     filler fill_tap [expr {[dict get $cells(tap_pair) width] - [dict get $cells(inverter_tap) width]}]
     load phasegen -force
 
     # Outer rows: stage 4 over stage 1, stage 3 over stage 2. Both rows run on
     # past stages 2 and 3 as far as the gates of stage 3 in the middle row.
-    set x [place fill_margin margin_lower 0.0 lower]
+    set x [place decap_margin margin_lower 0.0 lower]
     lassign [stage 1 $x lower] x center1
     lassign [stage 2 $x lower] x center2
     set gates [expr {[dict get $cells(oaoi) width] + [dict get $cells(aoai) width]}]
@@ -199,7 +214,7 @@ proc pg::build {} {
     filler fill_end [expr {$end - $x}]
     load phasegen
     set width [place fill_end end_lower $x lower]
-    set x [place fill_margin margin_upper 0.0 upper]
+    set x [place decap_margin margin_upper 0.0 upper]
     lassign [stage 4 $x upper] x center4
     lassign [stage 3 $x upper] x center3
     place fill_end end_upper $x upper
@@ -298,26 +313,54 @@ proc pg::build {} {
     }
     port_label count.out pcnt 11
 
-    # Tie the rails of the three rows at the ends, vss on the left and vdd on
-    # the right, outside every channel track.
+    # Supply grid. Each rail carries a met2 strap and a met4 strap, joined to
+    # it by via stacks wherever no met3 drop passes. Seven pairs of met5 straps
+    # cross every row and tie the met4 straps of their own net, so each rail
+    # is fed at both ends and between. The ports sit on the middle pair.
     set top [expr {$upper_row + $cell_height + 0.2}]
-    foreach y [list 0.0 $middle_row [expr {$top - 0.5}]] {
-        rect metal1 -3 $y 0 [expr {$y + 0.5}]
+    set rails [list \
+        vss 0.0 1 vdd [expr {$cell_height - 0.5}] -1 \
+        vss $middle_row 1 vdd [expr {$middle_row + $cell_height - 0.5}] -1 \
+        vdd [expr {$upper_row + 0.2}] 1 vss [expr {$top - 0.5}] -1]
+    set straps {}
+    set stacks 0
+    foreach {net y inward} $rails {
+        rect metal2 0 $y $width [expr {$y + 0.5}]
+        if {$inward > 0} {
+            set low [expr {$y - 0.3}]
+            set high [expr {$y + 2.5}]
+        } else {
+            set low [expr {$y - 2.0}]
+            set high [expr {$y + 0.8}]
+        }
+        rect metal4 0 $low $width $high
+        lappend straps $net $low $high
+        for {set x 0.5} {$x < $width - 0.4} {set x [expr {$x + 3.0}]} {
+            incr stacks [rail_stack $x [expr {$y + 0.25}]]
+        }
     }
-    rect metal1 -3 0 -1 $top
-    foreach y [list [expr {$cell_height - 0.5}] [expr {$middle_row + $cell_height - 0.5}] [expr {$upper_row + 0.2}]] {
-        rect metal1 $width $y [expr {$width + 3}] [expr {$y + 0.5}]
+    set pairs 7
+    set bottom [expr {[tcl::mathfunc::min {*}[lmap {net low high} $straps {set low}]]}]
+    set ceiling [expr {[tcl::mathfunc::max {*}[lmap {net low high} $straps {set high}]]}]
+    for {set i 0} {$i < $pairs} {incr i} {
+        set x [expr {round($i * ($width - 8.0) / ($pairs - 1) / 0.005) * 0.005}]
+        foreach {net left} [list vdd $x vss [expr {$x + 4.8}]] {
+            rect metal5 $left $bottom [expr {$left + 3.2}] $ceiling
+            foreach {strap low high} $straps {
+                if {$strap eq $net} {
+                    rect via4 [expr {$left + 0.2}] [expr {$low + 0.2}] [expr {$left + 3.0}] [expr {$high - 0.2}]
+                }
+            }
+            if {$i == $pairs / 2} {
+                box [format %.3fum [expr {$left + 0.6}]] [format %.3fum [expr {$axis - 0.5}]] [format %.3fum [expr {$left + 2.6}]] [format %.3fum [expr {$axis + 0.5}]]
+                label $net c metal5
+                port make [dict get {vdd 12 vss 13} $net]
+            }
+        }
     }
-    rect metal1 [expr {$width + 1}] [expr {$cell_height - 0.5}] [expr {$width + 3}] [expr {$upper_row + 0.7}]
-    box -3um 2um -1um 4um
-    label vss c metal1
-    port make 13
-    box [format %.3fum [expr {$width + 1}]] 20um [format %.3fum [expr {$width + 3}]] 22um
-    label vdd c metal1
-    port make 12
 
     save phasegen
-    puts "phasegen: [format %.2f $width] x [format %.2f $top] um, clock spine fed at [format %.3f $middle] um"
+    puts "phasegen: [format %.2f $width] x [format %.2f $top] um, clock spine fed at [format %.3f $middle] um, $stacks rail via stacks"
 }
 
 # Build, check in Magic's full rules and write the GDS

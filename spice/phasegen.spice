@@ -108,7 +108,7 @@ Xlast mid out vdd vss phasegen_inverter wn=6 wp=12 $ 100 fF, rising edge about 1
 
 * local clock driver
 Xclk1 clk clkb vdd vss phasegen_inverter wn=4 wp=8 $ about 15 fF on clkbuf
-Xclk2 clkb clki vdd vss phasegen_inverter wn=16 wp=32 $ ten flops, about 250 fF
+Xclk2 clkb clki vdd vss phasegen_inverter wn=16 wp=32 $ ten flops, 160 to 210 fF of gate (tt, ac) and 139 fF of extracted wire
 
 * reset retiming, rst goes low two clocks after rstb rises
 * The complement gates take sync2 from its flop, so a release reaches both halves of a stage one
@@ -173,4 +173,14 @@ Xbuffer4 zt1 ph4 vdd vss phasegen_buffer
 Xbuffer5 zt2 ph5 vdd vss phasegen_buffer
 Xbuffer6 zt3 ph6 vdd vss phasegen_buffer
 Xbuffer7 zt4 ph7 vdd vss phasegen_buffer
+
+* supply decoupling in the empty row ends, gates across the rails
+* Fingers are 4 um long as drawn, 0.29 pF for each 9.2 um NMOS finger and 0.19 pF for each 6.4 um
+* PMOS finger at tt, with a series resistance of 3.5 and 18 ohm (ac, 1 GHz).
+Xdecapn1 vss vdd vss vss sky130_fd_pr__nfet_01v8 w=73.6 l=4 $ lower margin, eight fingers, 2.3 pF
+Xdecapp1 vdd vss vdd vdd sky130_fd_pr__pfet_01v8 w=51.2 l=4 $ lower margin, eight fingers, 1.5 pF
+Xdecapn2 vss vdd vss vss sky130_fd_pr__nfet_01v8 w=73.6 l=4 $ upper margin, eight fingers, 2.3 pF
+Xdecapp2 vdd vss vdd vdd sky130_fd_pr__pfet_01v8 w=51.2 l=4 $ upper margin, eight fingers, 1.5 pF
+Xdecapn3 vss vdd vss vss sky130_fd_pr__nfet_01v8 w=9.2 l=4 $ middle row filler, one finger, 0.29 pF
+Xdecapp3 vdd vss vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=4 $ middle row filler, one finger, 0.19 pF
 .ends
