@@ -332,7 +332,7 @@ run_spice noise.sp
         previous=$node
     done
     echo "xrv10 vdd $previous 0 sky130_fd_pr__res_high_po w=1.41 l=22.7"
-    echo "xref vir ib_amp pbias nbias vdd 0 iref"
+    echo "xref en vir ib_amp pbias nbias vdd 0 iref"
     for bit in 3 2 1 0; do
         if (( icp_code >> bit & 1 )); then echo "vicp$bit icp$bit 0 {vdd}"; else echo "vicp$bit icp$bit 0 0"; fi
     done

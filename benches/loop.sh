@@ -117,7 +117,7 @@ rb1 b1 band1 1k
 rb0 b0 band0 1k
 ren vdd bias_en 1k
 xbias bias_en ib_v2i ib_amp ib_ring vdd 0 bias
-xvco vctrl band2 band1 band0 ib_v2i ib_amp ib_ring clk vdd 0 vco
+xvco bias_en vctrl band2 band1 band0 ib_v2i ib_amp ib_ring clk vdd 0 vco
 cclk clk 0 35f
 .ic v(xvco.n1)=0
 .control
@@ -356,9 +356,10 @@ if [ "$start" = hold ]; then
         echo ".include $netlist"
         echo "vsupply vdd 0 {vdd}"
         pin hold '{vdd}'
+        pin bias_en '{vdd}'
         bus tap 5 "$tap"
         cat <<EOF
-xpreset hold tap4 tap3 tap2 tap1 tap0 vctrl vint vir vdd 0 preset
+xpreset bias_en hold tap4 tap3 tap2 tap1 tap0 vctrl vint vir vdd 0 preset
 .control
 set num_threads=1
 op

@@ -3,11 +3,12 @@
 * supplies, the preset on its own rail for its power
 Vdd vdd 0 {vdd}
 Vddp vddp 0 {vdd}
+Ren vdd bias_en 1k
 
 * bias stand-in and reference load on vir
 Iamp vdd ibamp 5u
 XMb ibamp ibamp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xref vir ibamp pbias nbias vdd 0 iref
+Xref bias_en vir ibamp pbias nbias vdd 0 iref
 
 * hold through a driving inverter, five windows of 320 ns with hold high
 Vhs hs 0 dc 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 340n 0 340.1n {vdd} 360n {vdd} 360.1n 0 680n 0 680.1n {vdd} 700n {vdd} 700.1n 0
@@ -29,7 +30,7 @@ R1 c1 tap1 1k
 R0 c0 tap0 1k
 
 * preset under test, loaded by the loop filter
-Xpre hold tap4 tap3 tap2 tap1 tap0 vctrl vint vir vddp 0 preset
+Xpre bias_en hold tap4 tap3 tap2 tap1 tap0 vctrl vint vir vddp 0 preset
 Xlf 0 vctrl vint vdd 0 loopfilter
 
 * start at the top of the window

@@ -3,6 +3,7 @@
 * supplies, the pump on its own rail
 Vdd vdd 0 {vdd}
 Vddp vddp 0 {vdd}
+Ren vdd bias_en 1k
 
 * bias stand-in
 Iamp vdd ibamp 5u
@@ -20,7 +21,7 @@ XRv6 v7 v6 0 sky130_fd_pr__res_high_po w=1.41 l=22.7
 XRv7 v8 v7 0 sky130_fd_pr__res_high_po w=1.41 l=22.7
 XRv8 v9 v8 0 sky130_fd_pr__res_high_po w=1.41 l=22.7
 XRv9 vdd v9 0 sky130_fd_pr__res_high_po w=1.41 l=22.7
-Xref vir ibamp pbias nbias vdd 0 iref
+Xref bias_en vir ibamp pbias nbias vdd 0 iref
 
 * UP and DN through PFD-like output inverters, 250 ps overlap at 5 ns
 Vsu su 0 dc 0 pwl(0 0 5n 0 5.03n {vdd} 5.25n {vdd} 5.28n 0)

@@ -135,7 +135,7 @@ Rb1 band1_source band1 1k
 Rb0 band0_source band0 1k
 
 Xbias en ib_v2i ib_amp ib_ring vdd 0 bias
-Xvco vctrl band2 band1 band0 ib_v2i ib_amp ib_ring clk vdd 0 vco
+Xvco en vctrl band2 band1 band0 ib_v2i ib_amp ib_ring clk vdd 0 vco
 * load clk with the divider at N = 31 and the phase generator, both out of reset
 Vrel release_source 0 $SIGNOFF_VDD
 Rrel release_source release 1k

@@ -1,5 +1,9 @@
 * Pump current reference
-.subckt iref vir ib_amp pbias_cp nbias_cp vdd vss
+.subckt iref en vir ib_amp pbias_cp nbias_cp vdd vss
+
+* invert en
+XMep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ static, minimum
+XMen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ static, minimum
 
 * OTA tail, 5 uA copied from ib_amp
 * W=2 L=1 copies the bias cell diode 1:1
@@ -48,6 +52,13 @@ XMpref pbias_cp pbias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=10 ad=0.58 as
 XMpcopy nbias_cp pbias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMnref nbias_cp nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* clamp the lines that a disabled bias leaves floating
+* The OTA output keeps its charge on 1 pF when ib_amp stops, and the follower would then keep the pump
+* bias lines running. L=0.5 holds the leakage of each clamp far below the 5 uA reference while enabled.
+XMoff out enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ empties 1 pF in a few ns
+XMpoff pbias_cp en vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lifts about 40 pF of pump gates within 100 ns
+XMnoff nbias_cp enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ about 30 pF of pump gates, which the diode alone lets sag from its threshold only slowly
+
 * wire loads
 Cwtail tail vss 2f
 Cwptail ptail vss 1f
@@ -55,4 +66,5 @@ Cwd1 d1 vss 1f
 Cwfb vfb vss 2f
 Cwp pbias_cp vss 5f
 Cwn nbias_cp vss 5f
+Cwenb enb vss 1f
 .ends

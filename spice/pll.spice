@@ -5,16 +5,16 @@
 
 * bias and pump current reference
 xbias bias_en ib_v2i ib_amp ib_ring vdd vss bias
-xiref vir ib_amp pbias_cp nbias_cp vdd vss iref
+xiref bias_en vir ib_amp pbias_cp nbias_cp vdd vss iref
 
 * phase detector, pump and filter
 xpfd ref fb pfd_rstb up upb dn dnb vdd vss pfd
 xpump up upb dn dnb icp3 icp2 icp1 icp0 gear pump_en pbias_cp nbias_cp vctrl vdd vss pump
 xfilter gear vctrl vint vdd vss loopfilter
-xpreset hold tap4 tap3 tap2 tap1 tap0 vctrl vint vir vdd vss preset
+xpreset bias_en hold tap4 tap3 tap2 tap1 tap0 vctrl vint vir vdd vss preset
 
 * oscillator, feedback divider and phases
-xvco vctrl band2 band1 band0 ib_v2i ib_amp ib_ring clk vdd vss vco
+xvco bias_en vctrl band2 band1 band0 ib_v2i ib_amp ib_ring clk vdd vss vco
 xdiv clk p3 p2 p1 p0 div_rstb fb vdd vss divider
 xphase clk phase_rstb ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 pcnt vdd vss phasegen
 

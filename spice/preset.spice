@@ -36,10 +36,14 @@ XMnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 p
 XMnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ stack of three, 0.4 pF
 .ends
 
-.subckt preset hold tap4 tap3 tap2 tap1 tap0 vctrl vint vir vdd vss
+.subckt preset en hold tap4 tap3 tap2 tap1 tap0 vctrl vint vir vdd vss
 
-* vir string, always on
+* vir string, on while en is high
 * ten 5.5 kOhm segments (55 kOhm, 33 uA at tt), vir = 0.2 vdd
+* The top segment is 0.35 um short, which takes out the 81 Ohm of its switch at tt. Switch and
+* segment track within 0.03 per mille of vir at the three corners.
+Xenb en enb vdd vss preset_inv
+XMvir vtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ small against a segment, so it leaks 60 nA at most when off
 XRv0 v1 vss vss sky130_fd_pr__res_high_po w=1.41 l=22.7
 XRv1 vir v1 vss sky130_fd_pr__res_high_po w=1.41 l=22.7
 XRv2 v3 vir vss sky130_fd_pr__res_high_po w=1.41 l=22.7
@@ -49,7 +53,8 @@ XRv5 v6 v5 vss sky130_fd_pr__res_high_po w=1.41 l=22.7
 XRv6 v7 v6 vss sky130_fd_pr__res_high_po w=1.41 l=22.7
 XRv7 v8 v7 vss sky130_fd_pr__res_high_po w=1.41 l=22.7
 XRv8 v9 v8 vss sky130_fd_pr__res_high_po w=1.41 l=22.7
-XRv9 vdd v9 vss sky130_fd_pr__res_high_po w=1.41 l=22.7
+XRv9 vtop v9 vss sky130_fd_pr__res_high_po w=1.41 l=22.35
+XMvoff v5 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ empties the parked tap string in under 100 ns, where the vir string alone took about 1 us at tt
 
 * hold and its delayed copies
 * the string switches take the delayed pair, so the bus switch is open before the string parks at the fall of hold
@@ -199,6 +204,8 @@ XMcp vint holdb vctrl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 
 * estimated wire loads, the group nodes and the bus run along their switch columns
 Cwvir vir vss 2f
+Cwvtop vtop vss 2f
+Cwenb enb vss 2f
 Cwholdb holdb vss 5f
 Cwholdd holdd vss 5f
 Cwholddb holddb vss 5f

@@ -1,5 +1,5 @@
 * Current-starved ring oscillator
-.subckt ring pstarve nstarve ib_ring n1 n2 n3 vdd vss
+.subckt ring en pstarve nstarve ib_ring n1 n2 n3 vdd vss
 
 * stage 1, n1 to n2
 XPS1 p1 pstarve vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9  $ 1.2x the W/L of the v2i forcing device, on its gate line
@@ -31,6 +31,19 @@ XNKD ib_ring ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=
 XNKP pkeep ib_ring vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1:1 into the PMOS diode
 XPKD pkeep pkeep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ PMOS keep-alive diode
 
+* park the ring while disabled
+* Stage 1 keeps a pull-down and stages 2 and 3 a pull-up, so that the ring can no longer oscillate and
+* stage 2 holds n3, the clkbuf input, high. With both starve lines off alone every ring node floated,
+* and at slow n3 crept through mid-rail about 1.2 us after bias_en fell, which gave a late clk edge and
+* crowbar current in clkbuf. The switches are minimum, so the ring runs on until the v2i current has
+* fallen and still clocks the phasegen reset in. Their junctions on the rails raise the frequency by
+* 0.1 to 1.3 per mille at tt, where a clamp on n3 itself lowered it by 1.3 to 2.3 per mille.
+XPEI enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ static, minimum
+XNEI enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ static, minimum
+XNF1 s1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, for the least load on the rail
+XPF2 p2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, for the least load on the rail
+XPF3 p3 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, for the least load on the rail
+
 * wire loads
 Cwn1 n1 vss 3f $ ring node, also runs to the bank
 Cwn2 n2 vss 2f $ short ring node
@@ -42,4 +55,5 @@ Cws1 s1 vss 1f $ stage ground rail
 Cws2 s2 vss 1f $ stage ground rail
 Cws3 s3 vss 1f $ stage ground rail
 Cwk pkeep vss 2f $ keep-alive line across the stages
+Cwenb enb vss 1f $ rail switch gates
 .ends ring

@@ -1,5 +1,9 @@
 * Voltage-to-current converter for the ring
-.subckt v2i vctrl ib_v2i ib_amp pstarve nstarve vdd vss
+.subckt v2i en vctrl ib_v2i ib_amp pstarve nstarve vdd vss
+
+* invert en
+XEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ static, minimum
+XEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ static, minimum
 
 * sense the upper window with the NMOS pair
 XNT tn ib_amp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA tail, twice ib_amp, halves the pair noise
@@ -35,7 +39,10 @@ XPC nstarve pstarve vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10 ad=11.6 a
 * sink the floor current at the resistor head
 * The floor is a tenth of vdd across a res_high_po like XR, so it tracks the window and the
 * resistor as the signal current does. Its gate is filtered near 50 kHz, since it carries no loop signal.
-XRD1 vdd fk vss sky130_fd_pr__res_high_po w=0.35 l=180 $ about 180 kOhm, divider top
+* The divider top is 0.41 um short, which takes out the 0.4 kOhm of its switch at tt. Switch and
+* resistor track within 0.06 per mille of fk at the three corners.
+XDS fkt enb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ divider switch, small against 180 kOhm, so it leaks 15 nA at most when off
+XRD1 fkt fk vss sky130_fd_pr__res_high_po w=0.35 l=179.59 $ about 180 kOhm, divider top
 XRD2 fk vss vss sky130_fd_pr__res_high_po w=0.35 l=20 $ about 20 kOhm, 0.1 vdd
 XQA1 qd fk ib_v2i ib_v2i sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ reference input, ib_v2i is its tail
 XQA2 q fr ib_v2i ib_v2i sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ feedback input
@@ -54,6 +61,15 @@ XND nstarve nstarve vss vss sky130_fd_pr__nfet_01v8 w=96 l=12 nf=8 ad=13.92 as=1
 XCN nstarve vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ holds the line against ring kickback, about 0.5 pF
 XCP pstarve vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ same for the PMOS line, bottom plate on vdd
 
+* clamp the lines that a disabled bias leaves floating
+* Both amplifier outputs keep their charge when their tails stop, and o alone holds the ring at full
+* current. L=0.5 and above keeps each clamp's leakage far below the currents of the lines it holds.
+XOFO o enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ empties 1.8 pF in a few ns
+XOFP pstarve en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ lifts the line past the diode's threshold within 100 ns
+XOFQ q enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ turns XNR off, which would draw from vdd into XRR
+XOFF fg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long, since its leakage through XRFF offsets the floor gate
+XOFN nstarve enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ the diode alone lets the line sag from its threshold only slowly
+
 * wire loads
 Cwx x vss 3f $ resistor head and floor drain
 Cwo o vss 2f $ amplifier output
@@ -66,4 +82,6 @@ Cwq q vss 2f $ floor amplifier output
 Cwfr fr vss 1f $ reference source
 Cwfk fk vss 1f $ divider tap
 Cwfs fs vss 2f $ floor source
+Cwfkt fkt vss 1f $ divider switch
+Cwenb enb vss 2f $ clamp gates
 .ends v2i

@@ -2,6 +2,7 @@
 .csparam vsup={vdd}
 
 vsupply vdd 0 {vdd}
+ren vdd bias_en 1k
 
 * hold high and the tap code through a register's output resistance
 vhold hold_drive 0 {vdd}
@@ -18,7 +19,7 @@ rt1 t1 tap1 1k
 rt0 t0 tap0 1k
 
 * the filter's capacitors play no part at dc; test currents pull vint and vctrl for the switch resistance
-xdut hold tap4 tap3 tap2 tap1 tap0 vctrl vint vir vdd 0 preset
+xdut bias_en hold tap4 tap3 tap2 tap1 tap0 vctrl vint vir vdd 0 preset
 iint vint 0 0
 ictl vctrl 0 0
 

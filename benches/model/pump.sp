@@ -22,7 +22,7 @@ xrv6 v7 v6 0 sky130_fd_pr__res_high_po w=1.41 l=22.7
 xrv7 v8 v7 0 sky130_fd_pr__res_high_po w=1.41 l=22.7
 xrv8 v9 v8 0 sky130_fd_pr__res_high_po w=1.41 l=22.7
 xrv9 vdd v9 0 sky130_fd_pr__res_high_po w=1.41 l=22.7
-xiref vir ib_amp pbias nbias vdd 0 iref
+xiref bias_en vir ib_amp pbias nbias vdd 0 iref
 
 * UP and DN through output inverters like the pfd's, both high for 250 ps at 20 ns in the transient
 vsu su 0 dc 0 pwl(0 0 20n 0 20.03n {vdd} 20.25n {vdd} 20.28n 0)

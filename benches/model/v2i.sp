@@ -19,7 +19,7 @@ rb1 band1_drive band1 1k
 rb0 band0_drive band0 1k
 
 xbias bias_en ib_v2i ib_amp ib_ring vdd 0 bias
-xvco vctrl band2 band1 band0 ib_v2i ib_amp ib_ring clk vdd 0 vco
+xvco bias_en vctrl band2 band1 band0 ib_v2i ib_amp ib_ring clk vdd 0 vco
 cclk clk 0 48f
 
 .control
