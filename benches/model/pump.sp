@@ -22,7 +22,7 @@ xrv6 v7 v6 0 sky130_fd_pr__res_high_po w=1.41 l=22.7
 xrv7 v8 v7 0 sky130_fd_pr__res_high_po w=1.41 l=22.7
 xrv8 v9 v8 0 sky130_fd_pr__res_high_po w=1.41 l=22.7
 xrv9 vdd v9 0 sky130_fd_pr__res_high_po w=1.41 l=22.7
-xiref vir ib_amp pbias nbias vdd 0 iref
+xiref bias_en vir ib_amp pbias nbias vdd 0 iref
 
 * UP and DN through output inverters like the pfd's
 vsu su 0 0
