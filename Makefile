@@ -35,7 +35,7 @@ MODEL_FLAGS := -I$(LOGIC_OBJ) -isystem $(VERILATED) -isystem $(VERILATED)/vltstd
 
 LOOP_SRC    := src/loop/check.cpp
 
-.PHONY: all tools test check signoff-leyphase signoff-phasegen loop loop-fallback loop-hold vco phases phases-rc model logic plots clean layout layout-plot flow
+.PHONY: all tools test check signoff-leyphase signoff-phasegen loop loop-transistor loop-hold vco phases phases-rc model logic plots clean layout layout-plot flow
 
 # Run the closed loop at the typical corner
 all: loop
@@ -121,10 +121,10 @@ model: tools
 loop: tools
 	signoff sim $(CONFIG) loop --corner tt
 
-# Run the two-run route, behavioural settling and ten transistor cycles, at a corner, outside CI
+# Run the whole loop on transistors at a corner that CI takes by the two-run route, outside CI
 LOOP_CORNER ?= fast
-loop-fallback: tools layout
-	LOOP_ROUTE=fallback signoff sim $(CONFIG) loop --corner $(LOOP_CORNER) --samples 0 -j 2
+loop-transistor: tools layout
+	LOOP_ROUTE=transistor signoff sim $(CONFIG) loop --corner $(LOOP_CORNER) --samples 0 -j 2
 
 # Start the whole transistor loop from the hold state with the logic's release sequence, outside CI
 loop-hold: tools layout

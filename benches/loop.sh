@@ -8,10 +8,13 @@ vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 corner=${SIGNOFF_CORNER:-?}
-# Run the whole loop on transistors at every corner. Only a corner whose whole runs take over 30 CPU minutes may
-# take the two-run route, and none does: 10.2, 6.5 and 9.5 CPU minutes a corner at tt, slow and fast (both N,
-# commit aa036be, AMD EPYC). LOOP_ROUTE=fallback still runs the two-run route.
-route=${LOOP_ROUTE:-transistor}
+# Take the route fixed from measured CPU: the whole transistor loop took 46.9 CPU minutes a corner at tt, 42.2 at
+# slow and 61.3 at fast (both N, LOOP_ROUTE=transistor on commit 1e8d352, AMD EPYC, the stock ngspice that CI
+# runs), and only a corner over 30 minutes may take the two-run route. tt keeps the whole loop, because its two
+# runs and the spur run in lock would cost about as much, and the agreement in the wide gear and on a small step
+# ride on its two runs.
+case $corner in tt) route=transistor ;; *) route=fallback ;; esac
+route=${LOOP_ROUTE:-$route}
 # A hold start runs the transistor loop from the preset's hold state with the logic's releases. It is not the
 # default, because from the tap it needs about 3 us a run against 1.6 us from the trimmed preset.
 start=${LOOP_START:-preset}
@@ -509,7 +512,7 @@ say "open loop at $v_start V runs at $f_trim Hz, preset trimmed to $v_trim V, fi
 # Run the whole loop on transistors from the preset, reference 1 ns early after a four-cycle lead-in
 # At tt, N = 16 the run starts in the wide gear, as every acquisition does, and drops it after twelve cycles,
 # two past the cycles that the model follows; the logic holds it 150 cycles, longer than the run. The drop moved
-# the error from about 0 to -118 ps, back inside 87 ps some 35 cycles later, so this run lasts 1 us longer.
+# the error from about 0 to -134 ps, back inside 87 ps some 40 cycles later, so this run lasts 3 us.
 # At tt, N = 31 the reference moves 100 ps late after the 32 held cycles, and the model follows the ten cycles
 # after it.
 if [ "$route" = transistor ]; then
@@ -523,7 +526,7 @@ if [ "$route" = transistor ]; then
     if [ "$corner" = tt ] && [ "$n" = 16 ]; then
         gear=1
         gear_until=$(calc "$t_enable + 12 * $tref")
-        t_stop=$(calc "$t_enable + 2.6e-6")
+        t_stop=$(calc "$t_enable + 3.0e-6")
     elif [ "$corner" = tt ] && [ "$n" = 31 ]; then
         t_held_end=$t_stop
         t_stop=$(calc "$t_held_end + 10.5 * $tref")
