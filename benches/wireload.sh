@@ -4,7 +4,8 @@ set -euo pipefail
 
 # Double every capacitor of the phasegen subcircuit in a netlist
 # The extracted phasegen holds its wiring as capacitors and the schematic holds none, so a
-# phasegen without one is refused: there would be nothing to scale.
+# phasegen without one is refused: there would be nothing to scale. A capacitor between vdd and
+# vss is kept as it is and not counted, because it is n-well junction and decoupling, not wire.
 double_wiring() {
   awk '
     function farads(text,    number, suffix) {
@@ -22,6 +23,10 @@ double_wiring() {
     }
     tolower($1) == ".subckt" && tolower($2) == "phasegen" { inside = 1; found = 1; print; next }
     inside && tolower($1) == ".ends" { inside = 0; print; next }
+    function supply(net) { return tolower(net) ~ /^(vdd|vss)(__|$)/ }
+    inside && $1 ~ /^[cC]/ && NF == 4 && supply($2) && supply($3) && tolower(substr($2, 1, 3)) != tolower(substr($3, 1, 3)) {
+      print; next
+    }
     inside && $1 ~ /^[cC]/ {
       if (NF != 4 || (value = farads($4)) == "") { print "wireload: unreadable capacitor: " $0 > "/dev/stderr"; bad = 1; next }
       total += value; count++
@@ -44,13 +49,13 @@ if [ "${1:-}" = "--check" ]; then
   scratch=$(mktemp -d)
   trap 'rm -rf "$scratch"' EXIT
   double_wiring "$cases/wireload_extracted.spice" "$scratch/doubled.spice" 2> /dev/null
-  want="Cload ph0 vss 100f|C0 xstage1_zt1 vss 4.000000e-15|C1 ph0 vss 2.400000e-16|C2 ph1 ph0 1.000000e-16"
+  want="Cload ph0 vss 100f|C0 xstage1_zt1 vss 4.000000e-15|C1 ph0 vss 2.400000e-16|C2 ph1 ph0 1.000000e-16|C3 vdd vss 479f"
   got=$(grep -E '^C' "$scratch/doubled.spice" | paste -sd '|')
   if [ "$got" != "$want" ] || [ "$(cat "$scratch/doubled.spice.count")" != "3 2.170" ]; then
     echo "wireload check: got $got, $(cat "$scratch/doubled.spice.count")" >&2
     exit 1
   fi
-  echo "wireload check: three phasegen capacitors doubled, 2.17 fF, the outer one kept" >&2
+  echo "wireload check: three phasegen capacitors doubled, 2.17 fF, the outer one and the supply one kept" >&2
   for file in wireload_schematic.spice wireload_garbled.spice; do
     if double_wiring "$cases/$file" "$scratch/rejected.spice" 2> /dev/null; then
       echo "wireload check: $file was accepted" >&2
