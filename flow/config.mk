@@ -35,5 +35,22 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(LEYPHASE_FLOW)/post_cts.tcl
 
 # Floorplan
+# The padding below counts in the placement density, so the target density rises with it.
 export CORE_UTILIZATION = 30
-export PLACE_DENSITY    = 0.40
+export PLACE_DENSITY    = 0.60
+
+# Space the cells for pin access
+# Every pin is on li1 and is reached through a met1 pad on the middle tracks of the row. Abutted cells
+# put their pads side by side there, and most first-pass met1 shorts were between such pads.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 2
+
+# Derate met1 in global routing
+export FASTROUTE_TCL = $(LEYPHASE_FLOW)/fastroute.tcl
+
+# Reuse the access points of global routing
+# Pin access costs one to three CPU minutes a run, and the stock flow ran it at global routing, at
+# detailed routing and at each antenna rerun. The antenna loop moves to a hook that finds them again.
+export DETAILED_ROUTE_ARGS          = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL        = $(LEYPHASE_FLOW)/post_route.tcl
