@@ -311,3 +311,68 @@ These came from the flow, the fault and the loop runs, not from a review.
      - minor
      - The settling run lasts 2.4 us and 33 cycles after enable. The hold is the behavioural route's and is not traced.
      - Rows lock_typical and lock at fast, and `make loop-transistor`.
+
+Review of the built IP
+----------------------
+
+The third review read the netlists, the logic, the layout and the jitter estimate, and ran them at corners and in states that no row had used. Each line gives the run that now covers the finding. Figures of this table are from the runs named in Design failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - CI took 225.9 CPU minutes on the AMD EPYC and 523 on an Intel Xeon at 2.0 GHz, so a 2-core machine would not finish within CI's 120 minutes. The loop's two-run route spent more on its behavioural settling run than on its ten transistor cycles, each loop run repeated the whole model bench, the phases runs wrote 42 VCO periods, the flow's detailed routing took 21 of 27 minutes, and the jitter estimate ran outside the one condition that judges it.
+     - serious
+     - Loop decks save only what they write, and the loop's model runs measure only what a step run reads. The phases deck writes one settled cycle, the vco sweeps stop at their last counted edge, the divider reports its CPU once, the flow pads its cells and reuses global routing's pin access, the pfd and pump transfer compares every 10 ns, and the jitter estimate runs once. The behavioural settling run is not cut.
+     - The CPU report of .ci/run, by bench and with the processor, and the pending item ci-cpu while CI stays over 85 CPU minutes on the AMD EPYC.
+   * - F2
+     - Clearing bias_en left the ring running at 587 MHz on 2.85 mA, and with vctrl at 0 still 111 to 124 uA flowed in the vir string, the v2i divider and the pump's dump follower.
+     - serious
+     - bias_en reaches iref, preset, v2i and ring. Every floating gate line is clamped, both resistor chains are switched, and the ring is parked with its output high.
+     - The project's rows powerdown_edges and powerdown_current at every corner (power-down bench), and the planted fault v2i_clamp_on_wrong_node.
+   * - F2b
+     - The v2i floor gate, filtered near 50 kHz, starts from 0 V at power-up, so the first band count sees the VCO 9.1 % slow at tt and the floor arrives during acquisition.
+     - serious
+     - *Not built*.
+     - The pending item startup-floor.
+   * - F3
+     - Through the pfd the pump gives 1.36 times its DC current a picosecond near lock at tt, which the model and calibration did not take.
+     - serious
+     - Confirmed at every corner (1.27 to 1.42). The model bench measures the charge per compare against offset through the pfd and pump in each gear, and the model takes its gain from it. The unit current went from 0.50 to 0.43 uA (15 iref segments).
+     - Rows bandwidth_low, bandwidth_high and peaking on the measured gain, and the project's row agreement_small_step (100 ps reference step in lock, tt, N = 31).
+   * - F4
+     - The model's calibration searched at 1.04 x 2N with a 2 % guard, while the logic searches at (1.04 + d) 2N with (2 % + d), so at tt, N = 19 and 23 the rows judged a band that the logic does not choose.
+     - serious
+     - The model takes band, code and tap at every N from the Verilated logic.
+     - The model's analyze output prints band, code and tap for each N, and rows bandwidth_low, bandwidth_high and peaking judge them.
+   * - F5
+     - The agreement row compared only the normal gear, while every acquisition runs 150 cycles in the wide gear.
+     - serious
+     - The model bench measures the charge per compare in each gear, and the typical N = 16 whole run starts in the wide gear. The drop of the gear moves the error by about -134 ps, because the static phase offset of the normal gear is not the wide gear's, which the model does not hold.
+     - The project's row agreement_wide, and the pending items gear-drop-offset, pfd-release-timing and model-gear-charge.
+   * - F6
+     - No acquisition timeout, lock claimed without a reference, and a reset test that gave its counters no reset edge.
+     - serious
+     - A 10 us acquisition timeout, a reference watchdog in the pcnt domain with its crossing constrained, and a reset test that drops rstb after time 0 and counts unknowns at seven points.
+     - Rows logic_bench, logic_cases and reset_test (cases late_lock_flagged, late_lock_with_relock, reference_gap_flagged, reference_gap_with_relock, reference_gap_in_search), and the flow rows.
+   * - F7
+     - The phase generator's rails were one met1 strip a row fed from one end, so the RC extraction gave 5.17 ps of spacing at slow against 0.84 ps capacitance-only.
+     - serious
+     - Straps on met2, met4 and met5 with both ends fed, and MOS decoupling in the margins. RC at slow gives 2.41 ps. The wire-load doubling leaves the vdd-vss capacitor out.
+     - `make phases-rc` outside CI, row drawn_spacing, and the project's stretch rows wireload_spacing, wireload_duty_low and wireload_duty_high.
+   * - F8
+     - The VCO moves 441 MHz/V with vdd at tt, 990.6 MHz, and the datasheet states no supply sensitivity.
+     - serious
+     - *Not built*. The regulated supply is a design of its own.
+     - The pending item supply-pushing.
+   * - F9
+     - The jitter estimate dropped every kit resistor's noise, the 2 ps phase generator budget had no stated basis, and the second kick plan was said to interleave the first.
+     - minor
+     - The reader takes the onoise_r columns, the budget's basis stands beside it, and the text says that the second kick run repeats the first one's phases. The pump code range at the crossings is not widened.
+     - Row jitter at tt, `make test` (test_jitter with a resistor case), and the pending item crossing-calibration.

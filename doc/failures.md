@@ -27,6 +27,9 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Transistor loop from the hold state.** The loop bench started from the trimmed preset with the pfd and the divider released together, while the logic holds the filter on the preset tap, enables the pump in the wide gear, releases the divider on the next rising reference edge and the pfd on the falling edge after it. LOOP_START=hold (make loop-hold) now follows that sequence, with every logic output 0.5 ns after its clock edge. In the run of commit 5e3a115 (transistors, extracted phasegen, a machine loaded with other simulations) and its 0.4 us start runs, no pfd pulse came before the first compared reference edge at tt, slow or fast, the first pulse had the sign of the first phase error, and the clock counts were exact, so the release sequence has no race. The first errors ran from -852 to +564 ps, because the preset tap leaves the VCO -4945 to +5262 ppm off target and dropping hold moves vint by -1.5 to +1.4 mV. From there tt, N = 31 came within 87 ps 1.66 us after the pump enable but held only 28 of the last 32 cycles when the 2.5 us run ended (locked 0), with agreement 18.7 % (73.6 CPU minutes under load), and the start runs at tt and slow, N = 16 gave 48 and 265 % against the model. Every transistor run sat on the down side of the model: the model adds the reset-event charge measured in the normal gear, while a scratch pump deck in the wide gear gave -2.13 fC at tt and -1.91 fC at slow (code 7, mid-window). Not fixed. CI keeps the preset start, and the hold start waits for a gear-dependent event charge in the model and a run long enough for the wide gear.
 - **Fast, N = 16 settles after the end of the run.** In the clean-clone CI on ec62e5f, with the rebuilt pump, the bank bleed and the phase generator with its own next-state gates, the fast corner's settling run at N = 16 (band 0, code 1, two-run route) overshot to -95.5 ps, came back inside 87 ps 1.6 us after the pump enable, and ended at 2.35 us with about 24 of the 32 held cycles that locked needs, so the lock row failed there. Its ten transistor cycles followed it within 4.07 %, and the model agreed within 11.9 %. A loop bench run at fast on the rebuilt pump alone had come inside at 1.0 us with an overshoot to -111 ps. The loop bench at fast, N = 16 on commit 8e23cdc shows the tail: the settling run's error holds between -90 and -96 ps from 0.94 to 1.47 us after its start, then comes inside within 0.3 us. The whole loop on transistors at the same corner and N (loop bench with LOOP_ROUTE=transistor on commit 1e8d352) settled 0.22 us after the pump enable with no such hold, so the hold belongs to the behavioural settling run and not to the circuit; its cause in the behavioural VCO fit has not been traced. Fix: the settling run now stops 2.4 us and 33 cycles after enable, and at fast, N = 16 it locked 1.35 us after enable; its CPU rose from about 3.5 to 6.1 CPU minutes.
 - **CI over 200 CPU minutes.** The clean-clone CI on ec62e5f took more than 200 CPU minutes on an Intel Xeon at 2.0 GHz (phases about 115, vco 53.1, flow 51.7, loop 34.5 to 44.6 a run), and on this machine (AMD EPYC) the whole transistor loop took 46.9, 42.2 and 61.3 CPU minutes a corner at tt, slow and fast (both N, loop bench with LOOP_ROUTE=transistor on commit 1e8d352). Cause: at tt, N = 16 a 0.3 us cut of the whole deck took 214 CPU s, and 102 CPU s with the behavioural phase generator in place of the extracted one, so the phase generator costs half of every whole run; the step bound of a fiftieth of the VCO period also binds (52004 points in 1.757 us, 33.8 ps on average against a 39 ps bound). Attempt 1: the KLU solver in the phases deck and in the block and model decks gave the same spacing, duty and model figures to the sixth digit, at 35 % less CPU for a phases run (15 to 17 s against 22 to 30 s at tt) and 10 % less for the model bench. Attempt 2: the divider counts over 10 N input cycles in place of 20 N (note under Divider and PFD). Attempt 3: slow takes the two-run route as fast does, which the measurement above allows: 11.3 and 14.4 CPU minutes at N = 16 and 31 against 17.2 and 25.0 on the whole route, both locked, agreement 6.6 and 5.5 %. Tried and not kept: a phases step of a 62nd of the VCO period in place of a 124th saved 35 % but moved the spacing of one tt sample at 512 MHz from 3.74 to 5.07 ps, and a whole-loop step bound of a 35th of the VCO period saved 33 % but moved the phase error by about 200 ps over eight reference cycles against a 50th, because the ring's simulated frequency follows the step. With all three, the clean-clone CI on 6348ee5 took 241.4 CPU minutes in 44.3 minutes of wall time (loop 116.5, phases 41.0, flow 27.3, vco 21.3, divider 13.1, model 12.1), so the item stays open. The next cuts would have to come from the cost of the extracted phase generator in the whole loop and from the flow's detailed routing.
+- **Session and CI ran different ngspice builds.** The machine's `ngspice` runs a faster build when FARM_NGSPICE=1 is set, as it is in development sessions, and the stock build otherwise, which is what CI runs. The same decks took 2.7 to 4.5 times the CPU in the stock build (vco bench at tt and fast, divider deck at tt). On commit aa036be the whole transistor loop took 10.2, 6.5 and 9.5 CPU minutes a corner at tt, slow and fast in the faster build (both N, with other runs on the machine), against 46.9, 42.2 and 61.3 in the stock build on commit 1e8d352. A whole run at every corner looked possible until that was found. The route stays fixed from the stock build's figures, and every CPU figure of the project now names its build.
+- **Every vector saved.** The loop decks saved every node of the netlist, about 3000 vectors, and held up to 2.3 GB a run. They now save only what they write. A 600 ns cut of the whole deck at tt, N = 16 took 12 % less CPU with six copies running at once, and 7 % less alone.
+- **Wide-gear drop moved the error by -134 ps.** At tt, N = 16 the whole transistor run started in the wide gear for twelve cycles, as an acquisition does. The error settled near 0 ps in the wide gear, then moved to -134 ps after the drop and came back inside 87 ps about 40 cycles later, so a 1.6 us run ended unlocked. In the normal gear the loop holds a static phase offset of -40 to -70 ps at tt, and the wide gear's four times larger current holds a quarter of it, so the drop moves the loop to a new offset. The model takes the pump's measured charge, in which the offset is under 10 ps, so its lock times leave this out. The run now lasts 3 us. The offset's source is not found, and it stays open as gear-drop-offset.
 
 ## VCO
 
@@ -50,6 +53,8 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Attempt records that sign-off could not read.** The row band_drift_guard named its three attempts in out_of_reach by the titles of their notes here, and `signoff run` read each entry as a file, so the clean-clone CI on 6348ee5 gave an error on the row (the verdict stayed OPEN only because the row is pending). The three records are now short files of their own that the row names, and the release run on f758895 notes the row as unmet and recorded as out of reach.
 - **Band tops followed the ring's start-up state.** A switched-out bank unit floated on its bottom plate, so its charge was whatever the ring's first cycles left there. In a scratch copy of the vco bench's sweep deck at tt, a kick of n1 from mid-rail against one from 0 V moved the tops of bands 1 to 7 by -0.15 to -2.08 %, and a step from band 0 to band 7 settled 2.5 % low, with the plate held near -0.5 V by its switch conducting backwards. Each unit now has an NMOS across it, from n1 to its bottom plate, turned on by the complement of the unit's decode line while the unit is out. A bleed to vss would need about 4 kOhm to settle unit 1 in 20 ns, close to the reactance of the bottom plate, and would hold the plate at 0 V. Three sizes were tried in a scratch step from band 0 to band 7 at tt: a 3 um PMOS gated by the decode line settled in about 42 ns and cost 0.9 % of the band 7 top, a 3 um NMOS settled in 20 ns and cost 1.3 %, and the 1.5 um NMOS that was kept settles in about 10 ns (20 ns at slow, against 125 ns before the count starts) and costs 0.9 %. The kick now moves every point by -0.07 to +0.04 %. The vco bench gives vco_high 1622.0 / 1225.8 / 2168.2 MHz (tt / slow / fast) against 1636.9 / 1237.3 / 2187.9 before, and every vco row holds (signoff sim of the vco bench, schematic).
 - **Scratch decks read high without the kit's start-up file.** A copy of a vco deck run outside signoff without its .spiceinit (ngbehavior=hsa, ng_nomodcheck) stopped at fast on a BSIM4 check of a bank switch, and at tt read 0.9 to 1.2 % high on every band, which at first looked like a remaining kick effect. Scratch decks now take the same start-up file through SPICE_USERINIT_DIR.
+- **VCO and divider bench CPU.** Each vco sweep run went on 1.5 periods, a fifth of the lead and 0.5 ns past the ninth rise, which is the last that the count reads. The sweep decks now stop at that rise by ngspice's autostop on a measure of it, with tstop and the step bound as before, and save only the measured vectors. Every figure and table row came out the same at tt, slow, fast, ss 1.71 V -40 C and tt -40 C, and the stock build took 2.03 against 2.66 CPU minutes at tt and 5.95 against 6.29 at fast. At fast every operating point still fails dynamic gmin stepping before true gmin stepping succeeds, which is about half of that bench. A seed from each point's own operating point converged at once but moved band 1 by up to 160 ppm, because the floating bank plates follow the solver's path. The divider deck printed ngspice's session-summed analysis time after each of its two runs, so the CPU report counted the first run twice (about 40 % high). It now prints it once.
+- **Ring parking moves the VCO.** The power-down switches that park the ring (s1 to vss, p2 and p3 to vdd) add junction capacitance on the stage rails, and raised the VCO by 0.1 to 1.3 per mille at tt (vco bench before and after). Minimum switches were kept, since a clamp on n3 slowed the ring by 1.3 to 2.3 per mille.
 
 ## Phases and clock buffer
 
@@ -59,6 +64,8 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **clkbuf rise time.** 66 ps at slow against 60 ps, from a 10 um output PMOS on about 45 fF. A 3/1.5, 8/4, 16/8 um taper gives 51 ps at slow.
 - **Operating point failed on one fast sample.** The bench sine started at vdd/2, which put every clkbuf and phasegen stage at mid-rail, a high-gain point closed through the counter. The sine now starts at its low peak.
 - **Mismatch runs flooded the machine.** `signoff sim` on the phases bench starts 20 samples on every core. Pass `-j 2` and `--samples 0` while designing.
+- **Phases record held the counter's first cycle.** The deck wrote 42 periods from two periods after the reset release, so the average took in the counter's first cycle, which runs up to 1.5 ps off in spacing (wireload at slow, 992 MHz, sample 2: 4.91 against 5.22 ps settled). The deck now releases reset after 2 periods and writes 17 periods from 11 periods after it, one whole settled cycle of every phase, and saves only what it writes. The row figures moved by at most 0.02 ps and 0.0005 %, and the stock build's analysis time fell by 36 to 48 % a corner.
+- **Coarse step at 512 MHz.** At 512 MHz the step bound of a 124th of the period (15.75 ps) reads the spacing up to 0.8 ps high against a 2 ps step at fast, and single cycles scatter as much. An 8 ps step reads within 0.03 ps. Not changed, since every row is far inside 15 ps, and a bound of 8 ps would add about 1.4 s to each 512 MHz run.
 
 ## Phasegen layout
 
@@ -75,6 +82,9 @@ Figures in this section are from the extracted layout unless they say otherwise.
 - **Old cells painted over.** A second `make layout` loaded the .mag files of the first from build/layout and drew over them, so the ports were labelled twice and LVS reported them open. The target now empties the folder first.
 - **via3 enclosure.** The met3 riser held each via3 by 0.02 um (via3.5). A met3 pad 0.06 um longer than the via now sits under every via3.
 - **Complement flops late with the wiring doubled.** Each complement flop took its data through the nextb inverter, one gate after the true flop, and with every wiring capacitor of the extraction doubled the spacing at slow, 992 MHz reached 6.4 to 23.5 ps (8 of 20 mismatch samples over 15 ps, wireload bench). Each complement flop now has a next-state gate of its own, fed by the complement taps and sync2, in place of the nextb inverter. With inputs from the taps alone, the two halves of a stage could disagree for ever: the counter then has 256 states, and 220 of them never returned to the cycle, among them all eight outputs high alternating with all low. Stage 3 therefore also reads minimum inverters on q2, qb2, q3 and qb3, and a scratch enumeration of the logic brings every state back to the cycle within nine clocks and every state to state 0 under reset. The doubled-wire spacing is now 2.13 to 6.21 ps with duty 49.995 to 50.194 % (signoff sim of the wireload bench, slow, 20 samples, extracted, commit 727acc2). The block grew to 147.3 x 74.2 um of cell rows with 204 devices, and a scratch phases run at tt, 992 MHz put phasegen's power 0.13 mW higher (3.27 against 3.14 mW with the 100 fF loads).
+- **Supply rails fed from one end.** Each row's vdd and vss was one 0.5 um met1 rail of 147 um, tied at one end. The RC extraction gave 5.17 ps of spacing at slow against 0.84 ps capacitance-only, with the upper row about 3 ps late, and merging the supply resistors alone brought it to 2.50 ps. Every rail now has met2 and met4 straps with via stacks, seven met5 pairs tie them at both ends and between, and MOS decoupling (about 8.2 pF at tt) fills the row margins. RC at slow is now 2.41 ps (`make phases-rc`, slow nominal). The rest, about 1.6 ps, is signal wire resistance.
+- **Decoupling placement.** The first decoupling cells gave 100 met1 spacing errors, because the kit generator's PMOS is bounded by its n-well and not by its poly as the NMOS is, and 14 met5 enclosure errors of via4 at the top strap. Per-model offsets and a 0.2 um inset cleared both.
+- **Mismatch samples renumbered.** The 34 new devices take their own mismatch draws in netlist order, which moves every later draw, so a sample number before and after the change is a different draw. Samples 1 to 4 at slow were compared instead.
 
 ## Divider and PFD
 
@@ -121,12 +131,23 @@ The table gives the net charge of one 250 ps reset event at vctrl = 0.475 vdd, i
 | x4h | -0.92 | -0.62 | -0.22 | -0.64 | -0.12 | -0.97 | -0.33 / -0.96 |
 
 The charge at mid-window is not the charge in lock. At fast, code 0, the same scratch deck with vctrl moved over the window gave, for the pump as it is, +0.47, +0.04, -0.36, -0.64 and -1.13 fC from the pfd at 0.25, 0.31, 0.40, 0.60 and 0.70 vdd, and +1.13, +0.63, +0.17, -0.33 and -1.09 fC for attempt 4. The loop at fast, N = 16 settles near 0.31 vdd (vctrl = 0.583 V), where attempt 4 leaves +0.63 fC against +0.04 fC. The slope matches the offset of the dump follower, which holds dump +11, +4, -2, -15 and -22 mV from vctrl at those five points (operating point of the same deck). Every switching event moves pnode and nnode by that offset, and about 50 fF on those nodes accounts for the slope. No change of the follower was tried. At x4h attempt 4 also left -0.64 fC at mid-window, because the up side's gap between dump-off and steering-on is 54 ps against about 30 ps on the down side. Not fixed. The next step is a dump follower that holds dump within about 2 mV of vctrl over 0.22 to 0.73 vdd, and the pump deck of the model bench must then measure the charge at the lock point, or over the window, rather than at 0.475 vdd alone.
+- **Pump gain near lock.** The model and the calibration took the loop gain from the pump's DC current, but through the pfd the charge per picosecond within 20 ps of zero is 1.27 to 1.42 times that current, and 1.06 times between 100 and 300 ps. About 1.18 comes from the pfd, whose UP and DN widths differ by 1.17 to 1.19 times the input offset near zero, and about 1.17 from the pump, whose current has not settled 250 ps after its switch turns on. The typical N = 31 whole transistor run with the reference moved 100 ps late in lock responded faster than the model and missed it by 22.0 %. The model bench now measures the charge per compare against offset through the real pfd and pump in each gear, and the model takes its small-signal gain and per-compare charge from it. With the 13-segment unit of 0.50 uA, bandwidth_high then read 2.11 to 2.30 MHz at every corner.
+- **Unit current re-centred.** With 17 iref segments (0.38 uA) the model gave 1.13 to 1.76 MHz, but the whole transistor run at fast, N = 16 overshot to -148 ps, came back inside 87 ps only 1.2 us after the enable and ended unlocked, and the typical N = 16 run after its wide-gear drop the same. 15 segments (0.43 uA) give 1.30 to 1.99 MHz and at most 0.81 dB in the model bench, and the small-step agreement 13.8 %. The bandwidth_high margin is 0.013 MHz at fast.
+- **The IP did not power down.** With bias_en low and vctrl at 1.1 V the ring ran on at full current (3.6 mA at tt in the power-down bench), because the v2i amplifier output, the floor amplifier output and its gate, and the iref OTA output kept their charge when the bias stopped, and the vir string and the v2i divider were always on. bias_en now goes into iref, preset, v2i and ring, every floating line is clamped, and both resistor chains are switched, with the switch resistance taken out of a shortened resistor. vir moves -11 to -24 ppm and the v2i divider tap +12 to +54 ppm at tt, slow and fast.
+- **Ring nodes floated after power-down.** With only the starve lines off, n3 crept through mid-rail about 1.2 us after the fall at slow, which gave a late clk edge and crowbar current in clkbuf, after the end of a 400 ns run. Minimum rail switches now park the ring with n3 high. A clkbuf gate on the enable was dropped because it stopped clk before the phase generator's retimed reset took effect, which left its TSPC nodes decaying at up to 1 mA at slow.
+- **Enable nets clashed in the pump bench.** Tying the iref enable to the bench's net en fought the pump enable (icp_en_off_na went from 0.011 to 3082 nA). The bench now has a separate bias_en net.
 
 ## Logic
 
 - **Relock over 10 us below N = 24.** With the 32-cycle band count that the second review asks for below N = 24, the first cut of the sequencer enabled the pump 6.9 us after a write of N = 20 over N = 27, and the phase error came within one degree 10.9 us after the write (logic bench, on the bench's own phase-domain loop before the model was merged). Each 32-cycle search probe now counts both pcnt edges as well, and that count at vhi is kept as the gain count of the chosen band, so only the vlo count follows the search. Every band but 7 has been probed by the end of the search, which saves 1.1 us. The same write now settles in 8.48 us on the model with the parameters of the model bench at tt.
 - **Write of N lost at start-up.** The model writes N at the release of reset and ctrl one reference cycle later. The register file leaves reset only on the third rising edge after release, behind its synchronizer, and the first adapter held a single write, so the ctrl write replaced N before it was taken. The adapter now queues writes and presents one on each rising edge from the third on.
 - **First feedback edge half a period from the reference.** The pfd and the divider are released together on the falling reference edge, and the divider gives its first edge N input cycles after release (16 and 31 in the model bench at tt), so the first phase error is about 15 ns (close to 180 degrees) at every N. On the model the wide gear pulls it under 1 ns within six reference cycles, and every cold start still settles within 9.26 us, so nothing was changed. A shortened first divider cycle would remove it.
+- **No acquisition timeout.** At N = 26 with the VCO 15 % slow from the pump enable, vctrl sat at the pump's ceiling, and 40 us later locked, lost and cal_fail were 0 with busy still 1, because nothing bounded the time from the pump enable to locked. After 320 reference cycles (10 us) without locked, the logic now sets lost and clears busy, and with relock set searches again (logic bench cases late_lock_flagged and late_lock_with_relock).
+- **Lock claimed without a reference.** At N = 23 with the reference held low for 5 us, locked stayed 1 while the VCO fell from 736 to about 500 MHz, because every status flop ran on the missing reference. A watchdog in the pcnt domain now fires after 16 quiet pcnt cycles, resets the lock detector and raises lost without a reference edge, and its crossing is constrained in the flow (cases reference_gap_flagged, reference_gap_with_relock and reference_gap_in_search).
+- **Reset test blind to unknowns.** With rstb low from time 0 the asynchronous resets never saw an edge in simulation, and the test stopped 8 cycles after release. Run for 3 us it showed band = xxx. The test now drops rstb at 2 ns, runs a calibration and acquisition with fb toggling, and counts unknowns at 7 points. It finds none, so the RTL needed no change.
+- **The model judged bands that the logic does not choose.** The model's own calibration searched at 1.04 x 2N over 16 cycles with a 2 % guard, while the logic searches at (1.04 + d) 2N, over 32 cycles below N = 24, with a (2 % + d) guard. At tt the model judged band 0 at N = 19 (1.221 MHz, 0.719 dB) where the logic takes band 1 (1.575 MHz, 0.618 dB), and likewise at N = 23 and 27. The model now runs the Verilated logic to the pump enable at every N and takes its band, code and tap.
+- **Jitter estimate run more than once.** The model bench ran the jitter estimate wherever SIGNOFF_CORNER was tt, so also in the tt run of the iref_short_string fault copy, and at -40 C and 125 C under `signoff sim --corner tt`, although jitter_ps is judged only at tt, 1.8 V, 27 C. It now runs there alone.
+- **Resistor noise dropped from the jitter estimate.** ngspice names a kit resistor's .noise output onoise_r.INSTANCE with _thermal and _1overf parts, and the reader kept only onoise. columns, so every res_high_po of the v2i, bias and iref was left out. The reader takes both namings now, and the v2i line went from 3.35 to 3.52 ps and the total from 8.70 to 8.76 ps at tt.
 
 ## Logic flow
 
@@ -134,6 +155,8 @@ The charge at mid-window is not the charge in lock. At fast, code 0, the same sc
 - **Lower density did not ease detailed routing.** The first detailed-routing iteration left about 2900 violations. CORE_UTILIZATION from 40 to 30 % and PLACE_DENSITY from 0.55 to 0.40 left the count where it was, and the router reaches 0 in five iterations (2899, 1497, 1447, 276, 0). Detailed routing takes about 38 of the flow's 52 CPU minutes (flow bench on a machine loaded with other simulations).
 - **Pin access reuse stopped the router.** `detailed_route -no_pin_access`, which reuses global routing's access points and saves about 6 minutes, stopped with DRT-0218 on the diodes that the antenna repair inserts. The flow runs pin access again.
 - **Power read 42 mW with propagated activity.** OpenSTA's propagation of a default activity through the sequencer's XOR trees gave 42 mW at tt, far above what 5169 cells at 32 MHz can draw. The power step sets 0.1 toggles a reference cycle on every net with -global, which in this OpenSTA also overrides the per-pin and per-port settings, so the pcnt counters read low and the quiet SoC inputs high. logic_power is therefore an estimate, and it is printed only.
+- **Detailed routing took 21 of 27 CPU minutes.** The first pass left 2899 met1 shorts between pin pads of cells placed edge to edge and met1 runs that global routing laid through the pin tracks (met1 derated only 0.2), so four full passes followed, and pin access, about 3 CPU minutes a run, ran three times. Two sites of cell padding, a met1 derate of 0.8 in global routing and detailed routing on global routing's access points leave 1014 violations after the first pass, and the flow took 9.2 against 23.3 CPU minutes (`time flow/run.sh` on 2 cores, before and after).
+- **Detailed routing aborted after an antenna diode.** With global routing's access points, the flow's antenna loop reran detailed routing and stopped in GuideProcessor::coverPins, because the new diode had no access point. The same loop now runs in a post-route hook that recomputes pin access. An antenna margin at global routing and a smaller die were tried and dropped (569 and 788 CPU s).
 
 ## Corner crossings
 
