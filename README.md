@@ -84,6 +84,7 @@ You need the machine's `signoff` command, ngspice 45 with XSPICE, Verilator, Ica
 | `make loop-hold` | the whole transistor loop at tt from the hold state with the logic's release sequence |
 | `make layout` | draws phasegen in Magic and writes build/layout/phasegen.gds |
 | `make layout-plot` | draws doc/plots/layout.png from that GDS |
+| `make phases-rc` | the phases bench on the capacitance-only and the RC extraction of phasegen, at tt and slow, outside CI |
 | `make plots RUN="commit, kind of run"` | the datasheet's plots and generated tables from the sign-off run in build/signoff |
 
 A single bench at one corner runs with `signoff sim signoff/leyphase.toml BENCH --corner tt`. Pass `-j 2`, and `--samples 0` for nominal runs, because the phases rows carry 20 mismatch samples and signoff otherwise starts them on every core.
@@ -93,23 +94,23 @@ A single bench at one corner runs with `signoff sim signoff/leyphase.toml BENCH 
 | cell | contents |
 |---|---|
 | bias | beta multiplier with start-up and enable, mirrored outputs ib_v2i, ib_amp (gate line, 5 uA per W = 2 um, L = 1 um NMOS), ib_ring |
-| preset | always-on vir string, and a 32-tap string powered only while hold is high, selected in two levels onto vint and vctrl |
-| iref | OTA forcing vir = 0.2 vdd across 71.5 kOhm of res_high_po, 0.50 uA unit at tt |
+| preset | vir string switched by bias_en, and a 32-tap string powered only while hold is high, selected in two levels onto vint and vctrl |
+| iref | OTA forcing vir = 0.2 vdd across 82.5 kOhm of res_high_po (15 loop-filter segments), 0.43 uA unit at tt, its output and the pump bias lines clamped while bias_en is low |
 | pfd | two dynamic reset flops with a NAND reset of 194 to 320 ps, and rstb (pfd_rstb of the logic) that holds both flops cleared |
 | pump | current-steering pump of (12 + icp) unit sources, 4 x in gear, each switch pair driven from one input through local inverters, dump node held within about 1 mV of vctrl by a rail-to-rail folded-cascode follower |
 | loopfilter | R = 33 kOhm in two halves with a gear switch across one, C1 = 50 pF, C2 = 1 pF |
-| v2i | complementary-input OTA forcing vctrl across 5 kOhm with an 80 um lvt device whose gate line drives the ring PMOS, a W = 96, L = 12 NMOS diode at 1:1 into the ring, a square-law device that straightens the top of the window, and an 80 uA floor from a tenth of vdd across res_high_po, filtered near 50 kHz |
-| ring | three current-starved stages, lvt NMOS at twice the minimum length, lvt switching PMOS in stage 1, the banked stage at three times the current |
+| v2i | complementary-input OTA forcing vctrl across 5 kOhm with an 80 um lvt device whose gate line drives the ring PMOS, a W = 96, L = 12 NMOS diode at 1:1 into the ring, a square-law device that straightens the top of the window, and an 80 uA floor from a tenth of vdd across res_high_po, filtered near 50 kHz; the divider is switched and every amplifier and gate line clamped while bias_en is low |
+| ring | three current-starved stages, lvt NMOS at twice the minimum length, lvt switching PMOS in stage 1, the banked stage at three times the current, parked with its output high while bias_en is low |
 | capbank | seven geometric MIM units (130 fF to 5 pF) on n1 with their bottom-plate capacitance, switched by a decode of band[2:0] so that band 7 is the fastest, and an NMOS across each unit that sets its bottom plate while it is out |
 | clkbuf | four-inverter taper from the ring node to clk |
 | divcell | TSPC 2/3 cell with reset |
-| phasegen | Johnson counter of four differential TSPC stages, each flop with a next-state gate of its own, a synchronous reset retimed to clk, eight matched buffers and the pcnt tap, drawn in Magic (layout/) |
+| phasegen | Johnson counter of four differential TSPC stages, each flop with a next-state gate of its own, a synchronous reset retimed to clk, eight matched buffers and the pcnt tap, drawn in Magic (layout/) with supply straps on met2, met4 and met5 fed from both ends and about 8 pF of MOS decoupling |
 
 The capbank decodes its three band bits into seven units, rather than switching three binary units. A sweep of capacitance on the loaded node showed that the frequency falls only as about C^-0.25 once that stage is the slowest, so binary units gave crowded low bands and a gap below band 7 (Design failures, VCO).
 
 ## Logic
 
-The logic holds the registers of the architecture (ctrl, ndiv, band, icp, status, result) and two read-only count registers, and runs the start-up sequence, the band search, the gain counts, the pump code and tap, the acquisition in gear with a 150-cycle dwell, and the lock detector, which captures its feedback count on the falling reference edge. The divider is released by a rising-edge flop and the pfd half a period later by a falling-edge flop, so the first feedback edge lands within the divider latency of a reference edge. A write of N outside 16 to 31 is refused and sets the refused bit. doc/logic.md gives the pins, registers and sequences.
+The logic holds the registers of the architecture (ctrl, ndiv, band, icp, status, result) and two read-only count registers, and runs the start-up sequence, the band search, the gain counts, the pump code and tap, the acquisition in gear with a 150-cycle dwell, and the lock detector, which captures its feedback count on the falling reference edge. The divider is released by a rising-edge flop and the pfd half a period later by a falling-edge flop, so the first feedback edge lands within the divider latency of a reference edge. A write of N outside 16 to 31 is refused and sets the refused bit. If locked has not come 10 us after the pump enable, the logic sets lost and clears busy, and with relock set it searches again. A watchdog in the pcnt domain clears locked and sets lost when reference edges stop for 16 pcnt cycles. doc/logic.md gives the pins, registers and sequences.
 
 ## Repository
 
@@ -117,7 +118,7 @@ The logic holds the registers of the architecture (ctrl, ndiv, band, icp, status
 |---|---|
 | spice/ | one subcircuit a block, plus the parents vco.spice, divider.spice and pll.spice |
 | rtl/ | the loop logic in SystemVerilog, one module a file |
-| benches/ | the vco, phases, loop, model, logic, flow and wireload benches, the block benches (pump, preset, pfd, divider), the jitter estimate, the behavioural VCO, divider and phase generator of the two-run route, and the plot scripts |
+| benches/ | the vco, phases, loop, model, logic, flow, wireload and power-down benches, the block benches (pump, preset, pfd, divider), the jitter estimate, the behavioural VCO, divider and phase generator of the two-run route, and the plot scripts |
 | src/ | the measurement code, the calibration arithmetic, the loop model (src/model), the Verilator adapter of the logic (src/logic), the jitter estimate (src/jitter) and the checks of the transistor loop run (src/loop), in C++ |
 | tests/ | tests of the C++ code and the logic bench and reset test, with their inputs in tests/cases and the planted faults in tests/faults and tests/logic |
 | layout/ | the Magic Tcl script of phasegen and the script of its plot |
