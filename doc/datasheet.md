@@ -76,7 +76,7 @@ Each phase buffer is sized for 100 fF, the load that the phases and loop benches
 | 2 | band | band | 2:0 | read/write | 3 | band override, used when auto_band is clear |
 | 3 | icp | icp | 3:0 | read/write | 8 | pump code override, used when auto_pump is clear |
 | 4 | status | locked | 0 | read only | 0 | four lock windows in a row held exactly 32 fb edges |
-| 4 | status | lost | 1 | read only | 0 | lock was lost, held until the next write of N or the next enable |
+| 4 | status | lost | 1 | read only | 0 | lock was lost, the reference stopped, or lock did not come within 10 us of the pump enable; held until the next write of N or the next enable |
 | 4 | status | cal_fail | 2 | read only | 0 | calibration could not meet its rules, and the nearest band was kept |
 | 4 | status | busy | 3 | read only | 0 | calibration or acquisition in progress |
 | 4 | status | refused | 4 | read only | 0 | the last write of N was outside 16 to 31 |
@@ -121,7 +121,9 @@ A write of N from 16 to 31 clears lost and refused and runs the whole calibratio
 
 ### Loss of lock and power down
 
-locked clears on any window whose fb count differs from 32, and lost is then set. With relock set, a loss of lock also starts the calibration again. Clearing enable turns off the bias, the pump and the preset, holds the phase generator in reset and clears busy. Setting it again starts the sequence from the bias wait.
+locked clears on any window whose fb count differs from 32, and lost is then set. If locked has not asserted 320 reference cycles (10 us) after the pump enable, lost is set and busy cleared. A watchdog clocked by pcnt clears locked and sets lost when no reference edge has come for 16 pcnt cycles, which is about two reference periods at the fastest band, so a stopped reference is flagged without a reference edge. With relock set, each of these starts the calibration again.
+
+Clearing enable turns off the bias, the pump and the preset, holds the phase generator in reset and clears busy. bias_en then also switches off the vir string and the V-to-I divider, clamps every amplifier output and gate line that the bias leaves floating, and parks the ring with clk high. The last clk edge comes at most 16 ns after bias_en falls, and the analog block then draws under 2 uA at the three sign-off corners (power-down rows under Results), though leakage at fast transistors and 125 °C reaches about 50 uA (scratch runs at ff, 1.71 and 1.89 V). Setting enable again starts the sequence from the bias wait.
 
 ### Overrides
 
@@ -433,7 +435,10 @@ The project's pending list (signoff/pending) as it stood when this part was gene
 The open items of the project are listed word for word in the pending list at the end of Results. For an integrator they come down to the following.
 
 - The ring slows as the die warms at the same band and control voltage. The band search keeps a drift reserve of 3 %, and the guard between bands that a reserve for the full temperature range would need is met only at the fast corner (row band_drift_guard, out of reach with this ring after three recorded attempts). If the die temperature moves over a wide range after lock, watch lost, and set relock or write N again so that the loop is calibrated anew.
-- Started from the hold state with the logic's own release sequence, the whole transistor loop shows no race at the pfd, but it has not been shown to lock within the bench's run, and the model does not yet follow it, because the model adds the reset-event charge of the normal gear in the wide gear too. The sign-off loop runs start from the trimmed preset.
+- Started from the hold state with the logic's own release sequence, the whole transistor loop shows no race at the pfd, but it has not been shown to lock within the bench's run. The sign-off loop runs start from the trimmed preset.
+- In the normal gear the loop settles with a static phase offset of about -40 ps at tt and up to -70 ps at fast, N = 16, and in the wide gear with a quarter of it, so the gear drop moves the phase by up to about -134 ps before it settles again. The model leaves this out of its lock times.
+- After power-up and after every power-down the V-to-I converter's floor current comes up with a time constant of a few microseconds, so the first band count can see the VCO several per cent slow.
+- The VCO follows its supply (about 441 MHz/V at 990 MHz, tt). No supply ripple allowance is stated yet, so keep the analog supply clean near the loop bandwidth.
 - The local slope of each band deviates from its two-point slope by more than the loop-gain budget allows for. The model takes the local slope at lock, and its bandwidth rows hold with it.
 - At the crossings of transistor and passive corners, the counted gain can ask for a pump code outside 0 to 15. The logic then sets cal_fail, clamps the code and still locks in the model. With the rebuilt pump every crossing locks within 9.79 us in the model (Known limits).
 - A band override can select any band. The divider and the phase generator are run at the top of band 7 at tt and fast, so leave auto_band set unless you have checked the frequency at your corner.
