@@ -56,6 +56,40 @@ XCF fg vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pF, bottom plate on v
 XNF2 x fg fs vss sky130_fd_pr__nfet_01v8_lvt w=80 l=4 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48  $ 10x XNR, about 80 uA floor at tt
 XRF2 fs vss vss sky130_fd_pr__res_high_po w=2.82 l=18 $ about 2.2 kOhm, 10x XRR in conductance
 
+* precharge the floor gate after each enable
+* The clamp leaves fg at 0 V, and through XRFF alone it settles with about 3 us, well past the first
+* band count. For about 0.5 us after en rises, pre shorts XRFF so that fg is near its final value
+* before the count opens. Off, these devices only add junctions to the nodes they switch.
+XRDL en dly vss sky130_fd_pr__res_high_po w=0.35 l=360 $ about 360 kOhm, with XCDL a pulse of about 0.45 us at tt and 0.65 us at slow
+XCDL dly vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF
+XDLR dly enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ empties XCDL while disabled, so every enable gets a whole pulse
+XPN1 pn enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NOR of enb and dly, minimum
+XPN2 prx dly pn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum
+XNN1 prx enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
+XNN2 prx dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum
+
+* square up the pulse
+* dly rises slowly, so the NOR output does too. Two inverters open the bypass within a few hundred ps.
+XPI1 preb prx vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ static, minimum
+XNI1 preb prx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ static, minimum
+XPI2 pre preb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ static, minimum
+XNI2 pre preb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ static, minimum
+
+* bypass XRFF and speed up the floor amplifier
+* Through the bypass the amplifier drives XCF as well, and alone it settles that with about 100 ns.
+* A faster amplifier with its own mirror charges fg first. XBS takes its tail away gradually as dly
+* rises past about 0.5 V, so that the floor amplifier sets the final value in the rest of the pulse
+* and less of the offset of the faster one, up to 5 mV at slow, remains on fg.
+XFBN q pre fg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bypass of XRFF, under 1 kOhm, so fg trails q by about a mV
+XFBP q preb fg vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ completes the gate, cancels most of the charge that XFBN leaves on fg
+XBT bt pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74  $ 8x XPT, 80 uA tail, slews q and fg at about 8 V/us
+XBS bs dly bt vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ drops under 50 mV at 80 uA while dly is low
+XQB1 qb fk bs bs sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74  $ wide and short for gm, standard threshold for the headroom of q as in XQA1
+XQB2 qx fr bs bs sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74  $ as XQB1
+XQM1 qb qb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load, near q in voltage at 40 uA, so the faster amplifier adds little offset
+XQM2 qx qb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load
+XQS q pre qx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ disconnects the faster amplifier after the pulse, whose idle pair would leak from q and offset it by 0.3 mV
+
 * build the NMOS starve line
 XND nstarve nstarve vss vss sky130_fd_pr__nfet_01v8 w=96 l=12 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9  $ long and large, its thermal and flicker noise reach the ring directly
 XCN nstarve vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ holds the line against ring kickback, about 0.5 pF
@@ -84,4 +118,11 @@ Cwfk fk vss 1f $ divider tap
 Cwfs fs vss 2f $ floor source
 Cwfkt fkt vss 1f $ divider switch
 Cwenb enb vss 2f $ clamp gates
+Cwpre pre vss 2f $ bypass gate
+Cwpreb preb vss 2f $ bypass gate
+Cwprx prx vss 1f $ pulse gate
+Cwbs bs vss 2f $ faster amplifier tail
+Cwqb qb vss 1f $ faster amplifier mirror
+Cwqx qx vss 1f $ faster amplifier output
+Cwdly dly vss 1f $ delay node
 .ends v2i
