@@ -1,7 +1,9 @@
 Leyphase start-up bench, vco and bias from power-down at band 3
 
 * The logic opens its first band count 21 reference cycles after bias_en rises (bias wait and
-* band settle), and counts at vlo 11 cycles after the tap moves from vhi to vlo.
+* band settle), and counts at vlo 11 cycles after the tap moves from vhi to vlo. The step here comes
+* 50 ns after the first count opens, not after the search and the gain count at vhi (about 3.5 us),
+* which keeps the run short and leaves the floor filter less time to recover.
 .param tref=31.25n tcount={21*tref} tstep={tcount+50n} tsettle={11*tref}
 .param vhi={0.70*vdd} vlo={0.25*vdd}
 
