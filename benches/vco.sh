@@ -190,18 +190,13 @@ if [ "$(wc -l < "$dir/vco_nodeset.inc")" -lt 100 ]; then
   exit 1
 fi
 
-# Write a sweep deck for a list of bands, with the ring kicked from n1 at $1 and the poles run when $3 is 1
-# Band 0 starts from n1 at mid-rail, which skips the 12 ns that n1 takes to charge from 0 V. Bands 1 to 7
-# start from n1 = 0. The bank's bleed devices make the two starts agree within 0.1 % (scratch runs at tt).
-sweep_deck() {
-  local kick=$1 bands=$2 poles=$3 fest=$4 base=$5 below=$6 lead=$7
-  echo "* VCO tuning range, corner $corner, bands $bands"
-  circuit
+# Write the start of a deck after the circuit, with the ring kicked from n1 at $1
+deck_head() {
   cat <<EOF
 .include $dir/vco_nodeset.inc
 
 * start the ring from a kicked state
-.ic v(xvco.n1)=$kick v(xvco.n2)=$SIGNOFF_VDD
+.ic v(xvco.n1)=$1 v(xvco.n2)=$SIGNOFF_VDD
 
 * stop each run at the ninth rise, the last one that the count reads
 * ngspice ends the run once this measure has found its crossing. tstop and the step bound stay as
@@ -215,6 +210,67 @@ sweep_deck() {
 .control
 set num_threads=1
 EOF
+}
+
+# Write the measurement of one point, from $fest and $lead in the control block
+measure_point() {
+  cat <<EOF
+    * count 6 periods from the third rise at 55 steps a cycle, and rerun outside 0.9 to 1.1 x the estimate
+    set ok = 0
+    repeat 4
+      let tstep = 1 / (55 * \$fest)
+      let tstop = 9.5 / \$fest + 1.2 * \$lead + 0.5e-9
+      tran \$&tstep \$&tstop 0 \$&tstep
+      let t0 = -1
+      let t1 = -1
+      let t2 = -1
+      meas tran t0 when v(clk) = $half rise = 1
+      meas tran t1 when v(clk) = $half rise = 3
+      meas tran t2 when v(clk) = $half rise = 9
+      let supply = 0
+      let supply_div = 0
+      let supply_pg = 0
+      meas tran supply avg i(vdd) from = t1 to = t2
+      meas tran supply_div avg i(vdddiv) from = t1 to = t2
+      meas tran supply_pg avg i(vddpg) from = t1 to = t2
+      if t0 > 0
+        set lead = "\$&t0"
+      end
+      if t1 > 0 & t2 > t1
+        let f = 6 / (t2 - t1)
+        let power = -(supply + supply_div + supply_pg) * $SIGNOFF_VDD
+        set powerstr = "\$&power"
+        let power_vco = -supply * $SIGNOFF_VDD
+        let power_div = -supply_div * $SIGNOFF_VDD
+        let power_pg = -supply_pg * $SIGNOFF_VDD
+        set splitstr = "\$&power_vco \$&power_div \$&power_pg"
+        let ratio = f / \$fest
+        set fest = "\$&f"
+        if ratio < 1.1
+          if ratio > 0.9
+            set ok = 1
+          end
+        end
+      else
+        let f = 0.75 * \$fest
+        set fest = "\$&f"
+      end
+      destroy all
+      if \$ok = 1
+        break
+      end
+    end
+EOF
+}
+
+# Write a sweep deck for a list of bands, with the ring kicked from n1 at $1 and the poles run when $3 is 1
+# Band 0 starts from n1 at mid-rail, which skips the 12 ns that n1 takes to charge from 0 V. Bands 1 to 7
+# start from n1 = 0. The bank's bleed devices make the two starts agree within 0.1 % (scratch runs at tt).
+sweep_deck() {
+  local kick=$1 bands=$2 poles=$3 fest=$4 base=$5 below=$6 lead=$7
+  echo "* VCO tuning range, corner $corner, bands $bands"
+  circuit
+  deck_head "$kick"
   if [ "$poles" = 1 ]; then
     cat <<EOF
 
@@ -274,51 +330,9 @@ foreach band $bands
       set fest = "\$&fnext"
     end
 
-    * count 6 periods from the third rise at 55 steps a cycle, and rerun outside 0.9 to 1.1 x the estimate
-    set ok = 0
-    repeat 4
-      let tstep = 1 / (55 * \$fest)
-      let tstop = 9.5 / \$fest + 1.2 * \$lead + 0.5e-9
-      tran \$&tstep \$&tstop 0 \$&tstep
-      let t0 = -1
-      let t1 = -1
-      let t2 = -1
-      meas tran t0 when v(clk) = $half rise = 1
-      meas tran t1 when v(clk) = $half rise = 3
-      meas tran t2 when v(clk) = $half rise = 9
-      let supply = 0
-      let supply_div = 0
-      let supply_pg = 0
-      meas tran supply avg i(vdd) from = t1 to = t2
-      meas tran supply_div avg i(vdddiv) from = t1 to = t2
-      meas tran supply_pg avg i(vddpg) from = t1 to = t2
-      if t0 > 0
-        set lead = "\$&t0"
-      end
-      if t1 > 0 & t2 > t1
-        let f = 6 / (t2 - t1)
-        let power = -(supply + supply_div + supply_pg) * $SIGNOFF_VDD
-        set powerstr = "\$&power"
-        let power_vco = -supply * $SIGNOFF_VDD
-        let power_div = -supply_div * $SIGNOFF_VDD
-        let power_pg = -supply_pg * $SIGNOFF_VDD
-        set splitstr = "\$&power_vco \$&power_div \$&power_pg"
-        let ratio = f / \$fest
-        set fest = "\$&f"
-        if ratio < 1.1
-          if ratio > 0.9
-            set ok = 1
-          end
-        end
-      else
-        let f = 0.75 * \$fest
-        set fest = "\$&f"
-      end
-      destroy all
-      if \$ok = 1
-        break
-      end
-    end
+EOF
+  measure_point
+  cat <<EOF
     if \$ok = 1
       echo ROW \$band \$vc \$fest \$powerstr
       echo SPLIT \$band \$vc \$fest \$splitstr
@@ -397,5 +411,96 @@ END {
   printf "vco_power_near_992_mw = %.3f\ndivider_power_near_992_mw = %.3f\n", vco * 1e3, div * 1e3
   printf "phasegen_power_near_992_mw = %.3f\nf_near_992_mhz = %.1f\n", pg * 1e3, nearest
 }' "$log"
+# Find the lock point of a target frequency in the table
+# The band is the lowest whose top at vhi reaches 1.07 x the target, which is the band search's
+# (1.04 + d) with the logic's drift reserve d = 0.03. vctrl is interpolated between the band's two
+# points around the target, or extrapolated from its end points if the target is outside the band.
+lock_point() {
+  awk -v target="$1" 'NR > 1 { b = $1; k = n[b]++; v[b, k] = $2; f[b, k] = $3 }
+  END {
+    for (b = 0; b < 8; b++)
+      if (f[b, n[b] - 1] >= 1.07 * target) break
+    if (b == 8) exit 1
+    m = n[b] - 1
+    k = 0
+    while (k < m - 1 && f[b, k + 1] < target) k++
+    vc = v[b, k] + (target - f[b, k]) * (v[b, k + 1] - v[b, k]) / (f[b, k + 1] - f[b, k])
+    printf "%d %.5f %d\n", b, vc, (target < f[b, 0] || target > f[b, m])
+  }' "$table"
+}
+
+# Write a deck that measures one band at a fixed vctrl with the supply stepped down and up
+# Every supply, the enable and the band pins follow the step, as they follow vdd in the sweep. Both
+# runs start from the target as their estimate, so they share one step bound.
+pushing_deck() {
+  local kick=$1 band=$2 vc=$3 fest=$4 supply
+  echo "* VCO supply pushing, corner $corner, band $band"
+  circuit
+  deck_head "$kick"
+  cat <<EOF
+
+* hold the band and the control voltage
+alter vctrl dc = $vc
+EOF
+  for supply in $(awk -v v="$SIGNOFF_VDD" -v s="$step" 'BEGIN { printf "%.5f %.5f", v - s, v + s }'); do
+    cat <<EOF
+
+* step every supply to $supply
+set fest = $fest
+set lead = 10e-9
+alter vdd dc = $supply
+alter ven dc = $supply
+alter vrel dc = $supply
+alter vdddiv dc = $supply
+alter vddpg dc = $supply
+alter vb2 dc = $((band / 4)) * $supply
+alter vb1 dc = $((band / 2 % 2)) * $supply
+alter vb0 dc = $((band % 2)) * $supply
+
+EOF
+    measure_point
+    cat <<EOF
+if \$ok = 1
+  echo PUSH $supply \$fest
+else
+  echo FAIL $supply
+end
+EOF
+  done
+  printf 'quit 0\n.endc\n.end\n'
+}
+
+# Measure the supply pushing at DC at the lock points of 512 and 992 MHz
+# The step is 20 mV, since one count scatters by about 0.1 MHz at 512 MHz against 3 MHz for 10 mV
+# there (scratch runs at tt, 5 to 50 mV).
+step=0.02
+cpu_sweep=$cpu_total
+for target in 512 992; do
+  if ! point=$(lock_point "$target"); then
+    echo "vco: no band reaches 1.07 x $target MHz at vhi" >&2
+    exit 1
+  fi
+  read -r band vc outside <<< "$point"
+  if [ "$outside" = 1 ]; then
+    echo "vco: $target MHz is outside band $band, vctrl $vc extrapolated" >&2
+  fi
+  echo "vco: corner $corner, pushing at $target MHz, band $band, vctrl $vc, vdd +- $step V" >&2
+  kick=0
+  if [ "$band" = 0 ]; then
+    kick=$half
+  fi
+  pushing_deck "$kick" "$band" "$vc" "${target}e6" > "$dir/vco_push_$target.sp"
+  run_spice "$dir/vco_push_$target.sp"
+  awk -v target="$target" -v band="$band" -v vc="$vc" -v step="$step" -v file="$dir/vco_push_$target.log" '
+  $1 == "FAIL" { bad = 1 }
+  $1 == "PUSH" { n++; f[n] = $3 / 1e6 }
+  END {
+    if (bad || n != 2) { print "vco: pushing run incomplete, see " file > "/dev/stderr"; exit 1 }
+    printf "pushing_%d_band = %d\npushing_%d_vctrl_v = %.4f\n", target, band, target, vc
+    printf "pushing_%d_f_minus_mhz = %.3f\npushing_%d_f_plus_mhz = %.3f\n", target, f[1], target, f[2]
+    printf "pushing_%d_mhz_per_v = %.1f\n", target, (f[2] - f[1]) / (2 * step)
+  }' "$dir/vco_push_$target.log"
+done
+echo "pushing_cpu_min = $(awk -v s="$cpu_total" -v t="$cpu_sweep" 'BEGIN { printf "%.2f", (s - t) / 60 }')"
 echo "cpu_min = $(awk -v s="$cpu_total" 'BEGIN { printf "%.2f", s / 60 }')"
 echo "vco: done, table in $table" >&2
