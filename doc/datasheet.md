@@ -125,6 +125,20 @@ locked clears on any window whose fb count differs from 32, and lost is then set
 
 Clearing enable turns off the bias, the pump and the preset, holds the phase generator in reset and clears busy. bias_en then also switches off the vir string and the V-to-I divider, clamps every amplifier output and gate line that the bias leaves floating, and parks the ring with clk high. The last clk edge comes at most 16 ns after bias_en falls, and the analog block then draws under 2 uA at the three sign-off corners (power-down rows under Results), though leakage at fast transistors and 125 °C reaches about 50 uA (scratch runs at ff, 1.71 and 1.89 V). Setting enable again starts the sequence from the bias wait.
 
+### Supply sensitivity
+
+The VCO runs from vdd without a regulator, so its frequency follows the supply. The vco bench prints the pushing at DC at the lock points of 512 and 992 MHz, on the band that the band search picks, with vctrl held and every supply, the enable and the band pins stepped together by ±20 mV (schematic, commit 0e4efa4).
+
+| condition | 512 MHz | 992 MHz |
+|---|---|---|
+| tt, 1.8 V, 27 °C | 151 MHz/V (band 0) | 452 MHz/V (band 3) |
+| tt, 1.8 V, -40 °C | 237 MHz/V (band 0) | 494 MHz/V (band 3) |
+| slow, 1.71 V, 125 °C | 218 MHz/V (band 1) | 414 MHz/V (band 6) |
+| slow, 1.71 V, -40 °C | 436 MHz/V (band 1) | 789 MHz/V (band 5) |
+| fast, 1.89 V, -40 °C | -172 MHz/V (band 0) | 180 MHz/V (band 2) |
+
+Ripple on vdd becomes phase modulation of the phases. For a sinusoidal ripple of amplitude A at a frequency fm above the loop bandwidth, the integrated jitter is about K A / (√2 fm) / (2π f_vco) rms, with K the pushing. At tt and 992 MHz, 2 ps rms then takes a ripple of about 0.04 mV at 1 MHz, 0.12 mV at 3 MHz, 0.39 mV at 10 MHz and 1.25 mV at 32 MHz (peak). This is an estimate, which leaves out the loop's rejection near its bandwidth and the supply sensitivity of the clock buffer and the phase generator. Feed every analog block from a supply that meets it.
+
 ### Overrides
 
 With auto_band clear, the band register is used instead of the band search, and with auto_pump clear, the icp register is used instead of the computed code. The tap is still computed from the gain counts of the band in use. Both take effect at the next calibration, which a write of N starts. The divider and the phase generator are run at the top of band 7 at tt and fast (rows divider_exact_tt_top, divider_exact_top, phases_tt_top and phases_top), so a band override stays within the tested speed there.
@@ -438,7 +452,7 @@ The open items of the project are listed word for word in the pending list at th
 - Started from the hold state with the logic's own release sequence, the whole transistor loop shows no race at the pfd, but it has not been shown to lock within the bench's run. The sign-off loop runs start from the trimmed preset.
 - In the normal gear the loop settles with a static phase offset of about -40 ps at tt and up to -70 ps at fast, N = 16, and in the wide gear with a quarter of it, so the gear drop moves the phase by up to about -134 ps before it settles again. The model leaves this out of its lock times.
 - After power-up and after every power-down the V-to-I converter's floor current comes up with a time constant of a few microseconds, so the first band count can see the VCO several per cent slow.
-- The VCO follows its supply (about 441 MHz/V at 990 MHz, tt). No supply ripple allowance is stated yet, so keep the analog supply clean near the loop bandwidth.
+- The VCO follows its supply (Supply sensitivity), and there is no regulator yet, so the analog supply must be kept clean to well under a millivolt between 1 and 10 MHz.
 - The local slope of each band deviates from its two-point slope by more than the loop-gain budget allows for. The model takes the local slope at lock, and its bandwidth rows hold with it.
 - At the crossings of transistor and passive corners, the counted gain can ask for a pump code outside 0 to 15. The logic then sets cal_fail, clamps the code and still locks in the model. With the rebuilt pump every crossing locks within 9.79 us in the model (Known limits).
 - A band override can select any band. The divider and the phase generator are run at the top of band 7 at tt and fast, so leave auto_band set unless you have checked the frequency at your corner.
