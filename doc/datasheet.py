@@ -399,12 +399,12 @@ PLOTS = (
 )
 
 JITTER = (
-    ("ring, bank and clkbuf", "jitter_ring_ps"),
+    ("ring", "jitter_ring_ps"),
     ("v2i, bias and starve lines", "jitter_v2i_ps"),
     ("filter resistor", "jitter_filter_ps"),
     ("pump and iref", "jitter_pump_ps"),
     ("reference floor (-150 dBc/Hz)", "jitter_reference_ps"),
-    ("phasegen (the architecture's budget, not simulated)", "jitter_phasegen_ps"),
+    ("phasegen (a budget: device noise about 0.1 to 0.2 ps by estimate, -0.21 ps per mV of its supply simulated)", "jitter_phasegen_ps"),
     ("total, root sum of squares", "jitter_ps"),
 )
 
