@@ -91,11 +91,11 @@ The reference toggle and phase_rstb cross into the pcnt domain under a bound of 
 | ACQUIRE_TIME | 320 | reference cycles from the pump enable to locked before the acquisition is given up |
 | QUIET_CYCLES | 16 | pcnt cycles without a reference edge before the watchdog fires |
 
-PUMP_K and TAP_BOW have their C++ twins, pump_constant and tap_bow, in src/calibration.hpp, which the model, the loop bench's calibration and the logic bench all use. The logic bench fails on any pump code or tap that differs from those rules, so a change must be made in both places.
+PUMP_K and TAP_BOW have their C++ twins, pump_constant and tap_bow, in src/calibration.hpp, to which the logic bench holds the logic. The logic bench fails on any pump code or tap that differs from those rules, so a change must be made in both places. The model and the loop bench take band, code and tap from the Verilated logic itself.
 
 ## Benches and tools
 
-build/bin/logic_calibrate takes the command line of build/bin/calibrate (TABLE N VDD) and prints the same figures, but runs the Verilated logic, with pcnt at the table's frequency for the band and held tap. It exits with status 3 and need_band = B when the logic holds band B at vlo and the table lacks that point.
+build/bin/logic_calibrate takes a VCO table, N and vdd (TABLE N VDD) and prints band, code, tap and the counts of the Verilated logic, with pcnt at the table's frequency for the band and held tap. It exits with status 3 and need_band = B when the logic holds band B at vlo and the table lacks that point.
 
 The logic bench (`signoff sim signoff/leyphase.toml logic --corner tt`) runs the Icarus reset test and 41 closed-loop cases of the Verilated logic. It prints each failure as it happens and then failures, cases, calibration_fault_flagged and reset_unknown_outputs. Its input is the parameter file that the model bench measured at tt on the schematic, committed with the command that made it. Every case but the delay sweep and the reference gaps runs on the loop model. The model feeds one ref and one fb to both the pfd and the logic and never stops its reference, so the sweep of the fb-to-ref delay at the logic and the gaps run on the bench's own phase-domain loop, with the same VCO points.
 
