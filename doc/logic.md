@@ -82,7 +82,7 @@ The reference toggle and phase_rstb cross into the pcnt domain under a bound of 
 | parameter | default | meaning |
 |---|---|---|
 | DRIFT_PCT | 3 | drift reserve d in percent, until the VCO drift is measured |
-| PUMP_K | 80 | K of the pump code, set so that the model's bandwidth lies near the middle of 1.0 to 2.0 MHz at every corner |
+| PUMP_K | 80 | K of the pump code, which keeps the code within 0 to 15 on the chosen bands; the iref unit current then sets the bandwidth |
 | TAP_BOW | 11 | bow b of the tap in 1/64 |
 | GEAR_DWELL | 150 | reference cycles in the wide gear |
 | LOCK_WINDOW, LOCK_WINDOWS | 32, 4 | window length, and exact windows to assert locked |
