@@ -17,37 +17,38 @@ doc/datasheet.md is the integrator's guide: ports, registers, the start-up and c
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit 6348ee5, started at 14:13 UTC on 2026-12-21 (`signoff run` on signoff/leyphase.toml and signoff/phasegen.toml). It ended with exit 0 after 44.3 minutes: SIGNOFF OPEN for signoff/leyphase.toml, whose only failing item is the pending row band_drift_guard, and SIGNOFF PASS for signoff/phasegen.toml. The four planted faults were each caught. The phase generator is drawn, so the spacing and duty rows, the top-speed phase rows and the loop runs simulate its extracted netlist (capacitance only). Every other circuit figure is from the schematic with estimated wire loads, every loop-dynamics figure is from the C++ model with block parameters simulated at the same corner, and the flow figures are from the routed logic. The datasheet gives every row at every corner from the same run.
-
-A second clean-clone run on f758895, which changes only documents, the pending list and the records that the row band_drift_guard names, gave the same figure in every row, exit 0 and the same verdicts. It ran beside `signoff run --release` on both configurations in another clean clone, so its CPU time (308.9 minutes) is not a measurement. A third clean-clone run on 35aeff8, alone on the machine, again gave exit 0, the same figures and verdicts, 41.6 minutes of wall time and 225.9 CPU minutes (13395 s user and 158 s system). The release runs gave SIGNOFF PASS for signoff/phasegen.toml and SIGNOFF OPEN for signoff/leyphase.toml, whose only open item is band_drift_guard, unmet and recorded as out of reach. The project's own open items are in signoff/pending.
+Every figure below comes from the clean-clone run of `.ci/run` on commit c477b96, started at 23:38 UTC on 2026-12-21 with the stock ngspice build that CI runs (`signoff run` on signoff/leyphase.toml and signoff/phasegen.toml). The clean-clone run on e70c3f5, which differs from it only by a space in the pending list, gave the same figure in every row, and its sign-off failed only on that unreadable pending row. The phase generator is drawn, so the spacing and duty rows, the top-speed phase rows, the loop runs and the power-down run simulate its extracted netlist (capacitance only). Every other circuit figure is from the schematic with estimated wire loads, every loop-dynamics figure is from the C++ model with block parameters simulated at the same corner, and the flow figures are from the routed logic. The datasheet gives every row at every corner from the same run.
 
 | row | limit | result (tt / slow / fast) | source |
 |---|---|---|---|
-| vco_low, lowest band bottom | at most 512 MHz | 365.8 / 283.7 / 453.0 MHz | schematic, vco bench |
-| vco_high, highest band top | at least 992 MHz | 1622.0 / 1225.8 / 2168.2 MHz | schematic, vco bench |
-| vco_high_cold (own row) | at least 1250 MHz | 1358.8 MHz at ss, 1.71 V, -40 C | schematic, vco bench |
-| band_overlap | at least 10 % | 59.7 / 56.1 / 64.3 % | schematic, vco bench |
-| band_drift_guard (own row) | at least 56 % | 44.1 / 37.8 / 56.8 %, **missed**, out of reach after three recorded attempts | schematic, vco bench |
-| spacing, worst of 20 mismatch samples at 512 and 992 MHz | at most 15 ps | 3.74 / 4.56 / 2.47 ps | extracted phasegen, phases bench |
-| duty_low / duty_high | 48.5 to 51.5 % | 49.84 to 49.97 / 49.87 to 50.03 / 49.85 to 49.96 % | extracted phasegen, phases bench |
-| bandwidth_low / bandwidth_high | 1.0 to 2.0 MHz | 1.20 to 1.57 / 1.29 to 1.56 / 1.20 to 1.53 MHz | model, every N on the band that calibration chooses |
-| peaking | at most 1 dB | 0.73 / 0.58 / 0.90 dB | model |
-| lock_time, cold start, worst N | at most 10 us | 7.66 / 8.32 / 7.79 us | model with the Verilated logic |
-| retune, worst N step | at most 10 us | 7.16 / 7.98 / 7.26 us | model with the Verilated logic |
-| jitter (stretch 12 ps) | at most 15 ps | 8.70 ps at tt | model estimate from the ring's ISF and .noise |
-| spur (stretch -40 dBc) | at most -35 dBc | -79.8 / -76.5 / -66.4 dBc | model, pump charge per cycle and the largest Kvco chosen |
-| pump_match / pump_charge (own rows) | at most 5 %, within 5 fC | 1.50 / 1.39 / 1.73 %, +0.07 / -0.06 / +0.02 fC | schematic, pump bench |
+| vco_low, lowest band bottom | at most 512 MHz | 366.0 / 283.9 / 453.2 MHz | schematic, vco bench |
+| vco_high, highest band top | at least 992 MHz | 1622.7 / 1226.3 / 2169.1 MHz | schematic, vco bench |
+| vco_high_cold (own row) | at least 1250 MHz | 1359.2 MHz at ss, 1.71 V, -40 C | schematic, vco bench |
+| band_overlap | at least 10 % | 59.7 / 56.1 / 64.4 % | schematic, vco bench |
+| band_drift_guard (own row) | at least 56 % | 44.1 / 37.8 / 57.0 %, **missed**, out of reach after three recorded attempts | schematic, vco bench |
+| spacing, worst of 20 mismatch samples at 512 and 992 MHz | at most 15 ps | 4.10 / 5.43 / 3.02 ps | extracted phasegen, phases bench |
+| duty_low / duty_high | 48.5 to 51.5 % | 49.87 to 49.97 / 49.91 to 50.03 / 49.87 to 49.96 % | extracted phasegen, phases bench |
+| bandwidth_low / bandwidth_high | 1.0 to 2.0 MHz | 1.56 to 1.93 / 1.58 to 1.87 / 1.52 to 1.99 MHz | model, every N on the band, code and tap that the Verilated logic chooses, with the pump's small-signal gain |
+| peaking | at most 1 dB | 0.61 / 0.51 / 0.76 dB | model |
+| lock_time, cold start, worst N | at most 10 us | 7.41 / 8.35 / 7.70 us | model with the Verilated logic |
+| retune, worst N step | at most 10 us | 7.32 / 8.01 / 7.16 us | model with the Verilated logic |
+| jitter (stretch 12 ps) | at most 15 ps | 7.92 ps at tt | model estimate from the ring's ISF and .noise, resistor noise included |
+| spur (stretch -40 dBc) | at most -35 dBc | -77.3 / -78.9 / -72.4 dBc | model, pump charge per compare and the largest Kvco chosen |
+| pump_match / pump_charge (own rows) | at most 5 %, within 5 fC | 1.60 / 1.47 / 1.86 %, +0.06 / -0.05 / +0.02 fC | schematic, pump bench |
 | preset_settle (own row) | at most 2 mV | 0.02 / 0.71 / 0.00 mV | schematic, preset bench |
 | pfd_reset_short / long, pfd_hold (own rows) | 150 to 400 ps, 0 | 243.5 / 319.6 / 194.2 ps, 0 | schematic, pfd bench |
-| route, setup_slack, hold_slack | 0, at least 0, at least 0 | 0 violations, +0.351 ns (slow), +0.156 ns (fast) | routed logic, flow bench |
-| logic_power (reported only), area | | 1.79 mW at tt, 5169 cells, 41834 um2 of cell area | routed logic, flow bench, activity estimated |
-| lock_typical, lock | 1 | 1 at every corner and N = 16 and 31, settled 0.22 to 0.29 us after the pump enable (1.35 us at fast, N = 16) | transistors (tt), two-run route (slow, fast) |
-| power, and the ip_power_mw goal with the logic | at most 18 mW | 8.05 mW at tt, N = 31, and 9.84 mW with the logic | transistors, loop bench, and routed logic |
-| spur_loop (stretch -40 dBc) | at most -35 dBc | -52.3 dBc at tt, N = 31 | transistors, loop bench |
-| agreement | at most 20 % | 3.77 / 6.62 / 11.93 % | transistors against model, loop bench |
+| powerdown_edges / powerdown_current (own rows) | at most 200 ns, at most 2 uA | 7.4 / 15.6 / 4.1 ns, 0.74 / 1.70 / 0.70 uA | schematic with extracted phasegen, power-down bench |
+| startup_first_count_pct / startup_after_step_pct (own rows) | at most 0.2 % | 0.04 / 0.05 / 0.05 %, 0.46 / 0.06 / 0.62 % (**missed** at tt and fast, pending) | schematic, start-up bench |
+| route, setup_slack, hold_slack | 0, at least 0, at least 0 | 0 violations, +0.346 ns, +0.124 ns | routed logic, flow bench |
+| logic_power (reported only), area | | 1.93 mW at tt, 5162 cells, 42397 um2 of cell area | routed logic, flow bench, activity estimated |
+| lock_typical, lock | 1 | 1 at every corner and N = 16 and 31 | transistors (tt), two-run route (slow, fast) |
+| power, and the ip_power_mw goal with the logic | at most 18 mW | 8.11 mW at tt, N = 31, and 10.04 mW with the logic | transistors, loop bench, and routed logic |
+| spur_loop (stretch -40 dBc) | at most -35 dBc | -52.1 dBc at tt, N = 31 | transistors, loop bench |
+| agreement | at most 20 % | 14.92 / 8.96 / 9.98 % | transistors against model, loop bench |
+| agreement_wide / agreement_small_step (own rows) | at most 20 % | 14.92 % (tt, N = 16), 16.95 % (tt, N = 31, 100 ps step in lock) | transistors against model, loop bench |
 | divider_exact at 1.4 GHz and at the band tops (own rows) | 0 | 0 at every corner and at 1.63 GHz (tt) and 2.17 GHz (fast) | schematic, divider bench |
-| phases_tt_top, phases_top (own rows) | at least 48.5 % | 49.88 % at 1.63 GHz (tt), 49.84 % at 2.17 GHz (fast) | extracted phasegen, phases bench |
-| drawn_spacing (phasegen configuration) | at most 15 ps | 0.72 / 0.84 / 0.57 ps | extracted phasegen, no mismatch |
+| phases_tt_top, phases_top (own rows) | at least 48.5 % | 49.91 % at 1.63 GHz (tt), 49.88 % at 2.17 GHz (fast) | extracted phasegen, phases bench |
+| drawn_spacing (phasegen configuration) | at most 15 ps | 0.84 ps worst (slow) | extracted phasegen, no mismatch |
 
 ## Sign-off
 
@@ -71,7 +72,9 @@ The logic in rtl/ goes through the stock OpenROAD flow (ORFS under $FLOW_HOME) o
 
 ## CPU
 
-CI must stay within 200 CPU minutes, so that a 2-core machine finishes in the 120 minutes that CI is given. The clean-clone run on 6348ee5 did not: `make check` took 241.4 CPU minutes (14307 s user and 177 s system) in 44.3 minutes of wall time on 8 cores. By bench it took 116.5 for the loop (6 runs), 41.0 for the phases (122 runs), 27.3 for the flow, 21.3 for the vco (4 runs), 13.1 for the divider (10 runs), 12.1 for the model (5 runs), 6.3 for the wireload (20 runs) and 3.2 for the rest, with the faults in 199 s of wall time. The extracted phase generator costs half of each whole transistor loop run. The KLU solver, the divider's shorter count and the two-run route at slow were the three recorded attempts (Design failures, Loop and benches), and the item stays open as ci-cpu in signoff/pending. The run on 35aeff8 took 225.9 CPU minutes (loop 104.6, phases 36.7, flow 23.5, vco 20.0, model 11.4, divider 10.7), so the figure moves by about 7 % between runs of the same benches.
+CI must stay within 200 CPU minutes on an Intel Xeon at 2.0 GHz, about 85 on this machine's AMD EPYC at the measured ratio of 2.3, so that a 2-core machine finishes in the 120 minutes that CI is given. It does not yet. Every figure here is for the stock ngspice build, which CI runs; the faster build that development sessions get with FARM_NGSPICE=1 took 2.7 to 4.5 times less CPU on the same decks and is no guide to CI.
+
+In the clean-clone run on e70c3f5 (AMD EPYC, 8 cores, another clean-clone run sharing the machine for its first and last few minutes) `make check` took 221.5 CPU minutes (13157 s user and 134 s system) in 44.4 minutes of wall time. By bench it took 124.1 for the loop (6 runs: tt whole 31.3 and 32.1, slow two-run 12.0 and 15.9, fast two-run 14.7 and 18.2), 21.7 for the phases (122 runs), 15.9 for the vco (4 runs), 14.7 for the model (5 runs), 7.5 for the flow, 5.9 for the divider (10 runs), 5.0 for the start-up bench, 3.8 for the power-down bench, 2.7 for the wireload (20 runs) and 2.2 for the rest, with the faults in 341 s of wall time. Against the run on 6348ee5 the phases, flow, vco, divider and wireload fell from 41.0, 27.3, 21.3, 13.1 and 6.3 minutes, while the loop grew with the wide-gear and small-step runs at tt, the model with the pfd and pump transfer, and the new power-down and start-up benches added 8.8. A 2-core run was not made, because at this CPU it would take about two hours. Within each two-run loop run the behavioural settling run takes 5.1 to 6.8 CPU minutes, the ten transistor cycles 4.0 to 7.3 and the model's block runs 1.5 to 2.1, and each ngspice run of the whole deck spends about 9 s (faster build) expanding its subcircuits before it starts. The item stays open as ci-cpu in signoff/pending.
 
 ## Building and running
 
