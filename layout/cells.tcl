@@ -74,6 +74,18 @@ proc pg::column_width {nf} {
     return [expr {2 * $span + 0.47 + 0.55 + 0.3}]
 }
 
+# Move a generated cell so that its bounding box is centred on cx, cy
+proc pg::center_cell {name cx cy} {
+    select cell $name
+    set bounds [box values]
+    set dx [expr {round(($cx - 0.005 * ([lindex $bounds 0] + [lindex $bounds 2]) / 2.0) / 0.005)}]
+    set dy [expr {round(($cy - 0.005 * ([lindex $bounds 1] + [lindex $bounds 3]) / 2.0) / 0.005)}]
+    if {$dx != 0 || $dy != 0} {
+        move ${dx}i ${dy}i
+    }
+    select clear
+}
+
 # Place one transistor (kind n or p) and wire it to its column
 # The device sits on its row edge with the drain toward the channel and the
 # source toward the rail. It returns the stubs {net x y} that it drops.
@@ -110,14 +122,7 @@ proc pg::device {cell kind w nf cx gate source drain} {
     dict set parameters guard 0
     dict set parameters viagate 0
     magic::gencell sky130::$model $name {*}$parameters
-    select cell $name
-    set bounds [box values]
-    set dx [expr {round(($cx - 0.005 * ([lindex $bounds 0] + [lindex $bounds 2]) / 2.0) / 0.005)}]
-    set dy [expr {round(($cy - 0.005 * ([lindex $bounds 1] + [lindex $bounds 3]) / 2.0) / 0.005)}]
-    if {$dx != 0 || $dy != 0} {
-        move ${dx}i ${dy}i
-    }
-    select clear
+    center_cell $name $cx $cy
 
     # gate: li bars along the contact rows, tied by a li spine on the left
     set gx [expr {$cx - $span - 0.34}]
@@ -330,14 +335,7 @@ proc pg::gate_capacitor {cell kind w nf cx y} {
     # diffusion, the PMOS one with its well, 0.5 um below and 0.31 um above.
     lassign [dict get {n {0.13 0.44} p {0.5 0.31}} $kind] below above
     set cy [expr {$y - $below + ($w + $below + $above) / 2.0}]
-    select cell $name
-    set bounds [box values]
-    set dx [expr {round(($cx - 0.005 * ([lindex $bounds 0] + [lindex $bounds 2]) / 2.0) / 0.005)}]
-    set dy [expr {round(($cy - 0.005 * ([lindex $bounds 1] + [lindex $bounds 3]) / 2.0) / 0.005)}]
-    if {$dx != 0 || $dy != 0} {
-        move ${dx}i ${dy}i
-    }
-    select clear
+    center_cell $name $cx $cy
 }
 
 # Decoupling cell: a row filler with an NMOS gate capacitor (gate on vdd)
