@@ -68,13 +68,13 @@ Clearing bias_en powers the analog block down. The power-down bench runs the who
 
 ## Logic flow
 
-The logic in rtl/ goes through the stock OpenROAD flow (ORFS under $FLOW_HOME) on sky130hd by `make flow` (flow/run.sh), and the flow bench runs it in sign-off. The flow repairs at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate in the constraints. pcnt is timed at 3.65 ns and fb at 7.3 ns, from the fastest band top of the vco bench (VCO / 8 and VCO / 16), and the Gray-coded counts cross into the reference domain under a maximum delay of one period of their own clock with no hold check, and the reference watchdog's toggle crosses into pcnt the same way. The flow's own `make lvs` is not used. Cells are padded by two sites on each side, and global routing derates met1 by 0.8, so that detailed routing meets fewer pin-access conflicts, and detailed routing reuses the access points of global routing. In the clean-clone run named under Results the flow gives 0 routing violations, a worst setup slack of +0.346 ns and a worst hold slack of +0.124 ns, with 5162 cells and 42397 um2 of cell area. Power is 1.93 mW at tt with the clocks of lock at 992 MHz and 0.1 toggles a reference cycle on every other net, which is an estimate. The flow bench took 7.5 CPU minutes in that run.
+The logic in rtl/ goes through the stock OpenROAD flow (ORFS under $FLOW_HOME) on sky130hd by `make flow` (flow/run.sh), and the flow bench runs it in sign-off. The flow repairs at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate in the constraints. pcnt is timed at 3.65 ns and fb at 7.3 ns, from the fastest band top of the vco bench (VCO / 8 and VCO / 16), and the Gray-coded counts cross into the reference domain under a maximum delay of one period of their own clock with no hold check, and the reference watchdog's toggle crosses into pcnt the same way. The flow's own `make lvs` is not used. Cells are padded by two sites on each side, and global routing derates met1 by 0.8, so that detailed routing meets fewer pin-access conflicts, and detailed routing reuses the access points of global routing. In the clean-clone run named under Results the flow gives 0 routing violations, a worst setup slack of +0.346 ns and a worst hold slack of +0.124 ns, with 5162 cells and 42397 um2 of cell area. Power is 1.93 mW at tt with the clocks of lock at 992 MHz and 0.1 toggles a reference cycle on every other net, which is an estimate. The flow bench took 6.7 CPU minutes in that run.
 
 ## CPU
 
 CI must stay within 200 CPU minutes on an Intel Xeon at 2.0 GHz, about 85 on this machine's AMD EPYC at the measured ratio of 2.3, so that a 2-core machine finishes in the 120 minutes that CI is given. It does not yet. Every figure here is for the stock ngspice build, which CI runs; the faster build that development sessions get with FARM_NGSPICE=1 took 2.7 to 4.5 times less CPU on the same decks and is no guide to CI.
 
-In the clean-clone run on e70c3f5 (AMD EPYC, 8 cores, another clean-clone run sharing the machine for its first and last few minutes) `make check` took 221.5 CPU minutes (13157 s user and 134 s system) in 44.4 minutes of wall time. By bench it took 124.1 for the loop (6 runs: tt whole 31.3 and 32.1, slow two-run 12.0 and 15.9, fast two-run 14.7 and 18.2), 21.7 for the phases (122 runs), 15.9 for the vco (4 runs), 14.7 for the model (5 runs), 7.5 for the flow, 5.9 for the divider (10 runs), 5.0 for the start-up bench, 3.8 for the power-down bench, 2.7 for the wireload (20 runs) and 2.2 for the rest, with the faults in 341 s of wall time. Against the run on 6348ee5 the phases, flow, vco, divider and wireload fell from 41.0, 27.3, 21.3, 13.1 and 6.3 minutes, while the loop grew with the wide-gear and small-step runs at tt, the model with the pfd and pump transfer, and the new power-down and start-up benches added 8.8. A 2-core run was not made, because at this CPU it would take about two hours. Within each two-run loop run the behavioural settling run takes 5.1 to 6.8 CPU minutes, the ten transistor cycles 4.0 to 7.3 and the model's block runs 1.5 to 2.1, and each ngspice run of the whole deck spends about 9 s (faster build) expanding its subcircuits before it starts. The item stays open as ci-cpu in signoff/pending.
+In the clean-clone run on c477b96 named under Results (AMD EPYC, 8 cores, another clean-clone run finishing beside it for its first four minutes) `make check` took 203.9 CPU minutes (12102 s user and 129 s system) in 42.7 minutes of wall time. By bench it took 108.3 for the loop (6 runs: tt whole 28.8 and 27.6, slow two-run 9.7 and 13.2, fast two-run 13.4 and 15.6), 18.6 for the phases (122 runs), 14.9 for the vco (4 runs), 13.6 for the model (5 runs), 6.7 for the flow, 5.9 for the divider (10 runs), 4.7 for the start-up bench, 2.8 for the power-down bench, 2.5 for the wireload (20 runs) and 2.0 for the rest, with the faults in 478 s of wall time. Against the run on 6348ee5 the phases, flow, vco, divider and wireload fell from 41.0, 27.3, 21.3, 13.1 and 6.3 minutes, while the loop's typical runs grew with the wide-gear and small-step comparisons, the model gained the pfd and pump transfer, and the power-down and start-up benches are new. The clean-clone run on e70c3f5, with another run beside it for longer, took 221.5. A 2-core run was not made, because at this CPU it would take well over 100 minutes. Within each two-run loop run the behavioural settling run takes 4.4 to 5.8 CPU minutes, the ten transistor cycles 2.8 to 6.2 and the model's block runs 1.4 to 2.0, and each ngspice run of the whole deck spends about 9 s (faster build) expanding its subcircuits before it starts. The item stays open as ci-cpu in signoff/pending.
 
 ## Building and running
 
