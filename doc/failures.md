@@ -54,7 +54,7 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Attempt records that sign-off could not read.** The row band_drift_guard named its three attempts in out_of_reach by the titles of their notes here, and `signoff run` read each entry as a file, so the clean-clone CI on 6348ee5 gave an error on the row (the verdict stayed OPEN only because the row is pending). The three records are now short files of their own that the row names, and the release run on f758895 notes the row as unmet and recorded as out of reach.
 - **Band tops followed the ring's start-up state.** A switched-out bank unit floated on its bottom plate, so its charge was whatever the ring's first cycles left there. In a scratch copy of the vco bench's sweep deck at tt, a kick of n1 from mid-rail against one from 0 V moved the tops of bands 1 to 7 by -0.15 to -2.08 %, and a step from band 0 to band 7 settled 2.5 % low, with the plate held near -0.5 V by its switch conducting backwards. Each unit now has an NMOS across it, from n1 to its bottom plate, turned on by the complement of the unit's decode line while the unit is out. A bleed to vss would need about 4 kOhm to settle unit 1 in 20 ns, close to the reactance of the bottom plate, and would hold the plate at 0 V. Three sizes were tried in a scratch step from band 0 to band 7 at tt: a 3 um PMOS gated by the decode line settled in about 42 ns and cost 0.9 % of the band 7 top, a 3 um NMOS settled in 20 ns and cost 1.3 %, and the 1.5 um NMOS that was kept settles in about 10 ns (20 ns at slow, against 125 ns before the count starts) and costs 0.9 %. The kick now moves every point by -0.07 to +0.04 %. The vco bench gives vco_high 1622.0 / 1225.8 / 2168.2 MHz (tt / slow / fast) against 1636.9 / 1237.3 / 2187.9 before, and every vco row holds (signoff sim of the vco bench, schematic).
 - **Scratch decks read high without the kit's start-up file.** A copy of a vco deck run outside signoff without its .spiceinit (ngbehavior=hsa, ng_nomodcheck) stopped at fast on a BSIM4 check of a bank switch, and at tt read 0.9 to 1.2 % high on every band, which at first looked like a remaining kick effect. Scratch decks now take the same start-up file through SPICE_USERINIT_DIR.
-- **VCO and divider bench CPU.** Each vco sweep run went on 1.5 periods, a fifth of the lead-in and 0.5 ns past the ninth rise, which is the last that the count reads. The sweep decks now stop at that rise by ngspice's autostop on a measure of it, with tstop and the step bound as before, and save only the measured vectors. Every figure and table row came out the same at tt, slow, fast, ss 1.71 V -40 C and tt -40 C, and the stock build took 2.03 against 2.66 CPU minutes at tt and 5.95 against 6.29 at fast. At fast every operating point still fails dynamic gmin stepping before true gmin stepping succeeds, which is about half of that bench. A seed from each point's own operating point converged at once but moved band 1 by up to 160 ppm, because the floating bank plates follow the solver's path. The divider deck printed ngspice's session-summed analysis time after each of its two runs, so the CPU report counted the first run twice (about 40 % high). It now prints it once.
+- **VCO and divider bench CPU.** Each vco sweep run went on 1.5 periods, a fifth of its run-in and 0.5 ns past the ninth rise, which is the last that the count reads. The sweep decks now stop at that rise by ngspice's autostop on a measure of it, with tstop and the step bound as before, and save only the measured vectors. Every figure and table row came out the same at tt, slow, fast, ss 1.71 V -40 C and tt -40 C, and the stock build took 2.03 against 2.66 CPU minutes at tt and 5.95 against 6.29 at fast. At fast every operating point still fails dynamic gmin stepping before true gmin stepping succeeds, which is about half of that bench. A seed from each point's own operating point converged at once but moved band 1 by up to 160 ppm, because the floating bank plates follow the solver's path. The divider deck printed ngspice's session-summed analysis time after each of its two runs, so the CPU report counted the first run twice (about 40 % high). It now prints it once.
 - **Ring parking moves the VCO.** The power-down switches that park the ring (s1 to vss, p2 and p3 to vdd) add junction capacitance on the stage rails, and raised the VCO by 0.1 to 1.3 per mille at tt (vco bench before and after). Minimum switches were kept, since a clamp on n3 slowed the ring by 1.3 to 2.3 per mille.
 - **Slow floor gate at start-up.** The VCO counted 9.2 to 9.4 % slow when the first band count opened, 0.66 us after bias_en (start-up bench on the old v2i, tt, slow and fast), because the floor gate starts at 0 V from its clamp and settles through about 300 kOhm and 10 pF in about 3 us. A pulse of about 0.5 us after each enable, from an RC-delayed copy of en, now bypasses the filter resistor while a second amplifier with an 80 uA tail charges the 10 pF, then hands over to the floor amplifier and is disconnected, since its idle pair moved the on-state by 0.33 mV. The first count is now within 0.05 % at tt, slow and fast. The vco bench at tt moved bands 0 to 2 by up to 0.43 per mille and bands 3 to 7 by under 0.01 per mille.
 - **vctrl step moves the floor gate.** After the step of vctrl from vhi to vlo the floor gate drops about 2.6 mV within 100 ns at tt and recovers only with its 3 us filter, probably through the gate charge of XNF2 (about 2.7 pF of oxide against 10 pF) as its drain, the resistor head, falls from 1.26 to 0.45 V. At vlo the VCO moves about 0.13 % a mV of floor gate, so the count 344 ns after the step reads 0.46 % slow at tt and 0.62 % at fast against 0.2 %. Not fixed. A larger filter capacitor, a cascode on XNF2's drain, or a bypass pulse at every preset move would each address it.
