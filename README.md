@@ -17,7 +17,7 @@ doc/datasheet.md is the integrator's guide: ports, registers, the start-up and c
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit c477b96, started at 23:38 UTC on 2026-12-21 with the stock ngspice build that CI runs (`signoff run` on signoff/leyphase.toml and signoff/phasegen.toml). The clean-clone run on e70c3f5, which differs from it only by a space in the pending list, gave the same figure in every row, and its sign-off failed only on that unreadable pending row. The phase generator is drawn, so the spacing and duty rows, the top-speed phase rows, the loop runs and the power-down run simulate its extracted netlist (capacitance only). Every other circuit figure is from the schematic with estimated wire loads, every loop-dynamics figure is from the C++ model with block parameters simulated at the same corner, and the flow figures are from the routed logic. The datasheet gives every row at every corner from the same run.
+Every figure below comes from the clean-clone run of `.ci/run` on commit c477b96, started at 23:38 UTC on 2026-12-21 with the stock ngspice build that CI runs (`signoff run` on signoff/leyphase.toml and signoff/phasegen.toml). The clean-clone run on e70c3f5, which differs from it only by a space in the pending list, gave the same figure in every row, and its sign-off failed only on that unreadable pending row. The commits after c477b96 change documents, plots and the pending list, and layout/cells.tcl by one procedure that writes the same GDS (compared in KLayout). The phase generator is drawn, so the spacing and duty rows, the top-speed phase rows, the loop runs and the power-down run simulate its extracted netlist (capacitance only). Every other circuit figure is from the schematic with estimated wire loads, every loop-dynamics figure is from the C++ model with block parameters simulated at the same corner, and the flow figures are from the routed logic. The datasheet gives every row at every corner from the same run.
 
 | row | limit | result (tt / slow / fast) | source |
 |---|---|---|---|
