@@ -22,16 +22,24 @@ done
 
 # The step scope measures only what the model's step command reads, for the loop bench's agreement run.
 # Its VCO table stops at the band of the step, since each band's first point starts from the band below.
+# MODEL_GEAR narrows its pump tables to the gear of the step, and the bias start is left out.
+gear=${MODEL_GEAR:-}
 case "$scope" in
-all) last_band=7 ;;
+all)
+    last_band=7
+    [ -z "$gear" ] || fail "MODEL_GEAR is set to '$gear', but the linear figures and lock runs need both gears"
+    ;;
 step)
     last_band=${MODEL_BAND:-}
     [[ $last_band =~ ^[0-7]$ ]] || fail "MODEL_SCOPE=step needs MODEL_BAND, the band of the step (0 to 7)"
+    [ -z "$gear" ] || [[ $gear =~ ^[01]$ ]] || fail "MODEL_GEAR is '$gear', not 0 or 1"
     ;;
 *) fail "MODEL_SCOPE is '$scope', not all or step" ;;
 esac
+gears=${gear:-0 1}
+gear_lines=".param first_gear=${gears%% *} last_gear=${gears##* }"
 cd "$dir"
-say "corner $corner, vdd $vdd V, temperature $temp C, scope $scope"
+say "corner $corner, vdd $vdd V, temperature $temp C, scope $scope, gears $gears"
 
 # Assemble a block deck from its file, less the title, with the lines of deck_lines after the includes,
 # and run it, keeping its CPU seconds
@@ -68,14 +76,18 @@ pick() {
 }
 
 # Measure the blocks
+parts="vco pump pfd pfdpump divider filter preset v2i"
 deck_lines=".param last_band=$last_band" run_deck vco vco
-run_deck pump
+deck_lines=$gear_lines run_deck pump
 run_deck pfd
-run_deck pfdpump
+deck_lines=$gear_lines run_deck pfdpump
 run_deck divider divider
 run_deck filter
 run_deck preset
-run_deck bias
+if [ "$scope" = all ]; then
+    run_deck bias
+    parts="$parts bias"
+fi
 run_deck v2i vco
 
 grep -q '^FAIL' vco.log && fail "no VCO frequency at $(grep '^FAIL' vco.log | head -n 1)"
@@ -94,7 +106,8 @@ points=$((6 * (last_band + 1)))
     read -r vlo vhi vstep < <(pick pump.log 'PUMP vctrl')
     echo "pump_vctrl_v = $(awk -v a="$vlo" -v s="$vstep" 'BEGIN { for (k = 0; k < 6; k++) printf "%.5f ", a + k * s }')"
     echo "pump_codes = 0 8 15"
-    for gear in 0 1; do
+    [ "$gears" = "0 1" ] || echo "pump_gears = $gears"
+    for gear in $gears; do
         for code in 0 8 15; do
             echo "pump_up_a_gear${gear}_code$code = $(pick pump.log "PUMP up $gear $code")"
             echo "pump_down_a_gear${gear}_code$code = $(pick pump.log "PUMP down $gear $code")"
@@ -103,7 +116,7 @@ points=$((6 * (last_band + 1)))
     echo "pump_transfer_offset_s = -300e-12 -100e-12 -20e-12 -5e-12 0 5e-12 20e-12 100e-12 300e-12"
     echo "pump_transfer_codes = 8"
     echo "pump_transfer_vctrl_v = $(pick pfdpump.log 'PFDPUMP vctrl')"
-    for gear in 0 1; do
+    for gear in $gears; do
         echo "pump_transfer_c_gear${gear}_code8 = $(awk -v g="$gear" '$1 == "PFDPUMP" && $2 == "charge" && $3 == g { printf "%s ", $6 }' pfdpump.log)"
     done
 
@@ -118,7 +131,7 @@ points=$((6 * (last_band + 1)))
     echo "preset_tap_v = $(pick preset.log 'PRESET tap 0') $(pick preset.log 'PRESET tap 16') $(pick preset.log 'PRESET tap 31')"
     echo "preset_r_vint_ohm = $(pick preset.log 'PRESET r_vint')"
     echo "preset_r_vctrl_ohm = $(pick preset.log 'PRESET r_vctrl')"
-    echo "bias_start_s = $(pick bias.log 'BIAS start')"
+    [ "$scope" = step ] || echo "bias_start_s = $(pick bias.log 'BIAS start')"
 
     # Take the mean lag of the two starve lines, since both currents set the ring's edges
     read -r low_n low_p < <(pick v2i.log 'V2I 0.25')
@@ -136,7 +149,9 @@ points=$((6 * (last_band + 1)))
 
 # The divider must give exactly N between its first two edges
 [ "$period16" = 16 ] && [ "$period31" = 31 ] || fail "the divider gave $period16 and $period31 cycles for N = 16 and 31"
-"$bin/model" check params.txt > /dev/null || fail "the parameter file is not complete, see $dir/params.txt"
+check=()
+[ "$scope" = all ] || check=(step)
+"$bin/model" check params.txt "${check[@]}" > /dev/null || fail "the parameter file is not complete, see $dir/params.txt"
 say "parameters in $dir/params.txt"
 
 # Run the jitter estimate once, at the typical corner's own 1.8 V and 27 C, where its rows are judged.
@@ -187,10 +202,10 @@ fi
 # Report the block figures and the CPU time by part
 awk '{ printf "pfd_reset_ps = %.1f\n", $0 * 1e12 }' <<< "$(pick pfd.log 'PFD reset')"
 echo "fb_delay_ps = $(awk -v a="$delay16" -v b="$delay31" 'BEGIN { printf "%.1f", (a + b) / 2 * 1e12 }')"
-echo "bias_start_ns = $(awk -v t="$(pick bias.log 'BIAS start')" 'BEGIN { printf "%.1f", t * 1e9 }')"
+[ "$scope" = step ] || echo "bias_start_ns = $(awk -v t="$(pick bias.log 'BIAS start')" 'BEGIN { printf "%.1f", t * 1e9 }')"
 echo "v2i_lag_low_ns = $(awk -v a="$low_n" -v b="$low_p" 'BEGIN { printf "%.2f", (a + b) / 2 * 1e9 }')"
 echo "v2i_lag_high_ns = $(awk -v a="$high_n" -v b="$high_p" 'BEGIN { printf "%.2f", (a + b) / 2 * 1e9 }')"
-for part in vco pump pfd pfdpump divider filter preset bias v2i; do
+for part in $parts; do
     echo "${part}_cpu_min = $(awk -v s="$(cat "$part.cpu")" 'BEGIN { printf "%.3f", s / 60 }')"
 done
 

@@ -634,6 +634,31 @@ int main(int argc, char** argv) {
             std::cout << "  band 3 gave a frequency\n";
         return refused && near(vco.frequency(2, 0.45), 4.7634e8, 1.0, "band 2 at 0.45 V");
     });
+    run_test("a step file of one gear serves that gear alone", [] {
+        const Params whole = read_params(cases + "/transfer.txt");
+        const Params p = read_params(cases + "/step_one_gear.txt", Use::step);
+        const Pump both(whole), one(p);
+        bool refused = false;
+        try {
+            one.up(8, false, 0.855);
+        } catch (const std::exception& error) {
+            refused = std::string(error.what()).find("gear 0") != std::string::npos;
+        }
+        if (!refused)
+            std::cout << "  gear 0 gave a current\n";
+        return refused && near(one.gain(8, true, 0.9), both.gain(8, true, 0.9), 1e-15, "gain in gear 1") &&
+               near(one.excess(8, true, 0.9, 10e-12), both.excess(8, true, 0.9, 10e-12), 1e-24, "excess in gear 1");
+    });
+    run_test("a step file without the bias start is refused for the loop", [] {
+        const Params p = read_params(cases + "/step_one_gear.txt", Use::step);
+        bool refused = false;
+        try {
+            bias_start(p);
+        } catch (const std::exception& error) {
+            refused = std::string(error.what()).find("bias_start_s") != std::string::npos;
+        }
+        return refused && rejects("step_one_gear.txt", "'bias_start_s' is missing");
+    });
     run_test("transfer without an offset each side of zero fails",
              [] { return rejects("transfer_one_side.txt", "within 25 ps"); });
     run_test("falling transfer fails",

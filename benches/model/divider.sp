@@ -48,7 +48,8 @@ foreach n 16 31
   alter vp1 dc = $&k1 * $&vsup
   alter vp0 dc = $&k0 * $&vsup
   let step = tper / 50
-  let stop = trel + (2 * $n + 6) * tper
+  * stop a period after the second fb edge, which comes 2 N fin cycles after the release
+  let stop = trel + (2 * $n + 1) * tper
   tran $&step $&stop 0 $&step
   meas tran tfb1 when v(fb) = $&half rise = 1 from = $&trel
   meas tran tfb2 when v(fb) = $&half rise = 2 from = $&trel

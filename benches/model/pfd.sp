@@ -30,7 +30,9 @@ cdnb dnb 0 10f
 .control
 set num_threads=1
 option method=trap klu
-tran 5p 40n 0 5p
+* stop 3 ns after the second compare, which the measures below read
+let stop = 1n + tref + 3n
+tran 5p $&stop 0 5p
 let half = 0.5 * vsup
 let tw = 1n + tref - 1n
 meas tran tur when v(up) = $&half rise = 1 from = $&tw

@@ -1,6 +1,6 @@
 * PFD and pump charge per compare against phase offset for the loop model
 .param tref=10n tedge=100p t0=1n
-.csparam vsup={vdd} tref={tref} t0={t0}
+.csparam vsup={vdd} tref={tref} t0={t0} first_gear={first_gear} last_gear={last_gear}
 
 * supplies, the pump on its own rail
 vsupply vdd 0 {vdd}
@@ -86,17 +86,19 @@ echo PFDPUMP vctrl $&vctl
 alter vc3 dc = $&vsup
 let stop = t0 + 9.6 * tref
 foreach gear 0 1
-  alter vg dc = $gear * $&vsup
-  tran 5p $&stop 0 5p
-  let period = 1
-  foreach offset -300 -100 -20 -5 0 5 20 100 300
-    let from = t0 + (period - 0.4) * tref
-    let to = from + tref
-    meas tran charge integ i(vctl) from=$&from to=$&to
-    echo PFDPUMP charge $gear 8 $offset $&charge
-    let period = period + 1
+  if $gear >= first_gear & $gear <= last_gear
+    alter vg dc = $gear * $&vsup
+    tran 5p $&stop 0 5p
+    let period = 1
+    foreach offset -300 -100 -20 -5 0 5 20 100 300
+      let from = t0 + (period - 0.4) * tref
+      let to = from + tref
+      meas tran charge integ i(vctl) from=$&from to=$&to
+      echo PFDPUMP charge $gear 8 $offset $&charge
+      let period = period + 1
+    end
+    destroy all
   end
-  destroy all
 end
 quit
 .endc

@@ -185,7 +185,7 @@ Pump::Pump(const Params& params) : table_(params.pump), reset_(params.pfd_reset)
 
     // Fit a line through the transfer within the gain span of zero
     const std::vector<double>& offsets = table_.transfer_offset;
-    for (int gear = 0; gear < 2; ++gear)
+    for (int gear : table_.gears)
         for (std::size_t k = 0; k < table_.transfer_codes.size(); ++k) {
             const std::vector<double>& charges = table_.transfer[gear][k];
             double count = 0.0, sum_x = 0.0, sum_y = 0.0, sum_xx = 0.0, sum_xy = 0.0;
@@ -202,8 +202,14 @@ Pump::Pump(const Params& params) : table_(params.pump), reset_(params.pfd_reset)
         }
 }
 
+void Pump::require(bool gear) const {
+    if (!table_.has_gear(gear))
+        throw std::runtime_error("gear " + std::to_string(gear ? 1 : 0) + " is not in the pump table");
+}
+
 double Pump::lookup(const std::array<std::vector<std::vector<double>>, 2>& table, int code, bool gear,
                     double vctrl) const {
+    require(gear);
     const std::vector<int>& codes = table_.codes;
     code = std::clamp(code, 0, code_count - 1);
     const std::size_t k = std::min<std::size_t>(
@@ -218,6 +224,7 @@ double Pump::up(int code, bool gear, double vctrl) const { return lookup(table_.
 double Pump::down(int code, bool gear, double vctrl) const { return lookup(table_.down, code, gear, vctrl); }
 
 double Pump::gain(int code, bool gear, double vctrl) const {
+    require(gear);
     if (!table_.has_transfer())
         return mean(code, gear, vctrl);
     const std::vector<double> codes(table_.transfer_codes.begin(), table_.transfer_codes.end());
@@ -236,6 +243,7 @@ double Pump::measured_excess(std::size_t measured, bool gear, double offset) con
 }
 
 double Pump::excess(int code, bool gear, double vctrl, double offset) const {
+    require(gear);
     code = std::clamp(code, 0, code_count - 1);
     if (!table_.has_transfer()) {
         // Only the normal gear's reset event is known
@@ -302,6 +310,12 @@ double v2i_delay(const Params& params, double vctrl) { return interpolate(params
 double divider_latency(const Params& params, int n) {
     const std::vector<double> ns(params.divider_latency_n.begin(), params.divider_latency_n.end());
     return std::round(interpolate(ns, params.divider_latency_cycles, n));
+}
+
+double bias_start(const Params& params) {
+    if (!params.bias_start)
+        throw std::runtime_error("the parameter file has no bias_start_s, which the loop around the logic needs");
+    return *params.bias_start;
 }
 
 }

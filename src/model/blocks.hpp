@@ -78,6 +78,8 @@ public:
     double ratio(std::size_t measured, bool gear) const { return ratio_[gear][measured]; }
 
 private:
+    // Stop at a gear that a table of one gear lacks
+    void require(bool gear) const;
     double lookup(const std::array<std::vector<std::vector<double>>, 2>& table, int code, bool gear, double vctrl) const;
     double measured_excess(std::size_t measured, bool gear, double offset) const;
     PumpTable table_;
@@ -101,6 +103,8 @@ private:
 
 double tap_volts(const Params& params, int tap);
 double divider_latency(const Params& params, int n);
+// Time from bias_en to a running bias; only the loop around the logic needs it
+double bias_start(const Params& params);
 double v2i_delay(const Params& params, double vctrl);
 
 }

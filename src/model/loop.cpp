@@ -319,7 +319,7 @@ void Loop::apply_controls() {
 
     // Bias and the VCO
     if (next.bias_en && !last.bias_en)
-        bias_ready_time_ = time_ + params_.bias_start;
+        bias_ready_time_ = time_ + bias_start(params_);
     if (!next.bias_en && last.bias_en) {
         bias_ready_ = false;
         bias_ready_time_ = -1.0;

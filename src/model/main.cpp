@@ -20,7 +20,7 @@ using namespace model;
 namespace {
 
 const char* const usage =
-    "usage: model check PARAMS\n"
+    "usage: model check PARAMS [step]\n"
     "       model analyze PARAMS TABLE\n"
     "       model point PARAMS N\n"
     "       model step PARAMS n=N band=B code=C gear=G vctrl=V vint=V ppm=F phase_ps=P cycles=K\n"
@@ -28,6 +28,7 @@ const char* const usage =
     "       model trace PARAMS N\n"
     "\n"
     "PARAMS is the parameter file that the model bench writes (name = value lines).\n"
+    "check reads it as every command but step does, or as step does when step is given.\n"
     "analyze runs the Verilated logic's calibration at every N and prints the linear figures:\n"
     "bandwidth and peaking on the band, code and tap that the logic chooses, the same over every band\n"
     "that the logic keeps without cal_fail when given it (usable_*), the spur at the largest gain of\n"
@@ -68,8 +69,8 @@ int whole(const std::string& text, const std::string& name, int low, int high) {
     return static_cast<int>(value);
 }
 
-Params load(const std::string& path) {
-    Params params = read_params(path);
+Params load(const std::string& path, Use use = Use::loop) {
+    Params params = read_params(path, use);
     std::fprintf(stderr, "model: read %s\n", path.c_str());
     return params;
 }
@@ -238,7 +239,7 @@ int point(const std::vector<std::string>& args) {
 int step(const std::vector<std::string>& args) {
     if (args.size() != 11)
         throw UsageError("step takes PARAMS and the nine settings n band code gear vctrl vint ppm phase_ps cycles");
-    const Params params = load(args[1]);
+    const Params params = load(args[1], Use::step);
     std::map<std::string, std::string> settings;
     for (std::size_t k = 2; k < args.size(); ++k) {
         const std::size_t equals = args[k].find('=');
@@ -409,9 +410,10 @@ int trace(const std::vector<std::string>& args) {
 }
 
 int check(const std::vector<std::string>& args) {
-    if (args.size() != 2)
-        throw UsageError("check takes PARAMS");
-    const Params params = load(args[1]);
+    const bool step_only = args.size() == 3 && args[2] == "step";
+    if (args.size() != 2 && !step_only)
+        throw UsageError("check takes PARAMS [step]");
+    const Params params = load(args[1], step_only ? Use::step : Use::loop);
     figure("vco_points", static_cast<double>(params.vco_vctrl.size()));
     return 0;
 }

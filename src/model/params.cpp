@@ -143,7 +143,7 @@ Values as_values(const std::vector<int>& numbers) { return Values(numbers.begin(
 
 }
 
-Params read_params(const std::string& path) {
+Params read_params(const std::string& path, Use use) {
     Reader in(path);
     Params p;
 
@@ -165,7 +165,10 @@ Params read_params(const std::string& path) {
     p.pump.codes = in.whole("pump_codes", 0, code_count - 1);
     if (p.pump.codes.size() < 2 || p.pump.codes.front() != 0 || p.pump.codes.back() != code_count - 1)
         throw std::runtime_error(path + ": pump_codes must hold 0 and 15");
-    for (int gear = 0; gear < 2; ++gear)
+    // A file for the step command may hold one gear, which pump_gears lists
+    if (in.has("pump_gears"))
+        p.pump.gears = in.whole("pump_gears", 0, 1);
+    for (int gear : p.pump.gears)
         for (int code : p.pump.codes) {
             p.pump.up[gear].push_back(in.list(pump_key("up", gear, code), p.pump.vctrl.size()));
             p.pump.down[gear].push_back(in.list(pump_key("down", gear, code), p.pump.vctrl.size()));
@@ -186,7 +189,7 @@ Params read_params(const std::string& path) {
             throw std::runtime_error(path + ": pump_transfer_offset_s needs an offset on each side of 0 within 25 ps");
         p.pump.transfer_codes = in.whole("pump_transfer_codes", 0, code_count - 1);
         p.pump.transfer_vctrl = in.positive("pump_transfer_vctrl_v");
-        for (int gear = 0; gear < 2; ++gear)
+        for (int gear : p.pump.gears)
             for (int code : p.pump.transfer_codes) {
                 p.pump.transfer[gear].push_back(in.list(transfer_key(gear, code), p.pump.transfer_offset.size()));
                 require_rising(p.pump.transfer[gear].back(), path + ": " + transfer_key(gear, code));
@@ -211,7 +214,8 @@ Params read_params(const std::string& path) {
     require_rising(p.preset_tap_v, path + ": preset_tap_v");
     p.preset_r_vint = in.positive("preset_r_vint_ohm");
     p.preset_r_vctrl = in.positive("preset_r_vctrl_ohm");
-    p.bias_start = in.positive("bias_start_s");
+    if (use == Use::loop || in.has("bias_start_s"))
+        p.bias_start = in.positive("bias_start_s");
     p.v2i_vctrl = in.list("v2i_vctrl_v");
     require_rising(p.v2i_vctrl, path + ": v2i_vctrl_v");
     p.v2i_delay = in.list("v2i_delay_s", p.v2i_vctrl.size());
@@ -253,7 +257,9 @@ void write_params(const Params& p, const std::string& path) {
     put(out, "filter_c2_f", {p.filter_c2});
     put(out, "pump_vctrl_v", p.pump.vctrl);
     put(out, "pump_codes", as_values(p.pump.codes));
-    for (int gear = 0; gear < 2; ++gear)
+    if (p.pump.gears.size() != 2)
+        put(out, "pump_gears", as_values(p.pump.gears));
+    for (int gear : p.pump.gears)
         for (std::size_t k = 0; k < p.pump.codes.size(); ++k) {
             put(out, pump_key("up", gear, p.pump.codes[k]), p.pump.up[gear][k]);
             put(out, pump_key("down", gear, p.pump.codes[k]), p.pump.down[gear][k]);
@@ -262,7 +268,7 @@ void write_params(const Params& p, const std::string& path) {
         put(out, "pump_transfer_offset_s", p.pump.transfer_offset);
         put(out, "pump_transfer_codes", as_values(p.pump.transfer_codes));
         put(out, "pump_transfer_vctrl_v", {p.pump.transfer_vctrl});
-        for (int gear = 0; gear < 2; ++gear)
+        for (int gear : p.pump.gears)
             for (std::size_t k = 0; k < p.pump.transfer_codes.size(); ++k)
                 put(out, transfer_key(gear, p.pump.transfer_codes[k]), p.pump.transfer[gear][k]);
     } else {
@@ -279,7 +285,8 @@ void write_params(const Params& p, const std::string& path) {
     put(out, "preset_tap_v", p.preset_tap_v);
     put(out, "preset_r_vint_ohm", {p.preset_r_vint});
     put(out, "preset_r_vctrl_ohm", {p.preset_r_vctrl});
-    put(out, "bias_start_s", {p.bias_start});
+    if (p.bias_start)
+        put(out, "bias_start_s", {*p.bias_start});
     put(out, "v2i_vctrl_v", p.v2i_vctrl);
     put(out, "v2i_delay_s", p.v2i_delay);
     if (static_cast<int>(p.vco_bands.size()) != band_count)

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <array>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -16,6 +17,8 @@ constexpr double gain_span = 25e-12;
 
 // Pump current magnitudes in amperes, [gear][measured code][vctrl point]
 struct PumpTable {
+    // Gears held in the tables; a gear left out has no rows
+    std::vector<int> gears = {0, 1};
     std::vector<double> vctrl;
     std::vector<int> codes;
     std::array<std::vector<std::vector<double>>, 2> up;
@@ -34,6 +37,7 @@ struct PumpTable {
     double event_vctrl = 0.0;
 
     bool has_transfer() const { return !transfer_codes.empty(); }
+    bool has_gear(bool gear) const { return !up[gear].empty(); }
 };
 
 struct Params {
@@ -57,7 +61,8 @@ struct Params {
     double preset_r_vint = 0.0;
     double preset_r_vctrl = 0.0;
 
-    double bias_start = 0.0;
+    // Read only for the loop around the logic, since a step run starts with the bias ready
+    std::optional<double> bias_start;
 
     // Lag from vctrl to the ring's starve lines as one pole, over vctrl
     std::vector<double> v2i_vctrl;
@@ -69,8 +74,12 @@ struct Params {
     std::array<std::vector<double>, band_count> vco_hz;
 };
 
-// Read "name = value [value ...]" lines; every key must be present and known, or this throws
-Params read_params(const std::string& path);
+// What the file must hold: every block for the loop around the logic, or the blocks of a step run
+enum class Use { loop, step };
+
+// Read "name = value [value ...]" lines; every key that the use needs must be present, and every key known,
+// or this throws
+Params read_params(const std::string& path, Use use = Use::loop);
 
 // Write the same format back, for a run's record
 void write_params(const Params& params, const std::string& path);

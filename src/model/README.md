@@ -16,7 +16,9 @@ The divider gives fb every N = 16 + p VCO cycles plus its measured delay. It is 
 
 ## Parameter file
 
-The bench writes params.txt in its run folder as `name = value ...` lines. Every key below must be present exactly once, except that a file holds either the pump_transfer keys or the pump_event keys, never both, and that vco_bands may narrow the VCO rows. An unknown key, a missing value or a value that is not a number is an error. A file with the pump_event keys gets the DC mean current as its small-signal gain and the normal gear's event charge in both gears. A file that lists some bands in vco_bands holds the VCO rows of those bands alone, and a command that reaches any other band stops with an error. The bench writes such a file for the step command (MODEL_SCOPE=step).
+The bench writes params.txt in its run folder as `name = value ...` lines. Every key below must be present exactly once, except that a file holds either the pump_transfer keys or the pump_event keys, never both, that vco_bands and pump_gears may narrow the VCO and pump rows, and that a file for the step command may leave out bias_start_s. An unknown key, a missing value or a value that is not a number is an error. A file with the pump_event keys gets the DC mean current as its small-signal gain and the normal gear's event charge in both gears. A file that lists some bands in vco_bands holds the VCO rows of those bands alone, and one that lists a gear in pump_gears holds the pump and transfer rows of that gear alone. A command that reaches any other band or gear stops with an error.
+
+The bench writes such a file for the step command (MODEL_SCOPE=step). It holds the bands up to the band of the step (MODEL_BAND), the gear of the step if MODEL_GEAR is set, and no bias start time, since a step run starts with the bias ready. Every other command refuses a file without bias_start_s.
 
 | key | contents |
 |---|---|
@@ -36,12 +38,13 @@ The bench writes params.txt in its run folder as `name = value ...` lines. Every
 | v2i_vctrl_v, v2i_delay_s | V-to-I lag as one pole over vctrl |
 | vco_vctrl_v, vco_bandB_hz | VCO table for bands 0 to 7 |
 | vco_bands | optional: the bands that the VCO table holds, all eight when it is left out |
+| pump_gears | optional: the gear that the pump and transfer rows hold, both when it is left out |
 
 ## Tool
 
 | command | what it does |
 |---|---|
-| `model check PARAMS` | reads and checks a parameter file |
+| `model check PARAMS [step]` | reads and checks a parameter file for every command, or for the step command alone when step is given |
 | `model analyze PARAMS TABLE` | the logic's band, pump code and tap at every N, and bandwidth, peaking and spur, with one row per N and band in TABLE |
 | `model point PARAMS N` | loop values at the lock point of N on the logic's band and code, in the names that benches/jitter.sh reads |
 | `model step PARAMS n=N band=B code=C gear=G vctrl=V vint=V ppm=F phase_ps=P cycles=K` | fixed controls, pump enabled, no logic: the phase error at each reference edge |
