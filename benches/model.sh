@@ -76,7 +76,7 @@ pick() {
 }
 
 # Measure the blocks
-parts="vco pump pfd pfdpump divider filter preset v2i"
+parts="vco pump pfd pfdpump divider filter preset"
 deck_lines=".param last_band=$last_band" run_deck vco vco
 deck_lines=$gear_lines run_deck pump
 run_deck pfd
@@ -89,6 +89,7 @@ if [ "$scope" = all ]; then
     parts="$parts bias"
 fi
 run_deck v2i vco
+parts="$parts v2i"
 
 grep -q '^FAIL' vco.log && fail "no VCO frequency at $(grep '^FAIL' vco.log | head -n 1)"
 points=$((6 * (last_band + 1)))
