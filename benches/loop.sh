@@ -8,16 +8,16 @@ vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 corner=${SIGNOFF_CORNER:-?}
-# Take the route fixed from measured CPU: the whole transistor loop took 46.9 CPU minutes a corner at tt, 42.2 at
-# slow and 61.3 at fast (both N, LOOP_ROUTE=transistor on commit 1e8d352, AMD EPYC, the stock ngspice that CI
-# runs), and only a corner over 30 minutes may take the two-run route. tt keeps the whole loop, because its two
-# runs and the spur run in lock would cost about as much, and the agreement in the wide gear and on a small step
-# ride on its two runs.
-case $corner in tt) route=transistor ;; *) route=fallback ;; esac
-route=${LOOP_ROUTE:-$route}
 # A hold start runs the transistor loop from the preset's hold state with the logic's releases. It is not the
 # default, because from the tap it needs about 3 us a run against 1.6 us from the trimmed preset.
 start=${LOOP_START:-preset}
+# Take the two-run route at every corner, since every corner's whole transistor runs cost over 30 CPU minutes.
+# In the clean-clone CI on c477b96 (stock ngspice, AMD EPYC) tt took 28.8 and 27.6 minutes for N = 16 and 31,
+# and LOOP_ROUTE=transistor on 1e8d352 took 42.2 at slow and 61.3 at fast. LOOP_ROUTE=transistor still runs the
+# whole loop at any corner, and a hold start takes it unless told otherwise.
+route=fallback
+[ "$start" = hold ] && route=transistor
+route=${LOOP_ROUTE:-$route}
 bin=$root/build/bin
 
 say() { printf 'loop: %s\n' "$*" >&2; }
@@ -189,9 +189,10 @@ say "band $band, pump code $icp, tap $tap, start $v_start V, Kvco $kvco MHz/V"
 # A hold start keeps the preset on its tap and raises the wide gear at the enable, as the logic does. A preset
 # start leaves hold low and the gear in its normal setting, with the filter set by the initial condition, unless
 # gear_until names when a wide gear raised at the enable drops. step_at names when the reference moves late.
+# A watched deck runs its transient in batch and streams it to a rawfile for run_watched.
 loop_deck() {
     local deck=$1 route=$2 v_ctrl=$3 v_int=$4 t_ref0=$5 t_enable=$6 t_stop=$7 t_div=$8 t_pfd=$9 start=${10}
-    local gear_until=${11:-} step_at=${12:-}
+    local gear_until=${11:-} step_at=${12:-} watched=${13:-}
     local step=$step
     # Step the behavioural route as at 512 MHz, because its clock edges are breakpoints of their own
     [ "$route" = behavioural ] && step=$(calc "1 / (16 * 32e6) / 50")
@@ -265,15 +266,107 @@ set wr_vecnames
 EOF
         # Keep the analog truncation tolerance, which XSPICE would cut to 1 and so slow the run
         [ "$route" = behavioural ] && echo "set xtrtol=7"
-        cat <<EOF
-save v(ref) v(fb) v(clk) v(vctrl) v(vint) i(vsupply) v(xpll.up) v(xpll.dn)
-tran $step $t_stop 0 $step
-wrdata ${deck%.sp}.txt v(ref) v(fb) v(clk) v(vctrl) v(vint) i(vsupply) v(xpll.up) v(xpll.dn)
-quit
-.endc
-.end
-EOF
+        if [ -n "$watched" ]; then
+            printf '.endc\n.options filetype=ascii\n.save %s\n.tran %s %s 0 %s\n.end\n' "$saved" "$step" "$t_stop" "$step"
+        else
+            echo "save $saved"
+            printf 'tran %s %s 0 %s\nwrdata %s %s\nquit\n.endc\n.end\n' "$step" "$t_stop" "$step" "${deck%.sp}.txt" "$saved"
+        fi
     } > "$deck"
+}
+saved="v(ref) v(fb) v(clk) v(vctrl) v(vint) i(vsupply) v(xpll.up) v(xpll.dn)"
+
+# Turn an ascii rawfile into wrdata's columns, keeping only the named ones if given
+# The last point is left out unless the run has ended by itself, because it may still be half written.
+raw_columns() {
+    awk -v only="${2:-}" -v ended="${3:-0}" '
+        /^No\. Variables:/ { count = $3 }
+        /^Variables:/ { names = 1; next }
+        names && /^Values:/ {
+            names = 0; values = 1
+            for (k = 0; k < count; k++) if (only == "" || index(" " only " ", " " name[k] " ")) keep[++kept] = k
+            line = ""
+            for (j = 1; j <= kept; j++) line = line sprintf(" %-17s", name[keep[j]])
+            print line; next
+        }
+        names { name[$1] = $2; next }
+        values && /^[0-9]/ { if (filled == count) flush(); row[0] = $2; filled = 1; next }
+        values && /^\t/ { row[filled++] = $1; next }
+        function flush(   j, line) {
+            line = ""
+            for (j = 1; j <= kept; j++) line = line sprintf("% .10e ", row[keep[j]])
+            print line; filled = 0
+        }
+        END { if (ended && filled == count) flush() }' "$1"
+}
+
+# Run a watched deck, ending it once the phase error from t_enable has held 32 cycles within 87 ps
+# Lock is judged at fixed checks, the first 33 cycles after t_enable and then every four cycles, so that the
+# verdict and the kept record do not depend on when the rawfile is read. The record is cut at the first check
+# that finds lock, and ngspice is ended there. A run that never locks runs to the end. t_run is set to the
+# check, or to the end.
+run_watched() {
+    local deck=$1 t_enable=$2 base=${1%.sp} log=${1%.sp}.log
+    local t_stop t_check t_last status="" locked=""
+    t_stop=$(awk '$1 == ".tran" { print $3 }' "$deck")
+    [ -n "$t_stop" ] || fail "no .tran card in $deck"
+    rm -f "$base.raw" "$base.pid" "$base.status"
+    trap 'kill "$(cat "$base.pid" 2> /dev/null)" 2> /dev/null' EXIT
+    (
+        set +e
+        TIMEFORMAT='%U %S'
+        time {
+            ngspice -b -r "$base.raw" "$deck" > "$log" 2>&1 &
+            echo $! > "$base.pid"
+            wait $!
+            echo $? > "$base.status"
+        }
+    ) 2> "$base.time" &
+
+    # Read what is written so far and judge every check that it passes
+    t_check=$(calc "$t_enable + 33 * $tref")
+    while [ -z "$locked" ]; do
+        [ -s "$base.status" ] && status=$(cat "$base.status")
+        if [ -s "$base.raw" ]; then
+            raw_columns "$base.raw" 'time v(ref) v(fb)' > "$base.part.txt"
+            t_last=$(awk 'NR > 1 { t = $1 } END { print t }' "$base.part.txt")
+            while [ -n "$t_last" ] && awk -v a="$t_check" -v b="$t_last" -v end="$t_stop" 'BEGIN { exit !(a <= b + 0 && a < end + 0) }'; do
+                judge_lock "$base.part.txt" "$t_enable" "$t_check" "$base.part_lock.txt"
+                if [ "$(figure locked "$base.part_lock.txt")" = 1 ]; then
+                    locked=$t_check
+                    break
+                fi
+                t_check=$(calc "$t_check + 4 * $tref")
+            done
+        fi
+        [ -n "$status" ] && break
+        [ -n "$locked" ] || sleep 5
+    done
+
+    # End ngspice at lock, or check that it ran to the end
+    if [ -n "$locked" ] && [ -z "$status" ]; then
+        kill "$(cat "$base.pid")" 2> /dev/null || true
+    fi
+    wait
+    trap - EXIT
+    status=$(cat "$base.status")
+    if [ -n "$locked" ]; then
+        t_run=$locked
+    else
+        [ "$status" = 0 ] || fail "ngspice failed on $deck (see $log)"
+        t_run=$t_stop
+    fi
+    grep -q -E '^(Error|ERROR)' "$log" && fail "ngspice reported an error in $log"
+    grep -q -i 'warning.*IC on non-existent node' "$log" && fail "an initial condition missed its node in $log"
+
+    # Keep the record up to the first time point at or past t_run
+    raw_columns "$base.raw" "" "$([ "$status" = 0 ] && echo 1 || echo 0)" | awk -v t="$t_run" 'NR == 1 || !done { print } NR > 1 && $1 >= t { done = 1 }' > "$base.txt"
+    awk -v t="$t_run" 'NR > 1 && $1 >= t { found = 1 } END { exit !found }' "$base.txt" \
+        || fail "the record of $deck ends before $t_run s"
+    rm -f "$base.raw" "$base.part.txt"
+    tail -n 1 "$base.time" | awk '{ printf "%.2f\n", $1 + $2 }' > "$base.cpu"
+    parts+=("$base")
+    say "$base ran to $t_run s of $t_stop s and took $(cat "$base.cpu") CPU s"
 }
 
 # Drive the reference by its edges, each one from step_at on moving step_ps late
@@ -364,12 +457,18 @@ total_cpu() {
 }
 
 # Measure the block parameters that the model's step run reads, once a run
+# The model bench measures only the gear it is given, so every comparison of a run must use that gear.
 model_params() {
-    [ -s model/params.txt ] && return
-    say "model bench at this corner, the parts that a step run reads"
+    local gear=$1
+    if [ -s model/params.txt ]; then
+        [ "$(cat model/gear.txt)" = "$gear" ] || fail "the model was measured in gear $(cat model/gear.txt), not $gear"
+        return
+    fi
+    say "model bench at this corner, the parts that a step run reads in gear $gear"
     mkdir -p model
-    (cd "$root" && SIGNOFF_DIR="$dir/model" MODEL_SCOPE=step MODEL_BAND="$band" bash benches/model.sh) > model/figures.txt \
-        2> model/progress.txt || fail "the model bench failed (see model/progress.txt)"
+    echo "$gear" > model/gear.txt
+    (cd "$root" && SIGNOFF_DIR="$dir/model" MODEL_SCOPE=step MODEL_BAND="$band" MODEL_GEAR="$gear" bash benches/model.sh) \
+        > model/figures.txt 2> model/progress.txt || fail "the model bench failed (see model/progress.txt)"
     model_cpu=$(figure cpu_min model/figures.txt)
     [ -n "$model_cpu" ] || fail "the model bench printed no cpu_min"
 }
@@ -385,7 +484,7 @@ model_errors() {
 # Run the model from the transistor run's state at the first pfd edge, and compare the phase errors
 model_agreement() {
     local gear=$1 v_ctrl=$2 v_int=$3
-    model_params
+    model_params "$gear"
     model_errors "$gear" "$v_ctrl" "$v_int" "$leadin_ppm" "$(figure error_first_ps check.txt)" model_errors.txt
     "$bin/loopcheck" follow check.txt model_errors.txt 10 > agreement.txt || fail "the model run can't be compared"
     model_error=$(figure follow_deviation_pct agreement.txt)
@@ -394,22 +493,22 @@ model_agreement() {
 
 # Compare the response to the reference step in lock with the model's, each less its run without the step
 step_agreement() {
-    local t_step=$1 t_before v_ctrl v_int ppm held_ps
+    local data=$1 t_step=$2 t_end=$3 t_before v_ctrl v_int ppm held_ps
     t_before=$(calc "$t_step - 4 * $tref")
-    "$bin/leyphase" phase-error whole.txt 'v(ref)' 'v(fb)' "$t_before" "$t_step" 87e-12 1 > step_before.txt \
+    "$bin/leyphase" phase-error "$data" 'v(ref)' 'v(fb)' "$t_before" "$t_step" 87e-12 1 > step_before.txt \
         || fail "no phase error before the reference step"
     held_ps=$(awk '/^# [0-9]/ { sum += $3; count++ } END { if (count) printf "%.4f", sum / count }' step_before.txt)
     [ -n "$held_ps" ] || fail "no held phase error before the reference step"
-    "$bin/leyphase" phase-error whole.txt 'v(ref)' 'v(fb)' "$t_step" "$t_stop" 87e-12 1 > step_check.txt \
+    "$bin/leyphase" phase-error "$data" 'v(ref)' 'v(fb)' "$t_step" "$t_end" 87e-12 1 > step_check.txt \
         || fail "no phase error after the reference step"
-    "$bin/leyphase" frequency whole.txt 'v(fb)' "$t_before" "$t_step" > step_frequency.txt \
+    "$bin/leyphase" frequency "$data" 'v(fb)' "$t_before" "$t_step" > step_frequency.txt \
         || fail "no held frequency before the reference step"
     ppm=$(calc "($(figure frequency_hz step_frequency.txt) / 32e6 - 1) * 1e6")
-    v_ctrl=$(mean_of whole.txt 'v(vctrl)' "$(calc "$t_step - $tref")" "$t_step")
-    v_int=$(mean_of whole.txt 'v(vint)' "$(calc "$t_step - $tref")" "$t_step")
+    v_ctrl=$(mean_of "$data" 'v(vctrl)' "$(calc "$t_step - $tref")" "$t_step")
+    v_int=$(mean_of "$data" 'v(vint)' "$(calc "$t_step - $tref")" "$t_step")
     step_first=$(awk '/^# [0-9]/ { print $3; exit }' step_check.txt)
     [ -n "$step_first" ] || fail "no reference edge after the step"
-    model_params
+    model_params 0
     model_errors 0 "$v_ctrl" "$v_int" "$ppm" "$step_first" step_model.txt
     model_errors 0 "$v_ctrl" "$v_int" "$ppm" "$held_ps" step_model_held.txt
     awk -v held="$held_ps" '/^# [0-9]/ && count < 10 { print "# " $2, $3 - held; count++ }' step_check.txt \
@@ -550,7 +649,7 @@ if [ "$route" = transistor ]; then
     count_ok=$([ "$count_min" = "$n" ] && [ "$count_max" = "$n" ] && echo 1 || echo 0)
     leadin_ppm=$(calc "($(figure frequency_hz check_leadin.txt) / 32e6 - 1) * 1e6")
     model_agreement "$gear" "$v_trim" "$v_trim"
-    [ -n "$t_held_end" ] && step_agreement "$t_held_end"
+    [ -n "$t_held_end" ] && step_agreement whole.txt "$t_held_end" "$t_stop"
     report_whole
 fi
 
@@ -598,12 +697,22 @@ t_fb_next=$("$bin/leyphase" first-edge settle_probe.txt 'v(fb)' "$(calc "$t_fb_s
 t_edge=$(calc "$t_fb_settle + 4 * ($t_fb_next - $t_fb_settle)")
 t_ref0=$(reference_start "$t_edge")
 t_enable_settle=$(calc "$t_edge - 1e-9 - 5e-9")
-# Stop 2.4 us and 33 cycles after enable. At fast, N = 16 the error overshoots to -95 ps and has
+# Run up to 2.4 us and 33 cycles after enable. At fast, N = 16 the error overshoots to -95 ps and has
 # returned inside 87 ps as late as 1.6 us after enable, so a stop at 1.2 us and 33 cycles judged it unlocked.
-t_stop_settle=$(calc "$t_enable_settle + 2.4e-6 + 33 * $tref")
-loop_deck settle.sp behavioural "$v_trim" "$v_trim" "$t_ref0" "$t_enable_settle" "$t_stop_settle" "$t_div_settle" \
-    "$t_div_settle" preset
-run_spice settle.sp
+# At tt, N = 16 both runs start in the wide gear, as every acquisition does, and drop it after twelve cycles, two
+# past the cycles that the model follows. The logic holds it 150 cycles. The drop moves the error by about
+# -134 ps, and the settling run is back inside 87 ps some 40 cycles later.
+gear=0
+gear_settle=""
+if [ "$corner" = tt ] && [ "$n" = 16 ]; then
+    gear=1
+    gear_settle=$(calc "$t_enable_settle + 12 * $tref")
+fi
+t_full_settle=$(calc "$t_enable_settle + 2.4e-6 + 33 * $tref")
+loop_deck settle.sp behavioural "$v_trim" "$v_trim" "$t_ref0" "$t_enable_settle" "$t_full_settle" "$t_div_settle" \
+    "$t_div_settle" preset "$gear_settle" "" watched
+run_watched settle.sp "$t_enable_settle"
+t_stop_settle=$t_run
 "$bin/leyphase" frequency settle.txt 'v(fb)' "$t_div_settle" "$t_enable_settle" > leadin_frequency.txt \
     || fail "no lead-in frequency"
 "$bin/leyphase" phase-error settle.txt 'v(ref)' 'v(fb)' 2e-9 "$t_enable_settle" 87e-12 1 > leadin_error.txt \
@@ -617,7 +726,10 @@ t_edge=$(calc "$t_fb_trimmed + 2 * $tref")
 t_ref0=$(reference_start "$t_edge")
 t_enable=$(calc "$t_edge - 1e-9 - 5e-9")
 t_stop=$(calc "$t_edge - 1e-9 + 10 * $tref - 1e-9")
-loop_deck closed.sp transistors "$v_trim" "$v_trim" "$t_ref0" "$t_enable" "$t_stop" "$t_div" "$t_div" preset
+gear_closed=""
+[ "$gear" = 1 ] && gear_closed=$(calc "$t_enable + 12 * $tref")
+loop_deck closed.sp transistors "$v_trim" "$v_trim" "$t_ref0" "$t_enable" "$t_stop" "$t_div" "$t_div" preset \
+    "$gear_closed"
 run_spice closed.sp
 "$bin/leyphase" phase-error closed.txt 'v(ref)' 'v(fb)' "$t_enable" "$t_stop" 87e-12 1 > check.txt \
     || fail "no phase error in the transistor run"
@@ -640,26 +752,38 @@ locked=$(( settle_locked == 1 && follow_ok == 1 && count_ok == 1 ? 1 : 0 ))
 say "settling run locked $settle_locked, transistor run follows within $deviation %, clk counts $(sed -n 's/^# clock_counts //p' counts.txt)"
 
 leadin_ppm=$(calc "($(figure frequency_hz check_leadin.txt) / 32e6 - 1) * 1e6")
-model_agreement 0 "$v_trim" "$v_trim"
+model_agreement "$gear" "$v_trim" "$v_trim"
 
 # Take the spur and power at the typical corner from transistors in lock with no phase error
+# At N = 31 the reference then moves 100 ps late, and the model follows the ten cycles after the step.
 spur=""
+step_error=""
 if [ "$corner" = tt ]; then
     t_held=$(calc "$t_stop_settle - 1e-9 - 32 * $tref")
     vctrl_held=$(mean_of settle.txt 'v(vctrl)' "$t_held" "$t_stop_settle")
     vint_held=$(mean_of settle.txt 'v(vint)' "$t_held" "$t_stop_settle")
     say "spur run on transistors from the settled vctrl $vctrl_held V and vint $vint_held V"
-    t_ref0=$(calc "$t_fb_trimmed - int(($t_fb_trimmed - 2e-9) / $tref) * $tref")
+    # Start the reference on the first feedback edge, since an earlier reference edge would hold the pfd's up
+    # output high until that edge and kick vctrl at the enable
+    t_ref0=$t_fb_trimmed
     t_enable=$(calc "$t_fb_trimmed - 5e-9")
-    t_stop=$(calc "$t_fb_trimmed + 9 * $tref + 1e-9")
-    loop_deck locked.sp transistors "$vctrl_held" "$vint_held" "$t_ref0" "$t_enable" "$t_stop" "$t_div" "$t_div" preset
+    t_held_end=$(calc "$t_fb_trimmed + 9 * $tref + 1e-9")
+    t_step=""
+    t_stop=$t_held_end
+    if [ "$n" = 31 ]; then
+        t_step=$t_held_end
+        t_stop=$(calc "$t_held_end + 10.5 * $tref")
+    fi
+    loop_deck locked.sp transistors "$vctrl_held" "$vint_held" "$t_ref0" "$t_enable" "$t_stop" "$t_div" "$t_div" preset \
+        "" "$t_step"
     run_spice locked.sp
-    t_spur=$(calc "$t_stop - 8 * $tref")
-    "$bin/leyphase" phase-error locked.txt 'v(ref)' 'v(fb)' "$t_enable" "$t_stop" 87e-12 1 > locked_error.txt \
+    t_spur=$(calc "$t_held_end - 8 * $tref")
+    "$bin/leyphase" phase-error locked.txt 'v(ref)' 'v(fb)' "$t_enable" "$t_held_end" 87e-12 1 > locked_error.txt \
         || fail "no phase error in the spur run"
-    spur=$("$bin/leyphase" spur locked.txt 'v(clk)' 32e6 "$t_spur" "$t_stop" | sed -n 's/^spur_dbc = //p')
+    spur=$("$bin/leyphase" spur locked.txt 'v(clk)' 32e6 "$t_spur" "$t_held_end" | sed -n 's/^spur_dbc = //p')
     [ -n "$spur" ] || fail "no spur in the transistor run"
-    "$bin/leyphase" power locked.txt 'i(vsupply)' "$vdd" "$t_spur" "$t_stop" > power.txt || fail "no power"
+    "$bin/leyphase" power locked.txt 'i(vsupply)' "$vdd" "$t_spur" "$t_held_end" > power.txt || fail "no power"
+    [ -n "$t_step" ] && step_agreement locked.txt "$t_step" "$t_stop"
 else
     "$bin/leyphase" power closed.txt 'i(vsupply)' "$vdd" "$(calc "$t_stop - 8 * $tref")" "$t_stop" > power.txt \
         || fail "no power"
@@ -680,6 +804,9 @@ echo "clock_count_max = $count_max"
 echo "transistor_error_first_ps = $(figure error_first_ps check.txt)"
 echo "transistor_error_last_ps = $(figure error_last_ps check.txt)"
 echo "model_error_pct = $model_error"
+[ "$gear" = 1 ] && echo "model_error_wide_pct = $model_error"
+[ -n "$step_error" ] && printf '%s\n' "step_ps = $step_ps" "step_error_first_ps = $step_first" \
+    "step_model_error_pct = $step_error"
 echo "transistor_leadin_ppm = $leadin_ppm"
 echo "leadin_frequency_offset_ppm = $(calc "($(figure frequency_hz leadin_frequency.txt) / 32e6 - 1) * 1e6")"
 echo "leadin_phase_offset_ps = $(figure error_last_ps leadin_error.txt)"
@@ -693,4 +820,7 @@ echo "icp_code = $icp"
 echo "tap = $tap"
 echo "preset_trim_mv = $(calc "($v_trim - $v_start) * 1e3")"
 echo "divider_delay_ps = $div_delay_ps"
+echo "settle_ns = $(calc "$t_stop_settle * 1e9")"
+echo "settle_full_ns = $(calc "$t_full_settle * 1e9")"
+echo "settle_cpu_s = $(cat settle.cpu)"
 total_cpu
