@@ -64,9 +64,14 @@ if ta > 0 & tb > ta
   let f = 32 / (tb - ta)
 end
 set fhi = "$&f"
+
+* Stop the vlo run 36 of its periods after 20 ns, taking its frequency as at least half of that at vhi
+* (0.53 to 0.61 of it at tt, slow and fast). A shorter run leaves the same points up to its end.
+let tnext = 20e-9 + 72 / $fhi
+set tlo = "$&tnext"
 alter vlevel dc = $&vlo
-echo startup bench: settled run at vlo
-tran $&tmax 130n 0 $&tmax
+echo startup bench: settled run at vlo to $tlo s
+tran $&tmax $tlo 0 $&tmax
 let ta = -1
 let tb = -1
 meas tran ta when v(clk)=$&vh rise=1 td=20n
@@ -83,7 +88,7 @@ alter vkick dc = 0
 alter vsettled dc = 0
 let tnext = tstep + 1e-9 + tsettle
 set tafter = "$&tnext"
-let tnext = $tafter + 45 / $flo
+let tnext = $tafter + 36 / $flo
 set tstop = "$&tnext"
 echo startup bench: start-up run to $tstop s
 tran $&tmax $tstop 0 $&tmax
