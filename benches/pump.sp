@@ -56,6 +56,10 @@ Vc vctrl 0 {0.475*vdd}
 .control
 set num_threads=1
 option method=trap klu
+
+* Go straight to gmin stepping at each operating point. The direct Newton attempt fails at almost every
+* point of the sweeps, and gmin stepping starts from zero, so it only costs iterations.
+option noopiter
 op
 let vdd0 = v(vdd)
 set vdds = "$&vdd0"
