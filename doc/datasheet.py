@@ -386,8 +386,8 @@ PLOTS = (
      "Cold start in the model with the Verilated logic at the worst N of each corner, from the model bench's "
      "parameters (schematic blocks)"),
     ("lock.png", "Loop bench settling",
-     "Phase error at the pfd in the loop bench, whole loop on transistors with the extracted phasegen at tt, and "
-     "the behavioural settling run of the two-run route at slow and fast"),
+     "Phase error at the pfd in the loop bench's behavioural settling runs (two-run route, transistor pfd, pump and "
+     "filter), each ended at the check that found lock"),
     ("tuning.png", "VCO tuning", "VCO tuning curves of the eight bands from the vco bench (schematic)"),
     ("phase_noise.png", "Phase noise by source",
      "Phase noise by source at a phase output, with the integrated jitter of each, estimate from the model bench at "

@@ -56,9 +56,13 @@ The project's sign-off is the machine's `signoff` command, installed under /opt/
 
 ## Closed loop on transistors
 
-The loop bench (benches/loop.sh) calibrates with the Verilated logic on its own transistor counts of every band at vhi and a sweep of the chosen band, trims the preset by a 60 ns open-loop run, and then closes the loop with the reference 1 ns early. The specification allows the two-run route only where a corner's whole transistor runs take over 30 CPU minutes. The whole transistor loop (every analog block on the schematic, the extracted phasegen), 1.6 us after the pump enable, was measured at every corner on this machine (AMD EPYC, 8 cores) with `LOOP_ROUTE=transistor signoff sim signoff/leyphase.toml loop --corner CORNER --samples 0 -j 2` on commit 1e8d352: 19.2 and 27.7 CPU minutes for N = 16 and 31 at tt (46.9 a corner), 17.2 and 25.0 at slow (42.2) and 27.4 and 33.9 at fast (61.3), and every run locked. Those figures are for the stock ngspice build that CI runs. The machine's ngspice runs a faster build where FARM_NGSPICE=1 is set, as in development sessions, and there the same runs took 10.2, 6.5 and 9.5 CPU minutes a corner on commit aa036be. Every corner may therefore take the two-run route. tt keeps the whole loop, because there the two-run route needs a third run on transistors in lock for the spur and would cost about as much, and because its runs give the datasheet's transistor settling transient. slow and fast take the two-run route. The route is fixed by corner in the bench, and `make loop-transistor LOOP_CORNER=slow` (or fast) runs the whole loop there outside CI.
+The loop bench (benches/loop.sh) calibrates with the Verilated logic on its own transistor counts of every band at vhi and a sweep of the chosen band, and trims the preset by a 60 ns open-loop run. It then takes the two-run route at every corner. A behavioural settling run (transistor pfd, pump, filter, preset, iref and bias, with a VCO fitted to the swept band and a behavioural divider and phasegen) closes the loop with the reference 1 ns early and must lock, and ten reference cycles of the whole loop on transistors (every analog block on the schematic, the extracted phasegen) from the same start must follow its phase errors within 20 % and count exactly N clock edges between feedback edges. The model follows the same ten cycles for the agreement row.
 
-The two typical runs carry two more comparisons with the model. At N = 16 the run starts in the wide gear, as every acquisition does, so its agreement (row agreement_wide) is the wide gear's, and the gear drops after twelve cycles. In the normal gear the loop holds a static phase offset of about -40 ps, and in the wide gear about a quarter of it, so the drop moves the error by about -134 ps and the run lasts 3 us to settle again (gear-drop-offset in signoff/pending). At N = 31 the reference moves 100 ps late after the 32 held cycles, and the model follows the ten cycles after it (row agreement_small_step), with the pump's small-signal gain that the model bench measures through the pfd.
+The specification allows the two-run route only where a corner's whole transistor runs would take over 30 CPU minutes. With the stock ngspice build that CI runs, on the AMD EPYC, the whole transistor loop (1.6 us after the pump enable) took 42.2 CPU minutes for both N at slow and 61.3 at fast (`LOOP_ROUTE=transistor signoff sim signoff/leyphase.toml loop --corner CORNER --samples 0 -j 2` on commit 1e8d352), and the typical runs, which carried the wide-gear and small-step comparisons, took 28.8 and 27.6 CPU minutes for N = 16 and 31 (56.4 for the corner) in the clean-clone CI on c477b96. Every corner therefore takes the two-run route, and `make loop-transistor LOOP_CORNER=tt` (or slow, or fast) runs the whole loop outside CI.
+
+The settling run is a batch run that streams its results, and the bench judges lock from them at fixed checks, 33 reference cycles after the pump enable and then every four cycles, with the same rule as the full run (32 cycles within 87 ps). ngspice is stopped at the first check that finds lock, and the record is cut there, so the verdict and the kept record are those of the full run of 2.4 us and 33 cycles, which a run that never locks still makes. Stopping by ngspice's own `stop` and `resume` was tried and dropped, because the resumed run took other time points and moved the errors in lock by up to 23 ps.
+
+The typical corner adds two comparisons with the model and a third transistor run. At N = 16 both runs start in the wide gear, as every acquisition does, and drop it after twelve cycles, so the agreement of the ten transistor cycles (rows agreement and agreement_wide) is the wide gear's. In the normal gear the loop holds a static phase offset of about -40 ps, and in the wide gear about a quarter of it, so the drop moves the error by about -134 ps and the settling run takes some 34 cycles to come back inside 87 ps (gear-drop-offset in signoff/pending). At both N a transistor run starts in lock from the settling run's held vctrl and vint, and gives the spur (row spur_loop) and the power (row power) over eight held cycles. At N = 31 the reference then moves 100 ps late, and the model follows the ten cycles after the step (row agreement_small_step), with the pump's small-signal gain that the model bench measures through the pfd.
 
 `make loop-hold` starts the whole transistor loop from the hold state with the logic's release sequence (LOOP_START=hold). It shows no race at the pfd, but it is not yet part of sign-off (pfd-release-timing in signoff/pending).
 
@@ -87,7 +91,7 @@ You need the machine's `signoff` command, ngspice 45 with XSPICE, Verilator, Ica
 | `make test` | the tests of the measurement code, calibration, model, logic tools, jitter code and loop checks |
 | `make vco`, `make phases`, `make model`, `make logic` | one bench at the typical corner |
 | `make flow` | the logic through ORFS on sky130hd into build/flow |
-| `make loop-transistor` | the whole loop on transistors at fast (or at `LOOP_CORNER=slow`), which sign-off takes by the two-run route |
+| `make loop-transistor` | the whole loop on transistors at fast (or at `LOOP_CORNER=tt` or `slow`), which sign-off takes by the two-run route |
 | `make loop-hold` | the whole transistor loop at tt from the hold state with the logic's release sequence |
 | `make layout` | draws phasegen in Magic and writes build/layout/phasegen.gds |
 | `make layout-plot` | draws doc/plots/layout.png from that GDS |
