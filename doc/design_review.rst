@@ -339,7 +339,7 @@ The third review read the netlists, the logic, the layout and the jitter estimat
    * - F2b
      - The v2i floor gate, filtered near 50 kHz, starts from 0 V at power-up, so the first band count sees the VCO 9.1 % slow at tt and the floor arrives during acquisition.
      - serious
-     - A pulse of about 0.5 us after each enable bypasses the filter while a faster amplifier charges the gate. The first count is within 0.05 %. After the step from vhi to vlo the gate still drops about 2.6 mV, and the count reads up to 0.62 % slow (*not fixed*).
+     - A pulse of about 0.5 us after each enable bypasses the filter while a faster amplifier charges the gate. The first count is within 0.05 %. After the step from vhi to vlo the gate still drops about 3 mV through the overlap capacitance of XNF2, and the count reads up to 0.62 % slow. Two cancelling capacitors were tried and not kept (*not fixed*, Design failures).
      - The project's rows startup_first_count_pct and startup_after_step_pct at every corner (start-up bench), the second pending.
    * - F3
      - Through the pfd the pump gives 1.36 times its DC current a picosecond near lock at tt, which the model and calibration did not take.

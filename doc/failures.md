@@ -58,7 +58,8 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **VCO and divider bench CPU.** Each vco sweep run went on 1.5 periods, a fifth of its run-in and 0.5 ns past the ninth rise, which is the last that the count reads. The sweep decks now stop at that rise by ngspice's autostop on a measure of it, with tstop and the step bound as before, and save only the measured vectors. Every figure and table row came out the same at tt, slow, fast, ss 1.71 V -40 C and tt -40 C, and the stock build took 2.03 against 2.66 CPU minutes at tt and 5.95 against 6.29 at fast. At fast every operating point still fails dynamic gmin stepping before true gmin stepping succeeds, which is about half of that bench. A seed from each point's own operating point converged at once but moved band 1 by up to 160 ppm, because the floating bank plates follow the solver's path. The divider deck printed ngspice's session-summed analysis time after each of its two runs, so the CPU report counted the first run twice (about 40 % high). It now prints it once.
 - **Ring parking moves the VCO.** The power-down switches that park the ring (s1 to vss, p2 and p3 to vdd) add junction capacitance on the stage rails, and raised the VCO by 0.1 to 1.3 per mille at tt (vco bench before and after). Minimum switches were kept, since a clamp on n3 slowed the ring by 1.3 to 2.3 per mille.
 - **Slow floor gate at start-up.** The VCO counted 9.2 to 9.4 % slow when the first band count opened, 0.66 us after bias_en (start-up bench on the old v2i, tt, slow and fast), because the floor gate starts at 0 V from its clamp and settles through about 300 kOhm and 10 pF in about 3 us. A pulse of about 0.5 us after each enable, from an RC-delayed copy of en, now bypasses the filter resistor while a second amplifier with an 80 uA tail charges the 10 pF, then hands over to the floor amplifier and is disconnected, since its idle pair moved the on-state by 0.33 mV. The first count is now within 0.05 % at tt, slow and fast. The vco bench at tt moved bands 0 to 2 by up to 0.43 per mille and bands 3 to 7 by under 0.01 per mille.
-- **vctrl step moves the floor gate.** After the step of vctrl from vhi to vlo the floor gate drops about 2.6 mV within 100 ns at tt and recovers only with its 3 us filter, probably through the gate charge of XNF2 (about 2.7 pF of oxide against 10 pF) as its drain, the resistor head, falls from 1.26 to 0.45 V. At vlo the VCO moves about 0.13 % a mV of floor gate, so the count 344 ns after the step reads 0.46 % slow at tt and 0.62 % at fast against 0.2 %. Not fixed. A larger filter capacitor, a cascode on XNF2's drain, or a bypass pulse at every preset move would each address it.
+- **vctrl step moves the floor gate.** After the step of vctrl from vhi to vlo the floor gate drops about 3 mV within 20 ns at tt and recovers only with its 3 us filter. At vlo the VCO moves about 0.13 % a mV of floor gate, so the count 344 ns after the step reads 0.46 % slow at tt and 0.62 % at fast against 0.2 %. A probe deck of bias and v2i (ring replaced by a source, tt, fast and slow) showed the cause: XNF2 stays saturated at vlo (vds 0.25 to 0.28 V against a vdsat of 0.14 to 0.19 V), and its drain, the resistor head, couples into the gate through about 47 fF of its overlap, 4 mV a volt of the step. Holding that drain at a fixed voltage removed the drop. The probe also showed a second error: when the start-up precharge ends, the gate sits -0.7 mV from its final value at tt, -1.1 mV at fast and +2.6 mV at slow, where the precharge amplifier still carries about 30 uA because its tail switch is not yet off, and slow meets the row only because the step's drop cancels that. A cascode on XNF2 has no headroom (its source sits at 0.18 V), and pinning the drain would move the floor current, which rises 2 % over the window. A larger filter capacitor (20 pF with 150 kOhm) left the gate 14 to 32 mV low at the step, because the precharge can't charge it in time. Attempt 2, a 175 fF capacitor from the floor gate to pstarve, which moves about 0.2 V the other way for each volt of the resistor head, cancelled the drop (-0.9 mV at tt) but left the precharge error, so the row read 0.19, 0.20 and 0.32 % at tt, slow and fast. Attempt 3, 370 fF with the precharge mirror widened from 4 to 8 um so that its error has one sign at every corner, met the row (0.11, 0.04 and 0.16 %) but moved the lowest band bottom by 0.9 % at tt (vco bench), and fits only the bench's early step: 4 us after enable it left the gate +1.4 mV after a step down and -3.6 mV after a step up. Neither was kept (start-up bench at tt, slow and fast, and vco bench at tt, on scratch copies of commit ca7ad72). Not fixed. The next step is a precharge that is off before its pulse ends at slow, and a replica of the gate line, which the ring does not load, to drive the cancelling capacitor.
+- **Band seeds from the band below.** At fast every operating point of the vco sweeps falls back from dynamic to true gmin stepping, about 4 CPU seconds each and 60 % of that run. Seeding each band's deck from the operating point of the band below removed the gmin stepping at every corner and took fast from 6.12 to 3.99 CPU minutes, but each extra deck added 0.3 to 0.6 minutes at the other runs, a net saving of 1 to 3 minutes in CI (vco bench on a scratch branch against commit 443b42a, a loaded machine). The counts moved by up to 0.05 %, because a new operating point or step sequence moves the ninth rise by a few picoseconds (rounding the seed to six digits alone moved 11 of 42 counts at tt by up to 318 ppm), and the pushing at fast moved from -160.3 to -169.1 MHz/V at 512 MHz. Not kept.
 
 ## Phases and clock buffer
 
@@ -70,6 +71,7 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Mismatch runs flooded the machine.** `signoff sim` on the phases bench starts 20 samples on every core. Pass `-j 2` and `--samples 0` while designing.
 - **Phases record held the counter's first cycle.** The deck wrote 42 periods from two periods after the reset release, so the average took in the counter's first cycle, which runs up to 1.5 ps off in spacing (wireload at slow, 992 MHz, sample 2: 4.91 against 5.22 ps settled). The deck now releases reset after 2 periods and writes 17 periods from 11 periods after it, one whole settled cycle of every phase, and saves only what it writes. The row figures moved by at most 0.02 ps and 0.0005 %, and the stock build's analysis time fell by 36 to 48 % a corner.
 - **Coarse step at 512 MHz.** At 512 MHz the step bound of a 124th of the period (15.75 ps) reads the spacing up to 0.8 ps high against a 2 ps step at fast, and single cycles scatter as much. An 8 ps step reads within 0.03 ps. Not changed, since every row is far inside 15 ps, and a bound of 8 ps would add about 1.4 s to each 512 MHz run.
+- **Phases run from a set state.** Starting the phases deck with reset released and the eight flop outputs and both retiming flops set by initial conditions simulates 22 periods in place of 30 at the same step bound, with 27 to 34 % fewer Newton iterations. Nodes that float between clock edges keep their start values, so the repeating cycles differ from those after a reset, and over 20 mismatch samples the spacing moved by up to 0.18 ps at 992 MHz and 0.88 ps at 512 MHz (worst 4.10, 5.43 and 3.02 ps at tt, slow and fast became 4.13, 5.51 and 2.84 ps; phases bench on a scratch branch against commit 443b42a). Not kept, because that start state is not one that the counter reaches.
 
 ## Phasegen layout
 
