@@ -223,6 +223,11 @@ def source_of(spec, entry, loop_routes):
     bench = bench_of(spec)
     if bench == "loop":
         route = loop_routes.get(folder_of(entry["where"]), "")
+        figure = spec["figure"].split(".", 1)[1]
+        if route == "two-run" and figure in ("spur_dbc", "power_mw"):
+            return "transistors in lock, extracted phasegen"
+        if route == "two-run" and figure in ("model_error_pct", "model_error_wide_pct", "step_model_error_pct"):
+            return "ten transistor cycles against the model"
         if route == "two-run":
             return "two-run route: behavioural settling, transistor follow-up"
         return "transistors, extracted phasegen"

@@ -140,7 +140,7 @@ Review of the changes
      - The drawn phasegen is re-read only by the phases deck, not in the loop or in the top-speed count test.
      - minor
      - Use the extracted phasegen in the loop deck and in the count test.
-     - The loop bench (whole transistor route at tt, ten transistor cycles at slow and fast) and row phases_top take the extracted phasegen from the layout key. The vco bench keeps the schematic phasegen as its clock load (D3 below). Closed by the clean-clone sign-off run named in the README.
+     - The loop bench (its ten transistor cycles, and its runs in lock at tt) and row phases_top take the extracted phasegen from the layout key. The vco bench keeps the schematic phasegen as its clock load (D3 below). Closed by the clean-clone sign-off run named in the README.
    * - B7
      - A full search on every write of N runs the phases up to 167 MHz at tt for about 8 us.
      - minor
@@ -174,7 +174,7 @@ The landed design was reviewed once the loop locked at every corner, with a clea
    * - C4
      - The two-run route was justified by a 250 ns trim run that the bench no longer makes. The ten transistor cycles cost 0.78 to 1.16 CPU s/ns, so a whole run takes 23 to 34 CPU minutes and a corner's two runs 48 to 59. spur_loop came from the behavioural clock, which has no v2i load on vctrl.
      - serious
-     - The whole transistor loop was measured at every corner (25, 22 and 43 CPU minutes a corner at tt, slow and fast), so tt and slow ran the whole loop on transistors and only fast took the two-run route. With the drawn phasegen and the rebuilt pump it took 46.9, 42.2 and 61.3 CPU minutes a corner on the present machine, so slow now takes the two-run route too. The spur at tt comes from the whole transistor run in lock.
+     - The whole transistor loop was measured at every corner (25, 22 and 43 CPU minutes a corner at tt, slow and fast), so tt and slow ran the whole loop on transistors and only fast took the two-run route. With the drawn phasegen and the rebuilt pump it took 46.9, 42.2 and 61.3 CPU minutes a corner on the present machine, so slow took the two-run route too, and later tt as well (F1 of the third table). The spur at tt comes from a transistor run in lock.
      - Loop bench at every corner (rows lock_typical, lock, spur_loop, power), `make loop-transistor`, and the route table in the README.
    * - C5
      - The transistor check needed only a positive first error and a smaller last one, so a v2i pole inside the loop bandwidth or a divide-by-17 at N = 16 still gave locked = 1.
@@ -329,8 +329,8 @@ The third review read the netlists, the logic, the layout and the jitter estimat
    * - F1
      - CI took 225.9 CPU minutes on the AMD EPYC and 523 on an Intel Xeon at 2.0 GHz, so a 2-core machine would not finish within CI's 120 minutes. The loop's two-run route spent more on its behavioural settling run than on its ten transistor cycles, each loop run repeated the whole model bench, the phases runs wrote 42 VCO periods, the flow's detailed routing took 21 of 27 minutes, and the jitter estimate ran outside the one condition that judges it.
      - serious
-     - Loop decks save only what they write, and the loop's model runs measure only what a step run reads. The phases deck writes one settled cycle, the vco sweeps stop at their last counted edge, the divider reports its CPU once, the flow pads its cells and reuses global routing's pin access, the pfd and pump transfer compares every 10 ns, and the jitter estimate runs once. The behavioural settling run is not cut.
-     - The CPU report of .ci/run, by bench and with the processor, and the pending item ci-cpu while CI stays over 85 CPU minutes on the AMD EPYC.
+     - Loop decks save only what they write, and the loop's model runs measure only what a step run reads. The phases deck writes one settled cycle, the vco sweeps stop at their last counted edge, the divider reports its CPU once, the flow pads its cells and reuses global routing's pin access, the pfd and pump transfer compares every 10 ns, and the jitter estimate runs once. Then tt took the two-run route, each settling run ends at the first fixed check that finds lock with the full run's verdict, and the model's step runs measure one gear. The clean-clone CI on ca7ad72 under `taskset -c 0,1` took 93.4 minutes of wall time and 182.8 CPU minutes (*CPU figure not met*).
+     - The CPU report of .ci/run, by bench and with the processor, the README's CPU section with the 2-core run, and the pending item ci-cpu while CI stays over 85 CPU minutes on the AMD EPYC.
    * - F2
      - Clearing bias_en left the ring running at 587 MHz on 2.85 mA, and with vctrl at 0 still 111 to 124 uA flowed in the vir string, the v2i divider and the pump's dump follower.
      - serious

@@ -17,7 +17,7 @@ doc/datasheet.md is the integrator's guide: ports, registers, the start-up and c
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit c477b96, started at 23:38 UTC on 2026-12-21 with the stock ngspice build that CI runs (`signoff run` on signoff/leyphase.toml and signoff/phasegen.toml). The clean-clone run on e70c3f5, which differs from it only by a space in the pending list, gave the same figure in every row, and its sign-off failed only on that unreadable pending row. The commits after c477b96 change documents, plots and the pending list, and layout/cells.tcl by one procedure that writes the same GDS (compared in KLayout). The phase generator is drawn, so the spacing and duty rows, the top-speed phase rows, the loop runs and the power-down run simulate its extracted netlist (capacitance only). Every other circuit figure is from the schematic with estimated wire loads, every loop-dynamics figure is from the C++ model with block parameters simulated at the same corner, and the flow figures are from the routed logic. The datasheet gives every row at every corner from the same run.
+Every figure below comes from the clean-clone run of `.ci/run` on commit ca7ad72, started at 03:13 UTC on 2026-12-22 under `taskset -c 0,1` on two cores of this machine's AMD EPYC, with the stock ngspice build that CI runs (`signoff run` on signoff/leyphase.toml and signoff/phasegen.toml). The commits after ca7ad72 change documents, plots, the pending list and the datasheet generator's source labels. The phase generator is drawn, so the spacing and duty rows, the top-speed phase rows, the loop's transistor runs and the power-down run simulate its extracted netlist (capacitance only). Every other circuit figure is from the schematic with estimated wire loads, every loop-dynamics figure is from the C++ model with block parameters simulated at the same corner, and the flow figures are from the routed logic. The datasheet gives every row at every corner from the same run.
 
 | row | limit | result (tt / slow / fast) | source |
 |---|---|---|---|
@@ -41,11 +41,11 @@ Every figure below comes from the clean-clone run of `.ci/run` on commit c477b96
 | startup_first_count_pct / startup_after_step_pct (own rows) | at most 0.2 % | 0.04 / 0.05 / 0.05 %, 0.46 / 0.06 / 0.62 % (**missed** at tt and fast, pending) | schematic, start-up bench |
 | route, setup_slack, hold_slack | 0, at least 0, at least 0 | 0 violations, +0.346 ns, +0.124 ns | routed logic, flow bench |
 | logic_power (reported only), area | | 1.93 mW at tt, 5162 cells, 42397 um2 of cell area | routed logic, flow bench, activity estimated |
-| lock_typical, lock | 1 | 1 at every corner and N = 16 and 31 | transistors (tt), two-run route (slow, fast) |
-| power, and the ip_power_mw goal with the logic | at most 18 mW | 8.11 mW at tt, N = 31, and 10.04 mW with the logic | transistors, loop bench, and routed logic |
-| spur_loop (stretch -40 dBc) | at most -35 dBc | -52.1 dBc at tt, N = 31 | transistors, loop bench |
-| agreement | at most 20 % | 14.92 / 8.96 / 9.98 % | transistors against model, loop bench |
-| agreement_wide / agreement_small_step (own rows) | at most 20 % | 14.92 % (tt, N = 16), 16.95 % (tt, N = 31, 100 ps step in lock) | transistors against model, loop bench |
+| lock_typical, lock | 1 | 1 at every corner and N = 16 and 31 | two-run route: behavioural settling, ten transistor cycles following it |
+| power, and the ip_power_mw goal with the logic | at most 18 mW | 8.11 mW at tt, N = 31, and 10.04 mW with the logic | transistors in lock, loop bench, and routed logic |
+| spur_loop (stretch -40 dBc) | at most -35 dBc | -50.2 dBc at tt, N = 31 (-53.2 at N = 16) | transistors in lock, loop bench |
+| agreement | at most 20 % | 15.14 / 8.96 / 9.98 % | ten transistor cycles against the model, loop bench |
+| agreement_wide / agreement_small_step (own rows) | at most 20 % | 15.14 % (tt, N = 16), 5.25 % (tt, N = 31, 100 ps step in lock) | transistors against the model, loop bench |
 | divider_exact at 1.4 GHz and at the band tops (own rows) | 0 | 0 at every corner and at 1.63 GHz (tt) and 2.17 GHz (fast) | schematic, divider bench |
 | phases_tt_top, phases_top (own rows) | at least 48.5 % | 49.91 % at 1.63 GHz (tt), 49.88 % at 2.17 GHz (fast) | extracted phasegen, phases bench |
 | drawn_spacing (phasegen configuration) | at most 15 ps | 0.84 ps worst (slow) | extracted phasegen, no mismatch |
@@ -62,7 +62,7 @@ The specification allows the two-run route only where a corner's whole transisto
 
 The settling run is a batch run that streams its results, and the bench judges lock from them at fixed checks, 33 reference cycles after the pump enable and then every four cycles, with the same rule as the full run (32 cycles within 87 ps). ngspice is stopped at the first check that finds lock, and the record is cut there, so the verdict and the kept record are those of the full run of 2.4 us and 33 cycles, which a run that never locks still makes. Stopping by ngspice's own `stop` and `resume` was tried and dropped, because the resumed run took other time points and moved the errors in lock by up to 23 ps.
 
-The typical corner adds two comparisons with the model and a third transistor run. At N = 16 both runs start in the wide gear, as every acquisition does, and drop it after twelve cycles, so the agreement of the ten transistor cycles (rows agreement and agreement_wide) is the wide gear's. In the normal gear the loop holds a static phase offset of about -40 ps, and in the wide gear about a quarter of it, so the drop moves the error by about -134 ps and the settling run takes some 34 cycles to come back inside 87 ps (gear-drop-offset in signoff/pending). At both N a transistor run starts in lock from the settling run's held vctrl and vint, and gives the spur (row spur_loop) and the power (row power) over eight held cycles. At N = 31 the reference then moves 100 ps late, and the model follows the ten cycles after the step (row agreement_small_step), with the pump's small-signal gain that the model bench measures through the pfd.
+The typical corner adds two comparisons with the model and a third transistor run. At N = 16 both runs start in the wide gear, as every acquisition does, and drop it after twelve cycles, so the agreement of the ten transistor cycles (rows agreement and agreement_wide) is the wide gear's. In the normal gear the loop holds a static phase offset of about -40 ps, and in the wide gear about a quarter of it, so the drop moves the error by about -134 ps and the settling run takes some 34 cycles to come back inside 87 ps (gear-drop-offset in signoff/pending). At both N a transistor run starts in lock from the settling run's held vctrl and vint, and gives the spur (row spur_loop) and the power (row power) over eight held cycles. At N = 31 the reference then moves 100 ps late, and the model follows the ten cycles after the step (row agreement_small_step), with the pump's small-signal gain that the model bench measures through the pfd. That comparison gave 5.25 % in the run named under Results, where the step comes nine cycles after the start in lock, and 16.95 % in the whole transistor run on c477b96, where it came after the 32 held cycles of a 1.6 us acquisition. The spur at N = 16 reads -53.2 dBc over the eight held cycles of the run in lock, against -73.5 dBc at the end of that whole run.
 
 `make loop-hold` starts the whole transistor loop from the hold state with the logic's release sequence (LOOP_START=hold). It shows no race at the pfd, but it is not yet part of sign-off (pfd-release-timing in signoff/pending).
 
@@ -76,9 +76,11 @@ The logic in rtl/ goes through the stock OpenROAD flow (ORFS under $FLOW_HOME) o
 
 ## CPU
 
-CI must stay within 200 CPU minutes on an Intel Xeon at 2.0 GHz, about 85 on this machine's AMD EPYC at the measured ratio of 2.3, so that a 2-core machine finishes in the 120 minutes that CI is given. It does not yet. Every figure here is for the stock ngspice build, which CI runs; the faster build that development sessions get with FARM_NGSPICE=1 took 2.7 to 4.5 times less CPU on the same decks and is no guide to CI.
+CI must stay within 200 CPU minutes on an Intel Xeon at 2.0 GHz, about 85 on this machine's AMD EPYC at the measured ratio of 2.3, and a clean-clone `taskset -c 0,1 bash .ci/run` must finish within 100 minutes, so that a 2-core machine finishes in the 120 minutes that CI is given. The second holds and the first does not. Every figure here is for the stock ngspice build that CI runs. The machine of earlier sessions also had a faster build behind FARM_NGSPICE=1, which took 2.7 to 4.5 times less CPU on the same decks; this machine has the stock build only.
 
-In the clean-clone run on c477b96 named under Results (AMD EPYC, 8 cores, another clean-clone run finishing beside it for its first four minutes) `make check` took 203.9 CPU minutes (12102 s user and 129 s system) in 42.7 minutes of wall time. By bench it took 108.3 for the loop (6 runs: tt whole 28.8 and 27.6, slow two-run 9.7 and 13.2, fast two-run 13.4 and 15.6), 18.6 for the phases (122 runs), 14.9 for the vco (4 runs), 13.6 for the model (5 runs), 6.7 for the flow, 5.9 for the divider (10 runs), 4.7 for the start-up bench, 2.8 for the power-down bench, 2.5 for the wireload (20 runs) and 2.0 for the rest, with the faults in 478 s of wall time. Against the run on 6348ee5 the phases, flow, vco, divider and wireload fell from 41.0, 27.3, 21.3, 13.1 and 6.3 minutes, while the loop's typical runs grew with the wide-gear and small-step comparisons, the model gained the pfd and pump transfer, and the power-down and start-up benches are new. The clean-clone run on e70c3f5, with another run beside it for longer, took 221.5. A 2-core run was not made, because at this CPU it would take well over 100 minutes. Within each two-run loop run the behavioural settling run takes 4.4 to 5.8 CPU minutes, the ten transistor cycles 2.8 to 6.2 and the model's block runs 1.4 to 2.0, and each ngspice run of the whole deck spends about 9 s (faster build) expanding its subcircuits before it starts. The item stays open as ci-cpu in signoff/pending.
+The clean-clone run on ca7ad72 named under Results ran under `taskset -c 0,1`, so on two cores of the AMD EPYC, with other simulations on the other six. `make check` took 93.4 minutes of wall time and 182.8 CPU minutes (10839 s user and 131 s system). By bench it took 78.6 for the loop, 19.8 for the phases (122 runs), 19.1 for the vco (4 runs), 14.0 for the model (5 runs), 9.6 for the flow, 6.3 for the divider (10 runs), 4.9 for the start-up bench, 4.0 for the power-down bench, 2.6 for the wireload (20 runs) and 1.9 for the rest, and about 22 minutes went to the builds, the planted faults (562 s of wall time) and the extraction outside the benches. The six loop runs took 13.1 and 22.3 minutes at tt (N = 16 and 31), 8.5 and 11.1 at slow and 12.4 and 11.2 at fast. Within them the ten transistor cycles took 3.5 to 7.1 minutes, the transistor runs in lock at tt 3.8 and 9.6, the settling runs 2.2 to 4.0, and the model's step runs 0.9 to 1.6.
+
+Against the clean-clone run on c477b96 (203.9 CPU minutes on 8 cores, loop 108.3), tt takes the two-run route, each settling run ends at the check that finds lock (1.4 to 2.8 us simulated of 3.6), and the model's step runs measure one gear of the pump. The vco, flow and power-down benches read 28 to 43 % higher than in that run with the same decks. Other simulations ran on the other six cores throughout, and the cause has not been traced. Half of every transistor loop run is the extracted phase generator, the phases runs are set by their 20 mismatch samples at two frequencies and three corners, and the cuts that were tried there moved the figures (Design failures), so the item stays open as ci-cpu in signoff/pending.
 
 ## Building and running
 

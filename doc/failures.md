@@ -31,6 +31,7 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Every vector saved.** The loop decks saved every node of the netlist, about 3000 vectors, and held up to 2.3 GB a run. They now save only what they write. A 600 ns cut of the whole deck at tt, N = 16 took 12 % less CPU with six copies running at once, and 7 % less alone.
 - **Wide-gear drop moved the error by -134 ps.** At tt, N = 16 the whole transistor run started in the wide gear for twelve cycles, as an acquisition does. The error settled near 0 ps in the wide gear, then moved to -134 ps after the drop and came back inside 87 ps about 40 cycles later, so a 1.6 us run ended unlocked. In the normal gear the loop holds a static phase offset of -40 to -70 ps at tt, and the wide gear's four times larger current holds a quarter of it, so the drop moves the loop to a new offset. The model takes the pump's measured charge, in which the offset is under 10 ps, so its lock times leave this out. The run now lasts 3 us. The offset's source is not found, and it stays open as gear-drop-offset.
 - **CI still over its CPU figure.** The target is about 85 CPU minutes on the AMD EPYC (200 on the Intel Xeon at 2.0 GHz). Attempts this release, each with its own measurement: the phases deck writes one settled cycle (36 to 48 % less a corner), the vco sweeps stop at their last counted edge (2.03 against 2.66 CPU minutes at tt), the divider's CPU is counted once (the report was about 40 % high), the flow pads its cells and reuses global routing's pin access (9.2 against 23.3 minutes), the jitter estimate runs once, the loop's model runs measure only what a step run reads (0.26 to 0.41 against 0.43 to 0.57 minutes, faster build), loop decks save only what they write, the pfd and pump transfer compares every 10 ns (a third of its CPU), and the power-down bench bounds its step at 100 ps. The clean-clone CI on fe7789a took 238.6 CPU minutes (stock build, 53.2 minutes of wall time, with other runs on the machine), on e70c3f5 221.5 and on c477b96 203.9, against 225.9 to 241.4 before, because the typical loop runs grew with the wide-gear and small-step comparisons (31.3 and 32.1 minutes against 20.7 and 27.7), the model bench gained the pfd and pump transfer, and the power-down and start-up benches are new. The two-run route's settling run (5.1 to 6.8 minutes) and ten transistor cycles (4.0 to 7.3) are what is left to cut, and each run of the whole deck spends about 9 s of the faster build expanding its subcircuits. At slow, N = 16 (faster build, scratch copies of the clean-clone decks) the settling run costs more than the ten cycles because it simulates 3.59 us against 0.41 us: 128674 time points (10065 rejected) against 12712, at 2.5 against 4.9 Newton iterations and about an eighth of the load time a point. Its 39 ps bound alone asks for 92000 points, and the behavioural clock's edges add the rest as breakpoints. Its length is set by fast, N = 16, which settles 1.6 to 1.85 us after the enable, while slow settles within 0.35 us.
+- **CI over its CPU figure on two cores.** The clean-clone CI on ca7ad72 under `taskset -c 0,1` took 182.8 CPU minutes and 93.4 minutes of wall time (AMD EPYC, stock build), so it lands on a 2-core machine within 100 minutes but stays over the 85 CPU minutes that match 200 on the Intel Xeon. Attempts this release: tt takes the two-run route, which the typical whole runs' 56.4 CPU minutes on c477b96 allow (loop runs at tt 13.1 and 22.3 against 28.8 and 27.6); the settling run streams its results and ends at the first fixed check that finds lock, with the verdict and record of the full run (1.4 to 2.8 of 3.6 us simulated; at tt, N = 31 the full run took 324 CPU s and the ended one 147 to 153 under the same load); the model's step runs measure the pump in the gear of the comparison only and leave out the bias deck (0.45 to 0.55 minutes less a run); the pump bench skips the direct Newton attempt that every point failed, and the start-up bench ends its runs after their last counted edge. The loop fell from 108.3 to 78.6 CPU minutes. What is left: the ten transistor cycles (3.5 to 7.1 minutes) and the runs in lock at tt (3.8 and 9.6) are whole-deck runs at a fiftieth of the VCO period, half of whose cost is the extracted phase generator; the phases bench is 122 runs set by the rows' samples; the vco sweeps at fast fall back to gmin stepping at every operating point. The cuts tried there moved the figures and were not kept (notes under VCO and Phases and clock buffer).
 - **Spur run kicked at its enable.** With the typical corner on the two-run route, the transistor run in lock that gives the spur and the power is made at tt again. Its reference started one cycle before the first feedback edge, so the pfd's up output stayed high until that edge, through the pump enable, and kicked vctrl. The first run of the route at tt gave errors of -1.3 ns and a spur of -31 dBc, against the -35 dBc of the row. The reference now starts on the first feedback edge, and the run holds the static offset of the normal gear (-39.9 and -42.2 ps at N = 16 and 31, loop bench at tt on commit 3adae61).
 
 ## VCO
