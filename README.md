@@ -72,7 +72,7 @@ Clearing bias_en powers the analog block down. The power-down bench runs the who
 
 ## Logic flow
 
-The logic in rtl/ goes through the stock OpenROAD flow (ORFS under $FLOW_HOME) on sky130hd by `make flow` (flow/run.sh), and the flow bench runs it in sign-off. The flow repairs at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate in the constraints. pcnt is timed at 3.65 ns and fb at 7.3 ns, from the fastest band top of the vco bench (VCO / 8 and VCO / 16), and the Gray-coded counts cross into the reference domain under a maximum delay of one period of their own clock with no hold check, and the reference watchdog's toggle crosses into pcnt the same way. The flow's own `make lvs` is not used. Cells are padded by two sites on each side, and global routing derates met1 by 0.8, so that detailed routing meets fewer pin-access conflicts, and detailed routing reuses the access points of global routing. In the clean-clone run named under Results the flow gives 0 routing violations, a worst setup slack of +0.346 ns and a worst hold slack of +0.124 ns, with 5162 cells and 42397 um2 of cell area. Power is 1.93 mW at tt with the clocks of lock at 992 MHz and 0.1 toggles a reference cycle on every other net, which is an estimate. The flow bench took 6.7 CPU minutes in that run.
+The logic in rtl/ goes through the stock OpenROAD flow (ORFS under $FLOW_HOME) on sky130hd by `make flow` (flow/run.sh), and the flow bench runs it in sign-off. The flow repairs at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate in the constraints. pcnt is timed at 3.65 ns and fb at 7.3 ns, from the fastest band top of the vco bench (VCO / 8 and VCO / 16), and the Gray-coded counts cross into the reference domain under a maximum delay of one period of their own clock with no hold check, and the reference watchdog's toggle crosses into pcnt the same way. The flow's own `make lvs` is not used. Cells are padded by two sites on each side, and global routing derates met1 by 0.8, so that detailed routing meets fewer pin-access conflicts, and detailed routing reuses the access points of global routing. In the clean-clone run named under Results the flow gives 0 routing violations, a worst setup slack of +0.346 ns and a worst hold slack of +0.124 ns, with 5162 cells and 42397 um2 of cell area. Power is 1.93 mW at tt with the clocks of lock at 992 MHz and 0.1 toggles a reference cycle on every other net, which is an estimate. The flow bench took 9.6 CPU minutes in that run, on two cores.
 
 ## CPU
 
