@@ -289,8 +289,8 @@ These came from the flow, the fault and the loop runs, not from a review.
    * - E5
      - Started from the hold state with the logic's release sequence, the transistor loop at tt, N = 31 had not locked after 2.5 us and agreed with the model only to 18.7 %, because the model adds the reset-event charge of the normal gear while the wide gear's event charge is about -2 fC.
      - serious
-     - *Not fixed*. CI keeps the trimmed preset start.
-     - make loop-hold, and the pending items pfd-release-timing and model-gear-charge.
+     - The model takes the pump's charge per compare in each gear (F3 and F5 of the third table). make loop-hold at tt, N = 31 on commit 2d9a731 then locked 1.59 us after the pump enable and agreed within 8.17 %. CI keeps the trimmed preset start for its CPU.
+     - make loop-hold, outside CI.
    * - E6
      - The ring slows by up to 22 % from -40 to 125 C at the same band and control voltage, so the band guard that the drift rule asks (56 %) is met only at fast.
      - serious
@@ -355,7 +355,7 @@ The third review read the netlists, the logic, the layout and the jitter estimat
      - The agreement row compared only the normal gear, while every acquisition runs 150 cycles in the wide gear.
      - serious
      - The model bench measures the charge per compare in each gear, and the typical N = 16 whole run starts in the wide gear. The drop of the gear moves the error by about -134 ps, because the static phase offset of the normal gear is not the wide gear's, which the model does not hold.
-     - The project's row agreement_wide, and the pending items gear-drop-offset, pfd-release-timing and model-gear-charge.
+     - The project's row agreement_wide, the pending item gear-drop-offset, and make loop-hold outside CI (locked at tt, N = 31, agreement 8.17 % on commit 2d9a731).
    * - F6
      - No acquisition timeout, lock claimed without a reference, and a reset test that gave its counters no reset edge.
      - serious

@@ -64,7 +64,7 @@ The settling run is a batch run that streams its results, and the bench judges l
 
 The typical corner adds two comparisons with the model and a third transistor run. At N = 16 both runs start in the wide gear, as every acquisition does, and drop it after twelve cycles, so the agreement of the ten transistor cycles (rows agreement and agreement_wide) is the wide gear's. In the normal gear the loop holds a static phase offset of about -40 ps, and in the wide gear about a quarter of it, so the drop moves the error by about -134 ps and the settling run takes some 34 cycles to come back inside 87 ps (gear-drop-offset in signoff/pending). At both N a transistor run starts in lock from the settling run's held vctrl and vint, and gives the spur (row spur_loop) and the power (row power) over eight held cycles. At N = 31 the reference then moves 100 ps late, and the model follows the ten cycles after the step (row agreement_small_step), with the pump's small-signal gain that the model bench measures through the pfd. That comparison gave 5.25 % in the run named under Results, where the step comes nine cycles after the start in lock, and 16.95 % in the whole transistor run on c477b96, where it came after the 32 held cycles of a 1.6 us acquisition. The spur at N = 16 reads -53.2 dBc over the eight held cycles of the run in lock, against -73.5 dBc at the end of that whole run.
 
-`make loop-hold` starts the whole transistor loop from the hold state with the logic's release sequence (LOOP_START=hold). It shows no race at the pfd, but it is not yet part of sign-off (pfd-release-timing in signoff/pending).
+`make loop-hold` starts the whole transistor loop from the hold state with the logic's release sequence (LOOP_START=hold), in the wide gear from the pump enable as the logic holds it. It shows no race at the pfd. At tt, N = 31 the VCO starts 6177 ppm slow on the preset tap, the loop locks 1.59 us after the pump enable, and the model follows the first ten cycles within 8.17 % (3.07 us simulated, 40.1 CPU minutes, on commit 2d9a731, whose benches are those of ca7ad72). It is not part of sign-off, because one such run costs more than the whole two-run route at tt.
 
 ## Power-down and start-up
 

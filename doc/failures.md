@@ -24,7 +24,7 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Model lock time over 10 us at slow.** The model's cold starts around the Verilated logic took 9.82 to 10.85 us at slow (worst N = 23) and 10.29 us for the worst N step, against 8.01 to 9.32 us at tt and 7.63 to 8.23 us at fast. The runs used the model bench's parameters at each corner, with the logic of the main line merged into a scratch copy of this version. At slow, N = 23, the calibration ends 6.14 us after reset release, and the divider, released half a reference period after the pump, gives its first fb edge about 15 ns from the reference edge, because its latency is N VCO cycles. The wide gear brings that to -178 ps by the gear drop at 8.95 us, and the slow mode then needs 1.9 us more to stay within 87 ps. Fixed in the logic by three changes. The divider is now released on a rising reference edge, one cycle after the pump enable, and the pfd by a falling-edge flop half a cycle later, so the first fb edge lands within a VCO period and the divider delay of a reference edge. The preset tap now allows for the bow of the ring's curve, which had put it up to 2 taps high at mid-window and left a slow mode of 0.9 ns at N = 23. The gear dwell went from 90 to 150 cycles, because the drop doubles the error that is left and the pump's static offset of about +55 ps leaves only 30 ps of the tolerance. On the same parameter files the worst cold start became 8.13 us at slow (N = 20), 7.85 us at tt and 7.20 us at fast, and with K = 49 (below) the model bench gives 8.23, 7.88 and 7.23 us.
 - **Pump code below its range at fast on the redesigned VCO.** With K = 49 the model bench at fast failed calibration at 9 of the 16 N, because the wider bands of the new ring asked for 12 + icp below 12 on band 0, and no K from 46 to 54 cleared it. K is now 80, which keeps icp between 0 and 13 on the chosen bands at tt, slow and fast. The iref resistor went from 8 to 13 loop-filter segments (about 71.5 kOhm, 0.499 uA a unit in the pump bench at tt) so that K times the unit current, and with it the bandwidth, stays where K = 49 had it. The model bench (commit 8c67826, schematic) then gives 1.20 to 1.57 MHz at tt, 1.27 to 1.57 MHz at slow and 1.20 to 1.53 MHz at fast with no calibration failure and at most 0.90 dB of peaking (fast, N = 25, band 0). A band that the calibration does not choose but a retune can keep reaches 2.01 MHz at slow (N = 24, band 6, near the bottom of the window), so a lower K times unit would trade that against the peaking at fast.
 - **Pump code out of range at ss with low passives.** At ss, 1.71 V, 125 C with res and cap low, calibration failed at 14 of the 16 N in the model bench, each time at code 15, and at -40 C at 3 of them. There the bands are narrower for their frequency (band 3 spans 629 to 907 MHz, against 493 to 853 MHz at ss, 1.71 V, -40 C, high), because the lower v2i resistor runs the ring at a higher current, where its frequency follows the current less (slope deviation 26 to 27 % on every band). 80 N / (count_hi - count_lo) then reaches 28 to 31 on the chosen bands, above the 27 that 12 + icp can give. The clamped code still gives 1.017 MHz and 0.97 dB in the same run and every cold start locks, but the Verilated logic raises cal_fail at 12 of the 16 N. At ff, 1.89 V, -40 C, high, N = 16 on band 0 asks for a code below 0. Not fixed. It needs a wider pump DAC or a pump constant that follows the band, which is a change of the logic and of the calibration, not of a circuit.
-- **Transistor loop from the hold state.** The loop bench started from the trimmed preset with the pfd and the divider released together, while the logic holds the filter on the preset tap, enables the pump in the wide gear, releases the divider on the next rising reference edge and the pfd on the falling edge after it. LOOP_START=hold (make loop-hold) now follows that sequence, with every logic output 0.5 ns after its clock edge. In the run of commit 5e3a115 (transistors, extracted phasegen, a machine loaded with other simulations) and its 0.4 us start runs, no pfd pulse came before the first compared reference edge at tt, slow or fast, the first pulse had the sign of the first phase error, and the clock counts were exact, so the release sequence has no race. The first errors ran from -852 to +564 ps, because the preset tap leaves the VCO -4945 to +5262 ppm off target and dropping hold moves vint by -1.5 to +1.4 mV. From there tt, N = 31 came within 87 ps 1.66 us after the pump enable but held only 28 of the last 32 cycles when the 2.5 us run ended (locked 0), with agreement 18.7 % (73.6 CPU minutes under load), and the start runs at tt and slow, N = 16 gave 48 and 265 % against the model. Every transistor run sat on the down side of the model: the model adds the reset-event charge measured in the normal gear, while a scratch pump deck in the wide gear gave -2.13 fC at tt and -1.91 fC at slow (code 7, mid-window). Not fixed. CI keeps the preset start, and the hold start waits for a gear-dependent event charge in the model and a run long enough for the wide gear.
+- **Transistor loop from the hold state.** The loop bench started from the trimmed preset with the pfd and the divider released together, while the logic holds the filter on the preset tap, enables the pump in the wide gear, releases the divider on the next rising reference edge and the pfd on the falling edge after it. LOOP_START=hold (make loop-hold) now follows that sequence, with every logic output 0.5 ns after its clock edge. In the run of commit 5e3a115 (transistors, extracted phasegen, a machine loaded with other simulations) and its 0.4 us start runs, no pfd pulse came before the first compared reference edge at tt, slow or fast, the first pulse had the sign of the first phase error, and the clock counts were exact, so the release sequence has no race. The first errors ran from -852 to +564 ps, because the preset tap leaves the VCO -4945 to +5262 ppm off target and dropping hold moves vint by -1.5 to +1.4 mV. From there tt, N = 31 came within 87 ps 1.66 us after the pump enable but held only 28 of the last 32 cycles when the 2.5 us run ended (locked 0), with agreement 18.7 % (73.6 CPU minutes under load), and the start runs at tt and slow, N = 16 gave 48 and 265 % against the model. Every transistor run sat on the down side of the model: the model adds the reset-event charge measured in the normal gear, while a scratch pump deck in the wide gear gave -2.13 fC at tt and -1.91 fC at slow (code 7, mid-window). Not fixed. CI keeps the preset start, and the hold start waits for a gear-dependent event charge in the model and a run long enough for the wide gear. With the model taking the pump's charge per compare in each gear and the 15-segment unit current, the same run (make loop-hold at tt, N = 31, commit 2d9a731) locked 1.59 us after the pump enable and agreed with the model within 8.17 %, with spur -52.0 dBc and power 8.40 mW, so the hold start is no longer open. CI still keeps the preset start, because that run took 40.1 CPU minutes.
 - **Fast, N = 16 settles after the end of the run.** In the clean-clone CI on ec62e5f, with the rebuilt pump, the bank bleed and the phase generator with its own next-state gates, the fast corner's settling run at N = 16 (band 0, code 1, two-run route) overshot to -95.5 ps, came back inside 87 ps 1.6 us after the pump enable, and ended at 2.35 us with about 24 of the 32 held cycles that locked needs, so the lock row failed there. Its ten transistor cycles followed it within 4.07 %, and the model agreed within 11.9 %. A loop bench run at fast on the rebuilt pump alone had come inside at 1.0 us with an overshoot to -111 ps. The loop bench at fast, N = 16 on commit 8e23cdc shows the tail: the settling run's error holds between -90 and -96 ps from 0.94 to 1.47 us after its start, then comes inside within 0.3 us. The whole loop on transistors at the same corner and N (loop bench with LOOP_ROUTE=transistor on commit 1e8d352) settled 0.22 us after the pump enable with no such hold, so the hold belongs to the behavioural settling run and not to the circuit; its cause in the behavioural VCO fit has not been traced. Fix: the settling run now stops 2.4 us and 33 cycles after enable, and at fast, N = 16 it locked 1.35 us after enable; its CPU rose from about 3.5 to 6.1 CPU minutes.
 - **CI over 200 CPU minutes.** The clean-clone CI on ec62e5f took more than 200 CPU minutes on an Intel Xeon at 2.0 GHz (phases about 115, vco 53.1, flow 51.7, loop 34.5 to 44.6 a run), and on this machine (AMD EPYC) the whole transistor loop took 46.9, 42.2 and 61.3 CPU minutes a corner at tt, slow and fast (both N, loop bench with LOOP_ROUTE=transistor on commit 1e8d352). Cause: at tt, N = 16 a 0.3 us cut of the whole deck took 214 CPU s, and 102 CPU s with the behavioural phase generator in place of the extracted one, so the phase generator costs half of every whole run; the step bound of a fiftieth of the VCO period also binds (52004 points in 1.757 us, 33.8 ps on average against a 39 ps bound). Attempt 1: the KLU solver in the phases deck and in the block and model decks gave the same spacing, duty and model figures to the sixth digit, at 35 % less CPU for a phases run (15 to 17 s against 22 to 30 s at tt) and 10 % less for the model bench. Attempt 2: the divider counts over 10 N input cycles in place of 20 N (note under Divider and PFD). Attempt 3: slow takes the two-run route as fast does, which the measurement above allows: 11.3 and 14.4 CPU minutes at N = 16 and 31 against 17.2 and 25.0 on the whole route, both locked, agreement 6.6 and 5.5 %. Tried and not kept: a phases step of a 62nd of the VCO period in place of a 124th saved 35 % but moved the spacing of one tt sample at 512 MHz from 3.74 to 5.07 ps, and a whole-loop step bound of a 35th of the VCO period saved 33 % but moved the phase error by about 200 ps over eight reference cycles against a 50th, because the ring's simulated frequency follows the step. With all three, the clean-clone CI on 6348ee5 took 241.4 CPU minutes in 44.3 minutes of wall time (loop 116.5, phases 41.0, flow 27.3, vco 21.3, divider 13.1, model 12.1), so the item stays open. The next cuts would have to come from the cost of the extracted phase generator in the whole loop and from the flow's detailed routing.
 - **Session and CI ran different ngspice builds.** The machine's `ngspice` runs a faster build when FARM_NGSPICE=1 is set, as it is in development sessions, and the stock build otherwise, which is what CI runs. The same decks took 2.7 to 4.5 times the CPU in the stock build (vco bench at tt and fast, divider deck at tt). On commit aa036be the whole transistor loop took 10.2, 6.5 and 9.5 CPU minutes a corner at tt, slow and fast in the faster build (both N, with other runs on the machine), against 46.9, 42.2 and 61.3 in the stock build on commit 1e8d352. A whole run at every corner looked possible until that was found. The route stays fixed from the stock build's figures, and every CPU figure of the project now names its build.
