@@ -38,14 +38,20 @@ for tool in leyphase logic_calibrate loopcheck model; do
 done
 cd "$dir"
 
+# Fail on an error or a missed initial condition in an ngspice log
+check_log() {
+    grep -q -E '^(Error|ERROR)' "$1" && fail "ngspice reported an error in $1"
+    grep -q -i 'warning.*IC on non-existent node' "$1" && fail "an initial condition missed its node in $1"
+    return 0
+}
+
 # Time one ngspice run and keep its CPU seconds
 TIMEFORMAT='%U %S'
 parts=()
 run_spice() {
     local deck=$1 log=${1%.sp}.log cpu
     cpu=$( { time ngspice -b "$deck" > "$log" 2>&1; } 2>&1 ) || fail "ngspice failed on $deck (see $log)"
-    grep -q -E '^(Error|ERROR)' "$log" && fail "ngspice reported an error in $log"
-    grep -q -i 'warning.*IC on non-existent node' "$log" && fail "an initial condition missed its node in $log"
+    check_log "$log"
     awk -v cpu="$cpu" 'BEGIN { split(cpu, t, " "); printf "%.2f\n", t[1] + t[2] }' > "${deck%.sp}.cpu"
     parts+=("${deck%.sp}")
     say "${deck%.sp} took $(cat "${deck%.sp}.cpu") CPU s"
@@ -356,8 +362,7 @@ run_watched() {
         [ "$status" = 0 ] || fail "ngspice failed on $deck (see $log)"
         t_run=$t_stop
     fi
-    grep -q -E '^(Error|ERROR)' "$log" && fail "ngspice reported an error in $log"
-    grep -q -i 'warning.*IC on non-existent node' "$log" && fail "an initial condition missed its node in $log"
+    check_log "$log"
 
     # Keep the record up to the first time point at or past t_run
     raw_columns "$base.raw" "" "$([ "$status" = 0 ] && echo 1 || echo 0)" | awk -v t="$t_run" 'NR == 1 || !done { print } NR > 1 && $1 >= t { done = 1 }' > "$base.txt"

@@ -657,8 +657,10 @@ int main(int argc, char** argv) {
         } catch (const std::exception& error) {
             refused = std::string(error.what()).find("bias_start_s") != std::string::npos;
         }
-        return refused && rejects("step_one_gear.txt", "'bias_start_s' is missing");
+        return refused && rejects("no_bias_start.txt", "'bias_start_s' is missing");
     });
+    run_test("a file of one gear is refused for the loop",
+             [] { return rejects("loop_one_gear.txt", "pump_gears must be 0 1"); });
     run_test("transfer without an offset each side of zero fails",
              [] { return rejects("transfer_one_side.txt", "within 25 ps"); });
     run_test("falling transfer fails",

@@ -168,6 +168,8 @@ Params read_params(const std::string& path, Use use) {
     // A file for the step command may hold one gear, which pump_gears lists
     if (in.has("pump_gears"))
         p.pump.gears = in.whole("pump_gears", 0, 1);
+    if (use == Use::loop && p.pump.gears != std::vector<int>{0, 1})
+        throw std::runtime_error(path + ": pump_gears must be 0 1, since the loop around the logic runs both gears");
     for (int gear : p.pump.gears)
         for (int code : p.pump.codes) {
             p.pump.up[gear].push_back(in.list(pump_key("up", gear, code), p.pump.vctrl.size()));
