@@ -456,6 +456,7 @@ The project's pending list (signoff/pending) as it stood when this part was gene
 | gear-drop-offset | the whole transistor loop holds a static phase offset of about -40 ps at tt, N = 31 and -40 to -70 ps at fast, N = 16 in the normal gear (loop bench, schematic, 15 iref segments), and about a quarter of it in the wide gear, so the gear drop moves the error by about -134 ps (tt, N = 16, back inside 87 ps some 40 cycles later in the whole transistor run and about 34 in the settling run); the pump's measured charge per compare holds under 10 ps of offset, so the model's lock and retune times leave the drop out, and the offset's source is not found |
 | leyphase:spec:band_drift_guard | the ring slows by up to 22 % from -40 to 125 C at the same band and vctrl (ff, 1.89 V, band 7 top; 20 % at tt, 17 % at ss, scratch runs of the vco deck), so the band guard that the search's drift rule asks, (1.04 + d)(1.02 + d) - 1 = 56 % with d = 0.22, is met only at fast (44.1, 37.8 and 35.0 % at tt, slow and ss 1.71 V -40 C, vco bench overlap_guard_pct); three recorded attempts (the row's out_of_reach), and the logic keeps d = 0.03 |
 | leyphase:spec:startup_after_step_pct | the VCO counted 344 ns after the step of vctrl from vhi to vlo reads 0.46 % slow at tt and 0.62 % at fast against 0.2 % (0.06 % at slow; start-up bench, schematic); the floor gate drops about 3 mV within 20 ns of the step through the overlap capacitance of XNF2, which stays saturated, and the start-up precharge leaves -0.7 to +2.6 mV of its own (probe deck of bias and v2i); three recorded attempts: the start-up precharge (first count from -9.3 % to 0.05 %), a 175 fF cancelling capacitor to pstarve (0.19, 0.20 and 0.32 % at tt, slow and fast), and 370 fF with a wider precharge mirror (met, but the lowest band bottom moved 0.9 % and a step 4 us after enable left up to 3.6 mV) |
+| lock-over-temperature | the VCO slows 16 to 22 % from -40 to 125 C at a fixed band and vctrl (band_drift_guard's records) while the band search keeps 3 %, and neither a current with a cancelling temperature coefficient nor a vctrl window detector with a band-step mode of the logic is built; the model has no temperature sweep scenario, so the count of sweeps that lose lock without regaining it and flagging it within 10 us is not measured |
 | supply-pushing | the VCO moves 452 MHz/V with vdd at tt, 992 MHz, and 151 MHz/V at 512 MHz (vco bench, schematic, printed at every corner); the regulated supply and its pushing, sideband and supply-jitter rows are not built; with v2i, ring, bank and clkbuf on an ideal rail and the window scaled to it, band 7 tops out at 1011 MHz at slow and 1018 MHz at ss, 1.71 V, -40 C on a 1.50 V rail, so vco_high_cold (1250 MHz) needs at least about 1.64 V and slow's 1061 MHz about 1.55 V, while a 400/0.15 um PMOS pass device drops 20 to 25 mV at 2 mA (scratch decks of the vco subcircuit and a pass device on commit 71e570c) |
 | vco-linearity | the local VCO slope deviates 12 to 19 % from the two-point slope of each band (vco bench, every corner), against 5 % for the v2i and 8 % in the loop-gain budget; the model takes the local slope at lock, and its bandwidth rows hold with it |
 <!-- datasheet.py: end -->
