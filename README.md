@@ -17,7 +17,7 @@ doc/datasheet.md is the integrator's guide: ports, registers, the start-up and c
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit ca7ad72, started at 03:13 UTC on 2026-12-22 under `taskset -c 0,1` on two cores of this machine's AMD EPYC, with the stock ngspice build that CI runs (`signoff run` on signoff/leyphase.toml and signoff/phasegen.toml). The commits after ca7ad72 change documents, plots, the pending list and the datasheet generator's source labels. The phase generator is drawn, so the spacing and duty rows, the top-speed phase rows, the loop's transistor runs and the power-down run simulate its extracted netlist (capacitance only). Every other circuit figure is from the schematic with estimated wire loads, every loop-dynamics figure is from the C++ model with block parameters simulated at the same corner, and the flow figures are from the routed logic. The datasheet gives every row at every corner from the same run.
+Every figure below comes from the clean-clone run of `.ci/run` on commit ca7ad72, started at 03:13 UTC on 2026-12-22 under `taskset -c 0,1` on two cores of this machine's AMD EPYC, with the stock ngspice build that CI runs (`signoff run` on signoff/leyphase.toml and signoff/phasegen.toml). The commits after ca7ad72 change documents, plots, the pending list and the datasheet generator's source labels, move the loop bench's ngspice log checks into one function, and make the model refuse a one-gear parameter file for the loop around the logic. `make test` and the loop bench at slow, N = 16 gave the same results on them, but no clean-clone CI has run on them. The phase generator is drawn, so the spacing and duty rows, the top-speed phase rows, the loop's transistor runs and the power-down run simulate its extracted netlist (capacitance only). Every other circuit figure is from the schematic with estimated wire loads, every loop-dynamics figure is from the C++ model with block parameters simulated at the same corner, and the flow figures are from the routed logic. The datasheet gives every row at every corner from the same run.
 
 | row | limit | result (tt / slow / fast) | source |
 |---|---|---|---|
