@@ -58,8 +58,8 @@ run_deck() {
     say "running $name"
     cpu=$( { time ngspice -b "$name.sp" > "$log" 2>&1; } 2>&1 ) || fail "ngspice failed on $name.sp (see $dir/$log)"
     grep -q -i 'fatal\|no such vector\|warning.*IC on non-existent node' "$log" && fail "ngspice reported a fault in $dir/$log"
-    # Only the VCO deck may miss a measure, which it retries with a new estimate
-    if [ "$name" = vco ]; then
+    # Only the VCO decks may miss a measure, which they retry with a new estimate
+    if [ "$name" = vco ] || [ "$name" = vco_temps ]; then
         grep '^Error' "$log" | grep -q -v '^Error: measure' && fail "ngspice reported an error in $dir/$log"
     else
         grep -q '^Error' "$log" && fail "ngspice reported an error in $dir/$log"
@@ -90,6 +90,17 @@ if [ "$scope" = all ]; then
 fi
 run_deck v2i vco
 parts="$parts v2i"
+
+# Band ends at -40 and 125 C and a third temperature, the bench's own if it lies between them, for the
+# temperature sweep. At the bench's own temperature bands 0 and 7 are measured again as a check.
+if [ "$scope" = all ]; then
+    awk -v t="$temp" 'BEGIN { exit !(t == t + 0 && t >= -40 && t <= 125) }' \
+        || fail "the temperature sweep needs a bench temperature from -40 to 125 C, not '$temp'"
+    middle=$(awk -v t="$temp" 'BEGIN { print (t > -40 && t < 125) ? t : 27 }')
+    temps="-40 $middle 125"
+    deck_lines=".param temp1=-40 temp2=$middle temp3=125 own=$temp" run_deck vco_temps vco
+    parts="$parts vco_temps"
+fi
 
 grep -q '^FAIL' vco.log && fail "no VCO frequency at $(grep '^FAIL' vco.log | head -n 1)"
 points=$((6 * (last_band + 1)))
@@ -148,6 +159,45 @@ points=$((6 * (last_band + 1)))
     done
 } > params.txt
 
+# Add the band ends over temperature, with the VCO deck's own points at the bench's temperature, once the
+# repeated points agree with them within 0.1 %
+if [ "$scope" = all ]; then
+    grep -q '^FAIL' vco_temps.log && fail "no VCO frequency at $(grep '^FAIL' vco_temps.log | head -n 1) over temperature"
+    [ "$(grep -c '^ENDS' vco_temps.log)" = 36 ] || fail "the temperature deck gave $(grep -c '^ENDS' vco_temps.log) of 36 points"
+    awk -v own="$temp" -v temps="$temps" '
+        FNR == 1 { file++ }
+        file == 1 && $1 == "ROW" && ($3 == "0.70" || $3 == "0.25") { table[$2, $3 + 0] = $4 }
+        file == 2 && $1 == "ENDS" { ends[$2 + 0, $3, $4 + 0] = $5 }
+        END {
+            n = split(temps, t, " ")
+            for (band = 0; band < 8; band += 7)
+                for (share = 0.25; share < 0.8; share += 0.45) {
+                    key = sprintf("%.2f", share) + 0
+                    if (!((own + 0, band, key) in ends) || !((band, key) in table)) {
+                        printf "no check point for band %d at %.2f vdd\n", band, share > "/dev/stderr"; exit 1
+                    }
+                    gap = ends[own + 0, band, key] / table[band, key] - 1
+                    if (gap > 0.001 || gap < -0.001) {
+                        printf "band %d at %.2f vdd: %s Hz over temperature against %s Hz in the VCO deck\n",
+                            band, share, ends[own + 0, band, key], table[band, key] > "/dev/stderr"; exit 1
+                    }
+                }
+            print "vco_table_temp_c = " own
+            print "vco_temps_c = " temps
+            for (band = 0; band < 8; band++) {
+                line = "vco_ends_band" band "_hz ="
+                for (k = 1; k <= n; k++)
+                    for (end = 0; end < 2; end++) {
+                        key = end ? 0.7 : 0.25
+                        value = t[k] == own ? table[band, key] : ends[t[k] + 0, band, key]
+                        if (value == "") { printf "no band end for band %d at %s C\n", band, t[k] > "/dev/stderr"; exit 1 }
+                        line = line " " value
+                    }
+                print line
+            }
+        }' vco.log vco_temps.log >> params.txt || fail "the band ends over temperature do not match the VCO deck"
+fi
+
 # The divider must give exactly N between its first two edges
 [ "$period16" = 16 ] && [ "$period31" = 31 ] || fail "the divider gave $period16 and $period31 cycles for N = 16 and 31"
 check=()
@@ -184,6 +234,18 @@ else
         say "the tool was built without the logic, so lock_time_us and retune_time_us are not printed"
     else
         fail "the cold start and N step runs failed"
+    fi
+    # Die temperature sweeps around the logic, from a lock at either end of the range
+    status=0
+    cpu=$( { time "$bin/model" sweep params.txt sweep_table.txt > sweep.txt 2>&3; } 3>&2 2>&1 ) || status=$?
+    if [ "$status" = 0 ]; then
+        cat sweep.txt
+        awk -v cpu="$cpu" 'BEGIN { split(cpu, t, " "); printf "%.2f\n", t[1] + t[2] }' > sweep.cpu
+        parts="$parts sweep"
+    elif [ "$status" = 3 ]; then
+        say "the tool was built without the logic, so the temperature sweeps are not printed"
+    else
+        fail "the temperature sweeps failed"
     fi
     [ "$jitter" = 1 ] || say "the jitter estimate is left out of this run, since jitter_ps is judged at tt, 1.8 V and 27 C alone"
 fi

@@ -273,7 +273,12 @@ double Pump::excess(int code, bool gear, double vctrl, double offset) const {
 
 // VCO
 
-Vco::Vco(const Params& params) {
+Vco::Vco(const Params& params)
+    : vlo_(params.vco_vctrl.front()), vhi_(params.vco_vctrl.back()), temperatures_(params.vco_temperatures) {
+    if (temperatures_) {
+        const auto& temps = temperatures_->temps;
+        table_index_ = std::find(temps.begin(), temps.end(), temperatures_->table_temp) - temps.begin();
+    }
     for (int band : params.vco_bands) {
         curves_[band] = Curve(params.vco_vctrl, params.vco_hz[band]);
         present_[band] = true;
@@ -291,6 +296,37 @@ double Vco::frequency(int band, double vctrl) const {
     const Curve& table = curve(band);
     // Keep a stalled ring slow but running, below the table's reach
     return std::max(table.value(vctrl), 0.05 * table.value(table.x_front()));
+}
+
+double Vco::frequency(int band, double vctrl, double temperature) const {
+    return frequency(band, vctrl) * drift(band, vctrl, temperature);
+}
+
+void Vco::require_temperature(double temperature) const {
+    if (!temperatures_)
+        throw std::runtime_error("the parameter file has no VCO band ends over temperature");
+    const std::array<double, 3>& temps = temperatures_->temps;
+    if (!(temperature >= temps.front() && temperature <= temps.back()))
+        throw std::runtime_error("die temperature " + std::to_string(temperature) + " C lies outside the measured " +
+                                 std::to_string(temps.front()) + " to " + std::to_string(temps.back()) + " C");
+}
+
+// Each end scales by its measured frequency over the one at the table's temperature, piecewise linear in
+// temperature, and the scale runs linearly in vctrl between the two ends
+double Vco::drift(int band, double vctrl, double temperature) const {
+    require_temperature(temperature);
+    const std::array<double, 3>& temps = temperatures_->temps;
+    const auto& ends = temperatures_->ends[std::clamp(band, 0, band_count - 1)];
+    curve(band);
+
+    const std::size_t k = temperature <= temps[1] ? 0 : 1;
+    const double share = (temperature - temps[k]) / (temps[k + 1] - temps[k]);
+    std::array<double, 2> scale{};
+    for (int end = 0; end < 2; ++end) {
+        const double hz = ends[k][end] + share * (ends[k + 1][end] - ends[k][end]);
+        scale[end] = hz / ends[table_index_][end];
+    }
+    return scale[0] + (scale[1] - scale[0]) * (vctrl - vlo_) / (vhi_ - vlo_);
 }
 
 double Vco::gain(int band, double vctrl) const { return curve(band).slope(vctrl); }

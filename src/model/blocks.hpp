@@ -4,6 +4,7 @@
 #include "model/params.hpp"
 
 #include <array>
+#include <optional>
 #include <vector>
 
 namespace model {
@@ -87,11 +88,16 @@ private:
     std::array<std::vector<double>, 2> ratio_;
 };
 
-// VCO frequency per band over vctrl
+// VCO frequency per band over vctrl, at the table's temperature unless a die temperature is given
 class Vco {
 public:
     explicit Vco(const Params& params);
     double frequency(int band, double vctrl) const;
+    double frequency(int band, double vctrl, double temperature) const;
+    // Measured drift of the band over its value at the table's temperature
+    double drift(int band, double vctrl, double temperature) const;
+    // Stop at a temperature outside the measured band ends
+    void require_temperature(double temperature) const;
     double gain(int band, double vctrl) const;
     double vctrl_for(int band, double hz) const;
     const Curve& curve(int band) const;
@@ -99,6 +105,9 @@ public:
 private:
     std::array<Curve, band_count> curves_;
     std::array<bool, band_count> present_{};
+    double vlo_ = 0.0, vhi_ = 0.0;
+    std::optional<VcoTemperatures> temperatures_;
+    std::size_t table_index_ = 0;
 };
 
 double tap_volts(const Params& params, int tap);

@@ -58,10 +58,35 @@ void Loop::schedule(double time, std::function<void(Logic&)> action) {
     actions_.emplace(time, std::move(action));
 }
 
-double Loop::vco_hz() const { return frequency_at(lagged_); }
+void Loop::set_die_temperature(std::vector<std::pair<double, double>> profile) {
+    if (profile.empty())
+        throw std::runtime_error("a die temperature profile needs a point or more");
+    for (std::size_t k = 1; k < profile.size(); ++k)
+        if (!(profile[k].first > profile[k - 1].first))
+            throw std::runtime_error("die temperature points must rise in time");
+    for (const auto& point : profile)
+        vco_.require_temperature(point.second);
+    die_profile_ = std::move(profile);
+}
 
-double Loop::frequency_at(double vctrl) const {
-    return bias_ready_ ? vco_scale_ * vco_.frequency(controls_.band, vctrl) : 0.0;
+double Loop::die_temperature(double time) const {
+    const auto& p = die_profile_;
+    if (time <= p.front().first)
+        return p.front().second;
+    if (time >= p.back().first)
+        return p.back().second;
+    const std::size_t k = std::upper_bound(p.begin(), p.end(), std::make_pair(time, -infinity)) - p.begin() - 1;
+    return p[k].second + (p[k + 1].second - p[k].second) * (time - p[k].first) / (p[k + 1].first - p[k].first);
+}
+
+double Loop::vco_hz() const { return frequency_at(lagged_, time_); }
+
+double Loop::frequency_at(double vctrl, double time) const {
+    if (!bias_ready_)
+        return 0.0;
+    if (die_profile_.empty())
+        return vco_scale_ * vco_.frequency(controls_.band, vctrl);
+    return vco_scale_ * vco_.frequency(controls_.band, vctrl, die_temperature(time));
 }
 
 FilterDrive Loop::drive() const {
@@ -101,9 +126,10 @@ double Loop::phase_after(double dt, const FilterState& x0) const {
         return 0.0;
     static const double node = std::sqrt(0.6);
     const double half = 0.5 * dt;
-    const double f1 = frequency_at(lagged_after(half * (1.0 - node), x0));
-    const double f2 = frequency_at(lagged_after(half, x0));
-    const double f3 = frequency_at(lagged_after(half * (1.0 + node), x0));
+    const double t1 = half * (1.0 - node), t2 = half, t3 = half * (1.0 + node);
+    const double f1 = frequency_at(lagged_after(t1, x0), time_ + t1);
+    const double f2 = frequency_at(lagged_after(t2, x0), time_ + t2);
+    const double f3 = frequency_at(lagged_after(t3, x0), time_ + t3);
     return half * (5.0 * f1 + 8.0 * f2 + 5.0 * f3) / 9.0;
 }
 
@@ -118,7 +144,7 @@ double Loop::crossing(double target, double t_stop, const FilterState& x0) const
             high = t;
         else
             low = t;
-        const double rate = frequency_at(lagged_after(t - time_, x0));
+        const double rate = frequency_at(lagged_after(t - time_, x0), t);
         double next = rate > 0.0 ? t - miss / rate : 0.5 * (low + high);
         if (!(next > low && next < high))
             next = 0.5 * (low + high);

@@ -31,6 +31,9 @@ public:
     void set_vco_phase(double cycles);
     // Release the divider as if at VCO phase cycles, so its first fb crossing comes at first_fb_cycles
     void set_divider_phase(double first_fb_cycles);
+    // Die temperature (C) through (time, temperature) points, linear between them and held past the last;
+    // without it the VCO runs at the temperature of its table
+    void set_die_temperature(std::vector<std::pair<double, double>> profile);
 
     // Call action at time, then evaluate the logic and apply its controls
     void schedule(double time, std::function<void(Logic&)> action);
@@ -41,6 +44,7 @@ public:
     const Controls& controls() const { return controls_; }
     int n() const { return 16 + controls_.p; }
     double vco_hz() const;
+    double die_temperature(double time) const;
     // vctrl as the ring sees it, behind the V-to-I lag
     double lagged_vctrl() const { return lagged_; }
     bool bias_ready() const { return bias_ready_; }
@@ -66,7 +70,7 @@ private:
     double lagged_after(double dt, const FilterState& x0) const;
     double phase_after(double dt, const FilterState& x0) const;
     double crossing(double target, double t_stop, const FilterState& x0) const;
-    double frequency_at(double vctrl) const;
+    double frequency_at(double vctrl, double time) const;
     FilterDrive drive() const;
     double next_fixed(double t_end, Event& event) const;
     void handle(Event event);
@@ -87,6 +91,7 @@ private:
     double lagged_ = 0.0;
     double phase_ = 0.0;
     double vco_scale_ = 1.0;
+    std::vector<std::pair<double, double>> die_profile_;
     double reference_start_ = 0.0;
     long reference_index_ = 0;
     bool reference_level_ = false;

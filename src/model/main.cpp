@@ -11,6 +11,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -26,6 +27,7 @@ const char* const usage =
     "       model step PARAMS n=N band=B code=C gear=G vctrl=V vint=V ppm=F phase_ps=P cycles=K\n"
     "       model lock PARAMS TABLE\n"
     "       model trace PARAMS N\n"
+    "       model sweep PARAMS TABLE\n"
     "\n"
     "PARAMS is the parameter file that the model bench writes (name = value lines).\n"
     "check reads it as every command but step does, or as step does when step is given.\n"
@@ -42,7 +44,11 @@ const char* const usage =
     "retune times; it exits with status 3 when the tool was built without the logic.\n"
     "trace runs one cold start at N around the Verilated logic, as lock does, and prints one line at\n"
     "each rising reference edge: time from the reset release, VCO frequency, filter voltages, the\n"
-    "logic's controls and status, and the phase error at the PFD (nan while the pfd is held).\n";
+    "logic's controls and status, and the phase error at the PFD (nan while the pfd is held).\n"
+    "sweep needs the VCO band ends over temperature. At N = 16, 23 and 31 it locks from a cold start at\n"
+    "the coldest and at the hottest measured temperature, sweeps the die to the other end at 1 C/us and\n"
+    "back, with relock clear and set, and prints how many sweeps lose lock (phase error past 1 ns) without\n"
+    "both a regain and the lost flag within 10 us. It writes one row per sweep to TABLE.\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -409,6 +415,84 @@ int trace(const std::vector<std::string>& args) {
     return 0;
 }
 
+// Die temperature swept out and back after a cold start at either end
+int sweep(const std::vector<std::string>& args) {
+    if (args.size() != 3)
+        throw UsageError("sweep takes PARAMS TABLE");
+    const Params params = load(args[1]);
+    if (!params.vco_temperatures)
+        throw std::runtime_error(args[1] + " has no VCO band ends over temperature (vco_temps_c)");
+    if (!make_logic()) {
+        std::fprintf(stderr, "model: built without the Verilated logic, so no temperature sweep\n");
+        return 3;
+    }
+    std::ofstream table(args[2]);
+    if (!table)
+        throw std::runtime_error("cannot write " + args[2]);
+    table << "# n start_c end_c relock initial_lock band losses lost_us lost_c regained regain_us flagged flag_us "
+             "recovery_us failed end_locked end_lost tracking_ps\n";
+
+    const auto& temps = params.vco_temperatures->temps;
+    int sweeps = 0, failed = 0, unlocked = 0, losses = 0;
+    double tracking = 0.0;
+    std::optional<SweepLoss> worst;
+    SweepSetup worst_setup;
+    for (int n : {16, 23, 31})
+        for (bool cold : {true, false})
+            for (bool relock : {false, true}) {
+                SweepSetup setup;
+                setup.n = n;
+                setup.start_c = cold ? temps.front() : temps.back();
+                setup.end_c = cold ? temps.back() : temps.front();
+                setup.relock = relock;
+                auto logic = make_logic();
+                const SweepResult r = temperature_sweep(params, *logic, setup);
+                ++sweeps;
+                failed += r.failed ? 1 : 0;
+                unlocked += r.initial_lock ? 0 : 1;
+                losses += static_cast<int>(r.losses.size());
+
+                char line[320];
+                int used = std::snprintf(line, sizeof line, "%d %.0f %.0f %d %d %d %zu", n, setup.start_c, setup.end_c,
+                                         relock ? 1 : 0, r.initial_lock ? 1 : 0, r.band, r.losses.size());
+                if (r.worst) {
+                    const SweepLoss& w = *r.worst;
+                    used += std::snprintf(line + used, sizeof line - used, " %.3f %.1f %d %.3f %d %.3f %.3f", w.time * 1e6,
+                                          w.temperature, w.regained ? 1 : 0, w.regain_delay * 1e6, w.flagged ? 1 : 0,
+                                          w.flag_delay * 1e6, w.recovery * 1e6);
+                } else {
+                    used += std::snprintf(line + used, sizeof line - used, " - - - - - - -");
+                }
+                std::snprintf(line + used, sizeof line - used, " %d %d %d %.1f\n", r.failed ? 1 : 0,
+                              r.last_status.locked ? 1 : 0, r.last_status.lost ? 1 : 0, r.tracking_error * 1e12);
+                tracking = std::max(tracking, r.tracking_error);
+                table << line;
+                std::fprintf(stderr, "model: sweep %s", line);
+
+                if (r.worst && (!worst || r.worst->recovery > worst->recovery)) {
+                    worst = r.worst;
+                    worst_setup = setup;
+                }
+            }
+    if (!table)
+        throw std::runtime_error("failed writing " + args[2]);
+
+    figure("temperature_sweeps", sweeps);
+    figure("temperature_sweeps_failed", failed);
+    figure("temperature_sweeps_unlocked", unlocked);
+    figure("temperature_sweep_losses", losses);
+    figure("temperature_sweep_tracking_ps", tracking * 1e12);
+    // With no loss there is no worst case to name
+    figure("temperature_sweep_worst_us", worst ? worst->recovery * 1e6 : 0.0);
+    if (worst) {
+        figure("temperature_sweep_worst_n", worst_setup.n);
+        figure("temperature_sweep_worst_start_c", worst_setup.start_c);
+        figure("temperature_sweep_worst_relock", worst_setup.relock ? 1 : 0);
+        figure("temperature_sweep_worst_lost_c", worst->temperature);
+    }
+    return 0;
+}
+
 int check(const std::vector<std::string>& args) {
     const bool step_only = args.size() == 3 && args[2] == "step";
     if (args.size() != 2 && !step_only)
@@ -437,6 +521,8 @@ int main(int argc, char** argv) {
             return lock(args);
         if (args[0] == "trace")
             return trace(args);
+        if (args[0] == "sweep")
+            return sweep(args);
         throw UsageError("unknown command '" + args[0] + "'");
     } catch (const UsageError& error) {
         std::fprintf(stderr, "model: %s\n%s", error.what(), usage);

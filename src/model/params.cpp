@@ -1,6 +1,7 @@
 // Loop model parameters
 #include "model/params.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -24,6 +25,8 @@ std::string transfer_key(int gear, int code) {
 }
 
 std::string band_key(int band) { return "vco_band" + std::to_string(band) + "_hz"; }
+
+std::string ends_key(int band) { return "vco_ends_band" + std::to_string(band) + "_hz"; }
 
 class Reader {
 public:
@@ -141,6 +144,40 @@ void put(std::ostream& out, const std::string& name, const Values& values) {
 
 Values as_values(const std::vector<int>& numbers) { return Values(numbers.begin(), numbers.end()); }
 
+// The table's temperature, three rising temperatures that hold it, and the ends of every band in the table
+VcoTemperatures read_temperatures(Reader& in, const Params& p) {
+    const std::string& path = in.path();
+    VcoTemperatures drift;
+    drift.table_temp = in.scalar("vco_table_temp_c");
+    const Values temps = in.list("vco_temps_c", 3);
+    require_rising(temps, path + ": vco_temps_c");
+    std::copy(temps.begin(), temps.end(), drift.temps.begin());
+    const auto table = std::find(drift.temps.begin(), drift.temps.end(), drift.table_temp);
+    if (table == drift.temps.end())
+        throw std::runtime_error(path + ": vco_temps_c must hold vco_table_temp_c");
+    const std::size_t own = table - drift.temps.begin();
+
+    for (int band : p.vco_bands) {
+        const std::string key = ends_key(band);
+        const Values ends = in.list(key, 6);
+        require_positive(ends, path + ": " + key);
+        for (std::size_t k = 0; k < 3; ++k) {
+            drift.ends[band][k] = {ends[2 * k], ends[2 * k + 1]};
+            if (!(ends[2 * k + 1] > ends[2 * k]))
+                throw std::runtime_error(path + ": " + key + " must rise from vlo to vhi at each temperature");
+        }
+
+        // The model scales the table by the ends over their values at the table's temperature, so these
+        // must be the table's own end points
+        const std::vector<double>& row = p.vco_hz[band];
+        const std::array<double, 2>& at_table = drift.ends[band][own];
+        if (std::abs(at_table[0] / row.front() - 1.0) > 1e-6 || std::abs(at_table[1] / row.back() - 1.0) > 1e-6)
+            throw std::runtime_error(path + ": " + key + " at vco_table_temp_c must equal the first and last points of " +
+                                     band_key(band));
+    }
+    return drift;
+}
+
 }
 
 Params read_params(const std::string& path, Use use) {
@@ -243,6 +280,13 @@ Params read_params(const std::string& path, Use use) {
         require_rising(p.vco_hz[band], path + ": " + band_key(band));
     }
 
+    // Band ends at three temperatures, all of them or none
+    bool any_temperature = in.has("vco_table_temp_c") || in.has("vco_temps_c");
+    for (int band = 0; band < band_count; ++band)
+        any_temperature = any_temperature || in.has(ends_key(band));
+    if (any_temperature)
+        p.vco_temperatures = read_temperatures(in, p);
+
     in.finish();
     return p;
 }
@@ -296,6 +340,17 @@ void write_params(const Params& p, const std::string& path) {
     put(out, "vco_vctrl_v", p.vco_vctrl);
     for (int band : p.vco_bands)
         put(out, band_key(band), p.vco_hz[band]);
+    if (p.vco_temperatures) {
+        const VcoTemperatures& drift = *p.vco_temperatures;
+        put(out, "vco_table_temp_c", {drift.table_temp});
+        put(out, "vco_temps_c", Values(drift.temps.begin(), drift.temps.end()));
+        for (int band : p.vco_bands) {
+            Values ends;
+            for (const auto& at : drift.ends[band])
+                ends.insert(ends.end(), at.begin(), at.end());
+            put(out, ends_key(band), ends);
+        }
+    }
     if (!out)
         throw std::runtime_error("failed writing " + path);
 }

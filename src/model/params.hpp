@@ -40,6 +40,15 @@ struct PumpTable {
     bool has_gear(bool gear) const { return !up[gear].empty(); }
 };
 
+// Band ends of the VCO at three temperatures, at the process and supply of the table
+struct VcoTemperatures {
+    // Temperature of the VCO table (C), one of the three
+    double table_temp = 0.0;
+    std::array<double, 3> temps{};
+    // [band][temperature][end] in Hz, at the table's first and last vctrl
+    std::array<std::array<std::array<double, 2>, 3>, band_count> ends{};
+};
+
 struct Params {
     double vdd = 0.0;
     double reference_hz = 0.0;
@@ -72,6 +81,9 @@ struct Params {
     std::vector<int> vco_bands;
     std::vector<double> vco_vctrl;
     std::array<std::vector<double>, band_count> vco_hz;
+
+    // Optional: the drift of the band ends with the die temperature
+    std::optional<VcoTemperatures> vco_temperatures;
 };
 
 // What the file must hold: every block for the loop around the logic, or the blocks of a step run

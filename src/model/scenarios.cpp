@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <map>
 #include <stdexcept>
 #include <string>
 
@@ -11,7 +12,7 @@ namespace model {
 namespace {
 
 // Release reset and write N, then the ctrl bits, with the band override in place of the search if one is given
-void start(Loop& loop, Logic& logic, int n, int band = search_band) {
+void start(Loop& loop, Logic& logic, int n, int band = search_band, int extra_bits = 0) {
     logic.set_reset(true);
     loop.schedule(reset_release, [n, band](Logic& l) {
         l.set_reset(false);
@@ -19,7 +20,8 @@ void start(Loop& loop, Logic& logic, int n, int band = search_band) {
         if (band != search_band)
             l.write(band_override, band);
     });
-    const int bits = band == search_band ? ctrl_enable | ctrl_auto_band | ctrl_auto_pump : ctrl_enable | ctrl_auto_pump;
+    const int bits = (band == search_band ? ctrl_enable | ctrl_auto_band | ctrl_auto_pump : ctrl_enable | ctrl_auto_pump) |
+                     extra_bits;
     loop.schedule(reset_release + 1.0 / 32e6, [bits](Logic& l) { l.write(ctrl, bits); });
 }
 
@@ -124,6 +126,95 @@ LockResult retune(const Params& params, Logic& logic, int n_from, int n_to, doub
     loop.run_until(t_write + run_time);
     LockResult result = judge(loop, t_write);
     result.status = logic.status();
+    return result;
+}
+
+SweepResult temperature_sweep(const Params& params, Logic& logic, const SweepSetup& setup) {
+    if (!(setup.rate > 0.0))
+        throw std::runtime_error("the sweep rate must be positive");
+    Loop loop(params, logic);
+    start(loop, logic, setup.n, search_band, setup.relock ? ctrl_relock : 0);
+
+    // Hold the start temperature through the cold start, then ramp out and back
+    const double sweep_start = reset_release + setup.settle;
+    const double ramp = std::abs(setup.end_c - setup.start_c) / setup.rate;
+    const double sweep_end = sweep_start + 2.0 * ramp + setup.hold;
+    loop.set_die_temperature({{sweep_start, setup.start_c},
+                              {sweep_start + ramp, setup.end_c},
+                              {sweep_start + 2.0 * ramp, setup.start_c}});
+
+    // Sample the status at every rising reference edge
+    std::map<double, Status> status;
+    loop.observer = [&status, &logic](const Loop& l, Event event) {
+        if (event == Event::ref_rise)
+            status[l.time()] = logic.status();
+    };
+    loop.run_until(sweep_end);
+
+    SweepResult result;
+    result.last_status = logic.status();
+    const auto errors = loop.phase_errors(reset_release, sweep_end);
+    const std::size_t first = std::lower_bound(errors.begin(), errors.end(), std::make_pair(sweep_start, -1.0)) -
+                              errors.begin();
+    auto within = [&errors](std::size_t k) { return std::abs(errors[k].second) <= sweep_tolerance; };
+    auto status_at = [&status](double time) {
+        const auto found = status.find(time);
+        if (found == status.end())
+            throw std::runtime_error("no status sampled at a reference edge");
+        return found->second;
+    };
+
+    // Locked at the sweep start: the last lock_count errors within the lock tolerance and locked asserted
+    bool settled = first >= static_cast<std::size_t>(lock_count) && first < errors.size();
+    for (std::size_t k = first - std::min<std::size_t>(first, lock_count); settled && k < first; ++k)
+        settled = std::abs(errors[k].second) <= lock_tolerance;
+    result.initial_lock = settled && status_at(errors[first].first).locked && !status_at(errors[first].first).lost;
+    result.band = loop.controls().band;
+    if (!result.initial_lock) {
+        result.failed = true;
+        return result;
+    }
+
+    // Walk the edges: a loss ends when lock_count errors in a row are within tolerance
+    double last_lock = sweep_start;
+    std::size_t k = first;
+    while (k < errors.size()) {
+        if (within(k)) {
+            result.tracking_error = std::max(result.tracking_error, std::abs(errors[k].second));
+            ++k;
+            continue;
+        }
+        SweepLoss loss;
+        const double t_loss = errors[k].first;
+        loss.time = t_loss - sweep_start;
+        loss.temperature = loop.die_temperature(t_loss);
+
+        std::size_t run = 0, j = k;
+        for (; j < errors.size() && run < static_cast<std::size_t>(lock_count); ++j)
+            run = within(j) ? run + 1 : 0;
+        loss.regained = run == static_cast<std::size_t>(lock_count);
+        const double t_regain = loss.regained ? errors[j - lock_count].first : sweep_end;
+        loss.regain_delay = t_regain - t_loss;
+
+        // The logic may flag the loss before the error leaves the tolerance, so look from the last lock
+        const double t_from = last_lock;
+        double t_flag = sweep_end;
+        for (const auto& sample : status)
+            if (sample.first >= t_from && sample.first <= t_regain && sample.second.lost && !sample.second.locked) {
+                t_flag = sample.first;
+                break;
+            }
+        loss.flagged = t_flag < sweep_end;
+        loss.flag_delay = std::max(0.0, t_flag - t_loss);
+        loss.recovery = loss.regained && loss.flagged ? std::max(loss.regain_delay, loss.flag_delay) : sweep_end - t_loss;
+        result.failed = result.failed || !loss.regained || !loss.flagged || loss.recovery > sweep_recovery_limit;
+        if (!result.worst || loss.recovery > result.worst->recovery)
+            result.worst = loss;
+        result.losses.push_back(loss);
+
+        last_lock = t_regain;
+        k = j;
+    }
     return result;
 }
 

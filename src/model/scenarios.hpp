@@ -6,6 +6,7 @@
 #include "model/params.hpp"
 
 #include <memory>
+#include <optional>
 #include <vector>
 
 namespace model {
@@ -43,6 +44,56 @@ LockResult cold_start(const Params& params, Logic& logic, int n, double t_stop);
 // Cold start at n_from, a write of n_to at settle after the release, and run_time more; lock time counts
 // from the write
 LockResult retune(const Params& params, Logic& logic, int n_from, int n_to, double settle, double run_time);
+
+// Die temperature swept at a steady rate after a cold start has locked: from start_c to end_c, back to
+// start_c, and held there
+struct SweepSetup {
+    int n = 16;
+    double start_c = -40.0;
+    double end_c = 125.0;
+    bool relock = false;
+    // From the reset release to the start of the sweep
+    double settle = 16e-6;
+    // C per second
+    double rate = 1e6;
+    double hold = 12e-6;
+};
+
+// A loss is the phase error at the PFD passing sweep_tolerance after lock; the loop regains lock when the
+// error stays within it for lock_count cycles, and the logic flags the loss with lost set and locked clear.
+// The sweep's tolerance is wider than the lock tolerance, because at 1 C/us the loop tracks the drifting VCO
+// with a steady error of up to about 250 ps and no slip. Real dies warm far more slowly.
+constexpr double sweep_tolerance = 1e-9;
+
+struct SweepLoss {
+    // From the start of the sweep
+    double time = 0.0;
+    double temperature = 0.0;
+    bool regained = false;
+    double regain_delay = 0.0;
+    bool flagged = false;
+    double flag_delay = 0.0;
+    // From the loss to the later of regain and flag, or to the end of the run when either is missing
+    double recovery = 0.0;
+};
+
+struct SweepResult {
+    // Locked by the phase error and by the status register when the sweep starts
+    bool initial_lock = false;
+    int band = 0;
+    std::vector<SweepLoss> losses;
+    // The loss with the longest recovery, if any
+    std::optional<SweepLoss> worst;
+    // Largest phase error while the loop holds lock during the sweep
+    double tracking_error = 0.0;
+    Status last_status;
+    bool failed = false;
+};
+
+// Both a regain and the flag must come within this time of every loss
+constexpr double sweep_recovery_limit = 10e-6;
+
+SweepResult temperature_sweep(const Params& params, Logic& logic, const SweepSetup& setup);
 
 // What the logic holds when it enables the pump: band, pump code, tap and the gain counts of the band
 struct Calibration {
