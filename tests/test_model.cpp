@@ -668,6 +668,115 @@ int main(int argc, char** argv) {
     run_test("transfer together with the reset event fails",
              [] { return rejects("transfer_and_event.txt", "unknown parameter 'pump_event_charge_c'"); });
 
+    run_test("band ends over temperature are read and written back", [] {
+        const Params p = read_params(cases + "/temperatures.txt");
+        const std::string copy = "/tmp/test_model_temperatures.txt";
+        write_params(p, copy);
+        const Params back = read_params(copy);
+        std::remove(copy.c_str());
+        if (!p.vco_temperatures || !back.vco_temperatures)
+            return false;
+        return near(back.vco_temperatures->table_temp, 27, 0, "table temperature") &&
+               near(back.vco_temperatures->temps[0], -40, 0, "coldest") &&
+               near(back.vco_temperatures->ends[7][2][1], 1.39563e9, 1.0, "band 7 vhi at 125 C") &&
+               !read_params(cases + "/nominal.txt").vco_temperatures;
+    });
+    run_test("band ends over temperature without the table's temperature fail",
+             [] { return rejects("temperatures_partial.txt", "'vco_table_temp_c' is missing"); });
+    run_test("band ends over temperature without a band of the table fail",
+             [] { return rejects("temperatures_missing_band.txt", "'vco_ends_band3_hz' is missing"); });
+    run_test("band ends at two temperatures fail",
+             [] { return rejects("temperatures_two.txt", "'vco_temps_c' has 2 values, expected 3"); });
+    run_test("falling temperatures fail", [] { return rejects("temperatures_falling.txt", "vco_temps_c must rise"); });
+    run_test("temperatures without the table's own fail",
+             [] { return rejects("temperatures_not_table.txt", "must hold vco_table_temp_c"); });
+    run_test("a negative band end fails",
+             [] { return rejects("temperatures_negative.txt", "vco_ends_band5_hz must be positive"); });
+    run_test("band ends at the table's temperature must be the table's end points",
+             [] { return rejects("temperatures_not_table_ends.txt", "must equal the first and last points"); });
+
+    run_test("the VCO meets the measured band ends at every temperature", [] {
+        const Params p = read_params(cases + "/temperatures.txt");
+        const Vco vco(p);
+        const VcoTemperatures& drift = *p.vco_temperatures;
+        bool ok = true;
+        for (int band = 0; band < band_count; ++band)
+            for (int k = 0; k < 3; ++k) {
+                const double t = drift.temps[k];
+                const std::string at = "band " + std::to_string(band) + " at " + std::to_string(t) + " C";
+                ok = near(vco.frequency(band, 0.45, t), drift.ends[band][k][0], 1e-3, at + ", vlo") && ok;
+                ok = near(vco.frequency(band, 1.26, t), drift.ends[band][k][1], 1e-3, at + ", vhi") && ok;
+            }
+        // The table itself at its own temperature, anywhere on the curve
+        return near(vco.frequency(4, 0.9, 27), vco.frequency(4, 0.9), 1e-6, "band 4 at 27 C") && ok;
+    });
+
+    run_test("the VCO drift is linear in vctrl and piecewise linear in temperature", [] {
+        const Params p = read_params(cases + "/temperatures.txt");
+        const Vco vco(p);
+        // The case file sets -40 C 6 % and 12 % fast at vlo and vhi, and 125 C 5 % and 10 % slow
+        const double middle = 0.5 * (0.45 + 1.26);
+        const double cold = vco.drift(2, middle, -40), hot = vco.drift(2, middle, 125);
+        const double halfway_cold = vco.drift(2, 0.45, -6.5), halfway_hot = vco.drift(2, 1.26, 76);
+        bool refused = false;
+        try {
+            vco.drift(2, middle, 126);
+        } catch (const std::exception& error) {
+            refused = std::string(error.what()).find("outside") != std::string::npos;
+        }
+        if (!refused)
+            std::cout << "  126 C gave a drift\n";
+        return near(cold, 1.09, 1e-5, "drift at -40 C, mid vctrl") && near(hot, 0.925, 1e-5, "drift at 125 C, mid vctrl") &&
+               near(halfway_cold, 1.03, 1e-5, "drift at -6.5 C, vlo") && near(halfway_hot, 0.95, 1e-5, "drift at 76 C, vhi") &&
+               refused;
+    });
+
+    run_test("the loop runs the VCO at the die temperature of the moment", [] {
+        const Params p = read_params(cases + "/temperatures.txt");
+        Controls fixed;
+        fixed.band = 3;
+        fixed.bias_en = true;
+        Loop loop(p, fixed);
+        loop.set_filter(0.9, 0.9);
+        loop.set_die_temperature({{1e-6, -40}, {2e-6, 125}});
+        const Vco vco(p);
+        loop.run_until(0.5e-6);
+        const double before = loop.vco_hz();
+        loop.run_until(1.5e-6);
+        const double during = loop.vco_hz();
+        loop.run_until(3e-6);
+        const double after = loop.vco_hz();
+        return near(loop.die_temperature(1.25e-6), 1.25, 1e-9, "temperature a quarter into the ramp") &&
+               near(before, vco.frequency(3, 0.9, -40), 1.0, "VCO before the ramp") &&
+               near(during, vco.frequency(3, 0.9, 42.5), 1.0, "VCO halfway up the ramp") &&
+               near(after, vco.frequency(3, 0.9, 125), 1.0, "VCO after the ramp");
+    });
+
+    run_test("a die temperature is refused without the band ends over temperature", [] {
+        const Params p = read_params(cases + "/nominal.txt");
+        Controls fixed;
+        Loop loop(p, fixed);
+        try {
+            loop.set_die_temperature({{0.0, 27.0}});
+        } catch (const std::exception& error) {
+            return std::string(error.what()).find("no VCO band ends over temperature") != std::string::npos;
+        }
+        return false;
+    });
+
+    run_test("a sweep that starts without lock fails", [] {
+        const Params p = read_params(cases + "/temperatures.txt");
+        Sequencer logic(20);
+        SweepSetup setup;
+        setup.n = 20;
+        setup.start_c = -40;
+        setup.end_c = -35;
+        setup.settle = 4e-6;
+        setup.hold = 1e-6;
+        const SweepResult r = temperature_sweep(p, logic, setup);
+        return !r.initial_lock && r.failed && r.losses.empty();
+    });
+
     std::cout << passed << " passed, " << failed << " failed" << std::endl;
     return failed == 0 ? 0 : 1;
 }
