@@ -92,13 +92,16 @@ run_deck v2i vco
 parts="$parts v2i"
 
 # Band ends at -40 and 125 C and a third temperature, the bench's own if it lies between them, for the
-# temperature sweep. At the bench's own temperature bands 0 and 7 are measured again as a check.
+# temperature sweep. At the bench's own temperature bands 0 and 7 are measured again as a check, each end
+# from the estimate that the VCO deck started it from.
 if [ "$scope" = all ]; then
     awk -v t="$temp" 'BEGIN { exit !(t == t + 0 && t >= -40 && t <= 125) }' \
         || fail "the temperature sweep needs a bench temperature from -40 to 125 C, not '$temp'"
     middle=$(awk -v t="$temp" 'BEGIN { print (t > -40 && t < 125) ? t : 27 }')
     temps="-40 $middle 125"
-    deck_lines=".param temp1=-40 temp2=$middle temp3=125 own=$temp" run_deck vco_temps vco
+    checks=$(awk '$1 == "ROW" { f[$2, $3] = $4 }
+        END { printf "check0=1e9 check1=%s check14=%.9g check15=%s", f[0, "0.34"], 1.25 * f[6, "0.25"] * 1.55, f[7, "0.34"] }' vco.log)
+    deck_lines=".param temp1=-40 temp2=$middle temp3=125 own=$temp $checks" run_deck vco_temps vco
     parts="$parts vco_temps"
 fi
 

@@ -1,5 +1,6 @@
 * VCO band ends over temperature for the loop model
 .csparam vsup={vdd} temp1={temp1} temp2={temp2} temp3={temp3} own={own}
+.csparam check0={check0} check1={check1} check14={check14} check15={check15}
 
 * supply and enable
 vsupply vdd 0 {vdd}
@@ -56,6 +57,12 @@ foreach step 1 2 3
         let slot = 2 * $band + $end
         if start[$&slot] > 0
           let f = start[$&slot]
+          set fest = "$&f"
+        end
+        * start a check point from the VCO deck's own estimate, since the frequency read over a window
+        * of 14 cycles moves by about 0.1 % with the estimate that sets the window
+        if checking eq 1
+          let f = check$&slot
           set fest = "$&f"
         end
         set ok = 0

@@ -164,7 +164,7 @@ SweepResult temperature_sweep(const Params& params, Logic& logic, const SweepSet
         return found->second;
     };
 
-    // Locked at the sweep start: the last lock_count errors within the lock tolerance and locked asserted
+    // Require lock at the sweep start, by the last lock_count errors and by the status
     bool settled = first >= static_cast<std::size_t>(lock_count) && first < errors.size();
     for (std::size_t k = first - std::min<std::size_t>(first, lock_count); settled && k < first; ++k)
         settled = std::abs(errors[k].second) <= lock_tolerance;
@@ -175,7 +175,7 @@ SweepResult temperature_sweep(const Params& params, Logic& logic, const SweepSet
         return result;
     }
 
-    // Walk the edges: a loss ends when lock_count errors in a row are within tolerance
+    // Walk the edges, ending each loss at lock_count errors in a row within tolerance
     double last_lock = sweep_start;
     std::size_t k = first;
     while (k < errors.size()) {

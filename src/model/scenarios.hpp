@@ -45,8 +45,8 @@ LockResult cold_start(const Params& params, Logic& logic, int n, double t_stop);
 // from the write
 LockResult retune(const Params& params, Logic& logic, int n_from, int n_to, double settle, double run_time);
 
-// Die temperature swept at a steady rate after a cold start has locked: from start_c to end_c, back to
-// start_c, and held there
+// Die temperature swept at a steady rate after a cold start has locked, from start_c to end_c and back to
+// start_c, then held there
 struct SweepSetup {
     int n = 16;
     double start_c = -40.0;
@@ -59,10 +59,10 @@ struct SweepSetup {
     double hold = 12e-6;
 };
 
-// A loss is the phase error at the PFD passing sweep_tolerance after lock; the loop regains lock when the
+// A loss is the phase error at the PFD passing sweep_tolerance after lock. The loop regains lock when the
 // error stays within it for lock_count cycles, and the logic flags the loss with lost set and locked clear.
-// The sweep's tolerance is wider than the lock tolerance, because at 1 C/us the loop tracks the drifting VCO
-// with a steady error of up to about 250 ps and no slip. Real dies warm far more slowly.
+// The tolerance is wider than the lock tolerance, because at 1 C/us the loop tracks the drifting VCO with a
+// steady error of up to about 250 ps and no slip. Real dies warm far more slowly.
 constexpr double sweep_tolerance = 1e-9;
 
 struct SweepLoss {

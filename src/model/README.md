@@ -12,11 +12,17 @@ Near lock the pfd and pump deliver more charge per picosecond of phase error tha
 
 The VCO frequency is a monotone cubic through the measured points of each band (six points over vctrl = 0.25 to 0.70 vdd), extended by its end slopes. The ring sees vctrl through one pole whose time constant is taken from an ac run of the V-to-I converter and interpolated over vctrl. The phase is integrated by three-point Gauss-Legendre quadrature over steps of at most 0.5 ns, and the crossings that the divider and the phase generator wait for are solved by Newton steps inside a step.
 
+A run can set the die temperature over time, and the VCO then follows it. The frequency at band b, vctrl v and temperature T is
+
+f(b, v, T) = f_table(b, v) x (r_lo(b, T) + (r_hi(b, T) - r_lo(b, T)) x (v - v_lo) / (v_hi - v_lo))
+
+where f_table is the cubic at the bench's temperature, v_lo and v_hi are the first and last vctrl of the table (0.25 and 0.70 vdd), and r_lo and r_hi are the measured band ends at T over those at the bench's temperature, each linear in T between the three measured temperatures. The VCO therefore meets every measured band end exactly and is unchanged at the bench's temperature. A temperature outside the measured ones is refused. Every other block keeps its values at the bench's temperature.
+
 The divider gives fb every N = 16 + p VCO cycles plus its measured delay. It is held in reset while div_rstb is low, and its first edge after release comes after the measured latency in VCO cycles. pcnt toggles every four VCO cycles once phase_rstb is high. The VCO and the pump run only after the measured bias start time has passed since bias_en rose. The PFD is cleared while pfd_rstb is low.
 
 ## Parameter file
 
-The bench writes params.txt in its run folder as `name = value ...` lines. Every key below must be present exactly once, except that a file holds either the pump_transfer keys or the pump_event keys, never both, that vco_bands and pump_gears may narrow the VCO and pump rows, and that a file for the step command may leave out bias_start_s. An unknown key, a missing value or a value that is not a number is an error. A file with the pump_event keys gets the DC mean current as its small-signal gain and the normal gear's event charge in both gears. A file that lists some bands in vco_bands holds the VCO rows of those bands alone, and one that lists a gear in pump_gears holds the pump and transfer rows of that gear alone. A command that reaches any other band or gear stops with an error.
+The bench writes params.txt in its run folder as `name = value ...` lines. Every key below must be present exactly once, except that a file holds either the pump_transfer keys or the pump_event keys, never both, that vco_bands and pump_gears may narrow the VCO and pump rows, and that a file for the step command may leave out bias_start_s. An unknown key, a missing value or a value that is not a number is an error. A file with the pump_event keys gets the DC mean current as its small-signal gain and the normal gear's event charge in both gears. A file that lists some bands in vco_bands holds the VCO rows of those bands alone, and one that lists a gear in pump_gears holds the pump and transfer rows of that gear alone. A command that reaches any other band or gear stops with an error. The band ends over temperature (vco_table_temp_c, vco_temps_c and vco_ends_bandB_hz) are given all together or not at all. The three temperatures must rise and include vco_table_temp_c, every frequency must be positive and rise from vlo to vhi, and the ends at vco_table_temp_c must equal the first and last points of vco_bandB_hz within 1 ppm.
 
 The bench writes such a file for the step command (MODEL_SCOPE=step). It holds the bands up to the band of the step (MODEL_BAND), the gear of the step if MODEL_GEAR is set, and no bias start time, since a step run starts with the bias ready. Every other command refuses a file without bias_start_s.
 
@@ -39,6 +45,11 @@ The bench writes such a file for the step command (MODEL_SCOPE=step). It holds t
 | vco_vctrl_v, vco_bandB_hz | VCO table for bands 0 to 7 |
 | vco_bands | optional: the bands that the VCO table holds, all eight when it is left out |
 | pump_gears | optional: the gear that the pump and transfer rows hold, both when it is left out |
+| vco_table_temp_c | optional: temperature of the VCO table (C), the bench's own |
+| vco_temps_c | optional: three rising temperatures of the band ends (C), vco_table_temp_c among them |
+| vco_ends_bandB_hz | optional: f(vlo) and f(vhi) of band B at each of vco_temps_c in turn (six values), for every band of the table |
+
+The model bench writes the band ends in the whole scope (MODEL_SCOPE=all) from benches/model/vco_temps.sp. That deck measures vlo and vhi of every band at -40 and 125 C and at a third temperature, which is the bench's own if it lies between them and 27 C otherwise, at the bench's process, supply and res/cap corner, setting the temperature with `option temp` between runs. At the bench's own temperature it measures bands 0 and 7 again, and the bench fails unless those four points agree with the VCO deck within 0.1 %. The keys at the bench's own temperature then hold the VCO deck's points.
 
 ## Tool
 
@@ -50,6 +61,7 @@ The bench writes such a file for the step command (MODEL_SCOPE=step). It holds t
 | `model step PARAMS n=N band=B code=C gear=G vctrl=V vint=V ppm=F phase_ps=P cycles=K` | fixed controls, pump enabled, no logic: the phase error at each reference edge |
 | `model lock PARAMS TABLE` | cold start at every N and N steps around the Verilated logic |
 | `model trace PARAMS N` | one cold start at N around the Verilated logic: at each rising reference edge the time, VCO frequency, filter voltages, the logic's controls and status, and the phase error at the pfd |
+| `model sweep PARAMS TABLE` | the die temperature swept out and back after a lock at either end of the range, at N = 16, 23 and 31 around the Verilated logic, with one row per sweep in TABLE |
 
 The step command is the model side of the agreement with the transistor loop. The VCO table is scaled so that the VCO runs F ppm off N x 32 MHz at the starting vctrl, and fb is placed P ps late at the first reference edge, which is t = 0 and is the first edge that the enabled pump sees. Each output line holds the time of a reference edge and the phase error (fb minus ref) in ps.
 
@@ -57,9 +69,27 @@ The linear rows use the continuous-time loop with the third pole of C2 and the V
 
 The usable_* figures repeat the rows over every band that the logic keeps without cal_fail when the band is written to its override register with auto_band clear, which shows the margin if a neighbouring band is chosen. On such a band the logic counts the band, sets the code and tap from its counts, and sets cal_fail only when the target lies outside the counts or the code falls outside 0 to 15. The spur takes the largest local gain of any of these bands with the largest net charge of a compare at zero offset of any code in use, as a charge impulse each reference cycle into the filter impedance.
 
+## Temperature sweep
+
+The sweep command needs the band ends over temperature. For each of N = 16, 23 and 31 it starts cold at the lowest measured temperature, locks, and after 16 us from the release of reset sweeps the die to the highest at 1 C/us and back, then holds it there for 12 us. It does the same from the highest temperature. Each of these six runs is made with relock clear and with relock set, so there are 12 sweeps. With relock clear the logic only flags a loss, which shows whether the status register reports it. With relock set the logic calibrates again, which shows whether the loop recovers by itself.
+
+A sweep needs lock at its start, both by the phase error (within 87 ps for 64 cycles) and by locked set with lost clear. A loss is the phase error at the pfd passing 1 ns. The model's lock tolerance of 87 ps is not used here, because at 1 C/us the loop tracks the drifting VCO with a steady error of up to about 250 ps and no slip, and a real die warms far more slowly. The loop regains lock when the error stays within 1 ns for 64 cycles. The loss is flagged when the status shows lost set and locked clear between the last lock and the regain, and a flag before the loss counts as immediate. A sweep fails if it starts without lock, or if any loss is not both regained and flagged within 10 us. The recovery time of a loss is the later of the two, or the time to the end of the run when either is missing.
+
+| figure | contents |
+|---|---|
+| temperature_sweeps | sweeps run (12) |
+| temperature_sweeps_failed | sweeps that failed as above |
+| temperature_sweeps_unlocked | sweeps without lock at their start |
+| temperature_sweep_losses | losses over all sweeps |
+| temperature_sweep_tracking_ps | largest phase error while the loop held lock during a sweep |
+| temperature_sweep_worst_us | longest recovery of any loss, 0 without a loss |
+| temperature_sweep_worst_n, _start_c, _relock, _lost_c | N, start temperature and relock of that sweep, and the die temperature at the loss (printed only after a loss) |
+
+TABLE holds, for each sweep, N, the start and turning temperatures, relock, lock at the start, the band, the number of losses, and for the loss with the longest recovery its time from the sweep start (us), die temperature, regain and its delay, flag and its delay, and recovery time, then whether the sweep failed, locked and lost at the end of the run, and the largest tracking error (ps).
+
 ## Linking the logic
 
-The Makefile builds the tool with `MODEL_LOGIC`, which names the sources that define `model::make_logic()` (scenarios.hpp). By default these are the Verilated logic and its adapter (src/logic/model_logic.cpp). src/model/no_logic.cpp returns no logic. test_model is built with it, and the tool can be, with `make tools MODEL_LOGIC=src/model/no_logic.cpp MODEL_FLAGS=`. Such a tool can't choose a band, code or tap, so `model analyze`, `model point`, `model lock` and `model trace` print no figure and exit with status 3, and the model bench fails at its linear analysis. Only `model check` and `model step` work without the logic.
+The Makefile builds the tool with `MODEL_LOGIC`, which names the sources that define `model::make_logic()` (scenarios.hpp). By default these are the Verilated logic and its adapter (src/logic/model_logic.cpp). src/model/no_logic.cpp returns no logic. test_model is built with it, and the tool can be, with `make tools MODEL_LOGIC=src/model/no_logic.cpp MODEL_FLAGS=`. Such a tool can't choose a band, code or tap, so `model analyze`, `model point`, `model lock`, `model trace` and `model sweep` print no figure and exit with status 3, and the model bench fails at its linear analysis. Only `model check` and `model step` work without the logic.
 
 A bench of its own runs the loop as below. The ctrl bits are enable = 1, auto_band = 2, auto_pump = 4 and relock = 8.
 
@@ -96,4 +126,4 @@ In both runs the model falls about 20 to 40 ps behind the transistors in the fir
 
 ## Not modelled
 
-Noise, the pump's finite output resistance beyond the measured tables, the dependence of the pfd and pump transfer on vctrl and code other than through the mean current, the divider's dependence of its delay on the VCO frequency, and the drift of the VCO with temperature within a run are not modelled. The V-to-I lag is a single pole fitted at 1 MHz, and the VCO table is measured with the ring's clock loaded by 48 fF in place of the divider and the phase generator.
+Noise, the pump's finite output resistance beyond the measured tables, the dependence of the pfd and pump transfer on vctrl and code other than through the mean current, the divider's dependence of its delay on the VCO frequency, and the drift with temperature of every block but the VCO are not modelled. The V-to-I lag is a single pole fitted at 1 MHz, and the VCO table is measured with the ring's clock loaded by 48 fF in place of the divider and the phase generator.
