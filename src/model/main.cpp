@@ -430,11 +430,12 @@ int sweep(const std::vector<std::string>& args) {
     if (!table)
         throw std::runtime_error("cannot write " + args[2]);
     table << "# n start_c end_c relock initial_lock band losses lost_us lost_c regained regain_us flagged flag_us "
-             "recovery_us failed end_locked end_lost tracking_ps\n";
+             "recovery_us failed end_locked end_lost tracking_ps vctrl_low_v vctrl_high_v\n";
 
     const auto& temps = params.vco_temperatures->temps;
     int sweeps = 0, failed = 0, unlocked = 0, losses = 0;
     double tracking = 0.0;
+    double margin = params.pump.vctrl.back() - params.pump.vctrl.front();
     std::optional<SweepLoss> worst;
     SweepSetup worst_setup;
     for (int n : {16, 23, 31})
@@ -463,9 +464,12 @@ int sweep(const std::vector<std::string>& args) {
                 } else {
                     used += std::snprintf(line + used, sizeof line - used, " - - - - - - -");
                 }
-                std::snprintf(line + used, sizeof line - used, " %d %d %d %.1f\n", r.failed ? 1 : 0,
-                              r.last_status.locked ? 1 : 0, r.last_status.lost ? 1 : 0, r.tracking_error * 1e12);
+                std::snprintf(line + used, sizeof line - used, " %d %d %d %.1f %.4f %.4f\n", r.failed ? 1 : 0,
+                              r.last_status.locked ? 1 : 0, r.last_status.lost ? 1 : 0, r.tracking_error * 1e12,
+                              r.vctrl_low, r.vctrl_high);
                 tracking = std::max(tracking, r.tracking_error);
+                if (r.initial_lock)
+                    margin = std::min(margin, r.vctrl_margin);
                 table << line;
                 std::fprintf(stderr, "model: sweep %s", line);
 
@@ -482,6 +486,7 @@ int sweep(const std::vector<std::string>& args) {
     figure("temperature_sweeps_unlocked", unlocked);
     figure("temperature_sweep_losses", losses);
     figure("temperature_sweep_tracking_ps", tracking * 1e12);
+    figure("temperature_sweep_vctrl_margin_mv", margin * 1e3);
     // With no loss there is no worst case to name
     figure("temperature_sweep_worst_us", worst ? worst->recovery * 1e6 : 0.0);
     if (worst) {

@@ -143,15 +143,24 @@ SweepResult temperature_sweep(const Params& params, Logic& logic, const SweepSet
                               {sweep_start + ramp, setup.end_c},
                               {sweep_start + 2.0 * ramp, setup.start_c}});
 
-    // Sample the status at every rising reference edge
+    // Sample the status at every rising reference edge, and vctrl during the sweep
+    SweepResult result;
     std::map<double, Status> status;
-    loop.observer = [&status, &logic](const Loop& l, Event event) {
-        if (event == Event::ref_rise)
-            status[l.time()] = logic.status();
+    result.vctrl_low = params.pump.vctrl.back();
+    result.vctrl_high = params.pump.vctrl.front();
+    loop.observer = [&status, &logic, &result, sweep_start](const Loop& l, Event event) {
+        if (event != Event::ref_rise)
+            return;
+        status[l.time()] = logic.status();
+        if (l.time() >= sweep_start) {
+            result.vctrl_low = std::min(result.vctrl_low, l.filter().vctrl);
+            result.vctrl_high = std::max(result.vctrl_high, l.filter().vctrl);
+        }
     };
     loop.run_until(sweep_end);
+    result.vctrl_margin =
+        std::min(result.vctrl_low - params.pump.vctrl.front(), params.pump.vctrl.back() - result.vctrl_high);
 
-    SweepResult result;
     result.last_status = logic.status();
     const auto errors = loop.phase_errors(reset_release, sweep_end);
     const std::size_t first = std::lower_bound(errors.begin(), errors.end(), std::make_pair(sweep_start, -1.0)) -

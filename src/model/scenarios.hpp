@@ -62,7 +62,7 @@ struct SweepSetup {
 // A loss is the phase error at the PFD passing sweep_tolerance after lock. The loop regains lock when the
 // error stays within it for lock_count cycles, and the logic flags the loss with lost set and locked clear.
 // The tolerance is wider than the lock tolerance, because at 1 C/us the loop tracks the drifting VCO with a
-// steady error of up to about 250 ps and no slip. Real dies warm far more slowly.
+// steady error of up to about 260 ps at tt and no slip. Real dies warm far more slowly.
 constexpr double sweep_tolerance = 1e-9;
 
 struct SweepLoss {
@@ -86,6 +86,10 @@ struct SweepResult {
     std::optional<SweepLoss> worst;
     // Largest phase error while the loop holds lock during the sweep
     double tracking_error = 0.0;
+    // Range of vctrl during the sweep, and its least distance from the ends of the pump's range
+    double vctrl_low = 0.0;
+    double vctrl_high = 0.0;
+    double vctrl_margin = 0.0;
     Status last_status;
     bool failed = false;
 };

@@ -49,7 +49,7 @@ The bench writes such a file for the step command (MODEL_SCOPE=step). It holds t
 | vco_temps_c | optional: three rising temperatures of the band ends (C), vco_table_temp_c among them |
 | vco_ends_bandB_hz | optional: f(vlo) and f(vhi) of band B at each of vco_temps_c in turn (six values), for every band of the table |
 
-The model bench writes the band ends in the whole scope (MODEL_SCOPE=all) from benches/model/vco_temps.sp. That deck measures vlo and vhi of every band at -40 and 125 C and at a third temperature, which is the bench's own if it lies between them and 27 C otherwise, at the bench's process, supply and res/cap corner, setting the temperature with `option temp` between runs. At the bench's own temperature it measures bands 0 and 7 again, and the bench fails unless those four points agree with the VCO deck within 0.1 %. The keys at the bench's own temperature then hold the VCO deck's points.
+The model bench writes the band ends in the whole scope (MODEL_SCOPE=all) from benches/model/vco_temps.sp. That deck measures vlo and vhi of every band at -40 and 125 C and at a third temperature, which is the bench's own if it lies between them and 27 C otherwise, at the bench's process, supply and res/cap corner, setting the temperature with `option temp` between runs. At the bench's own temperature it measures vlo and vhi of bands 0 and 7 again, each from the estimate that the VCO deck started that point from, because a frequency read over 14 cycles moves by about 0.1 % with the estimate that places the window. The bench fails unless those four points agree with the VCO deck within 0.1 %, which shows that the temperature set between runs takes effect. The keys at the bench's own temperature then hold the VCO deck's points.
 
 ## Tool
 
@@ -73,7 +73,7 @@ The usable_* figures repeat the rows over every band that the logic keeps withou
 
 The sweep command needs the band ends over temperature. For each of N = 16, 23 and 31 it starts cold at the lowest measured temperature, locks, and after 16 us from the release of reset sweeps the die to the highest at 1 C/us and back, then holds it there for 12 us. It does the same from the highest temperature. Each of these six runs is made with relock clear and with relock set, so there are 12 sweeps. With relock clear the logic only flags a loss, which shows whether the status register reports it. With relock set the logic calibrates again, which shows whether the loop recovers by itself.
 
-A sweep needs lock at its start, both by the phase error (within 87 ps for 64 cycles) and by locked set with lost clear. A loss is the phase error at the pfd passing 1 ns. The model's lock tolerance of 87 ps is not used here, because at 1 C/us the loop tracks the drifting VCO with a steady error of up to about 250 ps and no slip, and a real die warms far more slowly. The loop regains lock when the error stays within 1 ns for 64 cycles. The loss is flagged when the status shows lost set and locked clear between the last lock and the regain, and a flag before the loss counts as immediate. A sweep fails if it starts without lock, or if any loss is not both regained and flagged within 10 us. The recovery time of a loss is the later of the two, or the time to the end of the run when either is missing.
+A sweep needs lock at its start, both by the phase error (within 87 ps for 64 cycles) and by locked set with lost clear. A loss is the phase error at the pfd passing 1 ns. The model's lock tolerance of 87 ps is not used here, because at 1 C/us the loop tracks the drifting VCO with a steady error of up to about 260 ps at tt and no slip, and a real die warms far more slowly. The loop regains lock when the error stays within 1 ns for 64 cycles. The loss is flagged when the status shows lost set and locked clear between the last lock and the regain, and a flag before the loss counts as immediate. A sweep fails if it starts without lock, or if any loss is not both regained and flagged within 10 us. The recovery time of a loss is the later of the two, or the time to the end of the run when either is missing.
 
 | figure | contents |
 |---|---|
@@ -82,10 +82,11 @@ A sweep needs lock at its start, both by the phase error (within 87 ps for 64 cy
 | temperature_sweeps_unlocked | sweeps without lock at their start |
 | temperature_sweep_losses | losses over all sweeps |
 | temperature_sweep_tracking_ps | largest phase error while the loop held lock during a sweep |
+| temperature_sweep_vctrl_margin_mv | least distance of vctrl from either end of the pump's range during any sweep that started in lock |
 | temperature_sweep_worst_us | longest recovery of any loss, 0 without a loss |
 | temperature_sweep_worst_n, _start_c, _relock, _lost_c | N, start temperature and relock of that sweep, and the die temperature at the loss (printed only after a loss) |
 
-TABLE holds, for each sweep, N, the start and turning temperatures, relock, lock at the start, the band, the number of losses, and for the loss with the longest recovery its time from the sweep start (us), die temperature, regain and its delay, flag and its delay, and recovery time, then whether the sweep failed, locked and lost at the end of the run, and the largest tracking error (ps).
+TABLE holds, for each sweep, N, the start and turning temperatures, relock, lock at the start, the band, the number of losses, and for the loss with the longest recovery its time from the sweep start (us), die temperature, regain and its delay, flag and its delay, and recovery time, then whether the sweep failed, locked and lost at the end of the run, the largest tracking error (ps), and the lowest and highest vctrl during the sweep (V).
 
 ## Linking the logic
 
