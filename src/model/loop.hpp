@@ -31,8 +31,8 @@ public:
     void set_vco_phase(double cycles);
     // Release the divider as if at VCO phase cycles, so its first fb crossing comes at first_fb_cycles
     void set_divider_phase(double first_fb_cycles);
-    // Die temperature (C) through (time, temperature) points, linear between them and held past the last;
-    // without it the VCO runs at the temperature of its table
+    // Die temperature (C) through (time, temperature) points, linear between them and held outside them.
+    // Without it the VCO runs at the temperature of its table.
     void set_die_temperature(std::vector<std::pair<double, double>> profile);
 
     // Call action at time, then evaluate the logic and apply its controls

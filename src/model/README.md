@@ -71,7 +71,7 @@ The usable_* figures repeat the rows over every band that the logic keeps withou
 
 ## Temperature sweep
 
-The sweep command needs the band ends over temperature. For each of N = 16, 23 and 31 it starts cold at the lowest measured temperature, locks, and after 16 us from the release of reset sweeps the die to the highest at 1 C/us and back, then holds it there for 12 us. It does the same from the highest temperature. Each of these six runs is made with relock clear and with relock set, so there are 12 sweeps. With relock clear the logic only flags a loss, which shows whether the status register reports it. With relock set the logic calibrates again, which shows whether the loop recovers by itself.
+The sweep command needs the band ends over temperature. For each of N = 16, 23 and 31 it makes a cold start with the die at the lowest measured temperature, and 16 us after the release of reset, when the loop has locked, it sweeps the die to the highest temperature at 1 C/us and back, then holds the die at the start temperature for 12 us. It does the same from the highest temperature. Each of these six runs is made with relock clear and with relock set, so there are 12 sweeps. With relock clear the logic only flags a loss, which shows whether the status register reports it. With relock set the logic calibrates again, which shows whether the loop recovers by itself.
 
 A sweep needs lock at its start, both by the phase error (within 87 ps for 64 cycles) and by locked set with lost clear. A loss is the phase error at the pfd passing 1 ns. The model's lock tolerance of 87 ps is not used here, because at 1 C/us the loop tracks the drifting VCO with a steady error of up to about 260 ps at tt and no slip, and a real die warms far more slowly. The loop regains lock when the error stays within 1 ns for 64 cycles. The loss is flagged when the status shows lost set and locked clear between the last lock and the regain, and a flag before the loss counts as immediate. A sweep fails if it starts without lock, or if any loss is not both regained and flagged within 10 us. The recovery time of a loss is the later of the two, or the time to the end of the run when either is missing.
 
