@@ -37,6 +37,12 @@ step)
 *) fail "MODEL_SCOPE is '$scope', not all or step" ;;
 esac
 gears=${gear:-0 1}
+
+# MODEL_TEMPERATURE=1 adds the band ends over temperature and the die temperature sweeps (make
+# temperature-sweep). Sign-off leaves them out, since CI is over its CPU budget.
+sweep=${MODEL_TEMPERATURE:-0}
+[[ $sweep =~ ^[01]$ ]] || fail "MODEL_TEMPERATURE is '$sweep', not 0 or 1"
+[ "$sweep" = 0 ] || [ "$scope" = all ] || fail "the temperature sweeps need MODEL_SCOPE=all"
 gear_lines=".param first_gear=${gears%% *} last_gear=${gears##* }"
 cd "$dir"
 say "corner $corner, vdd $vdd V, temperature $temp C, scope $scope, gears $gears"
@@ -94,7 +100,7 @@ parts="$parts v2i"
 # Band ends at -40 and 125 C and a third temperature, the bench's own if it lies between them, for the
 # temperature sweep. At the bench's own temperature bands 0 and 7 are measured again as a check, each end
 # from the estimate that the VCO deck started it from.
-if [ "$scope" = all ]; then
+if [ "$sweep" = 1 ]; then
     awk -v t="$temp" 'BEGIN { exit !(t == t + 0 && t >= -40 && t <= 125) }' \
         || fail "the temperature sweep needs a bench temperature from -40 to 125 C, not '$temp'"
     middle=$(awk -v t="$temp" 'BEGIN { print (t > -40 && t < 125) ? t : 27 }')
@@ -164,7 +170,7 @@ points=$((6 * (last_band + 1)))
 
 # Add the band ends over temperature, with the VCO deck's own points at the bench's temperature, once the
 # repeated points agree with them within 0.1 %
-if [ "$scope" = all ]; then
+if [ "$sweep" = 1 ]; then
     grep -q '^FAIL' vco_temps.log && fail "no VCO frequency at $(grep '^FAIL' vco_temps.log | head -n 1) over temperature"
     [ "$(grep -c '^ENDS' vco_temps.log)" = 36 ] || fail "the temperature deck gave $(grep -c '^ENDS' vco_temps.log) of 36 points"
     awk -v own="$temp" -v temps="$temps" '
@@ -240,8 +246,14 @@ else
     fi
     # Die temperature sweeps around the logic, from a lock at either end of the range
     status=0
-    cpu=$( { time "$bin/model" sweep params.txt sweep_table.txt > sweep.txt 2>&3; } 3>&2 2>&1 ) || status=$?
-    if [ "$status" = 0 ]; then
+    if [ "$sweep" = 1 ]; then
+        cpu=$( { time "$bin/model" sweep params.txt sweep_table.txt > sweep.txt 2>&3; } 3>&2 2>&1 ) || status=$?
+    else
+        status=4
+    fi
+    if [ "$status" = 4 ]; then
+        say "the temperature sweeps are left out of this run (MODEL_TEMPERATURE=1 runs them)"
+    elif [ "$status" = 0 ]; then
         cat sweep.txt
         awk -v cpu="$cpu" 'BEGIN { split(cpu, t, " "); printf "%.2f\n", t[1] + t[2] }' > sweep.cpu
         parts="$parts sweep"

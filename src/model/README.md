@@ -49,7 +49,7 @@ The bench writes such a file for the step command (MODEL_SCOPE=step). It holds t
 | vco_temps_c | optional: three rising temperatures of the band ends (C), vco_table_temp_c among them |
 | vco_ends_bandB_hz | optional: f(vlo) and f(vhi) of band B at each of vco_temps_c in turn (six values), for every band of the table |
 
-The model bench writes the band ends in the whole scope (MODEL_SCOPE=all) from benches/model/vco_temps.sp. That deck measures vlo and vhi of every band at -40 and 125 C and at a third temperature, which is the bench's own if it lies between them and 27 C otherwise, at the bench's process, supply and res/cap corner, setting the temperature with `option temp` between runs. At the bench's own temperature it measures vlo and vhi of bands 0 and 7 again, each from the estimate that the VCO deck started that point from, because a frequency read over 14 cycles moves by about 0.1 % with the estimate that places the window. The bench fails unless those four points agree with the VCO deck within 0.1 %, which shows that the temperature set between runs takes effect. The keys at the bench's own temperature then hold the VCO deck's points.
+With MODEL_TEMPERATURE=1 (`make temperature-sweep`, outside CI) the model bench writes the band ends in the whole scope (MODEL_SCOPE=all) from benches/model/vco_temps.sp, and runs the sweep command after the lock runs. That deck measures vlo and vhi of every band at -40 and 125 C and at a third temperature, which is the bench's own if it lies between them and 27 C otherwise, at the bench's process, supply and res/cap corner, setting the temperature with `option temp` between runs. At the bench's own temperature it measures vlo and vhi of bands 0 and 7 again, each from the estimate that the VCO deck started that point from, because a frequency read over 14 cycles moves by about 0.1 % with the estimate that places the window. The bench fails unless those four points agree with the VCO deck within 0.1 %, which shows that the temperature set between runs takes effect. The keys at the bench's own temperature then hold the VCO deck's points.
 
 ## Tool
 
