@@ -369,7 +369,7 @@ The third review read the netlists, the logic, the layout and the jitter estimat
    * - F8
      - The VCO moves 441 MHz/V with vdd at tt, 990.6 MHz, and the datasheet states no supply sensitivity.
      - serious
-     - The vco bench prints the pushing at the lock points of 512 and 992 MHz at every corner (452 MHz/V at tt, 992 MHz), and the datasheet states it with the ripple that 2 ps of jitter allows. The regulated supply that cuts it is *not built*.
+     - The vco bench prints the pushing at the lock points of 512 and 992 MHz at every corner (452 MHz/V at tt, 992 MHz), and the datasheet states it with the ripple that 2 ps of jitter allows. A regulator and a ring resized for its rail were built and run outside the IP, and cut the pushing at DC to 1.1 to 1.5 MHz/V at tt, but their noise, start-up and rejection above 1 MHz are not yet good enough for the IP (*not built*, Design failures).
      - The vco bench's pushing figures, and the pending item supply-pushing.
    * - F9
      - The jitter estimate dropped every kit resistor's noise, the 2 ps phase generator budget had no stated basis, and the second kick plan was said to interleave the first.

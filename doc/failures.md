@@ -62,6 +62,17 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **vctrl step moves the floor gate.** After the step of vctrl from vhi to vlo the floor gate drops about 3 mV within 20 ns at tt and recovers only with its 3 us filter. At vlo the VCO moves about 0.13 % a mV of floor gate, so the count 344 ns after the step reads 0.46 % slow at tt and 0.62 % at fast against 0.2 %. A probe deck of bias and v2i (ring replaced by a source, tt, fast and slow) showed the cause: XNF2 stays saturated at vlo (vds 0.25 to 0.28 V against a vdsat of 0.14 to 0.19 V), and its drain, the resistor head, couples into the gate through about 47 fF of its overlap, 4 mV a volt of the step. Holding that drain at a fixed voltage removed the drop. The probe also showed a second error: when the start-up precharge ends, the gate sits -0.7 mV from its final value at tt, -1.1 mV at fast and +2.6 mV at slow, where the precharge amplifier still carries about 30 uA because its tail switch is not yet off, and slow meets the row only because the step's drop cancels that. A cascode on XNF2 has no headroom (its source sits at 0.18 V), and pinning the drain would move the floor current, which rises 2 % over the window. A larger filter capacitor (20 pF with 150 kOhm) left the gate 14 to 32 mV low at the step, because the precharge can't charge it in time. Attempt 2, a 175 fF capacitor from the floor gate to pstarve, which moves about 0.2 V the other way for each volt of the resistor head, cancelled the drop (-0.9 mV at tt) but left the precharge error, so the row read 0.19, 0.20 and 0.32 % at tt, slow and fast. Attempt 3, 370 fF with the precharge mirror widened from 4 to 8 um so that its error has one sign at every corner, met the row (0.11, 0.04 and 0.16 %) but moved the lowest band bottom by 0.9 % at tt (vco bench), and fits only the bench's early step: 4 us after enable it left the gate +1.4 mV after a step down and -3.6 mV after a step up. Neither was kept (start-up bench at tt, slow and fast, and vco bench at tt, on scratch copies of commit ca7ad72). Not fixed. The next step is a precharge that is off before its pulse ends at slow, and a replica of the gate line, which the ring does not load, to drive the cancelling capacitor.
 - **Band seeds from the band below.** At fast every operating point of the vco sweeps falls back from dynamic to true gmin stepping, about 4 CPU seconds each and 60 % of that run. Seeding each band's deck from the operating point of the band below removed the gmin stepping at every corner and took fast from 6.12 to 3.99 CPU minutes, but each extra deck added 0.3 to 0.6 minutes at the other runs, a net saving of 1 to 3 minutes in CI (vco bench on a scratch branch against commit 443b42a, a loaded machine). The counts moved by up to 0.05 %, because a new operating point or step sequence moves the ninth rise by a few picoseconds (rounding the seed to six digits alone moved 11 of 42 counts at tt by up to 318 ppm), and the pushing at fast moved from -160.3 to -169.1 MHz/V at 512 MHz. Not kept.
 
+## Regulated VCO supply
+
+None of the notes below is in the IP. The regulator, the resized ring and the benches that use them were run on the schematic outside sign-off, and the IP keeps its VCO on vdd.
+
+- **Ring too slow on a 1.5 V rail.** With the v2i, ring and bank on an ideal 1.50 V rail and the window scaled to it, band 7 reached 1011 MHz at slow and 1018 MHz at ss, 1.71 V, -40 C, against 1061 MHz and the 1250 MHz of vco_high_cold (scratch decks of the vco subcircuit). The frequency per current stayed near 0.63 GHz/mA on both rails, so the top was short because the v2i current fell with the window, and at ss, -40 C the ring itself set the top. The ring was widened 1.5 times, the ring's NMOS starve devices and the v2i's NMOS diode became lvt, the v2i resistor went from 5 to 3.7 kOhm with a larger square-law device, and the floor was cut to nine units. On a 1.47 V rail band 7 then reaches 1287 MHz at slow and 1303 MHz at ss, 1.71 V, -40 C, and band 0 stays at 486 MHz at fast on 1.53 V (scratch decks of the vco bench's circuit). At fixed vctrl the ring moves 586 to 1298 MHz per volt of its rail (tt at 512 and 992 MHz, slow and fast at 992 MHz).
+- **Regulator noise and rejection, first pass.** A bandgap on the kit's PNP, a PMOS-pair error amplifier and a 3.6 mm PMOS pass device, whose gate is a mirror diode on vdd, gave 1.479 to 1.522 V, 39.5 to 48 dB of rejection at DC, but 16 to 21 dB at worst from 1 to 16 MHz with peaking near 3 to 7 MHz, 1.1 to 1.5 mV rms of rail noise over 10 kHz to 16 MHz, and 90 to 342 mV of start-up overshoot (regulator bench, tt, ss and ff at both temperature ends). Through the ring's rail sensitivity that noise is about -69 dBc/Hz at 1 MHz, against about -91 for the ring's own devices, so the jitter row would fail.
+- **Regulator noise, second pass.** A 29 MOhm and 4 pF filter on the reference with a bypass pulse after enable, a larger compensation and 800 pF on the rail removed the overshoot and gave 27 to 30 dB from 1 to 16 MHz at 1 mA (20 to 25 dB at 5 mA) with 60 degrees or more of phase margin. The noise fell only to 407 to 531 uV rms, mostly flicker of the error amplifier's NMOS mirror, into whose diode node the compensation injects, and the rail now took 0.74 to 1.12 us from enable to settle within 1 mV, against the first band count at 0.656 us. DC rejection at ss, 125 C, 5 mA was 38.4 dB. Not fixed.
+- **Sideband from supply ripple.** With the first-pass regulator in the vco bench, 10 mV at 32 MHz on vdd gave -35.6 dBc at tt, 992 MHz, against the -55 dBc that the project set itself (106 MHz/V at 32 MHz, while the pushing at DC was 1.5 MHz/V at 512 MHz and 1.1 MHz/V at 992 MHz). First attempt. The run's window also starts 62.5 ns after the ring, while the rail still recovers from the ring's start, which the linear fit of the edges does not remove.
+- **Rail transient at the ring's start.** The loop bench's calibration failed at tt, N = 16, because band 0 counted 627.5 MHz at vhi in the 16 ns search run and 611.5 MHz in the 30 ns sweep at the same vctrl. The ring's start loads the regulator away from the operating point that the transient starts from, and in a 400 ns run at tt, band 3, the VCO read 981.5 MHz over the first 50 ns and 973.1 MHz from 100 ns on. Every short count of the vco and loop benches then reads up to about 1 % high. Not fixed; the counts need a settled rail or a rail that recovers within a few nanoseconds.
+- **Tap string on the rail.** With the tap string's top switch driven only to the rail, tap 31 fell to 0.692 of the rail, 12 mV low at tt. The top end resistor is shortened from 20.52 to 19.64 um, which leaves 2.1, 10.7 and 4.8 mV of tap level error at tt, slow and fast (preset bench), against 4.0, 9.1 and 4.6 mV on vdd.
+
 ## Phases and clock buffer
 
 - **Spacing at slow.** The first phasegen cut gave 14.6 ps at slow, 992 MHz, 20 mismatch samples. The rising-edge path (flop evaluate pair 8 um, output PMOS 12 um, first buffer inverter 3/6 um) was widened, which gave 3.8 ps.
