@@ -17,7 +17,7 @@ doc/datasheet.md is the integrator's guide: ports, registers, the start-up and c
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit ca7ad72, started at 03:13 UTC on 2026-12-22 under `taskset -c 0,1` on two cores of this machine's AMD EPYC, with the stock ngspice build that CI runs (`signoff run` on signoff/leyphase.toml and signoff/phasegen.toml). The commits after ca7ad72 change documents, plots, the pending list and the datasheet generator's source labels, move the loop bench's ngspice log checks into one function, and make the model refuse a one-gear parameter file for the loop around the logic. `make test` and the loop bench at slow, N = 16 gave the same results on them, but no clean-clone CI has run on them. The phase generator is drawn, so the spacing and duty rows, the top-speed phase rows, the loop's transistor runs and the power-down run simulate its extracted netlist (capacitance only). Every other circuit figure is from the schematic with estimated wire loads, every loop-dynamics figure is from the C++ model with block parameters simulated at the same corner, and the flow figures are from the routed logic. The datasheet gives every row at every corner from the same run.
+A clean-clone run of `.ci/run` on commit 272fef4 (empty HOME, CI=true, `taskset -c 0-4`, five cores of the AMD EPYC, with other simulations on the other three) exited 0 in 34.4 minutes of wall time and 141.4 CPU minutes (8354 s user, 131 s system): SIGNOFF OPEN leyphase (spec 56 of 58, the two pending rows), planted faults 4 of 4, SIGNOFF PASS phasegen. Its model figures at tt equal those below (lock_time 7.41 us, bandwidth_min 1.56 MHz, jitter 7.92 ps), and it was not pinned to two cores, so the 2-core wall time below is still that of ca7ad72, whose benches CI runs unchanged except that the model bench can add the temperature sweeps outside CI. Every figure below comes from the clean-clone run of `.ci/run` on commit ca7ad72, started at 03:13 UTC on 2026-12-22 under `taskset -c 0,1` on two cores of this machine's AMD EPYC, with the stock ngspice build that CI runs (`signoff run` on signoff/leyphase.toml and signoff/phasegen.toml). The commits after ca7ad72 change documents, plots, the pending list and the datasheet generator's source labels, move the loop bench's ngspice log checks into one function, and make the model refuse a one-gear parameter file for the loop around the logic. `make test` and the loop bench at slow, N = 16 gave the same results on them, but no clean-clone CI has run on them. The phase generator is drawn, so the spacing and duty rows, the top-speed phase rows, the loop's transistor runs and the power-down run simulate its extracted netlist (capacitance only). Every other circuit figure is from the schematic with estimated wire loads, every loop-dynamics figure is from the C++ model with block parameters simulated at the same corner, and the flow figures are from the routed logic. The datasheet gives every row at every corner from the same run.
 
 | row | limit | result (tt / slow / fast) | source |
 |---|---|---|---|
@@ -70,6 +70,12 @@ The typical corner adds two comparisons with the model and a third transistor ru
 
 Clearing bias_en powers the analog block down. The power-down bench runs the whole pll deck from the state that the logic leaves (filter charged to 1.1 V), and the project's rows require no clk edge later than 200 ns after the fall and at most 2 uA of supply current 400 ns after it. The start-up bench runs bias and the VCO from the power-down state, with vctrl at vhi and a step to vlo, and its rows require the VCO within 0.2 % of its settled frequency when the first band count opens and 344 ns after the step. The first holds at every corner since the floor gate is precharged. The second misses at tt and fast and is listed in signoff/pending.
 
+## Supply and temperature
+
+The VCO runs from vdd and moves 452 MHz/V with it at tt, 992 MHz (vco bench, printed at every corner), so a clean vdd is needed near the loop bandwidth and above. A regulated rail for the v2i, ring, bank and window reference has been built and run outside the IP: with a ring resized for a 1.47 V rail, band 7 still reaches 1287 MHz at slow and 1303 MHz at ss, 1.71 V, -40 C, and the pushing at DC falls to 1.1 to 1.5 MHz/V at tt. It is not in the IP yet, because the regulator's own noise (0.41 to 0.53 mV rms over 10 kHz to 16 MHz in its second pass) would break the jitter row through the ring's 590 to 1300 MHz/V of rail sensitivity, its start-up is slower than the first band count, and its rejection above 1 MHz leaves a sideband of -35.6 dBc from 10 mV at 32 MHz (Design failures, Regulated VCO supply). The item stays open as supply-pushing in signoff/pending.
+
+At a fixed band and vctrl the VCO drifts by 2 to 15 % at tt from -40 to 125 C at the band ends (model bench's band ends over temperature). `make temperature-sweep` runs the model bench with the band ends at -40, 27 and 125 C and sweeps the die from a lock at either end to the other and back at 1 C/us, at N = 16, 23 and 31, with relock clear and set. In the runs on commits 8172379 to 65bc3c9 (the same model and decks), none of the 12 sweeps lost lock at tt, slow and fast, nor at the model bench's crossings (tt at -40 C and at 125 C with 1.71 V, and the same at slow and fast). vctrl stayed at least 60 mV inside the pump's range (tt) and the loop tracked the ramp with up to 263 ps of phase error. A loss there is the phase error passing 1 ns, because a ramp of 1 C/us keeps a steady error above the 87 ps of the lock rule without a slip. The sweeps are not in CI, which is over its CPU budget, and the item stays open as lock-over-temperature.
+
 ## Logic flow
 
 The logic in rtl/ goes through the stock OpenROAD flow (ORFS under $FLOW_HOME) on sky130hd by `make flow` (flow/run.sh), and the flow bench runs it in sign-off. The flow repairs at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners with a 5 % derate in the constraints. pcnt is timed at 3.65 ns and fb at 7.3 ns, from the fastest band top of the vco bench (VCO / 8 and VCO / 16), and the Gray-coded counts cross into the reference domain under a maximum delay of one period of their own clock with no hold check, and the reference watchdog's toggle crosses into pcnt the same way. The flow's own `make lvs` is not used. Cells are padded by two sites on each side, and global routing derates met1 by 0.8, so that detailed routing meets fewer pin-access conflicts, and detailed routing reuses the access points of global routing. In the clean-clone run named under Results the flow gives 0 routing violations, a worst setup slack of +0.346 ns and a worst hold slack of +0.124 ns, with 5162 cells and 42397 um2 of cell area. Power is 1.93 mW at tt with the clocks of lock at 992 MHz and 0.1 toggles a reference cycle on every other net, which is an estimate. The flow bench took 9.6 CPU minutes in that run, on two cores.
@@ -78,7 +84,7 @@ The logic in rtl/ goes through the stock OpenROAD flow (ORFS under $FLOW_HOME) o
 
 CI must stay within 200 CPU minutes on an Intel Xeon at 2.0 GHz, about 85 on this machine's AMD EPYC at the measured ratio of 2.3, and a clean-clone `taskset -c 0,1 bash .ci/run` must finish within 100 minutes, so that a 2-core machine finishes in the 120 minutes that CI is given. The second holds and the first does not. Every figure here is for the stock ngspice build that CI runs. The machine of earlier sessions also had a faster build behind FARM_NGSPICE=1, which took 2.7 to 4.5 times less CPU on the same decks; this machine has the stock build only.
 
-The clean-clone run on ca7ad72 named under Results ran under `taskset -c 0,1`, so on two cores of the AMD EPYC, with other simulations on the other six. `make check` took 93.4 minutes of wall time and 182.8 CPU minutes (10839 s user and 131 s system). By bench it took 78.6 for the loop, 19.8 for the phases (122 runs), 19.1 for the vco (4 runs), 14.0 for the model (5 runs), 9.6 for the flow, 6.3 for the divider (10 runs), 4.9 for the start-up bench, 4.0 for the power-down bench, 2.6 for the wireload (20 runs) and 1.9 for the rest, and about 22 minutes went to the builds, the planted faults (562 s of wall time) and the extraction outside the benches. The six loop runs took 13.1 and 22.3 minutes at tt (N = 16 and 31), 8.5 and 11.1 at slow and 12.4 and 11.2 at fast. Within them the ten transistor cycles took 3.5 to 7.1 minutes, the transistor runs in lock at tt 3.8 and 9.6, the settling runs 2.2 to 4.0, and the model's step runs 0.9 to 1.6.
+The run on 272fef4 under `taskset -c 0-4` took 141.4 CPU minutes: loop 55.2, phases 16.6, vco 13.0, model 13.0, flow 8.7, divider 5.6, start-up 4.4, wireload 2.4, power-down 2.0, the rest 1.6, and 412 s of wall time for the planted faults. The clean-clone run on ca7ad72 named under Results ran under `taskset -c 0,1`, so on two cores of the AMD EPYC, with other simulations on the other six. `make check` took 93.4 minutes of wall time and 182.8 CPU minutes (10839 s user and 131 s system). By bench it took 78.6 for the loop, 19.8 for the phases (122 runs), 19.1 for the vco (4 runs), 14.0 for the model (5 runs), 9.6 for the flow, 6.3 for the divider (10 runs), 4.9 for the start-up bench, 4.0 for the power-down bench, 2.6 for the wireload (20 runs) and 1.9 for the rest, and about 22 minutes went to the builds, the planted faults (562 s of wall time) and the extraction outside the benches. The six loop runs took 13.1 and 22.3 minutes at tt (N = 16 and 31), 8.5 and 11.1 at slow and 12.4 and 11.2 at fast. Within them the ten transistor cycles took 3.5 to 7.1 minutes, the transistor runs in lock at tt 3.8 and 9.6, the settling runs 2.2 to 4.0, and the model's step runs 0.9 to 1.6.
 
 Against the clean-clone run on c477b96 (203.9 CPU minutes on 8 cores, loop 108.3), tt takes the two-run route, each settling run ends at the check that finds lock (1.4 to 2.8 us simulated of 3.6), and the model's step runs measure one gear of the pump. The vco, flow and power-down benches read 28 to 43 % higher than in that run with the same decks. Other simulations ran on the other six cores throughout, and the cause has not been traced. Half of every transistor loop run is the extracted phase generator, the phases runs are set by their 20 mismatch samples at two frequencies and three corners, and the cuts that were tried there moved the figures (Design failures), so the item stays open as ci-cpu in signoff/pending.
 
@@ -95,6 +101,7 @@ You need the machine's `signoff` command, ngspice 45 with XSPICE, Verilator, Ica
 | `make flow` | the logic through ORFS on sky130hd into build/flow |
 | `make loop-transistor` | the whole loop on transistors at fast (or at `LOOP_CORNER=tt` or `slow`), which sign-off takes by the two-run route |
 | `make loop-hold` | the whole transistor loop at tt from the hold state with the logic's release sequence |
+| `make temperature-sweep` | the model bench at tt, slow and fast with the band ends over temperature and the die temperature sweeps, outside CI |
 | `make layout` | draws phasegen in Magic and writes build/layout/phasegen.gds |
 | `make layout-plot` | draws doc/plots/layout.png from that GDS |
 | `make phases-rc` | the phases bench on the capacitance-only and the RC extraction of phasegen, at tt and slow, outside CI |
