@@ -72,7 +72,7 @@ Clearing bias_en powers the analog block down. The power-down bench runs the who
 
 ## Supply and temperature
 
-The VCO runs from vdd and moves 452 MHz/V with it at tt, 992 MHz (vco bench, printed at every corner), so a clean vdd is needed near the loop bandwidth and above. A regulated rail for the v2i, ring, bank and window reference has been built and run outside the IP: with a ring resized for a 1.47 V rail, band 7 still reaches 1287 MHz at slow and 1303 MHz at ss, 1.71 V, -40 C, and the pushing at DC falls to 1.1 to 1.5 MHz/V at tt. It is not in the IP yet, because the regulator's own noise (0.41 to 0.53 mV rms over 10 kHz to 16 MHz in its second pass) would break the jitter row through the ring's 590 to 1300 MHz/V of rail sensitivity, its start-up is slower than the first band count, and its rejection above 1 MHz leaves a sideband of -35.6 dBc from 10 mV at 32 MHz (Design failures, Regulated VCO supply). The item stays open as supply-pushing in signoff/pending.
+The VCO runs from vdd and moves 452 MHz/V with it at tt, 992 MHz (vco bench, printed at every corner), so a clean vdd is needed near the loop bandwidth and above. A regulated rail for the v2i, ring, bank and window reference has been built and run outside the IP: with a ring resized for a 1.47 V rail, band 7 still reaches 1287 MHz at slow and 1303 MHz at ss, 1.71 V, -40 C, and the pushing at DC falls to 1.1 to 1.5 MHz/V at tt. It is not in the IP yet, because the regulator's own noise (0.41 to 0.53 mV rms over 10 kHz to 16 MHz in its second pass) would break the jitter row through the ring's 590 to 1300 MHz/V of rail sensitivity, its filtered reference leaves the rail about 120 mV low after start-up, and its rejection above 1 MHz leaves a sideband of -35.6 dBc from 10 mV at 32 MHz (Design failures, Regulated VCO supply). The item stays open as supply-pushing in signoff/pending.
 
 At a fixed band and vctrl the VCO drifts by 2 to 15 % at tt from -40 to 125 C at the band ends (model bench's band ends over temperature). `make temperature-sweep` runs the model bench with the band ends at -40, 27 and 125 C and sweeps the die from a lock at either end to the other and back at 1 C/us, at N = 16, 23 and 31, with relock clear and set. In the runs on commits 8172379 to 65bc3c9 (the same model and decks), none of the 12 sweeps lost lock at tt, slow and fast, nor at the model bench's crossings (tt at -40 C and at 125 C with 1.71 V, and the same at slow and fast). vctrl stayed at least 60 mV inside the pump's range (tt) and the loop tracked the ramp with up to 263 ps of phase error. A loss there is the phase error passing 1 ns, because a ramp of 1 C/us keeps a steady error above the 87 ps of the lock rule without a slip. The sweeps are not in CI, which is over its CPU budget, and the item stays open as lock-over-temperature.
 

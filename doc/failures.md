@@ -68,7 +68,7 @@ None of the notes below is in the IP. The regulator, the resized ring and the be
 
 - **Ring too slow on a 1.5 V rail.** With the v2i, ring and bank on an ideal 1.50 V rail and the window scaled to it, band 7 reached 1011 MHz at slow and 1018 MHz at ss, 1.71 V, -40 C, against 1061 MHz and the 1250 MHz of vco_high_cold (scratch decks of the vco subcircuit). The frequency per current stayed near 0.63 GHz/mA on both rails, so the top was short because the v2i current fell with the window, and at ss, -40 C the ring itself set the top. The ring was widened 1.5 times, the ring's NMOS starve devices and the v2i's NMOS diode became lvt, the v2i resistor went from 5 to 3.7 kOhm with a larger square-law device, and the floor was cut to nine units. On a 1.47 V rail band 7 then reaches 1287 MHz at slow and 1303 MHz at ss, 1.71 V, -40 C, and band 0 stays at 486 MHz at fast on 1.53 V (scratch decks of the vco bench's circuit). At fixed vctrl the ring moves 586 to 1298 MHz per volt of its rail (tt at 512 and 992 MHz, slow and fast at 992 MHz).
 - **Regulator noise and rejection, first pass.** A bandgap on the kit's PNP, a PMOS-pair error amplifier and a 3.6 mm PMOS pass device, whose gate is a mirror diode on vdd, gave 1.479 to 1.522 V, 39.5 to 48 dB of rejection at DC, but 16 to 21 dB at worst from 1 to 16 MHz with peaking near 3 to 7 MHz, 1.1 to 1.5 mV rms of rail noise over 10 kHz to 16 MHz, and 90 to 342 mV of start-up overshoot (regulator bench, tt, ss and ff at both temperature ends). Through the ring's rail sensitivity that noise is about -69 dBc/Hz at 1 MHz, against about -91 for the ring's own devices, so the jitter row would fail.
-- **Regulator noise, second pass.** A 29 MOhm and 4 pF filter on the reference with a bypass pulse after enable, a larger compensation and 800 pF on the rail removed the overshoot and gave 27 to 30 dB from 1 to 16 MHz at 1 mA (20 to 25 dB at 5 mA) with 60 degrees or more of phase margin. The noise fell only to 407 to 531 uV rms, mostly flicker of the error amplifier's NMOS mirror, into whose diode node the compensation injects, and the rail now took 0.74 to 1.12 us from enable to settle within 1 mV, against the first band count at 0.656 us. DC rejection at ss, 125 C, 5 mA was 38.4 dB. Not fixed.
+- **Regulator noise, second pass.** A 29 MOhm and 4 pF filter on the reference with a bypass pulse after enable, a larger compensation and 800 pF on the rail removed the overshoot and gave 27 to 30 dB from 1 to 16 MHz at 1 mA (20 to 25 dB at 5 mA) with 60 degrees or more of phase margin. The noise fell only to 407 to 531 uV rms, mostly flicker of the error amplifier's NMOS mirror, into whose diode node the compensation injects, and in a transient the rail never reached its operating point: the bypass pulse ends before the bandgap settles, so the reference is left about 50 mV low and recovers through the filter with about 100 us, and at tt the rail sat at 1.374 V against 1.496 V (120 mV low at tt, slow and fast; regulator bench with start-up timed against the operating point, commit 84dee84 on the regulator's branch). The 0.74 to 1.12 us first given for its start-up were timed against that low rail and are wrong. DC rejection at ss, 125 C, 5 mA was 38.4 dB. Not fixed.
 - **Sideband from supply ripple.** With the first-pass regulator in the vco bench, 10 mV at 32 MHz on vdd gave -35.6 dBc at tt, 992 MHz, against the -55 dBc that the project set itself (106 MHz/V at 32 MHz, while the pushing at DC was 1.5 MHz/V at 512 MHz and 1.1 MHz/V at 992 MHz). First attempt. The run's window also starts 62.5 ns after the ring, while the rail still recovers from the ring's start, which the linear fit of the edges does not remove.
 - **Rail transient at the ring's start.** The loop bench's calibration failed at tt, N = 16, because band 0 counted 627.5 MHz at vhi in the 16 ns search run and 611.5 MHz in the 30 ns sweep at the same vctrl. The ring's start loads the regulator away from the operating point that the transient starts from, and in a 400 ns run at tt, band 3, the VCO read 981.5 MHz over the first 50 ns and 973.1 MHz from 100 ns on. Every short count of the vco and loop benches then reads up to about 1 % high. Not fixed; the counts need a settled rail or a rail that recovers within a few nanoseconds.
 - **Tap string on the rail.** With the tap string's top switch driven only to the rail, tap 31 fell to 0.692 of the rail, 12 mV low at tt. The top end resistor is shortened from 20.52 to 19.64 um, which leaves 2.1, 10.7 and 4.8 mV of tap level error at tt, slow and fast (preset bench), against 4.0, 9.1 and 4.6 mV on vdd.
