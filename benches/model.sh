@@ -245,22 +245,20 @@ else
         fail "the cold start and N step runs failed"
     fi
     # Die temperature sweeps around the logic, from a lock at either end of the range
-    status=0
     if [ "$sweep" = 1 ]; then
+        status=0
         cpu=$( { time "$bin/model" sweep params.txt sweep_table.txt > sweep.txt 2>&3; } 3>&2 2>&1 ) || status=$?
+        if [ "$status" = 0 ]; then
+            cat sweep.txt
+            awk -v cpu="$cpu" 'BEGIN { split(cpu, t, " "); printf "%.2f\n", t[1] + t[2] }' > sweep.cpu
+            parts="$parts sweep"
+        elif [ "$status" = 3 ]; then
+            say "the tool was built without the logic, so the temperature sweeps are not printed"
+        else
+            fail "the temperature sweeps failed"
+        fi
     else
-        status=4
-    fi
-    if [ "$status" = 4 ]; then
         say "the temperature sweeps are left out of this run (MODEL_TEMPERATURE=1 runs them)"
-    elif [ "$status" = 0 ]; then
-        cat sweep.txt
-        awk -v cpu="$cpu" 'BEGIN { split(cpu, t, " "); printf "%.2f\n", t[1] + t[2] }' > sweep.cpu
-        parts="$parts sweep"
-    elif [ "$status" = 3 ]; then
-        say "the tool was built without the logic, so the temperature sweeps are not printed"
-    else
-        fail "the temperature sweeps failed"
     fi
     [ "$jitter" = 1 ] || say "the jitter estimate is left out of this run, since jitter_ps is judged at tt, 1.8 V and 27 C alone"
 fi
