@@ -587,6 +587,16 @@ void lock_tests() {
         return rejects([&] { judge_lock(errors, 87 * ps, 32); }, "fewer than the lock count");
     });
 
+    run_test("peak error: the largest magnitude keeps its sign", [] {
+        const std::vector<double> reference = reference_edges(4);
+        const std::vector<double> early_peak = shifted(reference, [](int k) { return k == 1 ? 50 * ps : k == 2 ? -80 * ps : 0.0; });
+        const std::vector<double> late_peak = shifted(reference, [](int k) { return k == 1 ? -50 * ps : k == 2 ? 80 * ps : 0.0; });
+        const PhaseError early = peak_error(phase_errors(reference, early_peak, 0, 1));
+        const PhaseError late = peak_error(phase_errors(reference, late_peak, 0, 1));
+        return near(early.error, -80 * ps, 1e-16, "early peak") && near(early.reference, reference[2], 1e-16, "early edge") &&
+               near(late.error, 80 * ps, 1e-16, "late peak") && rejects([] { peak_error({}); }, "no phase error");
+    });
+
     run_test("phase error: no edges fail", [] {
         const std::vector<double> reference = reference_edges(10);
         return rejects([&] { phase_errors(reference, {}, 0, 1); }, "feedback") &&
@@ -769,6 +779,7 @@ void command_tests() {
         return locked.status == 0 && locked.comments == 51 && near(figure(locked, "locked"), 1, 0, "locked") &&
                near(figure(locked, "error_first_ps"), 1000, 0.01, "error_first_ps") &&
                near(figure(locked, "error_last_ps"), 1000 * std::pow(0.8, 49), 0.01, "error_last_ps") &&
+               near(figure(locked, "error_peak_ps"), 1000, 0.01, "error_peak_ps") &&
                near(figure(locked, "lock_time_us"), reference[11] * 1e6, 1e-9, "lock_time_us") &&
                tight.status == 0 && near(figure(tight, "locked"), 0, 0, "locked") && !has_figure(tight, "lock_time_us");
     });

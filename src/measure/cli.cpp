@@ -156,6 +156,7 @@ void phase_error_command(const std::vector<std::string>& arguments, std::ostream
 
     print_figure(out, "error_first_ps", errors.front().error * 1e12);
     print_figure(out, "error_last_ps", errors.back().error * 1e12);
+    print_figure(out, "error_peak_ps", peak_error(errors).error * 1e12);
     print_figure(out, "locked", lock.locked ? 1.0 : 0.0);
     if (lock.time)
         print_figure(out, "lock_time_us", *lock.time * 1e6);

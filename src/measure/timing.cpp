@@ -63,6 +63,16 @@ Lock judge_lock(const std::vector<PhaseError>& errors, double tolerance, int cou
     return lock;
 }
 
+PhaseError peak_error(const std::vector<PhaseError>& errors) {
+    if (errors.empty())
+        throw std::runtime_error("no phase error to take a peak of");
+    PhaseError peak = errors.front();
+    for (const PhaseError& e : errors)
+        if (std::abs(e.error) > std::abs(peak.error))
+            peak = e;
+    return peak;
+}
+
 std::vector<double> rising_edges(const Waveform& wave, const std::string& column) {
     const std::vector<double>& values = wave.column(column);
     return crossings(wave.time(), values, half_scale(values), Slope::rising);

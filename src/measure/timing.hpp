@@ -27,6 +27,9 @@ std::vector<PhaseError> phase_errors(const std::vector<double>& reference_rising
 
 Lock judge_lock(const std::vector<PhaseError>& errors, double tolerance, int count);
 
+// Error of the largest magnitude, with its sign; an empty list throws
+PhaseError peak_error(const std::vector<PhaseError>& errors);
+
 std::vector<double> rising_edges(const Waveform& wave, const std::string& column);
 
 }
