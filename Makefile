@@ -35,7 +35,7 @@ MODEL_FLAGS := -I$(LOGIC_OBJ) -isystem $(VERILATED) -isystem $(VERILATED)/vltstd
 
 LOOP_SRC    := src/loop/check.cpp
 
-.PHONY: all tools test check signoff-leyphase signoff-phasegen loop loop-transistor loop-hold temperature-sweep vco phases phases-rc model logic plots clean layout layout-plot flow
+.PHONY: all tools test check signoff-leyphase signoff-phasegen loop loop-transistor loop-hold loop-geardrop temperature-sweep vco phases phases-rc model logic plots clean layout layout-plot flow
 
 # Run the closed loop at the typical corner
 all: loop
@@ -129,6 +129,10 @@ loop-transistor: tools layout
 # Start the whole transistor loop from the hold state with the logic's release sequence, outside CI
 loop-hold: tools layout
 	LOOP_START=hold signoff sim $(CONFIG) loop --corner tt --samples 0 -j 2
+
+# Run the loop bench with the gear drop's divider on transistors, at every corner, outside CI
+loop-geardrop: tools layout
+	LOOP_DROP_DIVIDER=transistor signoff sim $(CONFIG) loop --corner tt,slow,fast --samples 0 -j 6
 
 # Sweep the die over the temperature range in the model around the logic, outside CI
 temperature-sweep: tools

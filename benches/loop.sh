@@ -18,6 +18,7 @@ start=${LOOP_START:-preset}
 route=fallback
 [ "$start" = hold ] && route=transistor
 route=${LOOP_ROUTE:-$route}
+drop_divider=${LOOP_DROP_DIVIDER:-behavioural}
 bin=$root/build/bin
 
 say() { printf 'loop: %s\n' "$*" >&2; }
@@ -31,6 +32,7 @@ n=${n%.0}
 [[ $n =~ ^[0-9]+$ ]] && (( n >= 16 && n <= 31 )) || fail "N = ${SIGNOFF_N:-} is not a whole number from 16 to 31"
 case $route in fallback | transistor) ;; *) fail "LOOP_ROUTE must be fallback or transistor, not $route" ;; esac
 case $start in hold | preset) ;; *) fail "LOOP_START must be hold or preset, not $start" ;; esac
+case $drop_divider in behavioural | transistor) ;; *) fail "LOOP_DROP_DIVIDER must be behavioural or transistor, not $drop_divider" ;; esac
 [ "$start" = preset ] || [ "$route" = transistor ] || fail "the hold start runs only on the transistor route"
 
 for tool in leyphase logic_calibrate loopcheck model; do
@@ -200,15 +202,19 @@ loop_deck() {
     local deck=$1 route=$2 v_ctrl=$3 v_int=$4 t_ref0=$5 t_enable=$6 t_stop=$7 t_div=$8 t_pfd=$9 start=${10}
     local gear_until=${11:-} step_at=${12:-} watched=${13:-}
     local step=$step
-    # Step the behavioural route as at 512 MHz, because its clock edges are breakpoints of their own
-    [ "$route" = behavioural ] && step=$(calc "1 / (16 * 32e6) / 50")
+    # Step the behavioural VCO's routes as at 512 MHz, because its clock edges are breakpoints of their own
+    [ "$route" = transistors ] || step=$(calc "1 / (16 * 32e6) / 50")
     {
         echo "* loop run"
         echo ".include $header"
-        if [ "$route" = behavioural ]; then
+        if [ "$route" = behavioural ] || [ "$route" = divider ]; then
             cells_without phasegen
             echo ".include $root/benches/behavioural/vco.spice"
-            echo ".include $root/benches/behavioural/divider.spice"
+            if [ "$route" = divider ]; then
+                echo ".include $root/spice/divider.spice"
+            else
+                echo ".include $root/benches/behavioural/divider.spice"
+            fi
             echo ".include $root/benches/behavioural/phasegen.spice"
             cat fit.spice
         else
@@ -234,13 +240,21 @@ vpfdrst pfd_rstb_drive 0 pwl(0 0 $t_pfd 0 {$t_pfd + 100p} {vdd})
 rpfdrst pfd_rstb_drive pfd_rstb 1k
 vphrst phase_rstb_drive 0 pwl(0 0 2n 0 2.1n {vdd})
 rphrst phase_rstb_drive phase_rstb 1k
-venable pump_en_drive 0 pwl(0 0 $t_enable 0 {$t_enable + 100p} {vdd})
-renable pump_en_drive pump_en 1k
 EOF
+        # An enable at 0 holds the pump on from the operating point
+        if [ "$t_enable" = 0 ]; then
+            pin pump_en '{vdd}'
+        else
+            printf 'venable pump_en_drive 0 pwl(0 0 %s 0 {%s + 100p} {vdd})\nrenable pump_en_drive pump_en 1k\n' \
+                "$t_enable" "$t_enable"
+        fi
         pin bias_en '{vdd}'
         if [ "$start" = hold ]; then
             printf 'vhold hold_drive 0 pwl(0 {vdd} %s {vdd} {%s + 100p} 0)\nrhold hold_drive hold 1k\n' "$t_enable" "$t_enable"
             printf 'vgear gear_drive 0 pwl(0 0 %s 0 {%s + 100p} {vdd})\nrgear gear_drive gear 1k\n' "$t_enable" "$t_enable"
+        elif [ -n "$gear_until" ] && [ "$t_enable" = 0 ]; then
+            pin hold 0
+            printf 'vgear gear_drive 0 pwl(0 {vdd} %s {vdd} {%s + 100p} 0)\nrgear gear_drive gear 1k\n' "$gear_until" "$gear_until"
         elif [ -n "$gear_until" ]; then
             pin hold 0
             printf 'vgear gear_drive 0 pwl(0 0 %s 0 {%s + 100p} {vdd} %s {vdd} {%s + 100p} 0)\nrgear gear_drive gear 1k\n' \
@@ -259,7 +273,7 @@ xpll ref div_rstb pfd_rstb phase_rstb bias_en pump_en hold tap4 tap3 tap2 tap1 t
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 pcnt fb clk vctrl vint vdd 0 pll
 EOF
         clock_loads
-        if [ "$route" = behavioural ]; then
+        if [ "$route" = behavioural ] || [ "$route" = divider ]; then
             echo ".ic v(vint)=$v_int v(vctrl)=$v_ctrl"
         else
             echo ".ic v(vint)=$v_int v(vctrl)=$v_ctrl v(xpll.xvco.n1)=0"
@@ -271,7 +285,7 @@ set wr_singlescale
 set wr_vecnames
 EOF
         # Keep the analog truncation tolerance, which XSPICE would cut to 1 and so slow the run
-        [ "$route" = behavioural ] && echo "set xtrtol=7"
+        [ "$route" = transistors ] || echo "set xtrtol=7"
         if [ -n "$watched" ]; then
             printf '.endc\n.options filetype=ascii\n.save %s\n.tran %s %s 0 %s\n.end\n' "$saved" "$step" "$t_stop" "$step"
         else
@@ -759,6 +773,48 @@ say "settling run locked $settle_locked, transistor run follows within $deviatio
 leadin_ppm=$(calc "($(figure frequency_hz check_leadin.txt) / 32e6 - 1) * 1e6")
 model_agreement "$gear" "$v_trim" "$v_trim"
 
+# Drop the gear from lock as the sequencer does
+# The pump and the wide gear are on from the operating point at the lock point, so the bias lines stand as at the
+# end of the sequencer's 150-cycle dwell, and the reference starts on the first feedback edge. Sixteen cycles let
+# the loop settle to the wide gear's static offset, and a run of 150 gave the same errors within 0.2 ps (slow,
+# N = 16). The gear falls just after a reference edge, and the run goes on 2 us in the normal gear. The error is
+# judged over every compare of the run. The divider is the settling run's, fitted to the transistor divider's
+# delay, unless LOOP_DROP_DIVIDER=transistor puts the divider on transistors, which doubles the run's CPU.
+if [ "$drop_divider" = transistor ]; then
+    say "gear drop run, behavioural VCO, divider on transistors"
+    loop_deck geardrop_probe.sp divider "$v_trim" "$v_trim" 10e-9 1 "$t_probe" "$t_div_settle" "$t_div_settle" preset
+    run_spice geardrop_probe.sp
+    t_fb_drop=$("$bin/leyphase" first-edge geardrop_probe.txt 'v(fb)' "$t_div_settle" "$t_probe" | sed -n 's/^edge_s = //p')
+    [ -n "$t_fb_drop" ] || fail "no feedback edge in the gear drop probe"
+    drop_route=divider
+else
+    say "gear drop run, behavioural VCO and divider"
+    t_fb_drop=$t_fb_settle
+    drop_route=behavioural
+fi
+t_ref0_drop=$(calc "$t_fb_drop - 50e-12")
+t_drop=$(calc "$t_fb_drop + 16 * $tref + $t_out")
+t_stop_drop=$(calc "$t_drop + 2.0e-6 + $tref")
+loop_deck geardrop.sp "$drop_route" "$v_trim" "$v_trim" "$t_ref0_drop" 0 "$t_stop_drop" "$t_div_settle" "$t_div_settle" \
+    preset "$t_drop"
+run_spice geardrop.sp
+"$bin/leyphase" phase-error geardrop.txt 'v(ref)' 'v(fb)' "$t_div_settle" "$t_stop_drop" 87e-12 1 > geardrop_error.txt \
+    || fail "no phase error in the gear drop run"
+"$bin/leyphase" phase-error geardrop.txt 'v(ref)' 'v(fb)' "$(calc "$t_drop - 8 * $tref")" "$t_drop" 87e-12 1 \
+    > geardrop_before.txt || fail "no phase error before the gear drop"
+"$bin/leyphase" phase-error geardrop.txt 'v(ref)' 'v(fb)' "$t_drop" "$t_stop_drop" 87e-12 32 > geardrop_after.txt \
+    || fail "no phase error after the gear drop"
+"$bin/loopcheck" clock-counts geardrop.txt 'v(clk)' 'v(fb)' "$t_div_settle" "$t_stop_drop" > geardrop_counts.txt \
+    || fail "no clock count in the gear drop run"
+[ "$(figure clock_count_min geardrop_counts.txt)" = "$n" ] && [ "$(figure clock_count_max geardrop_counts.txt)" = "$n" ] \
+    || fail "the divider did not count N = $n in the gear drop run: $(sed -n 's/^# clock_counts //p' geardrop_counts.txt)"
+drop_error=$(awk -v e="$(figure error_peak_ps geardrop_error.txt)" 'BEGIN { printf "%.3f", e < 0 ? -e : e }')
+# Time from the drop to the end of the last compare outside 87 ps
+drop_outside=$(awk -v t="$t_drop" -v period="$tref" '
+    /^# [0-9]/ && ($3 > 87 || $3 < -87) { last = $2 + period - t }
+    END { printf "%.1f", last * 1e9 }' geardrop_after.txt)
+say "gear drop: worst error $drop_error ps, $(figure error_last_ps geardrop_before.txt) ps before the drop, peak $(figure error_peak_ps geardrop_after.txt) ps after it"
+
 # Take the spur and power at the typical corner from transistors in lock with no phase error
 # At N = 31 the reference then moves 100 ps late, and the model follows the ten cycles after the step.
 spur=""
@@ -820,6 +876,11 @@ if [ -n "$spur" ]; then
     echo "spur_run_error_last_ps = $(figure error_last_ps locked_error.txt)"
 fi
 echo "power_mw = $(figure power_mw power.txt)"
+echo "gear_drop_error_ps = $drop_error"
+echo "gear_drop_before_ps = $(figure error_last_ps geardrop_before.txt)"
+echo "gear_drop_peak_ps = $(figure error_peak_ps geardrop_after.txt)"
+echo "gear_drop_end_ps = $(figure error_last_ps geardrop_after.txt)"
+echo "gear_drop_outside_ns = $drop_outside"
 echo "band = $band"
 echo "icp_code = $icp"
 echo "tap = $tap"
