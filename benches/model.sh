@@ -63,7 +63,8 @@ run_deck() {
     } > "$name.sp"
     say "running $name"
     cpu=$( { time ngspice -b "$name.sp" > "$log" 2>&1; } 2>&1 ) || fail "ngspice failed on $name.sp (see $dir/$log)"
-    grep -q -i 'fatal\|no such vector\|warning.*IC on non-existent node' "$log" && fail "ngspice reported a fault in $dir/$log"
+    grep -q -i 'fatal\|no such vector\|warning.*IC on non-existent node\|simulation(s) aborted\|timestep too small' "$log" \
+        && fail "ngspice reported a fault in $dir/$log"
     # Only the VCO decks may miss a measure, which they retry with a new estimate
     if [ "$name" = vco ] || [ "$name" = vco_temps ]; then
         grep '^Error' "$log" | grep -q -v '^Error: measure' && fail "ngspice reported an error in $dir/$log"
@@ -71,6 +72,52 @@ run_deck() {
         grep -q '^Error' "$log" && fail "ngspice reported an error in $dir/$log"
     fi
     awk -v cpu="$cpu" 'BEGIN { split(cpu, t, " "); printf "%.2f\n", t[1] + t[2] }' > "$name.cpu"
+}
+
+# Print the gear drop keys: the time of each compare from the drop on, and per code its charge less the
+# settled normal gear, which is the mean of the last 8 compares. Those 8 are left out of the table, so its
+# last excess shows whether the pump had settled.
+drop_table() {
+    local period
+    period=$(pick geardrop.log 'GEARDROP period')
+    awk -v codes="0 15" -v settle=8 -v span=2e-6 -v period="$period" '
+        function bad(text) { printf "geardrop.log: %s\n", text > "/dev/stderr"; failed = 1; exit 1 }
+        $1 == "GEARDROP" && $2 == "charge" {
+            if (NF != 5 || $3 !~ /^[0-9]+$/ || $4 !~ /^-?[0-9]+$/ || $5 !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/)
+                bad("unreadable line: " $0)
+            if (($3, $4 + 0) in charge)
+                bad("compare " $4 " of code " $3 " is given twice")
+            charge[$3, $4 + 0] = $5 + 0
+            count[$3]++
+            if (!($3 in first) || $4 + 0 < first[$3]) first[$3] = $4 + 0
+            if (!($3 in last) || $4 + 0 > last[$3]) last[$3] = $4 + 0
+        }
+        END {
+            if (failed) exit 1
+            n = split(codes, code, " ")
+            if (!(period > 0)) bad("no period")
+            for (k = 1; k <= n; k++) {
+                c = code[k]
+                if (!(c in count)) bad("no compares at code " c)
+                if (count[c] != last[c] - first[c] + 1) bad("compares missing at code " c)
+                if (first[c] >= 0) bad("no compare before the drop at code " c)
+                if (last[c] != last[code[1]]) bad("the codes end at different compares")
+            }
+            end = last[code[1]]
+            if (end * period < span * (1 - 1e-9)) bad(sprintf("the run ends %.3g s after the drop, before %g s", end * period, span))
+            line = "pump_drop_time_s ="
+            for (j = 0; j <= end - settle; j++) line = line sprintf(" %.9g", j * period)
+            print line
+            print "pump_drop_codes = " codes
+            for (k = 1; k <= n; k++) {
+                c = code[k]
+                settled = 0
+                for (j = end - settle + 1; j <= end; j++) settled += charge[c, j] / settle
+                line = "pump_drop_excess_c_code" c " ="
+                for (j = 0; j <= end - settle; j++) line = line sprintf(" %.6g", charge[c, j] - settled)
+                print line
+            }
+        }' geardrop.log || fail "no gear drop table from $dir/geardrop.log"
 }
 
 # Print the rest of the line after a tag, or fail
@@ -92,7 +139,8 @@ run_deck filter
 run_deck preset
 if [ "$scope" = all ]; then
     run_deck bias
-    parts="$parts bias"
+    run_deck geardrop
+    parts="$parts bias geardrop"
 fi
 run_deck v2i vco
 parts="$parts v2i"
@@ -140,6 +188,7 @@ points=$((6 * (last_band + 1)))
     for gear in $gears; do
         echo "pump_transfer_c_gear${gear}_code8 = $(awk -v g="$gear" '$1 == "PFDPUMP" && $2 == "charge" && $3 == g { printf "%s ", $6 }' pfdpump.log)"
     done
+    [ "$scope" = step ] || drop_table
 
     echo "pfd_reset_s = $(pick pfd.log 'PFD reset')"
     read -r latency16 delay16 period16 < <(pick divider.log 'DIVIDER 16')
@@ -279,6 +328,11 @@ fi
 awk '{ printf "pfd_reset_ps = %.1f\n", $0 * 1e12 }' <<< "$(pick pfd.log 'PFD reset')"
 echo "fb_delay_ps = $(awk -v a="$delay16" -v b="$delay31" 'BEGIN { printf "%.1f", (a + b) / 2 * 1e12 }')"
 [ "$scope" = step ] || echo "bias_start_ns = $(awk -v t="$(pick bias.log 'BIAS start')" 'BEGIN { printf "%.1f", t * 1e9 }')"
+if [ "$scope" = all ]; then
+    # Leave out the compare on the drop edge, which still runs in the wide gear
+    awk '$1 ~ /^pump_drop_excess_c_code/ { for (k = 4; k <= NF; k++) if ($k * $k > most * most) most = $k + 0 }
+        END { printf "pump_drop_excess_max_fc = %.3f\n", most * 1e15 }' params.txt
+fi
 echo "v2i_lag_low_ns = $(awk -v a="$low_n" -v b="$low_p" 'BEGIN { printf "%.2f", (a + b) / 2 * 1e9 }')"
 echo "v2i_lag_high_ns = $(awk -v a="$high_n" -v b="$high_p" 'BEGIN { printf "%.2f", (a + b) / 2 * 1e9 }')"
 for part in $parts; do

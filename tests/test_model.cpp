@@ -5,6 +5,7 @@
 #include "model/params.hpp"
 #include "model/scenarios.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <complex>
 #include <cstdio>
@@ -127,6 +128,41 @@ private:
     long release_;
     Controls controls_;
     bool reset_ = false, ref_ = false, pcnt_ = false, rising_ = false, counting_ = false;
+    long cycle_ = 0;
+};
+
+// Stand-in for the logic in acquisition: everything enabled from the first reference edge, at a fixed
+// code, with the wide gear until reference edge drop
+class GearDropper : public Logic {
+public:
+    GearDropper(int code, long drop) : drop_(drop) {
+        controls_.icp = code;
+        controls_.band = 3;
+    }
+    void set_reset(bool) override {}
+    void set_ref(bool level) override {
+        rising_ = level && !ref_;
+        ref_ = level;
+    }
+    void set_fb(bool) override {}
+    void set_pcnt(bool) override {}
+    void write(int, int) override {}
+    int read(int) override { return 0; }
+    void eval() override {
+        if (!rising_)
+            return;
+        rising_ = false;
+        ++cycle_;
+        controls_.bias_en = controls_.pump_en = controls_.div_rstb = controls_.pfd_rstb = true;
+        controls_.gear = cycle_ < drop_;
+    }
+    Controls controls() const override { return controls_; }
+    Status status() const override { return Status{}; }
+
+private:
+    long drop_;
+    Controls controls_;
+    bool ref_ = false, rising_ = false;
     long cycle_ = 0;
 };
 
@@ -667,6 +703,108 @@ int main(int argc, char** argv) {
              [] { return rejects("transfer_falling.txt", "pump_transfer_c_gear0_code15 must rise"); });
     run_test("transfer together with the reset event fails",
              [] { return rejects("transfer_and_event.txt", "unknown parameter 'pump_event_charge_c'"); });
+
+    run_test("gear drop excess is linear over time and code and ends with its table", [] {
+        Params p = read_params(cases + "/drop.txt");
+        const Pump pump(p);
+        p.pump.drop_excess[1].back() = 0.04e-15;
+        const Pump small_end(p);
+        return near(small_end.drop_excess(15, 0.491e-6), 0.04e-15, 1e-30, "end of a table that ends above 0") &&
+               near(small_end.drop_excess(15, 0.4911e-6), 0.0, 0.0, "beyond a table that ends above 0") &&
+               near(pump.drop_excess(0, 0.0), 1e-15, 1e-27, "code 0 at the drop") &&
+               near(pump.drop_excess(15, 0.2e-6), 4e-15, 1e-27, "code 15") &&
+               near(pump.drop_excess(5, 0.1e-6), 2e-15, 1e-27, "code 5, a third of the way") &&
+               near(pump.drop_excess(-3, 0.1e-6), 1e-15, 1e-27, "code below 0") &&
+               near(pump.drop_excess(20, 0.1e-6), 4e-15, 1e-27, "code above 15") &&
+               near(pump.drop_excess(15, 0.4905e-6), 2e-15, 1e-24, "halfway down the last segment") &&
+               near(pump.drop_excess(15, -1e-9), 4e-15, 1e-27, "an edge just before the drop") &&
+               near(pump.drop_excess(15, 0.4911e-6), 0.0, 0.0, "beyond the table");
+    });
+
+    run_test("the gear drop moves the phase by the table's charge", [] {
+        // A pump of 1 fA leaves only the table's charge, 2 fC at code 5 for each compare within 490 ns
+        // of the drop, and the VCO runs at 512 MHz + 100 MHz/V from 0.855 V with no lag
+        Params p = read_params(cases + "/drop.txt");
+        for (int gear = 0; gear < 2; ++gear)
+            for (std::size_t k = 0; k < p.pump.codes.size(); ++k) {
+                p.pump.up[gear][k].assign(p.pump.vctrl.size(), 1e-15);
+                p.pump.down[gear][k].assign(p.pump.vctrl.size(), 1e-15);
+            }
+        p.pump.event_charge.assign(p.pump.event_codes.size(), 0.0);
+        p.v2i_delay.assign(p.v2i_vctrl.size(), 0.0);
+        const double kvco = 100e6, f0 = 512e6, v0 = 0.855;
+        linear_vco(p, f0 - kvco * v0, kvco);
+        Params flat = p;
+        for (auto& row : flat.pump.drop_excess)
+            row.assign(row.size(), 0.0);
+
+        const long drop = 20;
+        const double t_drop = 0.5 / 32e6 + (drop - 1) / 32e6, t_end = t_drop + 2e-6;
+        auto run = [&](const Params& params, std::vector<std::pair<double, double>>& errors, std::vector<double>& fb) {
+            GearDropper logic(5, drop);
+            Loop loop(params, logic);
+            loop.set_filter(v0, v0);
+            loop.run_until(t_end);
+            errors = loop.phase_errors(0.0, t_end);
+            fb = loop.feedback_edges();
+        };
+        std::vector<std::pair<double, double>> with, without;
+        std::vector<double> fb_with, fb_without;
+        run(p, with, fb_with);
+        run(flat, without, fb_without);
+        if (with.size() != without.size() || with.size() < 60) {
+            std::cout << "  " << with.size() << " and " << without.size() << " phase errors\n";
+            return false;
+        }
+
+        // Each compare ends on its fb edge, which lags ref here, and the charge lands at the end of the reset.
+        // vctrl answers a charge Q in C2 with Q / (C1 + C2) plus Q C1 / (C2 (C1 + C2)) exp(-t / tau).
+        const double c1 = p.filter_c1, c2 = p.filter_c2, tau = p.filter_r * c1 * c2 / (c1 + c2);
+        auto area = [&](double t) { return t / (c1 + c2) + c1 / (c2 * (c1 + c2)) * tau * (1.0 - std::exp(-t / tau)); };
+        std::vector<double> injected;
+        for (double t : fb_without)
+            if (t > t_drop && t - t_drop < 0.49e-6)
+                injected.push_back(t + p.pfd_reset);
+
+        bool ok = near(static_cast<double>(injected.size()), 16.0, 0.0, "compares within the table");
+        double largest = 0.0;
+        for (std::size_t k = 0; k < with.size(); ++k) {
+            const auto nearest = std::min_element(fb_without.begin(), fb_without.end(), [&](double a, double b) {
+                return std::abs(a - with[k].first) < std::abs(b - with[k].first);
+            });
+            double cycles = 0.0;
+            for (double t : injected)
+                if (t < *nearest)
+                    cycles += kvco * 2e-15 * area(*nearest - t);
+            const double want = -cycles / f0, got = with[k].second - without[k].second;
+            const std::string at = "extra phase error at " + std::to_string(with[k].first * 1e6) + " us";
+            ok = near(got, want, 0.2e-12 + 0.01 * std::abs(want), at) && ok;
+            largest = std::max(largest, std::abs(want));
+        }
+        std::printf("  largest extra phase error %.1f ps\n", largest * 1e12);
+        return ok && largest > 50e-12;
+    });
+
+    run_test("garbled gear drop excess fails", [] { return rejects("drop_garbled.txt", "'0,0' is not a number"); });
+    run_test("gear drop excess row without a value fails",
+             [] { return rejects("drop_short.txt", "'pump_drop_excess_c_code0' has 1 values, expected 2"); });
+    run_test("gear drop table without its codes fails",
+             [] { return rejects("drop_missing.txt", "'pump_drop_codes' is missing"); });
+    run_test("gear drop table cut before the pump settles fails",
+             [] { return rejects("drop_cut.txt", "pump_drop_excess_c_code15 ends at +0.200 fC"); });
+    run_test("gear drop table is needed for the loop and not for a step", [] {
+        const Params step = read_params(cases + "/no_drop.txt", Use::step);
+        return !step.pump.has_drop() && rejects("no_drop.txt", "'pump_drop_time_s' is missing");
+    });
+    run_test("gear drop table is written back", [] {
+        const Params p = read_params(cases + "/drop.txt");
+        const std::string copy = "/tmp/test_model_drop.txt";
+        write_params(p, copy);
+        const Params back = read_params(copy);
+        std::remove(copy.c_str());
+        return back.pump.drop_codes == p.pump.drop_codes && back.pump.drop_time == p.pump.drop_time &&
+               back.pump.drop_excess == p.pump.drop_excess;
+    });
 
     run_test("band ends over temperature are read and written back", [] {
         const Params p = read_params(cases + "/temperatures.txt");

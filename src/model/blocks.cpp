@@ -271,6 +271,20 @@ double Pump::excess(int code, bool gear, double vctrl, double offset) const {
     return at_transfer * mean(code, gear, vctrl) / mean(code, gear, table_.transfer_vctrl);
 }
 
+// Linear over the time since the drop and over the code, and nothing beyond the end of the table
+double Pump::drop_excess(int code, double since) const {
+    if (!table_.has_drop())
+        throw std::runtime_error("the parameter file has no pump_drop keys, which the loop around the logic needs");
+    const std::vector<double>& times = table_.drop_time;
+    if (since > times.back())
+        return 0.0;
+    const std::vector<double> codes(table_.drop_codes.begin(), table_.drop_codes.end());
+    std::vector<double> at_codes;
+    for (const std::vector<double>& row : table_.drop_excess)
+        at_codes.push_back(interpolate(times, row, since));
+    return interpolate(codes, at_codes, std::clamp(code, 0, code_count - 1));
+}
+
 // VCO
 
 Vco::Vco(const Params& params)

@@ -77,6 +77,8 @@ public:
     double excess(int code, bool gear, double vctrl, double offset) const;
     // Slope of the transfer over the DC mean current at one measured code
     double ratio(std::size_t measured, bool gear) const { return ratio_[gear][measured]; }
+    // Charge of a compare beyond the settled normal gear, since seconds after the gear drop
+    double drop_excess(int code, double since) const;
 
 private:
     // Stop at a gear that a table of one gear lacks

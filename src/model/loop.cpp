@@ -293,9 +293,12 @@ void Loop::handle(Event event) {
         pcnt_level_ = event == Event::pcnt_rise;
         break;
     case Event::pfd_reset:
-        if (controls_.pump_en && bias_ready_)
-            state_ = filter_.inject(
-                state_, pump_.excess(controls_.icp, controls_.gear, state_.vctrl, down_time_ - up_time_));
+        if (controls_.pump_en && bias_ready_) {
+            double charge = pump_.excess(controls_.icp, controls_.gear, state_.vctrl, down_time_ - up_time_);
+            if (drop_time_ >= 0.0)
+                charge += pump_.drop_excess(controls_.icp, std::max(up_time_, down_time_) - drop_time_);
+            state_ = filter_.inject(state_, charge);
+        }
         up_ = down_ = false;
         reset_time_ = -1.0;
         break;
@@ -350,6 +353,12 @@ void Loop::apply_controls() {
         bias_ready_ = false;
         bias_ready_time_ = -1.0;
     }
+
+    // Time the pump's settling from the gear drop, until the gear rises or the pump stops
+    if (last.gear && !next.gear)
+        drop_time_ = time_;
+    if (next.gear || !next.pump_en)
+        drop_time_ = -1.0;
 
     // The pfd reset clears both flops
     if (!next.pfd_rstb && last.pfd_rstb) {

@@ -115,6 +115,8 @@ private:
     double up_time_ = 0.0;
     double down_time_ = 0.0;
     double reset_time_ = -1.0;
+    // Reference edge on which the gear last dropped with the pump enabled, or negative
+    double drop_time_ = -1.0;
 
     std::vector<Pending> pending_;
     std::multimap<double, std::function<void(Logic&)>> actions_;

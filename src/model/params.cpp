@@ -24,6 +24,8 @@ std::string transfer_key(int gear, int code) {
     return "pump_transfer_c_gear" + std::to_string(gear) + "_code" + std::to_string(code);
 }
 
+std::string drop_key(int code) { return "pump_drop_excess_c_code" + std::to_string(code); }
+
 std::string band_key(int band) { return "vco_band" + std::to_string(band) + "_hz"; }
 
 std::string ends_key(int band) { return "vco_ends_band" + std::to_string(band) + "_hz"; }
@@ -144,6 +146,29 @@ void put(std::ostream& out, const std::string& name, const Values& values) {
 
 Values as_values(const std::vector<int>& numbers) { return Values(numbers.begin(), numbers.end()); }
 
+// Excess charge of each compare after the gear drop, at rising times from the drop, for codes 0 to 15
+void read_drop(Reader& in, PumpTable& pump) {
+    const std::string& path = in.path();
+    pump.drop_time = in.list("pump_drop_time_s");
+    if (pump.drop_time.size() < 2 || pump.drop_time.front() != 0.0)
+        throw std::runtime_error(path + ": pump_drop_time_s needs two times or more, the first at 0");
+    require_rising(pump.drop_time, path + ": pump_drop_time_s");
+    pump.drop_codes = in.whole("pump_drop_codes", 0, code_count - 1);
+    if (pump.drop_codes.front() != 0 || pump.drop_codes.back() != code_count - 1)
+        throw std::runtime_error(path + ": pump_drop_codes must hold 0 and 15");
+    for (int code : pump.drop_codes) {
+        const std::string key = drop_key(code);
+        pump.drop_excess.push_back(in.list(key, pump.drop_time.size()));
+        const double last = pump.drop_excess.back().back();
+        if (std::abs(last) > drop_settled) {
+            char text[160];
+            std::snprintf(text, sizeof text, ": %s ends at %+.3f fC, beyond %.2f fC, so the table stops before the "
+                          "pump settles", key.c_str(), last * 1e15, drop_settled * 1e15);
+            throw std::runtime_error(path + text);
+        }
+    }
+}
+
 // The table's temperature, three rising temperatures that hold it, and the ends of every band in the table
 VcoTemperatures read_temperatures(Reader& in, const Params& p) {
     const std::string& path = in.path();
@@ -240,6 +265,10 @@ Params read_params(const std::string& path, Use use) {
         p.pump.event_vctrl = in.positive("pump_event_vctrl_v");
     }
 
+    // Pump settling after the gear drop, which a file for the step command may leave out
+    if (use == Use::loop || in.has("pump_drop_time_s") || in.has("pump_drop_codes"))
+        read_drop(in, p.pump);
+
     // PFD, divider, preset and bias
     p.pfd_reset = in.positive("pfd_reset_s");
     p.divider_delay = in.positive("divider_delay_s");
@@ -322,6 +351,12 @@ void write_params(const Params& p, const std::string& path) {
         put(out, "pump_event_charge_c", p.pump.event_charge);
         put(out, "pump_event_width_s", {p.pump.event_width});
         put(out, "pump_event_vctrl_v", {p.pump.event_vctrl});
+    }
+    if (p.pump.has_drop()) {
+        put(out, "pump_drop_time_s", p.pump.drop_time);
+        put(out, "pump_drop_codes", as_values(p.pump.drop_codes));
+        for (std::size_t k = 0; k < p.pump.drop_codes.size(); ++k)
+            put(out, drop_key(p.pump.drop_codes[k]), p.pump.drop_excess[k]);
     }
     put(out, "pfd_reset_s", {p.pfd_reset});
     put(out, "divider_delay_s", {p.divider_delay});

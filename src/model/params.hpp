@@ -36,9 +36,18 @@ struct PumpTable {
     double event_width = 0.0;
     double event_vctrl = 0.0;
 
+    // Charge of each compare after the gear drop beyond the settled normal gear, [drop code][time]
+    std::vector<double> drop_time;
+    std::vector<int> drop_codes;
+    std::vector<std::vector<double>> drop_excess;
+
     bool has_transfer() const { return !transfer_codes.empty(); }
     bool has_gear(bool gear) const { return !up[gear].empty(); }
+    bool has_drop() const { return !drop_codes.empty(); }
 };
+
+// The last excess of a gear drop table may not pass this, so that a table cut before the pump settles fails
+constexpr double drop_settled = 0.05e-15;
 
 // Band ends of the VCO at three temperatures, at the process and supply of the table
 struct VcoTemperatures {

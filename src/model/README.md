@@ -10,6 +10,12 @@ The pump adds its UP current while UP is high and removes its DN current while D
 
 Near lock the pfd and pump deliver more charge per picosecond of phase error than the DC current gives. At tt the pfd's output pulses differ by about 1.18 times the offset within 20 ps, and a 250 ps pump pulse gains about 1.17 times the DC current per picosecond of width, because the pump's current has not settled so soon after its switches turn. The bench therefore measures the net charge of one compare through the real pfd and pump (benches/model/pfdpump.sp) against the offset of fb from ref, in both gears, with vctrl held at 0.475 vdd. At the end of each reset pulse the model adds to C2 the measured charge at the compare's offset less the DC currents over the two pulse widths, so that a compare at the transfer's vctrl gives exactly the measured charge. Beyond the measured offsets that excess holds its end value. At other codes and at other vctrl the excess is scaled by the mean current.
 
+The pump may also take time to settle after the gear drop. A source that turned off at the edge would change the gate charge on the bias lines pbias_cp and nbias_cp, which creep back over about a microsecond, and until then each compare would deliver more charge than the settled normal gear. The bench therefore measures each compare's excess across the drop through the real pfd and pump (benches/model/geardrop.sp). The deck starts in the wide gear at its operating point with ref and fb aligned at 32 MHz and vctrl held at 0.475 vdd, and drops the gear 0.5 ns after a reference edge, as the logic's output does in the loop bench. The excess of a compare is its charge less the mean of the last 8 compares of the run, 2 us after the drop, and those 8 are not part of the table. The compare on the drop edge still runs in the wide gear, so its excess is the wide gear's charge over the normal gear's. Once gear falls with the pump enabled, the model adds to the charge of each compare
+
+Q_drop = X(c, t)
+
+where X is the measured excess, linear in t between the measured times and linear in the code c (clamped to 0 to 15) between the measured codes, and t is the time of the compare's later edge after the reference edge on which gear fell. Beyond the last time of the table nothing is added, so the file is refused unless every row of the table ends within 0.05 fC of zero. The excess stops when gear rises or the pump is disabled, and it is not scaled with vctrl or the mean current. The bench prints the largest excess after the drop compare as pump_drop_excess_max_fc.
+
 The VCO frequency is a monotone cubic through the measured points of each band (six points over vctrl = 0.25 to 0.70 vdd), extended by its end slopes. The ring sees vctrl through one pole whose time constant is taken from an ac run of the V-to-I converter and interpolated over vctrl. The phase is integrated by three-point Gauss-Legendre quadrature over steps of at most 0.5 ns, and the crossings that the divider and the phase generator wait for are solved by Newton steps inside a step.
 
 A run can set the die temperature over time, and the VCO then follows it. The frequency at band b, vctrl v and temperature T is
@@ -22,9 +28,9 @@ The divider gives fb every N = 16 + p VCO cycles plus its measured delay. It is 
 
 ## Parameter file
 
-The bench writes params.txt in its run folder as `name = value ...` lines. Every key below must be present exactly once, except that a file holds either the pump_transfer keys or the pump_event keys, never both, that vco_bands and pump_gears may narrow the VCO and pump rows, and that a file for the step command may leave out bias_start_s. An unknown key, a missing value or a value that is not a number is an error. A file with the pump_event keys gets the DC mean current as its small-signal gain and the normal gear's event charge in both gears. A file that lists some bands in vco_bands holds the VCO rows of those bands alone, and one that lists a gear in pump_gears holds the pump and transfer rows of that gear alone. A command that reaches any other band or gear stops with an error. The band ends over temperature (vco_table_temp_c, vco_temps_c and vco_ends_bandB_hz) are given all together or not at all. The three temperatures must rise and include vco_table_temp_c, every frequency must be positive and rise from vlo to vhi, and the ends at vco_table_temp_c must equal the first and last points of vco_bandB_hz within 1 ppm.
+The bench writes params.txt in its run folder as `name = value ...` lines. Every key below must be present exactly once, except that a file holds either the pump_transfer keys or the pump_event keys, never both, that vco_bands and pump_gears may narrow the VCO and pump rows, and that a file for the step command may leave out bias_start_s and the pump_drop keys. An unknown key, a missing value or a value that is not a number is an error. A file with the pump_event keys gets the DC mean current as its small-signal gain and the normal gear's event charge in both gears. A file that lists some bands in vco_bands holds the VCO rows of those bands alone, and one that lists a gear in pump_gears holds the pump and transfer rows of that gear alone. A command that reaches any other band or gear stops with an error. The band ends over temperature (vco_table_temp_c, vco_temps_c and vco_ends_bandB_hz) are given all together or not at all. The three temperatures must rise and include vco_table_temp_c, every frequency must be positive and rise from vlo to vhi, and the ends at vco_table_temp_c must equal the first and last points of vco_bandB_hz within 1 ppm.
 
-The bench writes such a file for the step command (MODEL_SCOPE=step). It holds the bands up to the band of the step (MODEL_BAND), the gear of the step if MODEL_GEAR is set, and no bias start time, since a step run starts with the bias ready. Every other command refuses a file without bias_start_s.
+The bench writes such a file for the step command (MODEL_SCOPE=step). It holds the bands up to the band of the step (MODEL_BAND), the gear of the step if MODEL_GEAR is set, no bias start time, since a step run starts with the bias ready, and no gear drop table, since a step run holds its gear. Every other command refuses a file without bias_start_s or the pump_drop keys.
 
 | key | contents |
 |---|---|
@@ -37,6 +43,9 @@ The bench writes such a file for the step command (MODEL_SCOPE=step). It holds t
 | pump_transfer_codes, pump_transfer_vctrl_v | codes and vctrl of the transfer |
 | pump_transfer_c_gearG_codeC | net charge of one compare (C) at each offset |
 | pump_event_codes, pump_event_charge_c, pump_event_width_s, pump_event_vctrl_v | net charge of one 250 ps reset event per code in the normal gear, only in a file without the transfer |
+| pump_drop_time_s | time of each compare after the reference edge on which the gear falls (s), rising from 0 |
+| pump_drop_codes | measured codes of the gear drop, 0 and 15 included |
+| pump_drop_excess_c_codeC | charge of each compare beyond the settled normal gear (C) at each time, ending within 0.05 fC of zero |
 | pfd_reset_s | reset pulse width |
 | divider_delay_s, divider_latency_n, divider_latency_cycles | fb delay after fin, and VCO cycles from release to the first fb |
 | preset_taps, preset_tap_v, preset_r_vint_ohm, preset_r_vctrl_ohm | tap voltages and switch resistances |
@@ -127,4 +136,4 @@ In both runs the model falls about 20 to 40 ps behind the transistors in the fir
 
 ## Not modelled
 
-Noise, the pump's finite output resistance beyond the measured tables, the dependence of the pfd and pump transfer on vctrl and code other than through the mean current, the divider's dependence of its delay on the VCO frequency, and the drift with temperature of every block but the VCO are not modelled. The V-to-I lag is a single pole fitted at 1 MHz, and the VCO table is measured with the ring's clock loaded by 48 fF in place of the divider and the phase generator.
+Noise, the pump's finite output resistance beyond the measured tables, the dependence of the gear drop's excess on vctrl and on the phase offset, the settling after the gear rises, the dependence of the pfd and pump transfer on vctrl and code other than through the mean current, the divider's dependence of its delay on the VCO frequency, and the drift with temperature of every block but the VCO are not modelled. The V-to-I lag is a single pole fitted at 1 MHz, and the VCO table is measured with the ring's clock loaded by 48 fF in place of the divider and the phase generator.
