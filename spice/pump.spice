@@ -36,12 +36,18 @@ XMnc m2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 p
 
 * one current group of k units
 * up unit W=2 L=4 and down unit W=2 L=8 match the iref references, repeated by m= on the kit device
-* enable switches at L=0.5, because at L=0.15 the off groups leak 0.3 uA at ff and 125 C and unbalance code 0
+* A group that is not selected is parked into dump rather than switched off, so its sources conduct whenever
+* the bias runs. An off source would change the gate charge on pbias_cp and nbias_cp, which only the iref
+* diodes hold, and every gear, code or enable edge would then kick both lines for about 1 us.
+* enable and park switches at L=0.5, because at L=0.15 the off groups leak 0.3 uA at ff and 125 C and unbalance code 0
 * W sized for the 36-unit group (37 uA at ff) with under 80 mV drop
-.subckt pump_group pe ne pnode nnode pbias_cp nbias_cp vdd vss k=1
+* park switches the size of the enable switches, so that ps moves only by the small step from pnode to dump
+.subckt pump_group pe ne pnode nnode dump pbias_cp nbias_cp vdd vss k=1
 XMps ps pbias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m={k} ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpe pnode pe ps vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpp dump ne ps vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMne nnode ne ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMnp dump pe ns vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMns ns nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m={k} ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cwps ps vss 1f
 Cwns ns vss 1f
@@ -72,18 +78,18 @@ Xng2 pg2 ng2 vdd vss pump_inv
 Xng3 pg3 ng3 vdd vss pump_inv
 
 * normal groups, 12 fixed plus binary 1 2 4 8
-Xbase pe en pnode nnode pbias_cp nbias_cp vdd vss pump_group k=12
-Xbit0 pe0 ne0 pnode nnode pbias_cp nbias_cp vdd vss pump_group k=1
-Xbit1 pe1 ne1 pnode nnode pbias_cp nbias_cp vdd vss pump_group k=2
-Xbit2 pe2 ne2 pnode nnode pbias_cp nbias_cp vdd vss pump_group k=4
-Xbit3 pe3 ne3 pnode nnode pbias_cp nbias_cp vdd vss pump_group k=8
+Xbase pe en pnode nnode dump pbias_cp nbias_cp vdd vss pump_group k=12
+Xbit0 pe0 ne0 pnode nnode dump pbias_cp nbias_cp vdd vss pump_group k=1
+Xbit1 pe1 ne1 pnode nnode dump pbias_cp nbias_cp vdd vss pump_group k=2
+Xbit2 pe2 ne2 pnode nnode dump pbias_cp nbias_cp vdd vss pump_group k=4
+Xbit3 pe3 ne3 pnode nnode dump pbias_cp nbias_cp vdd vss pump_group k=8
 
 * gear groups, three times the normal ones for 4x
-Xgbase pg ng pnode nnode pbias_cp nbias_cp vdd vss pump_group k=36
-Xgbit0 pg0 ng0 pnode nnode pbias_cp nbias_cp vdd vss pump_group k=3
-Xgbit1 pg1 ng1 pnode nnode pbias_cp nbias_cp vdd vss pump_group k=6
-Xgbit2 pg2 ng2 pnode nnode pbias_cp nbias_cp vdd vss pump_group k=12
-Xgbit3 pg3 ng3 pnode nnode pbias_cp nbias_cp vdd vss pump_group k=24
+Xgbase pg ng pnode nnode dump pbias_cp nbias_cp vdd vss pump_group k=36
+Xgbit0 pg0 ng0 pnode nnode dump pbias_cp nbias_cp vdd vss pump_group k=3
+Xgbit1 pg1 ng1 pnode nnode dump pbias_cp nbias_cp vdd vss pump_group k=6
+Xgbit2 pg2 ng2 pnode nnode dump pbias_cp nbias_cp vdd vss pump_group k=12
+Xgbit3 pg3 ng3 pnode nnode dump pbias_cp nbias_cp vdd vss pump_group k=24
 
 * switch gates
 * Each side is driven from its own input alone, because the skew between up and upb moved the charge of a reset
@@ -115,13 +121,11 @@ XMdd dump dn_dump nnode vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 * plain OTAs on one output drifted 15 to 25 mV from it toward the window ends, and every switching event carried
 * that step of pnode and nnode into vctrl.
 
-* input tails, 30 units and 120 in gear, so that one pair alone carries a full UP-only or DN-only current
-XMnt ntail nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMntg ntg nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=90 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMnte ntail ng ntg vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMpt ptail pbias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMptg ptg pbias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=90 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpte ptail pg ptg vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* input tails, 120 units, so that one pair alone carries a full UP-only or DN-only current in gear
+* The follower runs at its gear current in both gears. Switching its tails and folding sources with the gear
+* moved the bias lines as much as the pump groups did.
+XMnt ntail nbias_cp vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 m=120 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpt ptail pbias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=120 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pairs, lvt to overlap where both work
 XMn1 fa vctrl ntail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -130,13 +134,9 @@ XMp1 ga vctrl ptail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 p
 XMp2 gb dump ptail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * folding sources
-* 45 units a side and 180 in gear, half again the NMOS tail, so that no folded branch starves when the pair is fully steered
-XMfa fa pbias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=45 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfb fb pbias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=45 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfag fag pbias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=135 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfbg fbg pbias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=135 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMfae fa pg fag vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMfbe fb pg fbg vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 180 units a side, half again the NMOS tail, so that no folded branch starves when the pair is fully steered
+XMfa fa pbias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=180 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfb fb pbias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=180 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascodes, wide to saturate in under 0.15 V at the window ends
 XMca oa vcp fa vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -172,8 +172,6 @@ Cwfb fb vss 1f
 Cwga ga vss 1f
 Cwgb gb vss 1f
 Cwoa oa vss 2f
-Cwfag fag vss 1f
-Cwfbg fbg vss 1f
 Cwvcn vcn vss 1f
 Cwvcp vcp vss 1f
 Cwup1 up1 vss 1f
@@ -184,6 +182,4 @@ Cwdn2 dn2 vss 2f
 Cwdnd dn_dump vss 2f
 Cwnt ntail vss 1f
 Cwpt ptail vss 1f
-Cwntg ntg vss 1f
-Cwptg ptg vss 1f
 .ends
