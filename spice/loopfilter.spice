@@ -21,6 +21,13 @@ XRb3 rb2 vint vss sky130_fd_pr__res_high_po w=1.41 l=22.7
 XMsn mid gear vint vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMsp mid gearb vint vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
+* dummies on vint, each the size of its switch and driven from the other phase
+* The switch's channel and overlap charge at the gear edge left up to 22 fC net on C1 and C2 (fast, 0.6 V),
+* a step of the integrator that moved the phase error by about 80 ps after the drop. The dummies take it back
+* to within 0.5 fC over the window at tt, slow and fast. Half-size dummies on both sides left more on vctrl.
+XMdn vint gearb vint vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMdp vint gear vint vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
 * C1 = 50 pF integrator, four 12.5 pF plates
 XC1a vint vss sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 XC1b vint vss sky130_fd_pr__cap_mim_m3_1 w=79 l=79
