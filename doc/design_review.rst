@@ -354,8 +354,8 @@ The third review read the netlists, the logic, the layout and the jitter estimat
    * - F5
      - The agreement row compared only the normal gear, while every acquisition runs 150 cycles in the wide gear.
      - serious
-     - The model bench measures the charge per compare in each gear, and the typical N = 16 whole run starts in the wide gear. The drop of the gear moves the error by about -134 ps, because the static phase offset of the normal gear is not the wide gear's, which the model does not hold.
-     - The project's row agreement_wide, the pending item gear-drop-offset, and make loop-hold outside CI (locked at tt, N = 31, agreement 8.17 % on commit 2d9a731).
+     - The model bench measures the charge per compare in each gear, and the typical N = 16 whole run starts in the wide gear.
+     - The project's row agreement_wide, and make loop-hold outside CI (locked at tt, N = 31, agreement 8.17 % on commit 2d9a731).
    * - F6
      - No acquisition timeout, lock claimed without a reference, and a reset test that gave its counters no reset edge.
      - serious
@@ -376,3 +376,8 @@ The third review read the netlists, the logic, the layout and the jitter estimat
      - minor
      - The reader takes the onoise_r columns, the budget's basis stands beside it, and the text says that the second kick run repeats the first one's phases. The pump code range at the crossings is not widened.
      - Row jitter at tt, `make test` (test_jitter with a resistor case), and the pending item crossing-calibration.
+   * - F10
+     - The gear drop kicked the pump bias lines by 40 mV and the error to -192 ps (slow, N = 31).
+     - serious
+     - Idle pump groups park into dump, and the follower keeps its gear current.
+     - Row gear_drop_error and the model's drop table.

@@ -62,7 +62,9 @@ The specification allows the two-run route only where a corner's whole transisto
 
 The settling run is a batch run that streams its results, and the bench judges lock from them at fixed checks, 33 reference cycles after the pump enable and then every four cycles, with the same rule as the full run (32 cycles within 87 ps). ngspice is stopped at the first check that finds lock, and the record is cut there, so the verdict and the kept record are those of the full run of 2.4 us and 33 cycles, which a run that never locks still makes. Stopping by ngspice's own `stop` and `resume` was tried and dropped, because the resumed run took other time points and moved the errors in lock by up to 23 ps.
 
-The typical corner adds two comparisons with the model and a third transistor run. At N = 16 both runs start in the wide gear, as every acquisition does, and drop it after twelve cycles, so the agreement of the ten transistor cycles (rows agreement and agreement_wide) is the wide gear's. In the normal gear the loop holds a static phase offset of about -40 ps, and in the wide gear about a quarter of it, so the drop moves the error by about -134 ps and the settling run takes some 34 cycles to come back inside 87 ps (gear-drop-offset in signoff/pending). At both N a transistor run starts in lock from the settling run's held vctrl and vint, and gives the spur (row spur_loop) and the power (row power) over eight held cycles. At N = 31 the reference then moves 100 ps late, and the model follows the ten cycles after the step (row agreement_small_step), with the pump's small-signal gain that the model bench measures through the pfd. That comparison gave 5.25 % in the run named under Results, where the step comes nine cycles after the start in lock, and 16.95 % in the whole transistor run on c477b96, where it came after the 32 held cycles of a 1.6 us acquisition. The spur at N = 16 reads -53.2 dBc over the eight held cycles of the run in lock, against -73.5 dBc at the end of that whole run.
+The typical corner adds two comparisons with the model and a third transistor run. At N = 16 both runs start in the wide gear, as every acquisition does, and drop it after twelve cycles, so the agreement of the ten transistor cycles (rows agreement and agreement_wide) is the wide gear's. At both N a transistor run starts in lock from the settling run's held vctrl and vint, and gives the spur (row spur_loop) and the power (row power) over eight held cycles. At N = 31 the reference then moves 100 ps late, and the model follows the ten cycles after the step (row agreement_small_step), with the pump's small-signal gain that the model bench measures through the pfd. That comparison gave 5.25 % in the run named under Results, where the step comes nine cycles after the start in lock, and 16.95 % in the whole transistor run on c477b96, where it came after the 32 held cycles of a 1.6 us acquisition. The spur at N = 16 reads -53.2 dBc over the eight held cycles of the run in lock, against -73.5 dBc at the end of that whole run.
+
+Every corner and N also runs the logic's gear drop (row gear_drop_error). The run starts at the lock point in the wide gear, with the pump enabled from the operating point, and the reference starts on the first feedback edge. The gear falls 0.5 ns after the reference edge that ends 16 cycles of the wide gear, and the run goes on 2 us in the normal gear, with transistor pfd, pump, filter, preset, iref and bias and the settling run's behavioural VCO and divider. The row takes the worst phase error over every compare of the run. Because the run starts at the wide gear's operating point, its bias lines stand as after the logic's 150-cycle dwell, and at slow, N = 16 a dwell of 150 cycles gave the same errors within 0.2 ps. `make loop-geardrop` runs the same bench with the gear drop's divider on transistors, which doubles that run's CPU. In the first runs of this row the drop kicked the pump's bias lines and moved the error to -170.9 and -192.1 ps at slow (Design failures, Gear drop kicked the pump's bias lines).
 
 `make loop-hold` starts the whole transistor loop from the hold state with the logic's release sequence (LOOP_START=hold), in the wide gear from the pump enable as the logic holds it. It shows no race at the pfd. At tt, N = 31 the VCO starts 6177 ppm slow on the preset tap, the loop locks 1.59 us after the pump enable, and the model follows the first ten cycles within 8.17 % (3.07 us simulated, 40.1 CPU minutes, on commit 2d9a731, whose benches are those of ca7ad72). It is not part of sign-off, because one such run costs more than the whole two-run route at tt.
 
@@ -101,6 +103,7 @@ You need the machine's `signoff` command, ngspice 45 with XSPICE, Verilator, Ica
 | `make flow` | the logic through ORFS on sky130hd into build/flow |
 | `make loop-transistor` | the whole loop on transistors at fast (or at `LOOP_CORNER=tt` or `slow`), which sign-off takes by the two-run route |
 | `make loop-hold` | the whole transistor loop at tt from the hold state with the logic's release sequence |
+| `make loop-geardrop` | the loop bench at tt, slow and fast with the gear drop run's divider on transistors |
 | `make temperature-sweep` | the model bench at tt, slow and fast with the band ends over temperature and the die temperature sweeps, outside CI |
 | `make layout` | draws phasegen in Magic and writes build/layout/phasegen.gds |
 | `make layout-plot` | draws doc/plots/layout.png from that GDS |
@@ -117,8 +120,8 @@ A single bench at one corner runs with `signoff sim signoff/leyphase.toml BENCH 
 | preset | vir string switched by bias_en, and a 32-tap string powered only while hold is high, selected in two levels onto vint and vctrl |
 | iref | OTA forcing vir = 0.2 vdd across 82.5 kOhm of res_high_po (15 loop-filter segments), 0.43 uA unit at tt, its output and the pump bias lines clamped while bias_en is low |
 | pfd | two dynamic reset flops with a NAND reset of 194 to 320 ps, and rstb (pfd_rstb of the logic) that holds both flops cleared |
-| pump | current-steering pump of (12 + icp) unit sources, 4 x in gear, each switch pair driven from one input through local inverters, dump node held within about 1 mV of vctrl by a rail-to-rail folded-cascode follower |
-| loopfilter | R = 33 kOhm in two halves with a gear switch across one, C1 = 50 pF, C2 = 1 pF |
+| pump | current-steering pump of (12 + icp) unit sources, 4 x in gear, each switch pair driven from one input through local inverters, dump node held within about 1 mV of vctrl by a rail-to-rail folded-cascode follower at its gear current. Every unit source conducts while the bias runs, and a group that is not selected is parked into the dump node, so that no gear, code or enable edge moves the bias lines |
+| loopfilter | R = 33 kOhm in two halves with a gear switch across one, C1 = 50 pF, C2 = 1 pF, and dummy switches on vint that take back the gear switch's charge |
 | v2i | complementary-input OTA forcing vctrl across 5 kOhm with an 80 um lvt device whose gate line drives the ring PMOS, a W = 96, L = 12 NMOS diode at 1:1 into the ring, a square-law device that straightens the top of the window, and an 80 uA floor from a tenth of vdd across res_high_po, filtered near 50 kHz; the divider is switched and every amplifier and gate line clamped while bias_en is low |
 | ring | three current-starved stages, lvt NMOS at twice the minimum length, lvt switching PMOS in stage 1, the banked stage at three times the current, parked with its output high while bias_en is low |
 | capbank | seven geometric MIM units (130 fF to 5 pF) on n1 with their bottom-plate capacitance, switched by a decode of band[2:0] so that band 7 is the fastest, and an NMOS across each unit that sets its bottom plate while it is out |
