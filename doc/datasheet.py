@@ -224,6 +224,8 @@ def source_of(spec, entry, loop_routes):
     if bench == "loop":
         route = loop_routes.get(folder_of(entry["where"]), "")
         figure = spec["figure"].split(".", 1)[1]
+        if figure == "gear_drop_error_ps":
+            return "gear drop from lock, transistor pump, pfd and filter with behavioural VCO and divider"
         if route == "two-run" and figure in ("spur_dbc", "power_mw"):
             return "transistors in lock, extracted phasegen"
         if route == "two-run" and figure in ("model_error_pct", "model_error_wide_pct", "step_model_error_pct"):

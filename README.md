@@ -17,7 +17,7 @@ doc/datasheet.md is the integrator's guide: ports, registers, the start-up and c
 
 ## Results
 
-A clean-clone run of `.ci/run` on commit 272fef4 (empty HOME, CI=true, `taskset -c 0-4`, five cores of the AMD EPYC, with other simulations on the other three) exited 0 in 34.4 minutes of wall time and 141.4 CPU minutes (8354 s user, 131 s system): SIGNOFF OPEN leyphase (spec 56 of 58, the two pending rows), planted faults 4 of 4, SIGNOFF PASS phasegen. Its model figures at tt equal those below (lock_time 7.41 us, bandwidth_min 1.56 MHz, jitter 7.92 ps), and it was not pinned to two cores, so the 2-core wall time below is still that of ca7ad72, whose benches CI runs unchanged except that the model bench can add the temperature sweeps outside CI. Every figure below comes from the clean-clone run of `.ci/run` on commit ca7ad72, started at 03:13 UTC on 2026-12-22 under `taskset -c 0,1` on two cores of this machine's AMD EPYC, with the stock ngspice build that CI runs (`signoff run` on signoff/leyphase.toml and signoff/phasegen.toml). The commits after ca7ad72 change documents, plots, the pending list and the datasheet generator's source labels, move the loop bench's ngspice log checks into one function, and make the model refuse a one-gear parameter file for the loop around the logic. `make test` and the loop bench at slow, N = 16 gave the same results on them, but no clean-clone CI has run on them. The phase generator is drawn, so the spacing and duty rows, the top-speed phase rows, the loop's transistor runs and the power-down run simulate its extracted netlist (capacitance only). Every other circuit figure is from the schematic with estimated wire loads, every loop-dynamics figure is from the C++ model with block parameters simulated at the same corner, and the flow figures are from the routed logic. The datasheet gives every row at every corner from the same run.
+Every figure below comes from the clean-clone run of `.ci/run` on commit b7decb2, started at 01:16 UTC on 2026-12-23 with an empty HOME and CI=true on all eight cores of this machine's AMD EPYC, with the stock ngspice build that CI runs (`signoff run` on signoff/leyphase.toml and signoff/phasegen.toml). Four other loop runs shared the machine during its first ten minutes. It exited 0 in 35.1 minutes of wall time and 204.3 CPU minutes (12113 s user, 146 s system): SIGNOFF OPEN leyphase (spec 57 of 59, the two pending rows), planted faults 4 of 4, SIGNOFF PASS phasegen. The commits after b7decb2 change documents only. No run on two cores has been made of this release, and the last one, on ca7ad72, is described under CPU. The phase generator is drawn, so the spacing and duty rows, the top-speed phase rows, the loop's transistor runs and the power-down run simulate its extracted netlist (capacitance only). Every other circuit figure is from the schematic with estimated wire loads, every loop-dynamics figure is from the C++ model with block parameters simulated at the same corner, and the flow figures are from the routed logic. The datasheet gives every row at every corner from the same run.
 
 | row | limit | result (tt / slow / fast) | source |
 |---|---|---|---|
@@ -28,24 +28,25 @@ A clean-clone run of `.ci/run` on commit 272fef4 (empty HOME, CI=true, `taskset 
 | band_drift_guard (own row) | at least 56 % | 44.1 / 37.8 / 57.0 %, **missed**, out of reach after three recorded attempts | schematic, vco bench |
 | spacing, worst of 20 mismatch samples at 512 and 992 MHz | at most 15 ps | 4.10 / 5.43 / 3.02 ps | extracted phasegen, phases bench |
 | duty_low / duty_high | 48.5 to 51.5 % | 49.87 to 49.97 / 49.91 to 50.03 / 49.87 to 49.96 % | extracted phasegen, phases bench |
-| bandwidth_low / bandwidth_high | 1.0 to 2.0 MHz | 1.56 to 1.93 / 1.58 to 1.87 / 1.52 to 1.99 MHz | model, every N on the band, code and tap that the Verilated logic chooses, with the pump's small-signal gain |
-| peaking | at most 1 dB | 0.61 / 0.51 / 0.76 dB | model |
-| lock_time, cold start, worst N | at most 10 us | 7.41 / 8.35 / 7.70 us | model with the Verilated logic |
-| retune, worst N step | at most 10 us | 7.32 / 8.01 / 7.16 us | model with the Verilated logic |
-| jitter (stretch 12 ps) | at most 15 ps | 7.92 ps at tt | model estimate from the ring's ISF and .noise, resistor noise included |
-| spur (stretch -40 dBc) | at most -35 dBc | -77.3 / -78.9 / -72.4 dBc | model, pump charge per compare and the largest Kvco chosen |
-| pump_match / pump_charge (own rows) | at most 5 %, within 5 fC | 1.60 / 1.47 / 1.86 %, +0.06 / -0.05 / +0.02 fC | schematic, pump bench |
+| bandwidth_low / bandwidth_high | 1.0 to 2.0 MHz | 1.58 to 1.94 / 1.64 to 1.94 / 1.52 to 1.98 MHz | model, every N on the band, code and tap that the Verilated logic chooses, with the pump's small-signal gain |
+| peaking | at most 1 dB | 0.61 / 0.49 / 0.76 dB | model |
+| lock_time, cold start, worst N | at most 10 us | 7.41 / 8.35 / 7.70 us | model with the Verilated logic and the pump's measured charge across the gear drop |
+| retune, worst N step | at most 10 us | 7.32 / 8.04 / 7.16 us | model with the Verilated logic and the pump's measured charge across the gear drop |
+| jitter (stretch 12 ps) | at most 15 ps | 7.89 ps at tt | model estimate from the ring's ISF and .noise, resistor noise included |
+| spur (stretch -40 dBc) | at most -35 dBc | -80.0 / -81.9 / -75.1 dBc | model, pump charge per compare and the largest Kvco chosen |
+| pump_match / pump_charge (own rows) | at most 5 %, within 5 fC | 1.60 / 1.47 / 1.86 %, +0.05 / -0.05 / -0.01 fC | schematic, pump bench |
 | preset_settle (own row) | at most 2 mV | 0.02 / 0.71 / 0.00 mV | schematic, preset bench |
 | pfd_reset_short / long, pfd_hold (own rows) | 150 to 400 ps, 0 | 243.5 / 319.6 / 194.2 ps, 0 | schematic, pfd bench |
-| powerdown_edges / powerdown_current (own rows) | at most 200 ns, at most 2 uA | 7.4 / 15.6 / 4.1 ns, 0.74 / 1.70 / 0.70 uA | schematic with extracted phasegen, power-down bench |
+| powerdown_edges / powerdown_current (own rows) | at most 200 ns, at most 2 uA | 7.4 / 15.6 / 4.1 ns, 0.73 / 1.73 / 0.61 uA | schematic with extracted phasegen, power-down bench |
 | startup_first_count_pct / startup_after_step_pct (own rows) | at most 0.2 % | 0.04 / 0.05 / 0.05 %, 0.46 / 0.06 / 0.62 % (**missed** at tt and fast, pending) | schematic, start-up bench |
 | route, setup_slack, hold_slack | 0, at least 0, at least 0 | 0 violations, +0.346 ns, +0.124 ns | routed logic, flow bench |
 | logic_power (reported only), area | | 1.93 mW at tt, 5162 cells, 42397 um2 of cell area | routed logic, flow bench, activity estimated |
 | lock_typical, lock | 1 | 1 at every corner and N = 16 and 31 | two-run route: behavioural settling, ten transistor cycles following it |
-| power, and the ip_power_mw goal with the logic | at most 18 mW | 8.11 mW at tt, N = 31, and 10.04 mW with the logic | transistors in lock, loop bench, and routed logic |
-| spur_loop (stretch -40 dBc) | at most -35 dBc | -50.2 dBc at tt, N = 31 (-53.2 at N = 16) | transistors in lock, loop bench |
-| agreement | at most 20 % | 15.14 / 8.96 / 9.98 % | ten transistor cycles against the model, loop bench |
-| agreement_wide / agreement_small_step (own rows) | at most 20 % | 15.14 % (tt, N = 16), 5.25 % (tt, N = 31, 100 ps step in lock) | transistors against the model, loop bench |
+| power, and the ip_power_mw goal with the logic | at most 18 mW | 8.44 mW at tt, N = 31, and 10.37 mW with the logic | transistors in lock, loop bench, and routed logic |
+| spur_loop (stretch -40 dBc) | at most -35 dBc | -51.3 dBc at tt, N = 31 (-49.8 at N = 16) | transistors in lock, loop bench |
+| agreement | at most 20 % | 4.52 / 2.61 / 6.13 % | ten transistor cycles against the model, loop bench |
+| agreement_wide / agreement_small_step (own rows) | at most 20 % | 4.52 % (tt, N = 16), 16.92 % (tt, N = 31, 100 ps step in lock) | transistors against the model, loop bench |
+| gear_drop_error (own row) | at most 87 ps | 28.5 and 37.1 / 63.1 and 52.4 / 57.6 and 23.6 ps (N = 16 and 31) | logic's gear drop from lock, transistor pfd, pump, filter, preset, iref and bias with the behavioural VCO and divider, loop bench |
 | divider_exact at 1.4 GHz and at the band tops (own rows) | 0 | 0 at every corner and at 1.63 GHz (tt) and 2.17 GHz (fast) | schematic, divider bench |
 | phases_tt_top, phases_top (own rows) | at least 48.5 % | 49.91 % at 1.63 GHz (tt), 49.88 % at 2.17 GHz (fast) | extracted phasegen, phases bench |
 | drawn_spacing (phasegen configuration) | at most 15 ps | 0.84 ps worst (slow) | extracted phasegen, no mismatch |
@@ -62,9 +63,9 @@ The specification allows the two-run route only where a corner's whole transisto
 
 The settling run is a batch run that streams its results, and the bench judges lock from them at fixed checks, 33 reference cycles after the pump enable and then every four cycles, with the same rule as the full run (32 cycles within 87 ps). ngspice is stopped at the first check that finds lock, and the record is cut there, so the verdict and the kept record are those of the full run of 2.4 us and 33 cycles, which a run that never locks still makes. Stopping by ngspice's own `stop` and `resume` was tried and dropped, because the resumed run took other time points and moved the errors in lock by up to 23 ps.
 
-The typical corner adds two comparisons with the model and a third transistor run. At N = 16 both runs start in the wide gear, as every acquisition does, and drop it after twelve cycles, so the agreement of the ten transistor cycles (rows agreement and agreement_wide) is the wide gear's. At both N a transistor run starts in lock from the settling run's held vctrl and vint, and gives the spur (row spur_loop) and the power (row power) over eight held cycles. At N = 31 the reference then moves 100 ps late, and the model follows the ten cycles after the step (row agreement_small_step), with the pump's small-signal gain that the model bench measures through the pfd. That comparison gave 5.25 % in the run named under Results, where the step comes nine cycles after the start in lock, and 16.95 % in the whole transistor run on c477b96, where it came after the 32 held cycles of a 1.6 us acquisition. The spur at N = 16 reads -53.2 dBc over the eight held cycles of the run in lock, against -73.5 dBc at the end of that whole run.
+The typical corner adds two comparisons with the model and a third transistor run. At N = 16 both runs start in the wide gear, as every acquisition does, and drop it after twelve cycles, so the agreement of the ten transistor cycles (rows agreement and agreement_wide) is the wide gear's. At both N a transistor run starts in lock from the settling run's held vctrl and vint, and gives the spur (row spur_loop) and the power (row power) over eight held cycles. At N = 31 the reference then moves 100 ps late, and the model follows the ten cycles after the step (row agreement_small_step), with the pump's small-signal gain that the model bench measures through the pfd. That comparison gave 16.92 % in the run named under Results, where the step comes nine cycles after the start in lock, against 5.25 % with the pump as it was before its idle groups were parked (clean-clone run on ca7ad72). The cause of that change is not traced. The spur at N = 16 reads -49.8 dBc over the eight held cycles of the run in lock.
 
-Every corner and N also runs the logic's gear drop (row gear_drop_error). The run starts at the lock point in the wide gear, with the pump enabled from the operating point, and the reference starts on the first feedback edge. The gear falls 0.5 ns after the reference edge that ends 16 cycles of the wide gear, and the run goes on 2 us in the normal gear, with transistor pfd, pump, filter, preset, iref and bias and the settling run's behavioural VCO and divider. The row takes the worst phase error over every compare of the run. Because the run starts at the wide gear's operating point, its bias lines stand as after the logic's 150-cycle dwell, and at slow, N = 16 a dwell of 150 cycles gave the same errors within 0.2 ps. `make loop-geardrop` runs the same bench with the gear drop's divider on transistors, which doubles that run's CPU. In the first runs of this row the drop kicked the pump's bias lines and moved the error to -170.9 and -192.1 ps at slow (Design failures, Gear drop kicked the pump's bias lines).
+Every corner and N also runs the logic's gear drop (row gear_drop_error). The run starts at the lock point in the wide gear, with the pump enabled from the operating point, and the reference starts on the first feedback edge. The gear falls 0.5 ns after the reference edge that ends 16 cycles of the wide gear, and the run goes on 2 us in the normal gear, with transistor pfd, pump, filter, preset, iref and bias and the settling run's behavioural VCO and divider. The row takes the worst phase error over every compare of the run. Because the run starts at the wide gear's operating point, its bias lines stand as after the logic's 150-cycle dwell, and at slow, N = 16 a dwell of 150 cycles gave the same errors within 0.2 ps. `make loop-geardrop` runs the same bench with the gear drop's divider on transistors, which doubles that run's CPU (9.6 to 15.0 CPU minutes a run against 4.1 to 5.5 in the same session, with other simulations on the machine). On commit a0eeb32 it gave 26.1 and 52.2 ps at tt, 63.4 and 56.9 ps at slow and 39.8 and 21.6 ps at fast (N = 16 and 31), against 28.5, 37.1, 63.1, 52.4, 57.6 and 23.6 ps with the behavioural divider in a loop bench run of the same commit's circuits. The behavioural divider adds up to about 10 ps of cycle-to-cycle noise to the errors, and the transistor divider none. In the first runs of this row the drop kicked the pump's bias lines and moved the error to -170.9 and -192.1 ps at slow (Design failures, Gear drop kicked the pump's bias lines).
 
 `make loop-hold` starts the whole transistor loop from the hold state with the logic's release sequence (LOOP_START=hold), in the wide gear from the pump enable as the logic holds it. It shows no race at the pfd. At tt, N = 31 the VCO starts 6177 ppm slow on the preset tap, the loop locks 1.59 us after the pump enable, and the model follows the first ten cycles within 8.17 % (3.07 us simulated, 40.1 CPU minutes, on commit 2d9a731, whose benches are those of ca7ad72). It is not part of sign-off, because one such run costs more than the whole two-run route at tt.
 
@@ -85,6 +86,8 @@ The logic in rtl/ goes through the stock OpenROAD flow (ORFS under $FLOW_HOME) o
 ## CPU
 
 CI must stay within 200 CPU minutes on an Intel Xeon at 2.0 GHz, about 85 on this machine's AMD EPYC at the measured ratio of 2.3, and a clean-clone `taskset -c 0,1 bash .ci/run` must finish within 100 minutes, so that a 2-core machine finishes in the 120 minutes that CI is given. The second holds and the first does not. Every figure here is for the stock ngspice build that CI runs. The machine of earlier sessions also had a faster build behind FARM_NGSPICE=1, which took 2.7 to 4.5 times less CPU on the same decks; this machine has the stock build only.
+
+The clean-clone run on b7decb2 named under Results took 204.3 CPU minutes on eight cores: loop 98.1, phases 20.1, model 19.5, vco 15.5, flow 7.3, divider 6.3, start-up 5.7, power-down 3.3, wireload 2.9, the rest 1.9, and 406 s of wall time for the planted faults. This release added the loop bench's gear drop run (4.1 to 5.5 CPU minutes a run in a session run with other simulations on the machine, six runs) and the model bench's gear drop deck (0.6 to 1.0 minutes a model run). Scaled from ca7ad72, a run of this release on two cores would take about 105 minutes of wall time, over the 100 minutes that the rule allows and within CI's 120, but it has not been run. The gear drop run keeps the settling run's behavioural divider, because the divider on transistors doubles its CPU and would take a 2-core run past 120 minutes.
 
 The run on 272fef4 under `taskset -c 0-4` took 141.4 CPU minutes: loop 55.2, phases 16.6, vco 13.0, model 13.0, flow 8.7, divider 5.6, start-up 4.4, wireload 2.4, power-down 2.0, the rest 1.6, and 412 s of wall time for the planted faults. The clean-clone run on ca7ad72 named under Results ran under `taskset -c 0,1`, so on two cores of the AMD EPYC, with other simulations on the other six. `make check` took 93.4 minutes of wall time and 182.8 CPU minutes (10839 s user and 131 s system). By bench it took 78.6 for the loop, 19.8 for the phases (122 runs), 19.1 for the vco (4 runs), 14.0 for the model (5 runs), 9.6 for the flow, 6.3 for the divider (10 runs), 4.9 for the start-up bench, 4.0 for the power-down bench, 2.6 for the wireload (20 runs) and 1.9 for the rest, and about 22 minutes went to the builds, the planted faults (562 s of wall time) and the extraction outside the benches. The six loop runs took 13.1 and 22.3 minutes at tt (N = 16 and 31), 8.5 and 11.1 at slow and 12.4 and 11.2 at fast. Within them the ten transistor cycles took 3.5 to 7.1 minutes, the transistor runs in lock at tt 3.8 and 9.6, the settling runs 2.2 to 4.0, and the model's step runs 0.9 to 1.6.
 

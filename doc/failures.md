@@ -30,7 +30,7 @@ Each entry gives what failed, its cause and its fix. Figures are from schematic 
 - **Session and CI ran different ngspice builds.** The machine's `ngspice` runs a faster build when FARM_NGSPICE=1 is set, as it is in development sessions, and the stock build otherwise, which is what CI runs. The same decks took 2.7 to 4.5 times the CPU in the stock build (vco bench at tt and fast, divider deck at tt). On commit aa036be the whole transistor loop took 10.2, 6.5 and 9.5 CPU minutes a corner at tt, slow and fast in the faster build (both N, with other runs on the machine), against 46.9, 42.2 and 61.3 in the stock build on commit 1e8d352. A whole run at every corner looked possible until that was found. The route stays fixed from the stock build's figures, and every CPU figure of the project now names its build.
 - **Every vector saved.** The loop decks saved every node of the netlist, about 3000 vectors, and held up to 2.3 GB a run. They now save only what they write. A 600 ns cut of the whole deck at tt, N = 16 took 12 % less CPU with six copies running at once, and 7 % less alone.
 - **Gear drop kicked the pump's bias lines.** At tt, N = 16 the whole transistor run that starts in the wide gear moved from about 0 to -134 ps after the drop and came back inside 87 ps some 40 cycles later. This was first read as two static offsets, -40 to -70 ps in the normal gear and a quarter of it in the wide gear, but the settled zero-charge point is the same in both gears. The cause is the gear edge itself. The pump's gear groups (36 units and the 3/6/12/24 bits) and the dump follower's gear tails and folding sources (90 + 90 + 135 + 135 units) stopped conducting, and their gate charge on pbias_cp and nbias_cp changed. Those lines are held only by the iref diodes and 1 pF each, so they jumped by +37 and -40 mV at tt (code 8) and +45 and -49 mV at slow (code 11), and crept back with a time constant of about 1 us. The charge of a compare with ref and fb aligned stayed 0.25 to 0.8 fC above its settled value for microseconds (scratch deck of bias, iref, pfd and pump at 0.475 vdd, schematic). With the logic's drop from lock the loop bench gave -170.9 and -192.1 ps at slow, N = 16 and 31, outside 87 ps for 1.47 and 1.56 us (divider on transistors, 150 cycles of wide gear, commit 0fc7970), and -172.1 and -199.5 ps with the settling run's divider and 16 cycles. The model bench now measures each compare's charge across the drop through the real pfd and pump, and the model adds it in its cold starts and N steps, so its lock and retune times hold the drop. On the pump of 0fc7970 that excess peaked near 1.24 fC at code 15 and died away over about 1 us (model bench run by hand, outside sign-off). Two attempts were made, and both are kept.
-  - Attempt 1, in the pump. A group that is not selected is parked into the dump node through a switch of its own, so every unit source conducts while the bias runs, and the follower runs at its gear current in both gears. The lines now move under 0.1 mV at the edge, and the charge of the first compare after it is within 0.01 fC of settled at tt, slow and fast (same deck). The loop bench gave -62.4 and -54.8 ps at slow, N = 16 and 31 (divider on transistors, 150 cycles), and 29.2, 48.6, 60.5, 41.6, 87.7 and 24.0 ps at tt, slow and fast, N = 16 and 31 with the settling run's divider. pump_match is unchanged and pump_charge moved by at most 0.03 fC (pump bench at tt, slow and fast, and at ss, 1.71 V, -40 C and ff, 1.71 V, 125 C). The pump's idle power rose from 0.11 to 0.45 mW at tt, because the parked groups and the follower's full current now run in the normal gear, and powerdown_current at slow went from 1.70 to 1.73 uA. At fast, N = 16 (band 0, code 0) the error still rose from +8 to +87.7 ps after the drop, 0.7 ps outside.
+  - Attempt 1, in the pump. A group that is not selected is parked into the dump node through a switch of its own, so every unit source conducts while the bias runs, and the follower runs at its gear current in both gears. The lines now move under 0.1 mV at the edge, and the charge of the first compare after it is within 0.01 fC of settled at tt, slow and fast (same deck). The loop bench gave -62.4 and -54.8 ps at slow, N = 16 and 31 (divider on transistors, 150 cycles), and 29.2, 48.6, 60.5, 41.6, 87.7 and 24.0 ps at tt, slow and fast, N = 16 and 31 with the settling run's divider. pump_match is unchanged and pump_charge moved by at most 0.03 fC (pump bench at tt, slow and fast, and at ss, 1.71 V, -40 C and ff, 1.71 V, 125 C). The pump's idle power rose from 0.11 to 0.45 mW at tt, because the parked groups and the follower's full current now run in the normal gear, and powerdown_current at slow went from 1.70 to 1.73 uA. The typical run's 100 ps reference step in lock (row agreement_small_step) moved from 5.25 to 16.92 % against the model, and that change is not traced. At fast, N = 16 (band 0, code 0) the error still rose from +8 to +87.7 ps after the drop, 0.7 ps outside.
   - Attempt 2, in the loop filter. A scratch deck of the filter alone, with vctrl held by a source, showed the gear switch leaving -22 to +17 fC net on C1 and C2 at the edge (fast at 0.6 V, slow at 1.2 V), a step of the integrator whose sign follows vctrl. Dummy switches of the switch's own size on vint, driven from the other phase, leave within 0.5 fC over 0.45 to 1.2 V at tt, slow and fast, with -4 to +7 fC still moved from vint to the vctrl side and back. Half-size dummies on both sides left 4 to 13 fC on the vctrl side and moved fast, N = 16 to -77 ps. With the dummies the loop bench gives 28.5, 37.1, 63.1, 52.4, 57.6 and 23.6 ps at tt, slow and fast, N = 16 and 31 (settling run's divider). The error now dips for about ten cycles after the drop and settles at the normal gear's static offset. What is left has not been traced. The gear falls 0.5 ns after the reference edge, near the end of that compare's pump pulses, and in the scratch pump deck that compare delivers -1.6 fC at slow (code 10) and +0.5 to +0.8 fC at fast and tt against a compare in the wide gear, while a drop 10 ns after the edge moves it by under 0.15 fC. At slow that charge has the opposite sign to the dip, so it is not the whole cause.
 - **CI still over its CPU figure.** The target is about 85 CPU minutes on the AMD EPYC (200 on the Intel Xeon at 2.0 GHz). Attempts this release, each with its own measurement: the phases deck writes one settled cycle (36 to 48 % less a corner), the vco sweeps stop at their last counted edge (2.03 against 2.66 CPU minutes at tt), the divider's CPU is counted once (the report was about 40 % high), the flow pads its cells and reuses global routing's pin access (9.2 against 23.3 minutes), the jitter estimate runs once, the loop's model runs measure only what a step run reads (0.26 to 0.41 against 0.43 to 0.57 minutes, faster build), loop decks save only what they write, the pfd and pump transfer compares every 10 ns (a third of its CPU), and the power-down bench bounds its step at 100 ps. The clean-clone CI on fe7789a took 238.6 CPU minutes (stock build, 53.2 minutes of wall time, with other runs on the machine), on e70c3f5 221.5 and on c477b96 203.9, against 225.9 to 241.4 before, because the typical loop runs grew with the wide-gear and small-step comparisons (31.3 and 32.1 minutes against 20.7 and 27.7), the model bench gained the pfd and pump transfer, and the power-down and start-up benches are new. The two-run route's settling run (5.1 to 6.8 minutes) and ten transistor cycles (4.0 to 7.3) are what is left to cut, and each run of the whole deck spends about 9 s of the faster build expanding its subcircuits. At slow, N = 16 (faster build, scratch copies of the clean-clone decks) the settling run costs more than the ten cycles because it simulates 3.59 us against 0.41 us: 128674 time points (10065 rejected) against 12712, at 2.5 against 4.9 Newton iterations and about an eighth of the load time a point. Its 39 ps bound alone asks for 92000 points, and the behavioural clock's edges add the rest as breakpoints. Its length is set by fast, N = 16, which settles 1.6 to 1.85 us after the enable, while slow settles within 0.35 us.
 - **CI over its CPU figure on two cores.** The clean-clone CI on ca7ad72 under `taskset -c 0,1` took 182.8 CPU minutes and 93.4 minutes of wall time (AMD EPYC, stock build), so it lands on a 2-core machine within 100 minutes but stays over the 85 CPU minutes that match 200 on the Intel Xeon. Attempts this release: tt takes the two-run route, which the typical whole runs' 56.4 CPU minutes on c477b96 allow (loop runs at tt 13.1 and 22.3 against 28.8 and 27.6); the settling run streams its results and ends at the first fixed check that finds lock, with the verdict and record of the full run (1.4 to 2.8 of 3.6 us simulated; at tt, N = 31 the full run took 324 CPU s and the ended one 147 to 153 under the same load); the model's step runs measure the pump in the gear of the comparison only and leave out the bias deck (0.45 to 0.55 minutes less a run); the pump bench skips the direct Newton attempt that every point failed, and the start-up bench ends its runs after their last counted edge. The loop fell from 108.3 to 78.6 CPU minutes. What is left: the ten transistor cycles (3.5 to 7.1 minutes) and the runs in lock at tt (3.8 and 9.6) are whole-deck runs at a fiftieth of the VCO period, half of whose cost is the extracted phase generator; the phases bench is 122 runs set by the rows' samples; the vco sweeps at fast fall back to gmin stepping at every operating point. The cuts tried there moved the figures and were not kept (notes under VCO and Phases and clock buffer).
