@@ -777,7 +777,7 @@ model_agreement "$gear" "$v_trim" "$v_trim"
 # The pump and the wide gear are on from the operating point at the lock point, so the bias lines stand as at the
 # end of the sequencer's 150-cycle dwell, and the reference starts on the first feedback edge. Sixteen cycles let
 # the loop settle to the wide gear's static offset, and a run of 150 gave the same errors within 0.2 ps (slow,
-# N = 16). The gear falls just after a reference edge, and the run goes on 2 us in the normal gear. The error is
+# N = 16, divider on transistors). The gear falls just after a reference edge, and the run goes on 2 us in the normal gear. The error is
 # judged over every compare of the run. The divider is the settling run's, fitted to the transistor divider's
 # delay, unless LOOP_DROP_DIVIDER=transistor puts the divider on transistors, which doubles the run's CPU.
 if [ "$drop_divider" = transistor ]; then
@@ -808,7 +808,9 @@ run_spice geardrop.sp
     || fail "no clock count in the gear drop run"
 [ "$(figure clock_count_min geardrop_counts.txt)" = "$n" ] && [ "$(figure clock_count_max geardrop_counts.txt)" = "$n" ] \
     || fail "the divider did not count N = $n in the gear drop run: $(sed -n 's/^# clock_counts //p' geardrop_counts.txt)"
-drop_error=$(awk -v e="$(figure error_peak_ps geardrop_error.txt)" 'BEGIN { printf "%.3f", e < 0 ? -e : e }')
+drop_peak=$(figure error_peak_ps geardrop_error.txt)
+[ -n "$drop_peak" ] || fail "no peak error in the gear drop run"
+drop_error=$(awk -v e="$drop_peak" 'BEGIN { printf "%.3f", e < 0 ? -e : e }')
 # Time from the drop to the end of the last compare outside 87 ps
 drop_outside=$(awk -v t="$t_drop" -v period="$tref" '
     /^# [0-9]/ && ($3 > 87 || $3 < -87) { last = $2 + period - t }
