@@ -17,7 +17,7 @@ doc/datasheet.md is the integrator's guide: ports, registers, the start-up and c
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit b7decb2, started at 01:16 UTC on 2026-12-23 with an empty HOME and CI=true on all eight cores of this machine's AMD EPYC, with the stock ngspice build that CI runs (`signoff run` on signoff/leyphase.toml and signoff/phasegen.toml). Four other loop runs shared the machine during its first ten minutes. It exited 0 in 35.1 minutes of wall time and 204.3 CPU minutes (12113 s user, 146 s system): SIGNOFF OPEN leyphase (spec 57 of 59, the two pending rows), planted faults 4 of 4, SIGNOFF PASS phasegen. The commits after b7decb2 change documents only. No run on two cores has been made of this release, and the last one, on ca7ad72, is described under CPU. The phase generator is drawn, so the spacing and duty rows, the top-speed phase rows, the loop's transistor runs and the power-down run simulate its extracted netlist (capacitance only). Every other circuit figure is from the schematic with estimated wire loads, every loop-dynamics figure is from the C++ model with block parameters simulated at the same corner, and the flow figures are from the routed logic. The datasheet gives every row at every corner from the same run.
+Every figure below comes from the clean-clone run of `.ci/run` on commit b7decb2, started at 01:16 UTC on 2026-12-23 with an empty HOME and CI=true on all eight cores of this machine's AMD EPYC, with the stock ngspice build that CI runs (`signoff run` on signoff/leyphase.toml and signoff/phasegen.toml). Four other loop runs shared the machine during its first ten minutes. It exited 0 in 35.1 minutes of wall time and 204.3 CPU minutes (12113 s user, 146 s system): SIGNOFF OPEN leyphase (spec 57 of 59, the two pending rows), planted faults 4 of 4, SIGNOFF PASS phasegen. The commits after b7decb2 change documents, the datasheet generator's source label and one guard in the loop bench, which fails the gear drop run when it prints no peak error. No run on two cores has been made of this release, and the last one, on ca7ad72, is described under CPU. The phase generator is drawn, so the spacing and duty rows, the top-speed phase rows, the loop's transistor runs and the power-down run simulate its extracted netlist (capacitance only). Every other circuit figure is from the schematic with estimated wire loads, every loop-dynamics figure is from the C++ model with block parameters simulated at the same corner, and the flow figures are from the routed logic. The datasheet gives every row at every corner from the same run.
 
 | row | limit | result (tt / slow / fast) | source |
 |---|---|---|---|
